@@ -47,6 +47,13 @@ pub const MEASURED: &[(&str, Coord)] = &[
     ("psdm_y1",           2910),
     ("hvtp_y0",           1250),
     ("hvtp_y1",           2720),
+    ("diff_edge",         135),
+    ("tap_edge",          145),
+    ("poly_edge",         105),
+    ("li1_edge",          85),
+    ("met1_edge",         550),
+    ("diff_rail",         235),
+    ("poly_rail",         105),
 ];
 
 /// A measured value by name.
@@ -56,3 +63,30 @@ pub fn measured(name: &str) -> Coord {
         None => panic!("no measured rule '{}'", name),
     }
 }
+
+// ------------------------------------------------------------------
+// Kit design rules used by the generators (sky130 periphery rules)
+// ------------------------------------------------------------------
+
+pub const DIFF_SPACING: Coord            = 270;
+pub const POLY_SPACING: Coord            = 210;
+pub const POLY_ENDCAP: Coord             = 130;
+pub const POLY_DIFF_SPACING: Coord       = 75;
+pub const LICON: Coord                   = 170;
+pub const LICON_PITCH: Coord             = 340;
+pub const LICON_GATE_SPACING: Coord      = 55;
+pub const DIFF_LICON_ENCLOSURE: Coord    = 40;
+pub const DIFF_LICON_ENCLOSURE_ONE: Coord = 60;
+pub const POLY_LICON_ENCLOSURE: Coord    = 50;
+pub const POLY_LICON_ENCLOSURE_ONE: Coord = 80;
+pub const POLY_LICON_DIFF_SPACING: Coord = 190;
+pub const NPC_LICON_ENCLOSURE: Coord     = 100;
+pub const LI1_WIDTH: Coord               = 170;
+pub const LI1_SPACING: Coord             = 170;
+pub const LI1_LICON_ENCLOSURE_ONE: Coord = 80;
+pub const MCON: Coord                    = 170;
+pub const MET1_MCON_ENCLOSURE: Coord     = 30;
+pub const MET1_MCON_ENCLOSURE_ONE: Coord = 60;
+pub const IMPLANT_DIFF_ENCLOSURE: Coord  = 125;
+pub const NWELL_PDIFF_ENCLOSURE: Coord   = 180;
+pub const NWELL_NDIFF_SPACING: Coord     = 340;
