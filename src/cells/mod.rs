@@ -72,3 +72,66 @@ pub const NPC_Y1: Coord = 1345;
 /// Lower edge of the n diffusion and upper edge of the p diffusion.
 pub const NDIFF_Y0: Coord = 235;
 pub const PDIFF_Y1: Coord = ROW_HEIGHT - 235;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Distance from the cell's sides to the nearest shape of a layer, rails left out.
+    fn side_clearance(cell: &Cell, layer: Layer) -> Option<Coord> {
+        let width = cell.boundary.width();
+        cell.shapes_on(layer)
+            .filter(|rect| !(rect.x0 <= 0 && rect.x1 >= width))
+            .map(|rect| rect.x0.min(width - rect.x1))
+            .min()
+    }
+
+    #[test]
+    fn template_edges_follow_the_kit() {
+        assert_eq!(NDIFF_Y0, measured("diff_rail"));
+        assert_eq!(ROW_HEIGHT - PDIFF_Y1, measured("diff_rail"));
+    }
+
+    #[test]
+    fn every_cell_keeps_the_kit_side_keep_outs() {
+        for cell in library().unwrap() {
+            for (layer, name) in [
+                (Layer::Diff, "diff_edge"),
+                (Layer::Tap, "tap_edge"),
+                (Layer::Poly, "poly_edge"),
+                (Layer::Li1, "li1_edge"),
+                (Layer::Met1, "met1_edge"),
+            ] {
+                if let Some(clearance) = side_clearance(&cell, layer) {
+                    assert!(clearance >= measured(name), "{}: {} is {} nm from a side", cell.name, layer.name(), clearance);
+                }
+            }
+            for rect in cell.shapes_on(Layer::Poly) {
+                assert!(rect.y0 >= measured("poly_rail") && rect.y1 <= ROW_HEIGHT - measured("poly_rail"), "{}: poly {:?}", cell.name, rect);
+            }
+            assert_eq!(cell.boundary.width() % SITE_WIDTH, 0, "{} is not a whole number of sites", cell.name);
+            cell.check_grid().unwrap();
+        }
+    }
+
+    #[test]
+    fn side_clearance_takes_the_nearest_shape_in_either_order() {
+        let mut cell = Cell::new("t", Rect::new(0, 0, 920, 2720));
+        cell.add(Layer::Diff, Rect::new(300, 235, 500, 655));
+        cell.add(Layer::Diff, Rect::new(135, 235, 700, 655));
+        assert_eq!(side_clearance(&cell, Layer::Diff), Some(135));
+        cell.shapes.reverse();
+        assert_eq!(side_clearance(&cell, Layer::Diff), Some(135));
+        cell.add(Layer::Diff, Rect::new(600, 235, 820, 655));
+        assert_eq!(side_clearance(&cell, Layer::Diff), Some(100));
+    }
+
+    #[test]
+    fn ckbuf_4_fits_six_sites() {
+        let cell = ckbuf::ckbuf_4().unwrap();
+        assert_eq!(cell.boundary.width(), 6 * SITE_WIDTH);
+        for name in ["A", "X", "VPWR", "VGND", "VPB", "VNB"] {
+            assert!(cell.pin(name).is_some(), "no pin {}", name);
+        }
+    }
+}
