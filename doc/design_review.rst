@@ -1,0 +1,160 @@
+Design Review
+=============
+
+1. Findings of the first review
+-------------------------------
+
+The plan was reviewed before any design work against the requirements alone. Each finding
+below was shown by a failing case, and each serious one is covered by a test or run of the
+project. A row whose test belongs to a part that is not built yet says so, and that part is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An inverter balanced at tt drifts by about 15% at ss, so one inverter misses the 5%
+       balance at one corner or the other.
+     - serious
+     - ckbuf_balance (both corners) applies to the two-stage adslice_ckbuf_4. adslice_ckinv_2
+       is balanced at tt only and its ss figure goes into its datasheet.
+     - The schematic sizing bench ``benches/ckbuf_sizing`` at both corners, now. The
+       clock_balance bench on the extracted cell comes with the characteriser and is pending
+       (``adslice:spec:ckbuf_balance``).
+   * - R2
+     - PB derived from P by an inverter rises 70 to 225 ps after P falls, and a late D = 0
+       overwrites a stored 1 through the still open pull-up.
+     - serious
+     - P and PB each come from one matched pulse gate. The write window ends at the later of
+       P falling and PB rising, and the latch is declared with legal = "P ^ PB".
+     - The pulse_write bench (skew and pulse_hold_covered rows). Pending, with plsgen_1 and
+       plat_1.
+   * - R3
+     - No plain NLDM arc describes the end of the pulse, and a rising_edge arc makes OpenSTA
+       take the generator for a register.
+     - serious
+     - P and PB carry Liberty's pulse_clock attribute, tried alone with
+       ``signoff run --only liberty,arcs``. If sign-off cannot simulate it, plsgen uses bench
+       and reason with binding rows for start delay, end delay, width and skew.
+     - A plsgen-only sign-off run, then the full run. Pending, with plsgen_1.
+   * - R4
+     - A fixed 5 ps guard on constraints fails the 30% test for every boundary from -22 to
+       +12 ps.
+     - serious
+     - A guard of 10% of the boundary's magnitude, bisection to 0.5 ps, and
+       ``[models] differs`` with a reason for entries too close to zero, each with the
+       project's own constraint test.
+     - Unit tests of the guard rule at 5 ps and -30 ps and the arcs check. Pending, with the
+       characteriser.
+   * - R5
+     - About 5,100 transients, 8 s of model loading per process and ORFS beside a full pool
+       gave 35 to 64 minutes on 2 cores.
+     - serious
+     - No reset in the table loops, a fixed core share for ORFS, a 6 ns bench clock, at least
+       128 designed vectors, and the whole run measured on two cores.
+     - The two-core timing table in the README, measured on ``bash .ci/run`` from a cold
+       cache. The characterisation and flow rows are added as those parts arrive.
+   * - R6
+     - At ss a drive-1 driver into 14 fF gave a pulse 1.59 times the clean minimum at 50%,
+       but P peaked at 1.15 V of 1.60 V and did not write.
+     - serious
+     - pulse_writes is a direct write of both values into the farthest latch, pulse_swing
+       requires 90% and 10% of the supply there, and pulse_margin compares with the narrowest
+       writing pulse of the same edge shape.
+     - The pulse_write bench. Pending, with plsgen_1 and plat_1.
+   * - R7
+     - The generator's load grid held loads into which no pulse comes out (0.13 to 0.20 V
+       into 181 fF at ss).
+     - serious
+     - Each plsgen has max_capacitance on P and PB at the largest load that still writes with
+       margin at ss, its tables end there and the exerciser flow repairs to it.
+     - A characteriser test that refuses a load above max_capacitance, and the exerciser's
+       routed nets. Pending, with the characteriser and plsgen_1.
+   * - R8
+     - A minimum TSPC held its state for 60 us at ss, 100 C but lost it after 19 us at ff,
+       1.95 V, 100 C with a 1.5 ns clock edge.
+     - serious
+     - The stated clock-low and clock-high limits come from the worst of tt, ss and a project
+       run at ff, 1.95 V, 100 C, each with the slowest clock edge of the tables.
+     - The tspc_retention bench at both corners and the project's ff hot run. Pending, with
+       adslice_tspcq_1.
+   * - R9
+     - An ideal clock source returns its energy on the fall, so the measured clock energy
+       leaves out the first node that the C V\ :sup:`2` sum counts.
+     - minor
+     - CLK is driven by a kit inverter on the measured supply, and both figures start at its
+       output.
+     - The clock_energy bench. Pending, with adslice_acc8.
+   * - R10
+     - A pulse_chain_short patch that removes two stages can leave the latch writing.
+     - minor
+     - The patch shortens the chain until the write itself fails at ss, and the fault names
+       spec:pulse_writes.
+     - The pulse_chain_short fault. Pending, with plsgen_1.
+   * - R11
+     - A balanced drive-2 inverter needs about 3.6 um of hvt pull-up, which does not fit the
+       kit clkinv_2's 4 sites.
+     - minor
+     - The target for adslice_ckinv_2 is 5 sites.
+     - The cell's width in its datasheet. Pending, with adslice_ckinv_2.
+   * - R12
+     - With P = PB the latch is not "transparent while P is high", so the logic check fails on
+       illegal vectors.
+     - minor
+     - The latch is declared with legal = "P ^ PB".
+     - The logic check of adslice_plat_1. Pending, with plat_1.
+
+2. Cases of the second review
+-----------------------------
+
+A second reading of the plan and the specification raised the cases below. Nothing was
+simulated for them yet, because none of the parts that they concern is built. Each rule is
+recorded here for its part, and each part's pending row repeats it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - 1
+     - A TSPC bench that holds D constant passes retention, while D switching after its hold
+       time leaves the second-stage node floating and loses charge sooner.
+     - The retention bench switches D to the opposite value just after its hold time in the
+       clock-high phase, for both states, and the stated limits are the worst of switched and
+       constant D.
+     - not built yet (``adslice:spec:tspc_holds_low``, ``adslice:spec:tspc_holds_high``)
+   * - 2
+     - A CLR from a kit flip-flop on the same clock reaches the latches before the pulse ends,
+       so the accumulator clears a cycle early, and a bench that changes inputs at mid-cycle
+       cannot see it.
+     - Setup and hold of IN and CLR against CLK are measured at both corners, stated in the
+       block's datasheet and Verilog model, and the vectors change the inputs at those
+       limits.
+     - not built yet (``adslice:spec:acc8_adds``)
+   * - 3
+     - Only plsgen_1 with eight plat_1 is simulated, while plat_2, plsgen_4 and longer columns
+       are offered.
+     - pulse_write runs every generator with every latch, at eight latches and at the
+       longest stated column, and reports the worst.
+     - not built yet (``adslice:spec:pulse_writes``)
+   * - 4
+     - A constraint 10% from the failure boundary can have a CLK to Q delay far above its
+       table value, so two tables pass apart and fail together.
+     - The constraint search bisects on correct capture with the output delay within 10% of
+       its settled value.
+     - not built yet (``adslice:arcs``)
+   * - 5
+     - OpenROAD can buffer P and not PB in the exerciser, so the routed latches see skew or a
+       narrow pulse that no bench measures.
+     - The exerciser flow may not buffer or resize P and PB, and the write, margin and skew
+       measurements run on its extracted pulse nets at its worst latch.
+     - not built yet (``adslice:routed``)
