@@ -4,7 +4,7 @@
 
 use adslice::cells;
 use adslice::geometry::Library;
-use adslice::writers::{gds, lef};
+use adslice::writers::{gds, lef, mag};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -19,7 +19,7 @@ fn build(out: PathBuf) -> adslice::Result<()> {
     for cell in &cells {
         gds::write(&library, &cell.name, &[], &out.join("gds").join(format!("{}.gds", cell.name)))?;
         lef::write(&[cell], Some("unithd"), &out.join("lef").join(format!("{}.lef", cell.name)))?;
-        // magic view added with the writer
+        mag::write(cell, &out.join("mag").join(format!("{}.mag", cell.name)))?;
     }
     Ok(())
 }
