@@ -55,29 +55,29 @@ MACRO adslice_ckbuf_4
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.840 0.295 2.170 2.425 ;
-                RECT 0.980 0.295 1.310 0.885 ;
-                RECT 0.980 1.835 1.310 2.425 ;
-                RECT 0.980 0.715 2.170 0.885 ;
-                RECT 0.980 1.835 2.170 2.005 ;
+                RECT 1.865 0.295 2.195 2.425 ;
+                RECT 1.005 0.295 1.335 0.885 ;
+                RECT 1.005 1.835 1.335 2.425 ;
+                RECT 1.005 0.715 2.195 0.885 ;
+                RECT 1.005 1.835 2.195 2.005 ;
         END
     END X
     OBS
         LAYER li1 ;
             RECT 0.000 -0.085 2.760 0.085 ;
             RECT 0.000 2.635 2.760 2.805 ;
-            RECT 0.615 0.000 0.785 0.545 ;
-            RECT 1.490 0.000 1.660 0.545 ;
-            RECT 2.350 0.000 2.520 0.545 ;
-            RECT 0.615 1.835 0.785 2.720 ;
-            RECT 1.490 2.175 1.660 2.720 ;
-            RECT 2.350 1.495 2.520 2.720 ;
+            RECT 0.630 0.000 0.800 0.545 ;
+            RECT 1.515 0.000 1.685 0.545 ;
+            RECT 2.375 0.000 2.545 0.545 ;
+            RECT 0.630 1.835 0.800 2.720 ;
+            RECT 1.515 2.175 1.685 2.720 ;
+            RECT 2.375 1.835 2.545 2.720 ;
             RECT 0.095 0.295 0.425 0.465 ;
             RECT 0.085 0.295 0.255 1.665 ;
-            RECT 0.085 1.495 1.130 1.665 ;
+            RECT 0.085 1.495 1.140 1.665 ;
             RECT 0.095 1.495 0.425 2.425 ;
-            RECT 0.960 1.075 1.130 1.665 ;
-            RECT 0.960 1.075 1.310 1.245 ;
+            RECT 0.970 1.075 1.140 1.665 ;
+            RECT 0.970 1.075 1.335 1.245 ;
     END
 END adslice_ckbuf_4
 END LIBRARY

@@ -2,7 +2,7 @@
 // devices.rs    MOS stacks with diffusion, gates and contacts
 // ------------------------------------------------------------------
 
-use crate::geometry::{Cell, Coord, Layer, Rect};
+use crate::geometry::{Cell, Coord, Layer, Rect, GRID};
 use crate::rules::*;
 use crate::{fail, Result};
 
@@ -25,42 +25,79 @@ impl Polarity {
     }
 }
 
-/// A row of gate fingers on one diffusion strip, with a contact column at each end
-/// and between every two gates.
+fn snap(value: Coord) -> Coord {
+    value - value.rem_euclid(GRID)
+}
+
+/// A row of gate fingers on one diffusion strip, with a contact column at each end and
+/// between every two gates. The diffusion sits on its rail side (bottom for N, top for P)
+/// and each gate may have its own width, in which case the strip steps between gates.
 #[derive(Clone, Debug)]
 pub struct Stack {
     pub polarity: Polarity,
     /// Left edge of each gate
     pub gates: Vec<Coord>,
-    /// Bottom and top of the diffusion
-    pub y0: Coord,
-    pub y1: Coord,
+    /// Finger width of each gate
+    pub widths: Vec<Coord>,
+    /// Bottom of an N strip, top of a P strip
+    pub rail_edge: Coord,
 }
 
 impl Stack {
-    pub fn new(polarity: Polarity, gates: &[Coord], y0: Coord, y1: Coord) -> Result<Stack> {
-        if gates.is_empty() {
-            fail!("a stack needs at least one gate");
+    pub fn new(polarity: Polarity, gates: &[Coord], widths: &[Coord], rail_edge: Coord) -> Result<Stack> {
+        if gates.is_empty() || gates.len() != widths.len() {
+            fail!("a stack needs one width for each of at least one gate");
         }
-        let width = y1 - y0;
         let least = match polarity {
             Polarity::N => NFET_MIN_WIDTH,
             Polarity::P => PFET_MIN_WIDTH,
         };
-        if width < least {
-            fail!("{:?} finger of {} nm is below the template's {} nm", polarity, width, least);
-        }
-        for pair in gates.windows(2) {
-            let room = pair[1] - pair[0] - GATE_LENGTH;
-            if room < LICON + 2 * LICON_GATE_SPACING {
-                fail!("gates at {} and {} nm leave no room for a contact", pair[0], pair[1]);
+        for &width in widths {
+            if width < least {
+                fail!("{:?} finger of {} nm is below the template's {} nm", polarity, width, least);
             }
         }
-        Ok(Stack { polarity, gates: gates.to_vec(), y0, y1 })
+        let stack = Stack { polarity, gates: gates.to_vec(), widths: widths.to_vec(), rail_edge };
+        for index in 1..gates.len() {
+            let room = gates[index] - gates[index - 1] - GATE_LENGTH;
+            if room < LICON + 2 * LICON_GATE_SPACING {
+                fail!("gates at {} and {} nm leave no room for a contact", gates[index - 1], gates[index]);
+            }
+            stack.step(index)?;
+        }
+        Ok(stack)
     }
 
-    pub fn width(&self) -> Coord {
-        self.y1 - self.y0
+    /// The x at which the strip changes from the width of gate index - 1 to that of gate index.
+    /// The wider part must reach its own gate by the end extension and keep clear of the other gate.
+    fn step(&self, index: usize) -> Result<Coord> {
+        let left = self.gates[index - 1] + GATE_LENGTH;
+        let right = self.gates[index];
+        let (wa, wb) = (self.widths[index - 1], self.widths[index]);
+        let x = if wa == wb {
+            snap((left + right) / 2)
+        } else if wa < wb {
+            let x = left + POLY_DIFF_SPACING;
+            if right - x < DIFF_POLY_EXTENSION {
+                fail!("gates at {} and {} nm are too close for a step in the diffusion", self.gates[index - 1], right);
+            }
+            x
+        } else {
+            let x = right - POLY_DIFF_SPACING;
+            if x - left < DIFF_POLY_EXTENSION {
+                fail!("gates at {} and {} nm are too close for a step in the diffusion", self.gates[index - 1], right);
+            }
+            x
+        };
+        Ok(x)
+    }
+
+    /// Vertical extent of the strip under a gate of the given width.
+    fn span(&self, width: Coord) -> (Coord, Coord) {
+        match self.polarity {
+            Polarity::N => (self.rail_edge, self.rail_edge + width),
+            Polarity::P => (self.rail_edge - width, self.rail_edge),
+        }
     }
 
     /// The licon x range of each contact column, left end first.
@@ -69,40 +106,48 @@ impl Stack {
         let first = self.gates[0] - LICON_GATE_SPACING;
         columns.push((first - LICON, first));
         for pair in self.gates.windows(2) {
-            let centre = (pair[0] + GATE_LENGTH + pair[1]) / 2;
-            let left = centre - LICON / 2;
-            columns.push((left - left.rem_euclid(GRID_STEP), left - left.rem_euclid(GRID_STEP) + LICON));
+            let left = snap((pair[0] + GATE_LENGTH + pair[1]) / 2 - LICON / 2);
+            columns.push((left, left + LICON));
         }
         let last = self.gates[self.gates.len() - 1] + GATE_LENGTH + LICON_GATE_SPACING;
         columns.push((last, last + LICON));
         columns
     }
 
-    /// Diffusion rectangle, with the end enclosure of the outer contacts.
-    pub fn diffusion(&self) -> Rect {
+    /// Diffusion rectangles, one for each gate, with the end enclosure of the outer contacts.
+    pub fn diffusion(&self) -> Vec<Rect> {
         let columns = self.columns();
-        Rect::new(
-            columns[0].0 - DIFF_LICON_ENCLOSURE,
-            self.y0,
-            columns[columns.len() - 1].1 + DIFF_LICON_ENCLOSURE,
-            self.y1,
-        )
+        let count = self.gates.len();
+        let mut edges = vec![columns[0].0 - DIFF_LICON_ENCLOSURE];
+        for index in 1..count {
+            edges.push(self.step(index).unwrap());
+        }
+        edges.push(columns[count].1 + DIFF_LICON_ENCLOSURE);
+        (0..count)
+            .map(|index| {
+                let (y0, y1) = self.span(self.widths[index]);
+                Rect::new(edges[index], y0, edges[index + 1], y1)
+            })
+            .collect()
     }
 
-    /// Licon y ranges that fit the diffusion, counted from the rail side.
-    pub fn rows(&self) -> Vec<(Coord, Coord)> {
+    /// Licon y ranges that fit a contact column, counted from the rail side.
+    pub fn rows(&self, column: usize) -> Vec<(Coord, Coord)> {
+        let left = if column > 0 { self.widths[column - 1] } else { Coord::MAX };
+        let right = self.widths.get(column).copied().unwrap_or(Coord::MAX);
+        let (y0, y1) = self.span(left.min(right));
         let mut rows = Vec::new();
         match self.polarity {
             Polarity::N => {
-                let mut bottom = self.y0 + DIFF_LICON_ENCLOSURE_ONE;
-                while bottom + LICON + DIFF_LICON_ENCLOSURE_ONE <= self.y1 {
+                let mut bottom = y0 + DIFF_LICON_ENCLOSURE_ONE;
+                while bottom + LICON + DIFF_LICON_ENCLOSURE_ONE <= y1 {
                     rows.push((bottom, bottom + LICON));
                     bottom += LICON_PITCH;
                 }
             }
             Polarity::P => {
-                let mut top = self.y1 - DIFF_LICON_ENCLOSURE_ONE;
-                while top - LICON - DIFF_LICON_ENCLOSURE_ONE >= self.y0 {
+                let mut top = y1 - DIFF_LICON_ENCLOSURE_ONE;
+                while top - LICON - DIFF_LICON_ENCLOSURE_ONE >= y0 {
                     rows.push((top - LICON, top));
                     top -= LICON_PITCH;
                 }
@@ -111,29 +156,32 @@ impl Stack {
         rows
     }
 
-    /// Gate poly over the diffusion with its end caps.
+    /// Gate poly over its diffusion with the end caps.
     pub fn gate(&self, index: usize) -> Rect {
         let x = self.gates[index];
-        Rect::new(x, self.y0 - POLY_ENDCAP, x + GATE_LENGTH, self.y1 + POLY_ENDCAP)
+        let (y0, y1) = self.span(self.widths[index]);
+        Rect::new(x, y0 - POLY_ENDCAP, x + GATE_LENGTH, y1 + POLY_ENDCAP)
     }
 
     /// Draws diffusion, gates and the chosen contacts: `contacts[column]` lists the row
     /// indices (from the rail side) to contact in that column.
     pub fn draw(&self, cell: &mut Cell, contacts: &[Vec<usize>]) -> Result<()> {
         let columns = self.columns();
-        let rows = self.rows();
         if contacts.len() != columns.len() {
             fail!("{}: {} contact lists for {} columns", cell.name, contacts.len(), columns.len());
         }
-        cell.add(Layer::Diff, self.diffusion());
+        for rect in self.diffusion() {
+            cell.add(Layer::Diff, rect);
+        }
         for index in 0..self.gates.len() {
             cell.add(Layer::Poly, self.gate(index));
         }
         for (column, chosen) in contacts.iter().enumerate() {
+            let rows = self.rows(column);
             for &row in chosen {
                 let (y0, y1) = match rows.get(row) {
                     Some(range) => *range,
-                    None => fail!("{}: row {} does not fit a {} nm finger", cell.name, row, self.width()),
+                    None => fail!("{}: contact row {} does not fit column {}", cell.name, row, column),
                 };
                 cell.add(Layer::Licon, Rect::new(columns[column].0, y0, columns[column].1, y1));
             }
@@ -141,9 +189,6 @@ impl Stack {
         Ok(())
     }
 }
-
-// Contact columns between gates are kept on Magic's grid.
-const GRID_STEP: Coord = crate::geometry::GRID;
 
 #[cfg(test)]
 mod tests {
@@ -159,21 +204,42 @@ mod tests {
 
     #[test]
     fn widths_below_the_template_fail() {
-        assert!(Stack::new(Polarity::N, &[400], 235, 235 + 355).is_err());
-        assert!(Stack::new(Polarity::N, &[400], 235, 235 + 360).is_ok());
-        assert!(Stack::new(Polarity::P, &[400], 1485, 1485 + 415).is_err());
-        assert!(Stack::new(Polarity::P, &[400], 1485, 1485 + 420).is_ok());
+        assert!(Stack::new(Polarity::N, &[400], &[355], 235).is_err());
+        assert!(Stack::new(Polarity::N, &[400], &[360], 235).is_ok());
+        assert!(Stack::new(Polarity::P, &[400], &[415], 2485).is_err());
+        assert!(Stack::new(Polarity::P, &[400], &[420], 2485).is_ok());
     }
 
     #[test]
     fn gates_too_close_for_a_contact_fail() {
-        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 279], 235, 655).is_err());
-        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 280], 235, 655).is_ok());
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 279], &[420, 420], 235).is_err());
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 280], &[420, 420], 235).is_ok());
+    }
+
+    #[test]
+    fn a_step_needs_room_in_either_direction() {
+        // 75 nm of poly clearance plus 250 nm of extension
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 324], &[420, 600], 235).is_err());
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 325], &[420, 600], 235).is_ok());
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 324], &[600, 420], 235).is_err());
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 325], &[600, 420], 235).is_ok());
+    }
+
+    #[test]
+    fn step_keeps_the_wider_part_near_its_own_gate() {
+        let up = Stack::new(Polarity::N, &[400, 880], &[460, 600], 235).unwrap();
+        let rects = up.diffusion();
+        assert_eq!(rects[0].x1, 625);
+        assert_eq!(rects[1].height(), 600);
+        let down = Stack::new(Polarity::P, &[400, 880], &[1000, 700], 2485).unwrap();
+        let rects = down.diffusion();
+        assert_eq!(rects[0].x1, 805);
+        assert_eq!((rects[0].y0, rects[1].y0), (1485, 1785));
     }
 
     #[test]
     fn columns_keep_the_gate_spacing() {
-        let stack = Stack::new(Polarity::N, &[400, 855, 1285], 235, 655).unwrap();
+        let stack = Stack::new(Polarity::N, &[400, 855, 1285], &[420, 420, 420], 235).unwrap();
         let columns = stack.columns();
         assert_eq!(columns.len(), 4);
         assert_eq!(columns[0], (175, 345));
@@ -181,14 +247,16 @@ mod tests {
             assert!(columns[index].1 + LICON_GATE_SPACING <= *gate);
             assert!(columns[index + 1].0 >= gate + GATE_LENGTH + LICON_GATE_SPACING);
         }
-        assert_eq!(stack.diffusion().x0, 135);
+        assert_eq!(stack.diffusion()[0].x0, 135);
     }
 
     #[test]
-    fn rows_fill_from_the_rail_side() {
-        let n = Stack::new(Polarity::N, &[400], 235, 655).unwrap();
-        assert_eq!(n.rows(), vec![(295, 465)]);
-        let p = Stack::new(Polarity::P, &[400], 1485, 2485).unwrap();
-        assert_eq!(p.rows(), vec![(2255, 2425), (1915, 2085), (1575, 1745)]);
+    fn rows_fill_from_the_rail_side_within_the_narrower_finger() {
+        let n = Stack::new(Polarity::N, &[400], &[420], 235).unwrap();
+        assert_eq!(n.rows(0), vec![(295, 465)]);
+        let p = Stack::new(Polarity::P, &[400, 880], &[1000, 700], 2485).unwrap();
+        assert_eq!(p.rows(0), vec![(2255, 2425), (1915, 2085), (1575, 1745)]);
+        assert_eq!(p.rows(1), vec![(2255, 2425), (1915, 2085)]);
+        assert_eq!(p.rows(2), vec![(2255, 2425), (1915, 2085)]);
     }
 }

@@ -72,6 +72,7 @@ pub const DIFF_SPACING: Coord            = 270;
 pub const POLY_SPACING: Coord            = 210;
 pub const POLY_ENDCAP: Coord             = 130;
 pub const POLY_DIFF_SPACING: Coord       = 75;
+pub const DIFF_POLY_EXTENSION: Coord     = 250;
 pub const LICON: Coord                   = 170;
 pub const LICON_PITCH: Coord             = 340;
 pub const LICON_GATE_SPACING: Coord      = 55;

@@ -8,44 +8,48 @@ use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect};
 use crate::rules::*;
 use crate::{fail, Result};
 
-/// Finger widths of the buffer. Both stages share one diffusion strip on each side,
-/// so every nfet has one width and every pfet another.
+/// Finger widths of the two stages. Both stages share one diffusion strip on each side,
+/// which steps between the input gate and the first output finger.
 #[derive(Clone, Copy, Debug)]
 pub struct Sizes {
-    pub nfet: Coord,
-    pub pfet: Coord,
+    pub input_nfet: Coord,
+    pub input_pfet: Coord,
+    pub output_nfet: Coord,
+    pub output_pfet: Coord,
 }
 
-/// Widths found by the schematic sizing bench (benches/ckbuf_sizing).
-pub const CKBUF_4: Sizes = Sizes { nfet: 420, pfet: 1000 };
+/// Widths chosen with the schematic sizing bench (benches/ckbuf_sizing).
+pub const CKBUF_4: Sizes = Sizes { input_nfet: 550, input_pfet: 1000, output_nfet: 625, output_pfet: 650 };
 
 pub fn ckbuf_4() -> Result<Cell> {
     ckbuf("adslice_ckbuf_4", CKBUF_4)
 }
 
-// Gate positions: the input gate, then four output fingers at the contacted pitch
-const GATES: [Coord; 5] = [400, 855, 1285, 1715, 2145];
+// Gate positions: the input gate, then four output fingers at the contacted pitch.
+// The gap after the input gate leaves room for the step in both diffusion strips.
+const GATES: [Coord; 5] = [400, 880, 1310, 1740, 2170];
 
 pub fn ckbuf(name: &str, sizes: Sizes) -> Result<Cell> {
     let mut cell = row_cell(name, 6)?;
-    let n = Stack::new(Polarity::N, &GATES, NDIFF_Y0, NDIFF_Y0 + sizes.nfet)?;
-    let p = Stack::new(Polarity::P, &GATES, PDIFF_Y1 - sizes.pfet, PDIFF_Y1)?;
-    if sizes.nfet > 650 {
-        fail!("{}: nfet of {} nm leaves no room above it for the output strap", name, sizes.nfet);
+    let nwidths = [sizes.input_nfet, sizes.output_nfet, sizes.output_nfet, sizes.output_nfet, sizes.output_nfet];
+    let pwidths = [sizes.input_pfet, sizes.output_pfet, sizes.output_pfet, sizes.output_pfet, sizes.output_pfet];
+    let n = Stack::new(Polarity::N, &GATES, &nwidths, NDIFF_Y0)?;
+    let p = Stack::new(Polarity::P, &GATES, &pwidths, PDIFF_Y1)?;
+    if sizes.input_nfet.max(sizes.output_nfet) > 650 {
+        fail!("{}: an nfet wider than 650 nm leaves the nsdm enclosure", name);
     }
-    let prows = p.rows().len();
-    if prows < 2 {
-        fail!("{}: pfet of {} nm holds fewer than two contacts", name, sizes.pfet);
+    let prows: Vec<usize> = (0..6).map(|column| p.rows(column).len()).collect();
+    if prows.iter().any(|&count| count < 2) {
+        fail!("{}: a pfet column holds fewer than two contacts", name);
     }
-    let all = |count: usize| (0..count).collect::<Vec<_>>();
+    let all = |column: usize| (0..prows[column]).collect::<Vec<_>>();
 
     // Diffusion, gates and contacts
     // Column nets: 0 ab, 1 supply, 2 X, 3 supply, 4 X, 5 supply
     n.draw(&mut cell, &vec![vec![0]; 6])?;
-    p.draw(&mut cell, &[all(prows), vec![0, 1], vec![0, 1], vec![0], all(prows), all(prows)])?;
-    for (index, gate) in GATES.iter().enumerate() {
-        let _ = index;
-        cell.add(Layer::Poly, Rect::new(*gate, n.gate(0).y0, gate + GATE_LENGTH, p.gate(0).y1));
+    p.draw(&mut cell, &[all(0), vec![0, 1], vec![0, 1], vec![0], all(4), all(5)])?;
+    for gate in GATES {
+        cell.add(Layer::Poly, Rect::new(gate, measured("poly_rail"), gate + GATE_LENGTH, ROW_HEIGHT - measured("poly_rail")));
     }
 
     // Input contact on the first gate
@@ -61,11 +65,11 @@ pub fn ckbuf(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Licon, inner_contact);
 
     // Row extents of the contacts
-    let ntop = n.rows()[0].1;
-    let nbottom = n.rows()[0].0;
-    let prow = p.rows();
+    let ntop = n.rows(0)[0].1;
+    let nbottom = n.rows(0)[0].0;
+    let prow = p.rows(2);
     let ptop = prow[0].1;
-    let plowest = prow[prows - 1].0;
+    let plowest = p.rows(5)[prows[5] - 1].0;
     let column = |index: usize| columns[index];
     let reach = LI1_LICON_ENCLOSURE_ONE;
 
@@ -92,14 +96,14 @@ pub fn ckbuf(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add_pin("A", Direction::Input, PinUse::Clock, Layer::Li1, Rect::new(425, 995, 775, 1325))?;
 
     // Inner node: first column, up over the input pin and down to the bar contact
-    let upper = Rect::new(85, 1495, 1130, 1665);
+    let upper = Rect::new(85, 1495, 1140, 1665);
     let inner = [
         Rect::new(column(0).0 - reach, nbottom, column(0).1 + reach, ntop),
         Rect::new(85, nbottom, 85 + LI1_WIDTH, upper.y1),
         upper,
-        Rect::new(column(0).0 - reach, upper.y0, column(0).1 + reach, ptop),
-        Rect::new(960, 1075, 1130, upper.y1),
-        Rect::new(960, 1075, inner_contact.x1 + reach, inner_contact.y1),
+        Rect::new(column(0).0 - reach, upper.y0, column(0).1 + reach, p.rows(0)[0].1),
+        Rect::new(970, 1075, 1140, upper.y1),
+        Rect::new(970, 1075, inner_contact.x1 + reach, inner_contact.y1),
     ];
     for rect in inner {
         cell.add(Layer::Li1, rect);

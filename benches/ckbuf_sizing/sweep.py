@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# sweep.py    Rise and fall balance sweep for adslice_ckbuf_4
+# ------------------------------------------------------------------
+
+import argparse
+import csv
+import itertools
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+# Paths
+
+BENCH = Path(__file__).resolve().parent
+REPO = BENCH.parent.parent
+RUNS = REPO / "build" / "runs" / "ckbuf_sizing"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# Corners
+
+Corner = namedtuple("Corner", "name process vdd temp")
+CORNERS = [
+    Corner("tt_025C_1v80", "tt", 1.80, 25),
+    Corner("ss_100C_1v60", "ss", 1.60, 100),
+]
+
+# Liberty grid point
+
+# Middle of the kit's clkbuf_4 tables. The kit measures slew from 20% to 80%,
+# so the table transition covers 60% of a straight ramp.
+INPUT_TRANSITION = 0.1224745
+RAMP = INPUT_TRANSITION / 0.6
+LOAD = 0.0160823
+
+# Stimulus timing in ns
+
+RISE_START = 0.05
+FALL_START = 1.20
+STOP = 2.40
+STEP = 0.010
+
+# Devices
+
+GATE_LENGTH = 0.15
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+NFET_SPECIAL_BELOW = 0.42
+FINGERS = 4
+
+# The models have no diffusion geometry of their own, so a device without
+# ad/as/pd/ps has no junction capacitance. Each contacted strip is taken
+# as 0.29 um long, the usual sky130 schematic estimate.
+DIFFUSION_LENGTH = 0.29
+
+# Limits from the layout template
+
+PFET_RANGE = (0.42, 1.00)
+NFET_RANGE = (0.36, 0.65)
+
+KIT = (0.42, 1.00, 0.42, 1.00)
+
+# Ranking
+
+# Designs within this many points of the best worst-corner mismatch count
+# as tied, and the tie goes to the smaller input capacitance.
+TIE_POINTS = 0.5
+DESIGNS_PER_DECK = 100
+PROCESSES = 3
+
+Design = namedtuple("Design", "wn1 wp1 wn2 wp2")
+
+
+# Netlist
+
+def nfet_model(width):
+    # Plain nfet_01v8 has no model bin below 0.42 um
+    if width < NFET_SPECIAL_BELOW - 1e-9:
+        return NFET_SPECIAL
+    return NFET
+
+
+def device(name, drain, gate, source, bulk, model, width, drain_strips, source_strips):
+    ad = drain_strips * width * DIFFUSION_LENGTH
+    as_ = source_strips * width * DIFFUSION_LENGTH
+    pd = 2 * drain_strips * (width + DIFFUSION_LENGTH)
+    ps = 2 * source_strips * (width + DIFFUSION_LENGTH)
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:.3f} l={GATE_LENGTH} "
+            f"ad={ad:.5f} as={as_:.5f} pd={pd:.5f} ps={ps:.5f}")
+
+
+def buffer_copy(index, design, vdd):
+    a, mid, x = f"a{index}", f"mid{index}", f"x{index}"
+    lines = [f"* copy {index}  wn1={design.wn1} wp1={design.wp1} wn2={design.wn2} wp2={design.wp2}"]
+
+    rise_end = RISE_START + RAMP
+    fall_end = FALL_START + RAMP
+    lines.append(f"va{index} {a} 0 pwl(0 0 {RISE_START}n 0 {rise_end:.7f}n {vdd} "
+                 f"{FALL_START}n {vdd} {fall_end:.7f}n 0)")
+
+    # Stage 1, one finger
+    lines.append(device(f"xn1_{index}", mid, a, "0", "0", nfet_model(design.wn1), design.wn1, 1, 1))
+    lines.append(device(f"xp1_{index}", mid, a, "vpwr", "vpwr", PFET, design.wp1, 1, 1))
+
+    # Stage 2, fingers share drain and source strips
+    drain_share = ((FINGERS + 1) // 2) / FINGERS
+    source_share = ((FINGERS + 2) // 2) / FINGERS
+    for finger in range(FINGERS):
+        lines.append(device(f"xn2_{index}_{finger}", x, mid, "0", "0", nfet_model(design.wn2),
+                            design.wn2, drain_share, source_share))
+        lines.append(device(f"xp2_{index}_{finger}", x, mid, "vpwr", "vpwr", PFET,
+                            design.wp2, drain_share, source_share))
+
+    lines.append(f"cl{index} {x} 0 {LOAD}p")
+    return lines
+
+
+def measures(index, vdd):
+    a, mid, x = f"a{index}", f"mid{index}", f"x{index}"
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    edge = f"{FALL_START - 0.001:.3f}n"
+    return [
+        f".meas tran rise{index} trig v({a}) val={half} rise=1 targ v({x}) val={half} rise=1",
+        f".meas tran fall{index} trig v({a}) val={half} fall=1 targ v({x}) val={half} fall=1",
+        f".meas tran stage1_fall{index} trig v({a}) val={half} rise=1 targ v({mid}) val={half} fall=1",
+        f".meas tran stage1_rise{index} trig v({a}) val={half} fall=1 targ v({mid}) val={half} rise=1",
+        f".meas tran stage2_rise{index} trig v({mid}) val={half} fall=1 targ v({x}) val={half} rise=1",
+        f".meas tran stage2_fall{index} trig v({mid}) val={half} rise=1 targ v({x}) val={half} fall=1",
+        f".meas tran slew_rise{index} trig v({x}) val={low} rise=1 targ v({x}) val={high} rise=1",
+        f".meas tran slew_fall{index} trig v({x}) val={high} fall=1 targ v({x}) val={low} fall=1",
+        f".meas tran charge_rise{index} integ i(va{index}) from=0 to={edge}",
+        f".meas tran charge_fall{index} integ i(va{index}) from={edge} to={STOP}n",
+    ]
+
+
+def write_deck(path, title, corner, designs):
+    lines = [f"* {title}",
+             "* ------------------------------------------------------------------",
+             f"* {path.name}    adslice_ckbuf_4 sizing copies, {corner.name}",
+             "* ------------------------------------------------------------------",
+             "",
+             f".lib {MODELS} {corner.process}",
+             f".temp {corner.temp}",
+             f"vdd vpwr 0 {corner.vdd}",
+             ""]
+
+    # Buffer copies
+    for index, design in enumerate(designs):
+        lines += buffer_copy(index, design, corner.vdd)
+        lines.append("")
+
+    # Delays, stages, slews, input charge
+    for index in range(len(designs)):
+        lines += measures(index, corner.vdd)
+    lines.append("")
+
+    lines += [f".tran {STEP}n {STOP}n",
+              "",
+              ".control",
+              "set num_threads=1",
+              "run",
+              "quit",
+              ".endc",
+              "",
+              ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Runs
+
+def run_decks(decks):
+    # ng_nomodcheck skips the model check that dominates load time
+    for folder in {deck.parent for deck in decks}:
+        (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
+
+    pending = list(decks)
+    running = []
+    while pending or running:
+        while pending and len(running) < PROCESSES:
+            deck = pending.pop(0)
+            log = deck.with_suffix(".log").open("w")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running.append((deck, process, log))
+        deck, process, log = running.pop(0)
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            sys.exit(f"ngspice failed on {deck}")
+
+
+MEASURE = re.compile(r"^([a-z0-9_]+?)(\d+)\s+=\s+(\S+)", re.M)
+
+
+def read_log(log, designs, corner):
+    values = {}
+    for name, index, value in MEASURE.findall(log.read_text()):
+        values.setdefault(int(index), {})[name] = float(value)
+
+    rows = []
+    for index, design in enumerate(designs):
+        found = values.get(index, {})
+        if len(found) < 10:
+            sys.exit(f"{log}: copy {index} is missing measurements")
+        rise, fall = found["rise"] * 1e12, found["fall"] * 1e12
+        rows.append({
+            "corner": corner.name,
+            **design._asdict(),
+            "rise_ps": rise,
+            "fall_ps": fall,
+            "mismatch_pct": 100 * abs(rise - fall) / ((rise + fall) / 2),
+            "signed_pct": 100 * (rise - fall) / ((rise + fall) / 2),
+            "stage1_fall_ps": found["stage1_fall"] * 1e12,
+            "stage2_rise_ps": found["stage2_rise"] * 1e12,
+            "stage1_rise_ps": found["stage1_rise"] * 1e12,
+            "stage2_fall_ps": found["stage2_fall"] * 1e12,
+            "slew_rise_ps": found["slew_rise"] * 1e12 / 0.6,
+            "slew_fall_ps": found["slew_fall"] * 1e12 / 0.6,
+            "cin_rise_ff": -found["charge_rise"] / corner.vdd * 1e15,
+            "cin_fall_ff": found["charge_fall"] / corner.vdd * 1e15,
+        })
+    return rows
+
+
+def simulate(label, designs):
+    folder = RUNS / label
+    folder.mkdir(parents=True, exist_ok=True)
+    chunks = [designs[start:start + DESIGNS_PER_DECK]
+              for start in range(0, len(designs), DESIGNS_PER_DECK)]
+
+    jobs = []
+    for corner in CORNERS:
+        for number, chunk in enumerate(chunks):
+            deck = folder / f"{label}_{corner.name}_{number:02d}.sp"
+            write_deck(deck, f"adslice_ckbuf_4 {label} sweep", corner, chunk)
+            jobs.append((deck, corner, chunk))
+    run_decks([deck for deck, _, _ in jobs])
+
+    rows = []
+    for deck, corner, chunk in jobs:
+        rows += read_log(deck.with_suffix(".log"), chunk, corner)
+    write_csv(folder / f"{label}.csv", rows)
+    return rows
+
+
+def write_csv(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: round(value, 4) if isinstance(value, float) else value
+                             for key, value in row.items()})
+
+
+# Ranking
+
+def gate_area(design):
+    return (design.wn1 + design.wp1) * GATE_LENGTH
+
+
+def summarize(rows):
+    table = {}
+    for row in rows:
+        design = Design(row["wn1"], row["wp1"], row["wn2"], row["wp2"])
+        table.setdefault(design, {})[row["corner"]] = row
+
+    summary = []
+    for design, corners in table.items():
+        worst = max(corners[corner.name]["mismatch_pct"] for corner in CORNERS)
+        cin = corners[CORNERS[0].name]["cin_rise_ff"] + corners[CORNERS[0].name]["cin_fall_ff"]
+        summary.append({"design": design, "worst_pct": worst, "cin_ff": cin / 2,
+                        "corners": corners})
+    return summary
+
+
+def rank(summary):
+    eligible = [entry for entry in summary if Design(*KIT) != entry["design"]]
+    best = min(entry["worst_pct"] for entry in eligible)
+    tied = [entry for entry in eligible if entry["worst_pct"] <= best + TIE_POINTS]
+    rest = [entry for entry in eligible if entry["worst_pct"] > best + TIE_POINTS]
+    tied.sort(key=lambda entry: (round(entry["cin_ff"], 2), entry["worst_pct"]))
+    rest.sort(key=lambda entry: entry["worst_pct"])
+    return tied + rest
+
+
+def print_ranking(ranked, count):
+    names = [corner.name for corner in CORNERS]
+    print(f"{'wn1':>5} {'wp1':>5} {'wn2':>5} {'wp2':>5} {'cin_fF':>7} {'worst%':>7}  "
+          + "  ".join(f"{name:>26}" for name in names))
+    for entry in ranked[:count]:
+        design = entry["design"]
+        cells = []
+        for name in names:
+            row = entry["corners"][name]
+            cells.append(f"{row['rise_ps']:7.1f} {row['fall_ps']:7.1f} {row['signed_pct']:+6.2f}%")
+        print(f"{design.wn1:5.2f} {design.wp1:5.2f} {design.wn2:5.2f} {design.wp2:5.2f} "
+              f"{entry['cin_ff']:7.3f} {entry['worst_pct']:7.2f}  " + "    ".join(cells))
+
+
+# Grids
+
+def steps(low, high, step):
+    count = int(round((high - low) / step))
+    return [round(low + step * number, 3) for number in range(count + 1)]
+
+
+def clamp(values, limits):
+    return sorted({value for value in values if limits[0] - 1e-9 <= value <= limits[1] + 1e-9})
+
+
+def coarse_grid():
+    return [Design(*values) for values in itertools.product(
+        steps(0.36, 0.48, 0.04), steps(0.70, 1.00, 0.10),
+        steps(0.40, 0.64, 0.04), steps(0.70, 1.00, 0.05))]
+
+
+def fine_grid(centers):
+    designs = set()
+    for center in centers:
+        for values in itertools.product(
+                clamp(steps(center.wn1 - 0.02, center.wn1 + 0.02, 0.01), NFET_RANGE),
+                clamp(steps(center.wp1 - 0.05, center.wp1 + 0.05, 0.05), PFET_RANGE),
+                clamp(steps(center.wn2 - 0.02, center.wn2 + 0.02, 0.01), NFET_RANGE),
+                clamp(steps(center.wp2 - 0.05, center.wp2 + 0.05, 0.05), PFET_RANGE)):
+            designs.add(Design(*values))
+    return sorted(designs)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="adslice_ckbuf_4 sizing sweep")
+    parser.add_argument("--top", type=int, default=12, help="rows of the ranking to print")
+    arguments = parser.parse_args()
+
+    # Coarse pass
+    coarse = rank(summarize(simulate("coarse", coarse_grid() + [Design(*KIT)])))
+    print("coarse grid")
+    print_ranking(coarse, arguments.top)
+
+    # Fine pass around the leaders
+    centers = [entry["design"] for entry in coarse[:4]]
+    fine = rank(summarize(simulate("fine", fine_grid(centers))))
+    print("\nfine grid")
+    print_ranking(fine, arguments.top)
+
+
+if __name__ == "__main__":
+    main()
