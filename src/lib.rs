@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 
 pub mod cells;
+pub mod characterise;
 pub mod devices;
 pub mod geometry;
 pub mod rules;

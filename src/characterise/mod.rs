@@ -1,0 +1,7 @@
+// ------------------------------------------------------------------
+// mod.rs    Characterisation of the extracted cells
+// ------------------------------------------------------------------
+
+pub mod liberty;
+pub mod model;
+pub mod verilog;
