@@ -1,0 +1,265 @@
+// ------------------------------------------------------------------
+// arcs.rs    Delay, slew, energy and capacitance tables
+// ------------------------------------------------------------------
+
+use super::deck::{self, Edge, Pulse};
+use super::model::*;
+use super::ngspice::{self, Job, Measures};
+use crate::{fail, Result};
+use std::fmt::Write;
+use std::path::Path;
+
+/// Input transitions of every table (ns), as the kit's.
+pub const TRANSITIONS: [f64; 7] = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
+
+/// Output loads (pF) of the kit's sky130_fd_sc_hd__clkbuf_4 and clkinv_2.
+pub const LOADS_CLKBUF_4: [f64; 7] = [0.0005, 0.00159012, 0.00505696, 0.0160823, 0.0511456, 0.162655, 0.517283];
+
+/// The point of the grid at which pin capacitance is taken.
+pub const MIDDLE: usize = 3;
+
+/// What is characterised for one combinational arc: an input drives an output through
+/// the given sense, with the other inputs held at fixed levels.
+#[derive(Clone, Debug)]
+pub struct ArcSpec {
+    pub input: String,
+    pub output: String,
+    pub sense: Sense,
+    pub side: Vec<(String, bool)>,
+}
+
+#[derive(Clone, Debug)]
+pub struct CombinationalSpec {
+    pub cell: String,
+    pub area: f64,
+    pub inputs: Vec<String>,
+    /// Output pins with their Liberty function
+    pub outputs: Vec<(String, String)>,
+    pub arcs: Vec<ArcSpec>,
+    pub loads: [f64; 7],
+}
+
+/// Port order of a subcircuit in a netlist.
+pub fn ports(netlist: &Path, cell: &str) -> Result<Vec<String>> {
+    let text = match std::fs::read_to_string(netlist) {
+        Ok(text) => text,
+        Err(_) => fail!("{}: no extracted netlist for {}", netlist.display(), cell),
+    };
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        if words.next().map(|word| word.eq_ignore_ascii_case(".subckt")) == Some(true) && words.next() == Some(cell) {
+            return Ok(words.map(|word| word.to_string()).collect());
+        }
+    }
+    fail!("{}: no subcircuit {}", netlist.display(), cell)
+}
+
+/// The output edge that an input edge gives through a sense.
+fn output_edge(input: Edge, sense: Sense) -> Result<Edge> {
+    match sense {
+        Sense::PositiveUnate => Ok(input),
+        Sense::NegativeUnate => Ok(input.opposite()),
+        Sense::NonUnate => fail!("a non-unate arc needs side states"),
+    }
+}
+
+/// Settling time for a point, long enough for the slowest output at the largest load.
+fn hold(ramp: f64, load_pf: f64) -> f64 {
+    1e-9 + 2.0 * ramp + 40e-9 * load_pf
+}
+
+fn point_name(kind: &str, edge: Edge, i: usize, j: usize) -> String {
+    format!("{}_{}_{}_{}", kind, edge.word(), i, j)
+}
+
+/// One ngspice job for an arc at a corner: every transition and load of the grid, each
+/// point a pulse whose first edge rises and whose second falls.
+pub fn arc_job(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, models: &Path, netlist: &Path, run_root: &Path) -> Result<Job> {
+    let order = ports(netlist, &spec.cell)?;
+    let label = format!("{}/{}/{}_to_{}", spec.cell, corner.name, arc.input, arc.output);
+    let vdd = corner.vdd;
+    let mut deck = deck::header(&format!("adslice characterise {}", label), models, netlist, corner);
+
+    // Device under test
+    let mut nodes = Vec::new();
+    for port in &order {
+        let node = match port.as_str() {
+            "VPWR" => "vpwr".to_string(),
+            "VPB" => "vpb".to_string(),
+            "VGND" => "vgnd".to_string(),
+            "VNB" => "vnb".to_string(),
+            name if name == arc.input => "in".to_string(),
+            name if name == arc.output => "out".to_string(),
+            name => match arc.side.iter().find(|(pin, _)| pin == name) {
+                Some((pin, _)) => format!("side_{}", pin),
+                None if spec.outputs.iter().any(|(pin, _)| pin == name) => format!("open_{}", name),
+                None => fail!("{}: port {} has no level", label, name),
+            },
+        };
+        nodes.push(node);
+    }
+    for (pin, level) in &arc.side {
+        writeln!(deck, "vside_{} side_{} 0 {}", pin, pin, if *level { vdd } else { 0.0 }).unwrap();
+    }
+    writeln!(deck, "vin in 0 pulse(0 {} 1n 10p 10p 1n 4n)", vdd).unwrap();
+    writeln!(deck, "xdut {} {}", nodes.join(" "), spec.cell).unwrap();
+    writeln!(deck, "cload out 0 1f").unwrap();
+    deck.push_str(".control\nset num_threads=1\n");
+
+    // Grid
+    let mut expected = Vec::new();
+    for (i, transition) in TRANSITIONS.iter().enumerate() {
+        for (j, load) in spec.loads.iter().enumerate() {
+            let ramp = deck::ramp(*transition);
+            let pulse = Pulse { start: 0.1e-9, ramp, hold: hold(ramp, *load) };
+            writeln!(deck, "* point {} {}", i, j).unwrap();
+            writeln!(deck, "alter cload = {:e}", load * 1e-12).unwrap();
+            writeln!(deck, "alter @vin[pulse] = {}", pulse.source(0.0, vdd)).unwrap();
+            deck.push_str(&deck::transient(&pulse));
+            for (input, from, to) in [(Edge::Rise, pulse.start, pulse.second_edge()), (Edge::Fall, pulse.second_edge(), pulse.stop())] {
+                let out = output_edge(input, arc.sense)?;
+                let names = ["delay", "slew", "power", "bulk", "input", "settled"].map(|kind| point_name(kind, out, i, j));
+                deck.push_str(&deck::measure_delay(&names[0], "in", input, "out", out, vdd, 1));
+                deck.push_str(&deck::measure_slew(&names[1], "out", out, vdd, 1));
+                deck.push_str(&deck::measure_charge(&names[2], "vpwr", from, to));
+                deck.push_str(&deck::measure_charge(&names[3], "vpb", from, to));
+                deck.push_str(&deck::measure_charge(&names[4], "vin", from, to));
+                deck.push_str(&deck::measure_current(&names[5], "vpwr", to - 10e-12));
+                expected.extend(names.iter().cloned());
+            }
+            deck.push_str("destroy all\n");
+        }
+    }
+    deck.push_str(".endc\n.end\n");
+    Ok(Job { label: label.clone(), folder: ngspice::folder(run_root, &label), deck, expected })
+}
+
+/// Tables of one arc from its measures.
+pub struct ArcTables {
+    pub timing: Timing,
+    pub power: InternalPower,
+    /// Input charge over swing at the middle of the grid, for a rising and a falling input (pF)
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    /// Settled supply power after the rising and the falling input (nW)
+    pub leakage_high: f64,
+    pub leakage_low: f64,
+}
+
+pub fn arc_tables(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, measures: &Measures) -> Result<ArcTables> {
+    let vdd = corner.vdd;
+    let get = |name: String| -> Result<f64> {
+        match measures.get(&name) {
+            Some(value) => Ok(*value),
+            None => fail!("{}/{}: no measure {}", spec.cell, corner.name, name),
+        }
+    };
+    let table = |kind: &str, edge: Edge, scale: f64| -> Result<Table> {
+        let mut values = Vec::new();
+        for i in 0..TRANSITIONS.len() {
+            let mut row = Vec::new();
+            for j in 0..spec.loads.len() {
+                row.push(get(point_name(kind, edge, i, j))? * scale);
+            }
+            values.push(row);
+        }
+        Ok(Table { index_1: TRANSITIONS.to_vec(), index_2: spec.loads.to_vec(), values })
+    };
+
+    // Internal energy: supply energy less settled leakage and the charge given to the load
+    let energy = |edge: Edge| -> Result<Table> {
+        let mut values = Vec::new();
+        for (i, transition) in TRANSITIONS.iter().enumerate() {
+            let mut row = Vec::new();
+            for (j, load) in spec.loads.iter().enumerate() {
+                let ramp = deck::ramp(*transition);
+                let window = ramp + hold(ramp, *load);
+                let supply = -vdd * (get(point_name("power", edge, i, j))? + get(point_name("bulk", edge, i, j))?);
+                let leakage = -vdd * get(point_name("settled", edge, i, j))? * window;
+                let load_energy = if edge == Edge::Rise { load * 1e-12 * vdd * vdd } else { 0.0 };
+                row.push((supply - leakage - load_energy) * 1e12);
+            }
+            values.push(row);
+        }
+        Ok(Table { index_1: TRANSITIONS.to_vec(), index_2: spec.loads.to_vec(), values })
+    };
+
+    let rise_out = output_edge(Edge::Rise, arc.sense)?;
+    let fall_out = output_edge(Edge::Fall, arc.sense)?;
+    let timing = Timing {
+        related_pin: arc.input.clone(),
+        timing_type: TimingType::Combinational,
+        sense: Some(arc.sense),
+        when: None,
+        cell_rise: Some(table("delay", Edge::Rise, 1e9)?),
+        cell_fall: Some(table("delay", Edge::Fall, 1e9)?),
+        rise_transition: Some(table("slew", Edge::Rise, 1e9)?),
+        fall_transition: Some(table("slew", Edge::Fall, 1e9)?),
+        rise_constraint: None,
+        fall_constraint: None,
+    };
+    let power = InternalPower { related_pin: Some(arc.input.clone()), rise_power: energy(Edge::Rise)?, fall_power: energy(Edge::Fall)? };
+    let capacitance = |edge: Edge| -> Result<f64> { Ok((get(point_name("input", edge, MIDDLE, MIDDLE))? / vdd * 1e12).abs()) };
+    let leakage = |edge: Edge| -> Result<f64> { Ok(-vdd * get(point_name("settled", edge, 0, 0))? * 1e9) };
+    Ok(ArcTables {
+        timing,
+        power,
+        rise_capacitance: capacitance(rise_out)?,
+        fall_capacitance: capacitance(fall_out)?,
+        leakage_high: leakage(rise_out)?,
+        leakage_low: leakage(fall_out)?,
+    })
+}
+
+/// Pins, timing, power and leakage of a combinational cell from the tables of its arcs.
+pub fn cell_data(spec: &CombinationalSpec, results: &[(ArcSpec, ArcTables)]) -> Result<CellData> {
+    let mut pins = Vec::new();
+    for input in &spec.inputs {
+        let own: Vec<&ArcTables> = results.iter().filter(|(arc, _)| &arc.input == input).map(|(_, tables)| tables).collect();
+        if own.is_empty() {
+            fail!("{}: input {} drives no characterised arc", spec.cell, input);
+        }
+        let rise = own.iter().map(|tables| tables.rise_capacitance).fold(f64::MIN, f64::max);
+        let fall = own.iter().map(|tables| tables.fall_capacitance).fold(f64::MIN, f64::max);
+        pins.push(PinData {
+            name: input.clone(),
+            direction: PinDirection::Input,
+            clock: false,
+            capacitance: Some((rise + fall) / 2.0),
+            rise_capacitance: Some(rise),
+            fall_capacitance: Some(fall),
+            function: None,
+            max_capacitance: None,
+            timing: Vec::new(),
+            power: Vec::new(),
+        });
+    }
+    for (output, function) in &spec.outputs {
+        let own: Vec<&(ArcSpec, ArcTables)> = results.iter().filter(|(arc, _)| &arc.output == output).collect();
+        if own.is_empty() {
+            fail!("{}: output {} has no characterised arc", spec.cell, output);
+        }
+        pins.push(PinData {
+            name: output.clone(),
+            direction: PinDirection::Output,
+            clock: false,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            function: Some(function.clone()),
+            max_capacitance: Some(spec.loads[spec.loads.len() - 1]),
+            timing: own.iter().map(|(_, tables)| tables.timing.clone()).collect(),
+            power: own.iter().map(|(_, tables)| tables.power.clone()).collect(),
+        });
+    }
+
+    // Leakage of a single-input cell in both states
+    let leakage = match (spec.inputs.as_slice(), results) {
+        ([input], [(_, tables), ..]) => vec![
+            Leakage { when: input.clone(), value: tables.leakage_high },
+            Leakage { when: format!("!{}", input), value: tables.leakage_low },
+        ],
+        _ => fail!("{}: leakage states of a cell with {} inputs are not characterised yet", spec.cell, spec.inputs.len()),
+    };
+    Ok(CellData { name: spec.cell.clone(), area: spec.area, pins, leakage, register: None })
+}
