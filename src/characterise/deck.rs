@@ -38,9 +38,16 @@ impl Edge {
     }
 }
 
+/// A voltage written with at most six decimals and no trailing zeros.
+pub fn volts(value: f64) -> String {
+    let text = format!("{:.6}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text == "-0" { "0".to_string() } else { text.to_string() }
+}
+
 /// 50% to 50% delay from an edge of one node to an edge of another.
 pub fn measure_delay(name: &str, from: &str, from_edge: Edge, to: &str, to_edge: Edge, vdd: f64, count: usize) -> String {
-    let level = vdd * DELAY_THRESHOLD;
+    let level = volts(vdd * DELAY_THRESHOLD);
     format!(
         "meas tran {} trig v({}) val={} {}={} targ v({}) val={} {}={}\n",
         name, from, level, from_edge.word(), count, to, level, to_edge.word(), count
@@ -55,7 +62,7 @@ pub fn measure_slew(name: &str, node: &str, edge: Edge, vdd: f64, count: usize) 
     };
     format!(
         "meas tran {} trig v({}) val={} {}={} targ v({}) val={} {}={}\n",
-        name, node, vdd * first, edge.word(), count, node, vdd * second, edge.word(), count
+        name, node, volts(vdd * first), edge.word(), count, node, volts(vdd * second), edge.word(), count
     )
 }
 

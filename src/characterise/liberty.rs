@@ -1082,7 +1082,7 @@ pub(crate) mod tests {
         let mut clock = input("CLK");
         clock.clock = true;
         let mut data = input("D");
-        data.timing = vec![constraint("CLK", TimingType::SetupRising, 0.05), constraint("CLK", TimingType::HoldRising, -0.1)];
+        data.timing = vec![constraint("CLK", TimingType::SetupRising, 0.05), constraint("CLK", TimingType::HoldRising, -0.05)];
         let q = output("Q", "IQ", "CLK", vec![delay("CLK", TimingType::RisingEdge, Sense::NonUnate)]);
         CellData {
             name: "adslice_test_dff".to_string(),
