@@ -8,9 +8,9 @@ CONFIG  := signoff/adslice.toml
 ADSLICE := target/release/adslice
 CELLS   := adslice_ckbuf_4
 
-.PHONY: all crate layout extract views test clean
+.PHONY: all crate layout extract characterise views test clean
 
-all: layout
+all: characterise
 
 crate:
 	$(CARGO) build --release --locked
@@ -30,11 +30,20 @@ extract: layout
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
 # ------------------------------------------------------------------
+# Liberty and Verilog from batched ngspice runs
+# ------------------------------------------------------------------
+
+characterise: extract
+	$(ADSLICE) characterise --extracted build/extracted --out build
+
+# ------------------------------------------------------------------
 # Refresh the committed views from a build
 # ------------------------------------------------------------------
 
-views: layout
+views: characterise
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -1,8 +1,12 @@
 // ------------------------------------------------------------------
-// adslice_ckbuf_4.v    Balanced clock buffer, behavioural model
+// adslice_ckbuf_4.v    Behavioural model with timing at tt_025C_1v80
 // ------------------------------------------------------------------
+// This file is generated from the Liberty library adslice__tt_025C_1v80
+// by adslice characterise (make characterise) and is not to be edited.
 
 `timescale 1ns / 1ps
+
+`celldefine
 
 module adslice_ckbuf_4 (
     input  A,
@@ -16,6 +20,13 @@ module adslice_ckbuf_4 (
 `endif
 );
 
-    buf (X, A);
+    // Outputs
+    assign X = A;
+
+    // Timing at tt_025C_1v80
+    specify
+        (A => X) = (0.170, 0.175);
+    endspecify
 
 endmodule
+`endcelldefine

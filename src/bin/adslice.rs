@@ -3,12 +3,37 @@
 // ------------------------------------------------------------------
 
 use adslice::cells;
+use adslice::characterise::{self, corners, liberty, ngspice, verilog};
 use adslice::geometry::Library;
 use adslice::writers::{gds, lef, mag};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: adslice build [--out DIR]";
+const USAGE: &str = "usage: adslice build [--out DIR]
+       adslice characterise [--extracted DIR] [--out DIR]
+       adslice bench clock_balance";
+
+// Written into the header of every generated Liberty and Verilog file
+const COMMAND: &str = "adslice characterise (make characterise)";
+
+fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
+    let pdk_root = match std::env::var_os("PDK_ROOT") {
+        Some(path) => PathBuf::from(path),
+        None => return Err(adslice::Error("PDK_ROOT is not set".into())),
+    };
+    let workers = ngspice::workers()?;
+    let libraries = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+    for library in &libraries {
+        liberty::write(library, COMMAND, &out.join("lib").join(format!("adslice__{}.lib", library.corner.name)))?;
+    }
+
+    // Verilog delays come from the typical corner
+    let typical = &libraries[0];
+    for cell in &typical.cells {
+        verilog::write(cell, typical, COMMAND, &out.join("verilog").join(format!("{}.v", cell.name)))?;
+    }
+    Ok(())
+}
 
 fn build(out: PathBuf) -> adslice::Result<()> {
     let cells = cells::library()?;
@@ -21,6 +46,23 @@ fn build(out: PathBuf) -> adslice::Result<()> {
         lef::write(&[cell], Some("unithd"), &out.join("lef").join(format!("{}.lef", cell.name)))?;
         mag::write(cell, &out.join("mag").join(format!("{}.mag", cell.name)))?;
     }
+    Ok(())
+}
+
+/// The clock_balance bench as sign-off runs it: once for each corner, on its netlist.
+fn clock_balance() -> adslice::Result<()> {
+    let variable = |name: &str| -> adslice::Result<String> {
+        std::env::var(name).map_err(|_| adslice::Error(format!("{} is not set; sign-off runs this bench", name)))
+    };
+    let header = PathBuf::from(variable("SIGNOFF_HEADER")?);
+    let netlist = PathBuf::from(variable("SIGNOFF_NETLIST")?);
+    let dir = PathBuf::from(variable("SIGNOFF_DIR")?);
+    let vdd: f64 = variable("SIGNOFF_VDD")?.parse().map_err(|_| adslice::Error("SIGNOFF_VDD is not a number".into()))?;
+    let load = characterise::arcs::LOADS_CLKBUF_4[characterise::arcs::MIDDLE];
+    let (rise, fall) = characterise::bench::balance_delays("adslice_ckbuf_4", "A", "X", false, load, &header, &netlist, vdd, &dir)?;
+    println!("ckbuf_rise_ps = {:.3}", rise * 1e12);
+    println!("ckbuf_fall_ps = {:.3}", fall * 1e12);
+    println!("ckbuf_skew_pct = {:.4}", characterise::bench::skew_pct(rise, fall)?);
     Ok(())
 }
 
@@ -37,6 +79,29 @@ fn main() -> ExitCode {
                 }
             };
             build(out)
+        }
+        Some("bench") => match args.get(1).map(String::as_str) {
+            Some("clock_balance") => clock_balance(),
+            _ => {
+                eprintln!("{}", USAGE);
+                return ExitCode::from(2);
+            }
+        },
+        Some("characterise") => {
+            let mut extracted = PathBuf::from("build/extracted");
+            let mut out = PathBuf::from("build");
+            let mut rest = args[1..].iter();
+            while let Some(flag) = rest.next() {
+                match (flag.as_str(), rest.next()) {
+                    ("--extracted", Some(dir)) => extracted = PathBuf::from(dir),
+                    ("--out", Some(dir)) => out = PathBuf::from(dir),
+                    _ => {
+                        eprintln!("{}", USAGE);
+                        return ExitCode::from(2);
+                    }
+                }
+            }
+            characterise(extracted, out)
         }
         _ => {
             eprintln!("{}", USAGE);

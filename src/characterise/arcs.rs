@@ -130,6 +130,21 @@ pub fn arc_job(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, models:
             deck.push_str("destroy all\n");
         }
     }
+
+    // Leakage from an operating point in each input state, over every source
+    for (state, level) in [("high", vdd), ("low", 0.0)] {
+        let held = Pulse { start: 0.1e-9, ramp: 1e-12, hold: 1e-9 };
+        writeln!(deck, "alter @vin[pulse] = {}", held.source(level, level)).unwrap();
+        deck.push_str("op\n");
+        let mut sum = format!("{} * i(vpwr) + {} * i(vpb) + {} * i(vin)", vdd, vdd, level);
+        for (pin, side) in &arc.side {
+            write!(sum, " + {} * i(vside_{})", if *side { vdd } else { 0.0 }, pin).unwrap();
+        }
+        let name = format!("leakage_{}", state);
+        writeln!(deck, "let {} = -({})\nprint {}", name, sum, name).unwrap();
+        expected.push(name);
+        deck.push_str("destroy all\n");
+    }
     deck.push_str(".endc\n.end\n");
     Ok(Job { label: label.clone(), folder: ngspice::folder(run_root, &label), deck, expected })
 }
@@ -141,7 +156,7 @@ pub struct ArcTables {
     /// Input charge over swing at the middle of the grid, for a rising and a falling input (pF)
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
-    /// Settled supply power after the rising and the falling input (nW)
+    /// Leakage over every source with the input high and low (nW)
     pub leakage_high: f64,
     pub leakage_low: f64,
 }
@@ -200,14 +215,14 @@ pub fn arc_tables(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, meas
     };
     let power = InternalPower { related_pin: Some(arc.input.clone()), rise_power: energy(Edge::Rise)?, fall_power: energy(Edge::Fall)? };
     let capacitance = |edge: Edge| -> Result<f64> { Ok((get(point_name("input", edge, MIDDLE, MIDDLE))? / vdd * 1e12).abs()) };
-    let leakage = |edge: Edge| -> Result<f64> { Ok(-vdd * get(point_name("settled", edge, 0, 0))? * 1e9) };
+    let leakage = |state: &str| -> Result<f64> { Ok(get(format!("leakage_{}", state))? * 1e9) };
     Ok(ArcTables {
         timing,
         power,
         rise_capacitance: capacitance(rise_out)?,
         fall_capacitance: capacitance(fall_out)?,
-        leakage_high: leakage(rise_out)?,
-        leakage_low: leakage(fall_out)?,
+        leakage_high: leakage("high")?,
+        leakage_low: leakage("low")?,
     })
 }
 

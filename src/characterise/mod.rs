@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 
 pub mod arcs;
+pub mod bench;
 pub mod corners;
 pub mod deck;
 pub mod guard;
@@ -36,6 +37,13 @@ pub fn specs() -> Result<Vec<CombinationalSpec>> {
 pub fn characterise(pdk_root: &Path, extracted: &Path, run_root: &Path, corner_names: &[&str], workers: usize) -> Result<Vec<LibraryData>> {
     let models = corners::models(pdk_root, "sky130A")?;
     let specs = specs()?;
+
+    // Decks run in their own folders, so every path they name is absolute
+    let extracted = match extracted.canonicalize() {
+        Ok(path) => path,
+        Err(_) => crate::fail!("{}: no folder of extracted netlists", extracted.display()),
+    };
+    let extracted = extracted.as_path();
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     for name in corner_names {
