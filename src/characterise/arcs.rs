@@ -37,6 +37,22 @@ pub struct CombinationalSpec {
     pub outputs: Vec<(String, String)>,
     pub arcs: Vec<ArcSpec>,
     pub loads: [f64; 7],
+    /// The largest load (pF) at which the cell is specified; the tables end there
+    pub max_capacitance: f64,
+}
+
+/// Refuses a load grid that reaches beyond the cell's max_capacitance or does not increase.
+pub fn check_loads(spec: &CombinationalSpec) -> Result<()> {
+    for pair in spec.loads.windows(2) {
+        if !(pair[0] < pair[1]) {
+            fail!("{}: loads must increase, not {} then {} pF", spec.cell, pair[0], pair[1]);
+        }
+    }
+    let largest = spec.loads[spec.loads.len() - 1];
+    if largest > spec.max_capacitance {
+        fail!("{}: load {} pF lies above max_capacitance {} pF", spec.cell, largest, spec.max_capacitance);
+    }
+    Ok(())
 }
 
 /// Port order of a subcircuit in a netlist.
@@ -75,6 +91,7 @@ fn point_name(kind: &str, edge: Edge, i: usize, j: usize) -> String {
 /// One ngspice job for an arc at a corner: every transition and load of the grid, each
 /// point a pulse whose first edge rises and whose second falls.
 pub fn arc_job(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, models: &Path, netlist: &Path, run_root: &Path) -> Result<Job> {
+    check_loads(spec)?;
     let order = ports(netlist, &spec.cell)?;
     let label = format!("{}/{}/{}_to_{}", spec.cell, corner.name, arc.input, arc.output);
     let vdd = corner.vdd;
@@ -150,6 +167,7 @@ pub fn arc_job(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, models:
 }
 
 /// Tables of one arc from its measures.
+#[derive(Clone)]
 pub struct ArcTables {
     pub timing: Timing,
     pub power: InternalPower,
@@ -262,7 +280,7 @@ pub fn cell_data(spec: &CombinationalSpec, results: &[(ArcSpec, ArcTables)]) -> 
             rise_capacitance: None,
             fall_capacitance: None,
             function: Some(function.clone()),
-            max_capacitance: Some(spec.loads[spec.loads.len() - 1]),
+            max_capacitance: Some(spec.max_capacitance),
             timing: own.iter().map(|(_, tables)| tables.timing.clone()).collect(),
             power: own.iter().map(|(_, tables)| tables.power.clone()).collect(),
         });
@@ -277,4 +295,84 @@ pub fn cell_data(spec: &CombinationalSpec, results: &[(ArcSpec, ArcTables)]) -> 
         _ => fail!("{}: leakage states of a cell with {} inputs are not characterised yet", spec.cell, spec.inputs.len()),
     };
     Ok(CellData { name: spec.cell.clone(), area: spec.area, pins, leakage, register: None })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn spec() -> CombinationalSpec {
+        CombinationalSpec {
+            cell: "cell".into(),
+            area: 1.0,
+            inputs: vec!["A".into(), "B".into()],
+            outputs: vec![("Y".into(), "!(A&B)".into())],
+            arcs: Vec::new(),
+            loads: LOADS_CLKBUF_4,
+            max_capacitance: LOADS_CLKBUF_4[6],
+        }
+    }
+
+    fn tables(input: &str, rise: f64, fall: f64) -> (ArcSpec, ArcTables) {
+        let flat = Table { index_1: vec![1.0], index_2: vec![1.0], values: vec![vec![1.0]] };
+        let timing = Timing {
+            related_pin: input.into(),
+            timing_type: TimingType::Combinational,
+            sense: Some(Sense::NegativeUnate),
+            when: None,
+            cell_rise: Some(flat.clone()),
+            cell_fall: Some(flat.clone()),
+            rise_transition: Some(flat.clone()),
+            fall_transition: Some(flat.clone()),
+            rise_constraint: None,
+            fall_constraint: None,
+        };
+        let power = InternalPower { related_pin: Some(input.into()), rise_power: flat.clone(), fall_power: flat };
+        let arc = ArcSpec { input: input.into(), output: "Y".into(), sense: Sense::NegativeUnate, side: Vec::new() };
+        (arc, ArcTables { timing, power, rise_capacitance: rise, fall_capacitance: fall, leakage_high: 1.0, leakage_low: 2.0 })
+    }
+
+    #[test]
+    fn load_above_max_capacitance_is_refused() {
+        let mut spec = spec();
+        assert!(check_loads(&spec).is_ok());
+        spec.max_capacitance = LOADS_CLKBUF_4[6] * 0.99;
+        let err = check_loads(&spec).unwrap_err();
+        assert!(err.0.contains("above max_capacitance"), "{}", err);
+    }
+
+    #[test]
+    fn loads_must_increase() {
+        let mut spec = spec();
+        spec.loads.swap(2, 3);
+        assert!(check_loads(&spec).is_err());
+    }
+
+    #[test]
+    fn pin_capacitance_takes_the_largest_arc_in_either_order() {
+        let mut spec = spec();
+        spec.inputs = vec!["A".into()];
+        let first = vec![tables("A", 0.002, 0.003), tables("A", 0.004, 0.001)];
+        let mut second = first.clone();
+        second.reverse();
+        for results in [first, second] {
+            let data = cell_data(&spec, &results).unwrap();
+            let pin = &data.pins[0];
+            assert_eq!(pin.rise_capacitance, Some(0.004));
+            assert_eq!(pin.fall_capacitance, Some(0.003));
+        }
+    }
+
+    #[test]
+    fn input_without_an_arc_fails() {
+        let spec = spec();
+        let err = cell_data(&spec, &[tables("A", 0.002, 0.003)]).unwrap_err();
+        assert!(err.0.contains("input B drives no characterised arc"), "{}", err);
+    }
+
+    #[test]
+    fn missing_netlist_fails() {
+        let err = ports(Path::new("build/none/nocell.spice"), "nocell").unwrap_err();
+        assert!(err.0.contains("no extracted netlist"), "{}", err);
+    }
 }

@@ -284,7 +284,8 @@ pub(crate) fn expression_of(text: &str, known: &BTreeSet<String>, what: &str) ->
     if text.contains('"') {
         fail!("{}: \"{}\" holds a double quote", what, text);
     }
-    let expression = parse_function(text).map_err(|message| Error(format!("{}: \"{}\" cannot be read, {}", what, text, message)))?;
+    let expression =
+        parse_function(text).map_err(|message| Error(format!("{}: \"{}\" cannot be read, {}", what, text, message)))?;
     let mut names = BTreeSet::new();
     expression.names(&mut names);
     for name in names {
@@ -301,7 +302,8 @@ pub(crate) fn expression_of(text: &str, known: &BTreeSet<String>, what: &str) ->
 
 pub(crate) fn is_identifier(name: &str) -> bool {
     let mut chars = name.chars();
-    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic() || c == '_') && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
 fn check_index(index: &[f64], what: &str) -> Result<()> {
@@ -327,13 +329,10 @@ fn check_table(table: &Table, what: &str) -> Result<()> {
     let rows = table.index_1.len();
     let columns = table.index_2.len();
     let shape: Vec<usize> = table.values.iter().map(Vec::len).collect();
-    let fits = if columns == 0 {
-        shape == vec![rows] || shape == vec![1; rows]
-    } else {
-        shape == vec![columns; rows]
-    };
+    let fits = if columns == 0 { shape == vec![rows] || shape == vec![1; rows] } else { shape == vec![columns; rows] };
     if !fits {
-        let wanted = if columns == 0 { format!("{} values", rows) } else { format!("{} rows of {} values", rows, columns) };
+        let wanted =
+            if columns == 0 { format!("{} values", rows) } else { format!("{} rows of {} values", rows, columns) };
         fail!("{}: values have rows of {:?} entries, and the indexes want {}", what, shape, wanted);
     }
 
@@ -381,7 +380,14 @@ pub(crate) fn signals(cell: &CellData) -> BTreeSet<String> {
 }
 
 fn check_timing(cell: &CellData, pin: &PinData, timing: &Timing, n: usize, known: &BTreeSet<String>) -> Result<()> {
-    let what = format!("cell {} pin {} timing {} ({} from {})", cell.name, pin.name, n, timing_type_name(timing.timing_type), timing.related_pin);
+    let what = format!(
+        "cell {} pin {} timing {} ({} from {})",
+        cell.name,
+        pin.name,
+        n,
+        timing_type_name(timing.timing_type),
+        timing.related_pin
+    );
 
     // Related pin
     match cell.pins.iter().find(|other| other.name == timing.related_pin) {
@@ -633,7 +639,10 @@ fn templates(library: &LibraryData) -> BTreeMap<String, (Kind, usize, usize)> {
     };
     for pin in library.cells.iter().flat_map(|cell| &cell.pins) {
         for timing in &pin.timing {
-            for table in [&timing.cell_rise, &timing.rise_transition, &timing.cell_fall, &timing.fall_transition].into_iter().flatten() {
+            for table in [&timing.cell_rise, &timing.rise_transition, &timing.cell_fall, &timing.fall_transition]
+                .into_iter()
+                .flatten()
+            {
                 add(Kind::Delay, table);
             }
             for table in [&timing.rise_constraint, &timing.fall_constraint].into_iter().flatten() {
@@ -659,6 +668,10 @@ struct Text {
 
 impl Text {
     fn line(&mut self, line: &str) {
+        if line.is_empty() {
+            self.text.push('\n');
+            return;
+        }
         for _ in 0..self.depth {
             self.text.push_str("    ");
         }
@@ -1082,7 +1095,8 @@ pub(crate) mod tests {
         let mut clock = input("CLK");
         clock.clock = true;
         let mut data = input("D");
-        data.timing = vec![constraint("CLK", TimingType::SetupRising, 0.05), constraint("CLK", TimingType::HoldRising, -0.05)];
+        data.timing =
+            vec![constraint("CLK", TimingType::SetupRising, 0.05), constraint("CLK", TimingType::HoldRising, -0.05)];
         let q = output("Q", "IQ", "CLK", vec![delay("CLK", TimingType::RisingEdge, Sense::NonUnate)]);
         CellData {
             name: "adslice_test_dff".to_string(),
@@ -1136,7 +1150,7 @@ pub(crate) mod tests {
 
     #[test]
     fn numbers_are_exact_to_a_ten_thousandth() {
-        for value in [0.000123456789, 0.5000049, 3.14159265, 1.0e-9, 98765.4321, -0.0723] {
+        for value in [0.000123456789, 0.5000049, 2.4681357, 1.0e-9, 98765.4321, -0.0723] {
             let written: f64 = number(value).parse().unwrap();
             assert!(((written - value) / value).abs() < 1e-4, "{} became {}", value, written);
         }
@@ -1175,7 +1189,9 @@ pub(crate) mod tests {
         ] {
             assert_eq!(text.matches(template).count(), 1, "{}", template);
         }
-        assert!(text.contains("variable_1 : \"constrained_pin_transition\";\n        variable_2 : \"related_pin_transition\";"));
+        assert!(text.contains(
+            "variable_1 : \"constrained_pin_transition\";\n        variable_2 : \"related_pin_transition\";"
+        ));
         assert!(text.contains("index_1(\"1, 2, 3, 4, 5, 6, 7\");"));
         assert!(text.contains("cell_rise (\"delay_template_7x7\") {"));
         assert!(text.contains("rise_constraint (\"constraint_template_3x3\") {"));
@@ -1185,7 +1201,19 @@ pub(crate) mod tests {
     fn cell_layout() {
         let text = render(&library(vec![flop()]), "adslice characterise").unwrap();
         let cell = &text[text.find("cell (\"adslice_test_dff\")").unwrap()..];
-        let order = ["area : 20.01920;", "cell_leakage_power : 0.01000000;", "leakage_power () {", "ff (\"IQ\", \"IQN\") {", "pg_pin (\"VPWR\")", "pg_pin (\"VGND\")", "pg_pin (\"VPB\")", "pg_pin (\"VNB\")", "pin (\"CLK\")", "pin (\"D\")", "pin (\"Q\")"];
+        let order = [
+            "area : 20.01920;",
+            "cell_leakage_power : 0.01000000;",
+            "leakage_power () {",
+            "ff (\"IQ\", \"IQN\") {",
+            "pg_pin (\"VPWR\")",
+            "pg_pin (\"VGND\")",
+            "pg_pin (\"VPB\")",
+            "pg_pin (\"VNB\")",
+            "pin (\"CLK\")",
+            "pin (\"D\")",
+            "pin (\"Q\")",
+        ];
         let mut from = 0;
         for item in order {
             let at = cell[from..].find(item).unwrap_or_else(|| panic!("{} missing or out of order", item));
@@ -1224,7 +1252,8 @@ pub(crate) mod tests {
             .skip_while(|line| !line.trim_start().starts_with("values("))
             .take(7)
             .collect();
-        let commas: Vec<Vec<usize>> = rows.iter().map(|row| row.match_indices(',').map(|(at, _)| at).take(6).collect()).collect();
+        let commas: Vec<Vec<usize>> =
+            rows.iter().map(|row| row.match_indices(',').map(|(at, _)| at).take(6).collect()).collect();
         assert!(commas.windows(2).all(|pair| pair[0] == pair[1]), "{:#?}", rows);
         assert!(rows[0].trim_start().starts_with("values(\"  0.1000000,"), "{}", rows[0]);
         assert!(rows[6].ends_with(", 0.001000000\");"), "{}", rows[6]);
@@ -1233,8 +1262,12 @@ pub(crate) mod tests {
     #[test]
     fn one_dimensional_tables_take_either_layout() {
         let text = render(&library(vec![nand()]), "adslice characterise").unwrap();
-        assert!(text.contains("values(\"0.001000000, 0.001000000, 0.001000000, 0.001000000, 0.001000000, 0.001000000, 0.001000000\");"));
-        assert!(text.contains("values(\"0.002000000, 0.002000000, 0.002000000, 0.002000000, 0.002000000, 0.002000000, 0.002000000\");"));
+        assert!(text.contains(
+            "values(\"0.001000000, 0.001000000, 0.001000000, 0.001000000, 0.001000000, 0.001000000, 0.001000000\");"
+        ));
+        assert!(text.contains(
+            "values(\"0.002000000, 0.002000000, 0.002000000, 0.002000000, 0.002000000, 0.002000000, 0.002000000\");"
+        ));
     }
 
     #[test]
@@ -1277,7 +1310,11 @@ pub(crate) mod tests {
         let mut cell = nand();
         cell.pins[2].timing[1].cell_fall.as_mut().unwrap().values[4].pop();
         let message = error(&library(vec![cell]));
-        assert!(message.contains("cell adslice_test_nand2 pin Y timing 1 (combinational from B) cell_fall"), "{}", message);
+        assert!(
+            message.contains("cell adslice_test_nand2 pin Y timing 1 (combinational from B) cell_fall"),
+            "{}",
+            message
+        );
         assert!(message.contains("7 rows of 7 values"), "{}", message);
     }
 

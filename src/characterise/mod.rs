@@ -29,14 +29,19 @@ pub fn specs() -> Result<Vec<CombinationalSpec>> {
         outputs: vec![("X".into(), "A".into())],
         arcs: vec![ArcSpec { input: "A".into(), output: "X".into(), sense: Sense::PositiveUnate, side: Vec::new() }],
         loads: arcs::LOADS_CLKBUF_4,
+        max_capacitance: arcs::LOADS_CLKBUF_4[6],
     }])
 }
 
 /// Characterises every cell at every named corner on the netlists in `extracted`,
 /// running ngspice in folders under `run_root`.
 pub fn characterise(pdk_root: &Path, extracted: &Path, run_root: &Path, corner_names: &[&str], workers: usize) -> Result<Vec<LibraryData>> {
+    characterise_specs(&specs()?, pdk_root, extracted, run_root, corner_names, workers)
+}
+
+/// Characterises the given cells, whose netlists are CELL.spice in `extracted`.
+pub fn characterise_specs(specs: &[CombinationalSpec], pdk_root: &Path, extracted: &Path, run_root: &Path, corner_names: &[&str], workers: usize) -> Result<Vec<LibraryData>> {
     let models = corners::models(pdk_root, "sky130A")?;
-    let specs = specs()?;
 
     // Decks run in their own folders, so every path they name is absolute
     let extracted = match extracted.canonicalize() {

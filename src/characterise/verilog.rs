@@ -2,8 +2,10 @@
 // verilog.rs    Verilog models with specify blocks from Liberty
 // ------------------------------------------------------------------
 
-use super::liberty::{self, check_cell, check_command, expression_of, middle, range, signals, Expression};
-use super::model::{CellData, LibraryData, PinData, PinDirection, Table, Timing, TimingType};
+use super::liberty::{
+    self, check_cell, check_command, expression_of, middle, parse_function, range, signals, Expression,
+};
+use super::model::{CellData, LibraryData, PinData, PinDirection, Register, Table, Timing, TimingType};
 use crate::{fail, Error, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -75,7 +77,7 @@ fn within(value: f64, table: &Table) -> String {
 }
 
 /// A limit that Verilog requires to be zero or more, or None when the table lies wholly below zero.
-fn positive(value: f64, table: &Table) -> Option<String> {
+fn non_negative(value: f64, table: &Table) -> Option<String> {
     if value >= 0.0 {
         Some(within(value, table))
     } else if range(table).1 >= 0.0 {
@@ -87,7 +89,7 @@ fn positive(value: f64, table: &Table) -> Option<String> {
 
 /// A path delay from the middle of a delay table.
 fn path_delay(table: &Table, what: &str) -> Result<String> {
-    match positive(middle(table), table) {
+    match non_negative(middle(table), table) {
         Some(text) => Ok(text),
         None => fail!("{}: the table lies below zero, which no path delay can take", what),
     }
@@ -118,16 +120,17 @@ struct Pair<'a> {
 fn pair_checks(recovery: bool, data: &str, reference: &str, pair: &Pair) -> Vec<String> {
     let first = pair.first.map(|table| (middle(table), table));
     let second = pair.second.map(|table| (middle(table), table));
-    let representable = [first, second].iter().flatten().all(|&(value, table)| positive(value, table).is_some());
-    let (single_first, single_second, combined) = if recovery { ("$recovery", "$removal", "$recrem") } else { ("$setup", "$hold", "$setuphold") };
+    let representable = [first, second].iter().flatten().all(|&(value, table)| non_negative(value, table).is_some());
+    let (single_first, single_second, combined) =
+        if recovery { ("$recovery", "$removal", "$recrem") } else { ("$setup", "$hold", "$setuphold") };
     let mut lines = Vec::new();
     if representable {
         if let Some((value, table)) = first {
-            let limit = positive(value, table).unwrap_or_default();
+            let limit = non_negative(value, table).unwrap_or_default();
             lines.push(format!("{}({}, {}, {});", single_first, data, reference, limit));
         }
         if let Some((value, table)) = second {
-            let limit = positive(value, table).unwrap_or_default();
+            let limit = non_negative(value, table).unwrap_or_default();
             if recovery {
                 lines.push(format!("{}({}, {}, {});", single_second, data, reference, limit));
             } else {
@@ -136,7 +139,9 @@ fn pair_checks(recovery: bool, data: &str, reference: &str, pair: &Pair) -> Vec<
         }
     } else {
         // A missing partner check is written as a zero limit
-        let text = |slot: Option<(f64, &Table)>| slot.map(|(value, table)| within(value, table)).unwrap_or_else(|| "0.000".to_string());
+        let text = |slot: Option<(f64, &Table)>| {
+            slot.map(|(value, table)| within(value, table)).unwrap_or_else(|| "0.000".to_string())
+        };
         if recovery {
             lines.push(format!("{}({}, {}, {}, {});", combined, data, reference, text(first), text(second)));
         } else {
@@ -253,6 +258,16 @@ fn conditions(cell: &CellData) -> Result<Vec<Condition>> {
     Ok(found)
 }
 
+/// Whether an output gives the register's inverted state, whose edge path takes -: polarity.
+fn inverted(pin: &PinData, register: &Register) -> bool {
+    let Some(Ok(function)) = pin.function.as_deref().map(parse_function) else { return false };
+    match function {
+        Expression::Name(name) => name == register.state_inverted,
+        Expression::Not(inner) => *inner == Expression::Name(register.state.clone()),
+        _ => false,
+    }
+}
+
 fn paths(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
     let known = signals(cell);
     for pin in cell.pins.iter().filter(|pin| pin.direction == PinDirection::Output) {
@@ -268,8 +283,20 @@ fn paths(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
                     let edge = if timing.timing_type == TimingType::RisingEdge { "posedge" } else { "negedge" };
                     match &cell.register {
                         Some(register) => {
-                            let data = expression_of(&register.next_state, &known, &format!("cell {} ff next_state", cell.name))?;
-                            format!("({} {} => ({} +: {}))", edge, timing.related_pin, pin.name, operand(&data, None))
+                            let data = expression_of(
+                                &register.next_state,
+                                &known,
+                                &format!("cell {} ff next_state", cell.name),
+                            )?;
+                            let polarity = if inverted(pin, register) { "-:" } else { "+:" };
+                            format!(
+                                "({} {} => ({} {} {}))",
+                                edge,
+                                timing.related_pin,
+                                pin.name,
+                                polarity,
+                                operand(&data, None)
+                            )
                         }
                         None => format!("({} {} => ({} : {}))", edge, timing.related_pin, pin.name, timing.related_pin),
                     }
@@ -299,21 +326,33 @@ fn checks(out: &mut Vec<String>, cell: &CellData, conditions: &[Condition]) -> R
                 let Some(table) = table else { continue };
                 match timing.timing_type {
                     TimingType::MinPulseWidth => {
-                        let Some(limit) = positive(middle(table), table) else {
+                        let Some(limit) = non_negative(middle(table), table) else {
                             fail!("{}: the pulse width table lies below zero", what);
                         };
                         let reference = event(data_edge, &timing.related_pin, condition(timing).as_ref());
                         out.push(format!("        $width({}, {});", reference, limit));
                     }
-                    TimingType::SetupRising | TimingType::HoldRising | TimingType::RecoveryRising | TimingType::RemovalRising => {
+                    TimingType::SetupRising
+                    | TimingType::HoldRising
+                    | TimingType::RecoveryRising
+                    | TimingType::RemovalRising => {
                         let key = (recovery, timing.related_pin.clone(), data_edge, condition(timing));
                         if !pairs.contains_key(&key) {
                             order.push(key.clone());
                         }
                         let pair = pairs.entry(key).or_default();
-                        let slot = if matches!(timing.timing_type, TimingType::SetupRising | TimingType::RecoveryRising) { &mut pair.first } else { &mut pair.second };
+                        let slot = if matches!(timing.timing_type, TimingType::SetupRising | TimingType::RecoveryRising)
+                        {
+                            &mut pair.first
+                        } else {
+                            &mut pair.second
+                        };
                         if slot.is_some() {
-                            fail!("{}: a {} check of this edge is given twice", what, liberty::timing_type_name(timing.timing_type));
+                            fail!(
+                                "{}: a {} check of this edge is given twice",
+                                what,
+                                liberty::timing_type_name(timing.timing_type)
+                            );
                         }
                         *slot = Some(table);
                     }
@@ -325,7 +364,11 @@ fn checks(out: &mut Vec<String>, cell: &CellData, conditions: &[Condition]) -> R
             let (recovery, related, data_edge, named) = &key;
             let data = format!("{} {}", data_edge, pin.name);
             let reference = event("posedge", related, named.as_ref());
-            out.extend(pair_checks(*recovery, &data, &reference, &pairs[&key]).into_iter().map(|line| format!("        {}", line)));
+            out.extend(
+                pair_checks(*recovery, &data, &reference, &pairs[&key])
+                    .into_iter()
+                    .map(|line| format!("        {}", line)),
+            );
         }
     }
     Ok(())
@@ -405,9 +448,8 @@ pub fn write(cell: &CellData, library: &LibraryData, command: &str, path: &Path)
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::liberty::parse_function;
-    use crate::characterise::liberty::tests::{constraint, flop, library, nand};
-    use crate::characterise::model::{Register, TimingType};
+    use crate::characterise::liberty::tests::{constraint, delay, flop, library, nand, output};
+    use crate::characterise::model::Sense;
 
     fn verilog(text: &str) -> String {
         translate(&parse_function(text).unwrap())
@@ -474,7 +516,7 @@ mod tests {
 
     #[test]
     fn negative_hold_with_zero_in_range_becomes_zero() {
-        // Hold ramp from -0.1 in steps of 0.01 and 0.02, its middle -0.07 and its top 0.03
+        // Hold ramp from -0.05 in steps of 0.01 and 0.02, its middle -0.02 and its top 0.01
         let text = model(&flop());
         assert!(text.contains("        $hold(posedge CLK, posedge D, 0.000);"), "{}", text);
         assert!(text.contains("        $hold(posedge CLK, negedge D, 0.000);"));
@@ -496,7 +538,10 @@ mod tests {
         let mut cell = flop();
         let mut reset = cell.pins[1].clone();
         reset.name = "RESET_B".to_string();
-        reset.timing = vec![constraint("CLK", TimingType::RecoveryRising, -0.4), constraint("CLK", TimingType::RemovalRising, 0.3)];
+        reset.timing = vec![
+            constraint("CLK", TimingType::RecoveryRising, -0.4),
+            constraint("CLK", TimingType::RemovalRising, 0.3),
+        ];
         reset.timing.iter_mut().for_each(|timing| timing.fall_constraint = None);
         cell.pins.insert(2, reset);
         cell.register = Some(Register {
@@ -517,7 +562,11 @@ mod tests {
         let slews = [0.01, 0.5, 1.5];
         let mut width = constraint("CLK", TimingType::MinPulseWidth, 0.2);
         for table in [&mut width.rise_constraint, &mut width.fall_constraint].into_iter().flatten() {
-            *table = Table { index_1: slews.to_vec(), index_2: Vec::new(), values: vec![vec![table.values[0][0], 0.25, 0.3]] };
+            *table = Table {
+                index_1: slews.to_vec(),
+                index_2: Vec::new(),
+                values: vec![vec![table.values[0][0], 0.25, 0.3]],
+            };
         }
         cell.pins[0].timing.push(width);
         cell.pins[1].timing[0].when = Some("!CLK".to_string());
@@ -526,6 +575,15 @@ mod tests {
         assert!(text.contains("        $width(negedge CLK, 0.250);"));
         assert!(text.contains("    wire check_1 = ~CLK;"));
         assert!(text.contains("        $setup(posedge D, posedge CLK &&& check_1, 0.080);"), "{}", text);
+    }
+
+    #[test]
+    fn inverted_output_takes_negative_polarity() {
+        let mut cell = flop();
+        cell.pins.push(output("Q_N", "IQN", "CLK", vec![delay("CLK", TimingType::RisingEdge, Sense::NonUnate)]));
+        let text = model(&cell);
+        assert!(text.contains("        (posedge CLK => (Q_N -: D)) = (0.190, 0.210);"), "{}", text);
+        assert!(text.contains("    assign Q_N = IQN;"));
     }
 
     #[test]
@@ -541,7 +599,10 @@ mod tests {
         let table = Table { index_1: vec![1.0], index_2: vec![1.0, 2.0], values: vec![vec![0.12345, 0.12349]] };
         assert_eq!(within(0.12345, &table), "0.12345");
         assert_eq!(within(0.1, &Table { index_1: vec![1.0], index_2: vec![1.0], values: vec![vec![0.1]] }), "0.100");
-        assert_eq!(within(-0.0004, &Table { index_1: vec![1.0], index_2: vec![1.0, 2.0], values: vec![vec![-0.0004, 0.1]] }), "0.000");
+        assert_eq!(
+            within(-0.0004, &Table { index_1: vec![1.0], index_2: vec![1.0, 2.0], values: vec![vec![-0.0004, 0.1]] }),
+            "0.000"
+        );
     }
 
     #[test]
@@ -554,7 +615,10 @@ mod tests {
     fn unsupported_clock_fails() {
         let mut cell = flop();
         cell.register.as_mut().unwrap().clocked_on = "(CLK&D)".to_string();
-        assert_eq!(error(&cell), "cell adslice_test_dff ff clocked_on \"(CLK&D)\": only a pin or its inverse has a Verilog edge");
+        assert_eq!(
+            error(&cell),
+            "cell adslice_test_dff ff clocked_on \"(CLK&D)\": only a pin or its inverse has a Verilog edge"
+        );
     }
 
     #[test]
