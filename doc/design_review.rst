@@ -24,9 +24,9 @@ listed in ``signoff/pending``.
      - serious
      - ckbuf_balance (both corners) applies to the two-stage adslice_ckbuf_4. adslice_ckinv_2
        is balanced at tt only and its ss figure goes into its datasheet.
-     - The schematic sizing bench ``benches/ckbuf_sizing`` at both corners, now. The
-       clock_balance bench on the extracted cell comes with the characteriser and is pending
-       (``adslice:spec:ckbuf_balance``).
+     - The schematic sizing bench ``benches/ckbuf_sizing`` at both corners, and the
+       clock_balance bench on the extracted adslice_ckbuf_4 at both corners (spec row
+       ckbuf_balance). ckinv_balance is pending with adslice_ckinv_2.
    * - R2
      - PB derived from P by an inverter rises 70 to 225 ps after P falls, and a late D = 0
        overwrites a stored 1 through the still open pull-up.
@@ -50,8 +50,9 @@ listed in ``signoff/pending``.
      - A guard of 10% of the boundary's magnitude, bisection to 0.5 ps, and
        ``[models] differs`` with a reason for entries too close to zero, each with the
        project's own constraint test.
-     - Unit tests of the guard rule at 5 ps and -30 ps and the arcs check. Pending, with the
-       characteriser.
+     - The guard rule in ``src/characterise/guard.rs`` with unit tests at 5 ps and -30 ps, near
+       zero and for the bisection. The arcs check of sign-off on the first sequential cell's
+       constraints is pending, with adslice_tspcq_1.
    * - R5
      - About 5,100 transients, 8 s of model loading per process and ORFS beside a full pool
        gave 35 to 64 minutes on 2 cores.
@@ -59,7 +60,9 @@ listed in ``signoff/pending``.
      - No reset in the table loops, a fixed core share for ORFS, a 6 ns bench clock, at least
        128 designed vectors, and the whole run measured on two cores.
      - The two-core timing table in the README, measured on ``bash .ci/run`` from a cold
-       cache. The characterisation and flow rows are added as those parts arrive.
+       cache, and the characterisation time of adslice_ckbuf_4 at both corners beside the
+       budget. The decks change load and ramp with ``alter`` and never ``reset``. The flow rows
+       are added as those parts arrive.
    * - R6
      - At ss a drive-1 driver into 14 fF gave a pulse 1.59 times the clean minimum at 50%,
        but P peaked at 1.15 V of 1.60 V and did not write.
@@ -74,8 +77,8 @@ listed in ``signoff/pending``.
      - serious
      - Each plsgen has max_capacitance on P and PB at the largest load that still writes with
        margin at ss, its tables end there and the exerciser flow repairs to it.
-     - A characteriser test that refuses a load above max_capacitance, and the exerciser's
-       routed nets. Pending, with the characteriser and plsgen_1.
+     - The characteriser test ``load_above_max_capacitance_is_refused``, now. The plsgen
+       limit itself and the exerciser's routed nets are pending, with plsgen_1.
    * - R8
      - A minimum TSPC held its state for 60 us at ss, 100 C but lost it after 19 us at ff,
        1.95 V, 100 C with a 1.5 ns clock edge.
@@ -151,7 +154,8 @@ recorded here for its part, and each part's pending row repeats it.
        table value, so two tables pass apart and fail together.
      - The constraint search bisects on correct capture with the output delay within 10% of
        its settled value.
-     - not built yet (``adslice:arcs``)
+     - not built yet (the constraint search comes with adslice_tspcq_1,
+       ``release:cell:adslice_tspcq_1``)
    * - 5
      - OpenROAD can buffer P and not PB in the exerciser, so the routed latches see skew or a
        narrow pulse that no bench measures.
