@@ -60,8 +60,8 @@ impl Stack {
         let stack = Stack { polarity, gates: gates.to_vec(), widths: widths.to_vec(), rail_edge };
         for index in 1..gates.len() {
             let room = gates[index] - gates[index - 1] - GATE_LENGTH;
-            if room < LICON + 2 * LICON_GATE_SPACING {
-                fail!("gates at {} and {} nm leave no room for a contact", gates[index - 1], gates[index]);
+            if room < POLY_SPACING {
+                fail!("gates at {} and {} nm are closer than the poly spacing", gates[index - 1], gates[index]);
             }
             stack.step(index)?;
         }
@@ -177,6 +177,12 @@ impl Stack {
             cell.add(Layer::Poly, self.gate(index));
         }
         for (column, chosen) in contacts.iter().enumerate() {
+            if column > 0 && column < self.gates.len() && !chosen.is_empty() {
+                let room = self.gates[column] - self.gates[column - 1] - GATE_LENGTH;
+                if room < LICON + 2 * LICON_GATE_SPACING {
+                    fail!("{}: gates at {} and {} nm leave no room for a contact", cell.name, self.gates[column - 1], self.gates[column]);
+                }
+            }
             let rows = self.rows(column);
             for &row in chosen {
                 let (y0, y1) = match rows.get(row) {
@@ -212,8 +218,18 @@ mod tests {
 
     #[test]
     fn gates_too_close_for_a_contact_fail() {
-        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 279], &[420, 420], 235).is_err());
-        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 280], &[420, 420], 235).is_ok());
+        let mut cell = Cell::new("t", Rect::new(0, 0, 1840, 2720));
+        let tight = Stack::new(Polarity::N, &[400, 400 + 150 + 279], &[420, 420], 235).unwrap();
+        assert!(tight.draw(&mut cell, &[vec![0], vec![0], vec![0]]).is_err());
+        assert!(tight.draw(&mut cell, &[vec![0], vec![], vec![0]]).is_ok());
+        let room = Stack::new(Polarity::N, &[400, 400 + 150 + 280], &[420, 420], 235).unwrap();
+        assert!(room.draw(&mut cell, &[vec![0], vec![0], vec![0]]).is_ok());
+    }
+
+    #[test]
+    fn series_gates_need_only_the_poly_spacing() {
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 209], &[420, 420], 235).is_err());
+        assert!(Stack::new(Polarity::N, &[400, 400 + 150 + 210], &[420, 420], 235).is_ok());
     }
 
     #[test]
