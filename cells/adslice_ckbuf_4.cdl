@@ -6,11 +6,11 @@
 *.PININFO A:I X:O VGND:B VNB:B VPB:B VPWR:B
 
 * input stage
-XMN0 ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMN0 ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 
 * output stage, four fingers
-XMN1 X ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 m=4
-XMP1 X ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15 m=4
+XMN1 X ab VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.39 l=0.15 m=4
+XMP1 X ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.7 l=0.15 m=4
 
 .ENDS adslice_ckbuf_4

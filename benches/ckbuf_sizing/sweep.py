@@ -18,7 +18,9 @@ from pathlib import Path
 BENCH = Path(__file__).resolve().parent
 REPO = BENCH.parent.parent
 RUNS = REPO / "build" / "runs" / "ckbuf_sizing"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if "PDK_ROOT" not in os.environ:
+    sys.exit("sweep.py: PDK_ROOT must name the folder that holds sky130A")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Corners
@@ -67,9 +69,21 @@ KIT = (0.42, 1.00, 0.42, 1.00)
 
 # Ranking
 
+# Stage 2 window near the kit's drive 4. Narrower pull-ups balance
+# better but give up a third or more of the kit's rise drive.
+STAGE2_PULLUP_MIN = 0.70
+STAGE2_PULLDOWN_MAX = 0.48
+
 # Designs within this many points of the best worst-corner mismatch count
 # as tied, and the tie goes to the smaller input capacitance.
 TIE_POINTS = 0.5
+RUNNERS_UP = 2
+
+# Weaker pull-up runner-up
+CLOSE_BALANCE = 1.0
+
+# Batching
+
 DESIGNS_PER_DECK = 100
 PROCESSES = 3
 
@@ -86,17 +100,28 @@ def nfet_model(width):
 
 
 def device(name, drain, gate, source, bulk, model, width, drain_strips, source_strips):
-    ad = drain_strips * width * DIFFUSION_LENGTH
-    as_ = source_strips * width * DIFFUSION_LENGTH
-    pd = 2 * drain_strips * (width + DIFFUSION_LENGTH)
-    ps = 2 * source_strips * (width + DIFFUSION_LENGTH)
+    drain_area = drain_strips * width * DIFFUSION_LENGTH
+    source_area = source_strips * width * DIFFUSION_LENGTH
+    drain_perimeter = 2 * drain_strips * (width + DIFFUSION_LENGTH)
+    source_perimeter = 2 * source_strips * (width + DIFFUSION_LENGTH)
     return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:.3f} l={GATE_LENGTH} "
-            f"ad={ad:.5f} as={as_:.5f} pd={pd:.5f} ps={ps:.5f}")
+            f"ad={drain_area:.5f} as={source_area:.5f} "
+            f"pd={drain_perimeter:.5f} ps={source_perimeter:.5f}")
 
 
-def buffer_copy(index, design, vdd):
+def inside_template(design):
+    pfets = (design.wp1, design.wp2)
+    nfets = (design.wn1, design.wn2)
+    return (all(PFET_RANGE[0] - 1e-9 <= width <= PFET_RANGE[1] + 1e-9 for width in pfets)
+            and all(NFET_RANGE[0] - 1e-9 <= width <= NFET_RANGE[1] + 1e-9 for width in nfets))
+
+
+def buffer_copy(index, design, vdd, role):
+    if not inside_template(design):
+        sys.exit(f"{design} is outside the template limits")
     a, mid, x = f"a{index}", f"mid{index}", f"x{index}"
-    lines = [f"* copy {index}  wn1={design.wn1} wp1={design.wp1} wn2={design.wn2} wp2={design.wp2}"]
+    lines = [f"* copy {index}  wn1={design.wn1:.2f} wp1={design.wp1:.2f} "
+             f"wn2={design.wn2:.2f} wp2={design.wp2:.2f}  {role}".rstrip()]
 
     rise_end = RISE_START + RAMP
     fall_end = FALL_START + RAMP
@@ -122,7 +147,7 @@ def buffer_copy(index, design, vdd):
 
 def measures(index, vdd):
     a, mid, x = f"a{index}", f"mid{index}", f"x{index}"
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    half, low, high = (f"{fraction * vdd:.4g}" for fraction in (0.5, 0.2, 0.8))
     edge = f"{FALL_START - 0.001:.3f}n"
     return [
         f".meas tran rise{index} trig v({a}) val={half} rise=1 targ v({x}) val={half} rise=1",
@@ -138,7 +163,7 @@ def measures(index, vdd):
     ]
 
 
-def write_deck(path, title, corner, designs):
+def write_deck(path, title, corner, designs, roles):
     lines = [f"* {title}",
              "* ------------------------------------------------------------------",
              f"* {path.name}    adslice_ckbuf_4 sizing copies, {corner.name}",
@@ -151,7 +176,7 @@ def write_deck(path, title, corner, designs):
 
     # Buffer copies
     for index, design in enumerate(designs):
-        lines += buffer_copy(index, design, corner.vdd)
+        lines += buffer_copy(index, design, corner.vdd, roles.get(design, ""))
         lines.append("")
 
     # Delays, stages, slews, input charge
@@ -173,18 +198,21 @@ def write_deck(path, title, corner, designs):
 
 # Runs
 
-def run_decks(decks):
+def log_path(folder, deck):
+    return folder / (deck.stem + ".log")
+
+
+def run_decks(folder, decks):
     # ng_nomodcheck skips the model check that dominates load time
-    for folder in {deck.parent for deck in decks}:
-        (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\nset rndseed=1\n")
 
     pending = list(decks)
     running = []
     while pending or running:
         while pending and len(running) < PROCESSES:
             deck = pending.pop(0)
-            log = deck.with_suffix(".log").open("w")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+            log = log_path(folder, deck).open("w")
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
             running.append((deck, process, log))
         deck, process, log = running.pop(0)
@@ -219,15 +247,15 @@ def read_log(log, designs, corner):
             "stage2_rise_ps": found["stage2_rise"] * 1e12,
             "stage1_rise_ps": found["stage1_rise"] * 1e12,
             "stage2_fall_ps": found["stage2_fall"] * 1e12,
-            "slew_rise_ps": found["slew_rise"] * 1e12 / 0.6,
-            "slew_fall_ps": found["slew_fall"] * 1e12 / 0.6,
+            "slew_rise_ps": found["slew_rise"] * 1e12,
+            "slew_fall_ps": found["slew_fall"] * 1e12,
             "cin_rise_ff": -found["charge_rise"] / corner.vdd * 1e15,
             "cin_fall_ff": found["charge_fall"] / corner.vdd * 1e15,
         })
     return rows
 
 
-def simulate(label, designs):
+def simulate(label, designs, deck_folder=None, roles=None):
     folder = RUNS / label
     folder.mkdir(parents=True, exist_ok=True)
     chunks = [designs[start:start + DESIGNS_PER_DECK]
@@ -236,14 +264,17 @@ def simulate(label, designs):
     jobs = []
     for corner in CORNERS:
         for number, chunk in enumerate(chunks):
-            deck = folder / f"{label}_{corner.name}_{number:02d}.sp"
-            write_deck(deck, f"adslice_ckbuf_4 {label} sweep", corner, chunk)
+            if deck_folder is None:
+                deck = folder / f"{label}_{corner.name}_{number:02d}.sp"
+            else:
+                deck = deck_folder / f"{label}_{corner.name}.sp"
+            write_deck(deck, f"adslice_ckbuf_4 {label} sweep", corner, chunk, roles or {})
             jobs.append((deck, corner, chunk))
-    run_decks([deck for deck, _, _ in jobs])
+    run_decks(folder, [deck for deck, _, _ in jobs])
 
     rows = []
     for deck, corner, chunk in jobs:
-        rows += read_log(deck.with_suffix(".log"), chunk, corner)
+        rows += read_log(log_path(folder, deck), chunk, corner)
     write_csv(folder / f"{label}.csv", rows)
     return rows
 
@@ -259,10 +290,6 @@ def write_csv(path, rows):
 
 # Ranking
 
-def gate_area(design):
-    return (design.wn1 + design.wp1) * GATE_LENGTH
-
-
 def summarize(rows):
     table = {}
     for row in rows:
@@ -272,14 +299,20 @@ def summarize(rows):
     summary = []
     for design, corners in table.items():
         worst = max(corners[corner.name]["mismatch_pct"] for corner in CORNERS)
-        cin = corners[CORNERS[0].name]["cin_rise_ff"] + corners[CORNERS[0].name]["cin_fall_ff"]
-        summary.append({"design": design, "worst_pct": worst, "cin_ff": cin / 2,
-                        "corners": corners})
+        typical = corners[CORNERS[0].name]
+        cin = (typical["cin_rise_ff"] + typical["cin_fall_ff"]) / 2
+        summary.append({"design": design, "worst_pct": worst, "cin_ff": cin, "corners": corners})
     return summary
 
 
+def near_drive4(design):
+    return design.wp2 >= STAGE2_PULLUP_MIN - 1e-9 and design.wn2 <= STAGE2_PULLDOWN_MAX + 1e-9
+
+
 def rank(summary):
-    eligible = [entry for entry in summary if Design(*KIT) != entry["design"]]
+    eligible = [entry for entry in summary if entry["design"] != Design(*KIT)]
+    if not eligible:
+        return []
     best = min(entry["worst_pct"] for entry in eligible)
     tied = [entry for entry in eligible if entry["worst_pct"] <= best + TIE_POINTS]
     rest = [entry for entry in eligible if entry["worst_pct"] > best + TIE_POINTS]
@@ -288,18 +321,33 @@ def rank(summary):
     return tied + rest
 
 
-def print_ranking(ranked, count):
+def print_ranking(title, ranked, count):
+    print(f"\n{title}")
     names = [corner.name for corner in CORNERS]
-    print(f"{'wn1':>5} {'wp1':>5} {'wn2':>5} {'wp2':>5} {'cin_fF':>7} {'worst%':>7}  "
-          + "  ".join(f"{name:>26}" for name in names))
+    print(f"{'wn1':>6} {'wp1':>6} {'wn2':>6} {'wp2':>6} {'cin_fF':>7} {'worst%':>7}  "
+          + "  ".join(f"{name + ' rise fall mismatch':>32}" for name in names))
     for entry in ranked[:count]:
         design = entry["design"]
         cells = []
         for name in names:
             row = entry["corners"][name]
-            cells.append(f"{row['rise_ps']:7.1f} {row['fall_ps']:7.1f} {row['signed_pct']:+6.2f}%")
-        print(f"{design.wn1:5.2f} {design.wp1:5.2f} {design.wn2:5.2f} {design.wp2:5.2f} "
-              f"{entry['cin_ff']:7.3f} {entry['worst_pct']:7.2f}  " + "    ".join(cells))
+            cells.append(f"{row['rise_ps']:10.1f} {row['fall_ps']:7.1f} {row['signed_pct']:+7.2f}%")
+        print(f"{design.wn1:6.3f} {design.wp1:6.3f} {design.wn2:6.3f} {design.wp2:6.3f} "
+              f"{entry['cin_ff']:7.3f} {entry['worst_pct']:7.2f}  " + "      ".join(cells))
+
+
+def print_stages(entries):
+    print("\nstage delays and 20-80% output slews in ps, input capacitance in fF")
+    for entry in entries:
+        design = entry["design"]
+        print(f"wn1={design.wn1:.2f} wp1={design.wp1:.2f} wn2={design.wn2:.2f} wp2={design.wp2:.2f}"
+              f"  gate area {(design.wn1 + design.wp1) * GATE_LENGTH:.4f} um2")
+        for corner in CORNERS:
+            row = entry["corners"][corner.name]
+            print(f"  {corner.name}  X rise = {row['stage1_fall_ps']:.1f} + {row['stage2_rise_ps']:.1f}"
+                  f"  X fall = {row['stage1_rise_ps']:.1f} + {row['stage2_fall_ps']:.1f}"
+                  f"  slew {row['slew_rise_ps']:.1f} / {row['slew_fall_ps']:.1f}"
+                  f"  cin {row['cin_rise_ff']:.3f} / {row['cin_fall_ff']:.3f}")
 
 
 # Grids
@@ -309,43 +357,54 @@ def steps(low, high, step):
     return [round(low + step * number, 3) for number in range(count + 1)]
 
 
-def clamp(values, limits):
-    return sorted({value for value in values if limits[0] - 1e-9 <= value <= limits[1] + 1e-9})
+def grid(wn1, wp1, wn2, wp2):
+    return [Design(*values) for values in itertools.product(wn1, wp1, wn2, wp2)]
 
 
 def coarse_grid():
-    return [Design(*values) for values in itertools.product(
-        steps(0.36, 0.48, 0.04), steps(0.70, 1.00, 0.10),
-        steps(0.40, 0.64, 0.04), steps(0.70, 1.00, 0.05))]
+    return grid(steps(0.36, 0.48, 0.04), steps(0.70, 1.00, 0.10),
+                steps(0.40, 0.64, 0.04), steps(0.70, 1.00, 0.05))
 
 
-def fine_grid(centers):
-    designs = set()
-    for center in centers:
-        for values in itertools.product(
-                clamp(steps(center.wn1 - 0.02, center.wn1 + 0.02, 0.01), NFET_RANGE),
-                clamp(steps(center.wp1 - 0.05, center.wp1 + 0.05, 0.05), PFET_RANGE),
-                clamp(steps(center.wn2 - 0.02, center.wn2 + 0.02, 0.01), NFET_RANGE),
-                clamp(steps(center.wp2 - 0.05, center.wp2 + 0.05, 0.05), PFET_RANGE)):
-            designs.add(Design(*values))
-    return sorted(designs)
+def fine_grid():
+    # Crosses the special_nfet boundary at 0.42 um in both stages
+    return grid(steps(0.40, 0.44, 0.01), steps(0.90, 1.00, 0.05),
+                steps(0.36, 0.44, 0.01), steps(0.60, 0.76, 0.02))
 
+
+# Passes
 
 def main():
     parser = argparse.ArgumentParser(description="adslice_ckbuf_4 sizing sweep")
-    parser.add_argument("--top", type=int, default=12, help="rows of the ranking to print")
+    parser.add_argument("--skip-coarse", action="store_true", help="start at the fine grid")
+    parser.add_argument("--top", type=int, default=10, help="rows of each ranking to print")
     arguments = parser.parse_args()
 
-    # Coarse pass
-    coarse = rank(summarize(simulate("coarse", coarse_grid() + [Design(*KIT)])))
-    print("coarse grid")
-    print_ranking(coarse, arguments.top)
+    # Coarse grid, regular pull-downs mostly
+    if not arguments.skip_coarse:
+        coarse = rank(summarize(simulate("coarse", coarse_grid())))
+        print_ranking("coarse grid, all designs", coarse, arguments.top)
 
-    # Fine pass around the leaders
-    centers = [entry["design"] for entry in coarse[:4]]
-    fine = rank(summarize(simulate("fine", fine_grid(centers))))
-    print("\nfine grid")
-    print_ranking(fine, arguments.top)
+    # Fine grid around the special pull-down
+    fine = summarize(simulate("fine", fine_grid()))
+    window = rank([entry for entry in fine if near_drive4(entry["design"])])
+    print_ranking("fine grid, all designs", rank(fine), arguments.top)
+    print_ranking("fine grid, stage 2 near drive 4", window, arguments.top)
+
+    # Check decks kept with the bench
+    weaker = [entry for entry in fine
+              if not near_drive4(entry["design"]) and entry["worst_pct"] <= CLOSE_BALANCE]
+    weaker.sort(key=lambda entry: (-entry["design"].wp2, entry["worst_pct"]))
+    picks = [entry["design"] for entry in window[:1 + RUNNERS_UP]] + [weaker[0]["design"]]
+    picks.append(Design(*KIT))
+    roles = {picks[0]: "chosen", picks[-2]: "weaker pull-up", picks[-1]: "kit clkbuf_4"}
+    for design in picks[1:1 + RUNNERS_UP]:
+        roles[design] = "runner-up"
+    check = summarize(simulate("check", picks, deck_folder=RUNS / "check", roles=roles))
+    order = {design: place for place, design in enumerate(picks)}
+    check.sort(key=lambda entry: order[entry["design"]])
+    print_ranking("check decks, chosen first, kit last", check, len(check))
+    print_stages(check)
 
 
 if __name__ == "__main__":

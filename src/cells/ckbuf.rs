@@ -19,7 +19,7 @@ pub struct Sizes {
 }
 
 /// Widths chosen with the schematic sizing bench (benches/ckbuf_sizing).
-pub const CKBUF_4: Sizes = Sizes { input_nfet: 550, input_pfet: 1000, output_nfet: 625, output_pfet: 650 };
+pub const CKBUF_4: Sizes = Sizes { input_nfet: 420, input_pfet: 1000, output_nfet: 390, output_pfet: 700 };
 
 pub fn ckbuf_4() -> Result<Cell> {
     ckbuf("adslice_ckbuf_4", CKBUF_4)

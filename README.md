@@ -26,35 +26,36 @@ are built under `build/` and are never committed.
 The buffer is two inverters on one diffusion strip on each side, with the input gate first and
 four output fingers after it. The strips step in width between the input gate and the first
 output finger, so that each stage has its own widths within six sites. The widths below were
-chosen with the schematic sweep in `benches/ckbuf_sizing` and then checked on the extracted
-layout.
+chosen with the schematic sweep in `benches/ckbuf_sizing`, whose README gives its figures, and
+then checked on the extracted layout.
 
 | Device | Fingers | Width (um) | Model |
 |---|---|---|---|
-| input pull-down | 1 | 0.55 | sky130_fd_pr__nfet_01v8 |
+| input pull-down | 1 | 0.42 | sky130_fd_pr__nfet_01v8 |
 | input pull-up | 1 | 1.00 | sky130_fd_pr__pfet_01v8_hvt |
-| output pull-down | 4 | 0.625 | sky130_fd_pr__nfet_01v8 |
-| output pull-up | 4 | 0.65 | sky130_fd_pr__pfet_01v8_hvt |
+| output pull-down | 4 | 0.39 | sky130_fd_pr__special_nfet_01v8 |
+| output pull-up | 4 | 0.70 | sky130_fd_pr__pfet_01v8_hvt |
 
-A buffer with the kit's equal widths in both stages (1.0 um pull-ups, 0.42 um pull-downs) was
-17% slower to fall than to rise at tt and 11% at ss in the same sweep, because the input stage
-then drives four fingers with one and its weak pull-up dominates. Separate widths for the two
-stages bring both corners within the 5% row. The balance drifts by about 6 points between tt
-and ss in every sizing tried, so the design is centred between the corners.
+With the kit's widths in both stages (1.0 um pull-ups, 0.42 um pull-downs) the same sweep
+gives a fall 16.6% slower than the rise at tt and 10.2% at ss, because the input stage drives
+four fingers with one and its pull-up dominates. A 0.39 um output pull-down is a
+special_nfet_01v8, which is stronger than nfet_01v8 at tt and weaker at ss, and so cancels
+most of the drift between the corners.
 
 The table gives the figures at the middle of the Liberty grid (input transition 0.1225 ns, load
-16.08 fF). Delays and slews come from the committed Liberty files, which sign-off re-simulates,
-and the balance is the clock_balance bench of `signoff run` on the extracted netlist.
+16.08 fF). Delays, slews, capacitance and leakage come from the committed Liberty files, which
+sign-off re-simulates, and the balance is the clock_balance bench of
+`signoff run signoff/adslice.toml` on the extracted netlist.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| Rise delay A to X (ps) | 170.5 | 241.8 |
-| Fall delay A to X (ps) | 175.3 | 235.2 |
-| Rise and fall difference over their mean (%) | 2.8 | 2.9 |
-| Rise transition (ps) | 82.0 | 119.4 |
-| Fall transition (ps) | 40.9 | 58.5 |
-| Input capacitance of A (fF) | 2.40 | 2.36 |
-| Leakage, A high and A low (pW) | 19.7 and 26.7 | 37.7 and 23.9 |
+| Rise delay A to X (ps) | 170.7 | 251.2 |
+| Fall delay A to X (ps) | 174.6 | 253.3 |
+| Rise and fall difference over their mean (%) | 2.24 | 1.03 |
+| Rise transition (ps) | 76.2 | 110.6 |
+| Fall transition (ps) | 44.5 | 75.4 |
+| Input capacitance of A (fF) | 2.24 | 2.20 |
+| Leakage, A high and A low (pW) | 19.3 and 26.7 | 20.9 and 21.2 |
 
 ## 2. Template
 
