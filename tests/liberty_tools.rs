@@ -8,64 +8,18 @@ use adslice::characterise::model::{
     TimingType,
 };
 use adslice::characterise::verilog;
-use std::fs::File;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output, Stdio};
-use std::time::{Duration, Instant};
+
+mod common;
+use common::{root, run};
+use std::process::Command;
 
 const COMMAND: &str = "adslice characterise";
-const TIMEOUT: Duration = Duration::from_secs(300);
 
 // Grids as the kit characterises them
 const SLEWS: [f64; 7] = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5];
 const LOADS: [f64; 7] = [0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876];
 const CONSTRAINT_SLEWS: [f64; 3] = [0.01, 0.5, 1.5];
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A fresh scratch folder under build/runs/liberty_writer.
-fn run_dir(name: &str) -> PathBuf {
-    let dir = root().join("build/runs/liberty_writer").join(name);
-    if dir.exists() {
-        std::fs::remove_dir_all(&dir).unwrap();
-    }
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-/// Runs a command with its output in files of the run folder, killing it after the
-/// timeout. A tool that cannot start fails the test.
-fn run(mut command: Command, dir: &Path, tag: &str) -> (Output, String) {
-    let out_path = dir.join(format!("{}.out", tag));
-    let err_path = dir.join(format!("{}.err", tag));
-    command
-        .current_dir(dir)
-        .stdin(Stdio::null())
-        .stdout(File::create(&out_path).unwrap())
-        .stderr(File::create(&err_path).unwrap());
-    let program = command.get_program().to_string_lossy().to_string();
-    let mut child = command
-        .spawn()
-        .unwrap_or_else(|err| panic!("cannot start {}, which this test needs on PATH: {}", program, err));
-    let start = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait().unwrap() {
-            break status;
-        }
-        if start.elapsed() > TIMEOUT {
-            child.kill().ok();
-            child.wait().ok();
-            panic!("{} ran longer than {} s, see {}", program, TIMEOUT.as_secs(), out_path.display());
-        }
-        std::thread::sleep(Duration::from_millis(100));
-    };
-    let stdout = std::fs::read(&out_path).unwrap();
-    let stderr = std::fs::read(&err_path).unwrap();
-    let text = format!("{}{}", String::from_utf8_lossy(&stdout), String::from_utf8_lossy(&stderr));
-    (Output { status, stdout, stderr }, text)
-}
 
 // ------------------------------------------------------------------
 // Library under test
@@ -340,7 +294,7 @@ fn complaints(text: &str) -> Vec<&str> {
 
 #[test]
 fn opensta_reads_the_library() {
-    let dir = run_dir("opensta");
+    let dir = common::run_dir("liberty_writer", "opensta");
     let lib = write_liberty(&dir);
     let script = dir.join("read.tcl");
     let count = library().cells.len();
@@ -376,7 +330,7 @@ fn reported(text: &str, label: &str) -> f64 {
 /// from row 1, column 0 of their worst tables.
 #[test]
 fn opensta_reads_constraints_in_the_model_order() {
-    let dir = run_dir("opensta_constraints");
+    let dir = common::run_dir("liberty_writer", "opensta_constraints");
     let lib = write_liberty(&dir);
     let netlist = root().join("tests/cases/liberty_tools/dff_top.v");
     assert!(netlist.exists(), "{} is missing", netlist.display());
@@ -410,7 +364,7 @@ fn opensta_reads_constraints_in_the_model_order() {
 
 #[test]
 fn yosys_reads_the_library() {
-    let dir = run_dir("yosys");
+    let dir = common::run_dir("liberty_writer", "yosys");
     let lib = write_liberty(&dir);
 
     // As a cell library, then with the cells built from their functions
@@ -430,7 +384,7 @@ const UNSUPPORTED: &str = ": warning: Timing checks are not supported.";
 
 #[test]
 fn icarus_reads_the_models() {
-    let dir = run_dir("icarus");
+    let dir = common::run_dir("liberty_writer", "icarus");
     let models = write_models(&dir);
     for model in &models {
         for power in [false, true] {
@@ -452,7 +406,7 @@ fn icarus_reads_the_models() {
 
 #[test]
 fn models_simulate() {
-    let dir = run_dir("simulate");
+    let dir = common::run_dir("liberty_writer", "simulate");
     let models = write_models(&dir);
     let bench = root().join("tests/cases/liberty_tools/bench.v");
     assert!(bench.exists(), "{} is missing", bench.display());
@@ -613,7 +567,7 @@ fn check_limit(cell: &CellData, line: &str, used: &mut Vec<*const Table>) {
 
 #[test]
 fn specify_delays_lie_within_their_tables() {
-    let dir = run_dir("specify");
+    let dir = common::run_dir("liberty_writer", "specify");
     let library = library();
     for cell in &library.cells {
         let text = verilog::render(cell, &library, COMMAND).unwrap();
@@ -654,7 +608,7 @@ fn specify_delays_lie_within_their_tables() {
 
 #[test]
 fn files_are_byte_for_byte_the_same() {
-    let dir = run_dir("determinism");
+    let dir = common::run_dir("liberty_writer", "determinism");
     let first = std::fs::read(write_liberty(&dir)).unwrap();
     let second = liberty::render(&library(), COMMAND).unwrap();
     assert_eq!(first, second.as_bytes());

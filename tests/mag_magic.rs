@@ -4,10 +4,11 @@
 
 use adslice::geometry::{Cell, Direction, Label, Layer, Library, Pin, PinUse, Rect, Shape};
 use adslice::writers::{gds, mag};
-use std::fs::File;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output, Stdio};
-use std::time::{Duration, Instant};
+use std::path::Path;
+
+mod common;
+use common::{required, root, run};
+use std::process::{Command, Output};
 
 // Drawn layers compared after the round trip
 const LAYERS: &[&str] = &[
@@ -32,58 +33,6 @@ const PIN_LAYERS: &[&str] = &[
     "122/16", // pwell.pin
 ];
 
-const TIMEOUT: Duration = Duration::from_secs(300);
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A fresh scratch folder under build/runs/mag.
-fn run_dir(name: &str) -> PathBuf {
-    let dir = root().join("build/runs/mag").join(name);
-    if dir.exists() {
-        std::fs::remove_dir_all(&dir).unwrap();
-    }
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-/// An environment variable naming a file that exists. A missing one fails the test.
-fn required(variable: &str, below: &str) -> PathBuf {
-    let value = std::env::var(variable).unwrap_or_else(|_| panic!("${} is not set, and this test needs it", variable));
-    let path = if below.is_empty() { PathBuf::from(&value) } else { Path::new(&value).join(below) };
-    assert!(path.exists(), "${} = {}, but {} does not exist", variable, value, path.display());
-    path
-}
-
-/// Runs a command with its output in files of the run folder, killing it after the timeout.
-fn run(mut command: Command, dir: &Path, tag: &str) -> (Output, String) {
-    let out_path = dir.join(format!("{}.out", tag));
-    let err_path = dir.join(format!("{}.err", tag));
-    command
-        .current_dir(dir)
-        .stdin(Stdio::null())
-        .stdout(File::create(&out_path).unwrap())
-        .stderr(File::create(&err_path).unwrap());
-    let program = format!("{:?}", command.get_program());
-    let mut child = command.spawn().unwrap_or_else(|err| panic!("cannot start {}: {}", program, err));
-    let start = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait().unwrap() {
-            break status;
-        }
-        if start.elapsed() > TIMEOUT {
-            child.kill().ok();
-            child.wait().ok();
-            panic!("{} ran longer than {} s, see {}", program, TIMEOUT.as_secs(), out_path.display());
-        }
-        std::thread::sleep(Duration::from_millis(100));
-    };
-    let stdout = std::fs::read(&out_path).unwrap();
-    let stderr = std::fs::read(&err_path).unwrap();
-    let text = format!("{}{}", String::from_utf8_lossy(&stdout), String::from_utf8_lossy(&stderr));
-    (Output { status, stdout, stderr }, text)
-}
 
 fn xor(dir: &Path, first: &Path, second: &Path, cell: &str, layers: &[&str]) -> (Output, String) {
     let python = required("PYTHON_EXE", "");
@@ -192,7 +141,7 @@ fn every_library_cell_comes_back_from_magic() {
 
 fn round_trip(cell: &Cell, tag: &str) {
     let magicrc = required("PDK_ROOT", "sky130A/libs.tech/magic/sky130A.magicrc");
-    let dir = run_dir(tag);
+    let dir = common::run_dir("mag", tag);
 
     // Both views of the cell
     let drawn = dir.join(format!("{}.gds", cell.name));
@@ -235,7 +184,7 @@ fn round_trip(cell: &Cell, tag: &str) {
 
 #[test]
 fn xor_sees_a_shape_moved_by_one_grid_step() {
-    let dir = run_dir("xor_moved_shape");
+    let dir = common::run_dir("mag", "xor_moved_shape");
     let cell = inverter();
     let mut moved = cell.clone();
     let shape = moved.shapes.iter_mut().find(|shape| shape.layer == Layer::Poly).unwrap();
@@ -256,7 +205,7 @@ fn xor_sees_a_shape_moved_by_one_grid_step() {
 
 #[test]
 fn xor_fails_on_a_missing_file_cell_or_layer() {
-    let dir = run_dir("xor_broken_input");
+    let dir = common::run_dir("mag", "xor_broken_input");
     let cell = inverter();
     let present = dir.join("present.gds");
     write_gds(&cell, &present);
