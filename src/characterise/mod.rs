@@ -10,6 +10,7 @@ pub mod guard;
 pub mod liberty;
 pub mod model;
 pub mod ngspice;
+pub mod retention;
 pub mod verilog;
 
 use crate::geometry::to_um;
