@@ -11,7 +11,9 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage: adslice build [--out DIR]
        adslice characterise [--extracted DIR] [--out DIR]
-       adslice bench clock_balance";
+       adslice bench clock_balance
+       adslice bench tspc_retention
+       adslice retention [--extracted DIR] [--out DIR]";
 
 // Written into the header of every generated Liberty and Verilog file
 const COMMAND: &str = "adslice characterise (make characterise)";
@@ -66,6 +68,61 @@ fn clock_balance() -> adslice::Result<()> {
     Ok(())
 }
 
+/// The tspc_retention bench as sign-off runs it: the TSPC flip-flop holds both states
+/// through the stated clock-low and clock-high phases.
+fn tspc_retention() -> adslice::Result<()> {
+    use characterise::retention::{count_losses, STATED_HIGH_NS, STATED_LOW_NS};
+    let variable = |name: &str| -> adslice::Result<String> {
+        std::env::var(name).map_err(|_| adslice::Error(format!("{} is not set; sign-off runs this bench", name)))
+    };
+    let header = PathBuf::from(variable("SIGNOFF_HEADER")?);
+    let netlist = PathBuf::from(variable("SIGNOFF_NETLIST")?);
+    let dir = PathBuf::from(variable("SIGNOFF_DIR")?);
+    let vdd: f64 = variable("SIGNOFF_VDD")?.parse().map_err(|_| adslice::Error("SIGNOFF_VDD is not a number".into()))?;
+    let workers = ngspice::workers()?;
+    let (low, high) = count_losses("adslice_tspcq_1", STATED_LOW_NS, STATED_HIGH_NS, &header, &netlist, vdd, &dir, workers)?;
+    println!("low_errors = {}", low);
+    println!("high_errors = {}", high);
+    println!("low_phase_ns = {}", STATED_LOW_NS);
+    println!("high_phase_ns = {}", STATED_HIGH_NS);
+    Ok(())
+}
+
+/// Longest clock phases that the TSPC flip-flop survives at tt, ss and ff hot, written to
+/// OUT/retention.csv for the datasheet.
+fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
+    use characterise::retention::{longest_kept, worst_by_phase};
+    let pdk_root = match std::env::var_os("PDK_ROOT") {
+        Some(path) => PathBuf::from(path),
+        None => return Err(adslice::Error("PDK_ROOT is not set".into())),
+    };
+    let models = corners::models(&pdk_root, "sky130A")?;
+    let netlist = extracted.join("adslice_tspcq_1.spice");
+    let netlist = netlist.canonicalize().map_err(|_| adslice::Error(format!("{}: no extracted netlist", netlist.display())))?;
+    let workers = ngspice::workers()?;
+    let lengths = [1000.0, 3000.0, 10000.0, 30000.0, 100000.0];
+    let mut csv = String::from("corner,case,longest_kept_ns\n");
+    let mut summary = String::from("corner,low_ns,high_ns\n");
+    for name in ["tt_025C_1v80", "ss_100C_1v60", "ff_100C_1v95"] {
+        let corner = corners::corner(name)?;
+        let folder = std::env::current_dir()?.join(&out).join("runs/retention").join(name);
+        std::fs::create_dir_all(&folder)?;
+        let header = folder.join("header.spice");
+        std::fs::write(&header, format!(".lib \"{}\" {}\n.temp {}\n", models.display(), corner.process, corner.temp))?;
+        let results = longest_kept("adslice_tspcq_1", &lengths, &header, &netlist, corner.vdd, &folder, workers)?;
+        for (case, length) in &results {
+            csv.push_str(&format!("{},{},{}\n", name, case.name(), length));
+        }
+        let (low, high) = worst_by_phase(&results)?;
+        summary.push_str(&format!("{},{},{}\n", name, low, high));
+        println!("{}: clock low kept {} ns, clock high kept {} ns (longest tried {} ns)", name, low, high, lengths[lengths.len() - 1]);
+    }
+    std::fs::create_dir_all(&out)?;
+    std::fs::write(out.join("retention_cases.csv"), csv)?;
+    std::fs::write(out.join("retention.csv"), summary)?;
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -82,11 +139,28 @@ fn main() -> ExitCode {
         }
         Some("bench") => match args.get(1).map(String::as_str) {
             Some("clock_balance") => clock_balance(),
+            Some("tspc_retention") => tspc_retention(),
             _ => {
                 eprintln!("{}", USAGE);
                 return ExitCode::from(2);
             }
         },
+        Some("retention") => {
+            let mut extracted = PathBuf::from("build/extracted");
+            let mut out = PathBuf::from("build");
+            let mut rest = args[1..].iter();
+            while let Some(flag) = rest.next() {
+                match (flag.as_str(), rest.next()) {
+                    ("--extracted", Some(dir)) => extracted = PathBuf::from(dir),
+                    ("--out", Some(dir)) => out = PathBuf::from(dir),
+                    _ => {
+                        eprintln!("{}", USAGE);
+                        return ExitCode::from(2);
+                    }
+                }
+            }
+            retention(extracted, out)
+        }
         Some("characterise") => {
             let mut extracted = PathBuf::from("build/extracted");
             let mut out = PathBuf::from("build");
