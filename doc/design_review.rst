@@ -4,9 +4,9 @@ Design Review
 1. Findings of the first review
 -------------------------------
 
-The plan was reviewed before any design work against the requirements alone. Each finding
-below was shown by a failing case, and each serious one is covered by a test or run of the
-project. A row whose test belongs to a part that is not built yet says so, and that part is
+Before any design work, the architecture was read against the requirements by reviewers who
+had no part in it. Each finding below was shown by a failing case, and each serious one is
+covered by a test or run of the project. A row whose test belongs to a part that is not built yet says so, and that part is
 listed in ``signoff/pending``.
 
 .. list-table::
@@ -116,7 +116,7 @@ listed in ``signoff/pending``.
 2. Cases of the second review
 -----------------------------
 
-A second reading of the plan and the specification raised the cases below. Nothing was
+A second reading of the architecture and the specification raised the cases below. Nothing was
 simulated for them yet, because none of the parts that they concern is built. Each rule is
 recorded here for its part, and each part's pending row repeats it.
 

@@ -51,15 +51,31 @@ fn build(out: PathBuf) -> adslice::Result<()> {
     Ok(())
 }
 
-/// The clock_balance bench as sign-off runs it: once for each corner, on its netlist.
-fn clock_balance() -> adslice::Result<()> {
+/// What sign-off hands a bench command: its header, the extracted netlist, the run folder
+/// and the corner's supply.
+struct BenchSetting {
+    header: PathBuf,
+    netlist: PathBuf,
+    dir: PathBuf,
+    vdd: f64,
+}
+
+fn bench_setting() -> adslice::Result<BenchSetting> {
     let variable = |name: &str| -> adslice::Result<String> {
         std::env::var(name).map_err(|_| adslice::Error(format!("{} is not set; sign-off runs this bench", name)))
     };
-    let header = PathBuf::from(variable("SIGNOFF_HEADER")?);
-    let netlist = PathBuf::from(variable("SIGNOFF_NETLIST")?);
-    let dir = PathBuf::from(variable("SIGNOFF_DIR")?);
-    let vdd: f64 = variable("SIGNOFF_VDD")?.parse().map_err(|_| adslice::Error("SIGNOFF_VDD is not a number".into()))?;
+    let vdd = variable("SIGNOFF_VDD")?;
+    Ok(BenchSetting {
+        header: PathBuf::from(variable("SIGNOFF_HEADER")?),
+        netlist: PathBuf::from(variable("SIGNOFF_NETLIST")?),
+        dir: PathBuf::from(variable("SIGNOFF_DIR")?),
+        vdd: vdd.parse().map_err(|_| adslice::Error(format!("SIGNOFF_VDD is not a number: '{}'", vdd)))?,
+    })
+}
+
+/// The clock_balance bench as sign-off runs it: once for each corner, on its netlist.
+fn clock_balance() -> adslice::Result<()> {
+    let BenchSetting { header, netlist, dir, vdd } = bench_setting()?;
     let load = characterise::arcs::LOADS_CLKBUF_4[characterise::arcs::MIDDLE];
     let (rise, fall) = characterise::bench::balance_delays("adslice_ckbuf_4", "A", "X", false, load, &header, &netlist, vdd, &dir)?;
     println!("ckbuf_rise_ps = {:.3}", rise * 1e12);
@@ -72,13 +88,7 @@ fn clock_balance() -> adslice::Result<()> {
 /// through the stated clock-low and clock-high phases.
 fn tspc_retention() -> adslice::Result<()> {
     use characterise::retention::{count_losses, STATED_HIGH_NS, STATED_LOW_NS};
-    let variable = |name: &str| -> adslice::Result<String> {
-        std::env::var(name).map_err(|_| adslice::Error(format!("{} is not set; sign-off runs this bench", name)))
-    };
-    let header = PathBuf::from(variable("SIGNOFF_HEADER")?);
-    let netlist = PathBuf::from(variable("SIGNOFF_NETLIST")?);
-    let dir = PathBuf::from(variable("SIGNOFF_DIR")?);
-    let vdd: f64 = variable("SIGNOFF_VDD")?.parse().map_err(|_| adslice::Error("SIGNOFF_VDD is not a number".into()))?;
+    let BenchSetting { header, netlist, dir, vdd } = bench_setting()?;
     let workers = ngspice::workers()?;
     let (low, high) = count_losses("adslice_tspcq_1", STATED_LOW_NS, STATED_HIGH_NS, &header, &netlist, vdd, &dir, workers)?;
     println!("low_errors = {}", low);
@@ -123,6 +133,21 @@ fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     Ok(())
 }
 
+/// The --extracted and --out folders of a command, or None for any other argument.
+fn folders(args: &[String]) -> Option<(PathBuf, PathBuf)> {
+    let mut extracted = PathBuf::from("build/extracted");
+    let mut out = PathBuf::from("build");
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        match (flag.as_str(), rest.next()) {
+            ("--extracted", Some(dir)) => extracted = PathBuf::from(dir),
+            ("--out", Some(dir)) => out = PathBuf::from(dir),
+            _ => return None,
+        }
+    }
+    Some((extracted, out))
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -145,37 +170,16 @@ fn main() -> ExitCode {
                 return ExitCode::from(2);
             }
         },
-        Some("retention") => {
-            let mut extracted = PathBuf::from("build/extracted");
-            let mut out = PathBuf::from("build");
-            let mut rest = args[1..].iter();
-            while let Some(flag) = rest.next() {
-                match (flag.as_str(), rest.next()) {
-                    ("--extracted", Some(dir)) => extracted = PathBuf::from(dir),
-                    ("--out", Some(dir)) => out = PathBuf::from(dir),
-                    _ => {
-                        eprintln!("{}", USAGE);
-                        return ExitCode::from(2);
-                    }
-                }
+        Some(command @ ("retention" | "characterise")) => {
+            let Some((extracted, out)) = folders(&args[1..]) else {
+                eprintln!("{}", USAGE);
+                return ExitCode::from(2);
+            };
+            if command == "retention" {
+                retention(extracted, out)
+            } else {
+                characterise(extracted, out)
             }
-            retention(extracted, out)
-        }
-        Some("characterise") => {
-            let mut extracted = PathBuf::from("build/extracted");
-            let mut out = PathBuf::from("build");
-            let mut rest = args[1..].iter();
-            while let Some(flag) = rest.next() {
-                match (flag.as_str(), rest.next()) {
-                    ("--extracted", Some(dir)) => extracted = PathBuf::from(dir),
-                    ("--out", Some(dir)) => out = PathBuf::from(dir),
-                    _ => {
-                        eprintln!("{}", USAGE);
-                        return ExitCode::from(2);
-                    }
-                }
-            }
-            characterise(extracted, out)
         }
         _ => {
             eprintln!("{}", USAGE);
