@@ -8,6 +8,9 @@ CONFIG  := signoff/adslice.toml
 ADSLICE := target/release/adslice
 CELLS   := adslice_ckbuf_4
 
+# Kit cells that the datasheets compare with
+KIT_CELLS := sky130_fd_sc_hd__clkbuf_4
+
 .PHONY: all crate layout extract characterise views test clean
 
 all: characterise
@@ -27,7 +30,7 @@ layout: crate
 # ------------------------------------------------------------------
 
 extract: layout
-	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # ------------------------------------------------------------------
 # Liberty and Verilog from batched ngspice runs
@@ -44,6 +47,8 @@ views: characterise
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	mkdir -p doc/cells
+	cp build/doc/cells/*.rst doc/cells/
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -3,7 +3,9 @@
 // ------------------------------------------------------------------
 
 use adslice::cells;
-use adslice::characterise::{self, corners, liberty, ngspice, verilog};
+use adslice::characterise::model::{CellData, LibraryData};
+use adslice::characterise::{self, corners, datasheet, liberty, ngspice, verilog};
+use std::path::Path;
 use adslice::geometry::Library;
 use adslice::writers::{gds, lef, mag};
 use std::path::PathBuf;
@@ -15,8 +17,18 @@ const USAGE: &str = "usage: adslice build [--out DIR]
        adslice bench tspc_retention
        adslice retention [--extracted DIR] [--out DIR]";
 
-// Written into the header of every generated Liberty and Verilog file
+// Written into the header of every generated Liberty, Verilog and datasheet file
 const COMMAND: &str = "adslice characterise (make characterise)";
+
+const CKBUF_TEXT: &str = "adslice_ckbuf_4 is a two-stage clock buffer whose rise and fall delays are balanced at both sign-off corners. The input stage and the four output fingers share one diffusion strip on each side, which steps in width after the input gate so that each stage has its own widths. The 0.39 um output pull-downs are special_nfet_01v8 devices, which are stronger than nfet_01v8 at tt and weaker at ss and so cancel most of the drift of the balance between the corners.";
+
+fn write_text(path: &Path, text: &str) -> adslice::Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    std::fs::write(path, text)?;
+    Ok(())
+}
 
 fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     let pdk_root = match std::env::var_os("PDK_ROOT") {
@@ -24,7 +36,19 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         None => return Err(adslice::Error("PDK_ROOT is not set".into())),
     };
     let workers = ngspice::workers()?;
-    let libraries = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+    let everything = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+
+    // Kit cells apart, for the datasheets only
+    let split = |keep_kit: bool| -> Vec<LibraryData> {
+        everything
+            .iter()
+            .map(|library| LibraryData {
+                corner: library.corner.clone(),
+                cells: library.cells.iter().filter(|cell| cell.name.starts_with(characterise::KIT_PREFIX) == keep_kit).cloned().collect(),
+            })
+            .collect()
+    };
+    let (libraries, kit) = (split(false), split(true));
     for library in &libraries {
         liberty::write(library, COMMAND, &out.join("lib").join(format!("adslice__{}.lib", library.corner.name)))?;
     }
@@ -34,6 +58,25 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     for cell in &typical.cells {
         verilog::write(cell, typical, COMMAND, &out.join("verilog").join(format!("{}.v", cell.name)))?;
     }
+
+    // Datasheets
+    let find = |set: &[LibraryData], index: usize, name: &str| -> adslice::Result<CellData> {
+        match set[index].cells.iter().find(|cell| cell.name == name) {
+            Some(cell) => Ok(cell.clone()),
+            None => Err(adslice::Error(format!("no characterised cell {} at {}", name, set[index].corner.name))),
+        }
+    };
+    let mut ours = Vec::new();
+    let mut theirs = Vec::new();
+    for index in 0..libraries.len() {
+        ours.push(find(&libraries, index, "adslice_ckbuf_4")?);
+        theirs.push(find(&kit, index, "sky130_fd_sc_hd__clkbuf_4")?);
+    }
+    let compared: Vec<datasheet::Compared> = (0..libraries.len())
+        .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
+        .collect();
+    let text = datasheet::clock_cell("adslice_ckbuf_4", "A", "A", "X", 6, CKBUF_TEXT, &compared, Path::new("cells/adslice_ckbuf_4.cdl"), COMMAND)?;
+    write_text(&out.join("doc/cells/adslice_ckbuf_4.rst"), &text)?;
     Ok(())
 }
 

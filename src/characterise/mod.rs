@@ -5,12 +5,14 @@
 pub mod arcs;
 pub mod bench;
 pub mod corners;
+pub mod datasheet;
 pub mod deck;
 pub mod guard;
 pub mod liberty;
 pub mod model;
 pub mod ngspice;
 pub mod retention;
+pub mod sequential;
 pub mod verilog;
 
 use crate::geometry::to_um;
@@ -34,10 +36,29 @@ pub fn specs() -> Result<Vec<CombinationalSpec>> {
     }])
 }
 
-/// Characterises every cell at every named corner on the netlists in `extracted`,
-/// running ngspice in folders under `run_root`.
+/// Kit cells that the datasheets compare with, characterised the same way on their own
+/// extracted layout.
+pub const KIT_PREFIX: &str = "sky130_fd_sc_hd__";
+
+pub fn kit_specs() -> Vec<CombinationalSpec> {
+    vec![CombinationalSpec {
+        cell: format!("{}clkbuf_4", KIT_PREFIX),
+        area: 7.5072,
+        inputs: vec!["A".into()],
+        outputs: vec![("X".into(), "A".into())],
+        arcs: vec![ArcSpec { input: "A".into(), output: "X".into(), sense: Sense::PositiveUnate, side: Vec::new() }],
+        loads: arcs::LOADS_CLKBUF_4,
+        max_capacitance: arcs::LOADS_CLKBUF_4[6],
+    }]
+}
+
+/// Characterises every cell, and the kit cells the datasheets compare with, at every named
+/// corner on the netlists in `extracted`, running ngspice in folders under `run_root`.
+/// The kit cells come back in the libraries too, named with the kit's prefix.
 pub fn characterise(pdk_root: &Path, extracted: &Path, run_root: &Path, corner_names: &[&str], workers: usize) -> Result<Vec<LibraryData>> {
-    characterise_specs(&specs()?, pdk_root, extracted, run_root, corner_names, workers)
+    let mut all = specs()?;
+    all.extend(kit_specs());
+    characterise_specs(&all, pdk_root, extracted, run_root, corner_names, workers)
 }
 
 /// Characterises the given cells, whose netlists are CELL.spice in `extracted`.

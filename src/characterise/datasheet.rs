@@ -1,0 +1,323 @@
+// ------------------------------------------------------------------
+// datasheet.rs    Cell datasheets from the characterised figures
+// ------------------------------------------------------------------
+
+use super::model::*;
+use crate::{fail, Result};
+use std::fmt::Write;
+use std::path::Path;
+
+/// A device of a hand-written netlist, as the datasheet lists it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub model: String,
+    pub width: f64,
+    pub length: f64,
+    pub multiplier: u32,
+}
+
+/// Devices of a subcircuit in a CDL file written in the project's style.
+pub fn devices(cdl: &Path, cell: &str) -> Result<Vec<Device>> {
+    let text = match std::fs::read_to_string(cdl) {
+        Ok(text) => text,
+        Err(_) => fail!("{}: no schematic for {}", cdl.display(), cell),
+    };
+    let mut inside = false;
+    let mut found = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().map(|word| word.to_ascii_lowercase()) {
+            Some(word) if word == ".subckt" => inside = words.get(1) == Some(&cell),
+            Some(word) if word == ".ends" => inside = false,
+            Some(word) if inside && word.starts_with('x') => {
+                if words.len() < 6 {
+                    fail!("{}: device line '{}' is too short", cdl.display(), line);
+                }
+                let mut width = None;
+                let mut length = None;
+                let mut multiplier = 1;
+                for word in &words[6..] {
+                    let (key, value) = match word.split_once('=') {
+                        Some(pair) => pair,
+                        None => fail!("{}: '{}' in '{}' is not key=value", cdl.display(), word, line),
+                    };
+                    let number = |text: &str| -> Result<f64> {
+                        match text.trim_end_matches('u').parse::<f64>() {
+                            Ok(value) => Ok(value),
+                            Err(_) => fail!("{}: '{}' in '{}' is not a number", cdl.display(), text, line),
+                        }
+                    };
+                    match key {
+                        "w" => width = Some(number(value)?),
+                        "l" => length = Some(number(value)?),
+                        "m" => multiplier = number(value)? as u32,
+                        _ => {}
+                    }
+                }
+                let (Some(width), Some(length)) = (width, length) else {
+                    fail!("{}: device '{}' lacks w or l", cdl.display(), line)
+                };
+                found.push(Device {
+                    name: words[0][1..].to_string(),
+                    drain: words[1].to_string(),
+                    gate: words[2].to_string(),
+                    source: words[3].to_string(),
+                    model: words[5].to_string(),
+                    width,
+                    length,
+                    multiplier,
+                });
+            }
+            _ => {}
+        }
+    }
+    if found.is_empty() {
+        fail!("{}: no devices in subcircuit {}", cdl.display(), cell);
+    }
+    Ok(found)
+}
+
+/// The value of a table at its middle entry.
+pub fn middle(table: &Table) -> f64 {
+    let row = &table.values[table.values.len() / 2];
+    row[row.len() / 2]
+}
+
+pub fn pin<'a>(cell: &'a CellData, name: &str) -> Result<&'a PinData> {
+    match cell.pins.iter().find(|pin| pin.name == name) {
+        Some(pin) => Ok(pin),
+        None => fail!("{}: no pin {}", cell.name, name),
+    }
+}
+
+/// The first timing group of a pin of the given type and related pin.
+pub fn timing<'a>(cell: &'a CellData, pin_name: &str, related: &str, kind: TimingType) -> Result<&'a Timing> {
+    match pin(cell, pin_name)?.timing.iter().find(|timing| timing.related_pin == related && timing.timing_type == kind) {
+        Some(timing) => Ok(timing),
+        None => fail!("{}: no {:?} timing of {} from {}", cell.name, kind, pin_name, related),
+    }
+}
+
+fn table<'a>(cell: &CellData, which: &str, table: &'a Option<Table>) -> Result<&'a Table> {
+    match table {
+        Some(table) => Ok(table),
+        None => fail!("{}: no {} table", cell.name, which),
+    }
+}
+
+/// A figure of one cell at one corner, by kind of figure.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    pub rise_delay_ps: f64,
+    pub fall_delay_ps: f64,
+    pub rise_transition_ps: f64,
+    pub fall_transition_ps: f64,
+    pub input_capacitance_ff: f64,
+    pub energy_fj: f64,
+    pub leakage_pw: f64,
+}
+
+/// Rise minus fall over their mean, in percent, signed.
+pub fn mismatch_pct(rise: f64, fall: f64) -> f64 {
+    100.0 * (rise - fall) / ((rise + fall) / 2.0)
+}
+
+/// Figures of an arc from `input` to `output` at the middle of its tables.
+pub fn arc_figures(cell: &CellData, input: &str, output: &str, kind: TimingType) -> Result<Figures> {
+    let arc = timing(cell, output, input, kind)?;
+    let energy = match pin(cell, output)?.power.iter().find(|power| power.related_pin.as_deref() == Some(input)) {
+        Some(power) => middle(&power.rise_power) + middle(&power.fall_power),
+        None => fail!("{}: no internal power of {} from {}", cell.name, output, input),
+    };
+    let input_pin = pin(cell, input)?;
+    let capacitance = match input_pin.capacitance {
+        Some(value) => value,
+        None => fail!("{}: pin {} has no capacitance", cell.name, input),
+    };
+    if cell.leakage.is_empty() {
+        fail!("{}: no leakage state", cell.name);
+    }
+    let leakage = cell.leakage.iter().map(|state| state.value).sum::<f64>() / cell.leakage.len() as f64;
+    Ok(Figures {
+        rise_delay_ps: middle(table(cell, "cell_rise", &arc.cell_rise)?) * 1e3,
+        fall_delay_ps: middle(table(cell, "cell_fall", &arc.cell_fall)?) * 1e3,
+        rise_transition_ps: middle(table(cell, "rise_transition", &arc.rise_transition)?) * 1e3,
+        fall_transition_ps: middle(table(cell, "fall_transition", &arc.fall_transition)?) * 1e3,
+        input_capacitance_ff: capacitance * 1e3,
+        energy_fj: energy * 1e3,
+        leakage_pw: leakage * 1e3,
+    })
+}
+
+/// A number with three significant digits, as the datasheets print it.
+pub fn three(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{}", value);
+    }
+    let digits = 2 - value.abs().log10().floor() as i32;
+    if digits > 0 {
+        format!("{:.*}", digits as usize, value)
+    } else {
+        format!("{:.0}", value)
+    }
+}
+
+/// A reStructuredText list table.
+pub fn list_table(out: &mut String, widths: &[u32], rows: &[Vec<String>]) {
+    out.push_str(".. list-table::\n   :header-rows: 1\n");
+    let widths: Vec<String> = widths.iter().map(|width| width.to_string()).collect();
+    writeln!(out, "   :widths: {}\n", widths.join(" ")).unwrap();
+    for row in rows {
+        for (index, cell) in row.iter().enumerate() {
+            let mark = if index == 0 { "   * - " } else { "     - " };
+            writeln!(out, "{}{}", mark, cell).unwrap();
+        }
+    }
+    out.push('\n');
+}
+
+/// A numbered section title.
+pub fn section(out: &mut String, number: usize, title: &str) {
+    let text = format!("{}. {}", number, title);
+    writeln!(out, "{}\n{}\n", text, "-".repeat(text.len())).unwrap();
+}
+
+/// The header of every datasheet: title and the line that says how it was made.
+pub fn title(out: &mut String, cell: &str, command: &str) {
+    writeln!(out, "{}\n{}\n", cell, "=".repeat(cell.len())).unwrap();
+    writeln!(
+        out,
+        ".. This file is generated by {} from the figures of the same run that writes\n   the Liberty files, and is not to be edited.\n",
+        command
+    )
+    .unwrap();
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn devices_are_read_from_the_project_cdl() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let found = devices(&root.join("cells/adslice_ckbuf_4.cdl"), "adslice_ckbuf_4").unwrap();
+        assert_eq!(found.len(), 4);
+        assert_eq!(found[2].multiplier, 4);
+        assert_eq!(found[2].model, "sky130_fd_pr__special_nfet_01v8");
+        assert!((found[2].width - 0.39).abs() < 1e-9);
+    }
+
+    #[test]
+    fn missing_and_garbled_schematics_fail() {
+        let dir = std::env::temp_dir().join(format!("adslice-datasheet-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        assert!(devices(&dir.join("none.cdl"), "cell").is_err());
+        let garbled = dir.join("garbled.cdl");
+        std::fs::write(&garbled, ".SUBCKT cell A Y\nXM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=zero l=0.15\n.ENDS\n").unwrap();
+        assert!(devices(&garbled, "cell").unwrap_err().0.contains("not a number"));
+        std::fs::write(&garbled, ".SUBCKT cell A Y\nXM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15\n.ENDS\n").unwrap();
+        assert!(devices(&garbled, "cell").unwrap_err().0.contains("lacks w or l"));
+        assert!(devices(&garbled, "nocell").is_err());
+        std::fs::remove_dir_all(dir).ok();
+    }
+
+    #[test]
+    fn three_significant_digits() {
+        assert_eq!(three(170.7123), "171");
+        assert_eq!(three(2.2374), "2.24");
+        assert_eq!(three(0.019293), "0.0193");
+        assert_eq!(three(1234.5), "1234");
+    }
+
+    #[test]
+    fn mismatch_keeps_its_sign() {
+        assert!((mismatch_pct(102.5, 97.5) - 5.0).abs() < 1e-9);
+        assert!((mismatch_pct(97.5, 102.5) + 5.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn middle_of_odd_and_even_tables() {
+        let odd = Table { index_1: vec![1.0, 2.0, 3.0], index_2: vec![1.0, 2.0, 3.0], values: vec![vec![1.0, 2.0, 3.0], vec![4.0, 5.0, 6.0], vec![7.0, 8.0, 9.0]] };
+        assert_eq!(middle(&odd), 5.0);
+    }
+}
+
+/// One corner's figures of a cell and of the kit cell it is measured against.
+pub struct Compared<'a> {
+    pub corner: &'a Corner,
+    pub ours: &'a CellData,
+    pub kit: &'a CellData,
+}
+
+/// The datasheet of a clock buffer or inverter: function, devices, and the figures of the
+/// arc at the middle of the grid beside the kit's cell of the same drive.
+pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: u32, text: &str, corners: &[Compared], cdl: &Path, command: &str) -> Result<String> {
+    let mut out = String::new();
+    title(&mut out, cell, command);
+    writeln!(out, "{}\n", text).unwrap();
+
+    // Function and pins
+    section(&mut out, 1, "Function and pins");
+    writeln!(out, "The cell computes {} = {}. Its pins are listed below with the capacitance that the Liberty files give.\n", output, function).unwrap();
+    let mut rows = vec![vec!["Pin".to_string(), "Direction".into(), "Capacitance (fF)".into()]];
+    let capacitance: Vec<String> = corners
+        .iter()
+        .map(|entry| Ok(format!("{} at {}", three(pin(entry.ours, input)?.capacitance.unwrap_or(f64::NAN) * 1e3), entry.corner.name)))
+        .collect::<Result<_>>()?;
+    rows.push(vec![input.to_string(), "input".into(), capacitance.join(", ")]);
+    rows.push(vec![output.to_string(), "output".into(), "".into()]);
+    for (name, role) in [("VPWR", "supply"), ("VGND", "ground"), ("VPB", "n-well"), ("VNB", "p-substrate")] {
+        rows.push(vec![name.to_string(), role.into(), "".into()]);
+    }
+    list_table(&mut out, &[20, 20, 60], &rows);
+
+    // Devices
+    section(&mut out, 2, "Size and devices");
+    let area = corners.first().map(|entry| entry.ours.area).unwrap_or(0.0);
+    writeln!(out, "The cell is {} sites wide ({} um) and one row high, with an area of {} um2. Its devices are those of the hand-written netlist.\n", sites, three(sites as f64 * 0.46), area).unwrap();
+    let mut rows = vec![vec!["Device".to_string(), "Gate".into(), "Drain".into(), "Model".into(), "Width (um)".into(), "Fingers".into()]];
+    for device in devices(cdl, cell)? {
+        rows.push(vec![device.name, device.gate, device.drain, device.model, format!("{}", device.width), device.multiplier.to_string()]);
+    }
+    list_table(&mut out, &[12, 10, 10, 38, 15, 15], &rows);
+
+    // Figures
+    section(&mut out, 3, "Figures at the middle of the grid");
+    writeln!(
+        out,
+        "The table gives the arc from {} to {} at an input transition of 0.1225 ns and a load of 16.08 fF, from the characterisation of the extracted layout. The kit cell is characterised in the same run on its own extracted layout, so the columns compare like with like. The clock_balance bench of sign-off measures the balance row again on the same netlist and gates it at 5%.\n",
+        input, output
+    )
+    .unwrap();
+    let mut header = vec!["Figure".to_string()];
+    let mut columns = Vec::new();
+    for entry in corners {
+        header.push(format!("{} at {}", cell, entry.corner.name));
+        header.push(format!("{} at {}", entry.kit.name, entry.corner.name));
+        columns.push(arc_figures(entry.ours, input, output, TimingType::Combinational)?);
+        columns.push(arc_figures(entry.kit, input, output, TimingType::Combinational)?);
+    }
+    let mut rows = vec![header];
+    let line = |label: &str, pick: &dyn Fn(&Figures) -> String| -> Vec<String> {
+        let mut row = vec![label.to_string()];
+        row.extend(columns.iter().map(pick));
+        row
+    };
+    rows.push(line("Rise delay (ps)", &|f| three(f.rise_delay_ps)));
+    rows.push(line("Fall delay (ps)", &|f| three(f.fall_delay_ps)));
+    rows.push(line("Rise less fall over their mean (%)", &|f| format!("{:.2}", mismatch_pct(f.rise_delay_ps, f.fall_delay_ps))));
+    rows.push(line("Rise transition (ps)", &|f| three(f.rise_transition_ps)));
+    rows.push(line("Fall transition (ps)", &|f| three(f.fall_transition_ps)));
+    rows.push(line("Input capacitance (fF)", &|f| three(f.input_capacitance_ff)));
+    rows.push(line("Internal energy, rise plus fall (fJ)", &|f| three(f.energy_fj)));
+    rows.push(line("Leakage, mean of the states (pW)", &|f| three(f.leakage_pw)));
+    let width = 60 / (columns.len() as u32).max(1);
+    let mut widths = vec![40];
+    widths.extend(std::iter::repeat(width).take(columns.len()));
+    list_table(&mut out, &widths, &rows);
+    Ok(out.trim_end().to_string() + "\n")
+}
