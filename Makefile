@@ -6,12 +6,12 @@ CARGO   ?= cargo
 SIGNOFF ?= signoff
 CONFIG  := signoff/adslice.toml
 ADSLICE := target/release/adslice
-CELLS   := adslice_ckbuf_4
+CELLS   := adslice_ckbuf_4 adslice_tspcq_1
 
 # Kit cells that the datasheets compare with
-KIT_CELLS := sky130_fd_sc_hd__clkbuf_4
+KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: all crate layout extract characterise views test clean
+.PHONY: all crate layout extract retention characterise views test clean
 
 all: characterise
 
@@ -33,10 +33,17 @@ extract: layout
 	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # ------------------------------------------------------------------
-# Liberty and Verilog from batched ngspice runs
+# Clock-phase retention of the TSPC flip-flop at tt, ss and ff hot
 # ------------------------------------------------------------------
 
-characterise: extract
+retention: extract
+	$(ADSLICE) retention --extracted build/extracted --out build
+
+# ------------------------------------------------------------------
+# Liberty, Verilog and datasheets from batched ngspice runs
+# ------------------------------------------------------------------
+
+characterise: retention
 	$(ADSLICE) characterise --extracted build/extracted --out build
 
 # ------------------------------------------------------------------

@@ -22,6 +22,25 @@ const COMMAND: &str = "adslice characterise (make characterise)";
 
 const CKBUF_TEXT: &str = "adslice_ckbuf_4 is a two-stage clock buffer whose rise and fall delays are balanced at both sign-off corners. The input stage and the four output fingers share one diffusion strip on each side, which steps in width after the input gate so that each stage has its own widths. The 0.39 um output pull-downs are special_nfet_01v8 devices, which are stronger than nfet_01v8 at tt and weaker at ss and so cancel most of the drift of the balance between the corners.";
 
+const TSPC_TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, two keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. The keepers hold the second and third stage nodes through the slowest clock edges of the tables, where the clocked devices of two stages conduct together.";
+
+// Reason for each device's width, by device name in the schematic
+const TSPC_REASONS: &[(&str, &str)] = &[
+    ("P1", "minimum, the D half of the stage 1 pull-up stack"),
+    ("P2", "minimum, the clocked half of that stack and part of the clock load"),
+    ("N1", "minimum, pulls the stage 1 node low for D high"),
+    ("P3", "minimum, precharges the stage 2 node and is part of the clock load"),
+    ("N2", "minimum, evaluates the stage 2 node from the stage 1 node"),
+    ("N3", "minimum, the clocked foot of stage 2 and part of the clock load"),
+    ("P4", "twice the minimum, pulls the output node up when stage 2 falls and so sets CLK to Q for Q falling"),
+    ("N4", "minimum, the clocked device of stage 3 and part of the clock load"),
+    ("N5", "minimum, the stage 2 half of the stage 3 pull-down"),
+    ("P5", "output pull-up for the load range of the kit's dfxtp_1"),
+    ("N6", "output pull-down for the same load range, the widest that the row template allows"),
+    ("P6", "minimum keeper that holds the output node high while Q is low"),
+    ("P7", "minimum keeper that holds the stage 2 node high while the output node is low"),
+];
+
 fn write_text(path: &Path, text: &str) -> adslice::Result<()> {
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent)?;
@@ -36,7 +55,19 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         None => return Err(adslice::Error("PDK_ROOT is not set".into())),
     };
     let workers = ngspice::workers()?;
-    let everything = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+    let (everything, differs) = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+
+    // Entries that sign-off's 30% rule cannot judge, for [models] differs
+    let mut listing = String::new();
+    for entry in &differs {
+        for line in &entry.entries {
+            listing.push_str(&format!("{} {} {}\n", entry.corner, entry.cell, line));
+        }
+    }
+    write_text(&out.join("lib/differs.txt"), &listing)?;
+    if !listing.is_empty() {
+        eprintln!("adslice: constraint entries too close to zero for the 30% rule:\n{}", listing);
+    }
 
     // Kit cells apart, for the datasheets only
     let split = |keep_kit: bool| -> Vec<LibraryData> {
@@ -66,17 +97,31 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
             None => Err(adslice::Error(format!("no characterised cell {} at {}", name, set[index].corner.name))),
         }
     };
-    let mut ours = Vec::new();
-    let mut theirs = Vec::new();
-    for index in 0..libraries.len() {
-        ours.push(find(&libraries, index, "adslice_ckbuf_4")?);
-        theirs.push(find(&kit, index, "sky130_fd_sc_hd__clkbuf_4")?);
-    }
+    let pairs = |ours_name: &str, kit_name: &str| -> adslice::Result<(Vec<CellData>, Vec<CellData>)> {
+        let mut ours = Vec::new();
+        let mut theirs = Vec::new();
+        for index in 0..libraries.len() {
+            ours.push(find(&libraries, index, ours_name)?);
+            theirs.push(find(&kit, index, kit_name)?);
+        }
+        Ok((ours, theirs))
+    };
+    let (ours, theirs) = pairs("adslice_ckbuf_4", "sky130_fd_sc_hd__clkbuf_4")?;
     let compared: Vec<datasheet::Compared> = (0..libraries.len())
         .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
         .collect();
     let text = datasheet::clock_cell("adslice_ckbuf_4", "A", "A", "X", 6, CKBUF_TEXT, &compared, Path::new("cells/adslice_ckbuf_4.cdl"), COMMAND)?;
     write_text(&out.join("doc/cells/adslice_ckbuf_4.rst"), &text)?;
+
+    let (ours, theirs) = pairs("adslice_tspcq_1", "sky130_fd_sc_hd__dfxtp_1")?;
+    let compared: Vec<datasheet::Compared> = (0..libraries.len())
+        .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
+        .collect();
+    let retention = datasheet::read_retention(&out.join("retention.csv"))?;
+    let stated = (characterise::retention::STATED_LOW_NS, characterise::retention::STATED_HIGH_NS);
+    let longest = characterise::retention::LENGTHS_NS[characterise::retention::LENGTHS_NS.len() - 1];
+    let text = datasheet::flop_cell("adslice_tspcq_1", 10, TSPC_TEXT, TSPC_REASONS, &compared, &retention, stated, longest, Path::new("cells/adslice_tspcq_1.cdl"), COMMAND)?;
+    write_text(&out.join("doc/cells/adslice_tspcq_1.rst"), &text)?;
     Ok(())
 }
 
@@ -153,7 +198,7 @@ fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     let netlist = extracted.join("adslice_tspcq_1.spice");
     let netlist = netlist.canonicalize().map_err(|_| adslice::Error(format!("{}: no extracted netlist", netlist.display())))?;
     let workers = ngspice::workers()?;
-    let lengths = [1000.0, 3000.0, 10000.0, 30000.0, 100000.0];
+    let lengths = characterise::retention::LENGTHS_NS;
     let mut csv = String::from("corner,case,longest_kept_ns\n");
     let mut summary = String::from("corner,low_ns,high_ns\n");
     for name in ["tt_025C_1v80", "ss_100C_1v60", "ff_100C_1v95"] {

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 
 pub mod ckbuf;
+pub mod tspc;
 
 use crate::geometry::{Cell, Coord, Direction, Label, Layer, Pin, PinUse, Rect, Shape};
 use crate::rules::*;
@@ -10,7 +11,7 @@ use crate::Result;
 
 /// Every row cell of the library, by name.
 pub fn library() -> Result<Vec<Cell>> {
-    Ok(vec![ckbuf::ckbuf_4()?])
+    Ok(vec![ckbuf::ckbuf_4()?, tspc::tspcq_1()?])
 }
 
 /// An empty row cell of the given number of sites: boundary, wells, implants, the npc band,

@@ -321,3 +321,215 @@ pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: 
     list_table(&mut out, &widths, &rows);
     Ok(out.trim_end().to_string() + "\n")
 }
+
+/// Figures of a flip-flop at the middle of its tables, in ps, fF, fJ and pW.
+#[derive(Clone, Debug, PartialEq)]
+pub struct FlopFigures {
+    pub clock_to_q_rise: f64,
+    pub clock_to_q_fall: f64,
+    pub q_rise_transition: f64,
+    pub q_fall_transition: f64,
+    pub setup_rise: f64,
+    pub setup_fall: f64,
+    pub hold_rise: f64,
+    pub hold_fall: f64,
+    pub width_high: f64,
+    pub width_low: f64,
+    pub clock_capacitance: f64,
+    pub data_capacitance: f64,
+    pub clock_energy: f64,
+    pub clock_pin_energy: f64,
+    pub leakage: f64,
+}
+
+pub fn flop_figures(cell: &CellData, vdd: f64) -> Result<FlopFigures> {
+    let arc = timing(cell, "Q", "CLK", TimingType::RisingEdge)?;
+    let setup = timing(cell, "D", "CLK", TimingType::SetupRising)?;
+    let hold = timing(cell, "D", "CLK", TimingType::HoldRising)?;
+    let width = timing(cell, "CLK", "CLK", TimingType::MinPulseWidth)?;
+    let clock = pin(cell, "CLK")?;
+    let clock_capacitance = match clock.capacitance {
+        Some(value) => value,
+        None => fail!("{}: CLK has no capacitance", cell.name),
+    };
+    let clock_energy = match clock.power.first() {
+        Some(power) => middle(&power.rise_power) + middle(&power.fall_power),
+        None => fail!("{}: CLK has no internal power", cell.name),
+    };
+    let data_capacitance = match pin(cell, "D")?.capacitance {
+        Some(value) => value,
+        None => fail!("{}: D has no capacitance", cell.name),
+    };
+    if cell.leakage.is_empty() {
+        fail!("{}: no leakage state", cell.name);
+    }
+    let ps = |which: &str, table: &Option<Table>| -> Result<f64> { Ok(middle(self::table(cell, which, table)?) * 1e3) };
+    Ok(FlopFigures {
+        clock_to_q_rise: ps("cell_rise", &arc.cell_rise)?,
+        clock_to_q_fall: ps("cell_fall", &arc.cell_fall)?,
+        q_rise_transition: ps("rise_transition", &arc.rise_transition)?,
+        q_fall_transition: ps("fall_transition", &arc.fall_transition)?,
+        setup_rise: ps("setup rise_constraint", &setup.rise_constraint)?,
+        setup_fall: ps("setup fall_constraint", &setup.fall_constraint)?,
+        hold_rise: ps("hold rise_constraint", &hold.rise_constraint)?,
+        hold_fall: ps("hold fall_constraint", &hold.fall_constraint)?,
+        width_high: ps("pulse width high", &width.rise_constraint)?,
+        width_low: ps("pulse width low", &width.fall_constraint)?,
+        clock_capacitance: clock_capacitance * 1e3,
+        data_capacitance: data_capacitance * 1e3,
+        clock_energy: clock_energy * 1e3,
+        clock_pin_energy: clock_capacitance * vdd * vdd * 1e3,
+        leakage: cell.leakage.iter().map(|state| state.value).sum::<f64>() / cell.leakage.len() as f64 * 1e3,
+    })
+}
+
+/// Retention of one corner: the longest clock-low and clock-high phases kept (ns).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Retention {
+    pub corner: String,
+    pub low_ns: f64,
+    pub high_ns: f64,
+}
+
+/// Reads the summary that `adslice retention` writes.
+pub fn read_retention(path: &Path) -> Result<Vec<Retention>> {
+    let text = match std::fs::read_to_string(path) {
+        Ok(text) => text,
+        Err(_) => fail!("{}: no retention summary; run adslice retention first", path.display()),
+    };
+    let mut lines = text.lines();
+    if lines.next() != Some("corner,low_ns,high_ns") {
+        fail!("{}: not a retention summary", path.display());
+    }
+    let mut found = Vec::new();
+    for line in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        let number = |text: &str| -> Result<f64> {
+            match text.parse::<f64>() {
+                Ok(value) => Ok(value),
+                Err(_) => fail!("{}: '{}' is not a number in '{}'", path.display(), text, line),
+            }
+        };
+        match fields.as_slice() {
+            [corner, low, high] => found.push(Retention { corner: corner.to_string(), low_ns: number(low)?, high_ns: number(high)? }),
+            _ => fail!("{}: line '{}' does not have three fields", path.display(), line),
+        }
+    }
+    if found.is_empty() {
+        fail!("{}: the retention summary is empty", path.display());
+    }
+    Ok(found)
+}
+
+/// The datasheet of a TSPC flip-flop beside the kit's dfxtp_1.
+#[allow(clippy::too_many_arguments)]
+pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], corners: &[Compared], retention: &[Retention], stated: (f64, f64), longest_tried_ns: f64, cdl: &Path, command: &str) -> Result<String> {
+    let mut out = String::new();
+    title(&mut out, cell, command);
+    writeln!(out, "{}\n", text).unwrap();
+
+    // Function and pins
+    section(&mut out, 1, "Function and pins");
+    out.push_str("Q takes the value of D at each rising edge of CLK. The pins are listed below.\n\n");
+    let mut rows = vec![vec!["Pin".to_string(), "Direction".into(), "Function".into()]];
+    for (name, direction, role) in [("CLK", "input", "clock, rising edge"), ("D", "input", "data"), ("Q", "output", "stored value"), ("VPWR", "supply", ""), ("VGND", "ground", ""), ("VPB", "n-well", ""), ("VNB", "p-substrate", "")] {
+        rows.push(vec![name.to_string(), direction.into(), role.into()]);
+    }
+    list_table(&mut out, &[20, 20, 60], &rows);
+
+    // Devices
+    section(&mut out, 2, "Size and devices");
+    let area = corners.first().map(|entry| entry.ours.area).unwrap_or(0.0);
+    let kit_area = corners.first().map(|entry| entry.kit.area).unwrap_or(0.0);
+    writeln!(out, "The cell is {} sites wide ({} um), with an area of {} um2 against {} um2 for {}. Its devices are those of the hand-written netlist, and the table gives the reason for each size.\n", sites, three(sites as f64 * 0.46), area, kit_area, corners.first().map(|entry| entry.kit.name.as_str()).unwrap_or("")).unwrap();
+    let mut rows = vec![vec!["Device".to_string(), "Gate".into(), "Drain".into(), "Source".into(), "Width (um)".into(), "Reason".into()]];
+    for device in devices(cdl, cell)? {
+        let reason = match reasons.iter().find(|(name, _)| *name == device.name) {
+            Some((_, reason)) => reason.to_string(),
+            None => fail!("{}: device {} has no stated reason for its size", cell, device.name),
+        };
+        rows.push(vec![device.name, device.gate, device.drain, device.source, format!("{}", device.width), reason]);
+    }
+    list_table(&mut out, &[8, 8, 8, 8, 10, 58], &rows);
+
+    // Retention
+    section(&mut out, 3, "Clock phase limits");
+    writeln!(
+        out,
+        "The output node floats while CLK is low, and the first-stage node can float while CLK is high. The stated limits below hold at every corner, and the tspc_retention bench of sign-off checks both states through them at tt_025C_1v80 and ss_100C_1v60. The table also gives the longest phase kept in `adslice retention` at each corner, after a capture with the slowest clock edge of the tables (1.5 ns), with D held or switched after the edge. The search stops at {} ns.\n",
+        longest_tried_ns
+    )
+    .unwrap();
+    let mut rows = vec![vec!["Corner".to_string(), "Longest clock-low phase kept (ns)".into(), "Longest clock-high phase kept (ns)".into()]];
+    for entry in retention {
+        let shown = |value: f64| if value >= longest_tried_ns { format!("{} or more", value) } else { format!("{}", value) };
+        rows.push(vec![entry.corner.clone(), shown(entry.low_ns), shown(entry.high_ns)]);
+    }
+    rows.push(vec!["stated limit".to_string(), format!("{}", stated.0), format!("{}", stated.1)]);
+    list_table(&mut out, &[30, 35, 35], &rows);
+    for entry in retention {
+        if entry.low_ns < stated.0 || entry.high_ns < stated.1 {
+            fail!("{}: retention at {} lies below the stated limit", cell, entry.corner);
+        }
+    }
+
+    // Figures
+    section(&mut out, 4, "Figures at the middle of the grid");
+    out.push_str("The table gives CLK to Q at a clock transition of 0.1225 ns and a load of 9.0 fF, constraints at 0.5 ns on both pins, and the clock energy with D held, from the characterisation of the extracted layout. The kit cell is characterised in the same run on its own extracted layout. Clock energy is the internal energy of one rising and one falling clock edge, and the pin's C V2 is what the clock net spends on the pin itself.\n\n");
+    let mut header = vec!["Figure".to_string()];
+    let mut columns = Vec::new();
+    for entry in corners {
+        header.push(format!("{} at {}", cell, entry.corner.name));
+        header.push(format!("{} at {}", entry.kit.name, entry.corner.name));
+        columns.push(flop_figures(entry.ours, entry.corner.vdd)?);
+        columns.push(flop_figures(entry.kit, entry.corner.vdd)?);
+    }
+    let mut rows = vec![header];
+    let line = |label: &str, pick: &dyn Fn(&FlopFigures) -> f64| -> Vec<String> {
+        let mut row = vec![label.to_string()];
+        row.extend(columns.iter().map(|figures| three(pick(figures))));
+        row
+    };
+    rows.push(line("CLK to Q, Q rising (ps)", &|f| f.clock_to_q_rise));
+    rows.push(line("CLK to Q, Q falling (ps)", &|f| f.clock_to_q_fall));
+    rows.push(line("Q rise transition (ps)", &|f| f.q_rise_transition));
+    rows.push(line("Q fall transition (ps)", &|f| f.q_fall_transition));
+    rows.push(line("Setup, D rising (ps)", &|f| f.setup_rise));
+    rows.push(line("Setup, D falling (ps)", &|f| f.setup_fall));
+    rows.push(line("Hold, D rising (ps)", &|f| f.hold_rise));
+    rows.push(line("Hold, D falling (ps)", &|f| f.hold_fall));
+    rows.push(line("Shortest CLK high (ps)", &|f| f.width_high));
+    rows.push(line("Shortest CLK low (ps)", &|f| f.width_low));
+    rows.push(line("CLK capacitance (fF)", &|f| f.clock_capacitance));
+    rows.push(line("D capacitance (fF)", &|f| f.data_capacitance));
+    rows.push(line("Clock energy per cycle, D held (fJ)", &|f| f.clock_energy));
+    rows.push(line("CLK pin C V2 per cycle (fJ)", &|f| f.clock_pin_energy));
+    rows.push(line("Leakage, mean of the states (pW)", &|f| f.leakage));
+    let width = 60 / (columns.len() as u32).max(1);
+    let mut widths = vec![40];
+    widths.extend(std::iter::repeat(width).take(columns.len()));
+    list_table(&mut out, &widths, &rows);
+    Ok(out.trim_end().to_string() + "\n")
+}
+
+#[cfg(test)]
+mod retention_summary_tests {
+    use super::*;
+
+    #[test]
+    fn summary_is_read_and_garbled_ones_fail() {
+        let dir = std::env::temp_dir().join(format!("adslice-retention-summary-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("retention.csv");
+        std::fs::write(&path, "corner,low_ns,high_ns\ntt_025C_1v80,100000,30000\n").unwrap();
+        assert_eq!(read_retention(&path).unwrap(), vec![Retention { corner: "tt_025C_1v80".into(), low_ns: 100000.0, high_ns: 30000.0 }]);
+        std::fs::write(&path, "corner,low_ns,high_ns\ntt_025C_1v80,lots,30000\n").unwrap();
+        assert!(read_retention(&path).is_err());
+        std::fs::write(&path, "corner,low_ns\ntt_025C_1v80,1\n").unwrap();
+        assert!(read_retention(&path).is_err());
+        std::fs::write(&path, "corner,low_ns,high_ns\n").unwrap();
+        assert!(read_retention(&path).is_err());
+        assert!(read_retention(&dir.join("none.csv")).is_err());
+        std::fs::remove_dir_all(dir).ok();
+    }
+}

@@ -18,8 +18,11 @@ pub const SWITCH_AFTER: f64 = 0.5;
 
 /// Stated longest clock phases (ns). The datasheet sets them beside the worst retention of
 /// tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95 from `adslice retention`.
-pub const STATED_LOW_NS: f64 = 1000.0;
-pub const STATED_HIGH_NS: f64 = 1000.0;
+pub const STATED_LOW_NS: f64 = 10000.0;
+pub const STATED_HIGH_NS: f64 = 30000.0;
+
+/// Phase lengths that `adslice retention` tries (ns).
+pub const LENGTHS_NS: [f64; 5] = [1000.0, 3000.0, 10000.0, 30000.0, 100000.0];
 
 /// A state is lost when Q leaves its rail by more than this share of the supply.
 pub const LOSS_SHARE: f64 = 0.1;

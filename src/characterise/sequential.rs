@@ -62,6 +62,8 @@ pub enum Grid {
     Full,
     /// Middle CLK row at three loads, fastest constraints only
     Reduced,
+    /// The middle of every table alone, for a kit cell beside which a datasheet sets ours
+    Middle,
 }
 
 impl Grid {
@@ -69,7 +71,7 @@ impl Grid {
     pub fn transitions(self) -> Vec<usize> {
         match self {
             Grid::Full => (0..TRANSITIONS.len()).collect(),
-            Grid::Reduced => vec![MIDDLE],
+            Grid::Reduced | Grid::Middle => vec![MIDDLE],
         }
     }
 
@@ -78,6 +80,7 @@ impl Grid {
         match self {
             Grid::Full => (0..7).collect(),
             Grid::Reduced => vec![0, MIDDLE, 6],
+            Grid::Middle => vec![MIDDLE],
         }
     }
 
@@ -86,6 +89,7 @@ impl Grid {
         match self {
             Grid::Full => (0..CONSTRAINT_TRANSITIONS.len()).collect(),
             Grid::Reduced => vec![0],
+            Grid::Middle => vec![CONSTRAINT_TRANSITIONS.len() / 2],
         }
     }
 }

@@ -1,0 +1,33 @@
+* ------------------------------------------------------------------
+* adslice_tspcq_1.cdl    TSPC positive-edge D flip-flop
+* ------------------------------------------------------------------
+
+.SUBCKT adslice_tspcq_1 CLK D VGND VNB VPB VPWR Q
+*.PININFO CLK:I D:I Q:O VGND:B VNB:B VPB:B VPWR:B
+
+* stage 1, transparent while CLK low
+XP1 n1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2 X CLK n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1 X D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* stage 2, precharged while CLK low
+XP3 Y CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN2 Y X n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* stage 3, clock device at Z
+XP4 Z Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XN4 Z CLK n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN5 n3 Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* output inverter
+XP5 Q Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XN6 Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* keepers
+* A 1.5 ns clock fall leaves CLK devices of two stages on together. XP6
+* holds Z high for Q low and XP7 holds Y high for Q high through it.
+XP6 Z Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP7 Y Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+.ENDS adslice_tspcq_1

@@ -1,0 +1,105 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO adslice_tspcq_1
+    CLASS CORE  ;
+    FOREIGN adslice_tspcq_1  ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 4.600 BY 2.720 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN CLK
+        DIRECTION INPUT ;
+        USE CLOCK ;
+        PORT
+            LAYER li1 ;
+                RECT 1.065 1.445 1.235 1.855 ;
+        END
+    END CLK
+    PIN D
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.145 1.075 0.530 1.405 ;
+        END
+    END D
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 4.255 0.295 4.455 2.425 ;
+                RECT 4.040 0.295 4.370 0.465 ;
+                RECT 4.040 1.915 4.370 2.425 ;
+                RECT 3.415 1.120 3.585 1.685 ;
+                RECT 3.415 1.515 4.455 1.685 ;
+        END
+    END Q
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 -0.240 4.600 0.240 ;
+        END
+    END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.145 -0.085 0.315 0.085 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.190 1.305 4.790 2.910 ;
+        END
+    END VPB
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 2.480 4.600 2.960 ;
+        END
+    END VPWR
+    OBS
+        LAYER li1 ;
+            RECT 0.000 -0.085 4.600 0.085 ;
+            RECT 0.000 2.635 4.600 2.805 ;
+            RECT 0.175 2.175 0.345 2.720 ;
+            RECT 1.515 2.175 1.685 2.720 ;
+            RECT 2.470 2.175 2.640 2.720 ;
+            RECT 3.660 2.175 3.830 2.720 ;
+            RECT 0.625 0.000 0.795 0.545 ;
+            RECT 3.305 0.000 3.475 0.545 ;
+            RECT 0.095 0.295 0.425 0.465 ;
+            RECT 0.095 0.295 0.265 0.895 ;
+            RECT 0.095 0.725 1.455 0.895 ;
+            RECT 1.285 0.795 1.455 1.125 ;
+            RECT 0.710 0.725 0.880 2.425 ;
+            RECT 0.710 2.255 1.215 2.425 ;
+            RECT 1.360 0.295 1.805 0.465 ;
+            RECT 1.635 0.295 1.805 0.805 ;
+            RECT 1.635 0.635 2.045 0.805 ;
+            RECT 1.865 0.635 2.045 2.425 ;
+            RECT 1.900 2.255 2.230 2.425 ;
+            RECT 1.865 1.620 2.880 1.790 ;
+            RECT 2.710 1.120 2.880 1.790 ;
+            RECT 2.055 0.295 2.385 0.465 ;
+            RECT 2.225 0.295 2.395 1.440 ;
+            RECT 2.225 0.725 4.075 0.895 ;
+            RECT 3.905 0.725 4.075 1.335 ;
+            RECT 2.980 2.255 3.310 2.425 ;
+            RECT 3.060 0.725 3.230 2.425 ;
+    END
+END adslice_tspcq_1
+END LIBRARY
+

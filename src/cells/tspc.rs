@@ -1,0 +1,580 @@
+// ------------------------------------------------------------------
+// tspc.rs    True single-phase-clock D flip-flop
+// ------------------------------------------------------------------
+
+use super::{row_cell, NDIFF_Y0, NPC_Y0, NPC_Y1, PDIFF_Y1};
+use crate::devices::{Polarity, Stack};
+use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect, GRID};
+use crate::rules::*;
+use crate::{fail, Result};
+
+/// Finger widths in nm, by default those of cells/adslice_tspcq_1.cdl.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Sizes {
+    /// P1, P2 and P3
+    pub p_core: Coord,
+    /// P4, the stage 3 pull-up
+    pub p_stage3: Coord,
+    /// P5
+    pub p_out: Coord,
+    /// P6, gated by Q, holds Z high
+    pub p_keeper_z: Coord,
+    /// P7, gated by Z, holds Y high
+    pub p_keeper_y: Coord,
+    /// N1
+    pub n_in: Coord,
+    /// N2 and N3
+    pub n_stage2: Coord,
+    /// N4 and N5
+    pub n_stage3: Coord,
+    /// N6
+    pub n_out: Coord,
+}
+
+impl Default for Sizes {
+    fn default() -> Sizes {
+        Sizes {
+            p_core: 420,
+            p_stage3: 840,
+            p_out: 840,
+            p_keeper_z: 420,
+            p_keeper_y: 420,
+            n_in: 420,
+            n_stage2: 420,
+            n_stage3: 420,
+            n_out: 650,
+        }
+    }
+}
+
+pub const SITES: Coord = 10;
+
+pub fn tspcq_1() -> Result<Cell> {
+    tspc("adslice_tspcq_1", Sizes::default())
+}
+
+// Gate columns, left edges
+// The p side is one strip for stage 1 and one for the rest, the n side one strip up to Y and
+// one from Z. D, Y and Z share their columns, and all four clock gates join in poly.
+const GATE_D: Coord = 400;
+const GATE_P2: Coord = 760;
+const GATE_N3: Coord = 875;
+const GATE_N2: Coord = 1235;
+const GATE_P3: Coord = 1740;
+const GATE_P7: Coord = 2245;
+const GATE_N4: Coord = 2360;
+const GATE_Y: Coord = 2720;
+const GATE_P6: Coord = 3425;
+const GATE_Z: Coord = 3915;
+
+// Poly contacts, lower left corners
+const CONTACT_D: (Coord, Coord) = (GATE_D - 40, 1155);
+const CONTACT_CLK: (Coord, Coord) = (1065, 1605);
+const CONTACT_X: (Coord, Coord) = (GATE_N2 + 50, 875);
+const CONTACT_P7: (Coord, Coord) = (GATE_P7 - 20, 1190);
+const CONTACT_Y: (Coord, Coord) = (GATE_Y - 10, 1200);
+const CONTACT_Q: (Coord, Coord) = (GATE_P6 - 10, 1200);
+const CONTACT_Z: (Coord, Coord) = (GATE_Z - 10, 1085);
+
+// Clock bars
+// The upper bar joins P2, N3 and P3 above the N2 contact, the lower one joins P3 and N4
+// under the P7 contact.
+const UPPER_BAR: (Coord, Coord) = (1615, 1765);
+const LOWER_BAR: (Coord, Coord) = (745, 895);
+
+// li1 tracks across the row
+const LOW_TRACK: (Coord, Coord) = (725, 895);
+const Q_TRACK: (Coord, Coord) = (1515, 1685);
+const Y_TRACK: (Coord, Coord) = (1620, 1790);
+
+// li1 columns up the row
+const X_RISE: (Coord, Coord) = (710, 880);
+const Y_RISE: (Coord, Coord) = (1635, 1805);
+const Y_COLUMN: (Coord, Coord) = (1865, 2045);
+const Q_COLUMN: (Coord, Coord) = (4255, 4455);
+
+// Track crossings under the pins
+const D_CROSSING: (Coord, Coord) = (230, 1190);
+const CLK_CROSSING: (Coord, Coord) = (1150, 1530);
+
+// Closer npc shapes merge, as npc.2 asks
+const NPC_SPACING: Coord = 270;
+
+/// Each width with its name and the range that the fixed contacts and bars clear.
+fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 9] {
+    let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
+    [
+        ("p_core", sizes.p_core, p, 470),
+        ("p_stage3", sizes.p_stage3, p, 880),
+        ("p_out", sizes.p_out, p, 880),
+        ("p_keeper_z", sizes.p_keeper_z, p, 880),
+        ("p_keeper_y", sizes.p_keeper_y, p, 880),
+        ("n_in", sizes.n_in, n, 650),
+        ("n_stage2", sizes.n_stage2, n, 450),
+        ("n_stage3", sizes.n_stage3, n, 435),
+        ("n_out", sizes.n_out, n, 650),
+    ]
+}
+
+/// Refuses widths outside the ranges or off the grid.
+pub fn check_sizes(name: &str, sizes: &Sizes) -> Result<()> {
+    for (device, width, least, most) in ranges(sizes) {
+        if width < least || width > most {
+            fail!("{}: {} width of {} nm is outside {}..{} nm", name, device, width, least, most);
+        }
+        if width % GRID != 0 {
+            fail!("{}: {} width of {} nm is off the {} nm grid", name, device, width, GRID);
+        }
+    }
+    Ok(())
+}
+
+/// A poly contact with its pad, 50 nm of poly beside it and 80 nm above and below.
+fn poly_contact(cell: &mut Cell, corner: (Coord, Coord)) -> Rect {
+    let contact = Rect::new(corner.0, corner.1, corner.0 + LICON, corner.1 + LICON);
+    cell.add(Layer::Poly, pad_of(&contact));
+    cell.add(Layer::Licon, contact);
+    contact
+}
+
+fn pad_of(contact: &Rect) -> Rect {
+    contact.grow_xy(POLY_LICON_ENCLOSURE, POLY_LICON_ENCLOSURE_ONE)
+}
+
+/// Nitride cut over the poly contacts outside the template band, each joined to the band.
+/// Cuts closer than the npc spacing are bridged so that no narrow gap is left between them.
+fn nitride_cut(cell: &mut Cell, contacts: &[Rect]) {
+    let mut above = Vec::new();
+    let mut below = Vec::new();
+    for contact in contacts {
+        let cut = contact.grow(NPC_LICON_ENCLOSURE);
+        if cut.y1 > NPC_Y1 {
+            above.push(Rect::new(cut.x0, cut.y0.min(NPC_Y1), cut.x1, cut.y1));
+        }
+        if cut.y0 < NPC_Y0 {
+            below.push(Rect::new(cut.x0, cut.y0, cut.x1, cut.y1.max(NPC_Y0)));
+        }
+    }
+    for (mut cuts, upward) in [(above, true), (below, false)] {
+        cuts.sort_by_key(|cut| cut.x0);
+        for pair in cuts.windows(2) {
+            let (left, right) = (pair[0], pair[1]);
+            if right.x0 > left.x1 && right.x0 - left.x1 < NPC_SPACING {
+                let bridge = if upward {
+                    Rect::new(left.x1, NPC_Y1, right.x0, left.y1.min(right.y1))
+                } else {
+                    Rect::new(left.x1, left.y0.max(right.y0), right.x0, NPC_Y0)
+                };
+                cell.add(Layer::Npc, bridge);
+            }
+        }
+        for cut in cuts {
+            cell.add(Layer::Npc, cut);
+        }
+    }
+}
+
+pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
+    check_sizes(name, &sizes)?;
+    let mut cell = row_cell(name, SITES)?;
+    let reach = LI1_LICON_ENCLOSURE_ONE;
+    let column = |x: Coord, y0: Coord, y1: Coord| Rect::new(x, y0, x + GATE_LENGTH, y1);
+
+    // Strips
+    // p_left  VPWR P1 n1 P2 X
+    // p_main  VPWR P3 Y P7 VPWR P4 Z P6 VPWR P5 Q
+    // n_left  X N1 VGND N3 n2 N2 Y
+    // n_right Z N4 n3 N5 VGND N6 Q
+    let (core, stage2, stage3) = (sizes.p_core, sizes.n_stage2, sizes.n_stage3);
+    let p_left = Stack::new(Polarity::P, &[GATE_D, GATE_P2], &[core, core], PDIFF_Y1)?;
+    let p_main = Stack::new(
+        Polarity::P,
+        &[GATE_P3, GATE_P7, GATE_Y, GATE_P6, GATE_Z],
+        &[core, sizes.p_keeper_y, sizes.p_stage3, sizes.p_keeper_z, sizes.p_out],
+        PDIFF_Y1,
+    )?;
+    let n_left = Stack::new(Polarity::N, &[GATE_D, GATE_N3, GATE_N2], &[sizes.n_in, stage2, stage2], NDIFF_Y0)?;
+    let n_right = Stack::new(Polarity::N, &[GATE_N4, GATE_Y, GATE_Z], &[stage3, stage3, sizes.n_out], NDIFF_Y0)?;
+
+    // Diffusion contacts
+    // Supply columns and the p side of Q take every row, signal columns one. Between P7 and P5
+    // a second supply row would reach the Y and Q tracks at the widest fingers, and the n side
+    // of Q keeps one row so that the Z track can pass above it.
+    let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
+    let p_left_rows = [all(&p_left, 0), vec![], vec![0]];
+    let p_main_rows = [all(&p_main, 0), vec![0], vec![0], vec![0], vec![0], all(&p_main, 5)];
+    let n_left_rows = [vec![0], all(&n_left, 1), vec![], vec![0]];
+    let n_right_rows = [vec![0], vec![], all(&n_right, 2), vec![0]];
+    p_left.draw(&mut cell, &p_left_rows)?;
+    p_main.draw(&mut cell, &p_main_rows)?;
+    n_left.draw(&mut cell, &n_left_rows)?;
+    n_right.draw(&mut cell, &n_right_rows)?;
+
+    // Supply columns
+    let p_supply =
+        [(&p_left, 0, &p_left_rows[..]), (&p_main, 0, &p_main_rows[..]), (&p_main, 2, &p_main_rows[..]), (&p_main, 4, &p_main_rows[..])];
+    for (stack, index, rows) in p_supply {
+        let (x0, x1) = stack.columns()[index];
+        let lowest = stack.rows(index)[*rows[index].iter().max().unwrap()].0;
+        cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
+    }
+    for (stack, index, rows) in [(&n_left, 1, &n_left_rows[..]), (&n_right, 2, &n_right_rows[..])] {
+        let (x0, x1) = stack.columns()[index];
+        let highest = stack.rows(index)[*rows[index].iter().max().unwrap()].1;
+        cell.add(Layer::Li1, Rect::new(x0, 0, x1, highest + reach));
+    }
+
+    // Signal contact pads
+    // They reach along the row, as the rail li is too close for the enclosure above and below.
+    let n_row = n_left.rows(0)[0];
+    let p_row = p_left.rows(0)[0];
+    let pad = |column: (Coord, Coord), row: (Coord, Coord)| Rect::new(column.0 - reach, row.0, column.1 + reach, row.1);
+    let x_n = pad(n_left.columns()[0], n_row);
+    let x_p = pad(p_left.columns()[2], p_row);
+    let y_n = pad(n_left.columns()[3], n_row);
+    let y_p = pad(p_main.columns()[1], p_row);
+    let z_n = pad(n_right.columns()[0], n_row);
+    let z_p = pad(p_main.columns()[3], p_row);
+    let q_n = pad(n_right.columns()[3], n_row);
+    let q_rows = p_main.rows(5);
+    let q_p = pad(p_main.columns()[5], (q_rows.last().unwrap().0, q_rows[0].1));
+
+    // Shared gate columns
+    cell.add(Layer::Poly, column(GATE_D, n_left.gate(0).y1, p_left.gate(0).y0));
+    for (n_index, p_index, x) in [(1, 2, GATE_Y), (2, 4, GATE_Z)] {
+        cell.add(Layer::Poly, column(x, n_right.gate(n_index).y1, p_main.gate(p_index).y0));
+    }
+
+    // Clock poly
+    // P2 and N3 meet the upper bar, P3 runs from its gate down to the lower bar and N4 rises to it.
+    cell.add(Layer::Poly, Rect::new(GATE_P2, UPPER_BAR.0, GATE_P3 + GATE_LENGTH, UPPER_BAR.1));
+    cell.add(Layer::Poly, column(GATE_P2, UPPER_BAR.0, p_left.gate(1).y0));
+    cell.add(Layer::Poly, column(GATE_N3, n_left.gate(1).y1, UPPER_BAR.1));
+    cell.add(Layer::Poly, column(GATE_P3, LOWER_BAR.0, p_main.gate(0).y0));
+    cell.add(Layer::Poly, Rect::new(GATE_P3, LOWER_BAR.0, GATE_N4 + GATE_LENGTH, LOWER_BAR.1));
+    cell.add(Layer::Poly, column(GATE_N4, n_right.gate(0).y1, LOWER_BAR.1));
+
+    // Poly contacts
+    // The clock pad reaches left to P2, so that no notch is left between them above the bar.
+    let contact_d = poly_contact(&mut cell, CONTACT_D);
+    let contact_clk = poly_contact(&mut cell, CONTACT_CLK);
+    let pad_clk = pad_of(&contact_clk);
+    cell.add(Layer::Poly, Rect::new(GATE_P2 + GATE_LENGTH, pad_clk.y0, pad_clk.x1, pad_clk.y1));
+    let contact_x = poly_contact(&mut cell, CONTACT_X);
+    cell.add(Layer::Poly, column(GATE_N2, n_left.gate(2).y1, pad_of(&contact_x).y1));
+    let contact_p7 = poly_contact(&mut cell, CONTACT_P7);
+    cell.add(Layer::Poly, column(GATE_P7, pad_of(&contact_p7).y0, p_main.gate(1).y0));
+    let contact_y = poly_contact(&mut cell, CONTACT_Y);
+    let contact_q = poly_contact(&mut cell, CONTACT_Q);
+    cell.add(Layer::Poly, column(GATE_P6, pad_of(&contact_q).y0, p_main.gate(3).y0));
+    let contact_z = poly_contact(&mut cell, CONTACT_Z);
+    nitride_cut(&mut cell, &[contact_d, contact_clk, contact_x, contact_p7, contact_y, contact_q, contact_z]);
+
+    // X net
+    // The N1 contact rises at the cell edge to the low track, which runs to the N2 gate contact.
+    // The P2 contact drops to the same track.
+    for rect in [
+        x_n,
+        Rect::new(x_n.x0, n_row.0, x_n.x0 + LI1_WIDTH, LOW_TRACK.1),
+        Rect::new(x_n.x0, LOW_TRACK.0, contact_x.x1, LOW_TRACK.1),
+        contact_x.grow_xy(0, reach),
+        Rect::new(X_RISE.0, LOW_TRACK.0, X_RISE.1, p_row.1),
+        Rect::new(X_RISE.0, p_row.0, x_p.x1, p_row.1),
+    ] {
+        cell.add(Layer::Li1, rect);
+    }
+
+    // D pin
+    let d_pin = Rect::new(D_CROSSING.0 - MCON / 2, contact_d.y0 - reach, contact_d.x1, contact_d.y1 + reach);
+    cell.add_pin("D", Direction::Input, PinUse::Signal, Layer::Li1, d_pin)?;
+
+    // CLK pin
+    let clk_pin = Rect::new(contact_clk.x0, CLK_CROSSING.1 - MCON / 2, contact_clk.x1, contact_clk.y1 + reach);
+    cell.add_pin("CLK", Direction::Input, PinUse::Clock, Layer::Li1, clk_pin)?;
+
+    // Y net
+    // The N2 contact rises right of the X gate contact and steps over to a column up to P3 and
+    // P7. A track above the P7 gate contact carries Y on to the P4 and N5 gate contact.
+    let step = (n_row.1 + LI1_SPACING, n_row.1 + LI1_SPACING + LI1_WIDTH);
+    for rect in [
+        Rect::new(y_n.x0, n_row.0, Y_RISE.1, n_row.1),
+        Rect::new(Y_RISE.0, n_row.0, Y_RISE.1, step.1),
+        Rect::new(Y_RISE.0, step.0, Y_COLUMN.1, step.1),
+        Rect::new(Y_COLUMN.0, step.0, Y_COLUMN.1, p_row.1),
+        y_p,
+        Rect::new(Y_COLUMN.0, Y_TRACK.0, contact_y.x1, Y_TRACK.1),
+        Rect::new(contact_y.x0, contact_y.y0 - reach, contact_y.x1, Y_TRACK.1),
+    ] {
+        cell.add(Layer::Li1, rect);
+    }
+
+    // Z net
+    // The N4 contact rises to the P7 gate contact. The low track runs under the Y and Q gate
+    // contacts to the P5 and N6 gate contact, and the P4 to P6 contact drops to it between them.
+    let z_drop = p_main.columns()[3];
+    for rect in [
+        z_n,
+        Rect::new(contact_p7.x0, n_row.0, contact_p7.x1, contact_p7.y1 + reach),
+        Rect::new(contact_p7.x0, LOW_TRACK.0, contact_z.x1, LOW_TRACK.1),
+        Rect::new(contact_z.x0, LOW_TRACK.0, contact_z.x1, contact_z.y1 + reach),
+        z_p,
+        Rect::new(z_drop.0, LOW_TRACK.0, z_drop.1, p_row.1),
+    ] {
+        cell.add(Layer::Li1, rect);
+    }
+
+    // Q pin
+    // The P6 gate contact reaches over the Z gate contact to the column at the right edge.
+    let q_pin = Rect::new(Q_COLUMN.0, n_row.0, Q_COLUMN.1, q_p.y1);
+    cell.add_pin("Q", Direction::Output, PinUse::Signal, Layer::Li1, q_pin)?;
+    for rect in [
+        q_n,
+        q_p,
+        Rect::new(contact_q.x0, contact_q.y0 - reach, contact_q.x1, Q_TRACK.1),
+        Rect::new(contact_q.x0, Q_TRACK.0, Q_COLUMN.1, Q_TRACK.1),
+    ] {
+        cell.add_net_shape("Q", Layer::Li1, rect)?;
+    }
+    Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion, not 190.
+    const POLY_LICON_PDIFF_SPACING: Coord = 235;
+
+    const WIDEST: Sizes = Sizes {
+        p_core: 470,
+        p_stage3: 880,
+        p_out: 880,
+        p_keeper_z: 880,
+        p_keeper_y: 880,
+        n_in: 650,
+        n_stage2: 450,
+        n_stage3: 435,
+        n_out: 650,
+    };
+
+    const NARROWEST: Sizes = Sizes {
+        p_core: PFET_MIN_WIDTH,
+        p_stage3: PFET_MIN_WIDTH,
+        p_out: PFET_MIN_WIDTH,
+        p_keeper_z: PFET_MIN_WIDTH,
+        p_keeper_y: PFET_MIN_WIDTH,
+        n_in: NFET_MIN_WIDTH,
+        n_stage2: NFET_MIN_WIDTH,
+        n_stage3: NFET_MIN_WIDTH,
+        n_out: NFET_MIN_WIDTH,
+    };
+
+    /// A gate of the layout or a device of the schematic
+    #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+    struct Gate {
+        p: bool,
+        width: Coord,
+        length: Coord,
+    }
+
+    /// Every poly over diffusion, once for each gate however many poly shapes draw it.
+    fn layout_gates(cell: &Cell) -> Vec<Gate> {
+        let mut areas: Vec<(bool, Rect)> = Vec::new();
+        for diff in cell.shapes_on(Layer::Diff) {
+            for poly in cell.shapes_on(Layer::Poly) {
+                if let Some(area) = diff.intersection(poly) {
+                    let p = area.y0 > ROW_HEIGHT / 2;
+                    if !areas.contains(&(p, area)) {
+                        areas.push((p, area));
+                    }
+                }
+            }
+        }
+        let mut gates: Vec<Gate> =
+            areas.iter().map(|(p, area)| Gate { p: *p, width: area.height(), length: area.width() }).collect();
+        gates.sort();
+        gates
+    }
+
+    /// Devices on the X lines of a CDL, with w and l read in um
+    fn schematic_gates(text: &str) -> Vec<(String, Gate)> {
+        let mut devices = Vec::new();
+        for line in text.lines().map(str::trim) {
+            if !line.starts_with(['X', 'x']) {
+                continue;
+            }
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            let model = fields[5].to_lowercase();
+            let value = |key: &str| -> Coord {
+                let field = fields.iter().find(|field| field.to_lowercase().starts_with(key)).unwrap();
+                (field[key.len()..].trim_end_matches(['u', 'U']).parse::<f64>().unwrap() * 1000.0).round() as Coord
+            };
+            let gate = Gate { p: model.contains("pfet"), width: value("w="), length: value("l=") };
+            devices.push((fields[0].to_string(), gate));
+        }
+        devices
+    }
+
+    /// Schematic devices that find no gate of their side, width and length left in the layout.
+    fn unmatched(cell: &Cell, text: &str) -> Vec<String> {
+        let mut gates = layout_gates(cell);
+        let mut missing = Vec::new();
+        for (name, device) in schematic_gates(text) {
+            match gates.iter().position(|gate| *gate == device) {
+                Some(index) => {
+                    gates.remove(index);
+                }
+                None => missing.push(format!("{} {:?}", name, device)),
+            }
+        }
+        missing.extend(gates.iter().map(|gate| format!("layout {:?}", gate)));
+        missing
+    }
+
+    /// A track crossing whose mcon fits inside the rectangle.
+    fn covers_crossing(rect: &Rect) -> bool {
+        (0..SITES).any(|i| {
+            (0..8).any(|j| {
+                let x = LI1_TRACK_X0 + i * LI1_TRACK_X_PITCH;
+                let y = LI1_TRACK_Y0 + j * LI1_TRACK_Y_PITCH;
+                rect.contains(&Rect::centred(x, y, MCON, MCON))
+            })
+        })
+    }
+
+    /// Euclidean distance between two rectangles that do not overlap.
+    fn distance(a: &Rect, b: &Rect) -> f64 {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
+        (dx * dx + dy * dy).sqrt()
+    }
+
+    #[test]
+    fn fits_ten_sites() {
+        let cell = tspcq_1().unwrap();
+        assert_eq!(cell.boundary.width(), 10 * SITE_WIDTH);
+        let extent = cell.extent().unwrap();
+        assert!(extent.x0 >= -measured("nwell_overhang_x") && extent.x1 <= cell.boundary.x1 + measured("nwell_overhang_x"));
+    }
+
+    #[test]
+    fn signal_pins_cover_a_track_crossing() {
+        let cell = tspcq_1().unwrap();
+        for (name, direction, usage) in [
+            ("CLK", Direction::Input, PinUse::Clock),
+            ("D", Direction::Input, PinUse::Signal),
+            ("Q", Direction::Output, PinUse::Signal),
+        ] {
+            let pin = cell.pin(name).unwrap_or_else(|| panic!("no pin {}", name));
+            assert_eq!((pin.direction, pin.usage), (direction, usage), "{}", name);
+            assert!(pin.shapes.iter().all(|shape| shape.layer == Layer::Li1), "{} leaves li1", name);
+            assert!(pin.shapes.iter().any(|shape| covers_crossing(&shape.rect)), "{} covers no track crossing", name);
+        }
+        for name in ["VPWR", "VGND", "VPB", "VNB"] {
+            assert!(cell.pin(name).is_some(), "no pin {}", name);
+        }
+        assert_eq!(cell.pins.len(), 7);
+    }
+
+    #[test]
+    fn draws_no_met1_beyond_the_rails() {
+        let cell = tspcq_1().unwrap();
+        for rect in cell.shapes_on(Layer::Met1) {
+            assert_eq!(rect.width(), cell.boundary.width(), "inner met1 {:?}", rect);
+        }
+    }
+
+    #[test]
+    fn widths_across_the_range_build() {
+        let keepers_wide = Sizes { p_keeper_z: 880, p_keeper_y: 880, ..Sizes::default() };
+        let outputs_narrow = Sizes { p_stage3: 420, p_out: 420, n_out: 420, ..Sizes::default() };
+        for sizes in [Sizes::default(), NARROWEST, WIDEST, keepers_wide, outputs_narrow] {
+            let cell = tspc("t", sizes).unwrap();
+            cell.check_grid().unwrap();
+            assert_eq!(layout_gates(&cell).len(), 13, "{:?}", sizes);
+        }
+    }
+
+    #[test]
+    fn widths_out_of_range_fail_by_name() {
+        let cases = [
+            (Sizes { p_core: 475, ..Sizes::default() }, "p_core width of 475 nm is outside 420..470 nm"),
+            (Sizes { p_stage3: 885, ..Sizes::default() }, "p_stage3 width of 885 nm is outside 420..880 nm"),
+            (Sizes { p_keeper_y: 415, ..Sizes::default() }, "p_keeper_y width of 415 nm is outside 420..880 nm"),
+            (Sizes { n_in: 355, ..Sizes::default() }, "n_in width of 355 nm is outside 360..650 nm"),
+            (Sizes { n_stage3: 440, ..Sizes::default() }, "n_stage3 width of 440 nm is outside 360..435 nm"),
+            (Sizes { n_out: 652, ..Sizes::default() }, "n_out width of 652 nm is outside 360..650 nm"),
+            (Sizes { n_out: 422, ..Sizes::default() }, "n_out width of 422 nm is off the 5 nm grid"),
+        ];
+        for (sizes, message) in cases {
+            let error = tspc("t", sizes).unwrap_err();
+            assert_eq!(error.0, format!("t: {}", message));
+        }
+    }
+
+    #[test]
+    fn poly_contacts_clear_the_widest_diffusion() {
+        for sizes in [Sizes::default(), WIDEST] {
+            let cell = tspc("t", sizes).unwrap();
+            let diffusion: Vec<Rect> = cell.shapes_on(Layer::Diff).copied().collect();
+            let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
+            for contact in cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))) {
+                for diff in &diffusion {
+                    let least = if diff.y0 > ROW_HEIGHT / 2 { POLY_LICON_PDIFF_SPACING } else { POLY_LICON_DIFF_SPACING };
+                    assert!(distance(contact, diff) >= least as f64, "poly contact {:?} is near {:?}", contact, diff);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn every_poly_contact_lies_under_npc() {
+        let cell = tspcq_1().unwrap();
+        let npc: Vec<Rect> = cell.shapes_on(Layer::Npc).copied().collect();
+        let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
+        let contacts: Vec<Rect> =
+            cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))).copied().collect();
+        assert_eq!(contacts.len(), 7);
+        for contact in contacts {
+            let needed = contact.grow(NPC_LICON_ENCLOSURE);
+            let area: i128 = npc.iter().filter_map(|rect| rect.intersection(&needed)).map(|rect| rect.area()).sum();
+            // The shapes overlap only where a cut meets the band, so the sum may exceed the area.
+            assert!(area >= needed.area(), "poly contact {:?} lacks npc", contact);
+        }
+    }
+
+    #[test]
+    fn unmatched_names_extra_and_missing_devices() {
+        let cell = tspcq_1().unwrap();
+        let text = "XP9 a b c d sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n";
+        let missing = unmatched(&cell, text);
+        assert_eq!(missing.iter().filter(|line| line.starts_with("layout")).count(), 12);
+        assert!(unmatched(&cell, &text.replace("w=0.42", "w=1.5"))[0].starts_with("XP9"));
+    }
+
+    #[test]
+    fn every_schematic_device_has_a_gate() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/adslice_tspcq_1.cdl");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let cell = tspcq_1().unwrap();
+        let missing = unmatched(&cell, &text);
+        let count = |gates: &[Gate], p: bool| gates.iter().filter(|gate| gate.p == p).count();
+        let devices: Vec<Gate> = schematic_gates(&text).into_iter().map(|(_, gate)| gate).collect();
+        let gates = layout_gates(&cell);
+        assert!(
+            missing.is_empty(),
+            "{} has {} p and {} n devices, the layout {} p and {} n gates, unmatched {}",
+            path.display(),
+            count(&devices, true),
+            count(&devices, false),
+            count(&gates, true),
+            count(&gates, false),
+            missing.join(", ")
+        );
+
+        // Seven pull-ups with the two keepers, six pull-downs
+        assert_eq!((count(&gates, true), count(&gates, false)), (7, 6));
+        let keepers = schematic_gates(&text).into_iter().filter(|(name, _)| name == "XP6" || name == "XP7").count();
+        assert_eq!(keepers, 2);
+    }
+}
