@@ -4,7 +4,7 @@
 
 use adslice::characterise::arcs::{ArcSpec, CombinationalSpec, LOADS_CLKBUF_4, MIDDLE};
 use adslice::characterise::model::{LibraryData, Sense};
-use adslice::characterise::{bench, characterise_specs};
+use adslice::characterise::{bench, characterise_specs, Spec};
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
@@ -43,7 +43,7 @@ fn buffer(cell: &str) -> CombinationalSpec {
 fn run(name: &str, spec: CombinationalSpec, netlist: &Path) -> LibraryData {
     let dir = netlists(name, &[(&spec.cell, netlist)]);
     let runs = dir.parent().unwrap().join("runs");
-    let mut libraries = characterise_specs(&[spec], &pdk_root(), &dir, &runs, &["tt_025C_1v80"], 1).unwrap();
+    let (mut libraries, _) = characterise_specs(&[Spec::Combinational(spec)], &pdk_root(), &dir, &runs, &["tt_025C_1v80"], 1).unwrap();
     libraries.remove(0)
 }
 
@@ -88,8 +88,8 @@ fn clock_balance_bench_agrees_with_the_characterised_table() {
 fn unknown_corner_and_missing_netlist_fail() {
     let dir = netlists("missing", &[]);
     let runs = dir.parent().unwrap().join("runs");
-    let err = characterise_specs(&[buffer("nocell")], &pdk_root(), &dir, &runs, &["tt_025C_1v80"], 1).unwrap_err();
+    let err = characterise_specs(&[Spec::Combinational(buffer("nocell"))], &pdk_root(), &dir, &runs, &["tt_025C_1v80"], 1).unwrap_err();
     assert!(err.0.contains("no extracted netlist"), "{}", err);
-    let err = characterise_specs(&[buffer("nocell")], &pdk_root(), &dir, &runs, &["xx_025C_1v80"], 1).unwrap_err();
+    let err = characterise_specs(&[Spec::Combinational(buffer("nocell"))], &pdk_root(), &dir, &runs, &["xx_025C_1v80"], 1).unwrap_err();
     assert!(err.0.contains("unknown corner"), "{}", err);
 }
