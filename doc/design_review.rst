@@ -51,8 +51,9 @@ listed in ``signoff/pending``.
        ``[models] differs`` with a reason for entries too close to zero, each with the
        project's own constraint test.
      - The guard rule in ``src/characterise/guard.rs`` with unit tests at 5 ps and -30 ps, near
-       zero and for the bisection. The arcs check of sign-off on the first sequential cell's
-       constraints is pending, with adslice_tspcq_1.
+       zero and for the bisection, and the arcs check of sign-off on the setup, hold and pulse
+       width of adslice_tspcq_1 at both corners. The characteriser lists entries too close to
+       zero in ``build/lib/differs.txt``.
    * - R5
      - About 5,100 transients, 8 s of model loading per process and ORFS beside a full pool
        gave 35 to 64 minutes on 2 cores.
@@ -85,8 +86,9 @@ listed in ``signoff/pending``.
      - serious
      - The stated clock-low and clock-high limits come from the worst of tt, ss and a project
        run at ff, 1.95 V, 100 C, each with the slowest clock edge of the tables.
-     - The tspc_retention bench at both corners and the project's ff hot run. Pending, with
-       adslice_tspcq_1.
+     - The tspc_retention bench at both corners (spec rows tspc_holds_low, tspc_low_phase,
+       tspc_holds_high and tspc_high_phase) and ``adslice retention`` at tt, ss and ff at
+       1.95 V and 100 C, whose worst case sets the stated limits in the datasheet.
    * - R9
      - An ideal clock source returns its energy on the fall, so the measured clock energy
        leaves out the first node that the C V\ :sup:`2` sum counts.
@@ -134,7 +136,9 @@ recorded here for its part, and each part's pending row repeats it.
      - The retention bench switches D to the opposite value just after its hold time in the
        clock-high phase, for both states, and the stated limits are the worst of switched and
        constant D.
-     - not built yet (``adslice:spec:tspc_holds_low``, ``adslice:spec:tspc_holds_high``)
+     - fixed: ``src/characterise/retention.rs`` runs every state with D held and with D
+       switched 0.5 ns after the capturing edge, in both clock phases, and the stated limits
+       are the worst of all of them
    * - 2
      - A CLR from a kit flip-flop on the same clock reaches the latches before the pulse ends,
        so the accumulator clears a cycle early, and a bench that changes inputs at mid-cycle
@@ -154,8 +158,8 @@ recorded here for its part, and each part's pending row repeats it.
        table value, so two tables pass apart and fail together.
      - The constraint search bisects on correct capture with the output delay within 10% of
        its settled value.
-     - not built yet (the constraint search comes with adslice_tspcq_1,
-       ``release:cell:adslice_tspcq_1``)
+     - fixed: the constraint search of ``src/characterise/sequential.rs`` passes a trial only
+       when Q has crossed 50% within 1.1 times the settled CLK to Q delay
    * - 5
      - OpenROAD can buffer P and not PB in the exerciser, so the routed latches see skew or a
        narrow pulse that no bench measures.
