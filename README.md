@@ -163,15 +163,22 @@ fails when sign-off fails.
 ## 6. CI time
 
 The table gives the time of one `bash .ci/run` on a clean clone, with an empty HOME and a cold
-crate cache, on two cores (`taskset -c 0,1`). It was measured on the tree that adds the
-characteriser, with adslice_ckbuf_4 as the only cell. CI must end within 60 minutes on two cores.
+crate cache, on two cores (`taskset -c 0,1`), for the tree with adslice_ckbuf_4 and
+adslice_tspcq_1. Other processes ran on the remaining cores of the machine during the
+measurement. CI must end within 60 minutes on two cores.
 
 | Step | Wall time (s) | Budget (core-minutes) |
 |---|---|---|
-| cargo test, with crate downloads and a release build | 154 | 8 |
-| make: layout, extraction and characterisation at both corners | 25 | 21 |
-| signoff run | 17 | 10 |
-| total | 196 | 73 |
+| cargo test, with crate downloads and a release build | 298 | 8 |
+| make: layout and extraction | 4 | 1 |
+| make: retention of adslice_tspcq_1 at tt, ss and ff hot | 83 | 14 |
+| make: characterisation of both cells and of the kit's clkbuf_4 and dfxtp_1 at both corners | 490 | 20 |
+| signoff run, with the planted fault | 33 | 18 |
+| total | 908 | 73 |
 
-Of the cargo step, 122 s is the release build of the crate and its dependencies and 32 s the
-tests, of which the characteriser's own ngspice runs take 25 s.
+Of the cargo step, about 148 s is the release build of the crate and its dependencies and
+150 s the tests, most of it the characteriser's and the retention bench's own ngspice runs.
+Characterising adslice_tspcq_1 alone at both corners took 17.5 core-minutes on eight cores
+(`adslice characterise`, 3 min 46 s of wall time with the two kit cells), which is most of the
+characterisation budget for nine cells. The flip-flop's 7 x 7 delay grid, 3 x 3 constraint
+searches and leakage transients of up to 1 ms dominate it.
