@@ -178,7 +178,7 @@ measurement. CI must end within 60 minutes on two cores.
 
 Of the cargo step, about 148 s is the release build of the crate and its dependencies and
 150 s the tests, most of it the characteriser's and the retention bench's own ngspice runs.
-Characterising adslice_tspcq_1 alone at both corners took 17.5 core-minutes on eight cores
-(`adslice characterise`, 3 min 46 s of wall time with the two kit cells), which is most of the
-characterisation budget for nine cells. The flip-flop's 7 x 7 delay grid, 3 x 3 constraint
-searches and leakage transients of up to 1 ms dominate it.
+On eight cores the same `adslice characterise` of the two cells and the two kit cells took
+3 min 46 s of wall time and 17.5 core-minutes, which is most of the characterisation budget
+for nine cells. The flip-flop's 7 x 7 delay grid, 3 x 3 constraint searches and leakage
+transients of up to 1 ms dominate it.
