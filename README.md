@@ -145,6 +145,16 @@ window and, on a rising output, the load's C V^2. Leakage comes from an operatin
 input state, summed over every source. A failed or missing measure, an ngspice error or a line
 that does not parse stops the run with a message that names the cell, corner and arc.
 
+A flip-flop's CLK to Q tables are taken after a first capture that sets a known state, since
+a dynamic node starts undefined. Setup, hold and the shortest clock pulses are searched by
+bisection inside the ngspice process to 0.5 ps. A trial passes when Q reaches its new rail
+and crosses 50% within 1.1 times the settled CLK to Q delay, so that a path at the table's
+constraint does not see a slower CLK to Q than the delay table gives. The table value is the
+boundary plus 10% of its magnitude. Entries so close to zero that sign-off's test 30% short of
+them cannot fail are listed in `build/lib/differs.txt`. Leakage of a flip-flop state is the
+supply current averaged late in long transients, because a dynamic node cannot be set by an
+operating point.
+
 Characterising adslice_ckbuf_4 at both corners took 21.5 s of wall time and 0.68
 core-minutes on two cores (`taskset -c 0,1`, `ADSLICE_JOBS=2`), against 20 core-minutes
 budgeted for nine cells with their sequential arcs.
