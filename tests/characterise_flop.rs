@@ -4,8 +4,8 @@
 
 use adslice::characterise::arcs::{MIDDLE, TRANSITIONS};
 use adslice::characterise::model::{CellData, LibraryData, Table, TimingType};
-use adslice::characterise::sequential::{flop_data, flop_jobs, FlopSpec, Grid, LOADS_DFXTP_1};
-use adslice::characterise::{corners, liberty, ngspice};
+use adslice::characterise::sequential::{flop_data, flop_jobs, Grid, LOADS_DFXTP_1};
+use adslice::characterise::{corners, flop_spec, liberty, ngspice};
 use std::path::{Path, PathBuf};
 
 const KIT_CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
@@ -76,17 +76,7 @@ fn kit_dfxtp_1_at_tt() {
     let netlist = kit_netlist(&dir.join("netlists"));
     let models = corners::models(&pdk_root(), "sky130A").unwrap();
     let corner = corners::corner("tt_025C_1v80").unwrap();
-    let spec = FlopSpec {
-        cell: KIT_CELL.into(),
-        clock: "CLK".into(),
-        data: "D".into(),
-        output: "Q".into(),
-        reset: None,
-        loads: LOADS_DFXTP_1,
-        max_capacitance: LOADS_DFXTP_1[6],
-        area: 20.0192,
-        grid: Grid::Reduced,
-    };
+    let spec = flop_spec(KIT_CELL, 20.0192, Grid::Reduced);
     let jobs = flop_jobs(&spec, &corner, &models, &netlist, &dir.join("runs")).unwrap();
     let measures = ngspice::pool(jobs, 2).unwrap();
     let (cell, differs) = flop_data(&spec, &corner, &measures).unwrap();

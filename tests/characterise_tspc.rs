@@ -4,8 +4,8 @@
 
 use adslice::characterise::arcs::{MIDDLE, TRANSITIONS};
 use adslice::characterise::model::{CellData, LibraryData, Table, Timing, TimingType};
-use adslice::characterise::sequential::{flop_data, flop_jobs, FlopSpec, Grid, LOADS_DFXTP_1};
-use adslice::characterise::{corners, liberty, ngspice};
+use adslice::characterise::sequential::{flop_data, flop_jobs, Grid, LOADS_DFXTP_1};
+use adslice::characterise::{corners, flop_spec, liberty, ngspice};
 use std::path::PathBuf;
 
 const CELL: &str = "adslice_tspcq_1";
@@ -41,17 +41,7 @@ fn tspcq_1_schematic_at_tt() {
     let corner = corners::corner("tt_025C_1v80").unwrap();
 
     // Area is not judged here
-    let spec = FlopSpec {
-        cell: CELL.into(),
-        clock: "CLK".into(),
-        data: "D".into(),
-        output: "Q".into(),
-        reset: None,
-        loads: LOADS_DFXTP_1,
-        max_capacitance: LOADS_DFXTP_1[6],
-        area: 1.0,
-        grid: Grid::Reduced,
-    };
+    let spec = flop_spec(CELL, 1.0, Grid::Reduced);
     let jobs = flop_jobs(&spec, &corner, &models, &schematic, &dir.join("runs")).unwrap();
     let measures = ngspice::pool(jobs, 2).unwrap();
     let (cell, differs) = flop_data(&spec, &corner, &measures).unwrap();

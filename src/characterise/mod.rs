@@ -55,8 +55,9 @@ fn buffer(cell: &str, area: f64) -> Spec {
     })
 }
 
-fn flop(cell: &str, area: f64, grid: Grid) -> Spec {
-    Spec::Flop(FlopSpec {
+/// A positive-edge flip-flop with pins CLK, D and Q over the kit dfxtp_1's loads.
+pub fn flop_spec(cell: &str, area: f64, grid: Grid) -> FlopSpec {
+    FlopSpec {
         cell: cell.into(),
         clock: "CLK".into(),
         data: "D".into(),
@@ -66,7 +67,11 @@ fn flop(cell: &str, area: f64, grid: Grid) -> Spec {
         max_capacitance: sequential::LOADS_DFXTP_1[6],
         area,
         grid,
-    })
+    }
+}
+
+fn flop(cell: &str, area: f64, grid: Grid) -> Spec {
+    Spec::Flop(flop_spec(cell, area, grid))
 }
 
 /// The cells that are characterised, with their arcs.
