@@ -5,10 +5,9 @@
 use adslice::cells;
 use adslice::characterise::model::{CellData, LibraryData};
 use adslice::characterise::{self, corners, datasheet, liberty, ngspice, verilog};
-use std::path::Path;
 use adslice::geometry::Library;
 use adslice::writers::{gds, lef, mag};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: adslice build [--out DIR]
