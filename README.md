@@ -151,7 +151,11 @@ bisection inside the ngspice process to 0.5 ps. A trial passes when Q reaches it
 and crosses 50% within 1.1 times the settled CLK to Q delay, so that a path at the table's
 constraint does not see a slower CLK to Q than the delay table gives. The table value is the
 boundary plus 10% of its magnitude. Entries so close to zero that sign-off's test 30% short of
-them cannot fail are listed in `build/lib/differs.txt`. Leakage of a flip-flop state is the
+them cannot fail are listed in `build/lib/differs.txt`. Today there is one, the setup of a
+rising D at the fastest edges at tt (boundary 0.50 ps). `tests/tspc_setup_near_zero.rs` covers
+it with a D 20 ps before the clock edge, which must be taken, and one 20 ps after it, which
+must not. It is not declared under `[models] differs`, because that key turns off the setup
+comparison of every cell, and sign-off's arcs check passes without it. Leakage of a flip-flop state is the
 supply current averaged late in long transients, because a dynamic node cannot be set by an
 operating point.
 
