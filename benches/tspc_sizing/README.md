@@ -1,0 +1,237 @@
+# tspc_sizing
+
+This bench sizes adslice_tspcq_1 at schematic level and simulates the kit's
+sky130_fd_sc_hd__dfxtp_1 from its SPICE netlist in the same decks. Every figure below comes
+from the runs named in section 10, and the run writes all of them to
+`build/runs/tspc_sizing/check/figures.json`.
+
+## 1. Circuit
+
+The flip-flop is the classic true single-phase-clock circuit with three clocked stages, a
+static output inverter and no clock inverter of its own. Stage 1 drives X through P1 (gate D)
+and P2 (gate CLK) in series from VPWR and through N1 (gate D) to VGND, so X follows D while CLK
+is low. Stage 2 precharges Y through P3 while CLK is low and discharges it through N2 (gate X)
+and N3 (gate CLK) when CLK rises. Stage 3 pulls Z up through P4 (gate Y) and down through N4
+(gate CLK) and N5 (gate Y) in series, and P5 and N6 drive Q from Z. The clocked device of each
+series stack sits where the classic circuit has it, P2 at X, N3 at VGND and N4 at Z. The other order
+of stage 1, with P2 at VPWR, gave a fall 11 ps faster at tt and 20 ps faster at ss in the
+sweep. In that order n1 shares its charge with X when D falls during the clock-high phase, so
+it was not taken, and its setup, hold and retention were not run.
+
+Two keepers were added because the plain circuit lost its state at ff with 1.5 ns clock edges.
+While CLK falls slowly, P2 and P3 turn on well before N3 and N4 turn off. With Q low, Y
+precharges while N4 and N5 both conduct, and Z is pulled down. With Q high and D switched low
+during the high phase, X rises while N3 still conducts, Y falls and P4 pulls Z up. P6 (gate Q)
+holds Z high while Q is low, and P7 (gate Z) holds Y high while Q is high. In the sweep's
+function run at ff the chosen sizes without keepers made 8 capture errors, with P6 alone 4,
+with P7 alone 4 and with both none. Both keepers use the template's 0.15 um gate length.
+
+## 2. Sizes
+
+The chosen devices are listed below. All gates are 0.15 um long, and the netlist is
+`cells/adslice_tspcq_1.cdl`, which the run checks against these sizes.
+
+| Device | Gate | Drain | Source | Width (um) | Model |
+|---|---|---|---|---|---|
+| P1 | D | n1 | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+| P2 | CLK | X | n1 | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+| N1 | D | X | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
+| P3 | CLK | Y | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+| N2 | X | Y | n2 | 0.42 | sky130_fd_pr__nfet_01v8 |
+| N3 | CLK | n2 | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
+| P4 | Y | Z | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
+| N4 | CLK | Z | n3 | 0.42 | sky130_fd_pr__nfet_01v8 |
+| N5 | Y | n3 | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
+| P5 | Z | Q | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
+| N6 | Z | Q | VGND | 0.65 | sky130_fd_pr__nfet_01v8 |
+| P6 | Q | Z | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+| P7 | Z | Y | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+
+The pull-ups use two widths and the pull-downs two. P4 and P5 at 0.84 um set the two output
+edges, and N6 at 0.65 um matches the kit's output pull-down. Every other device is at the 0.42
+um minimum, so the gate width on CLK (P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives
+1.06 um, but its two internal clock inverters switch further gates every cycle. With every
+pull-up at 0.42 um the sweep gave a rise delay of 365 ps at tt and 614 ps at ss, 20% and 28%
+slower than the kit.
+
+## 3. Function and glitch
+
+Each copy runs three cycles, where the first loads the opposite of the first value. D moves at
+the middle of each high phase, so every falling edge sees the next value at X. Q is checked at
+the end of each high and each low phase, and must lie within 10% of the supply from its rail.
+The excursion is the largest distance of Q from its rail over a whole cycle in which D equals
+the stored value, and over the falling edge and the low phase otherwise. The table gives the
+chosen design with 16 fF on Q, for all four two-cycle sequences of D and clock edges of 0.01 ns
+and 1.5 ns.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
+|---|---|---|---|
+| Capture errors | 0 | 0 | 0 |
+| Worst excursion of Q, D equal to Q (% of supply) | 1.0 | 0.8 | 1.0 |
+| Worst excursion of Q at the falling edge (% of supply) | 0.3 | 0.3 | 0.3 |
+| Worst excursion of Q, D equal to Q, 0.5 fF on Q (% of supply) | 2.2 | 2.1 | 2.6 |
+| Deepest dip of Z in the same cycles (% of supply) | 31.8 | 28.2 | 32.5 |
+
+The worst case at every corner is D low with Q low at the 0.01 ns edge, where Y discharges
+while N4 and N5 briefly pull Z down. The case of D high with Q high stays below it. Z falls by
+about a third of the supply, and Q moves by 1% with 16 fF and by under 3% at the smallest load
+of the kit's grid. The kit's flip-flop moves Q by at most 0.1% in the same decks.
+
+## 4. CLK to Q
+
+The delays are taken at the middle of the kit's Liberty grid for dfxtp_1, a CLK transition of
+0.1225 ns and a load of 9.0 fF, from 50% of CLK to 50% of Q. The kit's flip-flop is simulated
+from its netlist with the same diffusion estimate, and its Liberty value at the same point is
+given for reference.
+
+| Figure (ps) | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
+|---|---|---|---|
+| Rise, adslice_tspcq_1 | 259.7 | 404.0 | 214.5 |
+| Rise, dfxtp_1 netlist | 304.0 | 479.0 | 222.1 |
+| Rise, dfxtp_1 Liberty | 369.7 | 806.4 | 249.4 |
+| Fall, adslice_tspcq_1 | 234.6 | 383.4 | 178.7 |
+| Fall, dfxtp_1 netlist | 249.6 | 396.8 | 190.0 |
+| Fall, dfxtp_1 Liberty | 345.5 | 719.4 | 244.6 |
+| Rise transition 20-80%, adslice_tspcq_1 | 143 | 204 | 123 |
+| Rise transition 20-80%, dfxtp_1 netlist | 107 | 148 | 94 |
+| Fall transition 20-80%, adslice_tspcq_1 | 53 | 79 | 48 |
+| Fall transition 20-80%, dfxtp_1 netlist | 51 | 75 | 45 |
+
+Both edges are faster than the kit's netlist at every corner, by 15% and 6% at tt and by 16%
+and 3% at ss. The fall passes three stages, and at tt Y crosses mid-supply 85 ps after CLK and
+Z 175 ps after it, because P7 fights N2 and N3 until Z rises. The rise transition is slower
+than the kit's, because P5 is 0.84 um against the kit's 1.0 um.
+
+## 5. Setup and hold
+
+Setup and hold were searched at the middle of the kit's constraint grid, CLK and D transitions
+of 0.5 ns, with offsets between the 50% points. Each of three rounds places 12 points across
+the bracket and keeps the interval in which capture starts to hold, from -1.5 to 2.5 ns down to
+about 3 ps. Each entry gives two boundaries. The first needs only correct capture, and the
+second also needs CLK to Q within 10% of its value far from the boundary, the rule of the
+second design review. Positive setup means D before the edge and positive hold D after it.
+
+| Figure (ps) | tt, ours | tt, dfxtp_1 | ss, ours | ss, dfxtp_1 |
+|---|---|---|---|---|
+| Setup, D rising | -45 / -39 | 102 / 105 | -45 / -45 | 171 / 180 |
+| Setup, D falling | 417 / 429 | 252 / 258 | 583 / 592 | 294 / 315 |
+| Hold, D rising | 300 / 306 | -94 / -91 | 381 / 384 | -157 / -145 |
+| Hold, D falling | -343 / -340 | -211 / -202 | -499 / -493 | -244 / -223 |
+
+The kit's Liberty gives 84, 200, -60 and -141 ps at tt and 280, 586, -225 and -452 ps at ss in
+the same order. The TSPC window is wide and sits late. A falling D must charge X through P1 and
+P2 in series before the edge, and a rising D after the edge turns N1 on, pulls X down and stops
+Y from discharging while P7 still holds it. Hold for rising D is therefore close to CLK to Q,
+which section 9 takes up.
+
+## 6. Clock energy
+
+The energy is taken at tt with D held, over eight cycles of 10 ns after two warm-up cycles,
+with CLK an ideal ramp of 0.1225 ns and 9.0 fF on Q. The internal figure is the energy drawn
+from VPWR per cycle, less the quiet current. The CLK pin capacitance is the charge that the
+source delivers on the rising edge and takes back on the falling edge, averaged, and C V² is
+what a driver of the pin pays per cycle.
+
+| Figure per cycle | ours, D low | ours, D high | dfxtp_1, D low | dfxtp_1, D high |
+|---|---|---|---|---|
+| Internal energy from VPWR (fJ) | 14.22 | 0.00 | 19.01 | 19.00 |
+| CLK pin capacitance (fF) | 1.75 | 1.67 | 1.32 | 1.32 |
+| CLK pin C V² (fJ) | 5.67 | 5.40 | 4.28 | 4.28 |
+| Total (fJ) | 19.89 | 5.39 | 23.29 | 23.28 |
+
+With D high no internal node of the TSPC switches, and the pin is the whole cost. With D low Y
+precharges and discharges every cycle, and Z dips by a third at each rising edge. The quiet
+current subtracted is below 0.02 fJ per cycle. It still holds the slow subthreshold charging of
+n2 and n3, so it overstates leakage, which is not reported here.
+
+## 7. Retention
+
+Each copy captures a value from the opposite state with a 1.5 ns clock edge. CLK then either
+stays high, or falls with a 1.5 ns edge and stays low. D either stays constant or switches to
+the opposite value 50 ps after the hold time that the search found for that edge. At tt a
+rising D then moves 615 ps after the 50% point of CLK and a falling D 311 ps before it. The
+figure is the earliest time, from 5 ns after the last edge, at which Q, X, Y or Z passes
+mid-supply, over both stored values and both kinds of D, within a 100 us window. A state counts
+as lost when Q is already wrong at the start.
+
+| Phase | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
+|---|---|---|---|
+| CLK low, states lost | 0 | 0 | 0 |
+| CLK low, earliest crossing | over 100 us | over 100 us | 15.9 us |
+| CLK high, states lost | 0 | 0 | 0 |
+| CLK high, earliest crossing | over 100 us | over 100 us | 22.6 us |
+
+The specification asks for 1 us in both phases. At tt and ss nothing crossed within the window,
+at least 100 times the specification. At ff the first crossing of the clock-low phase is Z, and
+Q with it, at 15.9 us for a stored 1 with D switched, where Z floats low and leaks up through
+P4 and P6. That is 15.9 times the specification. In the clock-high phase X crosses first, at
+22.6 us for a stored 1 with D switched, where X floats low behind P2 while Y is held by P7, and
+Q stays until 96.9 us. The first flip of Q in that phase comes at 25.3 us, for a stored 0 with
+D switched, where Y floats low. With D constant nothing crossed at any corner, so switched D
+sets every figure, as the design review expected.
+
+## 8. Sweep and alternatives
+
+The sweep ran 648 sizings with the keepers, P1 to P3 at 0.42 um and the other widths on a grid,
+at tt and ss. For each width of N2 and N3, width of N4 and N5 and keeper length it took the
+sizing whose worst delay was the smallest fraction of the kit's, and ran the function bench on
+it at all three corners. All 18 passed with at most 1.5% excursion. The chosen design has the
+least clock load among the sizings with both keepers at 0.15 um that beat the kit's netlist on
+both edges at both corners and keep to two pull-down widths. N4 and N5 at 0.36 um would save
+another 0.06 um on CLK, at the cost of a third pull-down width and the special_nfet model. P5
+takes the width of P4 rather than the 0.64 um of the best sizing at that load, which leaves one
+width step on the pull-up side.
+
+The alternatives below were run through every bench with the chosen design.
+
+| Figure | chosen | 1, N2 and N3 at 0.65 um | 2, keepers 0.30 um long | 3, as 1 with P1 at 0.84 um |
+|---|---|---|---|---|
+| Gate width on CLK (um) | 1.68 | 1.91 | 1.68 | 1.91 |
+| CLK to Q rise and fall at tt (ps) | 260 / 235 | 260 / 198 | 241 / 215 | 260 / 200 |
+| CLK to Q rise and fall at ss (ps) | 404 / 383 | 404 / 300 | 368 / 344 | 404 / 305 |
+| Setup, D falling, tt and ss (ps) | 429 / 592 | 447 / 607 | 423 / 583 | 393 / 517 |
+| Hold, D rising, tt and ss (ps) | 306 / 384 | 225 / 258 | 243 / 309 | 225 / 258 |
+| Energy per cycle at tt, D low and high (fJ) | 19.9 / 5.4 | 21.5 / 6.3 | 19.9 / 5.4 | 21.5 / 6.3 |
+| Earliest retention crossing at ff, low and high (us) | 15.9 / 22.6 | 15.9 / 26.6 | 31.2 / 20.3 | 15.9 / 26.7 |
+
+Alternative 1 spends 0.23 um more on CLK for a fall delay 37 to 83 ps shorter and a hold for
+rising D about 80 to 125 ps shorter. Alternative 2 is the fastest at the same clock load, but
+its longer keepers need a gate length that the stack generator does not draw today. Alternative
+3 adds a width step in the stage 1 pull-up stack, which cuts setup for falling D by 54 ps at tt
+and 90 ps at ss against alternative 1.
+
+## 9. Problems seen
+
+The slow clock fall is the hazard that decides the circuit. Without the keepers both stored
+values were lost at ff with 1.5 ns edges, as section 1 describes. With them the capture before
+a slow fall is still the tightest case. In the first run the retention decks, at a 1 ns step
+and the default tolerance, lost the value 1 at ff with D switched for alternatives 2 and 3, and
+the second run with reltol at 1e-4 kept it. A result that turns on the solver's tolerance marks
+a small margin. The chosen design has the 0.15 um keepers and the 0.42 um P1, and kept every
+state in both runs.
+
+The rising edge with D equal to Q leaves a dip of about a third of the supply on Z, from the
+charge that N4 and N5 take while Y falls. Q stays within 3% at 16 fF and at the grid's smallest
+load of 0.5 fF, but Z is a weak node for a moment and the extracted layout should be checked
+for coupling into it.
+
+Hold for rising D is 300 ps at tt and 381 ps at ss with 0.5 ns edges, while CLK to Q for a
+rising Q is 260 ps and 404 ps at the middle of the grid. A path from one adslice_tspcq_1 to
+another on the same clock therefore has little or no hold margin at tt, and needs a bench with
+the real D slew, or alternative 1, before the cell is used that way.
+
+## 10. Method and command
+
+The figures come from two runs of the generator. The sweep (section 8) and the first check came
+from `python3 benches/tspc_sizing/tspc.py`, in 41 minutes on 3 ngspice processes. The check in
+sections 2 to 9 came from `python3 benches/tspc_sizing/tspc.py --skip-sweep`, in 28 minutes,
+after the retention decks gained their tolerance. It writes the decks of the check into this
+folder and runs them from `build/runs/tspc_sizing/check`, where the logs and `figures.json`
+stay. The sweep writes its decks, logs and `sweep.csv` under `build/runs/tspc_sizing/sweep`.
+
+Every deck loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at the corner's
+process section and runs ngspice 45 in batch with one thread and KLU. The models carry no
+diffusion geometry, so each device gets a 0.29 um contacted strip per terminal, and a node
+between two series gates gets the 0.21 um poly spacing of the stack generator, shared by both
+devices. The kit's netlist gets the same estimate by the same rule, so both cells are compared
+without layout parasitics, and the kit's netlist comes out faster than its Liberty.
