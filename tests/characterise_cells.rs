@@ -7,16 +7,10 @@ use adslice::characterise::model::{LibraryData, Sense};
 use adslice::characterise::{bench, characterise_specs, Spec};
 use std::path::{Path, PathBuf};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{pdk_root, root};
 
-fn pdk_root() -> PathBuf {
-    match std::env::var_os("PDK_ROOT") {
-        Some(path) => PathBuf::from(path),
-        None => panic!("PDK_ROOT must be set for the characteriser tests"),
-    }
-}
+
 
 /// A folder of netlists named CELL.spice, as sign-off's extraction leaves them.
 fn netlists(name: &str, files: &[(&str, &Path)]) -> PathBuf {

@@ -8,22 +8,16 @@ use adslice::characterise::sequential::{flop_data, flop_jobs, Grid, LOADS_DFXTP_
 use adslice::characterise::{corners, flop_spec, liberty, ngspice};
 use std::path::{Path, PathBuf};
 
+mod common;
+use common::{pdk_root, root};
+
 const KIT_CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
 
 /// The plain subcircuit has no diffusion or wiring capacitance, so its CLK to Q lies about
 /// 30% under the kit's tables, which were characterised on extracted layout.
 const KIT_SHARE: f64 = 0.40;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
-fn pdk_root() -> PathBuf {
-    match std::env::var_os("PDK_ROOT") {
-        Some(path) => PathBuf::from(path),
-        None => panic!("PDK_ROOT must be set for the characteriser tests"),
-    }
-}
 
 fn kit_file(path: &str) -> String {
     let path = pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd").join(path);

@@ -6,20 +6,13 @@ use adslice::characterise::arcs::{MIDDLE, TRANSITIONS};
 use adslice::characterise::model::{CellData, LibraryData, Table, Timing, TimingType};
 use adslice::characterise::sequential::{flop_data, flop_jobs, Grid, LOADS_DFXTP_1};
 use adslice::characterise::{corners, flop_spec, liberty, ngspice};
-use std::path::PathBuf;
+
+mod common;
+use common::{pdk_root, root};
 
 const CELL: &str = "adslice_tspcq_1";
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
-fn pdk_root() -> PathBuf {
-    match std::env::var_os("PDK_ROOT") {
-        Some(path) => PathBuf::from(path),
-        None => panic!("PDK_ROOT must be set for the characteriser tests"),
-    }
-}
 
 fn value(table: &Table, transition: f64, load: f64) -> f64 {
     let i = table.index_1.iter().position(|&x| x == transition).expect("transition not in the table");

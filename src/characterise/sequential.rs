@@ -1217,17 +1217,7 @@ mod tests {
     use std::path::PathBuf;
 
     fn spec(cell: &str) -> FlopSpec {
-        FlopSpec {
-            cell: cell.into(),
-            clock: "CLK".into(),
-            data: "D".into(),
-            output: "Q".into(),
-            reset: None,
-            loads: LOADS_DFXTP_1,
-            max_capacitance: LOADS_DFXTP_1[6],
-            area: 20.0192,
-            grid: Grid::Reduced,
-        }
+        crate::characterise::flop_spec(cell, 20.0192, Grid::Reduced)
     }
 
     fn tt() -> Corner {

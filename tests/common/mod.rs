@@ -16,6 +16,11 @@ pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
+/// The process kit's root. A missing one fails the test.
+pub fn pdk_root() -> PathBuf {
+    required("PDK_ROOT", "")
+}
+
 /// A fresh scratch folder under build/runs/GROUP.
 pub fn run_dir(group: &str, name: &str) -> PathBuf {
     let dir = root().join("build/runs").join(group).join(name);
