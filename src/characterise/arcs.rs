@@ -130,6 +130,7 @@ pub fn arc_job(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, models:
             let ramp = deck::ramp(*transition);
             let pulse = Pulse { start: 0.1e-9, ramp, hold: hold(ramp, *load) };
             writeln!(deck, "* point {} {}", i, j).unwrap();
+            deck.push_str(&ngspice::mark(&format!("{} {}", i, j)));
             writeln!(deck, "alter cload = {:e}", load * 1e-12).unwrap();
             writeln!(deck, "alter @vin[pulse] = {}", pulse.source(0.0, vdd)).unwrap();
             deck.push_str(&deck::transient(&pulse));
@@ -151,6 +152,7 @@ pub fn arc_job(spec: &CombinationalSpec, arc: &ArcSpec, corner: &Corner, models:
     // Leakage from an operating point in each input state, over every source
     for (state, level) in [("high", vdd), ("low", 0.0)] {
         let held = Pulse { start: 0.1e-9, ramp: 1e-12, hold: 1e-9 };
+        deck.push_str(&ngspice::mark(&format!("leakage {}", state)));
         writeln!(deck, "alter @vin[pulse] = {}", held.source(level, level)).unwrap();
         deck.push_str("op\n");
         let mut sum = format!("{} * i(vpwr) + {} * i(vpb) + {} * i(vin)", vdd, vdd, level);
@@ -300,6 +302,7 @@ pub fn cell_data(spec: &CombinationalSpec, results: &[(ArcSpec, ArcTables)]) -> 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::path::PathBuf;
 
     fn spec() -> CombinationalSpec {
         CombinationalSpec {
@@ -330,6 +333,143 @@ mod tests {
         let power = InternalPower { related_pin: Some(input.into()), rise_power: flat.clone(), fall_power: flat };
         let arc = ArcSpec { input: input.into(), output: "Y".into(), sense: Sense::NegativeUnate, side: Vec::new() };
         (arc, ArcTables { timing, power, rise_capacitance: rise, fall_capacitance: fall, leakage_high: 1.0, leakage_low: 2.0 })
+    }
+
+    fn buffer() -> (CombinationalSpec, ArcSpec) {
+        let arc = ArcSpec { input: "A".into(), output: "X".into(), sense: Sense::PositiveUnate, side: Vec::new() };
+        let spec = CombinationalSpec {
+            cell: "unitbuf".into(),
+            area: 1.0,
+            inputs: vec!["A".into()],
+            outputs: vec![("X".into(), "A".into())],
+            arcs: vec![arc.clone()],
+            loads: LOADS_CLKBUF_4,
+            max_capacitance: LOADS_CLKBUF_4[6],
+        };
+        (spec, arc)
+    }
+
+    fn tt() -> Corner {
+        Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 }
+    }
+
+    /// Measures of every grid point, each from its kind, output edge, transition and load
+    fn grid_measures(value: impl Fn(&str, &str, usize, usize) -> f64) -> Measures {
+        let mut measures = Measures::new();
+        for kind in ["delay", "slew", "power", "bulk", "input", "settled"] {
+            for edge in ["rise", "fall"] {
+                for i in 0..7 {
+                    for j in 0..7 {
+                        measures.insert(format!("{}_{}_{}_{}", kind, edge, i, j), value(kind, edge, i, j));
+                    }
+                }
+            }
+        }
+        measures.insert("leakage_high".into(), 1e-9);
+        measures.insert("leakage_low".into(), 2e-9);
+        measures
+    }
+
+    #[test]
+    fn load_energy_comes_off_the_rising_output_alone() {
+        let (spec, arc) = buffer();
+
+        // Rising output draws C V plus 1 fC, the falling one nothing
+        let measures = grid_measures(|kind, edge, _, j| match (kind, edge) {
+            ("power", "rise") => -(LOADS_CLKBUF_4[j] * 1e-12 * 1.8 + 1e-15),
+            ("power" | "bulk" | "settled", _) => 0.0,
+            ("delay", _) => 1e-10,
+            ("slew", _) => 5e-11,
+            _ => -2e-15,
+        });
+        let tables = arc_tables(&spec, &arc, &tt(), &measures).unwrap();
+        for i in 0..7 {
+            for j in 0..7 {
+                let rise = tables.power.rise_power.values[i][j];
+                let fall = tables.power.fall_power.values[i][j];
+                assert!((rise - 1.8e-3).abs() < 1e-9, "rise energy at {} {}: {} pJ", i, j, rise);
+                assert!(fall.abs() < 1e-12, "fall energy at {} {}: {} pJ", i, j, fall);
+            }
+        }
+    }
+
+    #[test]
+    fn delay_and_slew_land_at_their_transition_and_load() {
+        let (spec, arc) = buffer();
+
+        // Value (base + 10 i + j) ps
+        let base = |kind: &str, edge: &str| match (kind, edge) {
+            ("delay", "rise") => 100.0,
+            ("delay", _) => 200.0,
+            ("slew", "rise") => 300.0,
+            ("slew", _) => 400.0,
+            _ => 0.0,
+        };
+        let measures = grid_measures(|kind, edge, i, j| match kind {
+            "delay" | "slew" => (base(kind, edge) + 10.0 * i as f64 + j as f64) * 1e-12,
+            "settled" => 0.0,
+            _ => -1e-15,
+        });
+        let tables = arc_tables(&spec, &arc, &tt(), &measures).unwrap();
+        let timing = &tables.timing;
+        for (table, kind, edge) in [
+            (&timing.cell_rise, "delay", "rise"),
+            (&timing.cell_fall, "delay", "fall"),
+            (&timing.rise_transition, "slew", "rise"),
+            (&timing.fall_transition, "slew", "fall"),
+        ] {
+            let table = table.as_ref().unwrap();
+            assert_eq!(table.index_1, TRANSITIONS.to_vec());
+            assert_eq!(table.index_2, LOADS_CLKBUF_4.to_vec());
+            for i in 0..7 {
+                for j in 0..7 {
+                    let expected = (base(kind, edge) + 10.0 * i as f64 + j as f64) / 1000.0;
+                    assert!((table.values[i][j] - expected).abs() < 1e-12, "{} {} at {} {}: {} ns", kind, edge, i, j, table.values[i][j]);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn deck_point_has_its_own_load_and_measure_names() {
+        let (spec, arc) = buffer();
+        let dir = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/runs/arcs/unit");
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist = dir.join("unitbuf.spice");
+        std::fs::write(&netlist, ".subckt unitbuf A VGND VNB VPB VPWR X\n.ends\n").unwrap();
+        let job = arc_job(&spec, &arc, &tt(), Path::new("models/sky130.lib.spice"), &netlist, &dir.join("runs")).unwrap();
+
+        let lines: Vec<&str> = job.deck.lines().collect();
+        let mut points = 0;
+        for i in 0..7 {
+            for j in 0..7 {
+                let start = lines.iter().position(|line| *line == format!("* point {} {}", i, j)).unwrap();
+                let length = lines[start..].iter().position(|line| *line == "destroy all").unwrap();
+                let block = &lines[start..start + length];
+                points += 1;
+
+                // Marker and load
+                assert_eq!(block[1], format!("echo \"adslice point {} {}\"", i, j));
+                let load: f64 = block.iter().find_map(|line| line.strip_prefix("alter cload = ")).unwrap().parse().unwrap();
+                let wanted = LOADS_CLKBUF_4[j] * 1e-12;
+                assert!((load - wanted).abs() < 1e-9 * wanted, "point {} {}: cload {}", i, j, load);
+
+                // Measures of the point, and no others
+                let mut found: Vec<String> =
+                    block.iter().filter_map(|line| line.strip_prefix("meas tran ")).map(|rest| rest.split_whitespace().next().unwrap().to_string()).collect();
+                let mut names = Vec::new();
+                for edge in ["rise", "fall"] {
+                    for kind in ["delay", "slew", "power", "bulk", "input", "settled"] {
+                        names.push(format!("{}_{}_{}_{}", kind, edge, i, j));
+                    }
+                }
+                found.sort();
+                names.sort();
+                assert_eq!(found, names, "point {} {}", i, j);
+            }
+        }
+        assert_eq!(points, lines.iter().filter(|line| line.starts_with("* point ")).count());
+        assert!(job.deck.contains("echo \"adslice point leakage high\"\n"));
     }
 
     #[test]

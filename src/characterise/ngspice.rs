@@ -21,14 +21,42 @@ pub struct Job {
 /// Measures of one job by name, in SI units.
 pub type Measures = BTreeMap<String, f64>;
 
+/// Start of the line that a deck prints before each grid point or search entry
+pub const POINT_MARK: &str = "adslice point ";
+
+/// Control line that prints the marker of a point. The text holds no '=', so that the
+/// line never reads as a measure.
+pub fn mark(point: &str) -> String {
+    format!("echo \"{}{}\"\n", POINT_MARK, point)
+}
+
+/// Where in the deck a line of the log falls, after the last marker before it
+fn place(point: Option<&str>) -> String {
+    match point {
+        Some(point) => format!("at point {}", point),
+        None => "before the first point".to_string(),
+    }
+}
+
+/// The last point that a log reached
+fn last_point(log: &str) -> Option<&str> {
+    log.lines().filter_map(|line| line.trim().strip_prefix(POINT_MARK)).last().map(str::trim)
+}
+
 /// Reads "name = value" lines of a log. Every expected name must appear exactly once with a
-/// number, and a failed measure or an ngspice error fails the whole job.
+/// number, and a failed measure or an ngspice error fails the whole job. Each message names
+/// the point of the deck that the log had reached.
 pub fn parse(label: &str, log: &str, expected: &[String]) -> Result<Measures> {
     let mut found = Measures::new();
+    let mut point: Option<&str> = None;
     for line in log.lines() {
         let text = line.trim();
+        if let Some(marked) = text.strip_prefix(POINT_MARK) {
+            point = Some(marked.trim());
+            continue;
+        }
         if text.contains("failed!") || text.starts_with("Error") || text.contains("fatal") {
-            fail!("{}: ngspice reported '{}'", label, text);
+            fail!("{} {}: ngspice reported '{}'", label, place(point), text);
         }
         let Some((name, rest)) = text.split_once('=') else { continue };
         let name = name.trim();
@@ -38,40 +66,58 @@ pub fn parse(label: &str, log: &str, expected: &[String]) -> Result<Measures> {
         let number = rest.split_whitespace().next().unwrap_or("");
         let value: f64 = match number.parse() {
             Ok(value) => value,
-            Err(_) => fail!("{}: measure {} has no number in '{}'", label, name, text),
+            Err(_) => fail!("{} {}: measure {} has no number in '{}'", label, place(point), name, text),
         };
         if !value.is_finite() {
-            fail!("{}: measure {} is {}", label, name, value);
+            fail!("{} {}: measure {} is {}", label, place(point), name, value);
         }
         if found.insert(name.to_string(), value).is_some() {
-            fail!("{}: measure {} printed twice", label, name);
+            fail!("{} {}: measure {} printed twice", label, place(point), name);
         }
     }
+
+    // A measure never printed belongs to a point at or after the last one reached
     for name in expected {
         if !found.contains_key(name) {
-            fail!("{}: measure {} is missing from the ngspice output", label, name);
+            let reached = match point {
+                Some(point) => format!("after point {}", point),
+                None => place(None),
+            };
+            fail!("{} {}: measure {} is missing from the ngspice output", label, reached, name);
         }
     }
     Ok(found)
 }
 
-/// Runs one job to completion in its folder.
+/// Runs one job to completion in its folder. ngspice writes its own log so that its errors
+/// stay in line with the markers, which the standard streams would part.
 pub fn run(job: &Job) -> Result<Measures> {
     std::fs::create_dir_all(&job.folder)?;
     let deck = job.folder.join("deck.sp");
+    let log_path = job.folder.join("deck.log");
     std::fs::write(&deck, &job.deck)?;
+    let _ = std::fs::remove_file(&log_path);
     let output = Command::new("ngspice")
         .arg("-b")
+        .arg("-o")
+        .arg("deck.log")
         .arg("deck.sp")
         .current_dir(&job.folder)
         .stdin(Stdio::null())
         .output()
         .map_err(|err| Error(format!("{}: cannot start ngspice ({})", job.label, err)))?;
+
+    // Banner and early errors come before the log's own lines
     let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
     log.push_str(&String::from_utf8_lossy(&output.stderr));
-    std::fs::write(job.folder.join("deck.log"), &log)?;
+    match std::fs::read(&log_path) {
+        Ok(bytes) => log.push_str(&String::from_utf8_lossy(&bytes)),
+        Err(_) if output.status.success() => fail!("{}: ngspice wrote no log in {}", job.label, job.folder.display()),
+        Err(_) => {}
+    }
+    std::fs::write(&log_path, &log)?;
     if !output.status.success() {
-        fail!("{}: ngspice exited with {} (log in {})", job.label, output.status, job.folder.join("deck.log").display());
+        fail!("{} {}: ngspice exited with {} (log in {})", job.label, place(last_point(&log)), output.status, log_path.display());
     }
     parse(&job.label, &log, &job.expected)
 }
@@ -133,8 +179,23 @@ pub fn folder(root: &Path, label: &str) -> PathBuf {
 mod tests {
     use super::*;
 
+    const LABEL: &str = "adslice_ckbuf_4/tt_025C_1v80/A_to_X";
+
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()
+    }
+
+    /// A log that reaches point 3 4 after a clean point 3 3, with the given line there
+    fn log_with(line: &str) -> String {
+        format!(
+            "Circuit: * adslice characterise {}\nadslice point 3 3\ndelay_rise_3_3      =  1.5e-10 targ=  1.6e-09 trig=  1.45e-09\n\
+             adslice point 3 4\n{}\n",
+            LABEL, line
+        )
+    }
+
+    fn parse_failure(line: &str) -> String {
+        parse(LABEL, &log_with(line), &names(&["delay_rise_3_3", "delay_rise_3_4"])).unwrap_err().0
     }
 
     #[test]
@@ -146,23 +207,99 @@ mod tests {
     }
 
     #[test]
-    fn missing_measure_fails() {
-        let err = parse("cell/tt/point 3 4", "d1 = 1e-9\n", &names(&["d1", "s1"])).unwrap_err();
-        assert!(err.0.contains("measure s1 is missing") && err.0.contains("point 3 4"), "{}", err);
+    fn marker_reads_as_no_measure() {
+        assert_eq!(mark("A_to_X 3 4"), "echo \"adslice point A_to_X 3 4\"\n");
+        assert!(!mark("setup_rise_0_0").contains('='));
+        let measures = parse("t", "adslice point 3 4\nd1 = 2e-10\n", &names(&["d1"])).unwrap();
+        assert_eq!(measures.len(), 1);
     }
 
     #[test]
-    fn failed_measure_fails() {
-        let log = "Error: measure  bad  trig(TRIG) : out of interval\n meas tran bad trig v(in) val=0.9 rise=3 failed!\n";
-        assert!(parse("t", log, &names(&["bad"])).is_err());
+    fn failed_measure_fails_at_its_point() {
+        let err = parse_failure(" meas tran delay_rise_3_4 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1 failed!");
+        assert!(err.starts_with("adslice_ckbuf_4/tt_025C_1v80/A_to_X at point 3 4: ngspice reported"), "{}", err);
+        assert!(err.ends_with("rise=1 failed!'"), "{}", err);
     }
 
     #[test]
-    fn garbled_value_fails() {
-        let err = parse("t", "d1 = 1.2.3e-9\n", &names(&["d1"])).unwrap_err();
-        assert!(err.0.contains("no number"), "{}", err);
-        assert!(parse("t", "d1 = nan\n", &names(&["d1"])).is_err());
-        assert!(parse("t", "d1 = 1e-9\nd1 = 2e-9\n", &names(&["d1"])).is_err());
+    fn error_line_fails_at_its_point() {
+        let err = parse_failure("Error: measure  delay_rise_3_4  trig(TRIG) : out of interval");
+        assert_eq!(
+            err,
+            "adslice_ckbuf_4/tt_025C_1v80/A_to_X at point 3 4: ngspice reported 'Error: measure  delay_rise_3_4  trig(TRIG) : out of interval'"
+        );
+    }
+
+    #[test]
+    fn fatal_line_fails_at_its_point() {
+        let err = parse_failure("ERROR: fatal error in ngspice, exit(1)");
+        assert_eq!(err, "adslice_ckbuf_4/tt_025C_1v80/A_to_X at point 3 4: ngspice reported 'ERROR: fatal error in ngspice, exit(1)'");
+    }
+
+    #[test]
+    fn error_before_any_marker_says_so() {
+        let err = parse(LABEL, "Error: Could not find library file sky130.lib.spice\nadslice point 0 0\n", &names(&["d1"])).unwrap_err();
+        assert!(err.0.starts_with("adslice_ckbuf_4/tt_025C_1v80/A_to_X before the first point: ngspice reported"), "{}", err);
+    }
+
+    #[test]
+    fn garbled_value_fails_at_its_point() {
+        let err = parse_failure("delay_rise_3_4      =  1.2.3e-10 targ=  1.6e-09");
+        assert!(err.starts_with("adslice_ckbuf_4/tt_025C_1v80/A_to_X at point 3 4: measure delay_rise_3_4 has no number"), "{}", err);
+    }
+
+    #[test]
+    fn non_finite_value_fails_at_its_point() {
+        for (text, shown) in [("nan", "NaN"), ("inf", "inf"), ("-inf", "-inf")] {
+            let err = parse_failure(&format!("delay_rise_3_4      =  {}", text));
+            assert_eq!(err, format!("adslice_ckbuf_4/tt_025C_1v80/A_to_X at point 3 4: measure delay_rise_3_4 is {}", shown));
+        }
+    }
+
+    #[test]
+    fn measure_printed_twice_fails_at_its_point() {
+        let err = parse_failure("delay_rise_3_4 = 1.7e-10\ndelay_rise_3_4 = 1.8e-10");
+        assert_eq!(err, "adslice_ckbuf_4/tt_025C_1v80/A_to_X at point 3 4: measure delay_rise_3_4 printed twice");
+
+        // Again at a later point
+        let log = "adslice point 3 4\nd1 = 1e-10\nadslice point 3 5\nd1 = 1e-10\n";
+        let err = parse(LABEL, log, &names(&["d1"])).unwrap_err();
+        assert!(err.0.contains(" at point 3 5: measure d1 printed twice"), "{}", err);
+    }
+
+    #[test]
+    fn missing_measure_names_the_last_point_reached() {
+        let err = parse(LABEL, &log_with("delay_rise_3_4 = 1.7e-10"), &names(&["delay_rise_3_4", "delay_rise_3_5"])).unwrap_err();
+        assert_eq!(err.0, "adslice_ckbuf_4/tt_025C_1v80/A_to_X after point 3 4: measure delay_rise_3_5 is missing from the ngspice output");
+        let err = parse(LABEL, "Circuit: * empty\n", &names(&["d1"])).unwrap_err();
+        assert!(err.0.contains("A_to_X before the first point: measure d1 is missing"), "{}", err);
+    }
+
+    /// An error that ngspice prints on its error stream must land after the marker of its
+    /// own point, not after the last one.
+    #[test]
+    fn run_keeps_an_error_at_its_point() {
+        let folder = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/runs/ngspice/unit");
+        let mut deck = String::from("* adslice unit rc\nvin in 0 pulse(0 1.8 1n 10p 10p 1n 4n)\nr1 in out 1k\nc1 out 0 1p\n.control\nset num_threads=1\n");
+        for (point, body) in [
+            ("0 0", "meas tran d_0_0 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\n"),
+            ("0 1", "let bad = v(nonode)\n"),
+            ("0 2", "meas tran d_0_2 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\n"),
+        ] {
+            deck.push_str(&format!("echo \"adslice point {}\"\ntran 1p 3n\n{}destroy all\n", point, body));
+        }
+        deck.push_str(".endc\n.end\n");
+        let mut job = Job { label: "unitrc/tt/in_to_out".into(), folder: folder.join("error"), deck, expected: names(&["d_0_0", "d_0_2"]) };
+        let err = run(&job).unwrap_err();
+        assert!(err.0.starts_with("unitrc/tt/in_to_out at point 0 1: ngspice reported 'Error:"), "{}", err);
+
+        // Without the error, R C ln 2 = 693.1 ps from the input's 50% to the output's
+        job.deck = job.deck.replace("let bad = v(nonode)\n", "");
+        job.folder = folder.join("clean");
+        let measures = run(&job).unwrap();
+        for name in ["d_0_0", "d_0_2"] {
+            assert!((measures[name] - 1e3 * 1e-12 * 2f64.ln()).abs() < 5e-12, "{} = {}", name, measures[name]);
+        }
     }
 
     #[test]

@@ -361,6 +361,7 @@ fn delay_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, ru
         let load = spec.loads[column];
         let point = DelayPoint::new(ramp, load);
         writeln!(deck, "\n* point {} {}", row, column).unwrap();
+        deck.push_str(&ngspice::mark(&format!("{} {}", row, column)));
         writeln!(deck, "alter cload = {:e}", load * 1e-12).unwrap();
         writeln!(deck, "alter @vclk[pwl] = {}", pwl(&point.clock(vdd))).unwrap();
         writeln!(deck, "alter @vd[pwl] = {}", pwl(&point.data(vdd))).unwrap();
@@ -541,6 +542,7 @@ fn constraint_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Pat
         let (points, index) = trial.data(check, edge, vdd);
         let name = format!("tcq_{}_{}_{}", check.word(), edge.word(), clock);
         writeln!(deck, "\n* reference {} {} CLK {}", check.word(), edge.word(), clock).unwrap();
+        deck.push_str(&ngspice::mark(&format!("reference {}", name)));
         writeln!(deck, "alter @vclk[pwl] = {}", pwl(&trial.clock(vdd))).unwrap();
         deck.push_str(&vector("dwave", &points));
         writeln!(deck, "let x = {}", trial.reference_ps(check)).unwrap();
@@ -559,6 +561,7 @@ fn constraint_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Pat
             let trial = ConstraintTrial::new(deck::ramp(CONSTRAINT_TRANSITIONS[data]), clock_ramp, load);
             let (points, index) = trial.data(check, edge, vdd);
             writeln!(deck, "\n* {} D {} CLK {}", entry, CONSTRAINT_TRANSITIONS[data], CONSTRAINT_TRANSITIONS[clock]).unwrap();
+            deck.push_str(&ngspice::mark(&entry));
             writeln!(deck, "alter @vclk[pwl] = {}", pwl(&trial.clock(vdd))).unwrap();
             deck.push_str(&vector("dwave", &points));
             writeln!(deck, "let check = {:e} + {} * tcq_{}", trial.middle(), DELAY_FACTOR, output.word()).unwrap();
@@ -692,6 +695,7 @@ fn width_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, ru
             let trial = WidthTrial::new(pulse, ramp, load);
             let (points, index) = trial.clock(vdd);
             writeln!(deck, "\n* {} CLK {}", entry, CONSTRAINT_TRANSITIONS[clock]).unwrap();
+            deck.push_str(&ngspice::mark(&entry));
             deck.push_str(&vector("cwave", &points));
             writeln!(deck, "alter @vd[pwl] = {}", pwl(&trial.data(edge, vdd))).unwrap();
 
@@ -805,6 +809,7 @@ fn power_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, ru
             let clock = edges.toggle(vdd, &first[..5]);
             let suffix = format!("{}_{}", if held { 1 } else { 0 }, index);
             writeln!(deck, "\n* clock {}", suffix).unwrap();
+            deck.push_str(&ngspice::mark(&format!("clock {}", suffix)));
             writeln!(deck, "alter @vclk[pwl] = {}", pwl(&clock)).unwrap();
             writeln!(deck, "alter @vd[pwl] = {}", pwl(&[(0.0, level), (1.0, level)])).unwrap();
             deck.push_str(&transient(step(edges.ramp.min(edges.fast), load), edges.stop()));
@@ -822,6 +827,7 @@ fn power_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, ru
         let edges = InputEdges::new(deck::ramp(TRANSITIONS[index]), load);
         let data = edges.toggle(vdd, &[(0.0, 0.0)]);
         writeln!(deck, "\n* data {}", index).unwrap();
+        deck.push_str(&ngspice::mark(&format!("data {}", index)));
         writeln!(deck, "alter @vclk[pwl] = {}", pwl(&edges.capture(vdd))).unwrap();
         writeln!(deck, "alter @vd[pwl] = {}", pwl(&data)).unwrap();
         deck.push_str(&transient(step(edges.ramp.min(edges.fast), load), edges.stop()));
@@ -847,6 +853,7 @@ fn power_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, ru
         for (k, time) in LEAKAGE_TIMES.iter().enumerate() {
             let (from, to) = (moved + fast + time / 2.0, moved + fast + time);
             writeln!(deck, "\n* leakage {} after {} s", name, time).unwrap();
+            deck.push_str(&ngspice::mark(&format!("leakage {} after {} s", name, time)));
             writeln!(deck, "alter @vclk[pwl] = {}", pwl(&clock_points)).unwrap();
             writeln!(deck, "alter @vd[pwl] = {}", pwl(&data_points)).unwrap();
             writeln!(deck, "tran {:e} {:e} 0 {:e}", SEARCH_STEP, to + 1e-9, time / 50.0).unwrap();
@@ -1438,6 +1445,239 @@ mod tests {
         found.last_mut().unwrap().insert("leak_q_c1d0q1_0".into(), f64::NAN);
         let err = flop_data(&spec("unitflop_j"), &tt(), &found).unwrap_err();
         assert!(err.0.contains("leakage state c1d0q1 after 0.000001 s"), "{}", err);
+    }
+
+    fn full_jobs(cell: &str) -> (FlopSpec, Vec<Job>) {
+        let spec = crate::characterise::flop_spec(cell, 20.0192, Grid::Full);
+        let path = netlist(cell, "CLK D VGND VNB VPB VPWR Q");
+        let root = path.parent().unwrap().join("runs");
+        let jobs = flop_jobs(&spec, &tt(), Path::new("/models/sky130.lib.spice"), &path, &root).unwrap();
+        (spec, jobs)
+    }
+
+    /// Sets a measure in the one job that expects it
+    fn set(found: &mut [Measures], name: &str, value: f64) {
+        let mut owners = found.iter_mut().filter(|measures| measures.contains_key(name));
+        let owner = owners.next().unwrap_or_else(|| panic!("no job measures {}", name));
+        owner.insert(name.to_string(), value);
+        assert!(owners.next().is_none(), "two jobs measure {}", name);
+    }
+
+    #[test]
+    fn q_load_energy_comes_off_the_rising_output_alone() {
+        let (spec, jobs) = full_jobs("unitflop_k");
+        let mut found = measures(&jobs);
+
+        // Rising Q draws C V plus 1 fC, the falling one nothing
+        for i in 0..7 {
+            for j in 0..7 {
+                for edge in ["rise", "fall"] {
+                    let supply = if edge == "rise" { -(LOADS_DFXTP_1[j] * 1e-12 * 1.8 + 1e-15) } else { 0.0 };
+                    set(&mut found, &format!("q_supply_{}_{}_{}", edge, i, j), supply);
+                    for kind in ["bulk", "settled", "settledbulk"] {
+                        set(&mut found, &format!("q_{}_{}_{}_{}", kind, edge, i, j), 0.0);
+                    }
+                }
+            }
+        }
+        let (cell, _) = flop_data(&spec, &tt(), &found).unwrap();
+        let power = &cell.pins[2].power[0];
+        for i in 0..7 {
+            for j in 0..7 {
+                let (rise, fall) = (power.rise_power.values[i][j], power.fall_power.values[i][j]);
+                assert!((rise - 1.8e-3).abs() < 1e-9, "rise energy at {} {}: {} pJ", i, j, rise);
+                assert!(fall.abs() < 1e-12, "fall energy at {} {}: {} pJ", i, j, fall);
+            }
+        }
+    }
+
+    #[test]
+    fn clk_to_q_lands_at_its_transition_and_load() {
+        let (spec, jobs) = full_jobs("unitflop_l");
+        let mut found = measures(&jobs);
+
+        // Value (base + 10 i + j) ps
+        let kinds = [("delay", "rise", 100.0), ("delay", "fall", 200.0), ("slew", "rise", 300.0), ("slew", "fall", 400.0)];
+        for (kind, edge, base) in kinds {
+            for i in 0..7 {
+                for j in 0..7 {
+                    set(&mut found, &format!("{}_{}_{}_{}", kind, edge, i, j), (base + 10.0 * i as f64 + j as f64) * 1e-12);
+                }
+            }
+        }
+        let (cell, _) = flop_data(&spec, &tt(), &found).unwrap();
+        let timing = &cell.pins[2].timing[0];
+        let tables = [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition];
+        for (table, (kind, edge, base)) in tables.into_iter().zip(kinds) {
+            let table = table.as_ref().unwrap();
+            assert_eq!(table.index_1, TRANSITIONS.to_vec());
+            assert_eq!(table.index_2, LOADS_DFXTP_1.to_vec());
+            for i in 0..7 {
+                for j in 0..7 {
+                    let expected = (base + 10.0 * i as f64 + j as f64) / 1000.0;
+                    assert!((table.values[i][j] - expected).abs() < 1e-12, "{} {} at {} {}: {} ns", kind, edge, i, j, table.values[i][j]);
+                }
+            }
+        }
+
+        // Each point of a row's deck
+        for i in 0..7 {
+            let lines: Vec<&str> = job(&jobs, &format!("/clk_to_q_{}", i)).deck.lines().collect();
+            for j in 0..7 {
+                let start = lines.iter().position(|line| *line == format!("* point {} {}", i, j)).unwrap();
+                let length = lines[start..].iter().position(|line| *line == "destroy all").unwrap();
+                let block = &lines[start..start + length];
+                assert_eq!(block[1], format!("echo \"adslice point {} {}\"", i, j));
+                let load: f64 = block.iter().find_map(|line| line.strip_prefix("alter cload = ")).unwrap().parse().unwrap();
+                let wanted = LOADS_DFXTP_1[j] * 1e-12;
+                assert!((load - wanted).abs() < 1e-9 * wanted, "point {} {}: cload {}", i, j, load);
+                let mut found: Vec<String> =
+                    block.iter().filter_map(|line| line.strip_prefix("meas tran ")).map(|rest| rest.split_whitespace().next().unwrap().to_string()).collect();
+                let mut names = Vec::new();
+                for edge in ["rise", "fall"] {
+                    names.push(format!("delay_{}_{}_{}", edge, i, j));
+                    names.push(format!("slew_{}_{}_{}", edge, i, j));
+                    for kind in ["supply", "bulk", "input", "settled", "settledbulk"] {
+                        names.push(format!("q_{}_{}_{}_{}", kind, edge, i, j));
+                    }
+                }
+                found.sort();
+                names.sort();
+                assert_eq!(found, names, "point {} {}", i, j);
+            }
+        }
+    }
+
+    #[test]
+    fn pulse_width_takes_the_wider_q_edge_in_either_order() {
+        let jobs = jobs("unitflop_m");
+        for (first, second) in [(40.0, 60.0), (60.0, 40.0)] {
+            let mut found = measures(&jobs);
+            set(&mut found, "width_high_rise_0", first);
+            set(&mut found, "width_high_fall_0", second);
+            set(&mut found, "width_low_rise_0", second);
+            set(&mut found, "width_low_fall_0", first);
+            let (cell, _) = flop_data(&spec("unitflop_m"), &tt(), &found).unwrap();
+            let width = &cell.pins[0].timing[0];
+            for table in [&width.rise_constraint, &width.fall_constraint] {
+                let value = table.as_ref().unwrap().values[0][0];
+                assert!((value - 0.066).abs() < 1e-12, "{} ns for {} and {} ps", value, first, second);
+            }
+        }
+    }
+
+    #[test]
+    fn clock_capacitance_takes_the_larger_held_state_in_either_order() {
+        let jobs = jobs("unitflop_n");
+        for (low, high) in [(0, 1), (1, 0)] {
+            let mut found = measures(&jobs);
+            set(&mut found, &format!("clock_input_rise_{}_3", low), -3.6e-15);
+            set(&mut found, &format!("clock_input_rise_{}_3", high), -5.4e-15);
+            set(&mut found, &format!("clock_input_fall_{}_3", low), 2.7e-15);
+            set(&mut found, &format!("clock_input_fall_{}_3", high), 1.8e-15);
+            let (cell, _) = flop_data(&spec("unitflop_n"), &tt(), &found).unwrap();
+            let clock = &cell.pins[0];
+            assert!((clock.rise_capacitance.unwrap() - 0.003).abs() < 1e-12, "{:?}", clock.rise_capacitance);
+            assert!((clock.fall_capacitance.unwrap() - 0.0015).abs() < 1e-12, "{:?}", clock.fall_capacitance);
+        }
+    }
+
+    #[test]
+    fn rise_capacitance_comes_from_the_rising_input() {
+        let jobs = jobs("unitflop_o");
+        for (rise, fall) in [(0.003, 0.002), (0.002, 0.003)] {
+            let mut found = measures(&jobs);
+            for held in [0, 1] {
+                set(&mut found, &format!("clock_input_rise_{}_3", held), -rise * 1.8e-12);
+                set(&mut found, &format!("clock_input_fall_{}_3", held), fall * 1.8e-12);
+            }
+            set(&mut found, "data_input_rise_3", -2.0 * rise * 1.8e-12);
+            set(&mut found, "data_input_fall_3", 2.0 * fall * 1.8e-12);
+            let (cell, _) = flop_data(&spec("unitflop_o"), &tt(), &found).unwrap();
+
+            // CLK
+            let clock = &cell.pins[0];
+            assert!((clock.rise_capacitance.unwrap() - rise).abs() < 1e-12, "CLK {:?}", clock.rise_capacitance);
+            assert!((clock.fall_capacitance.unwrap() - fall).abs() < 1e-12, "CLK {:?}", clock.fall_capacitance);
+            assert!((clock.capacitance.unwrap() - 0.0025).abs() < 1e-12, "CLK {:?}", clock.capacitance);
+
+            // D
+            let data = &cell.pins[1];
+            assert!((data.rise_capacitance.unwrap() - 2.0 * rise).abs() < 1e-12, "D {:?}", data.rise_capacitance);
+            assert!((data.fall_capacitance.unwrap() - 2.0 * fall).abs() < 1e-12, "D {:?}", data.fall_capacitance);
+            assert!((data.capacitance.unwrap() - 0.005).abs() < 1e-12, "D {:?}", data.capacitance);
+        }
+    }
+
+    /// Clock points, fixed D points and the moving D edge of one reference or search
+    #[derive(Default)]
+    struct Waveforms {
+        clock: Vec<(f64, f64)>,
+        data: Vec<(usize, f64)>,
+        moving: Vec<(usize, f64, f64)>,
+        offsets: Vec<f64>,
+    }
+
+    fn waveforms(deck: &str) -> Vec<Waveforms> {
+        let mut all: Vec<Waveforms> = Vec::new();
+        for line in deck.lines().map(str::trim) {
+            if let Some(list) = line.strip_prefix("alter @vclk[pwl] = [") {
+                let numbers: Vec<f64> = list.trim_end_matches(']').split_whitespace().map(|word| word.parse().unwrap()).collect();
+                let clock = numbers.chunks(2).map(|pair| (pair[0], pair[1])).collect();
+                all.push(Waveforms { clock, ..Default::default() });
+                continue;
+            }
+            let Some(current) = all.last_mut() else { continue };
+            if let Some(rest) = line.strip_prefix("let dwave[") {
+                let (index, value) = rest.split_once("] = ").unwrap();
+                let index: usize = index.parse().unwrap();
+                if let Ok(value) = value.parse::<f64>() {
+                    current.data.push((index, value));
+                } else if let Some(base) = value.strip_suffix(" - x * 1e-12") {
+                    current.moving.push((index, base.parse().unwrap(), -1.0));
+                } else if let Some(base) = value.strip_suffix(" + x * 1e-12") {
+                    current.moving.push((index, base.parse().unwrap(), 1.0));
+                }
+            }
+            for prefix in ["let x = ", "let low = ", "let high = "] {
+                if let Some(value) = line.strip_prefix(prefix).and_then(|value| value.parse::<f64>().ok()) {
+                    current.offsets.push(value);
+                }
+            }
+        }
+        all
+    }
+
+    #[test]
+    fn data_moves_no_sooner_than_a_gap_after_the_first_clock_fall() {
+        let (_, jobs) = full_jobs("unitflop_p");
+        let mut checked = 0;
+        for job in jobs.iter().filter(|job| job.label.contains("/setup_") || job.label.contains("/hold_")) {
+            let hold = job.label.contains("/hold_");
+            let all = waveforms(&job.deck);
+            assert_eq!(all.len(), 2 + 2 * 3, "{}", job.label);
+            for waveform in &all {
+                let clock = &waveform.clock;
+                let fall = (1..clock.len()).find(|&k| clock[k - 1].1 == 1.8 && clock[k].1 == 0.0).unwrap();
+                let settled = clock[fall].0 + 0.2e-9;
+                let (index, base, sign) = waveform.moving[0];
+                assert!(waveform.moving.iter().all(|moving| *moving == (index, base, sign)), "{}", job.label);
+                if hold {
+                    let mut points: Vec<(usize, f64)> = waveform.data.clone();
+                    points.sort_by_key(|point| point.0);
+                    let values: Vec<f64> = points.chunks(2).map(|pair| pair[1].1).collect();
+                    let times: Vec<f64> = points.chunks(2).map(|pair| pair[0].1).collect();
+                    let first = (1..values.len()).find(|&k| values[k] != values[k - 1]).unwrap();
+                    assert!((times[first - 1] - settled).abs() < 1e-15, "{}: D moves at {:e} s, the clock settles at {:e} s", job.label, times[first - 1], settled);
+                } else {
+                    let latest = waveform.offsets.iter().cloned().fold(f64::MIN, f64::max);
+                    let earliest = base + sign * latest * 1e-12;
+                    assert!(earliest > settled - 1e-15, "{}: D moves at {:e} s, before {:e} s", job.label, earliest, settled);
+                }
+                checked += 1;
+            }
+        }
+        assert_eq!(checked, 2 * 3 * 8);
     }
 
     #[test]
