@@ -89,8 +89,9 @@ pub fn parse(label: &str, log: &str, expected: &[String]) -> Result<Measures> {
     Ok(found)
 }
 
-/// Runs one job to completion in its folder. ngspice writes its own log so that its errors
-/// stay in line with the markers, which the standard streams would part.
+/// Runs one job to completion in its folder. ngspice writes its own log, in which each error
+/// follows the marker of its point. On the standard streams its errors would come apart
+/// from the rest of the output and land after the last marker.
 pub fn run(job: &Job) -> Result<Measures> {
     std::fs::create_dir_all(&job.folder)?;
     let deck = job.folder.join("deck.sp");
