@@ -89,36 +89,38 @@ pub fn parse(label: &str, log: &str, expected: &[String]) -> Result<Measures> {
     Ok(found)
 }
 
-/// Runs one job to completion in its folder. ngspice writes its own log, in which each error
-/// follows the marker of its point. On the standard streams its errors would come apart
-/// from the rest of the output and land after the last marker.
+/// ngspice start-up lines written beside every deck. Sign-off runs its own simulations, the
+/// project's benches included, in HSPICE compatibility mode, which moved a fall delay of
+/// adslice_ckbuf_4 at ss by 0.5 ps against the default mode, so the characteriser runs in it too.
+pub const STARTUP: &str = "set ngbehavior=hsa\n";
+
+/// Runs one job to completion in its folder. Both output streams go to one log through a
+/// line-buffered stdout, so that an error on stderr stays behind the marker of its point.
 pub fn run(job: &Job) -> Result<Measures> {
     std::fs::create_dir_all(&job.folder)?;
     let deck = job.folder.join("deck.sp");
     let log_path = job.folder.join("deck.log");
     std::fs::write(&deck, &job.deck)?;
-    let _ = std::fs::remove_file(&log_path);
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg("-o")
-        .arg("deck.log")
-        .arg("deck.sp")
+    std::fs::write(job.folder.join(".spiceinit"), STARTUP)?;
+    let log_file = std::fs::File::create(&log_path)?;
+    let status = Command::new("stdbuf")
+        .args(["-oL", "-eL", "ngspice", "-b", "deck.sp"])
         .current_dir(&job.folder)
+        .env_remove("SPICE_USERINIT_DIR")
         .stdin(Stdio::null())
-        .output()
-        .map_err(|err| Error(format!("{}: cannot start ngspice ({})", job.label, err)))?;
-
-    // Banner and early errors come before the log's own lines
-    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&output.stderr));
-    match std::fs::read(&log_path) {
-        Ok(bytes) => log.push_str(&String::from_utf8_lossy(&bytes)),
-        Err(_) if output.status.success() => fail!("{}: ngspice wrote no log in {}", job.label, job.folder.display()),
-        Err(_) => {}
+        .stdout(log_file.try_clone()?)
+        .stderr(log_file)
+        .status()
+        .map_err(|err| Error(format!("{}: cannot start ngspice through stdbuf ({})", job.label, err)))?;
+    let log = match std::fs::read(&log_path) {
+        Ok(bytes) => String::from_utf8_lossy(&bytes).into_owned(),
+        Err(_) => fail!("{}: ngspice left no log in {}", job.label, job.folder.display()),
+    };
+    if !status.success() {
+        fail!("{} {}: ngspice exited with {} (log in {})", job.label, place(last_point(&log)), status, log_path.display());
     }
-    std::fs::write(&log_path, &log)?;
-    if !output.status.success() {
-        fail!("{} {}: ngspice exited with {} (log in {})", job.label, place(last_point(&log)), output.status, log_path.display());
+    if !log.contains("Compatibility modes selected: hs a") {
+        fail!("{}: ngspice did not take the start-up file in {}", job.label, job.folder.display());
     }
     parse(&job.label, &log, &job.expected)
 }
