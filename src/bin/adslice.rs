@@ -118,8 +118,7 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         .collect();
     let retention = datasheet::read_retention(&out.join("retention.csv"))?;
     let stated = (characterise::retention::STATED_LOW_NS, characterise::retention::STATED_HIGH_NS);
-    let longest = characterise::retention::LENGTHS_NS[characterise::retention::LENGTHS_NS.len() - 1];
-    let text = datasheet::flop_cell("adslice_tspcq_1", 10, TSPC_TEXT, TSPC_REASONS, &compared, &retention, stated, longest, Path::new("cells/adslice_tspcq_1.cdl"), COMMAND)?;
+    let text = datasheet::flop_cell("adslice_tspcq_1", 10, TSPC_TEXT, TSPC_REASONS, &compared, &retention, stated, Path::new("cells/adslice_tspcq_1.cdl"), COMMAND)?;
     write_text(&out.join("doc/cells/adslice_tspcq_1.rst"), &text)?;
     Ok(())
 }
@@ -185,10 +184,10 @@ fn tspc_retention() -> adslice::Result<()> {
     Ok(())
 }
 
-/// Longest clock phases that the TSPC flip-flop survives at tt, ss and ff hot, written to
-/// OUT/retention.csv for the datasheet.
+/// Longest clock phases that the TSPC flip-flop survives at tt, ss and ff hot, and the first
+/// lost, written to OUT/retention.csv for the datasheet.
 fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
-    use characterise::retention::{longest_kept, worst_by_phase};
+    use characterise::retention::{narrowed, worst_by_phase, LENGTHS_NS};
     let pdk_root = match std::env::var_os("PDK_ROOT") {
         Some(path) => PathBuf::from(path),
         None => return Err(adslice::Error("PDK_ROOT is not set".into())),
@@ -197,22 +196,31 @@ fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     let netlist = extracted.join("adslice_tspcq_1.spice");
     let netlist = netlist.canonicalize().map_err(|_| adslice::Error(format!("{}: no extracted netlist", netlist.display())))?;
     let workers = ngspice::workers()?;
-    let lengths = characterise::retention::LENGTHS_NS;
-    let mut csv = String::from("corner,case,longest_kept_ns\n");
-    let mut summary = String::from("corner,low_ns,high_ns\n");
+    let tried = LENGTHS_NS[LENGTHS_NS.len() - 1];
+    let mut csv = String::from("corner,case,longest_kept_ns,first_lost_ns\n");
+    let mut summary = format!("{}\n", datasheet::RETENTION_HEADER);
     for name in ["tt_025C_1v80", "ss_100C_1v60", "ff_100C_1v95"] {
         let corner = corners::corner(name)?;
         let folder = std::env::current_dir()?.join(&out).join("runs/retention").join(name);
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder)?;
+        }
         std::fs::create_dir_all(&folder)?;
         let header = folder.join("header.spice");
         std::fs::write(&header, format!(".lib \"{}\" {}\n.temp {}\n", models.display(), corner.process, corner.temp))?;
-        let results = longest_kept("adslice_tspcq_1", &lengths, &header, &netlist, corner.vdd, &folder, workers)?;
-        for (case, length) in &results {
-            csv.push_str(&format!("{},{},{}\n", name, case.name(), length));
+        let (results, extra) = narrowed("adslice_tspcq_1", &LENGTHS_NS, &header, &netlist, corner.vdd, &folder, workers)?;
+        let lost = |value: Option<f64>| value.map(|length| length.to_string()).unwrap_or_else(|| "none".into());
+        for (case, span) in &results {
+            csv.push_str(&format!("{},{},{},{}\n", name, case.name(), span.kept_ns, lost(span.lost_ns)));
         }
         let (low, high) = worst_by_phase(&results)?;
-        summary.push_str(&format!("{},{},{}\n", name, low, high));
-        println!("{}: clock low kept {} ns, clock high kept {} ns (longest tried {} ns)", name, low, high, lengths[lengths.len() - 1]);
+        let entry = datasheet::Retention { corner: name.to_string(), low, high, tried_ns: tried };
+        summary.push_str(&format!("{}\n", datasheet::retention_line(&entry)));
+        let loss = |value: Option<f64>| value.map(|length| format!("first lost at {} ns", length)).unwrap_or_else(|| "never lost".into());
+        println!(
+            "{}: clock low kept {} ns, {}, clock high kept {} ns, {} (longest tried {} ns, {} bisection jobs)",
+            name, low.kept_ns, loss(low.lost_ns), high.kept_ns, loss(high.lost_ns), tried, extra
+        );
     }
     std::fs::create_dir_all(&out)?;
     std::fs::write(out.join("retention_cases.csv"), csv)?;

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 
 use super::model::*;
+use super::retention::{Reach, NARROW_RATIO};
 use crate::{fail, Result};
 use std::fmt::Write;
 use std::path::Path;
@@ -383,12 +384,27 @@ pub fn flop_figures(cell: &CellData, vdd: f64) -> Result<FlopFigures> {
     })
 }
 
-/// Retention of one corner: the longest clock-low and clock-high phases kept (ns).
+// ------------------------------------------------------------------
+// Retention summary
+// ------------------------------------------------------------------
+
+/// Header of the summary that `adslice retention` writes.
+pub const RETENTION_HEADER: &str = "corner,low_kept_ns,low_lost_ns,high_kept_ns,high_lost_ns,longest_tried_ns";
+
+/// Retention of one corner: for each clock phase the longest length kept and the first lost
+/// (ns), and the longest length tried.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Retention {
     pub corner: String,
-    pub low_ns: f64,
-    pub high_ns: f64,
+    pub low: Reach,
+    pub high: Reach,
+    pub tried_ns: f64,
+}
+
+/// One summary line, with "none" for a phase that kept every state up to the longest length.
+pub fn retention_line(entry: &Retention) -> String {
+    let lost = |span: &Reach| span.lost_ns.map(|value| value.to_string()).unwrap_or_else(|| "none".into());
+    format!("{},{},{},{},{},{}", entry.corner, entry.low.kept_ns, lost(&entry.low), entry.high.kept_ns, lost(&entry.high), entry.tried_ns)
 }
 
 /// Reads the summary that `adslice retention` writes.
@@ -398,22 +414,39 @@ pub fn read_retention(path: &Path) -> Result<Vec<Retention>> {
         Err(_) => fail!("{}: no retention summary; run adslice retention first", path.display()),
     };
     let mut lines = text.lines();
-    if lines.next() != Some("corner,low_ns,high_ns") {
-        fail!("{}: not a retention summary", path.display());
+    if lines.next() != Some(RETENTION_HEADER) {
+        fail!("{}: not a retention summary of this version, whose header is {}", path.display(), RETENTION_HEADER);
     }
     let mut found = Vec::new();
     for line in lines {
-        let fields: Vec<&str> = line.split(',').collect();
         let number = |text: &str| -> Result<f64> {
             match text.parse::<f64>() {
-                Ok(value) => Ok(value),
-                Err(_) => fail!("{}: '{}' is not a number in '{}'", path.display(), text, line),
+                Ok(value) if value.is_finite() && value >= 0.0 => Ok(value),
+                _ => fail!("{}: '{}' is not a length in '{}'", path.display(), text, line),
             }
         };
-        match fields.as_slice() {
-            [corner, low, high] => found.push(Retention { corner: corner.to_string(), low_ns: number(low)?, high_ns: number(high)? }),
-            _ => fail!("{}: line '{}' does not have three fields", path.display(), line),
+        let fields: Vec<&str> = line.split(',').collect();
+        let [corner, low_kept, low_lost, high_kept, high_lost, tried] = fields.as_slice() else {
+            fail!("{}: line '{}' does not have six fields", path.display(), line);
+        };
+        if corner.is_empty() {
+            fail!("{}: line '{}' names no corner", path.display(), line);
         }
+        let tried = number(tried)?;
+
+        // A phase either kept its states up to the longest length or lost one after its longest kept
+        let span = |kept: &str, lost: &str| -> Result<Reach> {
+            let span = Reach { kept_ns: number(kept)?, lost_ns: if lost == "none" { None } else { Some(number(lost)?) } };
+            let fits = match span.lost_ns {
+                None => span.kept_ns == tried,
+                Some(lost) => span.kept_ns < lost && lost <= tried,
+            };
+            if !fits {
+                fail!("{}: kept {} and lost {} do not fit a search up to {} ns in '{}'", path.display(), kept, lost, tried, line);
+            }
+            Ok(span)
+        };
+        found.push(Retention { corner: corner.to_string(), low: span(low_kept, low_lost)?, high: span(high_kept, high_lost)?, tried_ns: tried });
     }
     if found.is_empty() {
         fail!("{}: the retention summary is empty", path.display());
@@ -421,9 +454,66 @@ pub fn read_retention(path: &Path) -> Result<Vec<Retention>> {
     Ok(found)
 }
 
+/// The worst corner of one clock phase and its longest phase kept over the stated limit.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Margin {
+    pub corner: String,
+    pub kept_ns: f64,
+    pub ratio: f64,
+}
+
+/// The margin of the worst corner of each phase over the stated limits (ns). A corner that
+/// keeps a phase for less than its stated limit is refused.
+pub fn check_retention(cell: &str, retention: &[Retention], stated: (f64, f64)) -> Result<(Margin, Margin)> {
+    if !(stated.0 > 0.0 && stated.1 > 0.0) {
+        fail!("{}: stated clock phase limits must be longer than zero, not {} and {} ns", cell, stated.0, stated.1);
+    }
+    let worst = |pick: &dyn Fn(&Retention) -> f64, limit: f64, phase: &str| -> Result<Margin> {
+        let Some(entry) = retention.iter().min_by(|a, b| pick(a).total_cmp(&pick(b))) else {
+            fail!("{}: no retention results", cell);
+        };
+        let kept = pick(entry);
+        if kept < limit {
+            fail!("{}: clock-{} retention at {} ({} ns) lies below the stated limit of {} ns", cell, phase, entry.corner, kept, limit);
+        }
+        Ok(Margin { corner: entry.corner.clone(), kept_ns: kept, ratio: kept / limit })
+    };
+    Ok((worst(&|entry| entry.low.kept_ns, stated.0, "low")?, worst(&|entry| entry.high.kept_ns, stated.1, "high")?))
+}
+
+/// The clock phase limits of a flip-flop datasheet, refused where a corner falls short.
+fn retention_section(out: &mut String, cell: &str, retention: &[Retention], stated: (f64, f64)) -> Result<()> {
+    let (low_margin, high_margin) = check_retention(cell, retention, stated)?;
+    let tried = retention.iter().map(|entry| entry.tried_ns).fold(0.0, f64::max);
+    section(out, 3, "Clock phase limits");
+    writeln!(
+        out,
+        "The output node floats while CLK is low, and the first-stage node can float while CLK is high. The stated limits hold at every corner, and the tspc_retention bench of sign-off checks both states through them at tt_025C_1v80 and ss_100C_1v60. In `adslice retention` a state is captured with the slowest clock edge of the tables (1.5 ns), with D held or switched after the edge, and the clock then stays in one phase for up to {} ns. Where a state is lost, the phase length is bisected until the first loss lies within {:.0}% of the longest phase kept. The table gives both lengths for the worst state of each corner.\n",
+        tried,
+        (NARROW_RATIO - 1.0) * 100.0
+    )
+    .unwrap();
+    let lost = |entry: &Retention, span: &Reach| match span.lost_ns {
+        Some(value) => format!("{}", value),
+        None => format!("none up to {}", entry.tried_ns),
+    };
+    let mut rows = vec![vec!["Corner".to_string(), "CLK low, longest kept (ns)".into(), "CLK low, first lost (ns)".into(), "CLK high, longest kept (ns)".into(), "CLK high, first lost (ns)".into()]];
+    for entry in retention {
+        rows.push(vec![entry.corner.clone(), format!("{}", entry.low.kept_ns), lost(entry, &entry.low), format!("{}", entry.high.kept_ns), lost(entry, &entry.high)]);
+    }
+    list_table(out, &[20, 20, 20, 20, 20], &rows);
+    out.push_str("The margin of each phase is the longest phase kept at the worst corner over the stated limit, as the table below gives it.\n\n");
+    let mut rows = vec![vec!["Phase".to_string(), "Stated limit (ns)".into(), "Worst corner".into(), "Longest kept (ns)".into(), "Margin".into()]];
+    for (phase, limit, margin) in [("CLK low", stated.0, &low_margin), ("CLK high", stated.1, &high_margin)] {
+        rows.push(vec![phase.to_string(), format!("{}", limit), margin.corner.clone(), format!("{}", margin.kept_ns), format!("{:.2}", margin.ratio)]);
+    }
+    list_table(out, &[16, 20, 24, 20, 20], &rows);
+    Ok(())
+}
+
 /// The datasheet of a TSPC flip-flop beside the kit's dfxtp_1.
 #[allow(clippy::too_many_arguments)]
-pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], corners: &[Compared], retention: &[Retention], stated: (f64, f64), longest_tried_ns: f64, cdl: &Path, command: &str) -> Result<String> {
+pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], corners: &[Compared], retention: &[Retention], stated: (f64, f64), cdl: &Path, command: &str) -> Result<String> {
     let mut out = String::new();
     title(&mut out, cell, command);
     writeln!(out, "{}\n", text).unwrap();
@@ -453,25 +543,7 @@ pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], c
     list_table(&mut out, &[8, 8, 8, 8, 10, 58], &rows);
 
     // Retention
-    section(&mut out, 3, "Clock phase limits");
-    writeln!(
-        out,
-        "The output node floats while CLK is low, and the first-stage node can float while CLK is high. The stated limits below hold at every corner, and the tspc_retention bench of sign-off checks both states through them at tt_025C_1v80 and ss_100C_1v60. The table also gives the longest phase kept in `adslice retention` at each corner, after a capture with the slowest clock edge of the tables (1.5 ns), with D held or switched after the edge. The search stops at {} ns.\n",
-        longest_tried_ns
-    )
-    .unwrap();
-    let mut rows = vec![vec!["Corner".to_string(), "Longest clock-low phase kept (ns)".into(), "Longest clock-high phase kept (ns)".into()]];
-    for entry in retention {
-        let shown = |value: f64| if value >= longest_tried_ns { format!("{} or more", value) } else { format!("{}", value) };
-        rows.push(vec![entry.corner.clone(), shown(entry.low_ns), shown(entry.high_ns)]);
-    }
-    rows.push(vec!["stated limit".to_string(), format!("{}", stated.0), format!("{}", stated.1)]);
-    list_table(&mut out, &[30, 35, 35], &rows);
-    for entry in retention {
-        if entry.low_ns < stated.0 || entry.high_ns < stated.1 {
-            fail!("{}: retention at {} lies below the stated limit", cell, entry.corner);
-        }
-    }
+    retention_section(&mut out, cell, retention, stated)?;
 
     // Figures
     section(&mut out, 4, "Figures at the middle of the grid");
@@ -516,20 +588,118 @@ pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], c
 mod retention_summary_tests {
     use super::*;
 
-    #[test]
-    fn summary_is_read_and_garbled_ones_fail() {
-        let dir = std::env::temp_dir().join(format!("adslice-retention-summary-{}", std::process::id()));
+    fn span(kept_ns: f64, lost_ns: Option<f64>) -> Reach {
+        Reach { kept_ns, lost_ns }
+    }
+
+    fn corner(name: &str, low: Reach, high: Reach) -> Retention {
+        Retention { corner: name.into(), low, high, tried_ns: 100000.0 }
+    }
+
+    // Three corners in the shape of a run, ff losing both phases inside the search
+    fn corners() -> Vec<Retention> {
+        vec![
+            corner("tt_025C_1v80", span(100000.0, None), span(100000.0, None)),
+            corner("ss_100C_1v60", span(100000.0, None), span(100000.0, None)),
+            corner("ff_100C_1v95", span(21500.0, Some(23100.0)), span(33400.0, Some(36000.0))),
+        ]
+    }
+
+    fn scratch(name: &str) -> std::path::PathBuf {
+        let dir = std::env::temp_dir().join(format!("adslice-{}-{}", name, std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    #[test]
+    fn summary_is_written_and_read_back() {
+        let dir = scratch("retention-summary");
         let path = dir.join("retention.csv");
+        let mut text = format!("{}\n", RETENTION_HEADER);
+        for entry in corners() {
+            text.push_str(&format!("{}\n", retention_line(&entry)));
+        }
+        assert!(text.contains("\nff_100C_1v95,21500,23100,33400,36000,100000\n"), "{}", text);
+        assert!(text.contains("\ntt_025C_1v80,100000,none,100000,none,100000\n"), "{}", text);
+        std::fs::write(&path, &text).unwrap();
+        assert_eq!(read_retention(&path).unwrap(), corners());
+        std::fs::remove_dir_all(dir).ok();
+    }
+
+    #[test]
+    fn garbled_and_missing_fields_fail() {
+        let dir = scratch("retention-garbled");
+        let path = dir.join("retention.csv");
+        let bad = [
+            "ff_100C_1v95,lots,23100,33400,36000,100000",
+            "ff_100C_1v95,21500,23100,33400,36000",
+            "ff_100C_1v95,21500,,33400,36000,100000",
+            "ff_100C_1v95,21500,23100,33400,36000,100000,1",
+            ",21500,23100,33400,36000,100000",
+            "ff_100C_1v95,21500,-23100,33400,36000,100000",
+            "ff_100C_1v95,23100,21500,33400,36000,100000",
+            "ff_100C_1v95,21500,23100,33400,300000,100000",
+            "ff_100C_1v95,21500,none,33400,36000,100000",
+        ];
+        for line in bad {
+            std::fs::write(&path, format!("{}\n{}\n", RETENTION_HEADER, line)).unwrap();
+            assert!(read_retention(&path).is_err(), "{}", line);
+        }
         std::fs::write(&path, "corner,low_ns,high_ns\ntt_025C_1v80,100000,30000\n").unwrap();
-        assert_eq!(read_retention(&path).unwrap(), vec![Retention { corner: "tt_025C_1v80".into(), low_ns: 100000.0, high_ns: 30000.0 }]);
-        std::fs::write(&path, "corner,low_ns,high_ns\ntt_025C_1v80,lots,30000\n").unwrap();
         assert!(read_retention(&path).is_err());
-        std::fs::write(&path, "corner,low_ns\ntt_025C_1v80,1\n").unwrap();
-        assert!(read_retention(&path).is_err());
-        std::fs::write(&path, "corner,low_ns,high_ns\n").unwrap();
+        std::fs::write(&path, format!("{}\n", RETENTION_HEADER)).unwrap();
         assert!(read_retention(&path).is_err());
         assert!(read_retention(&dir.join("none.csv")).is_err());
         std::fs::remove_dir_all(dir).ok();
+    }
+
+    #[test]
+    fn a_limit_just_past_the_worst_corner_is_refused_in_either_order() {
+        let mut entries = corners();
+        for _ in 0..2 {
+            assert!(check_retention("cell", &entries, (21500.0, 30000.0)).is_ok());
+            let err = check_retention("cell", &entries, (21501.0, 30000.0)).unwrap_err();
+            assert!(err.0.contains("clock-low retention at ff_100C_1v95"), "{}", err);
+            assert!(check_retention("cell", &entries, (10000.0, 33400.0)).is_ok());
+            let err = check_retention("cell", &entries, (10000.0, 33401.0)).unwrap_err();
+            assert!(err.0.contains("clock-high retention at ff_100C_1v95"), "{}", err);
+            entries.reverse();
+        }
+    }
+
+    #[test]
+    fn margin_is_the_worst_corner_over_the_limit_in_either_order() {
+        // 21500 / 10000 and 33400 / 30000 at ff, the only corner that loses
+        let mut entries = corners();
+        for _ in 0..2 {
+            let (low, high) = check_retention("cell", &entries, (10000.0, 30000.0)).unwrap();
+            assert_eq!(low, Margin { corner: "ff_100C_1v95".into(), kept_ns: 21500.0, ratio: 2.15 });
+            assert_eq!(high.corner, "ff_100C_1v95");
+            assert!((high.ratio - 1.1133).abs() < 1e-4, "{}", high.ratio);
+            entries.reverse();
+        }
+
+        // A worst corner of its own for each phase
+        let mut entries = vec![corner("ss_100C_1v60", span(50000.0, Some(54800.0)), span(20000.0, Some(21500.0))), corner("ff_100C_1v95", span(21500.0, Some(23100.0)), span(33400.0, Some(36000.0)))];
+        for _ in 0..2 {
+            let (low, high) = check_retention("cell", &entries, (10000.0, 10000.0)).unwrap();
+            assert_eq!((low.corner.as_str(), low.ratio), ("ff_100C_1v95", 2.15));
+            assert_eq!((high.corner.as_str(), high.ratio), ("ss_100C_1v60", 2.0));
+            entries.reverse();
+        }
+        assert!(check_retention("cell", &[], (10000.0, 30000.0)).is_err());
+        assert!(check_retention("cell", &corners(), (0.0, 30000.0)).is_err());
+    }
+
+    #[test]
+    fn section_gives_both_lengths_and_the_margin() {
+        let mut out = String::new();
+        retention_section(&mut out, "cell", &corners(), (10000.0, 30000.0)).unwrap();
+        assert!(out.contains("   * - ff_100C_1v95\n     - 21500\n     - 23100\n     - 33400\n     - 36000\n"), "{}", out);
+        assert!(out.contains("   * - tt_025C_1v80\n     - 100000\n     - none up to 100000\n"), "{}", out);
+        assert!(out.contains("   * - CLK low\n     - 10000\n     - ff_100C_1v95\n     - 21500\n     - 2.15\n"), "{}", out);
+        assert!(out.contains("   * - CLK high\n     - 30000\n     - ff_100C_1v95\n     - 33400\n     - 1.11\n"), "{}", out);
+        assert!(out.contains("within 10% of"), "{}", out);
+        assert!(retention_section(&mut String::new(), "cell", &corners(), (10000.0, 33401.0)).is_err());
     }
 }

@@ -7,7 +7,7 @@ use super::deck;
 use super::ngspice::{self, Job, Measures};
 use crate::{fail, Result};
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// The slowest clock edge of the tables (ns, 20% to 80%), which leaves the most marginal state.
 pub const SLOWEST_CLOCK: f64 = 1.5;
@@ -26,6 +26,14 @@ pub const LENGTHS_NS: [f64; 5] = [1000.0, 3000.0, 10000.0, 30000.0, 100000.0];
 
 /// A state is lost when Q leaves its rail by more than this share of the supply.
 pub const LOSS_SHARE: f64 = 0.1;
+
+/// The search between the longest phase kept and the first lost stops once the two lie
+/// within this ratio.
+pub const NARROW_RATIO: f64 = 1.1;
+
+/// A state lost monotonically in time narrows from a step of ten to 10% in five bisection
+/// rounds, so a search still open after this many fails.
+const MOST_ROUNDS: usize = 8;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Phase {
@@ -287,59 +295,219 @@ mod tests {
     }
 }
 
-/// For each case, the longest of the given phase lengths (ns) through which the state was
-/// kept, or zero when even the shortest lost it.
-pub fn longest_kept(cell: &str, lengths_ns: &[f64], header: &Path, netlist: &Path, vdd: f64, folder: &Path, workers: usize) -> Result<Vec<(Case, f64)>> {
+// ------------------------------------------------------------------
+// Longest phase kept
+// ------------------------------------------------------------------
+
+/// How far a state held over the lengths tried (ns): the longest length kept before the
+/// first loss, zero when even the shortest was lost, and that first loss if there was one.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Reach {
+    pub kept_ns: f64,
+    pub lost_ns: Option<f64>,
+}
+
+/// The reach of one case from whether it kept its state at each length tried, in increasing
+/// order. A length kept after the first loss does not count.
+pub fn reach(tries: &[(f64, bool)]) -> Result<Reach> {
+    if tries.is_empty() || tries.windows(2).any(|pair| !(pair[0].0 < pair[1].0)) {
+        fail!("retention lengths must be distinct and given in increasing order");
+    }
+    let mut found = Reach { kept_ns: 0.0, lost_ns: None };
+    for (length, kept) in tries {
+        if !kept {
+            found.lost_ns = Some(*length);
+            break;
+        }
+        found.kept_ns = *length;
+    }
+    Ok(found)
+}
+
+/// One job of a search: the cases it holds, its phase length (ns) and the folder above its own.
+struct Trial {
+    cases: Vec<Case>,
+    length_ns: f64,
+    folder: PathBuf,
+}
+
+/// Runs the jobs and returns, for every case in them, the length and whether it was kept.
+fn attempt(cell: &str, trials: &[Trial], header: &Path, netlist: &Path, vdd: f64, workers: usize) -> Result<Vec<(Case, f64, bool)>> {
+    let mut jobs = Vec::new();
+    for trial in trials {
+        jobs.push(job(cell, &trial.cases, trial.length_ns, header, netlist, vdd, &trial.folder)?);
+    }
+    let results = ngspice::pool(jobs, workers)?;
+    let mut outcomes = Vec::new();
+    for (trial, measures) in trials.iter().zip(&results) {
+        for case in &trial.cases {
+            outcomes.push((*case, trial.length_ns, kept(*case, measures, vdd)?));
+        }
+    }
+    Ok(outcomes)
+}
+
+/// The reach of every case from all the lengths it was tried at.
+fn reaches(outcomes: &[(Case, f64, bool)]) -> Result<Vec<(Case, Reach)>> {
+    let mut found = Vec::new();
+    for case in Case::all() {
+        let mut tries: Vec<(f64, bool)> = outcomes.iter().filter(|(tried, _, _)| *tried == case).map(|(_, length, kept)| (*length, *kept)).collect();
+        tries.sort_by(|a, b| a.0.total_cmp(&b.0));
+        found.push((case, reach(&tries)?));
+    }
+    Ok(found)
+}
+
+fn check_lengths(lengths_ns: &[f64]) -> Result<()> {
     if lengths_ns.is_empty() || lengths_ns.windows(2).any(|pair| !(pair[0] < pair[1])) {
         fail!("retention lengths must be given in increasing order");
     }
-    let cases = Case::all();
-    let mut jobs = Vec::new();
-    for length in lengths_ns {
-        jobs.push(job(cell, &cases, *length, header, netlist, vdd, folder)?);
-    }
-    let results = ngspice::pool(jobs, workers)?;
-    let mut longest = Vec::new();
-    for case in &cases {
-        let mut best = 0.0;
-        for (round, length) in lengths_ns.iter().enumerate() {
-            if kept(*case, &results[round], vdd)? {
-                best = *length;
-            } else {
-                break;
-            }
-        }
-        longest.push((*case, best));
-    }
-    Ok(longest)
+    Ok(())
 }
 
-/// The worst case of each phase from a list of longest kept lengths.
-pub fn worst_by_phase(results: &[(Case, f64)]) -> Result<(f64, f64)> {
-    let worst = |phase: Phase| {
-        results.iter().filter(|(case, _)| case.phase == phase).map(|(_, length)| *length).fold(f64::INFINITY, f64::min)
-    };
-    let (low, high) = (worst(Phase::Low), worst(Phase::High));
-    if !low.is_finite() || !high.is_finite() {
-        fail!("retention results lack a phase");
+fn grid(lengths_ns: &[f64], folder: &Path) -> Vec<Trial> {
+    lengths_ns.iter().map(|length| Trial { cases: Case::all(), length_ns: *length, folder: folder.to_path_buf() }).collect()
+}
+
+/// For each case, how far it held over the given phase lengths (ns), every case tried at
+/// every length.
+pub fn longest_kept(cell: &str, lengths_ns: &[f64], header: &Path, netlist: &Path, vdd: f64, folder: &Path, workers: usize) -> Result<Vec<(Case, Reach)>> {
+    check_lengths(lengths_ns)?;
+    let outcomes = attempt(cell, &grid(lengths_ns, folder), header, netlist, vdd, workers)?;
+    reaches(&outcomes)
+}
+
+/// A length between two others, at their geometric middle and rounded to three figures.
+pub fn middle(kept_ns: f64, lost_ns: f64) -> f64 {
+    let exact = (kept_ns * lost_ns).sqrt();
+    let places = exact.log10().floor() as i32 - 2;
+
+    // Below a hundred the value is scaled up instead, since a step of 0.1 is not exact in binary
+    if places >= 0 {
+        let step = 10f64.powi(places);
+        (exact / step).round() * step
+    } else {
+        let scale = 10f64.powi(-places);
+        (exact * scale).round() / scale
     }
-    Ok((low, high))
+}
+
+/// As `longest_kept`, and then each phase that loses a state between two lengths is bisected
+/// until its first loss lies within `NARROW_RATIO` of its longest phase kept. Each bisection
+/// job holds the four cases of its phase only. Returns the reach of every case and the number
+/// of bisection jobs.
+pub fn narrowed(cell: &str, lengths_ns: &[f64], header: &Path, netlist: &Path, vdd: f64, folder: &Path, workers: usize) -> Result<(Vec<(Case, Reach)>, usize)> {
+    check_lengths(lengths_ns)?;
+    let mut outcomes = attempt(cell, &grid(lengths_ns, folder), header, netlist, vdd, workers)?;
+    let mut extra = 0;
+    let mut round = 0;
+    loop {
+        let found = reaches(&outcomes)?;
+        let (low, high) = worst_by_phase(&found)?;
+
+        // Next length of each open phase
+        let mut trials = Vec::new();
+        for (phase, span) in [(Phase::Low, low), (Phase::High, high)] {
+            let Some(lost) = span.lost_ns else { continue };
+            if span.kept_ns <= 0.0 || lost <= NARROW_RATIO * span.kept_ns {
+                continue;
+            }
+            let length = middle(span.kept_ns, lost);
+            let cases = Case::all().into_iter().filter(|case| case.phase == phase).collect();
+            trials.push(Trial { cases, length_ns: length, folder: folder.join(phase.word()) });
+        }
+        if trials.is_empty() {
+            return Ok((found, extra));
+        }
+        if round == MOST_ROUNDS {
+            fail!("{}: the retention search did not narrow within {} rounds", cell, MOST_ROUNDS);
+        }
+
+        extra += trials.len();
+        outcomes.extend(attempt(cell, &trials, header, netlist, vdd, workers)?);
+        round += 1;
+    }
+}
+
+/// The worst case of each phase: the shortest length kept and the shortest first loss.
+pub fn worst_by_phase(results: &[(Case, Reach)]) -> Result<(Reach, Reach)> {
+    let worst = |phase: Phase| -> Option<Reach> {
+        let mut found: Option<Reach> = None;
+        for (_, span) in results.iter().filter(|(case, _)| case.phase == phase) {
+            found = Some(match found {
+                None => *span,
+                Some(so_far) => Reach {
+                    kept_ns: so_far.kept_ns.min(span.kept_ns),
+                    lost_ns: match (so_far.lost_ns, span.lost_ns) {
+                        (Some(a), Some(b)) => Some(a.min(b)),
+                        (a, b) => a.or(b),
+                    },
+                },
+            });
+        }
+        found
+    };
+    match (worst(Phase::Low), worst(Phase::High)) {
+        (Some(low), Some(high)) => Ok((low, high)),
+        _ => fail!("retention results lack a phase"),
+    }
 }
 
 #[cfg(test)]
 mod worst_tests {
     use super::*;
 
+    fn span(kept_ns: f64, lost_ns: Option<f64>) -> Reach {
+        Reach { kept_ns, lost_ns }
+    }
+
     #[test]
     fn worst_takes_the_shortest_in_either_order() {
         let low_a = Case { phase: Phase::Low, stored: true, switched: false };
         let low_b = Case { phase: Phase::Low, stored: false, switched: true };
-        let high = Case { phase: Phase::High, stored: true, switched: true };
-        let first = vec![(low_a, 1000.0), (low_b, 100.0), (high, 10000.0)];
+        let high_a = Case { phase: Phase::High, stored: true, switched: true };
+        let high_b = Case { phase: Phase::High, stored: false, switched: false };
+        let first = vec![(low_a, span(1000.0, None)), (low_b, span(100.0, Some(300.0))), (high_a, span(10000.0, Some(30000.0))), (high_b, span(3000.0, Some(10000.0)))];
         let mut second = first.clone();
         second.reverse();
-        assert_eq!(worst_by_phase(&first).unwrap(), (100.0, 10000.0));
-        assert_eq!(worst_by_phase(&second).unwrap(), (100.0, 10000.0));
+        let expected = (span(100.0, Some(300.0)), span(3000.0, Some(10000.0)));
+        assert_eq!(worst_by_phase(&first).unwrap(), expected);
+        assert_eq!(worst_by_phase(&second).unwrap(), expected);
         assert!(worst_by_phase(&first[..2]).is_err());
+        assert!(worst_by_phase(&first[2..]).is_err());
+    }
+
+    #[test]
+    fn a_phase_kept_throughout_has_no_loss() {
+        let low = Case { phase: Phase::Low, stored: true, switched: false };
+        let high = Case { phase: Phase::High, stored: true, switched: false };
+        let results = vec![(low, span(100000.0, None)), (high, span(100000.0, None))];
+        assert_eq!(worst_by_phase(&results).unwrap(), (span(100000.0, None), span(100000.0, None)));
+    }
+
+    #[test]
+    fn reach_stops_at_the_first_loss() {
+        assert_eq!(reach(&[(1000.0, true), (3000.0, false), (10000.0, true)]).unwrap(), span(1000.0, Some(3000.0)));
+        assert_eq!(reach(&[(1000.0, false), (3000.0, true)]).unwrap(), span(0.0, Some(1000.0)));
+        assert_eq!(reach(&[(1000.0, true), (3000.0, true)]).unwrap(), span(3000.0, None));
+    }
+
+    #[test]
+    fn reach_needs_increasing_lengths() {
+        assert!(reach(&[]).is_err());
+        assert!(reach(&[(3000.0, true), (1000.0, true)]).is_err());
+        assert!(reach(&[(1000.0, true), (1000.0, false)]).is_err());
+    }
+
+    #[test]
+    fn middle_lies_between_at_three_figures() {
+        // sqrt(10000 * 30000) = 17320.5
+        assert_eq!(middle(10000.0, 30000.0), 17300.0);
+        assert_eq!(middle(30000.0, 100000.0), 54800.0);
+        assert_eq!(middle(200.0, 450.0), 300.0);
+        assert_eq!(middle(7.0, 7.6), 7.29);
+        let (kept, lost) = (20000.0, 22100.0);
+        let length = middle(kept, lost);
+        assert!(kept < length && length < lost, "{}", length);
     }
 }
