@@ -3,12 +3,12 @@
 // ------------------------------------------------------------------
 
 use adslice::characterise::arcs::{ArcSpec, CombinationalSpec, LOADS_CLKBUF_4, MIDDLE};
-use adslice::characterise::model::{LibraryData, Sense};
+use adslice::characterise::model::{LibraryData, Sense, Table, Timing};
 use adslice::characterise::{bench, characterise_specs, Spec};
 use std::path::{Path, PathBuf};
 
 mod common;
-use common::{pdk_root, root};
+use common::{agrees, assert_ports, pdk_root, plain_header, pwl_source, read_measures, root, spice, table_value, Corner, CORNERS};
 
 
 
@@ -34,16 +34,16 @@ fn buffer(cell: &str) -> CombinationalSpec {
     }
 }
 
-fn run(name: &str, spec: CombinationalSpec, netlist: &Path) -> LibraryData {
+fn run(name: &str, spec: CombinationalSpec, netlist: &Path, corners: &[&str], workers: usize) -> Vec<LibraryData> {
     let dir = netlists(name, &[(&spec.cell, netlist)]);
     let runs = dir.parent().unwrap().join("runs");
-    let (mut libraries, _) = characterise_specs(&[Spec::Combinational(spec)], &pdk_root(), &dir, &runs, &["tt_025C_1v80"], 1).unwrap();
-    libraries.remove(0)
+    let (libraries, _) = characterise_specs(&[Spec::Combinational(spec)], &pdk_root(), &dir, &runs, corners, workers).unwrap();
+    libraries
 }
 
 #[test]
 fn a_load_on_the_rising_edge_only_slows_cell_rise() {
-    let library = run("slow_rise", buffer("slow_rise"), &root().join("tests/cases/slow_rise.spice"));
+    let library = run("slow_rise", buffer("slow_rise"), &root().join("tests/cases/slow_rise.spice"), &["tt_025C_1v80"], 1).remove(0);
     let timing = &library.cells[0].pins[1].timing[0];
     let rise = timing.cell_rise.as_ref().unwrap();
     let fall = timing.cell_fall.as_ref().unwrap();
@@ -59,23 +59,190 @@ fn a_load_on_the_rising_edge_only_slows_cell_rise() {
     }
 }
 
+/// Both edges of one point of the plain deck (ns)
+struct Point {
+    delay_rise: f64,
+    delay_fall: f64,
+    slew_rise: f64,
+    slew_fall: f64,
+}
+
+/// A plain deck of adslice_ckbuf_4 at the middle point and at one point off the diagonal,
+/// each instance with its own input ramp and load.
+fn plain_buffer(cdl: &Path, corner: &Corner, dir: &Path) -> [Point; 2] {
+    assert_ports(cdl, "adslice_ckbuf_4", "A VGND VNB VPB VPWR X");
+    let vdd = corner.vdd;
+    let mut deck = plain_header(&format!("plain second deck of adslice_ckbuf_4 at {}", corner.name), corner, cdl);
+    let mut control = String::from(".control\nset num_threads=1\ntran 0.1p 9n 0 1p\n");
+    let mut names = Vec::new();
+    for (point, (transition, load)) in [("middle", MIDDLE_POINT), ("off", OFF_POINT)] {
+        let ramp = transition / 0.6;
+        let input = [(0.0, 0.0), (0.5, 0.0), (0.5 + ramp, vdd), (4.5, vdd), (4.5 + ramp, 0.0)];
+        deck.push_str(&pwl_source(&format!("va_{}", point), &format!("a_{}", point), &input));
+        deck.push_str(&format!("x_{p} a_{p} vgnd vnb vpb vpwr out_{p} adslice_ckbuf_4\n", p = point));
+        deck.push_str(&format!("c_{p} out_{p} 0 {}p\n", load, p = point));
+        for (edge, first, second) in [("rise", corner.lower, corner.upper), ("fall", corner.upper, corner.lower)] {
+            control.push_str(&format!(
+                "meas tran delay_{e}_{p} trig v(a_{p}) val={h} {e}=1 targ v(out_{p}) val={h} {e}=1\n",
+                e = edge,
+                p = point,
+                h = corner.half
+            ));
+            control.push_str(&format!(
+                "meas tran slew_{e}_{p} trig v(out_{p}) val={} {e}=1 targ v(out_{p}) val={} {e}=1\n",
+                first,
+                second,
+                e = edge,
+                p = point
+            ));
+            names.extend([format!("delay_{}_{}", edge, point), format!("slew_{}_{}", edge, point)]);
+        }
+    }
+    deck.push_str(&control);
+    deck.push_str(".endc\n.end\n");
+    let found = spice(dir, &deck, &names);
+    ["middle", "off"].map(|point| Point {
+        delay_rise: found[&format!("delay_rise_{}", point)] * 1e9,
+        delay_fall: found[&format!("delay_fall_{}", point)] * 1e9,
+        slew_rise: found[&format!("slew_rise_{}", point)] * 1e9,
+        slew_fall: found[&format!("slew_fall_{}", point)] * 1e9,
+    })
+}
+
+/// Input transition (ns) and load (pF) at the middle, and at transition 1 and load 5
+const MIDDLE_POINT: (f64, f64) = (0.122474, 0.0160823);
+const OFF_POINT: (f64, f64) = (0.0230506, 0.162655);
+
+// The three figures come from the same netlist, models and point, so they may differ only
+// by time step and stimulus. 1% is a few times what a converged step leaves, and a
+// transposed table or a swapped edge lies far outside it.
+const BALANCE_SHARE: f64 = 0.01;
+
+/// One corner's characterised table, bench delays (s) and plain deck points
+struct Balance {
+    corner: &'static Corner,
+    timing: Timing,
+    bench: (f64, f64),
+    middle: Point,
+    off: Point,
+}
+
+impl Balance {
+    fn at(&self, table: &Option<Table>, (transition, load): (f64, f64)) -> f64 {
+        table_value(table.as_ref().unwrap(), transition, load)
+    }
+}
+
+/// adslice_ckbuf_4's schematic characterised, benched and run in the plain deck at both corners
+fn balance(name: &str) -> Vec<Balance> {
+    let cdl = root().join("cells/adslice_ckbuf_4.cdl");
+    let names: Vec<&str> = CORNERS.iter().map(|corner| corner.name).collect();
+    let libraries = run(name, buffer("adslice_ckbuf_4"), &cdl, &names, 2);
+    let dir = root().join("build/runs/tests").join(name);
+    let models = pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let runs: Vec<((f64, f64), [Point; 2])> = std::thread::scope(|scope| {
+        let threads: Vec<_> = CORNERS
+            .iter()
+            .map(|corner| {
+                let (cdl, dir, models) = (&cdl, dir.join(corner.name), &models);
+                scope.spawn(move || {
+                    // A header as sign-off writes one
+                    std::fs::create_dir_all(&dir).unwrap();
+                    let header = dir.join("header.spice");
+                    std::fs::write(&header, format!(".lib \"{}\" {}\n.temp {}\n", models.display(), corner.process, corner.temp)).unwrap();
+                    let bench = bench::balance_delays("adslice_ckbuf_4", "A", "X", false, LOADS_CLKBUF_4[MIDDLE], &header, cdl, corner.vdd, &dir.join("bench"))
+                        .unwrap();
+                    (bench, plain_buffer(cdl, corner, &dir.join("plain")))
+                })
+            })
+            .collect();
+        threads.into_iter().map(|thread| thread.join().unwrap()).collect()
+    });
+    CORNERS
+        .iter()
+        .zip(libraries)
+        .zip(runs)
+        .map(|((corner, library), (bench, [middle, off]))| {
+            assert_eq!(library.corner.name, corner.name);
+            let timing = library.cells[0].pins[1].timing[0].clone();
+            Balance { corner, timing, bench, middle, off }
+        })
+        .collect()
+}
+
+/// Prints every pair, then fails on the first that differs by more than the share.
+fn assert_pairs(pairs: &[(String, f64, f64)]) {
+    for (what, first, second) in pairs {
+        println!("{}: {:.5} ns and {:.5} ns", what, first, second);
+    }
+    for (what, first, second) in pairs {
+        assert!(agrees(*first, *second, BALANCE_SHARE, 0.0), "{}: {} ns and {} ns differ by more than 1%", what, first, second);
+    }
+}
+
 #[test]
 fn clock_balance_bench_agrees_with_the_characterised_table() {
-    let cdl = root().join("cells/adslice_ckbuf_4.cdl");
-    let library = run("balance_cross_check", buffer("adslice_ckbuf_4"), &cdl);
-    let timing = &library.cells[0].pins[1].timing[0];
-    let table_rise = timing.cell_rise.as_ref().unwrap().values[MIDDLE][MIDDLE];
-    let table_fall = timing.cell_fall.as_ref().unwrap().values[MIDDLE][MIDDLE];
+    let mut pairs = Vec::new();
+    for figures in balance("balance_cross_check") {
+        let (corner, timing) = (figures.corner.name, &figures.timing);
 
-    // The bench's own deck on the same netlist, with a header as sign-off writes one
-    let dir = root().join("build/runs/tests/balance_cross_check");
-    let header = dir.join("header.spice");
-    let models = pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
-    std::fs::write(&header, format!(".lib \"{}\" tt\n.temp 25\n", models.display())).unwrap();
-    let (rise, fall) = bench::balance_delays("adslice_ckbuf_4", "A", "X", false, LOADS_CLKBUF_4[MIDDLE], &header, &cdl, 1.8, &dir.join("bench")).unwrap();
-    let close = |bench: f64, table_ns: f64| (bench * 1e9 - table_ns).abs() / table_ns < 0.01;
-    assert!(close(rise, table_rise), "bench rise {} s, table {} ns", rise, table_rise);
-    assert!(close(fall, table_fall), "bench fall {} s, table {} ns", fall, table_fall);
+        // Middle point: table, bench and plain deck
+        let delays = [
+            ("cell_rise", figures.at(&timing.cell_rise, MIDDLE_POINT), figures.bench.0 * 1e9, figures.middle.delay_rise),
+            ("cell_fall", figures.at(&timing.cell_fall, MIDDLE_POINT), figures.bench.1 * 1e9, figures.middle.delay_fall),
+        ];
+        for (what, table, bench, plain) in delays {
+            pairs.push((format!("{} {} at the middle, table and bench", corner, what), table, bench));
+            pairs.push((format!("{} {} at the middle, table and plain deck", corner, what), table, plain));
+            pairs.push((format!("{} {} at the middle, bench and plain deck", corner, what), bench, plain));
+        }
+
+        // Off the diagonal, where a transposed table differs
+        let off = [
+            ("cell_rise", figures.at(&timing.cell_rise, OFF_POINT), figures.off.delay_rise),
+            ("cell_fall", figures.at(&timing.cell_fall, OFF_POINT), figures.off.delay_fall),
+            ("rise_transition", figures.at(&timing.rise_transition, OFF_POINT), figures.off.slew_rise),
+            ("fall_transition", figures.at(&timing.fall_transition, OFF_POINT), figures.off.slew_fall),
+        ];
+        for (what, table, plain) in off {
+            pairs.push((format!("{} {} at transition 1 and load 5, table and plain deck", corner, what), table, plain));
+        }
+    }
+    assert_pairs(&pairs);
+}
+
+#[test]
+#[ignore = "listed miss: the delay grid's time step follows the input ramp alone, and at the middle ramp it is too coarse for the buffer's 37 ps fall transition, which the table gives 2.5% slow at tt"]
+fn middle_transitions_agree_with_the_plain_deck() {
+    let mut pairs = Vec::new();
+    for figures in balance("balance_transitions") {
+        let (corner, timing) = (figures.corner.name, &figures.timing);
+        let rise = (figures.at(&timing.rise_transition, MIDDLE_POINT), figures.middle.slew_rise);
+        let fall = (figures.at(&timing.fall_transition, MIDDLE_POINT), figures.middle.slew_fall);
+        pairs.push((format!("{} rise_transition at the middle, table and plain deck", corner), rise.0, rise.1));
+        pairs.push((format!("{} fall_transition at the middle, table and plain deck", corner), fall.0, fall.1));
+    }
+    assert_pairs(&pairs);
+}
+
+#[test]
+fn plain_measures_refuse_failed_missing_and_garbled_values() {
+    let names: Vec<String> = ["d1", "s1"].iter().map(|name| name.to_string()).collect();
+    let found = read_measures("d1                  =  1.5e-10 targ=  2e-9 trig=  1.85e-9\ns1 = 3e-11\nother = 7\n", &names).unwrap();
+    assert_eq!((found["d1"], found["s1"]), (1.5e-10, 3e-11));
+    for log in ["d1 = 1.5e-10\n", "d1 = 1.5e-10\ns1 = 3.0.1e-11\n", "d1 = 1e-10\ns1 = nan\n", "d1 = 1e-10\nd1 = 2e-10\ns1 = 1e-11\n"] {
+        assert!(read_measures(log, &names).is_err(), "{}", log);
+    }
+    let log = "d1 = 1e-10\ns1 = 1e-11\nmeas tran s2 trig v(a) val=0.9 rise=1 failed!\n";
+    assert!(read_measures(log, &names).unwrap_err().contains("failed!"));
+}
+
+#[test]
+fn agreement_holds_up_to_its_bound_in_either_order() {
+    assert!(agrees(1.0099, 1.0, 0.01, 0.0) && agrees(0.9901, 1.0, 0.01, 0.0));
+    assert!(!agrees(1.0101, 1.0, 0.01, 0.0) && !agrees(0.9899, 1.0, 0.01, 0.0));
+    assert!(agrees(0.0519, 0.05, 0.02, 0.002) && !agrees(0.0521, 0.05, 0.02, 0.002));
+    assert!(!agrees(2.0, 1.0, 0.02, 0.002) && !agrees(1.0, 2.0, 0.02, 0.002));
 }
 
 #[test]

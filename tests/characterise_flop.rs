@@ -3,21 +3,20 @@
 // ------------------------------------------------------------------
 
 use adslice::characterise::arcs::{MIDDLE, TRANSITIONS};
-use adslice::characterise::model::{CellData, LibraryData, Table, TimingType};
-use adslice::characterise::sequential::{flop_data, flop_jobs, Grid, LOADS_DFXTP_1};
-use adslice::characterise::{corners, flop_spec, liberty, ngspice};
+use adslice::characterise::model::{LibraryData, TimingType};
+use adslice::characterise::sequential::{Grid, LOADS_DFXTP_1};
+use adslice::characterise::{corners, flop_spec, liberty};
 use std::path::{Path, PathBuf};
 
 mod common;
-use common::{pdk_root, root};
+use common::{boundary_ps, flop_cells, flop_cross_check, pdk_root, root, table_value, timing, CORNERS};
 
 const KIT_CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
 
 /// The plain subcircuit has no diffusion or wiring capacitance, so its CLK to Q lies about
-/// 30% under the kit's tables, which were characterised on extracted layout.
+/// 30% under the kit's tables, which were characterised on extracted layout. This is a
+/// sanity bound only; the plain second deck pins the figures.
 const KIT_SHARE: f64 = 0.40;
-
-
 
 fn kit_file(path: &str) -> String {
     let path = pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd").join(path);
@@ -53,68 +52,74 @@ fn kit_value(group: &str, row: usize, column: usize) -> f64 {
     numbers[7 * row + column]
 }
 
-fn value(table: &Table, transition: f64, load: f64) -> f64 {
-    let i = table.index_1.iter().position(|&x| x == transition).expect("transition not in the table");
-    let j = table.index_2.iter().position(|&x| x == load).expect("load not in the table");
-    table.values[i][j]
-}
+#[test]
+fn kit_dfxtp_1_at_tt_and_ss() {
+    let dir = root().join("build/runs/sequential/tests");
+    let netlist = kit_netlist(&dir.join("netlists"));
+    let spec = flop_spec(KIT_CELL, 20.0192, Grid::Reduced);
+    let cells = flop_cells(&spec, &netlist, &dir.join("runs"));
 
-fn timing<'a>(cell: &'a CellData, pin: &str, kind: TimingType) -> &'a adslice::characterise::model::Timing {
-    let pin = cell.pins.iter().find(|candidate| candidate.name == pin).unwrap();
-    pin.timing.iter().find(|timing| timing.timing_type == kind).unwrap()
+    // Plain second decks at both corners
+    std::thread::scope(|scope| {
+        for (corner, cell) in CORNERS.iter().zip(&cells) {
+            let folder = dir.join("plain").join(corner.name);
+            let netlist = &netlist;
+            scope.spawn(move || flop_cross_check(cell, netlist, corner, &folder));
+        }
+    });
+
+    for (corner, cell) in CORNERS.iter().zip(cells) {
+        let name = corner.name;
+
+        // CLK to Q at the middle of the grid near the kit's. The kit's ss tables lie on
+        // another grid, so only tt is compared.
+        let delay = timing(&cell, "Q", TimingType::RisingEdge);
+        let (transition, load) = (TRANSITIONS[MIDDLE], LOADS_DFXTP_1[MIDDLE]);
+        if name == "tt_025C_1v80" {
+            for (group, table) in [("cell_rise", &delay.cell_rise), ("cell_fall", &delay.cell_fall)] {
+                let ours = table_value(table.as_ref().unwrap(), transition, load);
+                let kit = kit_value(group, MIDDLE, MIDDLE);
+                println!("{} {} at the middle: {:.4} ns, kit {:.4} ns", name, group, ours, kit);
+                assert!((ours - kit).abs() <= KIT_SHARE * kit, "{}: {} {} ns against the kit's {} ns", name, group, ours, kit);
+            }
+        }
+
+        // Q rise is the slower edge at the largest load, as in the kit
+        let heaviest = LOADS_DFXTP_1[6];
+        let rise = table_value(delay.cell_rise.as_ref().unwrap(), transition, heaviest);
+        let fall = table_value(delay.cell_fall.as_ref().unwrap(), transition, heaviest);
+        assert!(rise > 1.3 * fall, "{}: cell_rise {} against cell_fall {}", name, rise, fall);
+        let rise = table_value(delay.rise_transition.as_ref().unwrap(), transition, heaviest);
+        let fall = table_value(delay.fall_transition.as_ref().unwrap(), transition, heaviest);
+        assert!(rise > 1.3 * fall, "{}: rise_transition {} against fall_transition {}", name, rise, fall);
+
+        // Setup and hold leave a window of positive width, setup on the early side
+        let setup = timing(&cell, "D", TimingType::SetupRising);
+        let hold = timing(&cell, "D", TimingType::HoldRising);
+        let pairs = [("rise", &setup.rise_constraint, &hold.rise_constraint), ("fall", &setup.fall_constraint, &hold.fall_constraint)];
+        for (edge, setup, hold) in pairs {
+            let setup = setup.as_ref().unwrap().values[0][0];
+            let hold = hold.as_ref().unwrap().values[0][0];
+            assert!(setup.is_finite() && hold.is_finite());
+            assert!(setup > 0.0 && hold < setup && setup + hold > 0.0, "{} D {}: setup {} hold {}", name, edge, setup, hold);
+            assert!(setup < 0.5 && hold > -0.5, "{} D {}: setup {} hold {}", name, edge, setup, hold);
+        }
+
+        // Pulse widths and the Liberty text
+        let width = timing(&cell, "CLK", TimingType::MinPulseWidth);
+        for table in [&width.rise_constraint, &width.fall_constraint] {
+            let value = table.as_ref().unwrap().values[0][0];
+            assert!(value > 0.0 && value < 0.5, "{}: pulse width {}", name, value);
+        }
+        let library = LibraryData { corner: corners::corner(name).unwrap(), cells: vec![cell] };
+        let text = liberty::render(&library, "cargo test --test characterise_flop").unwrap();
+        assert!(text.contains("timing_type : \"setup_rising\";") && text.contains("ff (\"IQ\", \"IQN\") {"));
+    }
 }
 
 #[test]
-fn kit_dfxtp_1_at_tt() {
-    let dir = root().join("build/runs/sequential/tests");
-    let netlist = kit_netlist(&dir.join("netlists"));
-    let models = corners::models(&pdk_root(), "sky130A").unwrap();
-    let corner = corners::corner("tt_025C_1v80").unwrap();
-    let spec = flop_spec(KIT_CELL, 20.0192, Grid::Reduced);
-    let jobs = flop_jobs(&spec, &corner, &models, &netlist, &dir.join("runs")).unwrap();
-    let measures = ngspice::pool(jobs, 2).unwrap();
-    let (cell, differs) = flop_data(&spec, &corner, &measures).unwrap();
-    println!("differs: {:?}", differs);
-
-    // CLK to Q at the middle of the grid against the kit
-    let delay = timing(&cell, "Q", TimingType::RisingEdge);
-    let (transition, load) = (TRANSITIONS[MIDDLE], LOADS_DFXTP_1[MIDDLE]);
-    for (group, table) in [("cell_rise", &delay.cell_rise), ("cell_fall", &delay.cell_fall)] {
-        let ours = value(table.as_ref().unwrap(), transition, load);
-        let kit = kit_value(group, MIDDLE, MIDDLE);
-        println!("{} at the middle: {:.4} ns, kit {:.4} ns", group, ours, kit);
-        assert!((ours - kit).abs() <= KIT_SHARE * kit, "{} {} ns against the kit's {} ns", group, ours, kit);
-    }
-
-    // Q rise is the slower edge at the largest load, as in the kit
-    let heaviest = LOADS_DFXTP_1[6];
-    let rise = value(delay.cell_rise.as_ref().unwrap(), transition, heaviest);
-    let fall = value(delay.cell_fall.as_ref().unwrap(), transition, heaviest);
-    assert!(rise > 1.3 * fall, "cell_rise {} against cell_fall {}", rise, fall);
-    let rise = value(delay.rise_transition.as_ref().unwrap(), transition, heaviest);
-    let fall = value(delay.fall_transition.as_ref().unwrap(), transition, heaviest);
-    assert!(rise > 1.3 * fall, "rise_transition {} against fall_transition {}", rise, fall);
-
-    // Setup and hold leave a window of positive width, setup on the early side
-    let setup = timing(&cell, "D", TimingType::SetupRising);
-    let hold = timing(&cell, "D", TimingType::HoldRising);
-    let pairs = [("rise", &setup.rise_constraint, &hold.rise_constraint), ("fall", &setup.fall_constraint, &hold.fall_constraint)];
-    for (edge, setup, hold) in pairs {
-        let setup = setup.as_ref().unwrap().values[0][0];
-        let hold = hold.as_ref().unwrap().values[0][0];
-        println!("D {}: setup {:.4} ns, hold {:.4} ns", edge, setup, hold);
-        assert!(setup.is_finite() && hold.is_finite());
-        assert!(setup > 0.0 && hold < setup && setup + hold > 0.0, "D {}: setup {} hold {}", edge, setup, hold);
-        assert!(setup < 0.5 && hold > -0.5, "D {}: setup {} hold {}", edge, setup, hold);
-    }
-
-    // Pulse widths and the Liberty text
-    let width = timing(&cell, "CLK", TimingType::MinPulseWidth);
-    for table in [&width.rise_constraint, &width.fall_constraint] {
-        let value = table.as_ref().unwrap().values[0][0];
-        assert!(value > 0.0 && value < 0.5, "pulse width {}", value);
-    }
-    let library = LibraryData { corner, cells: vec![cell] };
-    let text = liberty::render(&library, "cargo test --test characterise_flop").unwrap();
-    assert!(text.contains("timing_type : \"setup_rising\";") && text.contains("ff (\"IQ\", \"IQN\") {"));
+fn boundary_takes_the_guard_off_either_sign() {
+    assert!((boundary_ps(0.044) - 40.0).abs() < 1e-9);
+    assert!((boundary_ps(-0.0225) + 25.0).abs() < 1e-9);
+    assert!((boundary_ps(0.0) - 0.0).abs() < 1e-12);
 }
