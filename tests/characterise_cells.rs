@@ -212,7 +212,6 @@ fn clock_balance_bench_agrees_with_the_characterised_table() {
 }
 
 #[test]
-#[ignore = "listed miss: the delay grid's time step follows the input ramp alone, and at the middle ramp it is too coarse for the buffer's 37 ps fall transition, which the table gives 2.5% slow at tt"]
 fn middle_transitions_agree_with_the_plain_deck() {
     let mut pairs = Vec::new();
     for figures in balance("balance_transitions") {

@@ -123,10 +123,12 @@ impl Pulse {
     }
 }
 
-/// A transient with a step fine enough for the fastest edge of the point.
+/// A transient with a step fine enough for the fastest edge of the point. The largest step
+/// is held to the step itself, because a 10 ps step read the 37 ps fall transition of
+/// adslice_ckbuf_4 at the middle of its grid 2.5% slow.
 pub fn transient(pulse: &Pulse) -> String {
     let step = (pulse.ramp / 50.0).clamp(0.2e-12, 2e-12);
-    format!("tran {:e} {:e} 0 {:e}\n", step, pulse.stop(), step * 5.0)
+    format!("tran {:e} {:e} 0 {:e}\n", step, pulse.stop(), step)
 }
 
 #[cfg(test)]
@@ -144,6 +146,16 @@ mod tests {
         assert!(text.contains("trig v(out) val=1.44 fall=1 targ v(out) val=0.36"), "{}", text);
         let text = measure_slew("s", "out", Edge::Rise, 1.8, 1);
         assert!(text.contains("trig v(out) val=0.36 rise=1 targ v(out) val=1.44"), "{}", text);
+    }
+
+    #[test]
+    fn largest_step_is_the_step() {
+        let slow = Pulse { start: 1e-10, ramp: 2.5e-9, hold: 2e-8 };
+        assert_eq!(transient(&slow), "tran 2e-12 4.51e-8 0 2e-12\n");
+        let fast = Pulse { start: 1e-10, ramp: 1.6e-11, hold: 1e-9 };
+        let text = transient(&fast);
+        let words: Vec<f64> = text.split_whitespace().skip(1).map(|word| word.parse().unwrap()).collect();
+        assert!((words[0] - 3.2e-13).abs() < 1e-20 && words[3] == words[0], "{}", text);
     }
 
     #[test]
