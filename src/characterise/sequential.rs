@@ -907,7 +907,7 @@ pub fn flop_jobs(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path
 }
 
 /// Boundary of one search (ps)
-fn boundary(measures: &Measures, entry: &str, what: &str, low_ps: f64, high_ps: f64) -> Result<f64> {
+pub fn boundary(measures: &Measures, entry: &str, what: &str, low_ps: f64, high_ps: f64) -> Result<f64> {
     let get = |name: String| -> Result<f64> {
         match measures.get(&name) {
             Some(value) => Ok(*value),
