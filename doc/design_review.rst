@@ -50,8 +50,9 @@ listed in ``signoff/pending``.
      - A guard of 10% of the boundary's magnitude, bisection to 0.5 ps, and
        ``[models] differs`` with a reason for entries too close to zero, each with the
        project's own constraint test.
-     - The guard rule in ``src/characterise/guard.rs`` with unit tests at 5 ps and -30 ps, near
-       zero and for the bisection, and the arcs check of sign-off on the setup, hold and pulse
+     - The guard rule in ``src/characterise/guard.rs`` with unit tests at 5 ps and -30 ps and
+       near zero, the production search on ideal cells of known boundary in
+       ``tests/characterise_ideal.rs``, and the arcs check of sign-off on the setup, hold and pulse
        width of adslice_tspcq_1 at both corners. The characteriser lists entries too close to
        zero in ``build/lib/differs.txt``.
    * - R5

@@ -44,19 +44,28 @@ special_nfet_01v8, which is stronger than nfet_01v8 at tt and weaker at ss, and 
 most of the drift between the corners.
 
 The table gives the figures at the middle of the Liberty grid (input transition 0.1225 ns, load
-16.08 fF). Delays, slews, capacitance and leakage come from the committed Liberty files, which
-sign-off re-simulates, and the balance is the clock_balance bench of
-`signoff run signoff/adslice.toml` on the extracted netlist.
+16.08 fF). Delays, slews, capacitance and leakage come from the committed Liberty files of
+`make characterise`, which sign-off re-simulates. The mismatch from sign-off's clock_balance
+bench in `signoff run signoff/adslice.toml` on the same extracted netlist is given beside the
+one computed from the Liberty delays.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| Rise delay A to X (ps) | 170.7 | 251.2 |
-| Fall delay A to X (ps) | 174.6 | 253.3 |
-| Rise and fall difference over their mean (%) | 2.24 | 1.03 |
-| Rise transition (ps) | 76.2 | 110.6 |
-| Fall transition (ps) | 44.5 | 75.4 |
+| Rise delay A to X (ps) | 170.6 | 251.2 |
+| Fall delay A to X (ps) | 174.6 | 253.9 |
+| Rise and fall difference over their mean, from the Liberty (%) | 2.28 | 1.06 |
+| Rise and fall difference over their mean, clock_balance bench (%) | 2.28 | 1.06 |
+| Rise transition (ps) | 75.9 | 110.3 |
+| Fall transition (ps) | 43.9 | 75.0 |
 | Input capacitance of A (fF) | 2.24 | 2.20 |
 | Leakage, A high and A low (pW) | 19.3 and 26.7 | 20.9 and 21.2 |
+
+An earlier revision gave 1.03% at ss from the bench against 0.83% from the Liberty on the same
+netlist and point. The fall delay differed by 0.5 ps because sign-off starts ngspice with
+`set ngbehavior=hsa` in its own start-up file, also for the project's bench commands, while the
+characteriser ran ngspice in its default mode. The characteriser now writes the same setting
+beside every deck (section 4). The earlier figures also came from decks whose largest time step
+was 10 ps, which read the 37 ps fall transition at tt 2.5% slow.
 
 ### 1.2 adslice_tspcq_1
 
@@ -147,7 +156,7 @@ that does not parse stops the run with a message that names the cell, corner and
 
 A flip-flop's CLK to Q tables are taken after a first capture that sets a known state, since
 a dynamic node starts undefined. Setup, hold and the shortest clock pulses are searched by
-bisection inside the ngspice process to 0.5 ps. A trial passes when Q reaches its new rail
+bisection in ngspice's control language inside the ngspice process, to 0.5 ps. A trial passes when Q reaches its new rail
 and crosses 50% within 1.1 times the settled CLK to Q delay, so that a path at the table's
 constraint does not see a slower CLK to Q than the delay table gives. The table value is the
 boundary plus 10% of its magnitude. Entries so close to zero that sign-off's test 30% short of
@@ -162,6 +171,29 @@ operating point.
 Characterising adslice_ckbuf_4 at both corners took 21.5 s of wall time and 0.68
 core-minutes on two cores (`taskset -c 0,1`, `ADSLICE_JOBS=2`), against 20 core-minutes
 budgeted for nine cells with their sequential arcs.
+
+Every deck runs with a `.spiceinit` beside it that sets `ngbehavior=hsa`, the compatibility
+mode in which sign-off runs its own simulations, and the run stops when the log does not show
+that mode. Both output streams of ngspice go to one log, and every deck prints a marker before
+each grid point or search entry, so that an error names the cell, corner, arc and point. The
+largest time step of a combinational deck is the step itself, at most 2 ps.
+
+Each kind of figure is pinned by a test that compares it with a hand value or a second
+simulation, tightly enough to catch a factor of 2, a swapped edge or a transposed table. The
+tests are listed below.
+
+| Figure | Tests |
+|---|---|
+| Delay and transition, combinational | `measure_rc` (RC step against ln 2 RC and ln 4 RC), `characterise_cells::clock_balance_bench_agrees_with_the_characterised_table` and `middle_transitions_agree_with_the_plain_deck` (a plain deck at tt and ss, at the middle and off the diagonal), `arcs::delay_and_slew_land_at_their_transition_and_load` |
+| CLK to Q and Q transition | `characterise_flop::kit_dfxtp_1_at_tt_and_ss`, `characterise_tspc::tspcq_1_schematic_at_tt_and_ss` (a plain deck within 2%), `sequential::clk_to_q_lands_at_its_transition_and_load` |
+| Setup and hold | `characterise_ideal::master_slave_boundaries_lie_at_the_line_delay`, `rail_rule_passes_at_0_905_and_fails_at_0_895` and `delay_rule_sets_the_latch_setup_boundary` (the production search on cells of known boundary), the two flip-flop tests above (each entry taken at its table value and refused 2 ps short of its boundary), `sequential::data_moves_no_sooner_than_a_gap_after_the_first_clock_fall`, `tspc_setup_near_zero` |
+| Shortest clock pulse | `sequential::pulse_width_takes_the_wider_q_edge_in_either_order` |
+| Pin capacitance | `characterise_ideal::switch_buffer_has_its_capacitor_leak_and_no_internal_energy` and `loaded_flop_has_its_capacitors_leak_and_no_input_energy` (known capacitors), `sequential::clock_capacitance_takes_the_larger_held_state_in_either_order`, `rise_capacitance_comes_from_the_rising_input` |
+| Internal energy | the two ideal-cell tests above (zero internal energy beside a resistor leak), `arcs::load_energy_comes_off_the_rising_output_alone`, `sequential::q_load_energy_comes_off_the_rising_output_alone`, `measure_rc` (C V^2 of a step) |
+| Leakage | the two ideal-cell tests above (V^2 / R), `sequential::leakage_is_the_least_while_q_holds` |
+| Clock-phase retention | `retention_bench` (a leaky flip-flop whose loss time is computed by hand, unequal phase lengths), `retention::reach_stops_at_the_first_loss`, the `check_retention` tests of `datasheet` |
+| Clock balance | the clock_balance test above at tt and ss, `bench::skew_is_symmetric_in_its_arguments`, `five_percent_boundary` |
+| ngspice errors | one test per error branch of `ngspice::parse`, and `run_keeps_an_error_at_its_point` |
 
 ## 5. Sign-off
 
