@@ -15,13 +15,36 @@ const SLOW_TAU_NS: f64 = 7500.0;
 /// The switch in front of the leaky flop's output opens at its threshold (ns).
 const SWITCH_OPENS_NS: f64 = 45.05;
 
-/// The kit's static flip-flop, copied from the kit's netlist at test time.
+/// Contacted diffusion strip per terminal (um), the estimate of the sizing benches
+const STRIP_UM: f64 = 0.29;
+
+/// The kit's static flip-flop, copied from the kit's netlist at test time. That netlist has
+/// no diffusion geometry, and in the compatibility mode that sign-off and the crate run
+/// ngspice in, the flop without it takes a new value on a 1.5 ns clock fall. Each device
+/// therefore gets a contacted strip on each terminal.
 fn kit_flop() -> String {
     let kit = required("PDK_ROOT", "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     let text = std::fs::read_to_string(kit).unwrap();
     let start = text.find(".subckt sky130_fd_sc_hd__dfxtp_1 ").expect("kit dfxtp_1 subcircuit");
     let end = start + text[start..].find(".ends").unwrap() + ".ends".len();
-    text[start..end].to_string()
+    let mut flop = String::new();
+    for line in text[start..end].lines() {
+        flop.push_str(line);
+        if line.starts_with('X') {
+            let width = line
+                .split_whitespace()
+                .find_map(|word| word.strip_prefix("w="))
+                .and_then(|value| value.strip_suffix('u'))
+                .and_then(|value| value.parse::<f64>().ok())
+                .unwrap_or_else(|| panic!("kit device without a width in micro units: {}", line))
+                / 1e6;
+            let area = width * STRIP_UM;
+            let perimeter = 2.0 * (width + STRIP_UM);
+            flop.push_str(&format!(" ad={a:.4} as={a:.4} pd={p:.3} ps={p:.3}", a = area, p = perimeter));
+        }
+        flop.push('\n');
+    }
+    flop
 }
 
 /// The static flop under the name the bench uses.
