@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from collections import namedtuple
 from pathlib import Path
 
@@ -22,6 +23,9 @@ if "PDK_ROOT" not in os.environ:
     sys.exit("sweep.py: PDK_ROOT must name the folder that holds sky130A")
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+LIBERTY = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+KIT_CELL = "sky130_fd_sc_hd__clkbuf_4"
+RESULTS = BENCH / "results.md"
 
 # Corners
 
@@ -89,6 +93,19 @@ PROCESSES = 3
 
 Design = namedtuple("Design", "wn1 wp1 wn2 wp2")
 
+# Model edges
+
+# Stage 1 pull-down just inside the special_nfet_01v8 range, and the chosen
+# stage 2 pull-down either side of its bin edge at 0.39 um
+MODEL_EDGES = [
+    Design(0.415, 1.00, 0.40, 0.70),
+    Design(0.42, 1.00, 0.389, 0.70),
+    Design(0.42, 1.00, 0.391, 0.70),
+]
+
+# Pull-downs compared at Vgs = Vds = VDD
+DRIVE_DEVICES = [(NFET_SPECIAL, 0.40), (NFET, 0.42)]
+
 
 # Netlist
 
@@ -120,8 +137,8 @@ def buffer_copy(index, design, vdd, role):
     if not inside_template(design):
         sys.exit(f"{design} is outside the template limits")
     a, mid, x = f"a{index}", f"mid{index}", f"x{index}"
-    lines = [f"* copy {index}  wn1={design.wn1:.2f} wp1={design.wp1:.2f} "
-             f"wn2={design.wn2:.2f} wp2={design.wp2:.2f}  {role}".rstrip()]
+    lines = [f"* copy {index}  wn1={design.wn1:.3f} wp1={design.wp1:.3f} "
+             f"wn2={design.wn2:.3f} wp2={design.wp2:.3f}  {role}".rstrip()]
 
     rise_end = RISE_START + RAMP
     fall_end = FALL_START + RAMP
@@ -288,6 +305,110 @@ def write_csv(path, rows):
                              for key, value in row.items()})
 
 
+def drive_currents():
+    folder = RUNS / "drive"
+    folder.mkdir(parents=True, exist_ok=True)
+    decks = []
+    for corner in CORNERS:
+        deck = folder / f"drive_{corner.name}.sp"
+        lines = ["* pull-down drive at Vgs = Vds = VDD",
+                 "* ------------------------------------------------------------------",
+                 f"* {deck.name}    nfet drive currents, {corner.name}",
+                 "* ------------------------------------------------------------------",
+                 "",
+                 f".lib {MODELS} {corner.process}",
+                 f".temp {corner.temp}",
+                 f"vdd vpwr 0 {corner.vdd}",
+                 ""]
+        for index, (model, width) in enumerate(DRIVE_DEVICES):
+            lines.append(f"vsense{index} vpwr d{index} 0")
+            lines.append(device(f"xm{index}", f"d{index}", "vpwr", "0", "0", model, width, 1, 1))
+        lines.append("")
+
+        # Gate and drain rise together, so the largest current is the one at VDD
+        for index in range(len(DRIVE_DEVICES)):
+            lines.append(f".meas dc drive{index} max i(vsense{index})")
+        lines += ["",
+                  f".dc vdd 0 {corner.vdd} 0.05",
+                  "",
+                  ".control",
+                  "set num_threads=1",
+                  "run",
+                  "quit",
+                  ".endc",
+                  "",
+                  ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        decks.append(deck)
+    run_decks(folder, decks)
+
+    currents = {}
+    for corner, deck in zip(CORNERS, decks):
+        found = {int(index): float(value) for name, index, value
+                 in MEASURE.findall(log_path(folder, deck).read_text()) if name == "drive"}
+        if len(found) != len(DRIVE_DEVICES):
+            sys.exit(f"{log_path(folder, deck)}: drive currents are missing")
+        for index, device_size in enumerate(DRIVE_DEVICES):
+            currents.setdefault(device_size, {})[corner.name] = found[index] * 1e6
+    return currents
+
+
+# Kit Liberty
+
+def liberty_group(text, head):
+    start = text.find(head)
+    if start < 0:
+        return None
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:position + 1]
+    return None
+
+
+def liberty_numbers(table, name):
+    match = re.search(rf'{name}\s*\(\s*"([^)]*)"\s*\)', table)
+    if not match:
+        return None
+    rows = re.sub(r'[\s\\]', "", match.group(1)).split('","')
+    return [[float(value) for value in row.split(",")] for row in rows]
+
+
+def liberty_middle(table):
+    # The middle entry of each index, as the bench's own point is for tt
+    index_1 = liberty_numbers(table, "index_1")
+    index_2 = liberty_numbers(table, "index_2")
+    values = liberty_numbers(table, "values")
+    if not (index_1 and index_2 and values):
+        return None
+    row, column = len(index_1[0]) // 2, len(index_2[0]) // 2
+    return index_1[0][row], index_2[0][column], values[row][column]
+
+
+def kit_liberty(corner, text=None):
+    source = LIBERTY / f"sky130_fd_sc_hd__{corner.name}.lib"
+    if text is None:
+        if not source.exists():
+            sys.exit(f"{source} is missing")
+        text = source.read_text()
+    cell = liberty_group(text, f'cell ("{KIT_CELL}")')
+    if cell is None:
+        sys.exit(f"{KIT_CELL} is not in {source}")
+    figures = {}
+    for edge in ("rise", "fall"):
+        table = liberty_group(cell, f"cell_{edge} (")
+        point = None if table is None else liberty_middle(table)
+        if point is None:
+            sys.exit(f"{source}: no cell_{edge} table for {KIT_CELL}")
+        figures["transition"], figures["load"] = point[0], point[1]
+        figures[edge] = point[2] * 1e3
+    return figures
+
+
 # Ranking
 
 def summarize(rows):
@@ -301,7 +422,9 @@ def summarize(rows):
         worst = max(corners[corner.name]["mismatch_pct"] for corner in CORNERS)
         typical = corners[CORNERS[0].name]
         cin = (typical["cin_rise_ff"] + typical["cin_fall_ff"]) / 2
-        summary.append({"design": design, "worst_pct": worst, "cin_ff": cin, "corners": corners})
+        summary.append({"design": design, "worst_pct": worst, "cin_ff": cin, "corners": corners,
+                        "cin_by_corner": {name: (row["cin_rise_ff"] + row["cin_fall_ff"]) / 2
+                                          for name, row in corners.items()}})
     return summary
 
 
@@ -350,6 +473,148 @@ def print_stages(entries):
                   f"  cin {row['cin_rise_ff']:.3f} / {row['cin_fall_ff']:.3f}")
 
 
+# Results file
+
+def width_text(width):
+    text = f"{width:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def sizes(design):
+    return " | ".join(width_text(width) for width in design)
+
+
+def design_text(design):
+    return ", ".join(width_text(width) for width in design)
+
+
+def percent(value):
+    return f"{value:+.2f}"
+
+
+def coarse_figure(coarse):
+    if coarse is None:
+        return "not run, --skip-coarse"
+    plain = [entry for entry in coarse if entry["design"].wn2 >= NFET_SPECIAL_BELOW - 1e-9]
+    best = min(plain, key=lambda entry: entry["worst_pct"])
+    return f"{best['worst_pct']:.2f}% at {design_text(best['design'])}"
+
+
+def results_lines(command, minutes, version, check, roles, coarse, fine, edges, drive, liberty):
+    names = [corner.name for corner in CORNERS]
+    kit = next(entry for entry in check if entry["design"] == Design(*KIT))
+    lines = [f"Generated by `{command}`. Do not edit, rerun the command instead.",
+             "",
+             "# adslice_ckbuf_4 sizing results",
+             "",
+             "## 1. Run",
+             "",
+             f"The run took {minutes:.1f} minutes on {PROCESSES} {version} processes of one thread each. "
+             f"The input ramp lasts {RAMP:.4f} ns for a 20% to 80% transition of {INPUT_TRANSITION} ns, "
+             f"and X drives {LOAD} pF.",
+             ""]
+
+    # Check decks
+    lines += ["## 2. Check decks",
+              "",
+              "The check decks give the delays below. The mismatch is rise less fall over their mean.",
+              "",
+              "| Design | wn1 | wp1 | wn2 | wp2 | Corner | Rise (ps) | Fall (ps) | Mismatch (%) "
+              "| X rise transition (ps) | X fall transition (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in check:
+        for name in names:
+            row = entry["corners"][name]
+            lines.append(f"| {roles[entry['design']]} | {sizes(entry['design'])} | {name} "
+                         f"| {row['rise_ps']:.1f} | {row['fall_ps']:.1f} | {percent(row['signed_pct'])} "
+                         f"| {row['slew_rise_ps']:.1f} | {row['slew_fall_ps']:.1f} |")
+    lines += ["",
+              "The stages and the input of the same designs give the following figures.",
+              "",
+              "| Design | Corner | Stage 1 fall (ps) | Stage 2 rise (ps) | Stage 1 rise (ps) "
+              "| Stage 2 fall (ps) | Input capacitance (fF) | Gate area (um2) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for entry in check:
+        design = entry["design"]
+        for name in names:
+            row = entry["corners"][name]
+            lines.append(f"| {roles[design]} | {name} | {row['stage1_fall_ps']:.1f} | {row['stage2_rise_ps']:.1f} "
+                         f"| {row['stage1_rise_ps']:.1f} | {row['stage2_fall_ps']:.1f} "
+                         f"| {entry['cin_by_corner'][name]:.2f} | {(design.wn1 + design.wp1) * GATE_LENGTH:.3f} |")
+
+    # Grids
+    window = [entry for entry in fine if near_drive4(entry["design"])]
+    smaller = [entry for entry in window
+               if entry["design"].wn1 + entry["design"].wp1 < KIT[0] + KIT[1] - 1e-9]
+    smaller_best = min(smaller, key=lambda entry: entry["worst_pct"])
+    balanced = [entry for entry in fine
+                if not near_drive4(entry["design"]) and entry["worst_pct"] <= CLOSE_BALANCE]
+    lightest = min(balanced, key=lambda entry: (round(entry["cin_ff"], 3), entry["worst_pct"]))
+    light_rows = [lightest["corners"][name] for name in names]
+    slower = 100 * (light_rows[0]["slew_rise_ps"] / kit["corners"][names[0]]["slew_rise_ps"] - 1)
+    lines += ["",
+              "## 3. Grids",
+              "",
+              "The grids give the figures below. Designs are listed as wn1, wp1, wn2 and wp2 in um.",
+              "",
+              "| Figure | Value |",
+              "|---|---|",
+              f"| Designs in the coarse grid | {'not run' if coarse is None else len(coarse)} |",
+              f"| Best worst-corner mismatch in the coarse grid with nfet_01v8 in stage 2 | {coarse_figure(coarse)} |",
+              f"| Designs in the fine grid | {len(fine)} |",
+              f"| Best worst-corner mismatch in the stage 2 window with a smaller stage 1 "
+              f"| {smaller_best['worst_pct']:.2f}% at {design_text(smaller_best['design'])} |",
+              f"| Lowest input capacitance under {CLOSE_BALANCE:.0f}% outside the window "
+              f"| {lightest['cin_ff']:.2f} fF at {design_text(lightest['design'])} |",
+              f"| Its mismatch at {names[0]} and {names[1]} "
+              f"| {percent(light_rows[0]['signed_pct'])}% and {percent(light_rows[1]['signed_pct'])}% |",
+              f"| Its X rise transition at {names[0]} against the kit's sizes "
+              f"| {light_rows[0]['slew_rise_ps']:.1f} ps, {slower:+.0f}% |"]
+
+    # Model edges
+    lines += ["",
+              "## 4. Model edges",
+              "",
+              "The designs at the edges of the nfet model bins give the following mismatches.",
+              "",
+              "| wn1 | wp1 | wn2 | wp2 | Stage 1 pull-down | Stage 2 pull-down | "
+              + " | ".join(f"Mismatch at {name} (%)" for name in names) + " |",
+              "|---|---|---|---|---|---|" + "---|" * len(names)]
+    for entry in edges:
+        design = entry["design"]
+        lines.append(f"| {sizes(design)} | {nfet_model(design.wn1)} | {nfet_model(design.wn2)} | "
+                     + " | ".join(percent(entry["corners"][name]["signed_pct"]) for name in names) + " |")
+    lines += ["",
+              "The pull-downs draw the currents below with gate and drain at VDD.",
+              "",
+              "| Model | Width (um) | " + " | ".join(f"{name} (uA)" for name in names) + " |",
+              "|---|---|" + "---|" * len(names)]
+    for (model, width), currents in drive.items():
+        lines.append(f"| {model} | {width:.2f} | " + " | ".join(f"{currents[name]:.0f}" for name in names) + " |")
+
+    # Kit Liberty
+    lines += ["",
+              "## 5. Kit Liberty",
+              "",
+              f"The kit's Liberty gives {KIT_CELL} the delays below at the middle of each corner's tables.",
+              "",
+              "| Corner | Input transition (ns) | Load (pF) | Rise (ps) | Fall (ps) |",
+              "|---|---|---|---|---|"]
+    for name in names:
+        figures = liberty[name]
+        lines.append(f"| {name} | {figures['transition']:.7g} | {figures['load']:.7g} "
+                     f"| {figures['rise']:.1f} | {figures['fall']:.1f} |")
+    return lines
+
+
+def ngspice_version():
+    output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    match = re.search(r"(ngspice-\S+)", output)
+    if not match:
+        sys.exit("ngspice -v gave no version")
+    return match.group(1)
+
+
 # Grids
 
 def steps(low, high, step):
@@ -379,8 +644,11 @@ def main():
     parser.add_argument("--skip-coarse", action="store_true", help="start at the fine grid")
     parser.add_argument("--top", type=int, default=10, help="rows of each ranking to print")
     arguments = parser.parse_args()
+    started = time.monotonic()
+    version = ngspice_version()
 
     # Coarse grid, regular pull-downs mostly
+    coarse = None
     if not arguments.skip_coarse:
         coarse = rank(summarize(simulate("coarse", coarse_grid())))
         print_ranking("coarse grid, all designs", coarse, arguments.top)
@@ -405,6 +673,20 @@ def main():
     check.sort(key=lambda entry: order[entry["design"]])
     print_ranking("check decks, chosen first, kit last", check, len(check))
     print_stages(check)
+
+    # Model edges and pull-down drive
+    edges = summarize(simulate("edges", MODEL_EDGES))
+    edges.sort(key=lambda entry: MODEL_EDGES.index(entry["design"]))
+    print_ranking("model bin edges", edges, len(edges))
+    drive = drive_currents()
+    liberty = {corner.name: kit_liberty(corner) for corner in CORNERS}
+
+    # Results kept with the bench
+    command = " ".join(["python3", str(Path(__file__).resolve().relative_to(REPO)), *sys.argv[1:]])
+    minutes = (time.monotonic() - started) / 60
+    lines = results_lines(command, minutes, version, check, roles, coarse, fine, edges, drive, liberty)
+    RESULTS.write_text("\n".join(lines) + "\n")
+    print(f"\n{RESULTS.relative_to(REPO)} written")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,8 @@ The chosen design keeps the kit's first stage and narrows both devices of the se
 
 ## 4. Results
 
+The figures in sections 2 to 7 are those of results.md in this folder, which the run of section 8 writes. The layout figures of section 9 are not held there.
+
 The chosen design gives the delays below, with the kit's sizes run in the same decks for comparison. A negative mismatch means that X falls later than it rises.
 
 | Design | Corner | Rise | Fall | Mismatch |
@@ -58,7 +60,7 @@ The check decks also hold the designs in the following table. The first two are 
 
 ## 6. Selection
 
-With plain nfet_01v8 pull-downs in stage 2 the coarse grid reaches no better than about 4% at the worse corner. The stage 1 pull-up is capped at 1.00 um by the template and dominates the fall path, and the hvt pfet slows less than the nfets from tt to ss, so a design balanced at tt falls early at ss. The special_nfet_01v8 pull-down is stronger than nfet_01v8 at tt and weaker at ss. At Vgs = Vds = VDD an operating-point run gave 198 uA for a 0.40 um special_nfet_01v8 against 185 uA for a 0.42 um nfet_01v8 at tt, and 94 uA against 100 uA at ss. In stage 2 it slows the fall path at ss only and cancels most of the shift between corners.
+With plain nfet_01v8 pull-downs in stage 2 the coarse grid reaches no better than about 4% at the worse corner. The stage 1 pull-up is capped at 1.00 um by the template and dominates the fall path, and the hvt pfet slows less than the nfets from tt to ss, so a design balanced at tt falls early at ss. The special_nfet_01v8 pull-down is stronger than nfet_01v8 at tt and weaker at ss. At Vgs = Vds = VDD the drive decks of the bench gave 198 uA for a 0.40 um special_nfet_01v8 against 185 uA for a 0.42 um nfet_01v8 at tt, and 94 uA against 100 uA at ss. In stage 2 it slows the fall path at ss only and cancels most of the shift between corners.
 
 Balance improves further as the stage 2 pull-up narrows, at the cost of output drive. The ranking therefore keeps stage 2 near the kit's drive 4, with a pull-up of at least 0.70 um per finger and a pull-down of at most 0.48 um. Within that window it takes the smallest worst-corner mismatch, and designs within 0.5 points of the best are decided by the smaller input capacitance. No design with a smaller stage 1 stays under 4% in the window, so the chosen input capacitance equals the kit's.
 
@@ -66,16 +68,18 @@ Outside the window, the lowest input capacitance under 1% in the fine grid is 1.
 
 ## 7. Cautions
 
-The stage 1 pull-down sits on the boundary between the two nfet models. At 0.415 um it becomes a special_nfet_01v8, and the tt mismatch in a run with wn2 at 0.40 um moved from −2.3% to −5.4%. The layout must draw it at 0.42 um.
+The stage 1 pull-down sits on the boundary between the two nfet models. At 0.415 um it becomes a special_nfet_01v8, and the tt mismatch in the edge decks with wn2 at 0.40 um moved from −2.3% to −5.4%. The layout must draw it at 0.42 um.
 
 The chosen stage 2 pull-down of 0.39 um is the edge between the two special_nfet_01v8 bins. Runs at 0.389 um and 0.391 um gave −2.11% and −2.02% at tt, so the edge is smooth here. The 0.40 um runner-up avoids it at a cost of 0.27 points.
 
-Schematic figures do not carry over to the kit's Liberty. For the kit's own sizes the Liberty gives 176.2 ps rise and 190.0 ps fall at tt_025C_1v80 and 365.5 ps and 371.2 ps at ss_100C_1v60, well off the bench values in section 4. The extracted layout of adslice_ckbuf_4 needs the same two corners run again.
+Schematic figures do not carry over to the kit's Liberty. For the kit's own sizes the Liberty gives 176.2 ps rise and 190.0 ps fall at tt_025C_1v80 and 365.5 ps and 371.2 ps at ss_100C_1v60, well off the bench values in section 4. Both pairs are the middle of their corner's tables. The ss_100C_1v60 tables have a grid of their own, so that pair lies at 0.2236 ns and 0.0236 pF rather than at the bench's point. The extracted layout of adslice_ckbuf_4 needs the same two corners run again.
 
 ## 8. Rerun
 
-The full sweep runs from the repository root with `python3 benches/ckbuf_sizing/sweep.py`. It takes about ten minutes with three ngspice processes of one thread each, and `--skip-coarse` leaves out the coarse grid. Decks, logs and CSV tables go to build/runs/ckbuf_sizing/, with the check decks, which hold the chosen design, the runners-up and the kit's sizes, in its check/ folder. Each runs alone with `ngspice -b`, and the figures above come from them.
+The full sweep runs from the repository root with `python3 benches/ckbuf_sizing/sweep.py`. It took 11.6 minutes with three ngspice processes of one thread each in the run that wrote results.md, and `--skip-coarse` leaves out the coarse grid and its figure in results.md. Decks, logs and CSV tables go to build/runs/ckbuf_sizing/, with the check decks, which hold the chosen design, the runners-up and the kit's sizes, in its check/ folder. The decks of the model edges and the drive currents go to its edges/ and drive/ folders. Each runs alone with `ngspice -b`, and the figures above come from them and from the kit's Liberty.
+
+The run ends by writing results.md, a generated file that is committed with the bench. The Liberty reader and the results file have short tests, run with `python3 -m unittest discover -s benches/ckbuf_sizing`.
 
 ## 9. Layout
 
-The layout of adslice_ckbuf_4 draws the chosen design. Its extracted netlist gives a mismatch of 2.24% at tt_025C_1v80 and 1.03% at ss_100C_1v60 in the clock_balance bench of `signoff run signoff/adslice.toml`, against 2.06% and 0.21% for the schematic here. An earlier layout with wn1 0.55, wp1 1.00, wn2 0.625 and wp2 0.65 um gave 2.83% and 2.92% after extraction, with a larger input capacitance, and was replaced.
+The layout of adslice_ckbuf_4 draws the chosen design. Its extracted netlist gives a mismatch of 2.24% at tt_025C_1v80 and 1.03% at ss_100C_1v60 in the clock_balance bench of `signoff run signoff/adslice.toml`, against 2.06% and 0.21% for the schematic here. An earlier layout with wn1 0.55, wp1 1.00, wn2 0.625 and wp2 0.65 um gave 2.83% and 2.92% after extraction, with a larger input capacitance, and was replaced. None of these layout figures is held in results.md. The first two come from `signoff run signoff/adslice.toml`, which the run of section 8 does not include, and the earlier layout has since been replaced.
