@@ -28,6 +28,8 @@ MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 KIT_NETLIST = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 CELL = "adslice_tspcq_1"
+LIBERTY = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+RESULTS = BENCH / "results.md"
 
 # Corners
 
@@ -964,7 +966,277 @@ def check():
                  for corner, result in zip(ALL_CORNERS, simulate(folder, groups))}
 
     report(everyone, functions, delays, constraints, energy, retention)
-    print(f"\n{CDL.relative_to(REPO)}: {check_cdl(CHOSEN)}")
+    cdl = check_cdl(CHOSEN)
+    print(f"\n{CDL.relative_to(REPO)}: {cdl}")
+    return everyone, functions, delays, constraints, energy, retention, cdl
+
+
+# Kit Liberty
+
+def liberty_group(text, head):
+    start = text.find(head)
+    if start < 0:
+        return None
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:position + 1]
+    return None
+
+
+def liberty_timing(cell, pin, timing_type):
+    group = liberty_group(cell, f'pin ("{pin}")')
+    position = 0
+    while group is not None:
+        start = group.find("timing ()", position)
+        if start < 0:
+            return None
+        timing = liberty_group(group[start:], "timing ()")
+        if re.search(rf'timing_type\s*:\s*"{timing_type}"', timing):
+            return timing
+        position = start + len(timing)
+    return None
+
+
+def liberty_numbers(table, name):
+    match = re.search(rf'{name}\s*\(\s*"([^)]*)"\s*\)', table)
+    if not match:
+        return None
+    rows = re.sub(r'[\s\\]', "", match.group(1)).split('","')
+    return [[float(value) for value in row.split(",")] for row in rows]
+
+
+def liberty_middle(timing, table_name):
+    # The middle entry of each index, which is not the bench's point at every corner
+    table = liberty_group(timing, f"{table_name} (")
+    if table is None:
+        return None
+    index_1 = liberty_numbers(table, "index_1")
+    index_2 = liberty_numbers(table, "index_2")
+    values = liberty_numbers(table, "values")
+    if not (index_1 and index_2 and values):
+        return None
+    row, column = len(index_1[0]) // 2, len(index_2[0]) // 2
+    return index_1[0][row], index_2[0][column], values[row][column] * 1e3
+
+
+def kit_liberty(corner, text=None):
+    source = LIBERTY / f"sky130_fd_sc_hd__{corner.name}.lib"
+    if text is None:
+        if not source.exists():
+            sys.exit(f"{source} is missing")
+        text = source.read_text()
+    cell = liberty_group(text, f'cell ("{KIT_CELL}")')
+    if cell is None:
+        sys.exit(f"{KIT_CELL} is not in {source}")
+
+    figures = {}
+    for key, pin, timing_type, table_name in (
+            ("rise", "Q", "rising_edge", "cell_rise"), ("fall", "Q", "rising_edge", "cell_fall"),
+            ("setup_rise", "D", "setup_rising", "rise_constraint"),
+            ("setup_fall", "D", "setup_rising", "fall_constraint"),
+            ("hold_rise", "D", "hold_rising", "rise_constraint"),
+            ("hold_fall", "D", "hold_rising", "fall_constraint")):
+        timing = liberty_timing(cell, pin, timing_type)
+        point = None if timing is None else liberty_middle(timing, table_name)
+        if point is None:
+            sys.exit(f"{source}: no {table_name} of {KIT_CELL} pin {pin} for {timing_type}")
+        figures[key] = point
+    return figures
+
+
+# Results file
+
+def fixed(value, digits):
+    # Drops the sign of a value that rounds to zero
+    return f"{round(value, digits) + 0.0:.{digits}f}"
+
+
+def micro(nanoseconds):
+    return f"over {RETENTION_WINDOW / 1e3:.0f}" if nanoseconds is None else f"{nanoseconds / 1e3:.1f}"
+
+
+def copy_text(row, node):
+    return f"{node.upper()}, Q={row['stored']}, {'switched' if row['switched'] else 'constant'} D"
+
+
+def retention_summary(rows):
+    lost = sum(1 for row in rows if not row["held"])
+    crossings = [(time, node, row) for row in rows for node, time in row["times"].items() if time is not None]
+    # Q follows Z within the 1 ns step, so a tie names the internal node
+    earliest = min(crossings, key=lambda crossing: (crossing[0], crossing[1] == "q"), default=None)
+    q_crossings = [crossing for crossing in crossings if crossing[1] == "q"]
+    earliest_q = min(q_crossings, key=lambda crossing: crossing[0], default=None)
+    constant = [crossing[0] for crossing in crossings if not crossing[2]["switched"]]
+    return {"lost": lost, "earliest": earliest, "earliest_q": earliest_q,
+            "q_with_earliest": None if earliest is None else earliest[2]["times"]["q"],
+            "constant": min(constant, default=None)}
+
+
+def results_lines(command, minutes, version, everyone, functions, delays, constraints,
+                  energy, retention, cdl, liberty):
+    designs = everyone[:-1]
+    kit_pin = sum(device.width for device in kit_devices() if device.gate == "CLK")
+    lines = [f"Generated by `{command}`. Do not edit, rerun the command instead.",
+             "",
+             f"# {CELL} sizing results",
+             "",
+             "## 1. Run",
+             "",
+             f"The run took {minutes:.0f} minutes on {PROCESSES} {version} processes of one thread each. "
+             f"This file holds the check of the designs below, not the sweep. "
+             f"The netlist {CDL.relative_to(REPO)} {cdl}.",
+             "",
+             "| Design | Sizes | Gate width on CLK (um) |",
+             "|---|---|---|"]
+    for design in designs:
+        lines.append(f"| {name_of(design, everyone)} | {label(design)} | {clock_width(design):.2f} |")
+    lines.append(f"| {KIT_CELL} | kit netlist | {kit_pin:.2f} |")
+
+    # Function and glitch
+    lines += ["",
+              "## 2. Function and glitch",
+              "",
+              f"Excursions of Q are in % of the supply, with {FUNCTION_LOAD * 1e3:.0f} fF on Q "
+              f"unless the light load of {LIGHT_LOAD * 1e3:.1f} fF is named.",
+              "",
+              "| Design | Corner | Capture errors | D equal to Q | Worst case | Falling edge "
+              "| D equal to Q, light load | Dip of Z |",
+              "|---|---|---|---|---|---|---|---|"]
+    for design in (designs[0], "kit"):
+        for corner in ALL_CORNERS:
+            figures = functions[corner.name][design]
+            transition, sequence = figures["worst"]
+            dip = "-" if design == "kit" else f"{100 * figures['z_hold']:.1f}"
+            lines.append(f"| {name_of(design, everyone)} | {corner.name} | {figures['errors']} "
+                         f"| {100 * figures['glitch_hold']:.1f} | {transition} ns, D {sequence[0]} {sequence[1]} "
+                         f"| {100 * figures['glitch_fall']:.1f} | {100 * figures['glitch_light']:.1f} | {dip} |")
+
+    # CLK to Q
+    lines += ["",
+              "## 3. CLK to Q",
+              "",
+              f"Delays in ps run from 50% of CLK to 50% of Q at {MID_TRANSITION:.4f} ns and "
+              f"{MID_LOAD * 1e3:.1f} fF, and transitions are 20% to 80%.",
+              "",
+              "| Design | Corner | Rise | Fall | Rise transition | Fall transition | Y fall | Z rise | Z fall |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for design in everyone:
+        for corner in ALL_CORNERS:
+            figures = delays[corner.name][design]
+            stages = "- | - | -" if design == "kit" else \
+                f"{figures['yfall']:.0f} | {figures['zrise']:.0f} | {figures['zfall']:.0f}"
+            lines.append(f"| {name_of(design, everyone)} | {corner.name} | {figures['rise']:.1f} "
+                         f"| {figures['fall']:.1f} | {figures['slewr']:.0f} | {figures['slewf']:.0f} | {stages} |")
+
+    # Setup and hold
+    lines += ["",
+              "## 4. Setup and hold",
+              "",
+              f"Each entry in ps gives the boundary for capture and then the one with CLK to Q within "
+              f"{100 * DELAY_DEGRADE:.0f}%, at {CONSTRAINT_TRANSITION} ns on CLK and D.",
+              "",
+              "| Design | Corner | Setup, D rising | Setup, D falling | Hold, D rising | Hold, D falling |",
+              "|---|---|---|---|---|---|"]
+    for design in everyone:
+        for corner in SIGNOFF_CORNERS:
+            cells = []
+            for case in CONSTRAINT_CASES:
+                figures = constraints[(design, corner, case)]
+                cells.append(f"{show(figures['capture'], 1e3)} / {show(figures['degraded'], 1e3)}")
+            lines.append(f"| {name_of(design, everyone)} | {corner.name} | " + " | ".join(cells) + " |")
+    lines += ["",
+              f"The retention bench switches D {SWITCH_AFTER_HOLD * 1e3:.0f} ps after the hold found at "
+              f"a {SLOW_TRANSITION} ns clock edge, at the times below in ps from the 50% point of CLK.",
+              "",
+              "| Design | Corner | Hold, D rising | Hold, D falling | Rising D moves at | Falling D moves at |",
+              "|---|---|---|---|---|---|"]
+    for corner in ALL_CORNERS:
+        cells = []
+        for case in RETENTION_CASES:
+            figures = constraints[(designs[0], corner, case)]
+            cells.append(f"{show(figures['capture'], 1e3)} / {show(figures['degraded'], 1e3)}")
+        for case in RETENTION_CASES:
+            hold = constraints[(designs[0], corner, case)]["degraded"]
+            hold = SEARCH_RANGE[1] if hold is None else hold
+            cells.append(f"{(hold + SWITCH_AFTER_HOLD) * 1e3:.0f}")
+        lines.append(f"| chosen | {corner.name} | " + " | ".join(cells) + " |")
+
+    # Clock energy
+    lines += ["",
+              "## 5. Clock energy",
+              "",
+              f"The figures are per cycle at {TT.name}, with D held.",
+              "",
+              "| Design | D | Internal (fJ) | CLK pin (fF) | CLK pin C V2 (fJ) | Total (fJ) | Quiet current (fJ) |",
+              "|---|---|---|---|---|---|---|"]
+    for design in everyone:
+        for value in (0, 1):
+            figures = energy[design][value]
+            lines.append(f"| {name_of(design, everyone)} | {value} | {fixed(figures['supply_fj'], 2)} "
+                         f"| {figures['pin_ff']:.2f} | {figures['pin_fj']:.2f} "
+                         f"| {fixed(figures['supply_fj'] + figures['pin_fj'], 2)} | {figures['quiet_fj']:.4f} |")
+
+    # Retention
+    lines += ["",
+              "## 6. Retention",
+              "",
+              f"Times in us run from {RETENTION_SETTLE:.0f} ns after the last edge to the first "
+              f"mid-supply crossing, within a {RETENTION_WINDOW / 1e3:.0f} us window. The alternatives "
+              f"are listed at {FF.name} only.",
+              "",
+              "| Design | Corner | CLK | States lost | Earliest crossing | In copy | Q in that copy "
+              "| Earliest crossing of Q | In copy | Earliest with constant D |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    cases = [(designs[0], corner) for corner in ALL_CORNERS] + [(design, FF) for design in designs[1:]]
+    for (design, corner), phase in itertools.product(cases, ("low", "high")):
+        summary = retention_summary([row for row in retention[corner.name][design] if row["phase"] == phase])
+        earliest, earliest_q = summary["earliest"], summary["earliest_q"]
+        lines.append(f"| {name_of(design, everyone)} | {corner.name} | {phase} | {summary['lost']} "
+                     f"| {micro(earliest and earliest[0])} "
+                     f"| {'-' if earliest is None else copy_text(earliest[2], earliest[1])} "
+                     f"| {micro(summary['q_with_earliest'])} | {micro(earliest_q and earliest_q[0])} "
+                     f"| {'-' if earliest_q is None else copy_text(earliest_q[2], 'q')} "
+                     f"| {micro(summary['constant'])} |")
+
+    # Kit Liberty
+    lines += ["",
+              "## 7. Kit Liberty",
+              "",
+              f"The kit's Liberty gives {KIT_CELL} the delays below in ps, at the middle of each "
+              f"corner's tables.",
+              "",
+              "| Corner | CLK transition (ns) | Load (fF) | Rise | Fall |",
+              "|---|---|---|---|---|"]
+    for corner in ALL_CORNERS:
+        figures = liberty[corner.name]
+        transition, load, rise = figures["rise"]
+        lines.append(f"| {corner.name} | {transition:.4f} | {load * 1e3:.1f} | {rise:.1f} | {figures['fall'][2]:.1f} |")
+    lines += ["",
+              "The setup and hold in ps come from the middle of the same corner's constraint tables.",
+              "",
+              "| Corner | CLK transition (ns) | D transition (ns) | Setup, D rising | Setup, D falling "
+              "| Hold, D rising | Hold, D falling |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in ALL_CORNERS:
+        figures = liberty[corner.name]
+        clock, data, _ = figures["setup_rise"]
+        lines.append(f"| {corner.name} | {clock:.2f} | {data:.2f} | "
+                     + " | ".join(f"{figures[key][2]:.0f}"
+                                  for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")) + " |")
+    return lines
+
+
+def ngspice_version():
+    output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    match = re.search(r"(ngspice-\S+)", output)
+    if not match:
+        sys.exit("ngspice -v gave no version")
+    return match.group(1)
 
 
 # Report
@@ -1078,10 +1350,19 @@ def main():
     parser = argparse.ArgumentParser(description=f"{CELL} sizing benches")
     parser.add_argument("--skip-sweep", action="store_true", help="run only the check of the chosen sizes")
     arguments = parser.parse_args()
+    started = time.monotonic()
+    version = ngspice_version()
+    liberty = {corner.name: kit_liberty(corner) for corner in ALL_CORNERS}
 
     if not arguments.skip_sweep:
         sweep()
-    check()
+    figures = check()
+
+    # Results kept with the bench
+    command = " ".join(["python3", str(Path(__file__).resolve().relative_to(REPO)), *sys.argv[1:]])
+    minutes = (time.monotonic() - started) / 60
+    RESULTS.write_text("\n".join(results_lines(command, minutes, version, *figures, liberty)) + "\n")
+    print(f"\n{RESULTS.relative_to(REPO)} written")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,10 @@
 
 This bench sizes adslice_tspcq_1 at schematic level and simulates the kit's
 sky130_fd_sc_hd__dfxtp_1 from its SPICE netlist in the same decks. Every figure below comes
-from the runs named in section 10, and the run writes all of them to
-`build/runs/tspc_sizing/check/figures.json`.
+from the runs named in section 10. The check writes its figures to `results.md` in this
+folder, a generated file that is committed with the bench, and to
+`build/runs/tspc_sizing/check/figures.json`. Figures from the sweep are not held in
+`results.md`, and each paragraph that quotes them says so.
 
 ## 1. Circuit
 
@@ -16,7 +18,8 @@ and N3 (gate CLK) when CLK rises. Stage 3 pulls Z up through P4 (gate Y) and dow
 series stack sits where the classic circuit has it, P2 at X, N3 at VGND and N4 at Z. The other order
 of stage 1, with P2 at VPWR, gave a fall 11 ps faster at tt and 20 ps faster at ss in the
 sweep. In that order n1 shares its charge with X when D falls during the clock-high phase, so
-it was not taken, and its setup, hold and retention were not run.
+it was not taken, and its setup, hold and retention were not run. These delays come from the
+sweep of `python3 benches/tspc_sizing/tspc.py`, and `results.md` does not hold them.
 
 Two keepers were added because the plain circuit lost its state at ff with 1.5 ns clock edges.
 While CLK falls slowly, P2 and P3 turn on well before N3 and N4 turn off. With Q low, Y
@@ -24,7 +27,8 @@ precharges while N4 and N5 both conduct, and Z is pulled down. With Q high and D
 during the high phase, X rises while N3 still conducts, Y falls and P4 pulls Z up. P6 (gate Q)
 holds Z high while Q is low, and P7 (gate Z) holds Y high while Q is high. In the sweep's
 function run at ff the chosen sizes without keepers made 8 capture errors, with P6 alone 4,
-with P7 alone 4 and with both none. Both keepers use the template's 0.15 um gate length.
+with P7 alone 4 and with both none. These counts also come from the sweep and are not in
+`results.md`. Both keepers use the template's 0.15 um gate length.
 
 ## 2. Sizes
 
@@ -52,7 +56,7 @@ edges, and N6 at 0.65 um matches the kit's output pull-down. Every other device 
 um minimum, so the gate width on CLK (P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives
 1.06 um, but its two internal clock inverters switch further gates every cycle. With every
 pull-up at 0.42 um the sweep gave a rise delay of 365 ps at tt and 614 ps at ss, 20% and 28%
-slower than the kit.
+slower than the kit. These two delays come from the sweep and are not in `results.md`.
 
 ## 3. Function and glitch
 
@@ -81,8 +85,10 @@ of the kit's grid. The kit's flip-flop moves Q by at most 0.1% in the same decks
 
 The delays are taken at the middle of the kit's Liberty grid for dfxtp_1, a CLK transition of
 0.1225 ns and a load of 9.0 fF, from 50% of CLK to 50% of Q. The kit's flip-flop is simulated
-from its netlist with the same diffusion estimate, and its Liberty value at the same point is
-given for reference.
+from its netlist with the same diffusion estimate, and its Liberty value at the middle of each
+corner's tables is given for reference. That is the same point at tt_025C_1v80 only. The
+ss_100C_1v60 tables put it at 0.2236 ns and 13.2 fF, and the ff_100C_1v95 tables at 0.1225 ns
+and 10.8 fF.
 
 | Figure (ps) | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
 |---|---|---|---|
@@ -119,10 +125,11 @@ second design review. Positive setup means D before the edge and positive hold D
 | Hold, D falling | -343 / -340 | -211 / -202 | -499 / -493 | -244 / -223 |
 
 The kit's Liberty gives 84, 200, -60 and -141 ps at tt and 280, 586, -225 and -452 ps at ss in
-the same order. The TSPC window is wide and sits late. A falling D must charge X through P1 and
-P2 in series before the edge, and a rising D after the edge turns N1 on, pulls X down and stops
-Y from discharging while P7 still holds it. Hold for rising D is therefore close to CLK to Q,
-which section 9 takes up.
+the same order. These are the middle entries of each corner's constraint tables, and at ss those
+lie at CLK and D transitions of 2.5 ns rather than 0.5 ns. The TSPC window is wide and sits
+late. A falling D must charge X through P1 and P2 in series before the edge, and a rising D
+after the edge turns N1 on, pulls X down and stops Y from discharging while P7 still holds it.
+Hold for rising D is therefore close to CLK to Q, which section 9 takes up.
 
 ## 6. Clock energy
 
@@ -167,8 +174,9 @@ Q with it, at 15.9 us for a stored 1 with D switched, where Z floats low and lea
 P4 and P6. That is 15.9 times the specification. In the clock-high phase X crosses first, at
 22.6 us for a stored 1 with D switched, where X floats low behind P2 while Y is held by P7, and
 Q stays until 96.9 us. The first flip of Q in that phase comes at 25.3 us, for a stored 0 with
-D switched, where Y floats low. With D constant nothing crossed at any corner, so switched D
-sets every figure, as the design review expected.
+D switched, where Y floats low. With D constant nothing crossed in the clock-high phase at any
+corner. In the clock-low phase at ff, Z and Q crossed at 16.0 us for a stored 1 with D
+constant, next to the 15.9 us with D switched, because Z floats low there whatever D does.
 
 ## 8. Sweep and alternatives
 
@@ -180,7 +188,8 @@ least clock load among the sizings with both keepers at 0.15 um that beat the ki
 both edges at both corners and keep to two pull-down widths. N4 and N5 at 0.36 um would save
 another 0.06 um on CLK, at the cost of a third pull-down width and the special_nfet model. P5
 takes the width of P4 rather than the 0.64 um of the best sizing at that load, which leaves one
-width step on the pull-up side.
+width step on the pull-up side. The figures of this paragraph come from the sweep of
+`python3 benches/tspc_sizing/tspc.py`, and `results.md` does not hold them.
 
 The alternatives below were run through every bench with the chosen design.
 
@@ -195,20 +204,21 @@ The alternatives below were run through every bench with the chosen design.
 | Earliest retention crossing at ff, low and high (us) | 15.9 / 22.6 | 15.9 / 26.6 | 31.2 / 20.3 | 15.9 / 26.7 |
 
 Alternative 1 spends 0.23 um more on CLK for a fall delay 37 to 83 ps shorter and a hold for
-rising D about 80 to 125 ps shorter. Alternative 2 is the fastest at the same clock load, but
-its longer keepers need a gate length that the stack generator does not draw today. Alternative
-3 adds a width step in the stage 1 pull-up stack, which cuts setup for falling D by 54 ps at tt
-and 90 ps at ss against alternative 1.
+rising D about 80 to 125 ps shorter, both at tt and ss. Alternative 2 is the fastest at the same
+clock load, but its longer keepers need a gate length that the stack generator does not draw
+today. Alternative 3 adds a width step in the stage 1 pull-up stack, which cuts setup for
+falling D by 54 ps at tt and 90 ps at ss against alternative 1.
 
 ## 9. Problems seen
 
 The slow clock fall is the hazard that decides the circuit. Without the keepers both stored
-values were lost at ff with 1.5 ns edges, as section 1 describes. With them the capture before
-a slow fall is still the tightest case. In the first run the retention decks, at a 1 ns step
-and the default tolerance, lost the value 1 at ff with D switched for alternatives 2 and 3, and
-the second run with reltol at 1e-4 kept it. A result that turns on the solver's tolerance marks
-a small margin. The chosen design has the 0.15 um keepers and the 0.42 um P1, and kept every
-state in both runs.
+values were lost at ff with 1.5 ns edges, as section 1 describes. With them the capture before a
+slow fall is still the tightest case. In the first run the retention decks, at a 1 ns step and
+the default tolerance, lost the value 1 at ff with D switched for alternatives 2 and 3, and the
+second run with reltol at 1e-4 kept it. The script now runs every retention deck with reltol at
+1e-4, so `results.md` does not hold the first run's result. A result that turns on the solver's
+tolerance marks a small margin. The chosen design has the 0.15 um keepers and the 0.42 um P1,
+and kept every state in both runs.
 
 The rising edge with D equal to Q leaves a dip of about a third of the supply on Z, from the
 charge that N4 and N5 take while Y falls. Q stays within 3% at 16 fF and at the grid's smallest
@@ -222,12 +232,17 @@ the real D slew, or alternative 1, before the cell is used that way.
 
 ## 10. Method and command
 
-The figures come from two runs of the generator. The sweep (section 8) and the first check came
-from `python3 benches/tspc_sizing/tspc.py`, in 41 minutes on 3 ngspice processes. The check in
-sections 2 to 9 came from `python3 benches/tspc_sizing/tspc.py --skip-sweep`, in 28 minutes,
-after the retention decks gained their tolerance. It writes the decks of the check into this
-folder and runs them from `build/runs/tspc_sizing/check`, where the logs and `figures.json`
-stay. The sweep writes its decks, logs and `sweep.csv` under `build/runs/tspc_sizing/sweep`.
+The figures come from two kinds of run of the generator. The sweep (sections 1, 2 and 8) and the
+first check came from `python3 benches/tspc_sizing/tspc.py`, in 41 minutes on 3 ngspice
+processes. The sweep was not run again, and `results.md` does not hold its figures. The check in
+sections 2 to 9 came from `python3 benches/tspc_sizing/tspc.py --skip-sweep`, after the
+retention decks gained their tolerance. Its latest run took 36 minutes on 3 ngspice processes,
+on a machine shared with other runs, and wrote `results.md`, from which the figures of sections
+2 to 9 are taken. It writes the decks of the check into this folder and runs them from
+`build/runs/tspc_sizing/check`, where the logs and `figures.json` stay. The sweep writes its
+decks, logs and `sweep.csv` under `build/runs/tspc_sizing/sweep`. The Liberty reader, the
+retention summary and the results file have short tests, run with
+`python3 -m unittest discover -s benches/tspc_sizing`.
 
 Every deck loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at the corner's
 process section and runs ngspice 45 in batch with one thread and KLU. The models carry no
