@@ -379,7 +379,7 @@ def liberty_numbers(table, name):
 
 
 def liberty_middle(table):
-    # The middle entry of each index, as the bench's own point is for tt
+    # The middle entry of each index, which is the bench's own point at tt only
     index_1 = liberty_numbers(table, "index_1")
     index_2 = liberty_numbers(table, "index_2")
     values = liberty_numbers(table, "values")
