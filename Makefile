@@ -63,6 +63,8 @@ views: characterise
 
 test:
 	$(CARGO) test --release --locked
+	python3 -m unittest discover -s benches/ckbuf_sizing
+	python3 -m unittest discover -s benches/tspc_sizing
 	$(MAKE) all
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"

@@ -113,7 +113,7 @@ The repository has two commands.
 | Command | What it does |
 |---|---|
 | `make` | builds the crate, every layout and abstract, the extracted netlists (`signoff extract`) and the Liberty and Verilog views under `build/` |
-| `make test` | runs `cargo test`, then `make`, then `signoff run signoff/adslice.toml`, and prints `signoff/pending` |
+| `make test` | runs `cargo test` and the sizing benches' own unit tests, then `make`, then `signoff run signoff/adslice.toml`, and prints `signoff/pending` |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a
 change to a generator or to the characteriser. Sign-off compares the committed views with the
