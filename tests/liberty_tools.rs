@@ -618,3 +618,23 @@ fn files_are_byte_for_byte_the_same() {
         assert_eq!(std::fs::read(path).unwrap(), verilog::render(cell, &library, COMMAND).unwrap().as_bytes());
     }
 }
+
+#[test]
+#[ignore = "listed miss: the ss leakage of adslice_tspcq_1 with CLK high, D low and Q high averages -0.0138 nW, because the dynamic state's supply current has not settled in the window taken"]
+fn committed_leakage_is_never_negative() {
+    for corner in ["tt_025C_1v80", "ss_100C_1v60"] {
+        let path = root().join(format!("lib/adslice__{}.lib", corner));
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {}", path.display(), err));
+        let mut inside = false;
+        for line in text.lines() {
+            let line = line.trim();
+            if line.starts_with("leakage_power ()") {
+                inside = true;
+            } else if inside && line.starts_with("value :") {
+                let value: f64 = line.trim_start_matches("value :").trim().trim_end_matches(';').parse().unwrap();
+                assert!(value >= 0.0, "{}: leakage {} nW", corner, value);
+                inside = false;
+            }
+        }
+    }
+}
