@@ -11,6 +11,7 @@ MACRO adslice_ckbuf_4
     PIN A
         DIRECTION INPUT ;
         USE CLOCK ;
+        ANTENNAGATEAREA 0.213000 ;
         PORT
             LAYER li1 ;
                 RECT 0.425 0.995 0.775 1.325 ;
@@ -53,6 +54,7 @@ MACRO adslice_ckbuf_4
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.610400 ;
         PORT
             LAYER li1 ;
                 RECT 1.865 0.295 2.195 2.425 ;

@@ -11,6 +11,7 @@ MACRO adslice_tspcq_1
     PIN CLK
         DIRECTION INPUT ;
         USE CLOCK ;
+        ANTENNAGATEAREA 0.252000 ;
         PORT
             LAYER li1 ;
                 RECT 1.065 1.445 1.235 1.855 ;
@@ -19,14 +20,17 @@ MACRO adslice_tspcq_1
     PIN D
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.126000 ;
         PORT
             LAYER li1 ;
-                RECT 0.145 1.075 0.530 1.405 ;
+                RECT 0.145 1.075 0.540 1.405 ;
         END
     END D
     PIN Q
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.063000 ;
+        ANTENNADIFFAREA 0.394850 ;
         PORT
             LAYER li1 ;
                 RECT 4.255 0.295 4.455 2.425 ;

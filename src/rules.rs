@@ -54,6 +54,8 @@ pub const MEASURED: &[(&str, Coord)] = &[
     ("met1_edge",         550),
     ("diff_rail",         235),
     ("poly_rail",         105),
+    ("npc_side_y0",       975),
+    ("npc_side_y1",       1345),
 ];
 
 /// A measured value by name.
@@ -82,6 +84,7 @@ pub const POLY_LICON_ENCLOSURE: Coord    = 50;
 pub const POLY_LICON_ENCLOSURE_ONE: Coord = 80;
 pub const POLY_LICON_DIFF_SPACING: Coord = 190;
 pub const NPC_LICON_ENCLOSURE: Coord     = 100;
+pub const NPC_SPACING: Coord             = 270;
 pub const LI1_WIDTH: Coord               = 170;
 pub const LI1_SPACING: Coord             = 170;
 pub const LI1_LICON_ENCLOSURE_ONE: Coord = 80;

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# measure_kit.py    Template edges measured from the kit's cells
+# measure_kit.py    Template edges and npc side profiles of kit cells
 # ------------------------------------------------------------------
 
 import os
@@ -39,6 +39,7 @@ LAYERS = {
     "boundary": (81, 4),
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
+    "npc":      (95, 20),
     "outline":  (236, 0),
 }
 
@@ -50,6 +51,12 @@ RAIL_HALF_WIDTH = {
 
 # Far enough past any cell
 REACH = 100000
+
+# npc.2 spacing, the reach of a neighbour's npc into a cell
+NPC_SIDE_REACH = 270
+
+# Cells of one unithd row
+ROW_HEIGHT = 2720
 
 
 class MeasureError(Exception):
@@ -125,6 +132,9 @@ class KitCell:
         if index is None:
             return db.Region()
         return db.Region(self.cell.begin_shapes_rec(index)).transformed(self.to_nm)
+
+    def placed_region(self, layer):
+        return self.raw_region(layer).transformed(self.origin).merged()
 
     def region(self, layer):
         if layer not in self.regions:
@@ -301,7 +311,149 @@ def measure(layout):
         value, disagreements = combine(name, how, per_cell)
         results[name] = value
         errors.extend(disagreements)
+
+    results["npc_side_y0"], results["npc_side_y1"] = npc_band(layout, notes)
     return results, errors, notes
+
+
+# ------------------------------------------------------------------
+# npc at the cell sides
+# ------------------------------------------------------------------
+
+def boundary_height(layout, cell):
+    index = layout.find_layer(*LAYERS["boundary"])
+    if index is None:
+        return None
+    region = db.Region(cell.begin_shapes_rec(index)).transformed(db.ICplxTrans(layout.dbu * 1000.0))
+    if region.is_empty():
+        return None
+    return region.bbox().height()
+
+
+def row_cells(layout, notes):
+    kit_cells = []
+    for cell in sorted(layout.each_cell(), key=lambda cell: cell.name):
+        if not cell.name.startswith(PREFIX):
+            continue
+
+        # Cells of two rows, whose outline marks one row, are left out before the
+        # outline is checked.
+        height = boundary_height(layout, cell)
+        if height is not None and height != ROW_HEIGHT:
+            notes.append(f"{cell.name} is {height} nm high and is left out of the npc profiles")
+            continue
+        kit_cells.append(KitCell(layout, cell.name[len(PREFIX):]))
+    if not kit_cells:
+        raise MeasureError(f"no {PREFIX} cell of one row in the GDS")
+    return kit_cells
+
+
+# npc within reach of a side, x counted in from the side
+def side_profile(kit_cell, side):
+    npc = kit_cell.placed_region("npc")
+    if side == "left":
+        strip = db.Box(-REACH, -REACH, NPC_SIDE_REACH, REACH)
+        inward = db.Trans()
+    else:
+        strip = db.Box(kit_cell.width - NPC_SIDE_REACH, -REACH, kit_cell.width + REACH, REACH)
+        inward = db.Trans(db.Trans.M90, db.Vector(kit_cell.width, 0))
+    return (npc & db.Region(strip)).transformed(inward).merged()
+
+
+# Spans along the side itself
+def reach_spans(profile):
+    edge = db.Region(db.Box(0, -REACH, 1, REACH))
+    return tuple(sorted((polygon.bbox().bottom, polygon.bbox().top)
+                        for polygon in (profile & edge).merged().each()))
+
+
+def polygon_text(polygon):
+    if polygon.holes() > 0:
+        raise MeasureError(f"npc {polygon} near a side has a hole")
+    return "(" + ";".join(f"{point.x},{point.y}" for point in polygon.each_point_hull()) + ")"
+
+
+def npc_profiles(layout, notes):
+    profiles = {}
+    for kit_cell in row_cells(layout, notes):
+        for side in ("left", "right"):
+            profile = side_profile(kit_cell, side)
+            if profile.is_empty():
+                continue
+            shape = tuple(sorted(polygon_text(polygon) for polygon in profile.each()))
+            entry = profiles.setdefault(shape, {"reach": reach_spans(profile), "sides": []})
+            entry["sides"].append((kit_cell, side))
+    if not profiles:
+        raise MeasureError(f"no kit cell carries npc within {NPC_SIDE_REACH} nm of a side")
+    return profiles
+
+
+def band_counts(profiles):
+    counts = {}
+    for entry in profiles.values():
+        counts[entry["reach"]] = counts.get(entry["reach"], 0) + len(entry["sides"])
+    return counts
+
+
+# Reach of the most sides, which must be one span and no tie
+def most_used_band(counts):
+    if not counts:
+        raise MeasureError("no npc reach to choose a band from")
+    ranked = sorted(counts.items(), key=lambda item: -item[1])
+    reach, sides = ranked[0]
+    tied = [other for other, number in ranked[1:] if number == sides]
+    if tied:
+        raise MeasureError(f"npc reaches {spans_text(reach)} and {spans_text(tied[0])} "
+                           f"on {sides} sides each, and neither is the band")
+    if len(reach) != 1:
+        raise MeasureError(f"the most used npc reach {spans_text(reach)} is not one span")
+    return reach[0], sides
+
+
+# Kit cell shown for a profile
+# lpflow cells are taken only for a profile that no other cell draws, and then the
+# narrowest cell, so that the abutment check places small common cells.
+def representative(sides):
+    def rank(entry):
+        kit_cell, side = entry
+        return (kit_cell.name.startswith(PREFIX + "lpflow_"), kit_cell.width, kit_cell.name, side)
+    return min(sides, key=rank)
+
+
+def spans_text(reach):
+    if not reach:
+        return "-"
+    return ",".join(f"{bottom}..{top}" for bottom, top in reach)
+
+
+def npc_band(layout, notes):
+    profiles = npc_profiles(layout, notes)
+    (bottom, top), sides = most_used_band(band_counts(profiles))
+    total = sum(len(entry["sides"]) for entry in profiles.values())
+    notes.append(f"npc reaches a side over {bottom} to {top} on {sides} of the {total} "
+                 f"sides that carry npc")
+    return bottom, top
+
+
+def report_profiles(layout):
+    notes = []
+    profiles = npc_profiles(layout, notes)
+    (bottom, top), band_sides = most_used_band(band_counts(profiles))
+    total = sum(len(entry["sides"]) for entry in profiles.values())
+
+    lines = [f"sides {total}",
+             f"band {bottom} {top} on {band_sides} sides",
+             f"{'profile':<8} {'sides':>5}  {'reach':<22} {'cell':<40} {'side':<6} shape"]
+    ranked = sorted(profiles.items(), key=lambda item: (-len(item[1]["sides"]), item[0]))
+    cells = []
+    for number, (shape, entry) in enumerate(ranked, 1):
+        kit_cell, side = representative(entry["sides"])
+        lines.append(f"{number:<8} {len(entry['sides']):>5}  {spans_text(entry['reach']):<22} "
+                     f"{kit_cell.name:<40} {side:<6} {' '.join(shape)}")
+        if kit_cell.name not in cells:
+            cells.append(kit_cell.name)
+    lines.append("abuts " + " ".join(sorted(cells)))
+    return lines, notes
 
 
 # ------------------------------------------------------------------
@@ -309,18 +461,32 @@ def measure(layout):
 # ------------------------------------------------------------------
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: measure_kit.py [GDS]", file=sys.stderr)
+    profiles = arguments[:1] == ["--profiles"]
+    if profiles:
+        arguments = arguments[1:]
+    if len(arguments) > 1 or any(argument.startswith("-") for argument in arguments):
+        print("usage: measure_kit.py [--profiles] [GDS]", file=sys.stderr)
         return 2
 
     # Measure
     try:
         path = arguments[0] if arguments else default_gds()
         layout = read_layout(path)
-        results, errors, notes = measure(layout)
+        if profiles:
+            lines, notes = report_profiles(layout)
+        else:
+            results, errors, notes = measure(layout)
     except MeasureError as err:
         print(f"measure_kit error: {err}", file=sys.stderr)
         return 1
+
+    # npc profiles at the sides
+    if profiles:
+        for note in sorted(set(notes)):
+            print(f"measure_kit note: {note}", file=sys.stderr)
+        for line in lines:
+            print(line)
+        return 0
 
     # Report
     for note in sorted(set(notes)):

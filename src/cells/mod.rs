@@ -5,9 +5,10 @@
 pub mod ckbuf;
 pub mod tspc;
 
+use crate::geometry::region::single_rect;
 use crate::geometry::{Cell, Coord, Direction, Label, Layer, Pin, PinUse, Rect, Shape};
 use crate::rules::*;
-use crate::Result;
+use crate::{fail, Result};
 
 /// Every row cell of the library, by name.
 pub fn library() -> Result<Vec<Cell>> {
@@ -70,6 +71,41 @@ pub fn row_cell(name: &str, sites: Coord) -> Result<Cell> {
 pub const NPC_Y0: Coord = 975;
 pub const NPC_Y1: Coord = 1345;
 
+/// Checks the npc within the npc spacing of each side, outside the cell included. It must be
+/// absent there or one rectangle that reaches the side over exactly the kit's band, so that
+/// every kit neighbour's npc either merges with it or keeps its distance. A shape that starts
+/// the full spacing in from a side is clear of it.
+pub fn check_npc_sides(cell: &Cell) -> Result<()> {
+    let width = cell.boundary.width();
+    let far = 10 * ROW_HEIGHT;
+    let band = (measured("npc_side_y0"), measured("npc_side_y1"));
+    let sides = [
+        ("left", Rect::new(-far, -far, NPC_SPACING, far), 0),
+        ("right", Rect::new(width - NPC_SPACING, -far, width + far, far), width),
+    ];
+    for (side, strip, edge) in sides {
+        let pieces: Vec<Rect> = cell.shapes_on(Layer::Npc).filter_map(|rect| rect.intersection(&strip)).collect();
+        if pieces.is_empty() {
+            continue;
+        }
+        let rect = match single_rect(&pieces) {
+            Some(rect) => rect,
+            None => fail!("cell {}: npc within {} nm of its {} side is not one rectangle", cell.name, NPC_SPACING, side),
+        };
+        let reaches = if side == "left" { rect.x0 == edge } else { rect.x1 == edge };
+        if !reaches {
+            fail!("cell {}: npc {:?} near its {} side does not end at the side", cell.name, rect, side);
+        }
+        if (rect.y0, rect.y1) != band {
+            fail!(
+                "cell {}: npc at its {} side spans y = {} to {} nm, not the band {} to {} nm",
+                cell.name, side, rect.y0, rect.y1, band.0, band.1
+            );
+        }
+    }
+    Ok(())
+}
+
 /// Lower edge of the n diffusion and upper edge of the p diffusion.
 pub const NDIFF_Y0: Coord = 235;
 pub const PDIFF_Y1: Coord = ROW_HEIGHT - 235;
@@ -77,6 +113,7 @@ pub const PDIFF_Y1: Coord = ROW_HEIGHT - 235;
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::geometry::antenna::{pin_antennas, Antenna};
 
     /// Distance from the cell's sides to the nearest shape of a layer, rails left out.
     fn side_clearance(cell: &Cell, layer: Layer) -> Option<Coord> {
@@ -91,6 +128,84 @@ mod tests {
     fn template_edges_follow_the_kit() {
         assert_eq!(NDIFF_Y0, measured("diff_rail"));
         assert_eq!(ROW_HEIGHT - PDIFF_Y1, measured("diff_rail"));
+        assert_eq!((NPC_Y0, NPC_Y1), (measured("npc_side_y0"), measured("npc_side_y1")));
+    }
+
+    // ------------------------------------------------------------------
+    // npc at the sides
+    // ------------------------------------------------------------------
+
+    /// A cell of four sites with the given npc shapes.
+    fn npc_cell(shapes: &[Rect]) -> Cell {
+        let mut cell = Cell::new("t", Rect::new(0, 0, 1840, ROW_HEIGHT));
+        for rect in shapes {
+            cell.add(Layer::Npc, *rect);
+        }
+        cell
+    }
+
+    fn npc_error(shapes: &[Rect]) -> String {
+        match check_npc_sides(&npc_cell(shapes)) {
+            Ok(()) => panic!("npc {:?} passed", shapes),
+            Err(error) => error.0,
+        }
+    }
+
+    #[test]
+    fn every_cell_meets_the_npc_side_band() {
+        for cell in library().unwrap() {
+            check_npc_sides(&cell).unwrap();
+        }
+    }
+
+    #[test]
+    fn band_across_the_cell_passes() {
+        check_npc_sides(&npc_cell(&[Rect::new(0, 975, 1840, 1345)])).unwrap();
+        check_npc_sides(&npc_cell(&[Rect::new(0, 975, 300, 1345), Rect::new(300, 975, 1840, 1345)])).unwrap();
+    }
+
+    #[test]
+    fn band_10_nm_too_high_or_low_is_refused() {
+        for rect in [Rect::new(0, 975, 1840, 1355), Rect::new(0, 985, 1840, 1345), Rect::new(0, 965, 1840, 1345)] {
+            assert!(npc_error(&[rect]).contains("not the band 975 to 1345 nm"), "{:?}", rect);
+        }
+        let left_only = [Rect::new(0, 975, 900, 1345), Rect::new(900, 975, 1840, 1355)];
+        assert!(npc_error(&left_only).contains("npc at its right side spans y = 975 to 1355 nm"));
+        let right_only = [Rect::new(0, 975, 900, 1355), Rect::new(900, 975, 1840, 1345)];
+        assert!(npc_error(&right_only).contains("npc at its left side spans y = 975 to 1355 nm"));
+    }
+
+    #[test]
+    fn step_260_nm_in_is_refused_and_270_nm_in_passes() {
+        let band = Rect::new(0, 975, 1840, 1345);
+        let step = Rect::new(260, 1055, 630, 1425);
+        assert!(npc_error(&[band, step]).contains("left side is not one rectangle"));
+        check_npc_sides(&npc_cell(&[band, step.translate(10, 0)])).unwrap();
+
+        let mirrored = Rect::new(1840 - 630, 1055, 1840 - 260, 1425);
+        assert!(npc_error(&[band, mirrored]).contains("right side is not one rectangle"));
+        check_npc_sides(&npc_cell(&[band, mirrored.translate(-10, 0)])).unwrap();
+    }
+
+    #[test]
+    fn no_npc_near_the_sides_passes() {
+        check_npc_sides(&npc_cell(&[])).unwrap();
+        check_npc_sides(&npc_cell(&[Rect::new(270, 975, 1570, 1345), Rect::new(400, 1345, 800, 1900)])).unwrap();
+        assert!(npc_error(&[Rect::new(269, 975, 1570, 1345)]).contains("does not end at the side"));
+    }
+
+    #[test]
+    fn two_rectangles_are_refused() {
+        let apart = [Rect::new(0, 975, 1840, 1345), Rect::new(0, 1615, 200, 1985)];
+        assert!(npc_error(&apart).contains("left side is not one rectangle"));
+        let above_and_below = [Rect::new(0, 975, 100, 1100), Rect::new(0, 1200, 100, 1345), Rect::new(1740, 975, 1840, 1345)];
+        assert!(npc_error(&above_and_below).contains("left side is not one rectangle"));
+    }
+
+    #[test]
+    fn npc_past_the_side_is_refused() {
+        assert!(npc_error(&[Rect::new(-5, 975, 1840, 1345)]).contains("does not end at the side"));
+        assert!(npc_error(&[Rect::new(0, 975, 1845, 1345)]).contains("does not end at the side"));
     }
 
     #[test]
@@ -125,6 +240,118 @@ mod tests {
         assert_eq!(side_clearance(&cell, Layer::Diff), Some(135));
         cell.add(Layer::Diff, Rect::new(600, 235, 820, 655));
         assert_eq!(side_clearance(&cell, Layer::Diff), Some(100));
+    }
+
+    // ------------------------------------------------------------------
+    // Antenna areas
+    // ------------------------------------------------------------------
+
+    /// Gate area in nm2 of the devices that a net drives in a CDL, from their w, l and m.
+    fn cdl_gate_area(text: &str, net: &str) -> std::result::Result<i128, String> {
+        let nm = |field: &str| -> std::result::Result<i128, String> {
+            let value: f64 = field.trim_end_matches(['u', 'U']).parse().map_err(|_| format!("unparsed size '{}'", field))?;
+            Ok((value * 1000.0).round() as i128)
+        };
+        let mut area = 0;
+        let mut devices = 0;
+        for line in text.lines().map(str::trim).filter(|line| line.starts_with(['X', 'x'])) {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            if fields.len() < 8 || fields[2] != net {
+                continue;
+            }
+            let value = |key: &str| fields.iter().find_map(|field| field.to_lowercase().strip_prefix(key).map(str::to_string));
+            let width = nm(&value("w=").ok_or(format!("no w on '{}'", line))?)?;
+            let length = nm(&value("l=").ok_or(format!("no l on '{}'", line))?)?;
+            let count = match value("m=") {
+                Some(count) => count.parse::<i128>().map_err(|_| format!("unparsed m on '{}'", line))?,
+                None => 1,
+            };
+            area += width * length * count;
+            devices += 1;
+        }
+        if devices == 0 {
+            return Err(format!("no device has its gate on {}", net));
+        }
+        Ok(area)
+    }
+
+    fn schematic(cell: &str) -> String {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{}.cdl", cell));
+        std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {}", path.display(), err))
+    }
+
+    fn antenna(cell: &Cell, pin: &str) -> Antenna {
+        let antennas = pin_antennas(cell).unwrap();
+        antennas.iter().find(|entry| entry.0 == pin).unwrap_or_else(|| panic!("{} has no pin {}", cell.name, pin)).1
+    }
+
+    #[test]
+    fn tspcq_1_clock_gate_area_is_its_clocked_gates() {
+        // P2, P3, N3 and N4, 0.42 by 0.15 um each in the committed netlist, 0.252 um2
+        let expected = cdl_gate_area(&schematic("adslice_tspcq_1"), "CLK").unwrap();
+        assert_eq!(antenna(&tspc::tspcq_1().unwrap(), "CLK"), Antenna { gate_area: expected, diff_area: 0 });
+        assert_eq!(cdl_gate_area("XP2 X CLK n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n", "CLK"), Ok(63000));
+    }
+
+    #[test]
+    fn tspcq_1_data_gate_area_is_its_input_pair() {
+        let expected = cdl_gate_area(&schematic("adslice_tspcq_1"), "D").unwrap();
+        assert_eq!(antenna(&tspc::tspcq_1().unwrap(), "D"), Antenna { gate_area: expected, diff_area: 0 });
+    }
+
+    #[test]
+    fn ckbuf_4_input_gate_area_is_its_first_stage() {
+        let expected = cdl_gate_area(&schematic("adslice_ckbuf_4"), "A").unwrap();
+        assert_eq!(antenna(&ckbuf::ckbuf_4().unwrap(), "A"), Antenna { gate_area: expected, diff_area: 0 });
+    }
+
+    #[test]
+    fn ckbuf_4_output_diffusion_by_hand() {
+        // X is the two drains between the output fingers, each 0.28 um long between gates at
+        // the 0.43 um pitch, across the n and p strip of the output stage.
+        let drains = 2 * (430 - GATE_LENGTH) as i128;
+        let widths = (ckbuf::CKBUF_4.output_nfet + ckbuf::CKBUF_4.output_pfet) as i128;
+        assert_eq!(drains * widths, 610_400);
+        assert_eq!(antenna(&ckbuf::ckbuf_4().unwrap(), "X"), Antenna { gate_area: 0, diff_area: drains * widths });
+    }
+
+    #[test]
+    fn tspcq_1_output_drives_its_keeper() {
+        // Q also gates P6
+        let expected = cdl_gate_area(&schematic("adslice_tspcq_1"), "Q").unwrap();
+        let q = antenna(&tspc::tspcq_1().unwrap(), "Q");
+        assert_eq!(q.gate_area, expected);
+        assert!(q.diff_area > 0);
+    }
+
+    #[test]
+    fn garbled_or_missing_schematic_sizes_fail() {
+        let line = "XP2 X CLK n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15";
+        assert!(cdl_gate_area(&line.replace("w=0.42", "w=0,42"), "CLK").is_err());
+        assert!(cdl_gate_area(&line.replace(" l=0.15", ""), "CLK").is_err());
+        assert!(cdl_gate_area(&format!("{} m=four", line), "CLK").is_err());
+        assert!(cdl_gate_area(line, "D").is_err());
+        assert_eq!(cdl_gate_area(&format!("{} m=4", line), "CLK"), Ok(4 * 63000));
+    }
+
+    #[test]
+    fn committed_lef_holds_the_antenna_areas() {
+        for cell in library().unwrap() {
+            let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("lef").join(format!("{}.lef", cell.name));
+            let committed = crate::writers::lef::read_antennas(&path, &cell.name).unwrap();
+            let mut computed = Vec::new();
+            for (pin, antenna) in pin_antennas(&cell).unwrap() {
+                for (key, value) in [("ANTENNAGATEAREA", antenna.gate_area), ("ANTENNADIFFAREA", antenna.diff_area)] {
+                    if value > 0 {
+                        computed.push((pin.clone(), key.to_string(), value));
+                    }
+                }
+            }
+            let mut committed = committed;
+            committed.sort();
+            computed.sort();
+            assert_eq!(committed, computed, "{}: run make layout and copy build/lef", cell.name);
+        }
     }
 
     #[test]

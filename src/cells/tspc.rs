@@ -68,7 +68,9 @@ const GATE_P6: Coord = 3425;
 const GATE_Z: Coord = 3915;
 
 // Poly contacts, lower left corners
-const CONTACT_D: (Coord, Coord) = (GATE_D - 40, 1155);
+// The D contact's nitride cut rises above the band, so it starts the npc spacing in from the
+// left side, clear of any kit neighbour's npc there.
+const CONTACT_D: (Coord, Coord) = (GATE_D - 30, 1155);
 const CONTACT_CLK: (Coord, Coord) = (1065, 1605);
 const CONTACT_X: (Coord, Coord) = (GATE_N2 + 50, 875);
 const CONTACT_P7: (Coord, Coord) = (GATE_P7 - 20, 1190);

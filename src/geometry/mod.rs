@@ -2,7 +2,9 @@
 // mod.rs    Rectangles, labels, pins, cells and instances
 // ------------------------------------------------------------------
 
+pub mod antenna;
 mod layers;
+pub mod region;
 
 pub use layers::Layer;
 

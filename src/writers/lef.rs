@@ -2,11 +2,12 @@
 // lef.rs    LEF abstract writer and reader through lef21
 // ------------------------------------------------------------------
 
+use crate::geometry::antenna::{pin_antennas, Antenna};
 use crate::geometry::{to_um, Cell, Direction, Layer, PinUse, Rect};
 use crate::{fail, Error, Result};
 use lef21::{
-    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
-    LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinAntennaAttr,
+    LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
 use std::path::Path;
 
@@ -20,6 +21,26 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
         LefPoint::new(decimal(rect.x0), decimal(rect.y0)),
         LefPoint::new(decimal(rect.x1), decimal(rect.y1)),
     ))
+}
+
+/// Square nanometres as a LEF area in square micrometres, with the kit's six places.
+fn area(value: i128) -> Result<LefDecimal> {
+    match i64::try_from(value) {
+        Ok(value) => Ok(LefDecimal::new(value, 6)),
+        Err(_) => fail!("antenna area of {} nm2 is out of range", value),
+    }
+}
+
+/// The kit's antenna attributes: the gate area where the net drives a gate and the diffusion
+/// area where it reaches a source or drain.
+fn antenna_attrs(antenna: &Antenna) -> Result<Vec<LefPinAntennaAttr>> {
+    let mut attrs = Vec::new();
+    for (key, value) in [("ANTENNAGATEAREA", antenna.gate_area), ("ANTENNADIFFAREA", antenna.diff_area)] {
+        if value > 0 {
+            attrs.push(LefPinAntennaAttr { key: key.to_string(), val: area(value)?, layer: None });
+        }
+    }
+    Ok(attrs)
 }
 
 /// Groups rectangles by layer in the order the layers first appear.
@@ -51,6 +72,7 @@ pub fn macro_of(cell: &Cell, site: Option<&str>) -> Result<LefMacro> {
     if cell.boundary.x0 != 0 || cell.boundary.y0 != 0 {
         fail!("cell {}: boundary must start at the origin", cell.name);
     }
+    let antennas = pin_antennas(cell)?;
     let mut pins = Vec::new();
     let mut taken = Vec::new();
     let mut ordered: Vec<_> = cell.pins.iter().collect();
@@ -73,12 +95,17 @@ pub fn macro_of(cell: &Cell, site: Option<&str>) -> Result<LefMacro> {
             PinUse::Ground => LefPinUse::Ground,
         };
         let rail = matches!(pin.usage, PinUse::Power | PinUse::Ground) && shapes.iter().all(|(layer, _)| *layer == Layer::Met1);
+        let antenna_attrs = match antennas.iter().find(|entry| entry.0 == pin.name) {
+            Some((_, antenna)) => antenna_attrs(antenna)?,
+            None => Vec::new(),
+        };
         pins.push(LefPin {
             name: pin.name.clone(),
             ports: vec![LefPort { class: None, layers: by_layer(&shapes)? }],
             direction: Some(direction),
             use_: Some(usage),
             shape: if rail { Some(LefPinShape::Abutment) } else { None },
+            antenna_attrs,
             ..Default::default()
         });
     }
@@ -121,13 +148,15 @@ pub fn write(cells: &[&Cell], site: Option<&str>, path: &Path) -> Result<()> {
 }
 
 /// lef21 3.0.0-pre.2 ends a MACRO line with a semicolon, which neither its own reader
-/// nor OpenROAD accepts. The semicolon is dropped here, with trailing blanks.
+/// nor OpenROAD accepts. The semicolon is dropped here, with trailing blanks. An antenna
+/// line without a layer gets two blanks before its semicolon, and one is dropped.
 fn tidy(text: &str) -> String {
     let mut out = String::with_capacity(text.len());
     for line in text.lines() {
         let line = line.trim_end();
         let line = match line.strip_prefix("MACRO ") {
             Some(rest) => format!("MACRO {}", rest.trim_end_matches(';').trim_end()),
+            None if line.trim_start().starts_with("ANTENNA") => line.replace("  ;", " ;"),
             None => line.to_string(),
         };
         out.push_str(&line);
@@ -190,6 +219,30 @@ pub fn read(path: &Path, name: &str) -> Result<((i64, i64), Vec<AbstractShape>)>
     Ok((size, shapes))
 }
 
+/// Reads the antenna attributes of a macro's pins back: pin, key and area in square nanometres.
+pub fn read_antennas(path: &Path, name: &str) -> Result<Vec<(String, String, i128)>> {
+    if !path.exists() {
+        fail!("{}: no such LEF file", path.display());
+    }
+    let library = LefLibrary::open(path).map_err(|err| Error(format!("{}: not a readable LEF file ({:?})", path.display(), err)))?;
+    let lef = match library.macros.iter().find(|lef| lef.name == name) {
+        Some(lef) => lef,
+        None => fail!("{}: no macro {}", path.display(), name),
+    };
+    let mut antennas = Vec::new();
+    for pin in &lef.pins {
+        for attr in &pin.antenna_attrs {
+            let scaled = attr.val * LefDecimal::new(1_000_000, 0);
+            if !scaled.fract().is_zero() || attr.layer.is_some() {
+                fail!("{}: pin {} has {} {} where a whole nm2 on no layer is expected", path.display(), pin.name, attr.key, attr.val);
+            }
+            let value = scaled.trunc().mantissa() / 10i128.pow(scaled.trunc().scale());
+            antennas.push((pin.name.clone(), attr.key.clone(), value));
+        }
+    }
+    Ok(antennas)
+}
+
 /// Micrometres of a LEF size, for reports.
 pub fn size_um(size: (i64, i64)) -> (f64, f64) {
     (to_um(size.0), to_um(size.1))
@@ -226,6 +279,43 @@ mod tests {
         assert!(text.contains("SITE unithd"), "{}", text);
         assert!(text.contains("SHAPE ABUTMENT"), "{}", text);
         std::fs::remove_dir_all(dir).ok();
+    }
+
+    /// One nfet of 0.42 um under a contacted gate, its drain on pin Y.
+    fn gated() -> Cell {
+        let mut cell = Cell::new("gated", Rect::new(0, 0, 920, 2720));
+        cell.add(Layer::Diff, Rect::new(135, 235, 785, 655));
+        cell.add(Layer::Poly, Rect::new(385, 105, 535, 1325));
+        cell.add(Layer::Poly, Rect::new(335, 995, 585, 1325));
+        cell.add(Layer::Licon, Rect::new(375, 1075, 545, 1245));
+        cell.add_pin("A", Direction::Input, PinUse::Signal, Layer::Li1, Rect::new(295, 1075, 545, 1245)).unwrap();
+        cell.add(Layer::Licon, Rect::new(615, 360, 785, 530));
+        cell.add_pin("Y", Direction::Output, PinUse::Signal, Layer::Li1, Rect::new(615, 280, 785, 610)).unwrap();
+        cell
+    }
+
+    #[test]
+    fn antenna_areas_round_trip() {
+        let dir = std::env::temp_dir().join(format!("adslice-lef-antenna-{}", std::process::id()));
+        let path = dir.join("gated.lef");
+        write(&[&gated()], Some("unithd"), &path).unwrap();
+        let antennas = read_antennas(&path, "gated").unwrap();
+        assert_eq!(
+            antennas,
+            vec![("A".to_string(), "ANTENNAGATEAREA".to_string(), 150 * 420), ("Y".to_string(), "ANTENNADIFFAREA".to_string(), 250 * 420)]
+        );
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("ANTENNAGATEAREA 0.063000 ;\n"), "{}", text);
+        assert!(text.contains("ANTENNADIFFAREA 0.105000 ;\n"), "{}", text);
+        assert!(read_antennas(&path, "other").is_err());
+
+        // Garbled and finer than a square nanometre
+        for (from, to) in [("0.063000", "0.06x"), ("0.063000", "0.0630005"), ("0.105000 ;", "0.105000 LAYER li1 ;")] {
+            std::fs::write(&path, text.replace(from, to)).unwrap();
+            assert!(read_antennas(&path, "gated").is_err(), "{} read", to);
+        }
+        std::fs::remove_dir_all(dir).ok();
+        assert!(read_antennas(&path, "gated").unwrap_err().0.contains("no such LEF file"));
     }
 
     #[test]
