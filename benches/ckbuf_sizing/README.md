@@ -82,4 +82,4 @@ The run ends by writing results.md, a generated file that is committed with the 
 
 ## 9. Layout
 
-The layout of adslice_ckbuf_4 draws the chosen design. Its extracted netlist gives a mismatch of 2.24% at tt_025C_1v80 and 1.03% at ss_100C_1v60 in the clock_balance bench of `signoff run signoff/adslice.toml`, against 2.06% and 0.21% for the schematic here. An earlier layout with wn1 0.55, wp1 1.00, wn2 0.625 and wp2 0.65 um gave 2.83% and 2.92% after extraction, with a larger input capacitance, and was replaced. None of these layout figures is held in results.md. The first two come from `signoff run signoff/adslice.toml`, which the run of section 8 does not include, and the earlier layout has since been replaced.
+The layout of adslice_ckbuf_4 draws the chosen design. Its extracted netlist gives a mismatch of 2.28% at tt_025C_1v80 and 1.06% at ss_100C_1v60 in the clock_balance bench of `signoff run signoff/adslice.toml`, against 2.06% and 0.21% for the schematic here. Sign-off runs ngspice with `set ngbehavior=hsa`, while this bench runs it in its default mode, which moved the ss fall delay of the extracted cell by 0.5 ps. An earlier layout with wn1 0.55, wp1 1.00, wn2 0.625 and wp2 0.65 um gave 2.83% and 2.92% after extraction, with a larger input capacitance, and was replaced. None of these layout figures is held in results.md. The first two come from `signoff run signoff/adslice.toml`, which the run of section 8 does not include, and the earlier layout has since been replaced.
