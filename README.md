@@ -132,8 +132,15 @@ The following tools must be on the machine.
 | the sky130A process kit under `$PDK_ROOT` | device models, kit cells and rule decks |
 
 The crates gds21 and lef21 (3.0.0-pre.2) are taken from the crate registry. The LEF writer
-of lef21 ends a MACRO line with a semicolon that its own reader refuses, so `src/writers/lef.rs`
-removes it.
+of lef21 ends a MACRO line with a semicolon that its own reader refuses, and writes two blanks
+before the semicolon of an antenna line, so `src/writers/lef.rs` mends both.
+
+Each LEF pin carries the antenna areas that the kit's LEF gives its cells. An input (and any
+pin that drives a gate) has ANTENNAGATEAREA, the poly over diffusion of the gates on its net,
+and an output has ANTENNADIFFAREA, the source and drain diffusion on its net outside the
+gates. Both are computed from the cell's own shapes by `src/geometry/antenna.rs`, which joins
+poly, licon, li1, mcon, met1 and diffusion by overlap. The same code run on the kit's clkbuf_4
+and dfxtp_1 gives the figures of the kit's LEF.
 
 ## 4. Characterisation
 
