@@ -167,3 +167,82 @@ recorded here for its part, and each part's pending row repeats it.
      - The exerciser flow may not buffer or resize P and PB, and the write, margin and skew
        measurements run on its extracted pulse nets at its worst latch.
      - not built yet (``adslice:routed``)
+
+3. Findings of the review after the first cells
+-----------------------------------------------
+
+The first two cells were routed in a stock OpenROAD design, with every flip-flop on
+adslice_tspcq_1 and adslice_ckbuf_4 as clock-tree buffers, and simulated again apart from
+the project. One reviewer then read the changed architecture. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Four npc.2 errors where the left side of adslice_tspcq_1 met a kit o21ai_1 or o21ai_0.
+       Its npc step 0.26 um in from the side left a notch beside the kit's npc up to
+       1.645 um, and a side rectangle up to 1.645 um would leave one beside and2_0.
+     - serious
+     - Within 0.27 um of a side npc is absent or one rectangle over exactly y = 0.975 to
+       1.345 um, the band of 761 of the kit's 840 sides with npc. ``library.abuts`` adds one
+       kit cell for each npc profile near a side.
+     - ``cells::tests::every_cell_meets_the_npc_side_band`` and the unit cases of
+       ``check_npc_sides`` (10 nm past the band is refused), ``kit_rules`` tests of the
+       profiles measured by ``tools/measure_kit.py`` and of the abuts list, and the abutment
+       check of sign-off with the 18 added kit cells. The routed exerciser is pending.
+   * - R14
+     - adslice_tspcq_1's rising-D hold came close to its CLK to Q, and four in a row failed
+       once each receiving clock was about 80 ps late at tt, where dfxtp_1 tolerated about
+       330 ps.
+     - serious
+     - At the D edge that the cell's own Q gives and the fastest clock edge, the rising-D
+       hold is at least 100 ps shorter than the rising CLK to Q at the least load, at tt, ss
+       and ff at 1.95 V and -40 C.
+     - The shift_chain bench (spec row tspc_chain, four in a row with each receiving clock
+       100 ps late) at both corners, ``adslice chain`` at ff at 1.95 V and -40 C, and the
+       race margin of ``src/characterise/race.rs`` in the datasheet.
+   * - R15
+     - adslice_ckbuf_4 balanced at 16 fF rose 20 to 60 ps slower than it fell at 27 and
+       48 fF in the routed block, and 1484 ps against 782 ps at 517 fF in its tables.
+     - serious
+     - Rise and fall delay agree within 5% at every load of the tables at the middle input
+       transition, at tt and ss.
+     - The clock_balance bench's worst load (spec row ckbuf_balance_all_loads) at both
+       corners, and the mismatch at each load in the datasheet beside the kit's clkbuf_4.
+   * - R16
+     - Unbuffered P and PB spread over about 80 um of met1 in a routed block load P beyond
+       what writes at ss, and a longer PB tree makes PB late.
+     - serious
+     - Each plsgen is placed with its latches as a fixed column with its met2 P and PB
+       lines, and a project check fails the flow on the routed P and PB loads.
+     - Not built yet. Pending with the exerciser (``adslice:routed``).
+   * - R17
+     - The pulse bench and its fault were planned before the column they need is drawn.
+     - serious
+     - adslice_acc8 is drawn before the pulse bench, max_capacitance and pulse_chain_short
+       are set on its extraction.
+     - Not built yet. Pending with plsgen_1 and adslice_acc8.
+   * - R18
+     - The kit's npc reaches a side as high as 1.715 um and starts as low as 0.745 um.
+     - minor
+     - The band of R13 does not depend on them, and both cells are among the profiles that
+       ``tools/measure_kit.py`` lists.
+     - The profile test of ``kit_rules``.
+   * - R19
+     - The pulse-return limit at ff, 1.95 V, -40 C leaves about 40 to 60 ps by kit figures.
+     - minor
+     - The latch's P to Q is taken from the earlier of P rising and PB falling.
+     - Not built yet. Pending with plsgen_1 and plat_1.
+   * - R20
+     - With nine cells and the added kit neighbours the abutment check may pass its 500
+       junctions outside release runs.
+     - minor
+     - The count is read from sign-off's report as cells are added.
+     - Two cells with the added neighbours give 154 side-by-side junctions in 17 rows
+       (``signoff run --only abutment -v``).
