@@ -11,7 +11,7 @@ CELLS   := adslice_ckbuf_4 adslice_tspcq_1
 # Kit cells that the datasheets compare with
 KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: all crate layout extract retention characterise views test clean
+.PHONY: all crate layout extract retention chain characterise views test clean
 
 all: characterise
 
@@ -40,10 +40,17 @@ retention: extract
 	$(ADSLICE) retention --extracted build/extracted --out build
 
 # ------------------------------------------------------------------
+# Flip-flops in a row at tt, ss and ff cold, and their races at ff cold
+# ------------------------------------------------------------------
+
+chain: extract
+	$(ADSLICE) chain --extracted build/extracted --out build
+
+# ------------------------------------------------------------------
 # Liberty, Verilog and datasheets from batched ngspice runs
 # ------------------------------------------------------------------
 
-characterise: retention
+characterise: retention chain
 	$(ADSLICE) characterise --extracted build/extracted --out build
 
 # ------------------------------------------------------------------

@@ -4,7 +4,8 @@
 
 use adslice::cells;
 use adslice::characterise::model::{CellData, LibraryData};
-use adslice::characterise::{self, corners, datasheet, liberty, ngspice, verilog};
+use adslice::characterise::sequential::{FlopSpec, Grid};
+use adslice::characterise::{self, chain, corners, datasheet, energy, liberty, ngspice, race, verilog, Spec};
 use adslice::geometry::Library;
 use adslice::writers::{gds, lef, mag};
 use std::path::{Path, PathBuf};
@@ -14,6 +15,8 @@ const USAGE: &str = "usage: adslice build [--out DIR]
        adslice characterise [--extracted DIR] [--out DIR]
        adslice bench clock_balance
        adslice bench tspc_retention
+       adslice bench shift_chain [--cell NAME] [--skew-ps DELAY]
+       adslice chain [--extracted DIR] [--out DIR]
        adslice retention [--extracted DIR] [--out DIR]";
 
 // Written into the header of every generated Liberty, Verilog and datasheet file
@@ -54,7 +57,19 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         None => return Err(adslice::Error("PDK_ROOT is not set".into())),
     };
     let workers = ngspice::workers()?;
-    let (everything, differs) = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+
+    // The kit flip-flop takes the full grid, since its race margin reads the fastest rows
+    let mut specs = characterise::specs()?;
+    for spec in characterise::kit_specs() {
+        specs.push(match spec {
+            Spec::Flop(mut flop) => {
+                flop.grid = Grid::Full;
+                Spec::Flop(flop)
+            }
+            other => other,
+        });
+    }
+    let (everything, differs) = characterise::characterise_specs(&specs, &pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
 
     // Entries that sign-off's 30% rule cannot judge, for [models] differs
     let mut listing = String::new();
@@ -118,7 +133,39 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         .collect();
     let retention = datasheet::read_retention(&out.join("retention.csv"))?;
     let stated = (characterise::retention::STATED_LOW_NS, characterise::retention::STATED_HIGH_NS);
-    let text = datasheet::flop_cell("adslice_tspcq_1", 10, TSPC_TEXT, TSPC_REASONS, &compared, &retention, stated, Path::new("cells/adslice_tspcq_1.cdl"), COMMAND)?;
+
+    // Races at the sign-off corners from these tables, at ff cold from the chain run
+    let mut races = Vec::new();
+    for entry in &compared {
+        races.push(race::race(entry.ours, &entry.corner.name)?);
+        races.push(race::race(entry.kit, &entry.corner.name)?);
+    }
+    races.extend(race::read_races(&out.join("race.csv"))?);
+    let chains = chain::read_chains(&out.join("chain.csv"))?;
+    let tolerances = chain::read_tolerances(&out.join("tolerance.csv"))?;
+
+    // Clock energy by data state at the typical corner
+    let typical = corners::corner(corners::SIGNOFF[0])?;
+    let folder = std::env::current_dir()?.join(&out).join("runs/energy");
+    let header = corner_header(&pdk_root, &typical, &folder)?;
+    let extracted_folder = extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))?;
+    let netlist_of = |cell: &str| extracted_folder.join(format!("{}.spice", cell));
+    let flops: Vec<String> = FLOPS.iter().map(|name| name.to_string()).collect();
+    let energies = energy::measure(&flops, &header, &netlist_of, typical.vdd, &folder, workers)?;
+    for entry in &energies {
+        println!("clock energy of {} with {}: {:.2} fJ internal, {:.2} fJ CLK pin C V2", entry.cell, entry.state.text(), entry.internal_fj, entry.pin_fj);
+    }
+
+    let in_row = datasheet::InRow {
+        kit: FLOPS[1],
+        chain_corners: &CHAIN_CORNERS,
+        chains: &chains,
+        tolerances: &tolerances,
+        races: &races,
+        energies: &energies,
+        chain_run: CHAIN_COMMAND,
+    };
+    let text = datasheet::flop_cell("adslice_tspcq_1", 10, TSPC_TEXT, TSPC_REASONS, &compared, &retention, stated, &in_row, Path::new("cells/adslice_tspcq_1.cdl"), COMMAND)?;
     write_text(&out.join("doc/cells/adslice_tspcq_1.rst"), &text)?;
     Ok(())
 }
@@ -184,6 +231,27 @@ fn tspc_retention() -> adslice::Result<()> {
     Ok(())
 }
 
+/// The shift_chain bench as sign-off runs it: four flip-flops of one cell Q to D, each
+/// receiving clock 100 ps later than its sender's, and the wrong bits at the last stage.
+fn shift_chain(args: &[String]) -> adslice::Result<()> {
+    use characterise::chain::{run_chains, Chain, SKEW_PS};
+    let mut cell = String::from("adslice_tspcq_1");
+    let mut skew = SKEW_PS;
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        match (flag.as_str(), rest.next()) {
+            ("--cell", Some(name)) => cell = name.clone(),
+            ("--skew-ps", Some(text)) => skew = text.parse().map_err(|_| adslice::Error(format!("--skew-ps takes a delay in ps, not '{}'", text)))?,
+            _ => return Err(adslice::Error(format!("shift_chain: unknown argument '{}'\n{}", flag, USAGE))),
+        }
+    }
+    let BenchSetting { header, netlist, dir, vdd } = bench_setting()?;
+    let chain = Chain::new(&cell, skew, vdd)?;
+    let errors = run_chains(&[chain], &header, &|_| netlist.clone(), &dir, 1)?;
+    println!("chain_errors = {}", errors[0]);
+    Ok(())
+}
+
 /// Longest clock phases that the TSPC flip-flop survives at tt, ss and ff hot, and the first
 /// lost, written to OUT/retention.csv for the datasheet.
 fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
@@ -228,6 +296,130 @@ fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     Ok(())
 }
 
+// ------------------------------------------------------------------
+// Flip-flops in a row
+// ------------------------------------------------------------------
+
+/// The flip-flop and the kit's beside it, and the corners of the shift chain run
+const FLOPS: [&str; 2] = ["adslice_tspcq_1", "sky130_fd_sc_hd__dfxtp_1"];
+const CHAIN_CORNERS: [&str; 3] = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"];
+const CHAIN_COMMAND: &str = "adslice chain (make chain)";
+
+/// Models and temperature of a corner, written as a header in the folder.
+fn corner_header(pdk_root: &Path, corner: &characterise::model::Corner, folder: &Path) -> adslice::Result<PathBuf> {
+    let models = corners::models(pdk_root, "sky130A")?;
+    std::fs::create_dir_all(folder)?;
+    let header = folder.join(format!("header_{}.spice", corner.name));
+    std::fs::write(&header, format!(".lib \"{}\" {}\n.temp {}\n", models.display(), corner.process, corner.temp))?;
+    Ok(header)
+}
+
+/// Both flip-flops on the full grid, for their races at a corner outside sign-off.
+fn full_flops() -> adslice::Result<Vec<Spec>> {
+    let mut found = Vec::new();
+    for spec in characterise::specs()?.into_iter().chain(characterise::kit_specs()) {
+        if let Spec::Flop(flop) = spec {
+            if FLOPS.contains(&flop.cell.as_str()) {
+                found.push(Spec::Flop(FlopSpec { grid: Grid::Full, ..flop }));
+            }
+        }
+    }
+    if found.len() != FLOPS.len() {
+        return Err(adslice::Error(format!("the characteriser does not set up both of {:?}", FLOPS)));
+    }
+    Ok(found)
+}
+
+/// Shift chains of both flip-flops at three corners, the receiving clock delay that each
+/// tolerates at tt, and the races at ff cold, written to OUT/chain.csv, OUT/tolerance.csv
+/// and OUT/race.csv for the datasheet.
+fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
+    use characterise::chain::{chain_line, count_errors, tolerance_line, tolerances, Chain, ChainResult, CHAIN_HEADER, SKEW_PS, TOLERANCE_HEADER};
+    let pdk_root = match std::env::var_os("PDK_ROOT") {
+        Some(path) => PathBuf::from(path),
+        None => return Err(adslice::Error("PDK_ROOT is not set".into())),
+    };
+    let workers = ngspice::workers()?;
+    let extracted = extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))?;
+    for cell in FLOPS {
+        let netlist = extracted.join(format!("{}.spice", cell));
+        if !netlist.exists() {
+            return Err(adslice::Error(format!("{}: no extracted netlist", netlist.display())));
+        }
+    }
+    let netlist_of = |cell: &str| extracted.join(format!("{}.spice", cell));
+    let root = std::env::current_dir()?.join(&out).join("runs/chain");
+    if root.exists() {
+        std::fs::remove_dir_all(&root)?;
+    }
+    let started = std::time::Instant::now();
+    let mut processes = 0;
+
+    // Chains at the sign-off delay, every corner and cell in one pool
+    let mut chains = Vec::new();
+    let mut jobs = Vec::new();
+    let mut headers = Vec::new();
+    for name in CHAIN_CORNERS {
+        let corner = corners::corner(name)?;
+        let folder = root.join(name);
+        let header = corner_header(&pdk_root, &corner, &folder)?;
+        for cell in FLOPS {
+            let chain = Chain::new(cell, SKEW_PS, corner.vdd)?;
+            jobs.push(chain.job(&header, &netlist_of(cell), &folder)?);
+            chains.push((name, chain));
+        }
+        headers.push(header);
+    }
+    processes += jobs.len();
+    let results = ngspice::pool(jobs, workers)?;
+    let mut csv = format!("{}\n", CHAIN_HEADER);
+    for ((corner, chain), measures) in chains.iter().zip(&results) {
+        let errors = count_errors(measures, &chain.pattern, chain.vdd)?;
+        let entry = ChainResult { cell: chain.cell.clone(), corner: corner.to_string(), skew_ps: SKEW_PS, errors };
+        println!("{} at {}, receiving clock {} ps late: {} wrong bits of {}", entry.cell, corner, SKEW_PS, errors, chain.pattern.len());
+        csv.push_str(&format!("{}\n", chain_line(&entry)));
+    }
+
+    // Largest receiving clock delay at tt
+    let typical = corners::corner(CHAIN_CORNERS[0])?;
+    let flops: Vec<String> = FLOPS.iter().map(|name| name.to_string()).collect();
+    let found = tolerances(&flops, typical.vdd, &headers[0], &netlist_of, &root.join("search"), workers)?;
+    let mut summary = format!("{}\n", TOLERANCE_HEADER);
+    for entry in &found {
+        processes += entry.trials;
+        let kept = entry.kept_ps.map(|value| format!("{} ps", value)).unwrap_or_else(|| "no delay".into());
+        println!("{} at {}: kept {}, first wrong bit at {} ps ({} runs)", entry.cell, typical.name, kept, entry.lost_ps, entry.trials);
+        summary.push_str(&format!("{}\n", tolerance_line(entry, &typical.name)));
+    }
+
+    // Races at ff cold from the full tables
+    let cold = CHAIN_CORNERS[2];
+    let specs = full_flops()?;
+    let models = corners::models(&pdk_root, "sky130A")?;
+    for spec in &specs {
+        if let Spec::Flop(flop) = spec {
+            processes += characterise::sequential::flop_jobs(flop, &corners::corner(cold)?, &models, &netlist_of(&flop.cell), &root)?.len();
+        }
+    }
+    let (libraries, _) = characterise::characterise_specs(&specs, &pdk_root, &extracted, &root.join("characterise"), &[cold], workers)?;
+    let mut races = format!("{}\n", race::RACE_HEADER);
+    for cell in &libraries[0].cells {
+        let entry = race::race(cell, cold)?;
+        println!(
+            "{} at {}: D transition {:.1} ps, rising-D hold {:.1} ps, CLK to Q {:.1} ps, margin {:.1} ps",
+            entry.cell, cold, entry.data_transition_ps, entry.hold_ps, entry.clock_to_q_ps, entry.margin_ps
+        );
+        races.push_str(&format!("{}\n", race::race_line(&entry)));
+    }
+
+    std::fs::create_dir_all(&out)?;
+    std::fs::write(out.join("chain.csv"), csv)?;
+    std::fs::write(out.join("tolerance.csv"), summary)?;
+    std::fs::write(out.join("race.csv"), races)?;
+    println!("adslice chain: {} ngspice processes on {} workers in {:.0} s", processes, workers, started.elapsed().as_secs_f64());
+    Ok(())
+}
+
 /// The --extracted and --out folders of a command, or None for any other argument.
 fn folders(args: &[String]) -> Option<(PathBuf, PathBuf)> {
     let mut extracted = PathBuf::from("build/extracted");
@@ -260,20 +452,21 @@ fn main() -> ExitCode {
         Some("bench") => match args.get(1).map(String::as_str) {
             Some("clock_balance") => clock_balance(),
             Some("tspc_retention") => tspc_retention(),
+            Some("shift_chain") => shift_chain(&args[2..]),
             _ => {
                 eprintln!("{}", USAGE);
                 return ExitCode::from(2);
             }
         },
-        Some(command @ ("retention" | "characterise")) => {
+        Some(command @ ("retention" | "characterise" | "chain")) => {
             let Some((extracted, out)) = folders(&args[1..]) else {
                 eprintln!("{}", USAGE);
                 return ExitCode::from(2);
             };
-            if command == "retention" {
-                retention(extracted, out)
-            } else {
-                characterise(extracted, out)
+            match command {
+                "retention" => retention(extracted, out),
+                "chain" => chain_run(extracted, out),
+                _ => characterise(extracted, out),
             }
         }
         _ => {

@@ -11,6 +11,7 @@ const CORNERS: &[(&str, &str, f64, f64)] = &[
     ("tt_025C_1v80", "tt", 1.80, 25.0),
     ("ss_100C_1v60", "ss", 1.60, 100.0),
     ("ff_100C_1v95", "ff", 1.95, 100.0),
+    ("ff_n40C_1v95", "ff", 1.95, -40.0),
 ];
 
 /// The sign-off corners, written as Liberty files.
@@ -45,6 +46,8 @@ mod tests {
         assert_eq!((tt.process.as_str(), tt.vdd, tt.temp), ("tt", 1.8, 25.0));
         let ss = corner("ss_100C_1v60").unwrap();
         assert_eq!((ss.process.as_str(), ss.vdd, ss.temp), ("ss", 1.6, 100.0));
+        let cold = corner("ff_n40C_1v95").unwrap();
+        assert_eq!((cold.process.as_str(), cold.vdd, cold.temp), ("ff", 1.95, -40.0));
         let err = corner("tt_025C_1v85").unwrap_err();
         assert!(err.0.contains("unknown corner"), "{}", err);
     }

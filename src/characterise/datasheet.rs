@@ -2,7 +2,10 @@
 // datasheet.rs    Cell datasheets from the characterised figures
 // ------------------------------------------------------------------
 
+use super::chain::{ChainResult, Tolerance};
+use super::energy::{ClockEnergy, DataState};
 use super::model::*;
+use super::race::{overhead, Race, REQUIRED_MARGIN_PS};
 use super::retention::{Reach, NARROW_RATIO};
 use crate::{fail, Result};
 use std::fmt::Write;
@@ -511,9 +514,126 @@ fn retention_section(out: &mut String, cell: &str, retention: &[Retention], stat
     Ok(())
 }
 
+// ------------------------------------------------------------------
+// Flip-flops in a row and clock energy
+// ------------------------------------------------------------------
+
+/// Figures of a flip-flop and the kit's beside it from the shift chain run and the
+/// characterisation: chain errors, search results and races by corner, clock energies.
+pub struct InRow<'a> {
+    pub kit: &'a str,
+    pub chain_corners: &'a [&'a str],
+    pub chains: &'a [ChainResult],
+    pub tolerances: &'a [(String, Tolerance)],
+    pub races: &'a [Race],
+    pub energies: &'a [ClockEnergy],
+    pub chain_run: &'a str,
+}
+
+fn chain_errors(in_row: &InRow, cell: &str, corner: &str) -> Result<(f64, usize)> {
+    match in_row.chains.iter().find(|entry| entry.cell == cell && entry.corner == corner) {
+        Some(entry) => Ok((entry.skew_ps, entry.errors)),
+        None => fail!("no shift chain result of {} at {}; run adslice chain first", cell, corner),
+    }
+}
+
+fn tolerance<'a>(in_row: &'a InRow, cell: &str) -> Result<&'a (String, Tolerance)> {
+    match in_row.tolerances.iter().find(|(_, entry)| entry.cell == cell) {
+        Some(found) => Ok(found),
+        None => fail!("no receiving clock delay search of {}; run adslice chain first", cell),
+    }
+}
+
+fn energy<'a>(in_row: &'a InRow, cell: &str, state: DataState) -> Result<&'a ClockEnergy> {
+    match in_row.energies.iter().find(|entry| entry.cell == cell && entry.state == state) {
+        Some(entry) => Ok(entry),
+        None => fail!("no clock energy of {} with {}", cell, state.text()),
+    }
+}
+
+/// Sections on flip-flops in a row and on clock energy, each figure beside the kit cell's.
+pub fn in_row_sections(out: &mut String, cell: &str, in_row: &InRow, first: usize) -> Result<()> {
+    let kit = in_row.kit;
+    section(out, first, "Flip-flops in a row");
+    let (skew, _) = chain_errors(in_row, cell, in_row.chain_corners.first().copied().unwrap_or(""))?;
+    writeln!(
+        out,
+        "Two flip-flops in a row with no logic between them race when the receiving clock arrives late. The shift_chain bench connects four extracted flip-flops of one cell Q to D, each receiving its clock {} ps later than its sender, with clock and first-D edges of 0.01 ns, a clock period of 3 ns and a fixed 64-bit pattern on the first D. The table gives the wrong bits at the last stage from `{}`. Sign-off runs the same bench at its two corners.\n",
+        skew, in_row.chain_run
+    )
+    .unwrap();
+    let mut rows = vec![vec!["Corner".to_string(), format!("{} wrong bits of 64", cell), format!("{} wrong bits of 64", kit)]];
+    for corner in in_row.chain_corners {
+        let (ours_skew, ours) = chain_errors(in_row, cell, corner)?;
+        let (kit_skew, theirs) = chain_errors(in_row, kit, corner)?;
+        if ours_skew != skew || kit_skew != skew {
+            fail!("shift chain results at {} were taken {} and {} ps late, not {} ps", corner, ours_skew, kit_skew, skew);
+        }
+        rows.push(vec![corner.to_string(), ours.to_string(), theirs.to_string()]);
+    }
+    list_table(out, &[30, 35, 35], &rows);
+
+    let (corner, _) = tolerance(in_row, cell)?;
+    writeln!(out, "The same run bisects the receiving clock delay per stage at {} to 10 ps. The table gives the largest delay that gave no wrong bit and the least delay that gave one.\n", corner).unwrap();
+    let mut rows = vec![vec!["Cell".to_string(), "Largest delay kept (ps)".into(), "First delay lost (ps)".into()]];
+    for name in [cell, kit] {
+        let (_, entry) = tolerance(in_row, name)?;
+        let kept = entry.kept_ps.map(|value| format!("{}", value)).unwrap_or_else(|| "none".into());
+        rows.push(vec![name.to_string(), kept, format!("{}", entry.lost_ps)]);
+    }
+    list_table(out, &[40, 30, 30], &rows);
+
+    writeln!(
+        out,
+        "The race margin is the rising CLK to Q at the least load of the tables less the rising-D hold, both at the fastest clock transition of 0.01 ns. The hold is read at the D transition that the cell's own Q gives into one D pin, and the margin must be at least {} ps at every corner. The tables of the sign-off corners come from this run, and those of ff_n40C_1v95 from a characterisation in `{}`.\n",
+        REQUIRED_MARGIN_PS, in_row.chain_run
+    )
+    .unwrap();
+    let mut rows = vec![vec!["Corner".to_string(), "Cell".into(), "D transition (ps)".into(), "Rising-D hold (ps)".into(), "CLK to Q (ps)".into(), "Margin (ps)".into(), format!("At least {} ps", REQUIRED_MARGIN_PS)]];
+    for corner in in_row.chain_corners {
+        for name in [cell, kit] {
+            let Some(entry) = in_row.races.iter().find(|entry| entry.cell == name && entry.corner == *corner) else {
+                fail!("no race margin of {} at {}", name, corner);
+            };
+            let meets = if entry.meets() { "yes" } else { "no" };
+            rows.push(vec![corner.to_string(), name.to_string(), three(entry.data_transition_ps), three(entry.hold_ps), three(entry.clock_to_q_ps), three(entry.margin_ps), meets.to_string()]);
+        }
+    }
+    list_table(out, &[16, 24, 12, 12, 12, 12, 12], &rows);
+
+    section(out, first + 1, "Clock energy by data state");
+    writeln!(
+        out,
+        "The second stage precharges while CLK is low and evaluates when it rises, so it discharges in every cycle while D is 0 and stays high while D is 1. The clock energy therefore depends on the data. It is measured at tt_025C_1v80 on the extracted layout over {} cycles of {} ns after {} cycles of warm-up, at a clock transition of 0.1225 ns and a load of 1.31 fF. Internal energy is what the supplies give less leakage and less the C V2 of the load, and the CLK pin's C V2 is the clock's charge on each rising edge times the supply. Toggling D moves 1.5 ns before each clock edge, and its internal energy holds that of the data edges too.\n",
+        super::energy::CYCLES,
+        super::energy::PERIOD * 1e9,
+        super::energy::WARM_UP
+    )
+    .unwrap();
+    let mut rows = vec![vec![
+        "Data state".to_string(),
+        format!("{} internal (fJ)", cell),
+        format!("{} CLK pin C V2 (fJ)", cell),
+        format!("{} total (fJ)", cell),
+        format!("{} internal (fJ)", kit),
+        format!("{} CLK pin C V2 (fJ)", kit),
+        format!("{} total (fJ)", kit),
+    ]];
+    for state in DataState::ALL {
+        let mut row = vec![state.text().to_string()];
+        for name in [cell, kit] {
+            let entry = energy(in_row, name, state)?;
+            row.extend([three(entry.internal_fj), three(entry.pin_fj), three(entry.total_fj())]);
+        }
+        rows.push(row);
+    }
+    list_table(out, &[22, 13, 13, 13, 13, 13, 13], &rows);
+    Ok(())
+}
+
 /// The datasheet of a TSPC flip-flop beside the kit's dfxtp_1.
 #[allow(clippy::too_many_arguments)]
-pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], corners: &[Compared], retention: &[Retention], stated: (f64, f64), cdl: &Path, command: &str) -> Result<String> {
+pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], corners: &[Compared], retention: &[Retention], stated: (f64, f64), in_row: &InRow, cdl: &Path, command: &str) -> Result<String> {
     let mut out = String::new();
     title(&mut out, cell, command);
     writeln!(out, "{}\n", text).unwrap();
@@ -577,10 +697,13 @@ pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], c
     rows.push(line("Clock energy per cycle, D held (fJ)", &|f| f.clock_energy));
     rows.push(line("CLK pin C V2 per cycle (fJ)", &|f| f.clock_pin_energy));
     rows.push(line("Leakage, mean of the states (pW)", &|f| f.leakage));
+    rows.push(line("Sequencing overhead, larger setup plus larger CLK to Q (ps)", &|f| overhead(f.setup_rise, f.setup_fall, f.clock_to_q_rise, f.clock_to_q_fall)));
     let width = 60 / (columns.len() as u32).max(1);
     let mut widths = vec![40];
     widths.extend(std::iter::repeat(width).take(columns.len()));
     list_table(&mut out, &widths, &rows);
+
+    in_row_sections(&mut out, cell, in_row, 5)?;
     Ok(out.trim_end().to_string() + "\n")
 }
 
@@ -701,5 +824,82 @@ mod retention_summary_tests {
         assert!(out.contains("   * - CLK high\n     - 30000\n     - ff_100C_1v95\n     - 33400\n     - 1.11\n"), "{}", out);
         assert!(out.contains("within 10% of"), "{}", out);
         assert!(retention_section(&mut String::new(), "cell", &corners(), (10000.0, 33401.0)).is_err());
+    }
+}
+
+#[cfg(test)]
+mod in_row_tests {
+    use super::*;
+
+    const CORNERS: [&str; 2] = ["tt_025C_1v80", "ff_n40C_1v95"];
+
+    fn chains() -> Vec<ChainResult> {
+        let mut found = Vec::new();
+        for (corner, ours, theirs) in [("tt_025C_1v80", 8, 0), ("ff_n40C_1v95", 24, 0)] {
+            found.push(ChainResult { cell: "ours".into(), corner: corner.into(), skew_ps: 100.0, errors: ours });
+            found.push(ChainResult { cell: "kit".into(), corner: corner.into(), skew_ps: 100.0, errors: theirs });
+        }
+        found
+    }
+
+    fn races() -> Vec<Race> {
+        let mut found = Vec::new();
+        for corner in CORNERS {
+            for (cell, hold) in [("ours", 250.0), ("kit", -60.0)] {
+                found.push(Race { cell: cell.into(), corner: corner.into(), data_transition_ps: 120.0, hold_ps: hold, clock_to_q_ps: 300.0, margin_ps: 300.0 - hold });
+            }
+        }
+        found
+    }
+
+    fn energies() -> Vec<ClockEnergy> {
+        let mut found = Vec::new();
+        for (cell, internal) in [("ours", [17.0, 0.8, 9.5]), ("kit", [40.0, 41.0, 45.0])] {
+            for (state, value) in DataState::ALL.into_iter().zip(internal) {
+                found.push(ClockEnergy { cell: cell.into(), state, internal_fj: value, pin_fj: 9.0 });
+            }
+        }
+        found
+    }
+
+    fn write(chains: &[ChainResult], races: &[Race], energies: &[ClockEnergy]) -> Result<String> {
+        let tolerances = vec![
+            ("tt_025C_1v80".to_string(), Tolerance { cell: "ours".into(), kept_ps: Some(80.0), lost_ps: 90.0, trials: 8 }),
+            ("tt_025C_1v80".to_string(), Tolerance { cell: "kit".into(), kept_ps: Some(320.0), lost_ps: 330.0, trials: 8 }),
+        ];
+        let in_row = InRow { kit: "kit", chain_corners: &CORNERS, chains, tolerances: &tolerances, races, energies, chain_run: "adslice chain (make chain)" };
+        let mut out = String::new();
+        in_row_sections(&mut out, "ours", &in_row, 5)?;
+        Ok(out)
+    }
+
+    #[test]
+    fn sections_set_each_figure_beside_the_kit() {
+        let out = write(&chains(), &races(), &energies()).unwrap();
+        assert!(out.contains("   * - ff_n40C_1v95\n     - 24\n     - 0\n"), "{}", out);
+        assert!(out.contains("   * - ours\n     - 80\n     - 90\n"), "{}", out);
+        assert!(out.contains("   * - tt_025C_1v80\n     - ours\n     - 120\n     - 250\n     - 300\n     - 50.0\n     - no\n"), "{}", out);
+        assert!(out.contains("   * - tt_025C_1v80\n     - kit\n     - 120\n     - -60.0\n     - 300\n     - 360\n     - yes\n"), "{}", out);
+        assert!(out.contains("   * - D held at 0\n     - 17.0\n     - 9.00\n     - 26.0\n     - 40.0\n"), "{}", out);
+        assert!(out.contains("   * - D toggling every cycle\n     - 9.50\n"), "{}", out);
+        assert!(out.contains("`adslice chain (make chain)`"), "{}", out);
+    }
+
+    #[test]
+    fn a_missing_figure_fails() {
+        let mut short = chains();
+        short.pop();
+        assert!(write(&short, &races(), &energies()).is_err());
+        let mut short = races();
+        short.remove(0);
+        assert!(write(&chains(), &short, &energies()).is_err());
+        let mut short = energies();
+        short.remove(4);
+        assert!(write(&chains(), &races(), &short).is_err());
+
+        // Chains taken at another delay are refused
+        let mut other = chains();
+        other[3].skew_ps = 120.0;
+        assert!(write(&other, &races(), &energies()).is_err());
     }
 }

@@ -4,13 +4,16 @@
 
 pub mod arcs;
 pub mod bench;
+pub mod chain;
 pub mod corners;
 pub mod datasheet;
 pub mod deck;
+pub mod energy;
 pub mod guard;
 pub mod liberty;
 pub mod model;
 pub mod ngspice;
+pub mod race;
 pub mod retention;
 pub mod sequential;
 pub mod verilog;
