@@ -4,7 +4,7 @@
 
 use adslice::cells;
 use adslice::characterise::model::{CellData, LibraryData};
-use adslice::characterise::sequential::{FlopSpec, Grid};
+use adslice::characterise::sequential::FlopSpec;
 use adslice::characterise::{self, chain, corners, datasheet, energy, liberty, ngspice, race, verilog, Spec};
 use adslice::geometry::Library;
 use adslice::writers::{gds, lef, mag};
@@ -58,18 +58,7 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     };
     let workers = ngspice::workers()?;
 
-    // The kit flip-flop takes the full grid, since its race margin reads the fastest rows
-    let mut specs = characterise::specs()?;
-    for spec in characterise::kit_specs() {
-        specs.push(match spec {
-            Spec::Flop(mut flop) => {
-                flop.grid = Grid::Full;
-                Spec::Flop(flop)
-            }
-            other => other,
-        });
-    }
-    let (everything, differs) = characterise::characterise_specs(&specs, &pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+    let (everything, differs) = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
 
     // Entries that sign-off's 30% rule cannot judge, for [models] differs
     let mut listing = String::new();
@@ -134,12 +123,22 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     let retention = datasheet::read_retention(&out.join("retention.csv"))?;
     let stated = (characterise::retention::STATED_LOW_NS, characterise::retention::STATED_HIGH_NS);
 
-    // Races at the sign-off corners from these tables, at ff cold from the chain run
+    // Races at the sign-off corners. The kit flip-flop's tables hold only the middle, so its
+    // race comes from the race jobs alone. Those jobs run for ours too, and must give the
+    // race of its full tables.
+    let alone = subset_races(&flop_specs()?, corners::SIGNOFF, &pdk_root, &extracted, &out.join("runs/race"), workers)?;
     let mut races = Vec::new();
     for entry in &compared {
-        races.push(race::race(entry.ours, &entry.corner.name)?);
-        races.push(race::race(entry.kit, &entry.corner.name)?);
+        let ours = race::race(entry.ours, &entry.corner.name)?;
+        let Some(check) = alone.iter().find(|found| found.cell == ours.cell && found.corner == ours.corner) else {
+            return Err(adslice::Error(format!("no race of {} at {} from its race jobs", ours.cell, ours.corner)));
+        };
+        if (check.margin_ps - ours.margin_ps).abs() > 0.01 || (check.data_transition_ps - ours.data_transition_ps).abs() > 0.01 {
+            return Err(adslice::Error(format!("race of {} at {}: {:?} from the race jobs against {:?} from the tables", ours.cell, ours.corner, check, ours)));
+        }
+        races.push(ours);
     }
+    races.extend(alone.into_iter().filter(|found| found.cell == FLOPS[1]));
     races.extend(race::read_races(&out.join("race.csv"))?);
     let chains = chain::read_chains(&out.join("chain.csv"))?;
     let tolerances = chain::read_tolerances(&out.join("tolerance.csv"))?;
@@ -314,18 +313,44 @@ fn corner_header(pdk_root: &Path, corner: &characterise::model::Corner, folder: 
     Ok(header)
 }
 
-/// Both flip-flops on the full grid, for their races at a corner outside sign-off.
-fn full_flops() -> adslice::Result<Vec<Spec>> {
+/// Both flip-flops as the characteriser sets them up.
+fn flop_specs() -> adslice::Result<Vec<FlopSpec>> {
     let mut found = Vec::new();
     for spec in characterise::specs()?.into_iter().chain(characterise::kit_specs()) {
         if let Spec::Flop(flop) = spec {
             if FLOPS.contains(&flop.cell.as_str()) {
-                found.push(Spec::Flop(FlopSpec { grid: Grid::Full, ..flop }));
+                found.push(flop);
             }
         }
     }
     if found.len() != FLOPS.len() {
         return Err(adslice::Error(format!("the characteriser does not set up both of {:?}", FLOPS)));
+    }
+    Ok(found)
+}
+
+/// Races of the flip-flops at the corners from the characteriser's race jobs alone, all in
+/// one pool.
+fn subset_races(specs: &[FlopSpec], corner_names: &[&str], pdk_root: &Path, extracted: &Path, run_root: &Path, workers: usize) -> adslice::Result<Vec<race::Race>> {
+    let models = corners::models(pdk_root, "sky130A")?;
+    let extracted = extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))?;
+    let run_root = std::env::current_dir()?.join(run_root);
+    let mut jobs = Vec::new();
+    let mut owners = Vec::new();
+    for name in corner_names {
+        let corner = corners::corner(name)?;
+        for spec in specs {
+            let own = race::race_jobs(spec, &corner, &models, &extracted.join(format!("{}.spice", spec.cell)), &run_root)?;
+            owners.push((corner.clone(), spec, own.len()));
+            jobs.extend(own);
+        }
+    }
+    let mut measures = ngspice::pool(jobs, workers)?.into_iter();
+    let mut found = Vec::new();
+    for (corner, spec, count) in owners {
+        let own: Vec<_> = measures.by_ref().take(count).collect();
+        let cell = race::race_cell(spec, &corner, &own)?;
+        found.push(race::race(&cell, &corner.name)?);
     }
     Ok(found)
 }
@@ -392,19 +417,13 @@ fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         summary.push_str(&format!("{}\n", tolerance_line(entry, &typical.name)));
     }
 
-    // Races at ff cold from the full tables
+    // Races at ff cold from the characteriser's race jobs
     let cold = CHAIN_CORNERS[2];
-    let specs = full_flops()?;
-    let models = corners::models(&pdk_root, "sky130A")?;
-    for spec in &specs {
-        if let Spec::Flop(flop) = spec {
-            processes += characterise::sequential::flop_jobs(flop, &corners::corner(cold)?, &models, &netlist_of(&flop.cell), &root)?.len();
-        }
-    }
-    let (libraries, _) = characterise::characterise_specs(&specs, &pdk_root, &extracted, &root.join("characterise"), &[cold], workers)?;
+    let specs = flop_specs()?;
+    let found = subset_races(&specs, &[cold], &pdk_root, &extracted, &root.join("race"), workers)?;
+    processes += race::RACE_JOBS.len() * specs.len();
     let mut races = format!("{}\n", race::RACE_HEADER);
-    for cell in &libraries[0].cells {
-        let entry = race::race(cell, cold)?;
+    for entry in found {
         println!(
             "{} at {}: D transition {:.1} ps, rising-D hold {:.1} ps, CLK to Q {:.1} ps, margin {:.1} ps",
             entry.cell, cold, entry.data_transition_ps, entry.hold_ps, entry.clock_to_q_ps, entry.margin_ps

@@ -585,8 +585,8 @@ pub fn in_row_sections(out: &mut String, cell: &str, in_row: &InRow, first: usiz
 
     writeln!(
         out,
-        "The race margin is the rising CLK to Q at the least load of the tables less the rising-D hold, both at the fastest clock transition of 0.01 ns. The hold is read at the D transition that the cell's own Q gives into one D pin, and the margin must be at least {} ps at every corner. The tables of the sign-off corners come from this run, and those of ff_n40C_1v95 from a characterisation in `{}`.\n",
-        REQUIRED_MARGIN_PS, in_row.chain_run
+        "The race margin is the rising CLK to Q at the least load of the tables less the rising-D hold, both at the fastest clock transition of 0.01 ns. The hold is read at the D transition that the cell's own Q gives into one D pin, and the margin must be at least {} ps at every corner. The figures of {} at the sign-off corners come from the tables of this run. Those of {} there, whose tables hold only the middle of the grid, and those of both cells at ff_n40C_1v95 in `{}` come from the characteriser's decks of the fastest clock row, the hold searches at the fastest clock edge and the pin charges, run alone.\n",
+        REQUIRED_MARGIN_PS, cell, kit, in_row.chain_run
     )
     .unwrap();
     let mut rows = vec![vec!["Corner".to_string(), "Cell".into(), "D transition (ps)".into(), "Rising-D hold (ps)".into(), "CLK to Q (ps)".into(), "Margin (ps)".into(), format!("At least {} ps", REQUIRED_MARGIN_PS)]];

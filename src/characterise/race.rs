@@ -2,9 +2,13 @@
 // race.rs    Hold race of flip-flops in a row, from the tables
 // ------------------------------------------------------------------
 
-use super::arcs::TRANSITIONS;
+use super::arcs::{MIDDLE, TRANSITIONS};
 use super::datasheet::{flop_figures, pin, timing};
-use super::model::{CellData, Table, TimingType};
+use super::deck;
+use super::guard;
+use super::model::{CellData, Corner, PinData, PinDirection, Table, Timing, TimingType};
+use super::ngspice::{Job, Measures};
+use super::sequential::{boundary, flop_jobs, FlopSpec, Grid, CONSTRAINT_TRANSITIONS};
 use crate::{fail, Result};
 use std::path::Path;
 
@@ -111,6 +115,107 @@ pub fn race(cell: &CellData, corner: &str) -> Result<Race> {
         hold_ps: hold * 1e3,
         clock_to_q_ps: clock_to_q * 1e3,
         margin_ps: (clock_to_q - hold) * 1e3,
+    })
+}
+
+// ------------------------------------------------------------------
+// Race tables alone
+// ------------------------------------------------------------------
+
+/// The characteriser's jobs on the full grid that a race reads: CLK to Q at the fastest
+/// clock edge, the searches at the fastest clock edge and the pin charges.
+pub const RACE_JOBS: [&str; 3] = ["clk_to_q_0", "hold_0", "power"];
+
+/// The jobs of a flip-flop that its race reads. They are the characteriser's own decks,
+/// 3 of the 17 of a full grid, so a cell characterised on a smaller grid or at a corner
+/// outside sign-off gets its race at a sixth of the cost.
+pub fn race_jobs(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, run_root: &Path) -> Result<Vec<Job>> {
+    let full = FlopSpec { grid: Grid::Full, ..spec.clone() };
+    let jobs: Vec<Job> = flop_jobs(&full, corner, models, netlist, run_root)?
+        .into_iter()
+        .filter(|job| RACE_JOBS.iter().any(|ending| job.label.ends_with(&format!("/{}", ending))))
+        .collect();
+    if jobs.len() != RACE_JOBS.len() {
+        fail!("{} at {}: {} of the race's {} jobs found", spec.cell, corner.name, jobs.len(), RACE_JOBS.len());
+    }
+    Ok(jobs)
+}
+
+/// A cell holding only what a race reads, built from the measures of `race_jobs` in the
+/// characteriser's units: Q's rise delay and transition over every load at the fastest
+/// clock edge, the guarded rising-D hold over every D transition at the fastest clock
+/// edge, and D's capacitance.
+pub fn race_cell(spec: &FlopSpec, corner: &Corner, measures: &[Measures]) -> Result<CellData> {
+    let what = format!("{} at {}", spec.cell, corner.name);
+    if measures.len() != RACE_JOBS.len() {
+        fail!("{}: {} job results for the race's {} jobs", what, measures.len(), RACE_JOBS.len());
+    }
+    let mut all = Measures::new();
+    for found in measures {
+        all.extend(found.iter().map(|(name, value)| (name.clone(), *value)));
+    }
+    let get = |name: String| -> Result<f64> {
+        match all.get(&name) {
+            Some(value) => Ok(*value),
+            None => fail!("{}: no measure {}", what, name),
+        }
+    };
+
+    // Fastest clock row of CLK to Q
+    let row = |kind: &str| -> Result<Table> {
+        let values = (0..spec.loads.len()).map(|column| Ok(get(format!("{}_rise_0_{}", kind, column))? * 1e9)).collect::<Result<Vec<f64>>>()?;
+        Ok(Table { index_1: vec![TRANSITIONS[0]], index_2: spec.loads.to_vec(), values: vec![values] })
+    };
+    let output = Timing {
+        related_pin: spec.clock.clone(),
+        timing_type: TimingType::RisingEdge,
+        sense: None,
+        when: None,
+        cell_rise: Some(row("delay")?),
+        cell_fall: None,
+        rise_transition: Some(row("slew")?),
+        fall_transition: None,
+        rise_constraint: None,
+        fall_constraint: None,
+    };
+
+    // Rising-D hold at the fastest clock edge, with the searches' own ends
+    let clock_ramp = deck::ramp(CONSTRAINT_TRANSITIONS[0]);
+    let mut holds = Vec::new();
+    for (data, transition) in CONSTRAINT_TRANSITIONS.iter().enumerate() {
+        let reach = (deck::ramp(*transition) / 2.0 + clock_ramp / 2.0 + 1e-9) * 1e12;
+        let found = boundary(&all, &format!("hold_rise_{}_0", data), &format!("{} hold_rising D rise {}/{}", what, transition, CONSTRAINT_TRANSITIONS[0]), -reach, reach)?;
+        holds.push(vec![guard::guarded(found) / 1000.0]);
+    }
+    let hold = Timing {
+        timing_type: TimingType::HoldRising,
+        cell_rise: None,
+        rise_transition: None,
+        rise_constraint: Some(Table { index_1: CONSTRAINT_TRANSITIONS.to_vec(), index_2: vec![CONSTRAINT_TRANSITIONS[0]], values: holds }),
+        ..output.clone()
+    };
+
+    // D's capacitance from its charge on both edges at the middle transition
+    let charge = |edge: &str| -> Result<f64> { Ok(get(format!("data_input_{}_{}", edge, MIDDLE))?.abs() / corner.vdd * 1e12) };
+    let (rise, fall) = (charge("rise")?, charge("fall")?);
+    let pin = |name: &str, direction: PinDirection, capacitance: Option<f64>, timing: Vec<Timing>| PinData {
+        name: name.to_string(),
+        direction,
+        clock: false,
+        capacitance,
+        rise_capacitance: None,
+        fall_capacitance: None,
+        function: None,
+        max_capacitance: None,
+        timing,
+        power: Vec::new(),
+    };
+    Ok(CellData {
+        name: spec.cell.clone(),
+        area: spec.area,
+        pins: vec![pin(&spec.data, PinDirection::Input, Some((rise + fall) / 2.0), vec![hold]), pin(&spec.output, PinDirection::Output, None, vec![output])],
+        leakage: Vec::new(),
+        register: None,
     })
 }
 
@@ -334,6 +439,76 @@ mod tests {
         let mut cell = flop(0.35, 0.2);
         cell.pins[1].timing.pop();
         assert!(race(&cell, "tt").is_err());
+    }
+
+    /// Unequal but plausible measures for every job, each value set by its name.
+    fn plausible(jobs: &[Job]) -> Vec<Measures> {
+        let spread = |name: &str| {
+            let sum: usize = name.bytes().enumerate().map(|(k, byte)| (k + 1) * byte as usize).sum();
+            1.0 + (sum % 89) as f64 / 89.0
+        };
+        let value = |name: &str| {
+            if name.ends_with("_high_passes") || name.ends_with("_low_fails") {
+                1.0
+            } else if name.ends_with("_span") {
+                0.4
+            } else if name.starts_with("setup_") || name.starts_with("hold_") || name.starts_with("width_") {
+                (spread(name) - 1.5) * 400.0
+            } else if name.starts_with("clock_q_1") || (name.starts_with("leak_q_") && name.contains("q1_")) {
+                1.8
+            } else if name.contains("_q_") {
+                0.0
+            } else if name.starts_with("delay_") || name.starts_with("tcq_") {
+                2e-10 * spread(name)
+            } else if name.starts_with("slew_") {
+                5e-11 * spread(name)
+            } else if name.contains("settled") || name.starts_with("leak_") {
+                -2e-9 * spread(name)
+            } else {
+                -1e-14 * spread(name)
+            }
+        };
+        jobs.iter().map(|job| job.expected.iter().map(|name| (name.clone(), value(name))).collect()).collect()
+    }
+
+    #[test]
+    fn race_jobs_alone_give_the_race_of_the_full_tables() {
+        use crate::characterise::sequential::flop_data;
+        let dir = std::env::temp_dir().join(format!("adslice-race-jobs-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist = dir.join("flop.spice");
+        std::fs::write(&netlist, ".subckt flop CLK D VGND VNB VPB VPWR Q\n.ends\n").unwrap();
+        let corner = Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let models = Path::new("/models/sky130.lib.spice");
+
+        // The full grid through the characteriser, and the three jobs alone, on the same measures
+        let full = crate::characterise::flop_spec("flop", 1.0, Grid::Full);
+        let jobs = flop_jobs(&full, &corner, models, &netlist, &dir).unwrap();
+        let measures = plausible(&jobs);
+        let (cell, _) = flop_data(&full, &corner, &measures).unwrap();
+        let middle = crate::characterise::flop_spec("flop", 1.0, Grid::Middle);
+        let picked = race_jobs(&middle, &corner, models, &netlist, &dir).unwrap();
+        let labels: Vec<&str> = picked.iter().map(|job| job.label.as_str()).collect();
+        assert_eq!(labels, ["flop/tt_025C_1v80/clk_to_q_0", "flop/tt_025C_1v80/hold_0", "flop/tt_025C_1v80/power"]);
+        let own: Vec<Measures> = picked.iter().map(|job| measures[jobs.iter().position(|other| other.label == job.label).unwrap()].clone()).collect();
+        let alone = race_cell(&middle, &corner, &own).unwrap();
+        let (expected, found) = (race(&cell, "tt").unwrap(), race(&alone, "tt").unwrap());
+        println!("{:?}", expected);
+        for (a, b) in [
+            (expected.data_transition_ps, found.data_transition_ps),
+            (expected.hold_ps, found.hold_ps),
+            (expected.clock_to_q_ps, found.clock_to_q_ps),
+            (expected.margin_ps, found.margin_ps),
+        ] {
+            assert!((a - b).abs() < 1e-9, "{:?} against {:?}", expected, found);
+        }
+
+        // A missing job or measure fails
+        assert!(race_cell(&middle, &corner, &own[..2]).is_err());
+        let mut short = own.clone();
+        short[1].remove("hold_rise_1_0");
+        assert!(race_cell(&middle, &corner, &short).is_err());
+        std::fs::remove_dir_all(dir).ok();
     }
 
     #[test]
