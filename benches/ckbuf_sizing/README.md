@@ -2,7 +2,7 @@
 
 ## 1. Scope
 
-This bench sizes the two inverter stages of adslice_ckbuf_4 (X = A) so that the rise and fall delays from A to X agree at tt_025C_1v80 and ss_100C_1v60. It simulates the schematic only, with no layout parasitics, at the middle point of the kit's Liberty tables for sky130_fd_sc_hd__clkbuf_4.
+This bench sized the two inverter stages of the first adslice_ckbuf_4 (X = A) so that the rise and fall delays from A to X agree at tt_025C_1v80 and ss_100C_1v60. It simulates the schematic only, with no layout parasitics, at the middle point of the kit's Liberty tables for sky130_fd_sc_hd__clkbuf_4. That design was balanced at the middle load only, and sections 2 to 9 describe it. The cell drawn today was sized with the load sweep of section 10.
 
 ## 2. Conditions
 
@@ -79,3 +79,13 @@ The full sweep runs from the repository root with `python3 benches/ckbuf_sizing/
 ## 9. Layout
 
 The layout of adslice_ckbuf_4 draws the chosen design. Its extracted netlist gives a mismatch of 2.24% at tt_025C_1v80 and 1.03% at ss_100C_1v60 in the clock_balance bench of `signoff run signoff/adslice.toml`, against 2.06% and 0.21% for the schematic here. An earlier layout with wn1 0.55, wp1 1.00, wn2 0.625 and wp2 0.65 um gave 2.83% and 2.92% after extraction, with a larger input capacitance, and was replaced.
+
+## 10. Balance over every load
+
+`sweep_loads.py` sizes the cell so that rise and fall delay agree at every load of the tables (0.5 to 517 fF) at the middle input transition, at both corners. Each design runs as seven copies, one for each load, in decks of 84 copies with one ngspice thread each and at most two processes. Every run folder has a `.spiceinit` that sets `ngbehavior=hsa`, and a deck whose log is complete is not run again. The copies carry the wiring capacitance of the drawn cell from its extraction, because without it the light loads read about four points low. `results_loads.md` holds the figures of the last run, and a run from empty folders takes about 15 minutes on two cores.
+
+The earlier design is balanced at the middle load only. Its output pull-up is weak, and on this bench its mismatch at 517 fF is 61.5% at tt. The new output stage has pull-up fingers with no pull-down beneath them, so that the pull-up can be about twice as strong as the pull-down for the same number of sites.
+
+The balance must also hold at both corners. The nfets slow down more than the hvt pfets from tt to ss, and the gap narrows as the nfet widens and the pfet narrows. The script runs each device alone at Vgs = VDD and Vds = VDD / 2 and lists the ratio of its ss to tt current in the results. special_nfet_01v8 has the lowest ratio of all, so the special pull-downs of the earlier design are dropped. At light loads the input stage sets the delay, so its pull-up is made of five 0.42 um fingers and its pull-down is a 0.49 um nfet_01v8, at the cost of input capacitance. At heavy loads the output stage sets it, and the two 0.65 um pull-downs are matched by six pull-ups of about 0.7 um.
+
+The coarse grid crosses five input stages with four output stages. The fine grid varies the input pull-down and the output pull-ups around the best design of each output finger count. The last steps were taken on the extracted layout with the clock_balance bench, which was run with the input pull-down at 0.46, 0.51 and 0.49 um and the output pull-ups at 0.73, 0.74 and 0.735 um. The script runs the drawn design beside its own grid. It gives the drawn design 2.69% at tt and 2.64% at ss against 2.68% and 2.61% from sign-off's bench on the extracted layout.
