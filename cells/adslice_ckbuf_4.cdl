@@ -5,12 +5,12 @@
 .SUBCKT adslice_ckbuf_4 A VGND VNB VPB VPWR X
 *.PININFO A:I X:O VGND:B VNB:B VPB:B VPWR:B
 
-* input stage
-XMN0 ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP0 ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* input stage, five pull-up fingers
+XMN0 ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.49 l=0.15
+XMP0 ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=5
 
-* output stage, four fingers
-XMN1 X ab VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.39 l=0.15 m=4
-XMP1 X ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.7 l=0.15 m=4
+* output stage, two pull-down and six pull-up fingers
+XMN1 X ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2
+XMP1 X ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.735 l=0.15 m=6
 
 .ENDS adslice_ckbuf_4
