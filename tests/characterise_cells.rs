@@ -122,7 +122,7 @@ const BALANCE_SHARE: f64 = 0.01;
 struct Balance {
     corner: &'static Corner,
     timing: Timing,
-    bench: (f64, f64),
+    bench: Vec<bench::Balance>,
     middle: Point,
     off: Point,
 }
@@ -140,7 +140,7 @@ fn balance(name: &str) -> Vec<Balance> {
     let libraries = run(name, buffer("adslice_ckbuf_4"), &cdl, &names, 2);
     let dir = root().join("build/runs/tests").join(name);
     let models = pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
-    let runs: Vec<((f64, f64), [Point; 2])> = std::thread::scope(|scope| {
+    let runs: Vec<(Vec<bench::Balance>, [Point; 2])> = std::thread::scope(|scope| {
         let threads: Vec<_> = CORNERS
             .iter()
             .map(|corner| {
@@ -150,7 +150,7 @@ fn balance(name: &str) -> Vec<Balance> {
                     std::fs::create_dir_all(&dir).unwrap();
                     let header = dir.join("header.spice");
                     std::fs::write(&header, format!(".lib \"{}\" {}\n.temp {}\n", models.display(), corner.process, corner.temp)).unwrap();
-                    let bench = bench::balance_delays("adslice_ckbuf_4", "A", "X", false, LOADS_CLKBUF_4[MIDDLE], &header, cdl, corner.vdd, &dir.join("bench"))
+                    let bench = bench::balance_over_loads("adslice_ckbuf_4", "A", "X", false, &LOADS_CLKBUF_4, &header, cdl, corner.vdd, &dir.join("bench"))
                         .unwrap();
                     (bench, plain_buffer(cdl, corner, &dir.join("plain")))
                 })
@@ -187,9 +187,10 @@ fn clock_balance_bench_agrees_with_the_characterised_table() {
         let (corner, timing) = (figures.corner.name, &figures.timing);
 
         // Middle point: table, bench and plain deck
+        let bench = figures.bench[MIDDLE];
         let delays = [
-            ("cell_rise", figures.at(&timing.cell_rise, MIDDLE_POINT), figures.bench.0 * 1e9, figures.middle.delay_rise),
-            ("cell_fall", figures.at(&timing.cell_fall, MIDDLE_POINT), figures.bench.1 * 1e9, figures.middle.delay_fall),
+            ("cell_rise", figures.at(&timing.cell_rise, MIDDLE_POINT), bench.rise * 1e9, figures.middle.delay_rise),
+            ("cell_fall", figures.at(&timing.cell_fall, MIDDLE_POINT), bench.fall * 1e9, figures.middle.delay_fall),
         ];
         for (what, table, bench, plain) in delays {
             pairs.push((format!("{} {} at the middle, table and bench", corner, what), table, bench));
@@ -209,6 +210,37 @@ fn clock_balance_bench_agrees_with_the_characterised_table() {
         }
     }
     assert_pairs(&pairs);
+}
+
+/// The bench batches every load in one deck; each load's delays must be the table's at the
+/// middle transition, and so must the worst load and its mismatch.
+#[test]
+fn clock_balance_over_loads_agrees_with_the_characterised_table() {
+    let mut pairs = Vec::new();
+    let mut worst = Vec::new();
+    for figures in balance("balance_over_loads") {
+        let (corner, timing) = (figures.corner.name, &figures.timing);
+        assert_eq!(figures.bench.len(), LOADS_CLKBUF_4.len());
+        let mut table_points = Vec::new();
+        for (index, point) in figures.bench.iter().enumerate() {
+            let at = (MIDDLE_POINT.0, LOADS_CLKBUF_4[index]);
+            assert_eq!(point.load_pf, LOADS_CLKBUF_4[index]);
+            let (rise, fall) = (figures.at(&timing.cell_rise, at), figures.at(&timing.cell_fall, at));
+            pairs.push((format!("{} cell_rise at load {}, table and bench", corner, index), rise, point.rise * 1e9));
+            pairs.push((format!("{} cell_fall at load {}, table and bench", corner, index), fall, point.fall * 1e9));
+            table_points.push(bench::Balance { load_pf: point.load_pf, rise, fall });
+        }
+        let (bench_worst, bench_skew) = bench::worst_load(&figures.bench).unwrap();
+        let (table_worst, table_skew) = bench::worst_load(&table_points).unwrap();
+        println!("{}: worst load {} pF at {:.3}% from the bench, {} pF at {:.3}% from the table", corner, bench_worst.load_pf, bench_skew, table_worst.load_pf, table_skew);
+        worst.push((corner, bench_skew, table_skew));
+    }
+    assert_pairs(&pairs);
+
+    // Each delay within 1% moves the mismatch by at most two points
+    for (corner, bench_skew, table_skew) in worst {
+        assert!((bench_skew - table_skew).abs() < 2.0 * 100.0 * BALANCE_SHARE, "{}: worst {}% from the bench, {}% from the table", corner, bench_skew, table_skew);
+    }
 }
 
 #[test]

@@ -19,7 +19,10 @@ const USAGE: &str = "usage: adslice build [--out DIR]
 // Written into the header of every generated Liberty, Verilog and datasheet file
 const COMMAND: &str = "adslice characterise (make characterise)";
 
-const CKBUF_TEXT: &str = "adslice_ckbuf_4 is a two-stage clock buffer whose rise and fall delays are balanced at both sign-off corners. The input stage and the four output fingers share one diffusion strip on each side, which steps in width after the input gate so that each stage has its own widths. The 0.39 um output pull-downs are special_nfet_01v8 devices, which are stronger than nfet_01v8 at tt and weaker at ss and so cancel most of the drift of the balance between the corners.";
+const CKBUF_TEXT: &str = "adslice_ckbuf_4 is a two-stage clock buffer whose rise and fall delays agree at every load of its tables at both sign-off corners. The input stage has one pull-down and five narrow pull-up fingers, and the output stage two wide pull-downs and six pull-up fingers, four of which have no pull-down beneath them. Narrow hvt pull-ups and wide nfet_01v8 pull-downs slow down by nearly the same factor from tt to ss, so the balance holds both at light loads, where the input stage sets the delay, and at heavy loads, where the output stage does.";
+
+// Width of the drawing that was balanced at the middle load only
+const CKBUF_EARLIER_SITES: u32 = 6;
 
 const TSPC_TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, two keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. The keepers hold the second and third stage nodes through the slowest clock edges of the tables, where the clocked devices of two stages conduct together.";
 
@@ -109,7 +112,8 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     let compared: Vec<datasheet::Compared> = (0..libraries.len())
         .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
         .collect();
-    let text = datasheet::clock_cell("adslice_ckbuf_4", "A", "A", "X", 6, CKBUF_TEXT, &compared, Path::new("cells/adslice_ckbuf_4.cdl"), COMMAND)?;
+    let sites = (cells::ckbuf::ckbuf_4()?.boundary.width() / adslice::rules::SITE_WIDTH) as u32;
+    let text = datasheet::clock_cell("adslice_ckbuf_4", "A", "A", "X", sites, CKBUF_EARLIER_SITES, CKBUF_TEXT, &compared, Path::new("cells/adslice_ckbuf_4.cdl"), COMMAND)?;
     write_text(&out.join("doc/cells/adslice_ckbuf_4.rst"), &text)?;
 
     let (ours, theirs) = pairs("adslice_tspcq_1", "sky130_fd_sc_hd__dfxtp_1")?;
@@ -159,14 +163,23 @@ fn bench_setting() -> adslice::Result<BenchSetting> {
     })
 }
 
-/// The clock_balance bench as sign-off runs it: once for each corner, on its netlist.
+/// The clock_balance bench as sign-off runs it: once for each corner, on its netlist, over
+/// every load of the tables at the middle input transition.
 fn clock_balance() -> adslice::Result<()> {
+    use characterise::arcs::{LOADS_CLKBUF_4, MIDDLE};
+    use characterise::bench::{balance_over_loads, worst_load};
     let BenchSetting { header, netlist, dir, vdd } = bench_setting()?;
-    let load = characterise::arcs::LOADS_CLKBUF_4[characterise::arcs::MIDDLE];
-    let (rise, fall) = characterise::bench::balance_delays("adslice_ckbuf_4", "A", "X", false, load, &header, &netlist, vdd, &dir)?;
-    println!("ckbuf_rise_ps = {:.3}", rise * 1e12);
-    println!("ckbuf_fall_ps = {:.3}", fall * 1e12);
-    println!("ckbuf_skew_pct = {:.4}", characterise::bench::skew_pct(rise, fall)?);
+    let points = balance_over_loads("adslice_ckbuf_4", "A", "X", false, &LOADS_CLKBUF_4, &header, &netlist, vdd, &dir)?;
+    for point in &points {
+        println!("ckbuf at {:.4} fF: rise {:.3} ps, fall {:.3} ps, {:.4}%", point.load_pf * 1e3, point.rise * 1e12, point.fall * 1e12, point.skew_pct()?);
+    }
+    let middle = points[MIDDLE];
+    println!("ckbuf_rise_ps = {:.3}", middle.rise * 1e12);
+    println!("ckbuf_fall_ps = {:.3}", middle.fall * 1e12);
+    println!("ckbuf_skew_pct = {:.4}", middle.skew_pct()?);
+    let (worst, skew) = worst_load(&points)?;
+    println!("ckbuf_worst_load_ff = {:.4}", worst.load_pf * 1e3);
+    println!("ckbuf_worst_load_skew_pct = {:.4}", skew);
     Ok(())
 }
 

@@ -154,6 +154,58 @@ pub fn arc_figures(cell: &CellData, input: &str, output: &str, kind: TimingType)
     })
 }
 
+/// Rise and fall delay (ps) of an arc at one load of its tables.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LoadDelays {
+    pub load_ff: f64,
+    pub rise_ps: f64,
+    pub fall_ps: f64,
+}
+
+/// Rise and fall delay of an arc at every load of its tables, along the row of the given
+/// input transition (ns). Both tables must hold that transition and the same loads.
+pub fn delays_by_load(cell: &CellData, input: &str, output: &str, transition_ns: f64) -> Result<Vec<LoadDelays>> {
+    let arc = timing(cell, output, input, TimingType::Combinational)?;
+    let rise = table(cell, "cell_rise", &arc.cell_rise)?;
+    let fall = table(cell, "cell_fall", &arc.cell_fall)?;
+    if rise.index_1 != fall.index_1 || rise.index_2 != fall.index_2 {
+        fail!("{}: cell_rise and cell_fall of {} have different indices", cell.name, output);
+    }
+    let row = match rise.index_1.iter().position(|value| (value - transition_ns).abs() < 1e-9) {
+        Some(row) => row,
+        None => fail!("{}: no input transition of {} ns in the tables of {}", cell.name, transition_ns, output),
+    };
+    let mut found = Vec::new();
+    for (column, load) in rise.index_2.iter().enumerate() {
+        let pick = |which: &Table| -> Result<f64> {
+            match which.values.get(row).and_then(|values| values.get(column)) {
+                Some(value) => Ok(value * 1e3),
+                None => fail!("{}: a delay table of {} lacks the entry for {} ns and {} pF", cell.name, output, transition_ns, load),
+            }
+        };
+        found.push(LoadDelays { load_ff: load * 1e3, rise_ps: pick(rise)?, fall_ps: pick(fall)? });
+    }
+    Ok(found)
+}
+
+/// The largest mismatch in size over the loads, signed, with its load (fF).
+pub fn worst_mismatch(delays: &[LoadDelays]) -> Result<(f64, f64)> {
+    let mut worst: Option<(f64, f64)> = None;
+    for entry in delays {
+        let value = mismatch_pct(entry.rise_ps, entry.fall_ps);
+        if !value.is_finite() {
+            fail!("no mismatch at {} fF from {} and {} ps", entry.load_ff, entry.rise_ps, entry.fall_ps);
+        }
+        if worst.map_or(true, |(_, largest)| value.abs() > largest.abs()) {
+            worst = Some((entry.load_ff, value));
+        }
+    }
+    match worst {
+        Some(found) => Ok(found),
+        None => fail!("no load to take the worst mismatch from"),
+    }
+}
+
 /// A number with three significant digits, as the datasheets print it.
 pub fn three(value: f64) -> String {
     if value == 0.0 || !value.is_finite() {
@@ -207,9 +259,9 @@ mod tests {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let found = devices(&root.join("cells/adslice_ckbuf_4.cdl"), "adslice_ckbuf_4").unwrap();
         assert_eq!(found.len(), 4);
-        assert_eq!(found[2].multiplier, 4);
-        assert_eq!(found[2].model, "sky130_fd_pr__special_nfet_01v8");
-        assert!((found[2].width - 0.39).abs() < 1e-9);
+        assert_eq!((found[1].multiplier, found[2].multiplier, found[3].multiplier), (5, 2, 6));
+        assert_eq!(found[2].model, "sky130_fd_pr__nfet_01v8");
+        assert!((found[3].width - 0.735).abs() < 1e-9);
     }
 
     #[test]
@@ -240,6 +292,85 @@ mod tests {
         assert!((mismatch_pct(97.5, 102.5) + 5.0).abs() < 1e-9);
     }
 
+    fn buffer(rise: Vec<Vec<f64>>, fall: Vec<Vec<f64>>) -> CellData {
+        let index_1 = vec![0.0531329, 0.122474];
+        let index_2 = vec![0.0005, 0.0160823, 0.517283];
+        let table = |values: Vec<Vec<f64>>| Some(Table { index_1: index_1.clone(), index_2: index_2.clone(), values });
+        let timing = Timing {
+            related_pin: "A".into(),
+            timing_type: TimingType::Combinational,
+            sense: Some(Sense::PositiveUnate),
+            when: None,
+            cell_rise: table(rise),
+            cell_fall: table(fall),
+            rise_transition: None,
+            fall_transition: None,
+            rise_constraint: None,
+            fall_constraint: None,
+        };
+        let output = PinData {
+            name: "X".into(),
+            direction: PinDirection::Output,
+            clock: false,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            function: Some("A".into()),
+            max_capacitance: Some(0.517283),
+            timing: vec![timing],
+            power: Vec::new(),
+        };
+        CellData { name: "unitbuf".into(), area: 1.0, pins: vec![output], leakage: Vec::new(), register: None }
+    }
+
+    #[test]
+    fn delays_by_load_take_the_row_of_the_transition() {
+        // The first row is a decoy; the second holds the middle transition
+        let cell = buffer(vec![vec![9.0, 9.0, 9.0], vec![0.1, 0.2, 1.1]], vec![vec![9.0, 9.0, 9.0], vec![0.11, 0.19, 1.0]]);
+        let found = delays_by_load(&cell, "A", "X", 0.122474).unwrap();
+        assert_eq!(found.len(), 3);
+        assert!((found[0].load_ff - 0.5).abs() < 1e-9 && (found[2].load_ff - 517.283).abs() < 1e-6);
+        assert!((found[0].rise_ps - 100.0).abs() < 1e-9 && (found[0].fall_ps - 110.0).abs() < 1e-9);
+        assert!((found[2].rise_ps - 1100.0).abs() < 1e-9 && (found[2].fall_ps - 1000.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn worst_mismatch_is_found_in_either_order_with_its_sign() {
+        // -9.52% at the light load, +5.13% at the middle and +9.43% at the heavy load
+        let cell = buffer(vec![vec![0.0; 3], vec![0.1, 0.2, 1.099]], vec![vec![0.0; 3], vec![0.11, 0.19, 1.0]]);
+        let mut found = delays_by_load(&cell, "A", "X", 0.122474).unwrap();
+        let (load, worst) = worst_mismatch(&found).unwrap();
+        assert!((load - 0.5).abs() < 1e-9 && (worst - mismatch_pct(100.0, 110.0)).abs() < 1e-9, "{} {}", load, worst);
+        found.reverse();
+        let (load, worst) = worst_mismatch(&found).unwrap();
+        assert!((load - 0.5).abs() < 1e-9 && worst < -9.5, "{} {}", load, worst);
+
+        // The rise slower at the heavy load
+        let cell = buffer(vec![vec![0.0; 3], vec![0.1, 0.2, 1.2]], vec![vec![0.0; 3], vec![0.101, 0.2, 1.0]]);
+        for reverse in [false, true] {
+            let mut found = delays_by_load(&cell, "A", "X", 0.122474).unwrap();
+            if reverse {
+                found.reverse();
+            }
+            let (load, worst) = worst_mismatch(&found).unwrap();
+            assert!((load - 517.283).abs() < 1e-6 && (worst - mismatch_pct(1200.0, 1000.0)).abs() < 1e-9, "{} {}", load, worst);
+        }
+    }
+
+    #[test]
+    fn missing_rows_and_tables_fail() {
+        let cell = buffer(vec![vec![0.1, 0.2, 1.1]; 2], vec![vec![0.1, 0.2, 1.1]; 2]);
+        assert!(delays_by_load(&cell, "A", "X", 0.2823).unwrap_err().0.contains("no input transition"));
+        let short = buffer(vec![vec![0.1, 0.2, 1.1], vec![0.1, 0.2]], vec![vec![0.1, 0.2, 1.1]; 2]);
+        assert!(delays_by_load(&short, "A", "X", 0.122474).unwrap_err().0.contains("lacks the entry"));
+        let mut none = cell.clone();
+        none.pins[0].timing[0].cell_fall = None;
+        assert!(delays_by_load(&none, "A", "X", 0.122474).unwrap_err().0.contains("no cell_fall table"));
+        assert!(worst_mismatch(&[]).is_err());
+        let broken = [LoadDelays { load_ff: 0.5, rise_ps: 0.0, fall_ps: 0.0 }];
+        assert!(worst_mismatch(&broken).is_err());
+    }
+
     #[test]
     fn middle_of_odd_and_even_tables() {
         let odd = Table { index_1: vec![1.0, 2.0, 3.0], index_2: vec![1.0, 2.0, 3.0], values: vec![vec![1.0, 2.0, 3.0], vec![4.0, 5.0, 6.0], vec![7.0, 8.0, 9.0]] };
@@ -256,7 +387,7 @@ pub struct Compared<'a> {
 
 /// The datasheet of a clock buffer or inverter: function, devices, and the figures of the
 /// arc at the middle of the grid beside the kit's cell of the same drive.
-pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: u32, text: &str, corners: &[Compared], cdl: &Path, command: &str) -> Result<String> {
+pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: u32, earlier_sites: u32, text: &str, corners: &[Compared], cdl: &Path, command: &str) -> Result<String> {
     let mut out = String::new();
     title(&mut out, cell, command);
     writeln!(out, "{}\n", text).unwrap();
@@ -279,7 +410,17 @@ pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: 
     // Devices
     section(&mut out, 2, "Size and devices");
     let area = corners.first().map(|entry| entry.ours.area).unwrap_or(0.0);
-    writeln!(out, "The cell is {} sites wide ({} um) and one row high, with an area of {} um2. Its devices are those of the hand-written netlist.\n", sites, three(sites as f64 * 0.46), area).unwrap();
+    write!(out, "The cell is {} sites wide ({} um) and one row high, with an area of {} um2. ", sites, three(sites as f64 * 0.46), area).unwrap();
+    match sites.checked_sub(earlier_sites) {
+        Some(0) => write!(out, "It keeps the {} sites of its earlier drawing. ", earlier_sites).unwrap(),
+        Some(grown) => write!(out, "It grew by {} sites from its earlier drawing of {} sites. ", grown, earlier_sites).unwrap(),
+        None => write!(out, "It shrank by {} sites from its earlier drawing of {} sites. ", earlier_sites - sites, earlier_sites).unwrap(),
+    }
+    if let Some(entry) = corners.first() {
+        let kit_sites = (entry.kit.area / (0.46 * 2.72)).round();
+        write!(out, "The kit's {} is {} sites wide. ", entry.kit.name, kit_sites).unwrap();
+    }
+    writeln!(out, "Its devices are those of the hand-written netlist.\n").unwrap();
     let mut rows = vec![vec!["Device".to_string(), "Gate".into(), "Drain".into(), "Model".into(), "Width (um)".into(), "Fingers".into()]];
     for device in devices(cdl, cell)? {
         rows.push(vec![device.name, device.gate, device.drain, device.model, format!("{}", device.width), device.multiplier.to_string()]);
@@ -320,6 +461,51 @@ pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: 
     let mut widths = vec![40];
     widths.extend(std::iter::repeat(width).take(columns.len()));
     list_table(&mut out, &widths, &rows);
+
+    // Balance over every load
+    section(&mut out, 4, "Balance over every load");
+    writeln!(
+        out,
+        "A clock buffer sees the whole load range of its tables in a tree. The tables below give the delays from {} to {} at every load and an input transition of 0.1225 ns, one for each corner, with the mismatch as rise less fall over their mean. The kit cell's figures come from the same characterisation run. The clock_balance bench of sign-off measures the same points and gates the worst at 5%.\n",
+        input, output
+    )
+    .unwrap();
+    for entry in corners {
+        let ours = delays_by_load(entry.ours, input, output, super::arcs::TRANSITIONS[super::arcs::MIDDLE])?;
+        let kit = delays_by_load(entry.kit, input, output, super::arcs::TRANSITIONS[super::arcs::MIDDLE])?;
+        if ours.len() != kit.len() || ours.iter().zip(&kit).any(|(a, b)| (a.load_ff - b.load_ff).abs() > 1e-9) {
+            fail!("{} and {} are characterised over different loads at {}", cell, entry.kit.name, entry.corner.name);
+        }
+        let (ours_load, ours_worst) = worst_mismatch(&ours)?;
+        let (kit_load, kit_worst) = worst_mismatch(&kit)?;
+        writeln!(
+            out,
+            "At {} the largest mismatch of {} is {:.2}% at {} fF, against {:.2}% at {} fF for {}.\n",
+            entry.corner.name, cell, ours_worst, three(ours_load), kit_worst, three(kit_load), entry.kit.name
+        )
+        .unwrap();
+        let mut rows = vec![vec![
+            "Load (fF)".to_string(),
+            format!("{} rise (ps)", cell),
+            format!("{} fall (ps)", cell),
+            format!("{} mismatch (%)", cell),
+            format!("{} rise (ps)", entry.kit.name),
+            format!("{} fall (ps)", entry.kit.name),
+            format!("{} mismatch (%)", entry.kit.name),
+        ]];
+        for (a, b) in ours.iter().zip(&kit) {
+            rows.push(vec![
+                three(a.load_ff),
+                three(a.rise_ps),
+                three(a.fall_ps),
+                format!("{:.2}", mismatch_pct(a.rise_ps, a.fall_ps)),
+                three(b.rise_ps),
+                three(b.fall_ps),
+                format!("{:.2}", mismatch_pct(b.rise_ps, b.fall_ps)),
+            ]);
+        }
+        list_table(&mut out, &[16, 14, 14, 14, 14, 14, 14], &rows);
+    }
     Ok(out.trim_end().to_string() + "\n")
 }
 
