@@ -25,7 +25,7 @@ module adslice_ckbuf_4 (
 
     // Timing at tt_025C_1v80
     specify
-        (A => X) = (0.171, 0.175);
+        (A => X) = (0.160, 0.159);
     endspecify
 
 endmodule

@@ -13,7 +13,7 @@ The cells below are drawn today. The remaining cells of the release are listed i
 
 | Cell | Function | Sites | Width (um) | Kit cell to beat |
 |---|---|---|---|---|
-| adslice_ckbuf_4 | X = A, two inverters with four output fingers, sized for equal rise and fall delay | 6 | 2.76 | sky130_fd_sc_hd__clkbuf_4, 6 sites |
+| adslice_ckbuf_4 | X = A, two inverters with five input and six output pull-up fingers, balanced over every load of its tables | 12 | 5.52 | sky130_fd_sc_hd__clkbuf_4, 6 sites |
 | adslice_tspcq_1 | Q takes D on the rising edge of CLK; true single-phase clock, three clocked stages, two keepers and a static output inverter | 10 | 4.60 | sky130_fd_sc_hd__dfxtp_1, 16 sites |
 
 Each cell has a hand-written CDL netlist in `cells/`, its generator in `src/cells/`, a LEF
@@ -24,48 +24,62 @@ are built under `build/` and are never committed.
 
 ### 1.1 adslice_ckbuf_4
 
-The buffer is two inverters on one diffusion strip on each side, with the input gate first and
-four output fingers after it. The strips step in width between the input gate and the first
-output finger, so that each stage has its own widths within six sites. The widths below were
-chosen with the schematic sweep in `benches/ckbuf_sizing`, whose README gives its figures, and
-then checked on the extracted layout.
+The buffer is two inverters on one diffusion strip on each side. The input stage has five
+pull-up fingers with its single pull-down under the last of them, and the output stage has
+six pull-up fingers with its two pull-downs under the first two. The other fingers carry a
+pull-up only, and their poly starts at the gate bar in the npc band. The cell is 12 sites
+(5.52 um) wide, six more than the first drawing, which was balanced at the middle load only and
+in a routed block rose 20 and 63 ps later than it fell at 27 and 48 fF. The widths were chosen
+with the load sweep in `benches/ckbuf_sizing` (`sweep_loads.py`, figures in `results_loads.md`),
+and the last steps of the input pull-down and the output pull-ups were taken on the extracted
+layout with the clock_balance bench.
 
 | Device | Fingers | Width (um) | Model |
 |---|---|---|---|
-| input pull-down | 1 | 0.42 | sky130_fd_pr__nfet_01v8 |
-| input pull-up | 1 | 1.00 | sky130_fd_pr__pfet_01v8_hvt |
-| output pull-down | 4 | 0.39 | sky130_fd_pr__special_nfet_01v8 |
-| output pull-up | 4 | 0.70 | sky130_fd_pr__pfet_01v8_hvt |
+| input pull-down | 1 | 0.49 | sky130_fd_pr__nfet_01v8 |
+| input pull-up | 5 | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+| output pull-down | 2 | 0.65 | sky130_fd_pr__nfet_01v8 |
+| output pull-up | 6 | 0.735 | sky130_fd_pr__pfet_01v8_hvt |
 
-With the kit's widths in both stages (1.0 um pull-ups, 0.42 um pull-downs) the same sweep
-gives a fall 16.6% slower than the rise at tt and 10.2% at ss, because the input stage drives
-four fingers with one and its pull-up dominates. A 0.39 um output pull-down is a
-special_nfet_01v8, which is stronger than nfet_01v8 at tt and weaker at ss, and so cancels
-most of the drift between the corners.
+The nfets slow down more than the hvt pfets from tt to ss, and the gap narrows as the nfet
+widens and the pfet narrows. At light loads the input stage sets the delay, so its pull-up is
+made of narrow fingers and its pull-down is wider than the kit's. At heavy loads the output stage
+sets it, and the two 0.65 um pull-downs are matched by pull-ups of about 0.7 um. The
+special_nfet_01v8 pull-downs of the first drawing drift the most and are not used. The price is
+the input capacitance, which is 1.9 times the kit's clkbuf_4.
 
-The table gives the figures at the middle of the Liberty grid (input transition 0.1225 ns, load
-16.08 fF). Delays, slews, capacitance and leakage come from the committed Liberty files of
-`make characterise`, which sign-off re-simulates. The mismatch from sign-off's clock_balance
-bench in `signoff run signoff/adslice.toml` on the same extracted netlist is given beside the
-one computed from the Liberty delays.
+The first table gives the figures at the middle of the Liberty grid (input transition
+0.1225 ns, load 16.08 fF). The figures come from the committed Liberty files of
+`ADSLICE_JOBS=2 make views`, which characterises the extracted layout, and the mismatch of
+sign-off's clock_balance bench from `signoff run signoff/adslice.toml` on the same netlist.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| Rise delay A to X (ps) | 170.6 | 251.2 |
-| Fall delay A to X (ps) | 174.6 | 253.9 |
-| Rise and fall difference over their mean, from the Liberty (%) | 2.28 | 1.06 |
-| Rise and fall difference over their mean, clock_balance bench (%) | 2.28 | 1.06 |
-| Rise transition (ps) | 75.9 | 110.3 |
-| Fall transition (ps) | 43.9 | 75.0 |
-| Input capacitance of A (fF) | 2.24 | 2.20 |
-| Leakage, A high and A low (pW) | 19.3 and 26.7 | 20.9 and 21.2 |
+| Rise delay A to X (ps) | 159.8 | 232.0 |
+| Fall delay A to X (ps) | 159.5 | 226.7 |
+| Rise and fall difference over their mean, from the Liberty (%) | 0.23 | 2.34 |
+| Rise and fall difference over their mean, clock_balance bench (%) | 0.23 | 2.34 |
+| Rise transition (ps) | 54.3 | 79.7 |
+| Fall transition (ps) | 47.5 | 73.7 |
+| Input capacitance of A (fF) | 4.41 | 4.28 |
+| Leakage, A high and A low (pW) | 43.3 and 38.5 | 37.4 and 30.6 |
 
-An earlier revision gave 1.03% at ss from the bench against 0.83% from the Liberty on the same
-netlist and point. The fall delay differed by 0.5 ps because sign-off starts ngspice with
-`set ngbehavior=hsa` in its own start-up file, also for the project's bench commands, while the
-characteriser ran ngspice in its default mode. The characteriser now writes the same setting
-beside every deck (section 4). The earlier figures also came from decks whose largest time step
-was 10 ps, which read the 37 ps fall transition at tt 2.5% slow.
+The second table gives the worst mismatch over the seven loads of the tables at the same
+input transition, from the same two runs. Sign-off gates the bench's figure at 5% in its row
+ckbuf_balance_all_loads. The kit's clkbuf_4, characterised in the same run on its own extracted
+layout, is given beside it.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| Worst mismatch, clock_balance bench (%) | 2.68 at 517 fF | 2.61 at 517 fF |
+| Worst mismatch, from the Liberty (%) | +2.68 at 517 fF | -2.61 at 517 fF |
+| Worst mismatch of sky130_fd_sc_hd__clkbuf_4, from the Liberty (%) | +24.98 at 517 fF | -13.93 at 0.5 fF |
+| Rise and fall delay at 517 fF (ps) | 994.6 and 968.3 | 1418.9 and 1456.3 |
+
+The datasheet `doc/cells/adslice_ckbuf_4.rst` gives every load at both corners beside the kit's
+cell. On the schematic with the cell's wiring, `sweep_loads.py` gives the drawn design a worst
+mismatch of 2.69% at tt and 2.64% at ss, within 0.1 point of these figures. Without the wiring
+the light loads read about four points low.
 
 ### 1.2 adslice_tspcq_1
 
@@ -192,7 +206,7 @@ tests are listed below.
 | Internal energy | the two ideal-cell tests above (zero internal energy beside a resistor leak), `arcs::load_energy_comes_off_the_rising_output_alone`, `sequential::q_load_energy_comes_off_the_rising_output_alone`, `measure_rc` (C V^2 of a step) |
 | Leakage | the two ideal-cell tests above (V^2 / R), `sequential::leakage_is_the_least_while_q_holds` |
 | Clock-phase retention | `retention_bench` (a leaky flip-flop whose loss time is computed by hand, unequal phase lengths), `retention::reach_stops_at_the_first_loss`, the `check_retention` tests of `datasheet` |
-| Clock balance | the clock_balance test above at tt and ss, `bench::skew_is_symmetric_in_its_arguments`, `five_percent_boundary` |
+| Clock balance | the clock_balance test above at tt and ss, `characterise_cells::clock_balance_over_loads_agrees_with_the_characterised_table` (every load of the bench's batched deck against the table), `bench::skew_is_symmetric_in_its_arguments`, `five_percent_boundary`, `worst_load_is_found_in_either_order`, `worst_load_just_past_five_percent`, `missing_or_garbled_measures_fail`, and the `delays_by_load` and `worst_mismatch` tests of `datasheet` |
 | ngspice errors | one test per error branch of `ngspice::parse`, and `run_keeps_an_error_at_its_point` |
 
 ## 5. Sign-off
