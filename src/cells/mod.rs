@@ -355,9 +355,9 @@ mod tests {
     }
 
     #[test]
-    fn ckbuf_4_fits_six_sites() {
+    fn ckbuf_4_fits_twelve_sites() {
         let cell = ckbuf::ckbuf_4().unwrap();
-        assert_eq!(cell.boundary.width(), 6 * SITE_WIDTH);
+        assert_eq!(cell.boundary.width(), 12 * SITE_WIDTH);
         for name in ["A", "X", "VPWR", "VGND", "VPB", "VNB"] {
             assert!(cell.pin(name).is_some(), "no pin {}", name);
         }
