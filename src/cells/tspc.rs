@@ -68,7 +68,8 @@ const GATE_P6: Coord = 3425;
 const GATE_Z: Coord = 3915;
 
 // Poly contacts, lower left corners
-const CONTACT_D: (Coord, Coord) = (GATE_D - 40, 1155);
+// The D contact keeps its nitride cut clear of the side, where npc may only be the template band.
+const CONTACT_D: (Coord, Coord) = (GATE_D - 25, 1155);
 const CONTACT_CLK: (Coord, Coord) = (1065, 1605);
 const CONTACT_X: (Coord, Coord) = (GATE_N2 + 50, 875);
 const CONTACT_P7: (Coord, Coord) = (GATE_P7 - 20, 1190);
@@ -88,7 +89,7 @@ const Q_TRACK: (Coord, Coord) = (1515, 1685);
 const Y_TRACK: (Coord, Coord) = (1620, 1790);
 
 // li1 columns up the row
-const X_RISE: (Coord, Coord) = (710, 880);
+const X_RISE: (Coord, Coord) = (720, 890);
 const Y_RISE: (Coord, Coord) = (1635, 1805);
 const Y_COLUMN: (Coord, Coord) = (1865, 2045);
 const Q_COLUMN: (Coord, Coord) = (4255, 4455);
@@ -447,6 +448,34 @@ mod tests {
         let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
         let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
         (dx * dx + dy * dy).sqrt()
+    }
+
+    /// Npc shapes within the npc spacing of a side that do not lie inside the template band.
+    fn npc_leaving_the_band(cell: &Cell) -> Vec<Rect> {
+        let width = cell.boundary.width();
+        cell.shapes_on(Layer::Npc)
+            .filter(|rect| rect.x0 < NPC_SPACING || rect.x1 > width - NPC_SPACING)
+            .filter(|rect| rect.y0 < NPC_Y0 || rect.y1 > NPC_Y1)
+            .copied()
+            .collect()
+    }
+
+    #[test]
+    fn npc_at_the_sides_is_the_band_alone() {
+        let cell = tspcq_1().unwrap();
+        let width = cell.boundary.width();
+        assert!(cell.shapes_on(Layer::Npc).any(|rect| *rect == Rect::new(0, NPC_Y0, width, NPC_Y1)));
+        assert_eq!(npc_leaving_the_band(&cell), vec![]);
+
+        // A cut that starts just inside the spacing fails on either side, one at the spacing passes
+        for (x0, flagged) in [(NPC_SPACING - 5, true), (NPC_SPACING, false)] {
+            for left in [true, false] {
+                let mut copy = cell.clone();
+                let (a, b) = if left { (x0, x0 + 370) } else { (width - x0 - 370, width - x0) };
+                copy.add(Layer::Npc, Rect::new(a, NPC_Y0 + 80, b, NPC_Y1 + 80));
+                assert_eq!(!npc_leaving_the_band(&copy).is_empty(), flagged, "x0 {} left {}", x0, left);
+            }
+        }
     }
 
     #[test]

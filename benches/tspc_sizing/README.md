@@ -235,3 +235,57 @@ diffusion geometry, so each device gets a 0.29 um contacted strip per terminal, 
 between two series gates gets the 0.21 um poly spacing of the stack generator, shared by both
 devices. The kit's netlist gets the same estimate by the same rule, so both cells are compared
 without layout parasitics, and the kit's netlist comes out faster than its Liberty.
+
+## 11. Two in a row
+
+Two copies with Q wired to D and no logic between them must not race. At the D edge that the
+cell's own Q gives into one D pin and a 0.01 ns clock edge, the rising-D hold must be at least
+100 ps shorter than the rising CLK to Q at 0.5 fF, at tt_025C_1v80, ss_100C_1v60 and ff at
+1.95 V and -40 C (ff_n40C_1v95 below). Four copies in a row, each clocked 100 ps after its
+sender, must pass a 64-bit pattern at the same corners. `race.py` measures both for each
+candidate, and the figures quoted here are in `race.md`, written by
+`python3 benches/tspc_sizing/race.py --out benches/tspc_sizing/race.md` in 32 minutes on 3
+ngspice processes.
+
+The bench drives D from a second copy of the candidate, so that the D edge is the one Q gives
+into one D pin. The hold is the D 50% point against the clock 50% point at the boundary, with
+the same pass rule as the characteriser (Q at the captured rail after both clock phases and no
+later than 1.1 times its settled CLK to Q), and the worse of a stored 0 and a stored 1. With a
+stored 1, P7 holds Y high against N2 and N3, and this case sets the hold of every sizing.
+
+The candidates add one change at a time. The table below gives the margin (CLK to Q less
+hold) and the errors of the four-copy chain at the 0.01 ns clock edge.
+
+| Candidate | Margin tt / ss / ff (ps) | Chain errors tt / ss / ff |
+|---|---|---|
+| present sizes | 24 / 47 / 14 | 36 / 18 / 65 |
+| N1 at 0.36 um | 19 / 48 / 9 | 53 / 18 / 65 |
+| N2 and N3 at 0.45 um | 29 / 63 / 14 | 18 / 18 / 65 |
+| N2 and N3 at 0.65 um | 50 / 111 / 30 | 18 / 0 / 65 |
+| P7 0.30 um long | 45 / 90 / 25 | 18 / 0 / 65 |
+| P7 as two in series | 51 / 107 / 31 | 18 / 0 / 65 |
+| N1 as two in series on D | 36 / 68 / 22 | 18 / 0 / 65 |
+| N1 on D and a device on Y, from X | 62 / 118 / 37 | 18 / 0 / 65 |
+| a device on Y and N1 on D, from X | 88 / 165 / 52 | 18 / 0 / 65 |
+| a device on Y and two on D, from X | 101 / 196 / 61 | 0 / 0 / 65 |
+| a device on n2 and N1 on D, from X | 119 / 246 / 73 | 0 / 132 / 18 |
+| a device on n2 and two on D, from X | 136 / 281 / 86 | 0 / 132 / 0 |
+
+None of the candidates meets the rule at all three corners. The ff corner at -40 C binds, where
+CLK to Q at 0.5 fF is only 67 ps without wiring, so the hold must lie 33 ps before the clock
+edge. Widths and keepers move the hold by 8 to 16 ps there. A device gated by Y between X and
+N1 turns the stage 1 pull-down off as Y starts to fall, which removes most of the race at tt
+and ss, but at ff the chain still fails. A device gated by n2 cuts it off at the clock edge
+itself and passes the chain at tt and ff, but n2 reaches only a threshold below Y while CLK is
+low, and at ss a rising D no longer pulls X down in time. Its rising-D setup lies beyond the
+2.5 ns span of the search, and the chain fails at ss.
+
+The present sizes were therefore kept. Every candidate with a gated device needs a further
+gate column on the X side of N1, and its gate signal comes from stage 2, which lies on the other
+side of the X and D wiring in the present layout.
+
+The bench was compared with two other simulations. On the extracted layout its hold for a
+straight 0.01 ns D ramp from a stored 1 was 97.8 ps at tt against 107 ps in the committed
+Liberty, and its CLK to Q at 0.5 fF was 144.2 ps against 144.4 ps. Without wiring its CLK to Q at
+the middle of the grid, its falling-D setup and its clock energy agree with sections 4 to 6
+within 2%.
