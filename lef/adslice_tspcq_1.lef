@@ -21,7 +21,7 @@ MACRO adslice_tspcq_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.145 1.075 0.530 1.405 ;
+                RECT 0.145 1.075 0.545 1.405 ;
         END
     END D
     PIN Q
@@ -84,8 +84,8 @@ MACRO adslice_tspcq_1
             RECT 0.095 0.295 0.265 0.895 ;
             RECT 0.095 0.725 1.455 0.895 ;
             RECT 1.285 0.795 1.455 1.125 ;
-            RECT 0.710 0.725 0.880 2.425 ;
-            RECT 0.710 2.255 1.215 2.425 ;
+            RECT 0.720 0.725 0.890 2.425 ;
+            RECT 0.720 2.255 1.215 2.425 ;
             RECT 1.360 0.295 1.805 0.465 ;
             RECT 1.635 0.295 1.805 0.805 ;
             RECT 1.635 0.635 2.045 0.805 ;
