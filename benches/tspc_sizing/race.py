@@ -6,6 +6,7 @@
 import argparse
 import random
 import re
+import shlex
 import subprocess
 import sys
 import time
@@ -750,7 +751,7 @@ def main():
     if arguments.corners and len(corners) != len(arguments.corners):
         sys.exit(f"race.py: unknown corner among {arguments.corners}")
     results = study(candidates, corners, folder, True, arguments.liberty_check, arguments.race_only)
-    command = "python3 benches/tspc_sizing/race.py " + " ".join(
+    command = "python3 benches/tspc_sizing/race.py " + shlex.join(
         arg if not arg.startswith("/") else Path(arg).name for arg in sys.argv[1:])
     verdicts = write_report(Path(arguments.out), command, candidates, corners, results, True)
     for name, good in verdicts.items():

@@ -280,12 +280,29 @@ itself and passes the chain at tt and ff, but n2 reaches only a threshold below 
 low, and at ss a rising D no longer pulls X down in time. Its rising-D setup lies beyond the
 2.5 ns span of the search, and the chain fails at ss.
 
+Wiring lengthens CLK to Q more than the hold, so the margins grow once the cell is drawn. The
+run `python3 benches/tspc_sizing/race.py --race-only --wiring
+build/extracted/adslice_tspcq_1.spice --only today 'N1 on Y and D' 'N1 on Y, D and D' --out
+benches/tspc_sizing/race_wired.md` gives each candidate the capacitors of the present
+extraction. The present sizes then come to 59, 110 and 33 ps, close to the extracted 59, 116
+and 33 ps, the device on Y with N1 to 138, 266 and 81 ps, and the device on Y with two on D to
+152, 289 and 94 ps. The last is 6 ps short at ff. A further step on top of it, for example P7
+as two in series, was not run.
+
 The present sizes were therefore kept. Every candidate with a gated device needs a further
 gate column on the X side of N1, and its gate signal comes from stage 2, which lies on the other
 side of the X and D wiring in the present layout.
 
+The extracted layout of the present cell was checked in the same way by
+`python3 benches/tspc_sizing/race.py --extracted build/extracted/adslice_tspcq_1.spice --kit
+build/extracted/sky130_fd_sc_hd__dfxtp_1.spice --liberty-check --out
+benches/tspc_sizing/race_extracted.md`. Wiring slows CLK to Q at 0.5 fF to 144, 268 and 92 ps
+and leaves the hold at 85, 152 and 59 ps, so the margins are 59, 116 and 33 ps. The chain makes
+18 errors at tt and 57 at ff, and none at ss.
+
 The bench was compared with two other simulations. On the extracted layout its hold for a
-straight 0.01 ns D ramp from a stored 1 was 97.8 ps at tt against 107 ps in the committed
-Liberty, and its CLK to Q at 0.5 fF was 144.2 ps against 144.4 ps. Without wiring its CLK to Q at
-the middle of the grid, its falling-D setup and its clock energy agree with sections 4 to 6
-within 2%.
+straight 0.01 ns D ramp from a stored 1 was 101 ps at tt and 185 ps at ss, against 107 and 198 ps
+in the committed Liberty, and its CLK to Q at 0.5 fF was 144 and 268 ps against 144.4 and 268.4
+ps. The bench's hold is about 6% shorter than the characteriser's, whose trials take at most 5 ps
+steps against the bench's 10 ps. Without wiring its CLK to Q at the middle of the grid, its falling-D
+setup and its clock energy agree with sections 4 to 6 within 2%.
