@@ -307,12 +307,13 @@ mod tests {
 
     #[test]
     fn ckbuf_4_output_diffusion_by_hand() {
-        // X is the two drains between the output fingers, each 0.28 um long between gates at
-        // the 0.43 um pitch, across the n and p strip of the output stage.
-        let drains = 2 * (430 - GATE_LENGTH) as i128;
-        let widths = (ckbuf::CKBUF_4.output_nfet + ckbuf::CKBUF_4.output_pfet) as i128;
-        assert_eq!(drains * widths, 610_400);
-        assert_eq!(antenna(&ckbuf::ckbuf_4().unwrap(), "X"), Antenna { gate_area: 0, diff_area: drains * widths });
+        // X is the drain between the two output pull-downs and the three drains between the
+        // six output pull-ups, each 0.28 um long between gates at the 0.43 um pitch
+        let drain = (430 - GATE_LENGTH) as i128;
+        let sizes = ckbuf::CKBUF_4;
+        let expected = drain * sizes.output_nfet as i128 + 3 * drain * sizes.output_pfet as i128;
+        assert_eq!(expected, 799_400);
+        assert_eq!(antenna(&ckbuf::ckbuf_4().unwrap(), "X"), Antenna { gate_area: 0, diff_area: expected });
     }
 
     #[test]
