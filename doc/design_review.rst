@@ -206,7 +206,8 @@ the project. One reviewer then read the changed architecture. The findings are l
        and ff at 1.95 V and -40 C.
      - The shift_chain bench (spec row tspc_chain, four in a row with each receiving clock
        100 ps late) at both corners, ``adslice chain`` at ff at 1.95 V and -40 C, and the
-       race margin of ``src/characterise/race.rs`` in the datasheet.
+       race margin of ``src/characterise/race.rs`` in the datasheet. The present cell fails
+       the rule (8 wrong bits at tt, a 21.7 ps margin at ff), so tspc_chain is pending.
    * - R15
      - adslice_ckbuf_4 balanced at 16 fF rose 20 to 60 ps slower than it fell at 27 and
        48 fF in the routed block, and 1484 ps against 782 ps at 517 fF in its tables.

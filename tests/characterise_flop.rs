@@ -9,7 +9,7 @@ use adslice::characterise::{corners, flop_spec, liberty};
 use std::path::{Path, PathBuf};
 
 mod common;
-use common::{boundary_ps, flop_cells, flop_cross_check, pdk_root, root, table_value, timing, CORNERS};
+use common::{boundary_ps, flop_cells, flop_cross_checks, pdk_root, root, table_value, timing, CORNERS};
 
 const KIT_CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
 
@@ -60,13 +60,7 @@ fn kit_dfxtp_1_at_tt_and_ss() {
     let cells = flop_cells(&spec, &netlist, &dir.join("runs"));
 
     // Plain second decks at both corners
-    std::thread::scope(|scope| {
-        for (corner, cell) in CORNERS.iter().zip(&cells) {
-            let folder = dir.join("plain").join(corner.name);
-            let netlist = &netlist;
-            scope.spawn(move || flop_cross_check(cell, netlist, corner, &folder));
-        }
-    });
+    flop_cross_checks(&cells, &netlist, &dir);
 
     for (corner, cell) in CORNERS.iter().zip(cells) {
         let name = corner.name;

@@ -8,7 +8,7 @@ use adslice::characterise::sequential::{Grid, LOADS_DFXTP_1};
 use adslice::characterise::{corners, flop_spec, liberty};
 
 mod common;
-use common::{flop_cells, flop_cross_check, root, table_value, timing, CORNERS};
+use common::{flop_cells, flop_cross_checks, root, table_value, timing, CORNERS};
 
 const CELL: &str = "adslice_tspcq_1";
 
@@ -23,13 +23,7 @@ fn tspcq_1_schematic_at_tt_and_ss() {
     let cells = flop_cells(&spec, &schematic, &dir.join("runs"));
 
     // Plain second decks at both corners
-    std::thread::scope(|scope| {
-        for (corner, cell) in CORNERS.iter().zip(&cells) {
-            let folder = dir.join("plain").join(corner.name);
-            let schematic = &schematic;
-            scope.spawn(move || flop_cross_check(cell, schematic, corner, &folder));
-        }
-    });
+    flop_cross_checks(&cells, &schematic, &dir);
 
     for (corner, cell) in CORNERS.iter().zip(cells) {
         let name = corner.name;

@@ -296,6 +296,16 @@ pub fn flop_cells(spec: &FlopSpec, netlist: &Path, run_root: &Path) -> Vec<CellD
     cells
 }
 
+/// The plain second decks of every corner, one thread each, in folders under dir/plain.
+pub fn flop_cross_checks(cells: &[CellData], netlist: &Path, dir: &Path) {
+    std::thread::scope(|scope| {
+        for (corner, cell) in CORNERS.iter().zip(cells) {
+            let folder = dir.join("plain").join(corner.name);
+            scope.spawn(move || flop_cross_check(cell, netlist, corner, &folder));
+        }
+    });
+}
+
 /// Runs the plain second deck of a flip-flop with pins CLK D VGND VNB VPB VPWR Q at a
 /// corner, prints both figures of each kind and checks that they agree.
 pub fn flop_cross_check(cell: &CellData, netlist: &Path, corner: &Corner, dir: &Path) {

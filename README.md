@@ -91,11 +91,29 @@ clock-phase limits beside the retention found at tt, ss and ff at 1.95 V and 100
 figures at the middle of the grid beside the kit's dfxtp_1, which is characterised in the
 same run on its own extracted layout.
 
-The cell is 10 sites wide. The target of 9 sites was not met, because four poly contacts of
-the keepers and the output stage share the room between the 0.84 um pull-ups and the 0.65 um
-output pull-down. Its hold time for a rising D is long (319 ps at tt against a CLK to Q of
-265 ps), so two of these flip-flops in a row with no logic between them violate hold. Wider
-stage 2 pull-downs would evaluate faster and shorten it, at the cost of clock load.
+The cell is 10 sites wide. The target of 9 sites was not met. The pull-up row sets the width,
+with seven gates in two strips (P1 and P2, then P3, P7, P4, P6 and P5) and eight contact
+columns, and the shared D, Y and Z gate columns pin the pull-down row to the same positions.
+
+Two of these flip-flops in a row, Q to D with no logic between, capture correctly when both
+see the same clock edge. They fail once the receiving clock arrives late, because stage 1's
+pull-down is not clocked, so a rising D shortly after the edge pulls X low and stops stage 2
+from evaluating. The table gives the figures of `make` (`adslice chain` and
+`adslice characterise` on the extracted cells), beside the kit's dfxtp_1 from the same runs.
+The rule is a rising-D hold at least 100 ps shorter than the rising CLK to Q at the least load,
+with the D edge that the cell's own Q gives and the fastest clock edge.
+
+| Figure | adslice_tspcq_1 | sky130_fd_sc_hd__dfxtp_1 |
+|---|---|---|
+| Wrong bits of four in a row, receiving clock 100 ps late, tt / ss / ff at 1.95 V and -40 C | 8 / 0 / 24 of 64 | 0 / 0 / 0 of 64 |
+| Largest extra receiving-clock delay kept at tt (ps) | 80 | 320 |
+| Hold less CLK to Q margin at ff, 1.95 V, -40 C (ps) | 21.7 | 205.9 |
+
+The requirement is not met, and sign-off's tspc_chain row is open in `signoff/pending`. The
+race study of `benches/tspc_sizing/race.py` (figures in `race.md`) tried thirteen candidates at
+schematic level. Wider devices and weaker keepers moved the hold at ff by 8 to 16 ps, and the
+best candidate, a device gated by Y in series with N1, still missed the rule at ff by 6 ps and
+needs a gate column that the present layout does not have.
 
 ## 2. Template
 
@@ -126,7 +144,7 @@ The repository has two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the crate, every layout and abstract, the extracted netlists (`signoff extract`) and the Liberty and Verilog views under `build/` |
+| `make` | builds the crate, every layout and abstract, the extracted netlists (`signoff extract`), the retention and shift-chain runs (`adslice retention`, `adslice chain`) and the Liberty, Verilog and datasheet views under `build/` |
 | `make test` | runs `cargo test` and the sizing benches' own unit tests, then `make`, then `signoff run signoff/adslice.toml`, and prints `signoff/pending` |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a
