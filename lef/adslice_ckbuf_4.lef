@@ -11,7 +11,7 @@ MACRO adslice_ckbuf_4
     PIN A
         DIRECTION INPUT ;
         USE CLOCK ;
-        ANTENNAGATEAREA 0.213000 ;
+        ANTENNAGATEAREA 0.388500 ;
         PORT
             LAYER li1 ;
                 RECT 0.085 0.995 0.325 1.325 ;
@@ -54,7 +54,7 @@ MACRO adslice_ckbuf_4
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
-        ANTENNADIFFAREA 0.610400 ;
+        ANTENNADIFFAREA 0.799400 ;
         PORT
             LAYER li1 ;
                 RECT 2.870 1.075 4.760 1.325 ;
