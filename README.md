@@ -207,7 +207,7 @@ comparison of every cell, and sign-off's arcs check passes without it. Leakage o
 supply current averaged late in long transients, because a dynamic node cannot be set by an
 operating point.
 
-Characterising adslice_ckbuf_4 at both corners took 21.5 s of wall time and 0.68
+Characterising the first, 6-site drawing of adslice_ckbuf_4 at both corners took 21.5 s of wall time and 0.68
 core-minutes on two cores (`taskset -c 0,1`, `ADSLICE_JOBS=2`), against 20 core-minutes
 budgeted for nine cells with their sequential arcs.
 
