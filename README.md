@@ -247,23 +247,22 @@ fails when sign-off fails.
 
 ## 6. CI time
 
-The table gives the time of one `bash .ci/run` on a clean clone, with an empty HOME and a cold
-crate cache, on two cores (`taskset -c 0,1`), for the tree with adslice_ckbuf_4 and
-adslice_tspcq_1. Other processes ran on the remaining cores of the machine during the
-measurement. CI must end within 60 minutes on two cores.
+The table gives the time of one `bash .ci/run` on a clean clone of the present tree, with an
+empty HOME and a cold crate cache, on two cores (`taskset -c 0,1`). Other processes ran on the
+remaining cores of the machine during the measurement. CI must end within 60 minutes on two
+cores, and this run took 37 minutes.
 
 | Step | Wall time (s) | Budget (core-minutes) |
 |---|---|---|
-| cargo test, with crate downloads and a release build | 298 | 8 |
+| cargo test, with crate downloads and a release build, and the sizing benches' unit tests | 782 | 8 |
 | make: layout and extraction | 4 | 1 |
-| make: retention of adslice_tspcq_1 at tt, ss and ff hot | 83 | 14 |
-| make: characterisation of both cells and of the kit's clkbuf_4 and dfxtp_1 at both corners | 490 | 20 |
-| signoff run, with the planted fault | 33 | 18 |
-| total | 908 | 73 |
+| make: retention of adslice_tspcq_1 at tt, ss and ff hot, and the shift chains of it and dfxtp_1 at tt, ss and ff cold | 514 | 14 |
+| make: characterisation of both cells and of the kit's clkbuf_4 and dfxtp_1 at both corners, with the race and clock energy decks | 679 | 20 |
+| signoff run, with the planted fault | 236 | 18 |
+| total | 2215 | 73 |
 
-Of the cargo step, about 148 s is the release build of the crate and its dependencies and
-150 s the tests, most of it the characteriser's and the retention bench's own ngspice runs.
-On eight cores the same `adslice characterise` of the two cells and the two kit cells took
-3 min 46 s of wall time and 17.5 core-minutes, which is most of the characterisation budget
-for nine cells. The flip-flop's 7 x 7 delay grid, 3 x 3 constraint searches and leakage
-transients of up to 1 ms dominate it.
+The cargo step is over its budget. About 149 s of it is the release build, and the rest is
+the tests, most of all the characteriser's runs of the kit's dfxtp_1, adslice_tspcq_1 and
+adslice_ckbuf_4 at both corners beside their plain second decks. The whole run spent about
+74 core-minutes against the 73 budgeted for the nine cells of the release, with two cells
+drawn, so the budget must be revisited before more cells are added.
