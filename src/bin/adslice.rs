@@ -2,7 +2,7 @@
 // adslice.rs    Command line of the library generator
 // ------------------------------------------------------------------
 
-use adslice::cells;
+use adslice::cells::{self, Kind, Record};
 use adslice::characterise::model::{CellData, LibraryData};
 use adslice::characterise::sequential::FlopSpec;
 use adslice::characterise::{self, chain, corners, datasheet, energy, liberty, ngspice, race, verilog, Spec};
@@ -21,30 +21,6 @@ const USAGE: &str = "usage: adslice build [--out DIR]
 
 // Written into the header of every generated Liberty, Verilog and datasheet file
 const COMMAND: &str = "adslice characterise (make characterise)";
-
-const CKBUF_TEXT: &str = "adslice_ckbuf_4 is a two-stage clock buffer whose rise and fall delays agree at every load of its tables at both sign-off corners. The input stage has one pull-down and five narrow pull-up fingers, and the output stage two wide pull-downs and six pull-up fingers, four of which have no pull-down beneath them. Narrow hvt pull-ups and wide nfet_01v8 pull-downs slow down by nearly the same factor from tt to ss, so the balance holds both at light loads, where the input stage sets the delay, and at heavy loads, where the output stage does.";
-
-// Width of the drawing that was balanced at the middle load only
-const CKBUF_EARLIER_SITES: u32 = 6;
-
-const TSPC_TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, two keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. The keepers hold the second and third stage nodes through the slowest clock edges of the tables, where the clocked devices of two stages conduct together.";
-
-// Reason for each device's width, by device name in the schematic
-const TSPC_REASONS: &[(&str, &str)] = &[
-    ("P1", "minimum, the D half of the stage 1 pull-up stack"),
-    ("P2", "minimum, the clocked half of that stack and part of the clock load"),
-    ("N1", "minimum, pulls the stage 1 node low for D high"),
-    ("P3", "minimum, precharges the stage 2 node and is part of the clock load"),
-    ("N2", "minimum, evaluates the stage 2 node from the stage 1 node"),
-    ("N3", "minimum, the clocked foot of stage 2 and part of the clock load"),
-    ("P4", "twice the minimum, pulls the output node up when stage 2 falls and so sets CLK to Q for Q falling"),
-    ("N4", "minimum, the clocked device of stage 3 and part of the clock load"),
-    ("N5", "minimum, the stage 2 half of the stage 3 pull-down"),
-    ("P5", "output pull-up for the load range of the kit's dfxtp_1"),
-    ("N6", "output pull-down for the same load range, the widest that the row template allows"),
-    ("P6", "minimum keeper that holds the output node high while Q is low"),
-    ("P7", "minimum keeper that holds the stage 2 node high while the output node is low"),
-];
 
 fn write_text(path: &Path, text: &str) -> adslice::Result<()> {
     if let Some(parent) = path.parent() {
@@ -103,36 +79,43 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
             None => Err(adslice::Error(format!("no characterised cell {} at {}", name, set[index].corner.name))),
         }
     };
-    let pairs = |ours_name: &str, kit_name: &str| -> adslice::Result<(Vec<CellData>, Vec<CellData>)> {
+    for record in cells::records() {
+        let Some(kit_name) = record.kit else {
+            return Err(adslice::Error(format!("{}: no kit cell to set the datasheet beside", record.name)));
+        };
         let mut ours = Vec::new();
         let mut theirs = Vec::new();
         for index in 0..libraries.len() {
-            ours.push(find(&libraries, index, ours_name)?);
+            ours.push(find(&libraries, index, record.name)?);
             theirs.push(find(&kit, index, kit_name)?);
         }
-        Ok((ours, theirs))
-    };
-    let (ours, theirs) = pairs("adslice_ckbuf_4", "sky130_fd_sc_hd__clkbuf_4")?;
-    let compared: Vec<datasheet::Compared> = (0..libraries.len())
-        .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
-        .collect();
-    let sites = (cells::ckbuf::ckbuf_4()?.boundary.width() / adslice::rules::SITE_WIDTH) as u32;
-    let text = datasheet::clock_cell("adslice_ckbuf_4", "A", "A", "X", sites, CKBUF_EARLIER_SITES, CKBUF_TEXT, &compared, Path::new("cells/adslice_ckbuf_4.cdl"), COMMAND)?;
-    write_text(&out.join("doc/cells/adslice_ckbuf_4.rst"), &text)?;
+        let compared: Vec<datasheet::Compared> = (0..libraries.len())
+            .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
+            .collect();
+        let sites = ((record.generate)()?.boundary.width() / adslice::rules::SITE_WIDTH) as u32;
+        let text = match record.kind {
+            Kind::ClockBuffer => datasheet::clock_cell(&record, sites, &compared, COMMAND)?,
+            Kind::FlipFlop(_) => flop_datasheet(&record, kit_name, sites, &compared, &pdk_root, &extracted, &out, workers)?,
+        };
+        write_text(&out.join("doc/cells").join(format!("{}.rst", record.name)), &text)?;
+    }
+    Ok(())
+}
 
-    let (ours, theirs) = pairs("adslice_tspcq_1", "sky130_fd_sc_hd__dfxtp_1")?;
-    let compared: Vec<datasheet::Compared> = (0..libraries.len())
-        .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
-        .collect();
+/// The datasheet of a flip-flop with its clock phase limits, its rows and races and its
+/// clock energy, each beside the kit cell's.
+#[allow(clippy::too_many_arguments)]
+fn flop_datasheet(record: &Record, kit: &str, sites: u32, compared: &[datasheet::Compared], pdk_root: &Path, extracted: &Path, out: &Path, workers: usize) -> adslice::Result<String> {
     let retention = datasheet::read_retention(&out.join("retention.csv"))?;
     let stated = (characterise::retention::STATED_LOW_NS, characterise::retention::STATED_HIGH_NS);
+    let pair = [record.name, kit];
 
     // Races at the sign-off corners. The kit flip-flop's tables hold only the middle, so its
     // race comes from the race jobs alone. Those jobs run for ours too, and must give the
     // race of its full tables.
-    let alone = subset_races(&flop_specs()?, corners::SIGNOFF, &pdk_root, &extracted, &out.join("runs/race"), workers)?;
+    let alone = subset_races(&flop_specs(&pair)?, corners::SIGNOFF, pdk_root, extracted, &out.join("runs/race"), workers)?;
     let mut races = Vec::new();
-    for entry in &compared {
+    for entry in compared {
         let ours = race::race(entry.ours, &entry.corner.name)?;
         let Some(check) = alone.iter().find(|found| found.cell == ours.cell && found.corner == ours.corner) else {
             return Err(adslice::Error(format!("no race of {} at {} from its race jobs", ours.cell, ours.corner)));
@@ -142,25 +125,25 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         }
         races.push(ours);
     }
-    races.extend(alone.into_iter().filter(|found| found.cell == FLOPS[1]));
+    races.extend(alone.into_iter().filter(|found| found.cell == kit));
     races.extend(race::read_races(&out.join("race.csv"))?);
     let chains = chain::read_chains(&out.join("chain.csv"))?;
     let tolerances = chain::read_tolerances(&out.join("tolerance.csv"))?;
 
     // Clock energy by data state at the typical corner
     let typical = corners::corner(corners::SIGNOFF[0])?;
-    let folder = std::env::current_dir()?.join(&out).join("runs/energy");
-    let header = corner_header(&pdk_root, &typical, &folder)?;
+    let folder = std::env::current_dir()?.join(out).join("runs/energy");
+    let header = corner_header(pdk_root, &typical, &folder)?;
     let extracted_folder = extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))?;
     let netlist_of = |cell: &str| extracted_folder.join(format!("{}.spice", cell));
-    let flops: Vec<String> = FLOPS.iter().map(|name| name.to_string()).collect();
+    let flops: Vec<String> = pair.iter().map(|name| name.to_string()).collect();
     let energies = energy::measure(&flops, &header, &netlist_of, typical.vdd, &folder, workers)?;
     for entry in &energies {
         println!("clock energy of {} with {}: {:.2} fJ internal, {:.2} fJ CLK pin C V2", entry.cell, entry.state.text(), entry.internal_fj, entry.pin_fj);
     }
 
     let in_row = datasheet::InRow {
-        kit: FLOPS[1],
+        kit,
         chain_corners: &CHAIN_CORNERS,
         chains: &chains,
         tolerances: &tolerances,
@@ -168,9 +151,7 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         energies: &energies,
         chain_run: CHAIN_COMMAND,
     };
-    let text = datasheet::flop_cell("adslice_tspcq_1", 10, TSPC_TEXT, TSPC_REASONS, &compared, &retention, stated, &in_row, Path::new("cells/adslice_tspcq_1.cdl"), COMMAND)?;
-    write_text(&out.join("doc/cells/adslice_tspcq_1.rst"), &text)?;
-    Ok(())
+    datasheet::flop_cell(record, sites, compared, &retention, stated, &in_row, COMMAND)
 }
 
 fn build(out: PathBuf) -> adslice::Result<()> {
@@ -312,10 +293,19 @@ fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
 // Flip-flops in a row
 // ------------------------------------------------------------------
 
-/// The flip-flop and the kit's beside it, and the corners of the shift chain run
-const FLOPS: [&str; 2] = ["adslice_tspcq_1", "sky130_fd_sc_hd__dfxtp_1"];
+/// Corners of the shift chain run
 const CHAIN_CORNERS: [&str; 3] = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"];
 const CHAIN_COMMAND: &str = "adslice chain (make chain)";
+
+/// Every flip-flop of the library, each followed by the kit cell beside it.
+fn flops() -> Vec<String> {
+    let mut names = Vec::new();
+    for record in cells::records().into_iter().filter(|record| matches!(record.kind, Kind::FlipFlop(_))) {
+        names.push(record.name.to_string());
+        names.extend(record.kit.map(str::to_string));
+    }
+    names
+}
 
 /// Models and temperature of a corner, written as a header in the folder.
 fn corner_header(pdk_root: &Path, corner: &characterise::model::Corner, folder: &Path) -> adslice::Result<PathBuf> {
@@ -326,18 +316,20 @@ fn corner_header(pdk_root: &Path, corner: &characterise::model::Corner, folder: 
     Ok(header)
 }
 
-/// Both flip-flops as the characteriser sets them up.
-fn flop_specs() -> adslice::Result<Vec<FlopSpec>> {
-    let mut found = Vec::new();
+/// Flip-flops as the characteriser sets them up, in the order named.
+fn flop_specs(names: &[&str]) -> adslice::Result<Vec<FlopSpec>> {
+    let mut all = Vec::new();
     for spec in characterise::specs()?.into_iter().chain(characterise::kit_specs()) {
         if let Spec::Flop(flop) = spec {
-            if FLOPS.contains(&flop.cell.as_str()) {
-                found.push(flop);
-            }
+            all.push(flop);
         }
     }
-    if found.len() != FLOPS.len() {
-        return Err(adslice::Error(format!("the characteriser does not set up both of {:?}", FLOPS)));
+    let mut found = Vec::new();
+    for name in names {
+        match all.iter().find(|flop| flop.cell == *name) {
+            Some(flop) => found.push(flop.clone()),
+            None => return Err(adslice::Error(format!("the characteriser does not set up {} as a flip-flop", name))),
+        }
     }
     Ok(found)
 }
@@ -379,7 +371,8 @@ fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     };
     let workers = ngspice::workers()?;
     let extracted = extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))?;
-    for cell in FLOPS {
+    let flops = flops();
+    for cell in &flops {
         let netlist = extracted.join(format!("{}.spice", cell));
         if !netlist.exists() {
             return Err(adslice::Error(format!("{}: no extracted netlist", netlist.display())));
@@ -401,7 +394,7 @@ fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         let corner = corners::corner(name)?;
         let folder = root.join(name);
         let header = corner_header(&pdk_root, &corner, &folder)?;
-        for cell in FLOPS {
+        for cell in &flops {
             let chain = Chain::new(cell, SKEW_PS, corner.vdd)?;
             jobs.push(chain.job(&header, &netlist_of(cell), &folder)?);
             chains.push((name, chain));
@@ -420,7 +413,6 @@ fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
 
     // Largest receiving clock delay at tt
     let typical = corners::corner(CHAIN_CORNERS[0])?;
-    let flops: Vec<String> = FLOPS.iter().map(|name| name.to_string()).collect();
     let found = tolerances(&flops, typical.vdd, &headers[0], &netlist_of, &root.join("search"), workers)?;
     let mut summary = format!("{}\n", TOLERANCE_HEADER);
     for entry in &found {
@@ -432,7 +424,8 @@ fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
 
     // Races at ff cold from the characteriser's race jobs
     let cold = CHAIN_CORNERS[2];
-    let specs = flop_specs()?;
+    let names: Vec<&str> = flops.iter().map(String::as_str).collect();
+    let specs = flop_specs(&names)?;
     let found = subset_races(&specs, &[cold], &pdk_root, &extracted, &root.join("race"), workers)?;
     processes += race::RACE_JOBS.len() * specs.len();
     let mut races = format!("{}\n", race::RACE_HEADER);

@@ -2,7 +2,7 @@
 // ckbuf.rs    Balanced two-stage clock buffer
 // ------------------------------------------------------------------
 
-use super::{row_cell, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
+use super::{row_cell, Kind, Record, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
 use crate::devices::{Polarity, Stack};
 use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect};
 use crate::rules::*;
@@ -37,6 +37,27 @@ pub const CKBUF_4: Sizes = Sizes {
 
 pub fn ckbuf_4() -> Result<Cell> {
     ckbuf("adslice_ckbuf_4", CKBUF_4)
+}
+
+// ------------------------------------------------------------------
+// Record
+// ------------------------------------------------------------------
+
+const TEXT: &str = "adslice_ckbuf_4 is a two-stage clock buffer whose rise and fall delays agree at every load of its tables at both sign-off corners. The input stage has one pull-down and five narrow pull-up fingers, and the output stage two wide pull-downs and six pull-up fingers, four of which have no pull-down beneath them. Narrow hvt pull-ups and wide nfet_01v8 pull-downs slow down by nearly the same factor from tt to ss, so the balance holds both at light loads, where the input stage sets the delay, and at heavy loads, where the output stage does.";
+
+pub fn record() -> Record {
+    Record {
+        name:          "adslice_ckbuf_4",
+        function:      "X = A",
+        pins:          &[("A", Direction::Input), ("X", Direction::Output)],
+        kind:          Kind::ClockBuffer,
+        kit:           Some("sky130_fd_sc_hd__clkbuf_4"),
+        text:          TEXT,
+        reasons:       &[],
+        // The first drawing, balanced at the middle load only
+        earlier_sites: Some(6),
+        generate:      ckbuf_4,
+    }
 }
 
 // ------------------------------------------------------------------

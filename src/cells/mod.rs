@@ -3,16 +3,88 @@
 // ------------------------------------------------------------------
 
 pub mod ckbuf;
+pub mod listing;
 pub mod tspc;
 
+use crate::characterise::sequential::Grid;
 use crate::geometry::region::single_rect;
 use crate::geometry::{Cell, Coord, Direction, Label, Layer, Pin, PinUse, Rect, Shape};
 use crate::rules::*;
 use crate::{fail, Result};
+use std::path::PathBuf;
 
-/// Every row cell of the library, by name.
+// ------------------------------------------------------------------
+// Cell records
+// ------------------------------------------------------------------
+
+/// How a cell is characterised.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    /// Output follows its one input, over the loads of the kit's clkbuf_4
+    ClockBuffer,
+    /// Positive-edge flip-flop with pins CLK, D and Q over the loads of the kit's dfxtp_1
+    FlipFlop(Grid),
+}
+
+/// Supply and body pins of every cell, in the order that the netlists give them
+pub const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+
+/// What the library states about one cell. The generator, the characteriser, the
+/// datasheet writer and the checks of the Makefile, sign-off and netlist all read it.
+#[derive(Clone, Debug)]
+pub struct Record {
+    pub name: &'static str,
+    /// The sentence that opens the datasheet's section on function and pins
+    pub function: &'static str,
+    /// Signal pins, supplies left out
+    pub pins: &'static [(&'static str, Direction)],
+    pub kind: Kind,
+    /// Kit cell that the datasheet compares with
+    pub kit: Option<&'static str>,
+    /// First paragraph of the datasheet
+    pub text: &'static str,
+    /// Reason for each device's size, by device name in the netlist
+    pub reasons: &'static [(&'static str, &'static str)],
+    /// Width in sites of an earlier drawing, for the datasheet
+    pub earlier_sites: Option<u32>,
+    pub generate: fn() -> Result<Cell>,
+}
+
+impl Record {
+    /// The hand-written netlist, relative to the repository's root.
+    pub fn netlist(&self) -> PathBuf {
+        PathBuf::from(format!("cells/{}.cdl", self.name))
+    }
+
+    fn pins_of(&self, direction: Direction) -> Vec<&'static str> {
+        self.pins.iter().filter(|(_, given)| *given == direction).map(|(name, _)| *name).collect()
+    }
+
+    pub fn inputs(&self) -> Vec<&'static str> {
+        self.pins_of(Direction::Input)
+    }
+
+    pub fn outputs(&self) -> Vec<&'static str> {
+        self.pins_of(Direction::Output)
+    }
+
+    /// Port order of the netlist as the kit writes it: inputs, supplies, then outputs.
+    pub fn ports(&self) -> Vec<&'static str> {
+        let mut ports = self.inputs();
+        ports.extend(SUPPLIES);
+        ports.extend(self.outputs());
+        ports
+    }
+}
+
+/// Every row cell of the library.
+pub fn records() -> Vec<Record> {
+    vec![ckbuf::record(), tspc::record()]
+}
+
+/// Every row cell of the library, generated.
 pub fn library() -> Result<Vec<Cell>> {
-    Ok(vec![ckbuf::ckbuf_4()?, tspc::tspcq_1()?])
+    records().iter().map(|record| (record.generate)()).collect()
 }
 
 /// An empty row cell of the given number of sites: boundary, wells, implants, the npc band,
@@ -353,6 +425,30 @@ mod tests {
             computed.sort();
             assert_eq!(committed, computed, "{}: run make layout and copy build/lef", cell.name);
         }
+    }
+
+    #[test]
+    fn every_generator_draws_the_pins_of_its_record() {
+        for record in records() {
+            let cell = (record.generate)().unwrap();
+            assert_eq!(cell.name, record.name);
+            let signal = |pin: &&Pin| matches!(pin.usage, PinUse::Signal | PinUse::Clock);
+            let mut drawn: Vec<(&str, Direction)> = cell.pins.iter().filter(signal).map(|pin| (pin.name.as_str(), pin.direction)).collect();
+            let mut recorded = record.pins.to_vec();
+            drawn.sort_by_key(|pin| pin.0);
+            recorded.sort_by_key(|pin| pin.0);
+            assert_eq!(drawn, recorded, "{}", record.name);
+            let mut supplies: Vec<&str> = cell.pins.iter().filter(|pin| !signal(pin)).map(|pin| pin.name.as_str()).collect();
+            supplies.sort();
+            assert_eq!(supplies, SUPPLIES, "{}", record.name);
+        }
+    }
+
+    #[test]
+    fn ports_put_inputs_then_supplies_then_outputs() {
+        let record = Record { pins: &[("Q", Direction::Output), ("D", Direction::Input), ("P", Direction::Input)], ..tspc::record() };
+        assert_eq!(record.ports(), ["D", "P", "VGND", "VNB", "VPB", "VPWR", "Q"]);
+        assert_eq!(record.netlist(), PathBuf::from("cells/adslice_tspcq_1.cdl"));
     }
 
     #[test]

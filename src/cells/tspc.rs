@@ -2,7 +2,8 @@
 // tspc.rs    True single-phase-clock D flip-flop
 // ------------------------------------------------------------------
 
-use super::{row_cell, NDIFF_Y0, NPC_Y0, NPC_Y1, PDIFF_Y1};
+use super::{row_cell, Kind, Record, NDIFF_Y0, NPC_Y0, NPC_Y1, PDIFF_Y1};
+use crate::characterise::sequential::Grid;
 use crate::devices::{Polarity, Stack};
 use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect, GRID};
 use crate::rules::*;
@@ -51,6 +52,42 @@ pub const SITES: Coord = 10;
 
 pub fn tspcq_1() -> Result<Cell> {
     tspc("adslice_tspcq_1", Sizes::default())
+}
+
+// ------------------------------------------------------------------
+// Record
+// ------------------------------------------------------------------
+
+const TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, two keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. The keepers hold the second and third stage nodes through the slowest clock edges of the tables, where the clocked devices of two stages conduct together.";
+
+const REASONS: &[(&str, &str)] = &[
+    ("P1", "minimum, the D half of the stage 1 pull-up stack"),
+    ("P2", "minimum, the clocked half of that stack and part of the clock load"),
+    ("N1", "minimum, pulls the stage 1 node low for D high"),
+    ("P3", "minimum, precharges the stage 2 node and is part of the clock load"),
+    ("N2", "minimum, evaluates the stage 2 node from the stage 1 node"),
+    ("N3", "minimum, the clocked foot of stage 2 and part of the clock load"),
+    ("P4", "twice the minimum, pulls the output node up when stage 2 falls and so sets CLK to Q for Q falling"),
+    ("N4", "minimum, the clocked device of stage 3 and part of the clock load"),
+    ("N5", "minimum, the stage 2 half of the stage 3 pull-down"),
+    ("P5", "output pull-up for the load range of the kit's dfxtp_1"),
+    ("N6", "output pull-down for the same load range, the widest that the row template allows"),
+    ("P6", "minimum keeper that holds the output node high while Q is low"),
+    ("P7", "minimum keeper that holds the stage 2 node high while the output node is low"),
+];
+
+pub fn record() -> Record {
+    Record {
+        name:          "adslice_tspcq_1",
+        function:      "Q takes the value of D at each rising edge of CLK",
+        pins:          &[("CLK", Direction::Input), ("D", Direction::Input), ("Q", Direction::Output)],
+        kind:          Kind::FlipFlop(Grid::Full),
+        kit:           Some("sky130_fd_sc_hd__dfxtp_1"),
+        text:          TEXT,
+        reasons:       REASONS,
+        earlier_sites: None,
+        generate:      tspcq_1,
+    }
 }
 
 // Gate columns, left edges

@@ -7,6 +7,7 @@ use super::energy::{ClockEnergy, DataState};
 use super::model::*;
 use super::race::{overhead, Race, REQUIRED_MARGIN_PS};
 use super::retention::{Reach, NARROW_RATIO};
+use crate::cells::Record;
 use crate::{fail, Result};
 use std::fmt::Write;
 use std::path::Path;
@@ -390,14 +391,19 @@ pub struct Compared<'a> {
 
 /// The datasheet of a clock buffer or inverter: function, devices, and the figures of the
 /// arc at the middle of the grid beside the kit's cell of the same drive.
-pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: u32, earlier_sites: u32, text: &str, corners: &[Compared], cdl: &Path, command: &str) -> Result<String> {
+pub fn clock_cell(record: &Record, sites: u32, corners: &[Compared], command: &str) -> Result<String> {
+    let cell = record.name;
+    let (input, output) = match (record.inputs().as_slice(), record.outputs().as_slice()) {
+        (&[input], &[output]) => (input, output),
+        _ => fail!("{}: a clock cell's datasheet wants one input and one output", cell),
+    };
     let mut out = String::new();
     title(&mut out, cell, command);
-    writeln!(out, "{}\n", text).unwrap();
+    writeln!(out, "{}\n", record.text).unwrap();
 
     // Function and pins
     section(&mut out, 1, "Function and pins");
-    writeln!(out, "The cell computes {} = {}. Its pins are listed below with the capacitance that the Liberty files give.\n", output, function).unwrap();
+    writeln!(out, "The cell computes {}. Its pins are listed below with the capacitance that the Liberty files give.\n", record.function).unwrap();
     let mut rows = vec![vec!["Pin".to_string(), "Direction".into(), "Capacitance (fF)".into()]];
     let capacitance: Vec<String> = corners
         .iter()
@@ -414,10 +420,12 @@ pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: 
     section(&mut out, 2, "Size and devices");
     let area = corners.first().map(|entry| entry.ours.area).unwrap_or(0.0);
     write!(out, "The cell is {} sites wide ({} um) and one row high, with an area of {} um2. ", sites, three(sites as f64 * 0.46), area).unwrap();
-    match sites.checked_sub(earlier_sites) {
-        Some(0) => write!(out, "It keeps the {} sites of its earlier drawing. ", earlier_sites).unwrap(),
-        Some(grown) => write!(out, "It grew by {} sites from its earlier drawing of {} sites. ", grown, earlier_sites).unwrap(),
-        None => write!(out, "It shrank by {} sites from its earlier drawing of {} sites. ", earlier_sites - sites, earlier_sites).unwrap(),
+    if let Some(earlier_sites) = record.earlier_sites {
+        match sites.checked_sub(earlier_sites) {
+            Some(0) => write!(out, "It keeps the {} sites of its earlier drawing. ", earlier_sites).unwrap(),
+            Some(grown) => write!(out, "It grew by {} sites from its earlier drawing of {} sites. ", grown, earlier_sites).unwrap(),
+            None => write!(out, "It shrank by {} sites from its earlier drawing of {} sites. ", earlier_sites - sites, earlier_sites).unwrap(),
+        }
     }
     if let Some(entry) = corners.first() {
         let kit_sites = (entry.kit.area / (0.46 * 2.72)).round();
@@ -425,7 +433,7 @@ pub fn clock_cell(cell: &str, function: &str, input: &str, output: &str, sites: 
     }
     writeln!(out, "Its devices are those of the hand-written netlist.\n").unwrap();
     let mut rows = vec![vec!["Device".to_string(), "Gate".into(), "Drain".into(), "Model".into(), "Width (um)".into(), "Fingers".into()]];
-    for device in devices(cdl, cell)? {
+    for device in devices(&record.netlist(), cell)? {
         rows.push(vec![device.name, device.gate, device.drain, device.model, format!("{}", device.width), device.multiplier.to_string()]);
     }
     list_table(&mut out, &[12, 10, 10, 38, 15, 15], &rows);
@@ -818,15 +826,15 @@ pub fn in_row_sections(out: &mut String, cell: &str, in_row: &InRow, first: usiz
 }
 
 /// The datasheet of a TSPC flip-flop beside the kit's dfxtp_1.
-#[allow(clippy::too_many_arguments)]
-pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], corners: &[Compared], retention: &[Retention], stated: (f64, f64), in_row: &InRow, cdl: &Path, command: &str) -> Result<String> {
+pub fn flop_cell(record: &Record, sites: u32, corners: &[Compared], retention: &[Retention], stated: (f64, f64), in_row: &InRow, command: &str) -> Result<String> {
+    let cell = record.name;
     let mut out = String::new();
     title(&mut out, cell, command);
-    writeln!(out, "{}\n", text).unwrap();
+    writeln!(out, "{}\n", record.text).unwrap();
 
     // Function and pins
     section(&mut out, 1, "Function and pins");
-    out.push_str("Q takes the value of D at each rising edge of CLK. The pins are listed below.\n\n");
+    writeln!(out, "{}. The pins are listed below.\n", record.function).unwrap();
     let mut rows = vec![vec!["Pin".to_string(), "Direction".into(), "Function".into()]];
     for (name, direction, role) in [("CLK", "input", "clock, rising edge"), ("D", "input", "data"), ("Q", "output", "stored value"), ("VPWR", "supply", ""), ("VGND", "ground", ""), ("VPB", "n-well", ""), ("VNB", "p-substrate", "")] {
         rows.push(vec![name.to_string(), direction.into(), role.into()]);
@@ -839,8 +847,8 @@ pub fn flop_cell(cell: &str, sites: u32, text: &str, reasons: &[(&str, &str)], c
     let kit_area = corners.first().map(|entry| entry.kit.area).unwrap_or(0.0);
     writeln!(out, "The cell is {} sites wide ({} um), with an area of {} um2 against {} um2 for {}. Its devices are those of the hand-written netlist, and the table gives the reason for each size.\n", sites, three(sites as f64 * 0.46), area, kit_area, corners.first().map(|entry| entry.kit.name.as_str()).unwrap_or("")).unwrap();
     let mut rows = vec![vec!["Device".to_string(), "Gate".into(), "Drain".into(), "Source".into(), "Width (um)".into(), "Reason".into()]];
-    for device in devices(cdl, cell)? {
-        let reason = match reasons.iter().find(|(name, _)| *name == device.name) {
+    for device in devices(&record.netlist(), cell)? {
+        let reason = match record.reasons.iter().find(|(name, _)| *name == device.name) {
             Some((_, reason)) => reason.to_string(),
             None => fail!("{}: device {} has no stated reason for its size", cell, device.name),
         };

@@ -18,6 +18,7 @@ pub mod retention;
 pub mod sequential;
 pub mod verilog;
 
+use crate::cells::{Kind, Record};
 use crate::geometry::to_um;
 use crate::{fail, Result};
 use arcs::{ArcSpec, CombinationalSpec};
@@ -46,13 +47,13 @@ fn area(cell: &crate::geometry::Cell) -> f64 {
     to_um(cell.boundary.width()) * to_um(cell.boundary.height())
 }
 
-fn buffer(cell: &str, area: f64) -> Spec {
+fn buffer(cell: &str, input: &str, output: &str, area: f64) -> Spec {
     Spec::Combinational(CombinationalSpec {
         cell: cell.into(),
         area,
-        inputs: vec!["A".into()],
-        outputs: vec![("X".into(), "A".into())],
-        arcs: vec![ArcSpec { input: "A".into(), output: "X".into(), sense: Sense::PositiveUnate, side: Vec::new() }],
+        inputs: vec![input.into()],
+        outputs: vec![(output.into(), input.into())],
+        arcs: vec![ArcSpec { input: input.into(), output: output.into(), sense: Sense::PositiveUnate, side: Vec::new() }],
         loads: arcs::LOADS_CLKBUF_4,
         max_capacitance: arcs::LOADS_CLKBUF_4[6],
     })
@@ -77,16 +78,30 @@ fn flop(cell: &str, area: f64, grid: Grid) -> Spec {
     Spec::Flop(flop_spec(cell, area, grid))
 }
 
+/// The characterisation of a recorded cell whose layout has the given area (um2). The
+/// record's pins must be those that its kind expects.
+pub fn record_spec(record: &Record, area: f64) -> Result<Spec> {
+    let (inputs, outputs) = (record.inputs(), record.outputs());
+    match record.kind {
+        Kind::ClockBuffer => match (inputs.as_slice(), outputs.as_slice()) {
+            ([input], [output]) => Ok(buffer(record.name, input, output, area)),
+            _ => fail!("{}: a clock buffer has one input and one output, not {:?} and {:?}", record.name, inputs, outputs),
+        },
+        Kind::FlipFlop(grid) => {
+            if inputs != ["CLK", "D"] || outputs != ["Q"] {
+                fail!("{}: a flip-flop has inputs CLK and D and output Q, not {:?} and {:?}", record.name, inputs, outputs);
+            }
+            Ok(flop(record.name, area, grid))
+        }
+    }
+}
+
 /// The cells that are characterised, with their arcs.
 pub fn specs() -> Result<Vec<Spec>> {
     let mut specs = Vec::new();
-    for cell in crate::cells::library()? {
-        let spec = match cell.name.as_str() {
-            "adslice_ckbuf_4" => buffer(&cell.name, area(&cell)),
-            "adslice_tspcq_1" => flop(&cell.name, area(&cell), Grid::Full),
-            other => fail!("no characterisation is set up for {}", other),
-        };
-        specs.push(spec);
+    for record in crate::cells::records() {
+        let cell = (record.generate)()?;
+        specs.push(record_spec(&record, area(&cell))?);
     }
     Ok(specs)
 }
@@ -96,7 +111,7 @@ pub fn specs() -> Result<Vec<Spec>> {
 pub const KIT_PREFIX: &str = "sky130_fd_sc_hd__";
 
 pub fn kit_specs() -> Vec<Spec> {
-    vec![buffer(&format!("{}clkbuf_4", KIT_PREFIX), 7.5072), flop(&format!("{}dfxtp_1", KIT_PREFIX), 20.0192, Grid::Middle)]
+    vec![buffer(&format!("{}clkbuf_4", KIT_PREFIX), "A", "X", 7.5072), flop(&format!("{}dfxtp_1", KIT_PREFIX), 20.0192, Grid::Middle)]
 }
 
 /// Constraint entries too close to zero for sign-off's 30% rule, by corner and cell.
@@ -179,4 +194,57 @@ pub fn characterise_specs(specs: &[Spec], pdk_root: &Path, extracted: &Path, run
         libraries.push(LibraryData { corner: corner.clone(), cells });
     }
     Ok((libraries, differs))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geometry::Direction::{Input, Output};
+
+    fn record(kind: Kind, pins: &'static [(&'static str, crate::geometry::Direction)]) -> Record {
+        Record { name: "cell", function: "", pins, kind, kit: None, text: "", reasons: &[], earlier_sites: None, generate: crate::cells::ckbuf::ckbuf_4 }
+    }
+
+    #[test]
+    fn a_buffer_takes_its_pin_names_from_the_record() {
+        let Spec::Combinational(spec) = record_spec(&record(Kind::ClockBuffer, &[("IN", Input), ("OUT", Output)]), 2.5).unwrap() else {
+            panic!("a clock buffer gave a flip-flop");
+        };
+        assert_eq!(spec.inputs, ["IN"]);
+        assert_eq!(spec.outputs, [("OUT".to_string(), "IN".to_string())]);
+        assert_eq!((spec.arcs[0].input.as_str(), spec.arcs[0].output.as_str()), ("IN", "OUT"));
+        assert_eq!((spec.area, spec.loads), (2.5, arcs::LOADS_CLKBUF_4));
+    }
+
+    #[test]
+    fn a_flip_flop_keeps_the_grid_of_its_record() {
+        for grid in [Grid::Full, Grid::Middle] {
+            let Spec::Flop(spec) = record_spec(&record(Kind::FlipFlop(grid), &[("CLK", Input), ("D", Input), ("Q", Output)]), 12.5).unwrap() else {
+                panic!("a flip-flop gave a combinational cell");
+            };
+            assert_eq!((spec.cell.as_str(), spec.grid, spec.area), ("cell", grid, 12.5));
+        }
+    }
+
+    #[test]
+    fn pins_that_the_kind_does_not_expect_fail() {
+        let wrong: [(Kind, &'static [(&'static str, crate::geometry::Direction)]); 5] = [
+            (Kind::ClockBuffer, &[("A", Input), ("B", Input), ("X", Output)]),
+            (Kind::ClockBuffer, &[("A", Input)]),
+            (Kind::FlipFlop(Grid::Full), &[("D", Input), ("CLK", Input), ("Q", Output)]),
+            (Kind::FlipFlop(Grid::Full), &[("CLK", Input), ("D", Input), ("RESET_B", Input), ("Q", Output)]),
+            (Kind::FlipFlop(Grid::Full), &[("CLK", Input), ("D", Input), ("Q_N", Output)]),
+        ];
+        for (kind, pins) in wrong {
+            assert!(record_spec(&record(kind, pins), 1.0).is_err(), "{:?} {:?}", kind, pins);
+        }
+    }
+
+    #[test]
+    fn every_record_is_characterised_in_order() {
+        let specs = specs().unwrap();
+        let names: Vec<&str> = specs.iter().map(Spec::cell).collect();
+        let records: Vec<&str> = crate::cells::records().iter().map(|record| record.name).collect();
+        assert_eq!(names, records);
+    }
 }
