@@ -145,7 +145,7 @@ fn pad_of(contact: &Rect) -> Rect {
 
 /// Nitride cut over the poly contacts outside the template band, each joined to the band.
 /// Cuts closer than the npc spacing are bridged so that no narrow gap is left between them.
-fn nitride_cut(cell: &mut Cell, contacts: &[Rect]) {
+pub(super) fn nitride_cut(cell: &mut Cell, contacts: &[Rect]) {
     let mut above = Vec::new();
     let mut below = Vec::new();
     for contact in contacts {

@@ -1,0 +1,684 @@
+// ------------------------------------------------------------------
+// plat.rs    Static pulsed latch with complementary enables
+// ------------------------------------------------------------------
+
+use super::tspc::nitride_cut;
+use super::{row_cell, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
+use crate::devices::{Polarity, Stack};
+use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect, GRID};
+use crate::rules::*;
+use crate::{fail, Result};
+
+/// Finger widths in nm, by default those of cells/adslice_plat_1.cdl.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Sizes {
+    /// MP1, gated by D
+    pub mp1: Coord,
+    /// MP2, gated by PB
+    pub mp2: Coord,
+    /// MP3, keeper gated by Q
+    pub mp3: Coord,
+    /// MP4, keeper gated by P
+    pub mp4: Coord,
+    /// MP5, output pull-up
+    pub mp5: Coord,
+    /// MN1, gated by D
+    pub mn1: Coord,
+    /// MN2, gated by P
+    pub mn2: Coord,
+    /// MN3, keeper gated by Q
+    pub mn3: Coord,
+    /// MN4, keeper gated by PB
+    pub mn4: Coord,
+    /// MN5, output pull-down
+    pub mn5: Coord,
+}
+
+/// Stack devices at the least width and an output inverter of drive 1, as the kit's dlxtp_1.
+pub const PLAT_1: Sizes = Sizes {
+    mp1: 420,
+    mp2: 420,
+    mp3: 420,
+    mp4: 420,
+    mp5: 1000,
+    mn1: 420,
+    mn2: 420,
+    mn3: 420,
+    mn4: 420,
+    mn5: 650,
+};
+
+pub const SITES: Coord = 8;
+
+pub fn plat_1() -> Result<Cell> {
+    plat("adslice_plat_1", PLAT_1)
+}
+
+// ------------------------------------------------------------------
+// Placement
+// ------------------------------------------------------------------
+
+// Gate columns, left edges
+// The clocked gates swap sides between the stacks, PB over P on the left and P over PB on the
+// right. The gap between them is wide enough for the X contact, both PB contacts and a P poly
+// that climbs between them. MP1 and MP2 (MN1 and MN2) keep room for a step in the diffusion.
+const GATE_D: Coord     = 400;
+const GATE_LEFT: Coord  = 875;
+const GATE_RIGHT: Coord = 1835;
+const GATE_Q: Coord     = 2315;
+const GATE_X: Coord     = 2940;
+
+// P poly riser, left edge
+const RISER: Coord = 1355;
+
+// Poly contacts, left edges
+const CONTACT_D_X: Coord     = GATE_D - 135;
+const CONTACT_LEFT_X: Coord  = GATE_LEFT + 50;
+const CONTACT_RIGHT_X: Coord = GATE_RIGHT - 70;
+const CONTACT_Q_X: Coord     = GATE_Q - 70;
+const CONTACT_X_X: Coord     = GATE_X - 215;
+
+// The Q and X contacts lie between the wide output devices, where only the band is clear.
+const BAND_CONTACT_Y0: Coord = NPC_Y0 + NPC_LICON_ENCLOSURE;
+
+// li1 tracks across the row
+const Q_TRACK: (Coord, Coord) = (715, 885);
+const X_TRACK: (Coord, Coord) = (1495, 1665);
+
+// Left edge of the P and PB pins, at the second track column
+const PIN_LEFT_X0: Coord = 605;
+
+// Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion, not 190.
+pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
+
+/// Each width with its name and the range that the contacts and the stepped P poly clear.
+fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 10] {
+    let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
+    [
+        ("mp1", sizes.mp1, p, 695),
+        ("mp2", sizes.mp2, p, 695),
+        ("mp3", sizes.mp3, p, 695),
+        ("mp4", sizes.mp4, p, 695),
+        ("mp5", sizes.mp5, p, 1000),
+        ("mn1", sizes.mn1, n, 650),
+        ("mn2", sizes.mn2, n, 650),
+        ("mn3", sizes.mn3, n, 650),
+        ("mn4", sizes.mn4, n, 650),
+        ("mn5", sizes.mn5, n, 650),
+    ]
+}
+
+/// Refuses widths outside the ranges or off the grid.
+pub fn check_sizes(name: &str, sizes: &Sizes) -> Result<()> {
+    for (device, width, least, most) in ranges(sizes) {
+        if width < least || width > most {
+            fail!("{}: {} width of {} nm is outside {}..{} nm", name, device, width, least, most);
+        }
+        if width % GRID != 0 {
+            fail!("{}: {} width of {} nm is off the {} nm grid", name, device, width, GRID);
+        }
+    }
+    Ok(())
+}
+
+/// A poly contact at the given corner and its pad, 50 nm beside it and 80 nm above and below.
+fn poly_contact(cell: &mut Cell, x0: Coord, y0: Coord) -> (Rect, Rect) {
+    let contact = Rect::new(x0, y0, x0 + LICON, y0 + LICON);
+    let pad = contact.grow_xy(POLY_LICON_ENCLOSURE, POLY_LICON_ENCLOSURE_ONE);
+    cell.add(Layer::Poly, pad);
+    cell.add(Layer::Licon, contact);
+    (contact, pad)
+}
+
+/// li1 around a contact that reaches 80 nm along the row.
+fn along(contact: &Rect) -> Rect {
+    contact.grow_xy(LI1_LICON_ENCLOSURE_ONE, 0)
+}
+
+/// The mcon at the track crossing nearest to x in row y.
+fn crossing_near_column(x: Coord, y: Coord) -> Rect {
+    let column = ((x - LI1_TRACK_X0) as f64 / LI1_TRACK_X_PITCH as f64).round() as Coord;
+    Rect::centred(LI1_TRACK_X0 + column * LI1_TRACK_X_PITCH, y, MCON, MCON)
+}
+
+/// The mcon at the li1 track crossing in column x that lies nearest to y.
+fn crossing_near(x: Coord, y: Coord) -> Rect {
+    let row = ((y - LI1_TRACK_Y0) as f64 / LI1_TRACK_Y_PITCH as f64).round() as Coord;
+    Rect::centred(x, LI1_TRACK_Y0 + row * LI1_TRACK_Y_PITCH, MCON, MCON)
+}
+
+pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
+    check_sizes(name, &sizes)?;
+    let mut cell = row_cell(name, SITES)?;
+    let column = |x: Coord, y0: Coord, y1: Coord| Rect::new(x, y0, x + GATE_LENGTH, y1);
+    let reach = LI1_LICON_ENCLOSURE_ONE;
+
+    // ------------------------------------------------------------------
+    // Strips
+    // ------------------------------------------------------------------
+
+    // p  VPWR MP1 n1 MP2 X MP4 n2 MP3 VPWR MP5 Q
+    // n  VGND MN1 n3 MN2 X MN4 n4 MN3 VGND MN5 Q
+    let gates = [GATE_D, GATE_LEFT, GATE_RIGHT, GATE_Q, GATE_X];
+    let p = Stack::new(Polarity::P, &gates, &[sizes.mp1, sizes.mp2, sizes.mp4, sizes.mp3, sizes.mp5], PDIFF_Y1)?;
+    let n = Stack::new(Polarity::N, &gates, &[sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3, sizes.mn5], NDIFF_Y0)?;
+
+    // Diffusion contacts
+    // The ground columns keep one row, so that the Q track can pass above them.
+    let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
+    let p_rows = [all(&p, 0), vec![], all(&p, 2), vec![], all(&p, 4), all(&p, 5)];
+    let n_rows = [vec![0], vec![], all(&n, 2), vec![], vec![0], all(&n, 5)];
+    p.draw(&mut cell, &p_rows)?;
+    n.draw(&mut cell, &n_rows)?;
+
+    // Supply columns
+    for index in [0, 4] {
+        let (x0, x1) = p.columns()[index];
+        let lowest = p.rows(index)[*p_rows[index].last().unwrap()].0;
+        cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
+        let (x0, x1) = n.columns()[index];
+        let highest = n.rows(index)[0].1;
+        cell.add(Layer::Li1, Rect::new(x0, 0, x1, highest + reach));
+    }
+
+    // ------------------------------------------------------------------
+    // Poly
+    // ------------------------------------------------------------------
+
+    // The inner stack devices set how close the low and high contacts may come to the diffusion.
+    let n_top = NDIFF_Y0 + [sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4].into_iter().max().unwrap();
+    let p_bottom = PDIFF_Y1 - [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4].into_iter().max().unwrap();
+    let low_y0 = n_top + POLY_LICON_DIFF_SPACING;
+    let high_y1 = p_bottom - POLY_LICON_PDIFF_SPACING;
+
+    // Shared gate columns
+    for index in [0, 3, 4] {
+        cell.add(Layer::Poly, column(gates[index], n.gate(index).y1, p.gate(index).y0));
+    }
+
+    // Poly contacts
+    let (contact_d, _) = poly_contact(&mut cell, CONTACT_D_X, BAND_CONTACT_Y0);
+    let (contact_p, pad_p) = poly_contact(&mut cell, CONTACT_LEFT_X, low_y0);
+    let (contact_pb_left, pad_pb_left) = poly_contact(&mut cell, CONTACT_LEFT_X, high_y1 - LICON);
+    let (contact_pb_right, pad_pb_right) = poly_contact(&mut cell, CONTACT_RIGHT_X, low_y0);
+    let (contact_q, _) = poly_contact(&mut cell, CONTACT_Q_X, BAND_CONTACT_Y0);
+    let (contact_x, pad_x) = poly_contact(&mut cell, CONTACT_X_X, BAND_CONTACT_Y0);
+    cell.add(Layer::Poly, Rect::new(pad_x.x0, pad_x.y0, GATE_X + GATE_LENGTH, pad_x.y1));
+    nitride_cut(&mut cell, &[contact_d, contact_p, contact_pb_left, contact_pb_right, contact_q, contact_x]);
+
+    // PB gates
+    // Each clocked PB gate ends in its own contact, and a met1 strap joins the two over X.
+    cell.add(Layer::Poly, column(GATE_LEFT, pad_pb_left.y0, p.gate(1).y0));
+    cell.add(Layer::Poly, column(GATE_RIGHT, n.gate(2).y1, pad_pb_right.y1));
+
+    // P gates
+    // The P poly rises from MN2 past its contact, crosses the gap under the X column and climbs
+    // to MP4 between the two PB pads. It steps up at the riser to clear the right PB pad.
+    let low_bar = (contact_p.y0, contact_p.y0 + GATE_LENGTH);
+    let high_bar = (pad_pb_right.y1 + POLY_SPACING, pad_pb_right.y1 + POLY_SPACING + GATE_LENGTH);
+    cell.add(Layer::Poly, column(GATE_LEFT, n.gate(1).y1, pad_p.y1));
+    cell.add(Layer::Poly, Rect::new(GATE_LEFT, low_bar.0, RISER + GATE_LENGTH, low_bar.1));
+    cell.add(Layer::Poly, column(RISER, low_bar.0, high_bar.1));
+    cell.add(Layer::Poly, Rect::new(RISER, high_bar.0, GATE_RIGHT + GATE_LENGTH, high_bar.1));
+    cell.add(Layer::Poly, column(GATE_RIGHT, high_bar.0, p.gate(2).y0));
+
+    // Room between the P poly and the PB pads
+    if pad_pb_left.y0 - pad_p.y1 < POLY_SPACING {
+        fail!("{}: the P and PB pads on the left clocked gate are {} nm apart", name, pad_pb_left.y0 - pad_p.y1);
+    }
+    if RISER - pad_pb_left.x1 < POLY_SPACING || pad_pb_right.x0 - (RISER + GATE_LENGTH) < POLY_SPACING {
+        fail!("{}: the P riser is too close to a PB pad", name);
+    }
+    if high_bar.1 + POLY_DIFF_SPACING > p_bottom {
+        fail!("{}: the upper P bar reaches the p diffusion", name);
+    }
+
+    // ------------------------------------------------------------------
+    // li1
+    // ------------------------------------------------------------------
+
+    // D pin around its contact at the left side
+    let d_pin = Rect::new(measured("li1_edge"), contact_d.y0 - reach, contact_d.x1, contact_d.y1 + reach);
+    cell.add_pin("D", Direction::Input, PinUse::Signal, Layer::Li1, d_pin)?;
+
+    // P pin
+    let p_mcon = crossing_near(LI1_TRACK_X0 + LI1_TRACK_X_PITCH, contact_p.centre().y);
+    let p_pin = along(&contact_p).union(&Rect::new(PIN_LEFT_X0, p_mcon.y0, contact_p.x1, p_mcon.y1));
+    cell.add_pin("P", Direction::Input, PinUse::Clock, Layer::Li1, p_pin)?;
+
+    // PB pin on the left contact, strapped in met1 to the right one
+    let pb_mcon = crossing_near(LI1_TRACK_X0 + LI1_TRACK_X_PITCH, contact_pb_left.centre().y);
+    let pb_pin = along(&contact_pb_left).union(&Rect::new(PIN_LEFT_X0, pb_mcon.y0, contact_pb_left.x1, pb_mcon.y1));
+    cell.add_pin("PB", Direction::Input, PinUse::Clock, Layer::Li1, pb_pin)?;
+    cell.add_net_shape("PB", Layer::Li1, along(&contact_pb_right))?;
+    for contact in [contact_pb_left, contact_pb_right] {
+        cell.add(Layer::Mcon, contact);
+    }
+    let upper = contact_pb_left.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE);
+    let lower = contact_pb_right.grow_xy(MET1_MCON_ENCLOSURE, MET1_MCON_ENCLOSURE_ONE);
+    cell.add(Layer::Met1, Rect::new(upper.x0, upper.y0, lower.x1, upper.y1));
+    cell.add(Layer::Met1, Rect::new(lower.x0, lower.y0, lower.x1, upper.y1));
+    if pb_pin.y0 - p_pin.y1 < LI1_SPACING {
+        fail!("{}: the P and PB pins are closer than the li1 spacing", name);
+    }
+
+    // X net
+    // The column between the clocked gates carries X over the P poly, and a track above the Q
+    // contact takes it to the output gate contact, which reaches along the row.
+    let x_column = p.columns()[2];
+    let n_row = n.rows(2)[0];
+    let p_row = p.rows(2)[0];
+    let x_track = Rect::new(x_column.0, X_TRACK.0, contact_x.x1, X_TRACK.1);
+    for rect in [
+        Rect::new(x_column.0 - reach, n_row.0, x_column.1 + reach, n_row.1),
+        Rect::new(x_column.0, n_row.0, x_column.1, p_row.1),
+        Rect::new(x_column.0 - reach, p_row.0, x_column.1 + reach, p_row.1),
+        x_track,
+        Rect::new(contact_x.x0, contact_x.y0, contact_x.x1, X_TRACK.1),
+        along(&contact_x),
+    ] {
+        cell.add(Layer::Li1, rect);
+    }
+    if along(&contact_pb_right).y1 + LI1_SPACING > X_TRACK.0 {
+        fail!("{}: the right PB contact reaches the X track", name);
+    }
+
+    // Q net
+    // The keeper gate contact drops to a track under the X contact and runs to the output column.
+    let q_column = p.columns()[5];
+    let q_n_row = n.rows(5)[0];
+    let q_p_row = p.rows(5)[0];
+    let q_mcon = crossing_near_column((q_column.0 + q_column.1) / 2, LI1_TRACK_Y0 + LI1_TRACK_Y_PITCH);
+    let q_pin = Rect::new(q_column.0.min(q_mcon.x0), q_n_row.0, q_column.1.max(q_mcon.x1), Q_TRACK.1);
+    cell.add_pin("Q", Direction::Output, PinUse::Signal, Layer::Li1, q_pin)?;
+    for rect in [
+        Rect::new(q_column.0 - reach, q_n_row.0, q_column.1 + reach, q_n_row.1),
+        Rect::new(q_column.0, q_n_row.0, q_column.1, q_p_row.1),
+        Rect::new(q_column.0 - reach, q_p_row.0, q_column.1 + reach, q_p_row.1),
+        contact_q.grow_xy(0, reach),
+        Rect::new(contact_q.x0, Q_TRACK.0, contact_q.x1, contact_q.y1),
+        Rect::new(contact_q.x0, Q_TRACK.0, q_column.1, Q_TRACK.1),
+    ] {
+        cell.add_net_shape("Q", Layer::Li1, rect)?;
+    }
+    Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geometry::region::touches;
+
+    const NARROWEST: Sizes = Sizes {
+        mp1: PFET_MIN_WIDTH,
+        mp2: PFET_MIN_WIDTH,
+        mp3: PFET_MIN_WIDTH,
+        mp4: PFET_MIN_WIDTH,
+        mp5: PFET_MIN_WIDTH,
+        mn1: NFET_MIN_WIDTH,
+        mn2: NFET_MIN_WIDTH,
+        mn3: NFET_MIN_WIDTH,
+        mn4: NFET_MIN_WIDTH,
+        mn5: NFET_MIN_WIDTH,
+    };
+
+    // The P and PB pads on the left clocked gate share the height between the widest inner nfet
+    // and pfet, so the widest sets are wide on one side only.
+    const WIDEST_P: Sizes = Sizes {
+        mp1: 695,
+        mp2: 695,
+        mp3: 695,
+        mp4: 695,
+        mp5: 1000,
+        mn1: 420,
+        mn2: 420,
+        mn3: 420,
+        mn4: 420,
+        mn5: 650,
+    };
+
+    const WIDEST_N: Sizes = Sizes {
+        mp1: 465,
+        mp2: 465,
+        mp3: 465,
+        mp4: 465,
+        mp5: 1000,
+        mn1: 650,
+        mn2: 650,
+        mn3: 650,
+        mn4: 650,
+        mn5: 650,
+    };
+
+    /// Size sets across the ranges, with unequal neighbours in both orders.
+    fn size_sets() -> Vec<Sizes> {
+        vec![
+            PLAT_1,
+            NARROWEST,
+            WIDEST_P,
+            WIDEST_N,
+            Sizes { mp1: 695, mn2: 360, ..PLAT_1 },
+            Sizes { mn1: 650, mp2: 465, ..PLAT_1 },
+            Sizes { mp2: 695, mn1: 360, mp5: 420, mn5: 360, ..PLAT_1 },
+            Sizes { mp4: 695, mn3: 360, ..PLAT_1 },
+            Sizes { mn4: 650, mp3: 465, ..NARROWEST },
+            Sizes { mp3: 695, mn4: 360, mp5: 840, ..PLAT_1 },
+        ]
+    }
+
+    // ------------------------------------------------------------------
+    // Spacing between unconnected shapes of one layer
+    // ------------------------------------------------------------------
+
+    /// Shapes of one layer joined into groups by overlap or a shared edge.
+    fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
+        let mut owner: Vec<usize> = (0..rects.len()).collect();
+        fn find(owner: &mut Vec<usize>, index: usize) -> usize {
+            let mut root = index;
+            while owner[root] != root {
+                root = owner[root];
+            }
+            owner[index] = root;
+            root
+        }
+        for a in 0..rects.len() {
+            for b in a + 1..rects.len() {
+                if touches(&rects[a], &rects[b]) {
+                    let (ra, rb) = (find(&mut owner, a), find(&mut owner, b));
+                    owner[ra] = rb;
+                }
+            }
+        }
+        let mut grouped: Vec<(usize, Vec<Rect>)> = Vec::new();
+        for index in 0..rects.len() {
+            let root = find(&mut owner, index);
+            match grouped.iter_mut().find(|entry| entry.0 == root) {
+                Some(entry) => entry.1.push(rects[index]),
+                None => grouped.push((root, vec![rects[index]])),
+            }
+        }
+        grouped.into_iter().map(|entry| entry.1).collect()
+    }
+
+    /// Gap between two rectangles along the axis on which they are apart, the larger of the two.
+    fn gap(a: &Rect, b: &Rect) -> Coord {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
+        dx.max(dy)
+    }
+
+    /// The least gap between two groups that do not touch, with the pair that sets it.
+    fn least_gap(rects: &[Rect]) -> Option<(Coord, Rect, Rect)> {
+        let groups = groups(rects);
+        let mut least: Option<(Coord, Rect, Rect)> = None;
+        for (index, first) in groups.iter().enumerate() {
+            for second in &groups[index + 1..] {
+                for a in first {
+                    for b in second {
+                        let value = gap(a, b);
+                        if least.map_or(true, |entry| value < entry.0) {
+                            least = Some((value, *a, *b));
+                        }
+                    }
+                }
+            }
+        }
+        least
+    }
+
+    #[test]
+    fn least_gap_takes_the_nearest_pair_in_either_order() {
+        let far = Rect::new(0, 0, 150, 500);
+        let near = Rect::new(360, 0, 510, 500);
+        let joined = Rect::new(100, 600, 400, 750);
+        assert_eq!(least_gap(&[far, near]).unwrap().0, 210);
+        assert_eq!(least_gap(&[near, far]).unwrap().0, 210);
+        assert_eq!(least_gap(&[far, near, joined.translate(0, -100)]), None);
+        let closer = Rect::new(359, 0, 509, 500);
+        assert_eq!(least_gap(&[far, closer, near.translate(1000, 0)]).unwrap().0, 209);
+        assert_eq!(least_gap(&[near.translate(1000, 0), closer, far]).unwrap().0, 209);
+    }
+
+    #[test]
+    fn diagonal_neighbours_count_their_larger_gap() {
+        let a = Rect::new(0, 0, 150, 150);
+        let b = Rect::new(300, 360, 450, 510);
+        assert_eq!(gap(&a, &b), 210);
+        assert_eq!(gap(&b, &a), 210);
+    }
+
+    fn spacing_holds(cell: &Cell, layer: Layer, least: Coord) -> std::result::Result<(), String> {
+        let rects: Vec<Rect> = cell.shapes_on(layer).copied().collect();
+        match least_gap(&rects) {
+            Some((value, a, b)) if value < least => Err(format!("{} {:?} and {:?} are {} nm apart", layer.name(), a, b, value)),
+            _ => Ok(()),
+        }
+    }
+
+    #[test]
+    fn spacing_holds_across_the_widths() {
+        for sizes in size_sets() {
+            let cell = plat("t", sizes).unwrap();
+            for (layer, least) in [(Layer::Poly, POLY_SPACING), (Layer::Li1, LI1_SPACING), (Layer::Met1, 140), (Layer::Npc, NPC_SPACING)] {
+                spacing_holds(&cell, layer, least).unwrap_or_else(|error| panic!("{:?}: {}", sizes, error));
+            }
+        }
+    }
+
+    #[test]
+    fn spacing_check_sees_a_shape_moved_one_grid_step() {
+        let mut cell = plat_1().unwrap();
+        spacing_holds(&cell, Layer::Poly, POLY_SPACING).unwrap();
+        let riser = cell.shapes.iter_mut().find(|shape| shape.layer == Layer::Poly && shape.rect.x0 == RISER && shape.rect.width() == GATE_LENGTH).unwrap();
+        riser.rect = riser.rect.translate(GRID, 0);
+        assert!(spacing_holds(&cell, Layer::Poly, POLY_SPACING).unwrap_err().contains("205 nm apart"));
+    }
+
+    // ------------------------------------------------------------------
+    // Devices, pins and contacts
+    // ------------------------------------------------------------------
+
+    /// Every poly over diffusion as (p side, width, length), sorted.
+    fn layout_gates(cell: &Cell) -> Vec<(bool, Coord, Coord)> {
+        let mut areas: Vec<Rect> = Vec::new();
+        for diff in cell.shapes_on(Layer::Diff) {
+            for poly in cell.shapes_on(Layer::Poly) {
+                if let Some(area) = diff.intersection(poly) {
+                    if !areas.contains(&area) {
+                        areas.push(area);
+                    }
+                }
+            }
+        }
+        let mut gates: Vec<(bool, Coord, Coord)> = areas.iter().map(|area| (area.y0 > ROW_HEIGHT / 2, area.height(), area.width())).collect();
+        gates.sort();
+        gates
+    }
+
+    /// Devices of a CDL as (p side, width, length), sorted, from w and l in um.
+    fn schematic_gates(text: &str) -> std::result::Result<Vec<(bool, Coord, Coord)>, String> {
+        let mut gates = Vec::new();
+        for line in text.lines().map(str::trim).filter(|line| line.starts_with(['X', 'x'])) {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            if fields.len() < 8 {
+                return Err(format!("short device line '{}'", line));
+            }
+            let value = |key: &str| -> std::result::Result<Coord, String> {
+                let field = fields.iter().find_map(|field| field.to_lowercase().strip_prefix(key).map(str::to_string)).ok_or(format!("no {} on '{}'", key, line))?;
+                let um: f64 = field.trim_end_matches('u').parse().map_err(|_| format!("unparsed size '{}'", field))?;
+                Ok((um * 1000.0).round() as Coord)
+            };
+            gates.push((fields[5].to_lowercase().contains("pfet"), value("w=")?, value("l=")?));
+        }
+        gates.sort();
+        Ok(gates)
+    }
+
+    fn schematic() -> String {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/adslice_plat_1.cdl");
+        std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {}", path.display(), err))
+    }
+
+    #[test]
+    fn every_schematic_device_has_its_gate() {
+        let cell = plat_1().unwrap();
+        assert_eq!(schematic_gates(&schematic()).unwrap(), layout_gates(&cell));
+        assert_eq!(layout_gates(&cell).len(), 10);
+    }
+
+    #[test]
+    fn schematic_models_follow_the_widths() {
+        for line in schematic().lines().filter(|line| line.starts_with('X')) {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            let width = schematic_gates(line).unwrap()[0].1;
+            let polarity = if fields[5].contains("pfet") { Polarity::P } else { Polarity::N };
+            assert_eq!(fields[5], polarity.model(width), "{}", line);
+        }
+    }
+
+    #[test]
+    fn garbled_schematic_sizes_fail() {
+        let line = "XMP1 n1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15";
+        assert_eq!(schematic_gates(line), Ok(vec![(true, 420, 150)]));
+        assert!(schematic_gates(&line.replace("w=0.42", "w=0,42")).is_err());
+        assert!(schematic_gates(&line.replace(" l=0.15", "")).is_err());
+        assert!(schematic_gates("XMP1 n1 D VPWR").is_err());
+    }
+
+    #[test]
+    fn widths_across_the_range_build() {
+        for sizes in size_sets() {
+            let cell = plat("t", sizes).unwrap();
+            cell.check_grid().unwrap();
+            assert_eq!(cell.boundary.width(), SITES * SITE_WIDTH);
+            let mut expected: Vec<(bool, Coord, Coord)> = [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4, sizes.mp5]
+                .iter()
+                .map(|width| (true, *width, GATE_LENGTH))
+                .chain([sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4, sizes.mn5].iter().map(|width| (false, *width, GATE_LENGTH)))
+                .collect();
+            expected.sort();
+            assert_eq!(layout_gates(&cell), expected, "{:?}", sizes);
+        }
+    }
+
+    #[test]
+    fn widths_out_of_range_fail_by_name() {
+        let cases = [
+            (Sizes { mp1: 415, ..PLAT_1 }, "mp1 width of 415 nm is outside 420..695 nm"),
+            (Sizes { mp4: 700, ..PLAT_1 }, "mp4 width of 700 nm is outside 420..695 nm"),
+            (Sizes { mp5: 1005, ..PLAT_1 }, "mp5 width of 1005 nm is outside 420..1000 nm"),
+            (Sizes { mn2: 355, ..PLAT_1 }, "mn2 width of 355 nm is outside 360..650 nm"),
+            (Sizes { mn5: 655, ..PLAT_1 }, "mn5 width of 655 nm is outside 360..650 nm"),
+            (Sizes { mn3: 422, ..PLAT_1 }, "mn3 width of 422 nm is off the 5 nm grid"),
+        ];
+        for (sizes, message) in cases {
+            assert_eq!(plat("t", sizes).unwrap_err().0, format!("t: {}", message));
+        }
+        plat("t", Sizes { mp1: 695, mp5: 1000, mn2: 360, mn1: 360, ..PLAT_1 }).unwrap();
+    }
+
+    #[test]
+    fn inner_widths_share_the_height_at_the_left_clocked_gate() {
+        plat("t", Sizes { mp3: 695, mn1: 420, ..PLAT_1 }).unwrap();
+        plat("t", Sizes { mp2: 465, mn4: 650, ..PLAT_1 }).unwrap();
+        let error = plat("t", Sizes { mp2: 470, mn4: 650, ..PLAT_1 }).unwrap_err();
+        assert_eq!(error.0, "t: the P and PB pads on the left clocked gate are 205 nm apart");
+        let error = plat("t", Sizes { mp1: 695, mn3: 425, ..PLAT_1 }).unwrap_err();
+        assert_eq!(error.0, "t: the P and PB pads on the left clocked gate are 205 nm apart");
+    }
+
+    /// Poly contacts: licon that lies inside poly.
+    fn poly_contacts(cell: &Cell) -> Vec<Rect> {
+        let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
+        cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))).copied().collect()
+    }
+
+    #[test]
+    fn poly_contacts_clear_the_diffusion_across_the_widths() {
+        for sizes in size_sets() {
+            let cell = plat("t", sizes).unwrap();
+            let contacts = poly_contacts(&cell);
+            assert_eq!(contacts.len(), 6);
+            for contact in &contacts {
+                for diff in cell.shapes_on(Layer::Diff) {
+                    let least = if diff.y0 > ROW_HEIGHT / 2 { POLY_LICON_PDIFF_SPACING } else { POLY_LICON_DIFF_SPACING };
+                    assert!(gap(contact, diff) >= least, "{:?}: poly contact {:?} is near {:?}", sizes, contact, diff);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn no_poly_crosses_diffusion_outside_the_gates() {
+        for sizes in size_sets() {
+            let cell = plat("t", sizes).unwrap();
+            for diff in cell.shapes_on(Layer::Diff) {
+                for poly in cell.shapes_on(Layer::Poly) {
+                    if poly.intersection(diff).is_some() {
+                        assert_eq!(poly.width(), GATE_LENGTH, "{:?}: poly {:?} over {:?}", sizes, poly, diff);
+                        assert!(poly.y0 < diff.y0 && poly.y1 > diff.y1, "{:?}: poly {:?} ends on {:?}", sizes, poly, diff);
+                    } else {
+                        assert!(gap(poly, diff) >= POLY_DIFF_SPACING, "{:?}: poly {:?} is near {:?}", sizes, poly, diff);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn every_poly_contact_lies_under_npc() {
+        let cell = plat_1().unwrap();
+        let npc: Vec<Rect> = cell.shapes_on(Layer::Npc).copied().collect();
+        for contact in poly_contacts(&cell) {
+            let needed = contact.grow(NPC_LICON_ENCLOSURE);
+            let covered = crate::geometry::region::subtract(&needed, &npc);
+            assert!(covered.is_empty(), "poly contact {:?} lacks npc at {:?}", contact, covered);
+        }
+    }
+
+    /// A track crossing whose mcon fits inside the rectangle.
+    fn covers_crossing(rect: &Rect) -> bool {
+        (0..SITES).any(|i| {
+            (0..8).any(|j| {
+                let centre = (LI1_TRACK_X0 + i * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + j * LI1_TRACK_Y_PITCH);
+                rect.contains(&Rect::centred(centre.0, centre.1, MCON, MCON))
+            })
+        })
+    }
+
+    #[test]
+    fn signal_pins_cover_a_track_crossing() {
+        for sizes in size_sets() {
+            let cell = plat("t", sizes).unwrap();
+            for (name, direction, usage) in [
+                ("D", Direction::Input, PinUse::Signal),
+                ("P", Direction::Input, PinUse::Clock),
+                ("PB", Direction::Input, PinUse::Clock),
+                ("Q", Direction::Output, PinUse::Signal),
+            ] {
+                let pin = cell.pin(name).unwrap_or_else(|| panic!("no pin {}", name));
+                assert_eq!((pin.direction, pin.usage), (direction, usage), "{}", name);
+                assert!(pin.shapes.iter().all(|shape| shape.layer == Layer::Li1), "{} leaves li1", name);
+                assert!(pin.shapes.iter().any(|shape| covers_crossing(&shape.rect)), "{:?}: {} covers no track crossing", sizes, name);
+            }
+            assert_eq!(cell.pins.len(), 8);
+        }
+    }
+
+    #[test]
+    fn met1_beyond_the_rails_is_the_pb_strap() {
+        let cell = plat_1().unwrap();
+        let width = cell.boundary.width();
+        let strap: Vec<Rect> = cell.shapes_on(Layer::Met1).filter(|rect| rect.width() != width).copied().collect();
+        assert_eq!(strap.len(), 2);
+        let mcons: Vec<Rect> = cell.shapes_on(Layer::Mcon).filter(|mcon| strap.iter().any(|rect| rect.contains(mcon))).copied().collect();
+        assert_eq!(mcons.len(), 2);
+        for mcon in mcons {
+            let pb = cell.pin("PB").unwrap();
+            assert!(pb.shapes.iter().any(|shape| shape.rect.contains(&mcon)), "mcon {:?} is off the PB li1", mcon);
+        }
+        for rect in strap {
+            assert!(rect.x0 >= measured("met1_edge") && rect.x1 <= width - measured("met1_edge"), "{:?}", rect);
+        }
+    }
+}
