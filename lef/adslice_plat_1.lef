@@ -11,7 +11,7 @@ MACRO adslice_plat_1
     PIN D
         DIRECTION INPUT ;
         USE SIGNAL ;
-        ANTENNAGATEAREA 0.126000 ;
+        ANTENNAGATEAREA 0.189000 ;
         PORT
             LAYER li1 ;
                 RECT 0.085 0.995 0.435 1.325 ;
@@ -23,17 +23,18 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.126000 ;
         PORT
             LAYER li1 ;
-                RECT 0.605 0.765 1.175 1.015 ;
+                RECT 1.065 0.765 1.460 0.935 ;
+                RECT 1.290 0.765 1.460 1.095 ;
         END
     END P
     PIN PB
         DIRECTION INPUT ;
         USE CLOCK ;
-        ANTENNAGATEAREA 0.126000 ;
+        ANTENNAGATEAREA 0.189000 ;
         PORT
             LAYER li1 ;
-                RECT 0.605 1.660 1.175 1.955 ;
-                RECT 1.685 0.845 2.015 1.015 ;
+                RECT 0.605 1.105 1.060 1.410 ;
+                RECT 1.970 0.765 2.140 1.095 ;
         END
     END PB
     PIN Q
@@ -43,13 +44,13 @@ MACRO adslice_plat_1
         ANTENNADIFFAREA 0.437250 ;
         PORT
             LAYER li1 ;
-                RECT 3.145 0.295 3.535 0.885 ;
-                RECT 3.065 0.295 3.395 0.465 ;
-                RECT 3.145 0.295 3.315 2.425 ;
-                RECT 3.065 2.255 3.395 2.425 ;
-                RECT 2.245 0.995 2.415 1.325 ;
-                RECT 2.245 0.715 2.415 1.245 ;
-                RECT 2.245 0.715 3.315 0.885 ;
+                RECT 3.270 0.295 3.535 0.805 ;
+                RECT 3.190 0.295 3.520 0.465 ;
+                RECT 3.270 0.295 3.440 2.425 ;
+                RECT 3.190 2.255 3.520 2.425 ;
+                RECT 2.450 0.995 2.620 1.325 ;
+                RECT 2.450 0.635 2.620 1.245 ;
+                RECT 2.450 0.635 3.440 0.805 ;
         END
     END Q
     PIN VGND
@@ -90,19 +91,20 @@ MACRO adslice_plat_1
         LAYER li1 ;
             RECT 0.000 -0.085 3.680 0.085 ;
             RECT 0.000 2.635 3.680 2.805 ;
-            RECT 0.175 2.175 0.345 2.720 ;
+            RECT 0.175 1.835 0.345 2.720 ;
+            RECT 2.720 2.175 2.890 2.720 ;
             RECT 0.175 0.000 0.345 0.545 ;
-            RECT 2.615 2.175 2.785 2.720 ;
-            RECT 2.615 0.000 2.785 0.545 ;
-            RECT 1.265 0.295 1.595 0.465 ;
-            RECT 1.345 0.295 1.515 2.425 ;
-            RECT 1.265 2.255 1.595 2.425 ;
-            RECT 1.345 1.495 2.895 1.665 ;
-            RECT 2.725 1.075 2.895 1.665 ;
-            RECT 2.645 1.075 2.975 1.245 ;
+            RECT 2.720 0.000 2.890 0.465 ;
+            RECT 2.640 0.295 2.970 0.465 ;
+            RECT 1.550 0.295 1.880 0.465 ;
+            RECT 1.630 0.295 1.800 2.425 ;
+            RECT 1.550 2.255 1.880 2.425 ;
+            RECT 1.630 1.495 3.100 1.665 ;
+            RECT 2.930 1.075 3.100 1.665 ;
+            RECT 2.930 0.995 3.100 1.325 ;
         LAYER met1 ;
-            RECT 0.865 1.630 1.965 1.860 ;
-            RECT 1.735 0.785 1.965 1.860 ;
+            RECT 0.750 1.210 2.170 1.440 ;
+            RECT 1.940 0.785 2.170 1.440 ;
     END
 END adslice_plat_1
 END LIBRARY

@@ -5,6 +5,7 @@
 use super::tspc::nitride_cut;
 use super::{row_cell, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
 use crate::devices::{Polarity, Stack};
+use crate::geometry::region::touches;
 use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect, GRID};
 use crate::rules::*;
 use crate::{fail, Result};
@@ -34,10 +35,11 @@ pub struct Sizes {
     pub mn5: Coord,
 }
 
-/// Stack devices at the least width and an output inverter of drive 1, as the kit's dlxtp_1.
+/// The input pull-ups are twice the least width, because X rising through them is the slower
+/// write. The other stack devices are the least width, and the output inverter has drive 1.
 pub const PLAT_1: Sizes = Sizes {
-    mp1: 420,
-    mp2: 420,
+    mp1: 840,
+    mp2: 840,
     mp3: 420,
     mp4: 420,
     mp5: 1000,
@@ -60,45 +62,54 @@ pub fn plat_1() -> Result<Cell> {
 
 // Gate columns, left edges
 // The clocked gates swap sides between the stacks, PB over P on the left and P over PB on the
-// right. The gap between them is wide enough for the X contact, both PB contacts and a P poly
-// that climbs between them. MP1 and MP2 (MN1 and MN2) keep room for a step in the diffusion.
+// right. The gap between them holds the P contact, the X column and a P poly that climbs from
+// MN2 to MP4 between the two PB contacts. The left PB contact sits between D and MP2, so that
+// wide input pull-ups leave room for it above the P poly.
 const GATE_D: Coord     = 400;
-const GATE_LEFT: Coord  = 875;
-const GATE_RIGHT: Coord = 1835;
-const GATE_Q: Coord     = 2315;
-const GATE_X: Coord     = 2940;
+const GATE_LEFT: Coord  = 1030;
+const GATE_RIGHT: Coord = 1870;
+const GATE_Q: Coord     = 2400;
+const GATE_X: Coord     = 3065;
 
-// P poly riser, left edge
-const RISER: Coord = 1355;
+// P poly riser and X contact column, left edges
+const RISER: Coord    = GATE_LEFT + GATE_LENGTH + POLY_SPACING;
+const X_COLUMN: Coord = 1630;
 
 // Poly contacts, left edges
-const CONTACT_D_X: Coord     = GATE_D - 135;
-const CONTACT_LEFT_X: Coord  = GATE_LEFT + 50;
-const CONTACT_RIGHT_X: Coord = GATE_RIGHT - 70;
-const CONTACT_Q_X: Coord     = GATE_Q - 70;
-const CONTACT_X_X: Coord     = GATE_X - 215;
+const CONTACT_D_X: Coord        = GATE_D - 135;
+const CONTACT_PB_LEFT_X: Coord  = GATE_LEFT - 220;
+const CONTACT_P_X: Coord        = GATE_LEFT + 260;
+const CONTACT_PB_RIGHT_X: Coord = GATE_RIGHT + 100;
+const CONTACT_Q_X: Coord        = GATE_Q + 50;
+const CONTACT_X_X: Coord        = GATE_X - 135;
 
 // The Q and X contacts lie between the wide output devices, where only the band is clear.
 const BAND_CONTACT_Y0: Coord = NPC_Y0 + NPC_LICON_ENCLOSURE;
 
 // li1 tracks across the row
-const Q_TRACK: (Coord, Coord) = (715, 885);
+const Q_TRACK: (Coord, Coord) = (635, 805);
 const X_TRACK: (Coord, Coord) = (1495, 1665);
 
-// Left edge of the P and PB pins, at the second track column
-const PIN_LEFT_X0: Coord = 605;
+// Track columns of the P and PB pins
+const P_PIN_TRACK: Coord  = LI1_TRACK_X0 + 2 * LI1_TRACK_X_PITCH;
+const PB_PIN_TRACK: Coord = LI1_TRACK_X0 + LI1_TRACK_X_PITCH;
 
 // Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion, not 190.
 pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
 
+// Least metal 1 spacing
+const MET1_SPACING: Coord = 140;
+
 /// Each width with its name and the range that the contacts and the stepped P poly clear.
+/// Wide pull-ups and pull-downs in the stacks also share the height at the left clocked gate,
+/// which the spacing check at the end of the generator covers.
 fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 10] {
     let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
     [
-        ("mp1", sizes.mp1, p, 695),
-        ("mp2", sizes.mp2, p, 695),
-        ("mp3", sizes.mp3, p, 695),
-        ("mp4", sizes.mp4, p, 695),
+        ("mp1", sizes.mp1, p, 875),
+        ("mp2", sizes.mp2, p, 875),
+        ("mp3", sizes.mp3, p, 875),
+        ("mp4", sizes.mp4, p, 875),
         ("mp5", sizes.mp5, p, 1000),
         ("mn1", sizes.mn1, n, 650),
         ("mn2", sizes.mn2, n, 650),
@@ -135,16 +146,15 @@ fn along(contact: &Rect) -> Rect {
     contact.grow_xy(LI1_LICON_ENCLOSURE_ONE, 0)
 }
 
-/// The mcon at the track crossing nearest to x in row y.
-fn crossing_near_column(x: Coord, y: Coord) -> Rect {
-    let column = ((x - LI1_TRACK_X0) as f64 / LI1_TRACK_X_PITCH as f64).round() as Coord;
-    Rect::centred(LI1_TRACK_X0 + column * LI1_TRACK_X_PITCH, y, MCON, MCON)
+/// li1 around a contact that reaches 80 nm up and down.
+fn upright(contact: &Rect) -> Rect {
+    contact.grow_xy(0, LI1_LICON_ENCLOSURE_ONE)
 }
 
-/// The mcon at the li1 track crossing in column x that lies nearest to y.
+/// The mcon at the track crossing nearest to (x, y).
 fn crossing_near(x: Coord, y: Coord) -> Rect {
-    let row = ((y - LI1_TRACK_Y0) as f64 / LI1_TRACK_Y_PITCH as f64).round() as Coord;
-    Rect::centred(x, LI1_TRACK_Y0 + row * LI1_TRACK_Y_PITCH, MCON, MCON)
+    let snap = |value: Coord, first: Coord, pitch: Coord| first + ((value - first) as f64 / pitch as f64).round() as Coord * pitch;
+    Rect::centred(snap(x, LI1_TRACK_X0, LI1_TRACK_X_PITCH), snap(y, LI1_TRACK_Y0, LI1_TRACK_Y_PITCH), MCON, MCON)
 }
 
 pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
@@ -164,32 +174,39 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     let n = Stack::new(Polarity::N, &gates, &[sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3, sizes.mn5], NDIFF_Y0)?;
 
     // Diffusion contacts
-    // The ground columns keep one row, so that the Q track can pass above them.
+    // The ground columns keep one row, so that the Q track can pass above them. The X contacts
+    // sit right of the middle of their gap, clear of the P pin.
     let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
-    let p_rows = [all(&p, 0), vec![], all(&p, 2), vec![], all(&p, 4), all(&p, 5)];
-    let n_rows = [vec![0], vec![], all(&n, 2), vec![], vec![0], all(&n, 5)];
+    let p_rows = [all(&p, 0), vec![], vec![], vec![], all(&p, 4), all(&p, 5)];
+    let n_rows = [vec![0], vec![], vec![], vec![], vec![0], all(&n, 5)];
     p.draw(&mut cell, &p_rows)?;
     n.draw(&mut cell, &n_rows)?;
+    for (y0, y1) in p.rows(2).into_iter().chain(n.rows(2)) {
+        cell.add(Layer::Licon, Rect::new(X_COLUMN, y0, X_COLUMN + LICON, y1));
+    }
 
     // Supply columns
     for index in [0, 4] {
         let (x0, x1) = p.columns()[index];
         let lowest = p.rows(index)[*p_rows[index].last().unwrap()].0;
         cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
-        let (x0, x1) = n.columns()[index];
-        let highest = n.rows(index)[0].1;
-        cell.add(Layer::Li1, Rect::new(x0, 0, x1, highest + reach));
     }
+    let (x0, x1) = n.columns()[0];
+    cell.add(Layer::Li1, Rect::new(x0, 0, x1, n.rows(0)[0].1 + reach));
+    let (x0, x1) = n.columns()[4];
+    let row = n.rows(4)[0];
+    cell.add(Layer::Li1, Rect::new(x0, 0, x1, row.1));
+    cell.add(Layer::Li1, Rect::new(x0 - reach, row.0, x1 + reach, row.1));
 
     // ------------------------------------------------------------------
     // Poly
     // ------------------------------------------------------------------
 
-    // The inner stack devices set how close the low and high contacts may come to the diffusion.
+    // The stack devices set how close the low and high contacts come to the diffusion.
     let n_top = NDIFF_Y0 + [sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4].into_iter().max().unwrap();
     let p_bottom = PDIFF_Y1 - [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4].into_iter().max().unwrap();
     let low_y0 = n_top + POLY_LICON_DIFF_SPACING;
-    let high_y1 = p_bottom - POLY_LICON_PDIFF_SPACING;
+    let high_y0 = p_bottom - POLY_LICON_PDIFF_SPACING - LICON;
 
     // Shared gate columns
     for index in [0, 3, 4] {
@@ -198,40 +215,30 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
 
     // Poly contacts
     let (contact_d, _) = poly_contact(&mut cell, CONTACT_D_X, BAND_CONTACT_Y0);
-    let (contact_p, pad_p) = poly_contact(&mut cell, CONTACT_LEFT_X, low_y0);
-    let (contact_pb_left, pad_pb_left) = poly_contact(&mut cell, CONTACT_LEFT_X, high_y1 - LICON);
-    let (contact_pb_right, pad_pb_right) = poly_contact(&mut cell, CONTACT_RIGHT_X, low_y0);
+    let (contact_pb_left, pad_pb_left) = poly_contact(&mut cell, CONTACT_PB_LEFT_X, high_y0);
+    let (contact_p, pad_p) = poly_contact(&mut cell, CONTACT_P_X, low_y0);
+    let (contact_pb_right, pad_pb_right) = poly_contact(&mut cell, CONTACT_PB_RIGHT_X, low_y0);
     let (contact_q, _) = poly_contact(&mut cell, CONTACT_Q_X, BAND_CONTACT_Y0);
     let (contact_x, pad_x) = poly_contact(&mut cell, CONTACT_X_X, BAND_CONTACT_Y0);
     cell.add(Layer::Poly, Rect::new(pad_x.x0, pad_x.y0, GATE_X + GATE_LENGTH, pad_x.y1));
-    nitride_cut(&mut cell, &[contact_d, contact_p, contact_pb_left, contact_pb_right, contact_q, contact_x]);
+    nitride_cut(&mut cell, &[contact_d, contact_pb_left, contact_p, contact_pb_right, contact_q, contact_x]);
 
     // PB gates
-    // Each clocked PB gate ends in its own contact, and a met1 strap joins the two over X.
-    cell.add(Layer::Poly, column(GATE_LEFT, pad_pb_left.y0, p.gate(1).y0));
+    // Each ends in its own contact, and a met1 strap joins the two over the X column. MP2 meets
+    // its pad along the pad's upper edge only, to keep its spacing to the P contact.
+    cell.add(Layer::Poly, column(GATE_LEFT, pad_pb_left.y1 - GATE_LENGTH, p.gate(1).y0));
     cell.add(Layer::Poly, column(GATE_RIGHT, n.gate(2).y1, pad_pb_right.y1));
 
     // P gates
-    // The P poly rises from MN2 past its contact, crosses the gap under the X column and climbs
-    // to MP4 between the two PB pads. It steps up at the riser to clear the right PB pad.
-    let low_bar = (contact_p.y0, contact_p.y0 + GATE_LENGTH);
+    // The P poly leaves MN2 low, crosses under the X column and climbs at the riser to pass over
+    // the right PB contact into MP4.
+    let low_bar = (n_top + POLY_DIFF_SPACING, n_top + POLY_DIFF_SPACING + GATE_LENGTH);
     let high_bar = (pad_pb_right.y1 + POLY_SPACING, pad_pb_right.y1 + POLY_SPACING + GATE_LENGTH);
-    cell.add(Layer::Poly, column(GATE_LEFT, n.gate(1).y1, pad_p.y1));
-    cell.add(Layer::Poly, Rect::new(GATE_LEFT, low_bar.0, RISER + GATE_LENGTH, low_bar.1));
+    cell.add(Layer::Poly, column(GATE_LEFT, n.gate(1).y1, low_bar.1));
+    cell.add(Layer::Poly, Rect::new(GATE_LEFT, low_bar.0, pad_p.x1, low_bar.1));
     cell.add(Layer::Poly, column(RISER, low_bar.0, high_bar.1));
     cell.add(Layer::Poly, Rect::new(RISER, high_bar.0, GATE_RIGHT + GATE_LENGTH, high_bar.1));
     cell.add(Layer::Poly, column(GATE_RIGHT, high_bar.0, p.gate(2).y0));
-
-    // Room between the P poly and the PB pads
-    if pad_pb_left.y0 - pad_p.y1 < POLY_SPACING {
-        fail!("{}: the P and PB pads on the left clocked gate are {} nm apart", name, pad_pb_left.y0 - pad_p.y1);
-    }
-    if RISER - pad_pb_left.x1 < POLY_SPACING || pad_pb_right.x0 - (RISER + GATE_LENGTH) < POLY_SPACING {
-        fail!("{}: the P riser is too close to a PB pad", name);
-    }
-    if high_bar.1 + POLY_DIFF_SPACING > p_bottom {
-        fail!("{}: the upper P bar reaches the p diffusion", name);
-    }
 
     // ------------------------------------------------------------------
     // li1
@@ -241,16 +248,17 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     let d_pin = Rect::new(measured("li1_edge"), contact_d.y0 - reach, contact_d.x1, contact_d.y1 + reach);
     cell.add_pin("D", Direction::Input, PinUse::Signal, Layer::Li1, d_pin)?;
 
-    // P pin
-    let p_mcon = crossing_near(LI1_TRACK_X0 + LI1_TRACK_X_PITCH, contact_p.centre().y);
-    let p_pin = along(&contact_p).union(&Rect::new(PIN_LEFT_X0, p_mcon.y0, contact_p.x1, p_mcon.y1));
+    // P pin, reaching left from its contact to a track crossing
+    let p_mcon = crossing_near(P_PIN_TRACK, contact_p.centre().y);
+    let p_pin = Rect::new(p_mcon.x0, p_mcon.y0, contact_p.x1, p_mcon.y1);
     cell.add_pin("P", Direction::Input, PinUse::Clock, Layer::Li1, p_pin)?;
+    cell.add_net_shape("P", Layer::Li1, upright(&contact_p))?;
 
     // PB pin on the left contact, strapped in met1 to the right one
-    let pb_mcon = crossing_near(LI1_TRACK_X0 + LI1_TRACK_X_PITCH, contact_pb_left.centre().y);
-    let pb_pin = along(&contact_pb_left).union(&Rect::new(PIN_LEFT_X0, pb_mcon.y0, contact_pb_left.x1, pb_mcon.y1));
+    let pb_mcon = crossing_near(PB_PIN_TRACK, contact_pb_left.centre().y);
+    let pb_pin = along(&contact_pb_left).union(&Rect::new(pb_mcon.x0, pb_mcon.y0, contact_pb_left.x1, pb_mcon.y1));
     cell.add_pin("PB", Direction::Input, PinUse::Clock, Layer::Li1, pb_pin)?;
-    cell.add_net_shape("PB", Layer::Li1, along(&contact_pb_right))?;
+    cell.add_net_shape("PB", Layer::Li1, upright(&contact_pb_right))?;
     for contact in [contact_pb_left, contact_pb_right] {
         cell.add(Layer::Mcon, contact);
     }
@@ -258,29 +266,22 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     let lower = contact_pb_right.grow_xy(MET1_MCON_ENCLOSURE, MET1_MCON_ENCLOSURE_ONE);
     cell.add(Layer::Met1, Rect::new(upper.x0, upper.y0, lower.x1, upper.y1));
     cell.add(Layer::Met1, Rect::new(lower.x0, lower.y0, lower.x1, upper.y1));
-    if pb_pin.y0 - p_pin.y1 < LI1_SPACING {
-        fail!("{}: the P and PB pins are closer than the li1 spacing", name);
-    }
 
     // X net
-    // The column between the clocked gates carries X over the P poly, and a track above the Q
-    // contact takes it to the output gate contact, which reaches along the row.
-    let x_column = p.columns()[2];
+    // The X column crosses the row over the P poly, and a track above the Q contact takes X to
+    // the output gate contact.
     let n_row = n.rows(2)[0];
     let p_row = p.rows(2)[0];
-    let x_track = Rect::new(x_column.0, X_TRACK.0, contact_x.x1, X_TRACK.1);
+    let x_column = (X_COLUMN, X_COLUMN + LICON);
     for rect in [
         Rect::new(x_column.0 - reach, n_row.0, x_column.1 + reach, n_row.1),
         Rect::new(x_column.0, n_row.0, x_column.1, p_row.1),
         Rect::new(x_column.0 - reach, p_row.0, x_column.1 + reach, p_row.1),
-        x_track,
+        Rect::new(x_column.0, X_TRACK.0, contact_x.x1, X_TRACK.1),
         Rect::new(contact_x.x0, contact_x.y0, contact_x.x1, X_TRACK.1),
-        along(&contact_x),
+        upright(&contact_x),
     ] {
         cell.add(Layer::Li1, rect);
-    }
-    if along(&contact_pb_right).y1 + LI1_SPACING > X_TRACK.0 {
-        fail!("{}: the right PB contact reaches the X track", name);
     }
 
     // Q net
@@ -288,26 +289,144 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     let q_column = p.columns()[5];
     let q_n_row = n.rows(5)[0];
     let q_p_row = p.rows(5)[0];
-    let q_mcon = crossing_near_column((q_column.0 + q_column.1) / 2, LI1_TRACK_Y0 + LI1_TRACK_Y_PITCH);
+    let q_mcon = crossing_near((q_column.0 + q_column.1) / 2, LI1_TRACK_Y0 + LI1_TRACK_Y_PITCH);
     let q_pin = Rect::new(q_column.0.min(q_mcon.x0), q_n_row.0, q_column.1.max(q_mcon.x1), Q_TRACK.1);
     cell.add_pin("Q", Direction::Output, PinUse::Signal, Layer::Li1, q_pin)?;
     for rect in [
         Rect::new(q_column.0 - reach, q_n_row.0, q_column.1 + reach, q_n_row.1),
         Rect::new(q_column.0, q_n_row.0, q_column.1, q_p_row.1),
         Rect::new(q_column.0 - reach, q_p_row.0, q_column.1 + reach, q_p_row.1),
-        contact_q.grow_xy(0, reach),
+        upright(&contact_q),
         Rect::new(contact_q.x0, Q_TRACK.0, contact_q.x1, contact_q.y1),
         Rect::new(contact_q.x0, Q_TRACK.0, q_column.1, Q_TRACK.1),
     ] {
         cell.add_net_shape("Q", Layer::Li1, rect)?;
     }
+
+    check_spacing(&cell)?;
     Ok(cell)
+}
+
+// ------------------------------------------------------------------
+// Spacing check
+// ------------------------------------------------------------------
+
+/// Shapes of one layer joined into groups by overlap or a shared edge.
+fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    let mut owner: Vec<usize> = (0..rects.len()).collect();
+    fn root(owner: &mut [usize], index: usize) -> usize {
+        let mut found = index;
+        while owner[found] != found {
+            found = owner[found];
+        }
+        owner[index] = found;
+        found
+    }
+    for a in 0..rects.len() {
+        for b in a + 1..rects.len() {
+            if touches(&rects[a], &rects[b]) {
+                let (first, second) = (root(&mut owner, a), root(&mut owner, b));
+                owner[first] = second;
+            }
+        }
+    }
+    let mut grouped: Vec<(usize, Vec<Rect>)> = Vec::new();
+    for index in 0..rects.len() {
+        let found = root(&mut owner, index);
+        match grouped.iter_mut().find(|entry| entry.0 == found) {
+            Some(entry) => entry.1.push(rects[index]),
+            None => grouped.push((found, vec![rects[index]])),
+        }
+    }
+    grouped.into_iter().map(|entry| entry.1).collect()
+}
+
+/// Gap between two rectangles, the larger of the gaps along x and y. It is never more than
+/// the true distance, so a pass holds by either measure.
+fn gap(a: &Rect, b: &Rect) -> Coord {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
+    dx.max(dy)
+}
+
+/// The least gap between two groups that do not touch, with the pair that sets it.
+fn least_gap(rects: &[Rect]) -> Option<(Coord, Rect, Rect)> {
+    let groups = groups(rects);
+    let mut least: Option<(Coord, Rect, Rect)> = None;
+    for (index, first) in groups.iter().enumerate() {
+        for second in &groups[index + 1..] {
+            for a in first {
+                for b in second {
+                    let value = gap(a, b);
+                    if least.map_or(true, |entry| value < entry.0) {
+                        least = Some((value, *a, *b));
+                    }
+                }
+            }
+        }
+    }
+    least
+}
+
+/// Poly contacts: licon that lies inside poly.
+fn poly_contacts(cell: &Cell) -> Vec<Rect> {
+    let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
+    cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))).copied().collect()
+}
+
+/// Checks the spacings that the placement depends on: between unconnected shapes of poly,
+/// li1, met1 and npc, from poly contacts to diffusion, and from poly to diffusion away from
+/// the gates.
+fn check_spacing(cell: &Cell) -> Result<()> {
+    for (layer, least) in [(Layer::Poly, POLY_SPACING), (Layer::Li1, LI1_SPACING), (Layer::Met1, MET1_SPACING), (Layer::Npc, NPC_SPACING)] {
+        let rects: Vec<Rect> = cell.shapes_on(layer).copied().collect();
+        if let Some((value, a, b)) = least_gap(&rects) {
+            if value < least {
+                fail!("cell {}: {} {:?} and {:?} are {} nm apart, less than {} nm", cell.name, layer.name(), a, b, value, least);
+            }
+        }
+    }
+    let diffusion: Vec<Rect> = cell.shapes_on(Layer::Diff).copied().collect();
+    for contact in poly_contacts(cell) {
+        for diff in &diffusion {
+            let least = if diff.y0 > ROW_HEIGHT / 2 { POLY_LICON_PDIFF_SPACING } else { POLY_LICON_DIFF_SPACING };
+            if gap(&contact, diff) < least {
+                fail!("cell {}: poly contact {:?} is {} nm from diffusion {:?}, less than {} nm", cell.name, contact, gap(&contact, diff), diff, least);
+            }
+        }
+    }
+    for poly in cell.shapes_on(Layer::Poly) {
+        for diff in &diffusion {
+            let crosses = poly.x0 >= diff.x0 && poly.x1 <= diff.x1 && poly.y0 < diff.y0 && poly.y1 > diff.y1;
+            if poly.intersection(diff).is_some() && !crosses {
+                fail!("cell {}: poly {:?} ends on diffusion {:?}", cell.name, poly, diff);
+            }
+            if poly.intersection(diff).is_none() && gap(poly, diff) < POLY_DIFF_SPACING {
+                fail!("cell {}: poly {:?} is {} nm from diffusion {:?}", cell.name, poly, gap(poly, diff), diff);
+            }
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::geometry::region::touches;
+    use crate::cells::NPC_Y1;
+
+    // Least stack widths with the output inverter of drive 1
+    const BASE: Sizes = Sizes {
+        mp1: 420,
+        mp2: 420,
+        mp3: 420,
+        mp4: 420,
+        mp5: 1000,
+        mn1: 420,
+        mn2: 420,
+        mn3: 420,
+        mn4: 420,
+        mn5: 650,
+    };
 
     const NARROWEST: Sizes = Sizes {
         mp1: PFET_MIN_WIDTH,
@@ -322,13 +441,13 @@ mod tests {
         mn5: NFET_MIN_WIDTH,
     };
 
-    // The P and PB pads on the left clocked gate share the height between the widest inner nfet
-    // and pfet, so the widest sets are wide on one side only.
+    // Wide pull-ups and pull-downs share the height at the left clocked gate, so the widest
+    // sets are wide on one side only.
     const WIDEST_P: Sizes = Sizes {
-        mp1: 695,
-        mp2: 695,
-        mp3: 695,
-        mp4: 695,
+        mp1: 875,
+        mp2: 875,
+        mp3: 875,
+        mp4: 875,
         mp5: 1000,
         mn1: 420,
         mn2: 420,
@@ -338,10 +457,10 @@ mod tests {
     };
 
     const WIDEST_N: Sizes = Sizes {
-        mp1: 465,
-        mp2: 465,
-        mp3: 465,
-        mp4: 465,
+        mp1: 635,
+        mp2: 635,
+        mp3: 635,
+        mp4: 635,
         mp5: 1000,
         mn1: 650,
         mn2: 650,
@@ -354,77 +473,23 @@ mod tests {
     fn size_sets() -> Vec<Sizes> {
         vec![
             PLAT_1,
+            BASE,
             NARROWEST,
             WIDEST_P,
             WIDEST_N,
-            Sizes { mp1: 695, mn2: 360, ..PLAT_1 },
-            Sizes { mn1: 650, mp2: 465, ..PLAT_1 },
-            Sizes { mp2: 695, mn1: 360, mp5: 420, mn5: 360, ..PLAT_1 },
-            Sizes { mp4: 695, mn3: 360, ..PLAT_1 },
-            Sizes { mn4: 650, mp3: 465, ..NARROWEST },
-            Sizes { mp3: 695, mn4: 360, mp5: 840, ..PLAT_1 },
+            Sizes { mp1: 840, mp2: 840, ..BASE },
+            Sizes { mp1: 875, mn2: 360, ..BASE },
+            Sizes { mn1: 650, mp2: 635, ..BASE },
+            Sizes { mp2: 875, mn1: 360, mp5: 420, mn5: 360, ..BASE },
+            Sizes { mp4: 875, mn3: 360, ..BASE },
+            Sizes { mn4: 650, mp3: 635, ..NARROWEST },
+            Sizes { mp3: 875, mn4: 360, mp5: 840, ..BASE },
         ]
     }
 
     // ------------------------------------------------------------------
     // Spacing between unconnected shapes of one layer
     // ------------------------------------------------------------------
-
-    /// Shapes of one layer joined into groups by overlap or a shared edge.
-    fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
-        let mut owner: Vec<usize> = (0..rects.len()).collect();
-        fn find(owner: &mut Vec<usize>, index: usize) -> usize {
-            let mut root = index;
-            while owner[root] != root {
-                root = owner[root];
-            }
-            owner[index] = root;
-            root
-        }
-        for a in 0..rects.len() {
-            for b in a + 1..rects.len() {
-                if touches(&rects[a], &rects[b]) {
-                    let (ra, rb) = (find(&mut owner, a), find(&mut owner, b));
-                    owner[ra] = rb;
-                }
-            }
-        }
-        let mut grouped: Vec<(usize, Vec<Rect>)> = Vec::new();
-        for index in 0..rects.len() {
-            let root = find(&mut owner, index);
-            match grouped.iter_mut().find(|entry| entry.0 == root) {
-                Some(entry) => entry.1.push(rects[index]),
-                None => grouped.push((root, vec![rects[index]])),
-            }
-        }
-        grouped.into_iter().map(|entry| entry.1).collect()
-    }
-
-    /// Gap between two rectangles along the axis on which they are apart, the larger of the two.
-    fn gap(a: &Rect, b: &Rect) -> Coord {
-        let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
-        let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
-        dx.max(dy)
-    }
-
-    /// The least gap between two groups that do not touch, with the pair that sets it.
-    fn least_gap(rects: &[Rect]) -> Option<(Coord, Rect, Rect)> {
-        let groups = groups(rects);
-        let mut least: Option<(Coord, Rect, Rect)> = None;
-        for (index, first) in groups.iter().enumerate() {
-            for second in &groups[index + 1..] {
-                for a in first {
-                    for b in second {
-                        let value = gap(a, b);
-                        if least.map_or(true, |entry| value < entry.0) {
-                            least = Some((value, *a, *b));
-                        }
-                    }
-                }
-            }
-        }
-        least
-    }
 
     #[test]
     fn least_gap_takes_the_nearest_pair_in_either_order() {
@@ -447,31 +512,57 @@ mod tests {
         assert_eq!(gap(&b, &a), 210);
     }
 
-    fn spacing_holds(cell: &Cell, layer: Layer, least: Coord) -> std::result::Result<(), String> {
-        let rects: Vec<Rect> = cell.shapes_on(layer).copied().collect();
-        match least_gap(&rects) {
-            Some((value, a, b)) if value < least => Err(format!("{} {:?} and {:?} are {} nm apart", layer.name(), a, b, value)),
-            _ => Ok(()),
+    /// The cell of least stack widths with one shape of a layer, found by its rectangle, moved.
+    fn moved(layer: Layer, rect: Rect, dx: Coord, dy: Coord) -> Cell {
+        let mut cell = plat("t", BASE).unwrap();
+        let shape = cell.shapes.iter_mut().find(|shape| shape.layer == layer && shape.rect == rect).unwrap_or_else(|| panic!("no {} {:?}", layer.name(), rect));
+        shape.rect = shape.rect.translate(dx, dy);
+        cell
+    }
+
+    fn spacing_error(cell: &Cell) -> String {
+        match check_spacing(cell) {
+            Ok(()) => panic!("the spacing check passed"),
+            Err(error) => error.0,
         }
     }
 
     #[test]
     fn spacing_holds_across_the_widths() {
         for sizes in size_sets() {
-            let cell = plat("t", sizes).unwrap();
-            for (layer, least) in [(Layer::Poly, POLY_SPACING), (Layer::Li1, LI1_SPACING), (Layer::Met1, 140), (Layer::Npc, NPC_SPACING)] {
-                spacing_holds(&cell, layer, least).unwrap_or_else(|error| panic!("{:?}: {}", sizes, error));
-            }
+            check_spacing(&plat("t", sizes).unwrap()).unwrap_or_else(|error| panic!("{:?}: {}", sizes, error.0));
         }
     }
 
     #[test]
-    fn spacing_check_sees_a_shape_moved_one_grid_step() {
-        let mut cell = plat_1().unwrap();
-        spacing_holds(&cell, Layer::Poly, POLY_SPACING).unwrap();
-        let riser = cell.shapes.iter_mut().find(|shape| shape.layer == Layer::Poly && shape.rect.x0 == RISER && shape.rect.width() == GATE_LENGTH).unwrap();
-        riser.rect = riser.rect.translate(GRID, 0);
-        assert!(spacing_holds(&cell, Layer::Poly, POLY_SPACING).unwrap_err().contains("205 nm apart"));
+    fn spacing_check_refuses_each_rule_one_grid_step_short() {
+        let q_pad = Rect::new(CONTACT_Q_X, BAND_CONTACT_Y0, CONTACT_Q_X + LICON, BAND_CONTACT_Y0 + LICON).grow_xy(50, 80);
+        assert!(spacing_error(&moved(Layer::Poly, q_pad, GRID, 0)).contains("205 nm apart, less than 210 nm"));
+
+        let x_column = Rect::new(X_COLUMN, 295, X_COLUMN + LICON, 2425);
+        assert!(spacing_error(&moved(Layer::Li1, x_column, -GRID, 0)).contains("165 nm apart, less than 170 nm"));
+
+        let p_contact = Rect::new(CONTACT_P_X, 845, CONTACT_P_X + LICON, 1015);
+        assert!(spacing_error(&moved(Layer::Licon, p_contact, 0, -GRID)).contains("185 nm from diffusion"));
+
+        let pb_contact = Rect::new(CONTACT_PB_LEFT_X, 1660, CONTACT_PB_LEFT_X + LICON, 1830);
+        assert!(spacing_error(&moved(Layer::Licon, pb_contact, 0, GRID)).contains("230 nm from diffusion"));
+
+        let low = NDIFF_Y0 + 420 + POLY_DIFF_SPACING;
+        let low_bar = Rect::new(GATE_LEFT, low, CONTACT_P_X + LICON + POLY_LICON_ENCLOSURE, low + GATE_LENGTH);
+        assert!(spacing_error(&moved(Layer::Poly, low_bar, 0, -GRID)).contains("is 70 nm from diffusion"));
+
+        let mut cell = plat("t", BASE).unwrap();
+        cell.add(Layer::Poly, Rect::new(1300, 600, 1450, 880));
+        assert!(spacing_error(&cell).contains("ends on diffusion"));
+
+        let mut cell = plat("t", BASE).unwrap();
+        cell.add(Layer::Met1, Rect::new(1000, RAIL_MET1_WIDTH / 2 + MET1_SPACING - GRID, 1200, 600));
+        assert!(spacing_error(&cell).contains("135 nm apart, less than 140 nm"));
+
+        let mut cell = plat("t", BASE).unwrap();
+        cell.add(Layer::Npc, Rect::new(2000, NPC_Y1 + NPC_SPACING - GRID, 2400, 2000));
+        assert!(spacing_error(&cell).contains("265 nm apart, less than 270 nm"));
     }
 
     // ------------------------------------------------------------------
@@ -564,8 +655,8 @@ mod tests {
     #[test]
     fn widths_out_of_range_fail_by_name() {
         let cases = [
-            (Sizes { mp1: 415, ..PLAT_1 }, "mp1 width of 415 nm is outside 420..695 nm"),
-            (Sizes { mp4: 700, ..PLAT_1 }, "mp4 width of 700 nm is outside 420..695 nm"),
+            (Sizes { mp1: 415, ..PLAT_1 }, "mp1 width of 415 nm is outside 420..875 nm"),
+            (Sizes { mp4: 880, ..PLAT_1 }, "mp4 width of 880 nm is outside 420..875 nm"),
             (Sizes { mp5: 1005, ..PLAT_1 }, "mp5 width of 1005 nm is outside 420..1000 nm"),
             (Sizes { mn2: 355, ..PLAT_1 }, "mn2 width of 355 nm is outside 360..650 nm"),
             (Sizes { mn5: 655, ..PLAT_1 }, "mn5 width of 655 nm is outside 360..650 nm"),
@@ -574,23 +665,18 @@ mod tests {
         for (sizes, message) in cases {
             assert_eq!(plat("t", sizes).unwrap_err().0, format!("t: {}", message));
         }
-        plat("t", Sizes { mp1: 695, mp5: 1000, mn2: 360, mn1: 360, ..PLAT_1 }).unwrap();
+        plat("t", Sizes { mp1: 875, mp5: 1000, mn2: 360, mn1: 360, ..PLAT_1 }).unwrap();
     }
 
     #[test]
     fn inner_widths_share_the_height_at_the_left_clocked_gate() {
-        plat("t", Sizes { mp3: 695, mn1: 420, ..PLAT_1 }).unwrap();
-        plat("t", Sizes { mp2: 465, mn4: 650, ..PLAT_1 }).unwrap();
-        let error = plat("t", Sizes { mp2: 470, mn4: 650, ..PLAT_1 }).unwrap_err();
-        assert_eq!(error.0, "t: the P and PB pads on the left clocked gate are 205 nm apart");
-        let error = plat("t", Sizes { mp1: 695, mn3: 425, ..PLAT_1 }).unwrap_err();
-        assert_eq!(error.0, "t: the P and PB pads on the left clocked gate are 205 nm apart");
-    }
-
-    /// Poly contacts: licon that lies inside poly.
-    fn poly_contacts(cell: &Cell) -> Vec<Rect> {
-        let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
-        cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))).copied().collect()
+        plat("t", Sizes { mp2: 875, mn4: 420, ..BASE }).unwrap();
+        plat("t", Sizes { mp2: 795, mn1: 500, ..BASE }).unwrap();
+        let error = plat("t", Sizes { mp2: 800, mn1: 500, ..BASE }).unwrap_err();
+        assert!(error.0.contains("205 nm apart, less than 210 nm"), "{}", error.0);
+        plat("t", Sizes { mn4: 580, mp3: 635, ..BASE }).unwrap();
+        let error = plat("t", Sizes { mn4: 580, mp3: 640, ..BASE }).unwrap_err();
+        assert!(error.0.contains("165 nm apart, less than 170 nm"), "{}", error.0);
     }
 
     #[test]
