@@ -4,6 +4,7 @@
 
 pub mod ckbuf;
 pub mod listing;
+pub mod plat;
 pub mod tspc;
 
 use crate::characterise::sequential::Grid;
@@ -84,7 +85,11 @@ pub fn records() -> Vec<Record> {
 
 /// Every row cell of the library, generated.
 pub fn library() -> Result<Vec<Cell>> {
+<<<<<<< HEAD
     records().iter().map(|record| (record.generate)()).collect()
+=======
+    Ok(vec![ckbuf::ckbuf_4()?, tspc::tspcq_1()?, plat::plat_1()?])
+>>>>>>> i10-plat
 }
 
 /// An empty row cell of the given number of sites: boundary, wells, implants, the npc band,
