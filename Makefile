@@ -9,7 +9,7 @@ ADSLICE := target/release/adslice
 CELLS   := adslice_ckbuf_4 adslice_tspcq_1
 
 # Kit cells that the datasheets compare with
-KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__dfxtp_1
+KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 
 .PHONY: all crate layout extract retention chain characterise views test clean
 

@@ -4,8 +4,8 @@
 
 use adslice::characterise::liberty;
 use adslice::characterise::model::{
-    CellData, Corner, InternalPower, Leakage, LibraryData, PinData, PinDirection, Register, Sense, Table, Timing,
-    TimingType,
+    CellData, Corner, InternalPower, Leakage, LibraryData, PinData, PinDirection, PulseClock, Register, Sense, Storage,
+    Table, Timing, TimingType,
 };
 use adslice::characterise::verilog;
 use std::path::{Path, PathBuf};
@@ -51,6 +51,7 @@ fn input(name: &str, capacitance: f64) -> PinData {
         fall_capacitance: Some(capacitance * 0.98),
         function: None,
         max_capacitance: None,
+        pulse_clock: None,
         timing: Vec::new(),
         power: vec![InternalPower {
             related_pin: None,
@@ -70,6 +71,7 @@ fn output(name: &str, function: &str, related: &str, timing: Vec<Timing>) -> Pin
         fall_capacitance: None,
         function: Some(function.to_string()),
         max_capacitance: Some(LOADS[6]),
+        pulse_clock: None,
         timing,
         power: vec![InternalPower {
             related_pin: Some(related.to_string()),
@@ -152,6 +154,7 @@ fn dff() -> CellData {
         ],
         leakage: leakage(&[("CLK&D&Q", 0.0061), ("!CLK&!D&!Q", 0.0142), ("CLK&!D&!Q", 0.0144)]),
         register: Some(Register {
+            storage: Storage::Flop,
             state: "IQ".to_string(),
             state_inverted: "IQN".to_string(),
             clocked_on: "CLK".to_string(),
@@ -196,12 +199,94 @@ fn dfrtp() -> CellData {
         ],
         leakage: leakage(&[("RESET_B&CLK&D&!Q", 0.0155), ("!RESET_B&!CLK&!D&!Q", 0.0138)]),
         register: Some(Register {
+            storage: Storage::Flop,
             state: "IQ".to_string(),
             state_inverted: "IQN".to_string(),
             clocked_on: "CLK".to_string(),
             next_state: "D".to_string(),
             clear: Some("!RESET_B".to_string()),
         }),
+    }
+}
+
+/// A latch open while P is high, with PB as a second clock pin and its constraints on the
+/// closing edge.
+fn plat() -> CellData {
+    let mut enable = input("P", 0.0007);
+    enable.clock = true;
+    enable.timing = vec![check("P", TimingType::MinPulseWidth, Some(line(&CONSTRAINT_SLEWS, 0.17, 0.4)), None)];
+    let mut bar = input("PB", 0.0007);
+    bar.clock = true;
+    let mut data = input("D", 0.0010);
+    data.timing = vec![
+        check("P", TimingType::SetupFalling, Some(grid(0.07)), Some(grid(0.21))),
+        check("P", TimingType::HoldFalling, Some(grid(-0.04)), Some(grid(-0.14))),
+    ];
+    let q = output(
+        "Q",
+        "IQ",
+        "P",
+        vec![
+            arc("D", TimingType::Combinational, Sense::PositiveUnate, 0.07, None),
+            arc("P", TimingType::RisingEdge, Sense::NonUnate, 0.06, None),
+        ],
+    );
+    CellData {
+        name: "adslice_test_plat".to_string(),
+        area: 3.68,
+        pins: vec![data, enable, bar, q],
+        leakage: leakage(&[("!D&!P&PB&!IQ", 0.0175), ("D&P&!PB&IQ", 0.0188)]),
+        register: Some(Register {
+            storage: Storage::Latch,
+            state: "IQ".to_string(),
+            state_inverted: "IQN".to_string(),
+            clocked_on: "P".to_string(),
+            next_state: "D".to_string(),
+            clear: None,
+        }),
+    }
+}
+
+/// One arc of a pulse, with a delay and transition table on one output edge.
+fn pulse_arc(sense: Sense, rises: bool, base: f64) -> Timing {
+    let mut timing = arc("CLK", TimingType::Combinational, sense, base, None);
+    if rises {
+        timing.cell_fall = None;
+        timing.fall_transition = None;
+    } else {
+        timing.cell_rise = None;
+        timing.rise_transition = None;
+    }
+    timing
+}
+
+/// A pulse generator whose P is high and PB low from 0.254 to 0.587 ns after a rising CLK.
+fn plsgen() -> CellData {
+    let mut clock = input("CLK", 0.0042);
+    clock.clock = true;
+    let mut high = output(
+        "P",
+        "",
+        "CLK",
+        vec![pulse_arc(Sense::PositiveUnate, true, 0.05), pulse_arc(Sense::NegativeUnate, false, 0.4)],
+    );
+    let mut low = output(
+        "PB",
+        "",
+        "CLK",
+        vec![pulse_arc(Sense::NegativeUnate, false, 0.041), pulse_arc(Sense::PositiveUnate, true, 0.383)],
+    );
+    for (pin, kind) in [(&mut high, PulseClock::RiseTriggeredHighPulse), (&mut low, PulseClock::RiseTriggeredLowPulse)] {
+        pin.function = None;
+        pin.pulse_clock = Some(kind);
+        pin.max_capacitance = Some(0.03);
+    }
+    CellData {
+        name: "adslice_test_plsgen".to_string(),
+        area: 6.44,
+        pins: vec![clock, high, low],
+        leakage: leakage(&[("CLK", 0.021), ("!CLK", 0.019)]),
+        register: None,
     }
 }
 
@@ -251,7 +336,7 @@ fn gates() -> Vec<CellData> {
 }
 
 fn library() -> LibraryData {
-    let mut cells = vec![ckbuf(), dff(), dfrtp()];
+    let mut cells = vec![ckbuf(), dff(), dfrtp(), plat(), plsgen()];
     cells.extend(gates());
     LibraryData {
         corner: Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), vdd: 1.8, temp: 25.0 },
@@ -367,8 +452,9 @@ fn yosys_reads_the_library() {
     let dir = common::run_dir("liberty_writer", "yosys");
     let lib = write_liberty(&dir);
 
-    // As a cell library, then with the cells built from their functions
-    for (tag, pass) in [("lib", "read_liberty -lib"), ("full", "read_liberty")] {
+    // As a cell library, then with the cells built from their functions. A pulse
+    // generator's outputs have no function, so the second read passes over that cell.
+    for (tag, pass) in [("lib", "read_liberty -lib"), ("full", "read_liberty -ignore_miss_func")] {
         let mut command = Command::new("yosys");
         command.arg("-p").arg(format!("{} {}", pass, lib.display()));
         let (output, text) = run(command, &dir, &format!("yosys_{}", tag));
@@ -535,21 +621,26 @@ fn check_limit(cell: &CellData, line: &str, used: &mut Vec<*const Table>) {
         }
         "$setup" | "$recovery" | "$removal" => {
             let (edge, pin) = edge_of(arguments[0]);
-            let (_, related) = edge_of(arguments[1]);
-            let kind = match task {
-                "$setup" => TimingType::SetupRising,
-                "$recovery" => TimingType::RecoveryRising,
+            let (reference, related) = edge_of(arguments[1]);
+            let kind = match (task, reference) {
+                ("$setup", "negedge") => TimingType::SetupFalling,
+                ("$setup", _) => TimingType::SetupRising,
+                ("$recovery", _) => TimingType::RecoveryRising,
                 _ => TimingType::RemovalRising,
             };
             inside(arguments[2], one(pin, kind, related, edge).expect(line), line, used);
         }
         "$hold" => {
-            let (_, related) = edge_of(arguments[0]);
+            let (reference, related) = edge_of(arguments[0]);
             let (edge, pin) = edge_of(arguments[1]);
-            inside(arguments[2], one(pin, TimingType::HoldRising, related, edge).expect(line), line, used);
+            let kind = if reference == "negedge" { TimingType::HoldFalling } else { TimingType::HoldRising };
+            inside(arguments[2], one(pin, kind, related, edge).expect(line), line, used);
         }
         "$setuphold" | "$recrem" => {
-            let (kinds, (edge, pin), (_, related)) = if task == "$setuphold" {
+            let falling = edge_of(arguments[0]).0 == "negedge";
+            let (kinds, (edge, pin), (_, related)) = if task == "$setuphold" && falling {
+                ([TimingType::SetupFalling, TimingType::HoldFalling], edge_of(arguments[1]), edge_of(arguments[0]))
+            } else if task == "$setuphold" {
                 ([TimingType::SetupRising, TimingType::HoldRising], edge_of(arguments[1]), edge_of(arguments[0]))
             } else {
                 ([TimingType::RecoveryRising, TimingType::RemovalRising], edge_of(arguments[0]), edge_of(arguments[1]))
@@ -565,6 +656,26 @@ fn check_limit(cell: &CellData, line: &str, used: &mut Vec<*const Table>) {
     }
 }
 
+/// A pulse model has no specify block. Each output leaves and regains its rest level in
+/// assignments such as "P_pulse <= #0.254 1'b1;", whose delays must lie within the tables of
+/// the output edge that they make.
+fn check_pulses(cell: &CellData, text: &str) {
+    assert!(!text.contains("specify"), "cell {} has a specify block beside its pulses", cell.name);
+    for pin in cell.pins.iter().filter(|pin| pin.pulse_clock.is_some()) {
+        let mut used = Vec::new();
+        for line in text.lines().map(str::trim).filter(|line| line.starts_with(&format!("{}_pulse <= #", pin.name))) {
+            let (delay, level) = line.trim_start_matches(&format!("{}_pulse <= #", pin.name)).split_once(' ').unwrap();
+            let table = pin
+                .timing
+                .iter()
+                .find_map(|timing| if level == "1'b1;" { timing.cell_rise.as_ref() } else { timing.cell_fall.as_ref() })
+                .unwrap_or_else(|| panic!("{:?} has no table in cell {}", line, cell.name));
+            inside(delay, table, line, &mut used);
+        }
+        assert_eq!(used.len(), 2, "cell {} pin {} has {} pulse assignments", cell.name, pin.name, used.len());
+    }
+}
+
 #[test]
 fn specify_delays_lie_within_their_tables() {
     let dir = common::run_dir("liberty_writer", "specify");
@@ -572,6 +683,10 @@ fn specify_delays_lie_within_their_tables() {
     for cell in &library.cells {
         let text = verilog::render(cell, &library, COMMAND).unwrap();
         std::fs::write(dir.join(format!("{}.v", cell.name)), &text).unwrap();
+        if cell.pins.iter().any(|pin| pin.pulse_clock.is_some()) {
+            check_pulses(cell, &text);
+            continue;
+        }
         let start = text.find("    specify\n").unwrap_or_else(|| panic!("cell {} has no specify block", cell.name));
         let end = text.find("    endspecify\n").unwrap();
         let mut used = Vec::new();

@@ -265,6 +265,7 @@ pub fn cell_data(spec: &CombinationalSpec, results: &[(ArcSpec, ArcTables)]) -> 
             fall_capacitance: Some(fall),
             function: None,
             max_capacitance: None,
+            pulse_clock: None,
             timing: Vec::new(),
             power: Vec::new(),
         });
@@ -283,6 +284,7 @@ pub fn cell_data(spec: &CombinationalSpec, results: &[(ArcSpec, ArcTables)]) -> 
             fall_capacitance: None,
             function: Some(function.clone()),
             max_capacitance: Some(spec.max_capacitance),
+            pulse_clock: None,
             timing: own.iter().map(|(_, tables)| tables.timing.clone()).collect(),
             power: own.iter().map(|(_, tables)| tables.power.clone()).collect(),
         });

@@ -320,6 +320,7 @@ mod tests {
             fall_capacitance: None,
             function: Some("A".into()),
             max_capacitance: Some(0.517283),
+            pulse_clock: None,
             timing: vec![timing],
             power: Vec::new(),
         };

@@ -3,7 +3,8 @@
 // ------------------------------------------------------------------
 
 use super::model::{
-    CellData, Corner, InternalPower, LibraryData, PinData, PinDirection, Register, Sense, Table, Timing, TimingType,
+    CellData, Corner, InternalPower, LibraryData, PinData, PinDirection, PulseClock, Register, Sense, Storage, Table,
+    Timing, TimingType,
 };
 use crate::{fail, Error, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -351,6 +352,8 @@ pub(crate) fn timing_type_name(kind: TimingType) -> &'static str {
         TimingType::FallingEdge => "falling_edge",
         TimingType::SetupRising => "setup_rising",
         TimingType::HoldRising => "hold_rising",
+        TimingType::SetupFalling => "setup_falling",
+        TimingType::HoldFalling => "hold_falling",
         TimingType::RecoveryRising => "recovery_rising",
         TimingType::RemovalRising => "removal_rising",
         TimingType::MinPulseWidth => "min_pulse_width",
@@ -359,6 +362,21 @@ pub(crate) fn timing_type_name(kind: TimingType) -> &'static str {
 
 pub(crate) fn is_delay(kind: TimingType) -> bool {
     matches!(kind, TimingType::Combinational | TimingType::RisingEdge | TimingType::FallingEdge)
+}
+
+pub(crate) fn pulse_clock_name(kind: PulseClock) -> &'static str {
+    match kind {
+        PulseClock::RiseTriggeredHighPulse => "rise_triggered_high_pulse",
+        PulseClock::RiseTriggeredLowPulse => "rise_triggered_low_pulse",
+    }
+}
+
+/// The Liberty group of a register's storage.
+pub(crate) fn storage_group(storage: Storage) -> &'static str {
+    match storage {
+        Storage::Flop => "ff",
+        Storage::Latch => "latch",
+    }
 }
 
 fn sense_name(sense: Sense) -> &'static str {
@@ -462,7 +480,7 @@ fn check_power(cell: &CellData, pin: &PinData, power: &InternalPower, n: usize) 
 }
 
 fn check_register(cell: &CellData, register: &Register, known: &BTreeSet<String>) -> Result<()> {
-    let what = format!("cell {} ff", cell.name);
+    let what = format!("cell {} {}", cell.name, storage_group(register.storage));
     for state in [&register.state, &register.state_inverted] {
         if !is_identifier(state) {
             fail!("{}: state name \"{}\" is not an identifier", what, state);
@@ -474,12 +492,21 @@ fn check_register(cell: &CellData, register: &Register, known: &BTreeSet<String>
     if register.state == register.state_inverted {
         fail!("{}: both states are named {}", what, register.state);
     }
-    expression_of(&register.clocked_on, known, &format!("{} clocked_on", what))?;
-    expression_of(&register.next_state, known, &format!("{} next_state", what))?;
+    let (clock, data) = register_attributes(register.storage);
+    expression_of(&register.clocked_on, known, &format!("{} {}", what, clock))?;
+    expression_of(&register.next_state, known, &format!("{} {}", what, data))?;
     if let Some(clear) = &register.clear {
         expression_of(clear, known, &format!("{} clear", what))?;
     }
     Ok(())
+}
+
+/// Names of the clock and data statements of a register group.
+pub(crate) fn register_attributes(storage: Storage) -> (&'static str, &'static str) {
+    match storage {
+        Storage::Flop => ("clocked_on", "next_state"),
+        Storage::Latch => ("enable", "data_in"),
+    }
 }
 
 /// Checks everything of a cell that the Liberty and Verilog writers rely on.
@@ -542,12 +569,21 @@ pub(crate) fn check_cell(cell: &CellData) -> Result<()> {
                 if pin.function.is_some() {
                     fail!("{}: an input has a function", what);
                 }
+                if pin.pulse_clock.is_some() {
+                    fail!("{}: an input has a pulse_clock", what);
+                }
             }
-            PinDirection::Output => match &pin.function {
-                Some(function) => {
+            PinDirection::Output => match (&pin.function, pin.pulse_clock) {
+                (Some(function), None) => {
                     expression_of(function, &known, &format!("{} function", what))?;
                 }
-                None => fail!("{}: an output has no function", what),
+                (Some(_), Some(_)) => fail!("{}: a pulse_clock output has no function", what),
+                (None, Some(_)) => {
+                    if cell.register.is_some() {
+                        fail!("{}: a pulse_clock output belongs to a cell without a register", what);
+                    }
+                }
+                (None, None) => fail!("{}: an output has no function", what),
             },
         }
         for (n, timing) in pin.timing.iter().enumerate() {
@@ -797,7 +833,12 @@ fn pin_group(out: &mut Text, pin: &PinData) {
         }
         PinDirection::Output => {
             out.quoted("direction", "output");
-            out.quoted("function", pin.function.as_deref().unwrap_or_default());
+            if let Some(function) = &pin.function {
+                out.quoted("function", function);
+            }
+            if let Some(kind) = pin.pulse_clock {
+                out.quoted("pulse_clock", pulse_clock_name(kind));
+            }
             if let Some(value) = pin.max_capacitance {
                 out.attribute("max_capacitance", &number(value));
             }
@@ -830,10 +871,12 @@ fn cell_group(out: &mut Text, cell: &CellData) {
 
     // Register
     if let Some(register) = &cell.register {
-        out.line(&format!("ff (\"{}\", \"{}\") {{", register.state, register.state_inverted));
+        let group = storage_group(register.storage);
+        let (clock, data) = register_attributes(register.storage);
+        out.line(&format!("{} (\"{}\", \"{}\") {{", group, register.state, register.state_inverted));
         out.depth += 1;
-        out.quoted("clocked_on", &register.clocked_on);
-        out.quoted("next_state", &register.next_state);
+        out.quoted(clock, &register.clocked_on);
+        out.quoted(data, &register.next_state);
         if let Some(clear) = &register.clear {
             out.quoted("clear", clear);
         }
@@ -980,7 +1023,7 @@ pub fn write(library: &LibraryData, command: &str, path: &Path) -> Result<()> {
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::characterise::model::Leakage;
+    use crate::characterise::model::{Leakage, PulseClock, Storage};
 
     /// A table whose values rise along both indexes.
     pub(crate) fn ramp(index_1: &[f64], index_2: &[f64], base: f64) -> Table {
@@ -1005,6 +1048,7 @@ pub(crate) mod tests {
             fall_capacitance: Some(0.002),
             function: None,
             max_capacitance: None,
+            pulse_clock: None,
             timing: Vec::new(),
             power: Vec::new(),
         }
@@ -1051,6 +1095,7 @@ pub(crate) mod tests {
             fall_capacitance: None,
             function: Some(function.to_string()),
             max_capacitance: Some(0.1749),
+            pulse_clock: None,
             timing,
             power: vec![InternalPower {
                 related_pin: Some(related.to_string()),
@@ -1104,6 +1149,7 @@ pub(crate) mod tests {
             pins: vec![clock, data, q],
             leakage: vec![Leakage { when: "CLK&D".to_string(), value: 0.01 }],
             register: Some(Register {
+                storage: Storage::Flop,
                 state: "IQ".to_string(),
                 state_inverted: "IQN".to_string(),
                 clocked_on: "CLK".to_string(),
@@ -1405,6 +1451,38 @@ pub(crate) mod tests {
         let mut cell = flop();
         cell.pins[0].timing.push(delay("D", TimingType::Combinational, Sense::PositiveUnate));
         assert!(error(&library(vec![cell])).contains("a delay arc belongs to an output pin"));
+    }
+
+    #[test]
+    fn latch_group_and_falling_constraints() {
+        let mut cell = flop();
+        let register = cell.register.as_mut().unwrap();
+        register.storage = Storage::Latch;
+        cell.pins[1].timing = vec![
+            constraint("CLK", TimingType::SetupFalling, 0.05),
+            constraint("CLK", TimingType::HoldFalling, -0.05),
+        ];
+        let text = render(&library(vec![cell]), "adslice characterise").unwrap();
+        assert!(text.contains("        latch (\"IQ\", \"IQN\") {\n            enable : \"CLK\";\n            data_in : \"D\";\n        }"), "{}", text);
+        assert!(!text.contains("ff ("));
+        assert!(text.contains("timing_type : \"setup_falling\";") && text.contains("timing_type : \"hold_falling\";"));
+    }
+
+    #[test]
+    fn pulse_clock_output_has_no_function() {
+        let mut cell = nand();
+        cell.pins[2].function = None;
+        cell.pins[2].pulse_clock = Some(PulseClock::RiseTriggeredLowPulse);
+        let text = render(&library(vec![cell.clone()]), "adslice characterise").unwrap();
+        assert!(text.contains("            direction : \"output\";\n            pulse_clock : \"rise_triggered_low_pulse\";\n"), "{}", text);
+        assert!(!text.contains("function"));
+
+        // Both a function and a pulse, or a pulse on an input
+        cell.pins[2].function = Some("!(A&B)".to_string());
+        assert!(error(&library(vec![cell.clone()])).contains("pin Y: a pulse_clock output has no function"));
+        cell.pins[2].function = None;
+        cell.pins[0].pulse_clock = Some(PulseClock::RiseTriggeredHighPulse);
+        assert!(error(&library(vec![cell])).contains("pin A: an input has a pulse_clock"));
     }
 
     #[test]

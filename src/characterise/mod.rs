@@ -10,9 +10,11 @@ pub mod datasheet;
 pub mod deck;
 pub mod energy;
 pub mod guard;
+pub mod latch;
 pub mod liberty;
 pub mod model;
 pub mod ngspice;
+pub mod pulse;
 pub mod race;
 pub mod retention;
 pub mod sequential;
@@ -21,8 +23,10 @@ pub mod verilog;
 use crate::geometry::to_um;
 use crate::{fail, Result};
 use arcs::{ArcSpec, CombinationalSpec};
+use latch::LatchSpec;
 use model::{CellData, Corner, LibraryData, Sense};
 use ngspice::Measures;
+use pulse::PulseSpec;
 use sequential::{FlopSpec, Grid};
 use std::path::Path;
 
@@ -31,6 +35,8 @@ use std::path::Path;
 pub enum Spec {
     Combinational(CombinationalSpec),
     Flop(FlopSpec),
+    Latch(LatchSpec),
+    Pulse(PulseSpec),
 }
 
 impl Spec {
@@ -38,6 +44,8 @@ impl Spec {
         match self {
             Spec::Combinational(spec) => &spec.cell,
             Spec::Flop(spec) => &spec.cell,
+            Spec::Latch(spec) => &spec.cell,
+            Spec::Pulse(spec) => &spec.cell,
         }
     }
 }
@@ -77,6 +85,21 @@ fn flop(cell: &str, area: f64, grid: Grid) -> Spec {
     Spec::Flop(flop_spec(cell, area, grid))
 }
 
+/// A latch open while `enable` is high, with pins D and Q over the kit dfxtp_1's loads.
+pub fn latch_spec(cell: &str, enable: &str, enable_bar: Option<&str>, area: f64, grid: Grid) -> LatchSpec {
+    LatchSpec {
+        cell: cell.into(),
+        enable: enable.into(),
+        enable_bar: enable_bar.map(str::to_string),
+        data: "D".into(),
+        output: "Q".into(),
+        loads: sequential::LOADS_DFXTP_1,
+        max_capacitance: sequential::LOADS_DFXTP_1[6],
+        area,
+        grid,
+    }
+}
+
 /// The cells that are characterised, with their arcs.
 pub fn specs() -> Result<Vec<Spec>> {
     let mut specs = Vec::new();
@@ -84,6 +107,8 @@ pub fn specs() -> Result<Vec<Spec>> {
         let spec = match cell.name.as_str() {
             "adslice_ckbuf_4" => buffer(&cell.name, area(&cell)),
             "adslice_tspcq_1" => flop(&cell.name, area(&cell), Grid::Full),
+            "adslice_plat_1" => Spec::Latch(latch_spec(&cell.name, "P", Some("PB"), area(&cell), Grid::Full)),
+            "adslice_plsgen_1" => Spec::Pulse(pulse::pulse_spec(&cell.name, area(&cell), pulse::MAX_CAPACITANCE, Grid::Full)),
             other => fail!("no characterisation is set up for {}", other),
         };
         specs.push(spec);
@@ -96,7 +121,11 @@ pub fn specs() -> Result<Vec<Spec>> {
 pub const KIT_PREFIX: &str = "sky130_fd_sc_hd__";
 
 pub fn kit_specs() -> Vec<Spec> {
-    vec![buffer(&format!("{}clkbuf_4", KIT_PREFIX), 7.5072), flop(&format!("{}dfxtp_1", KIT_PREFIX), 20.0192, Grid::Middle)]
+    vec![
+        buffer(&format!("{}clkbuf_4", KIT_PREFIX), 7.5072),
+        flop(&format!("{}dfxtp_1", KIT_PREFIX), 20.0192, Grid::Middle),
+        Spec::Latch(latch_spec(&format!("{}dlxtp_1", KIT_PREFIX), "GATE", None, 15.0144, Grid::Middle)),
+    ]
 }
 
 /// Constraint entries too close to zero for sign-off's 30% rule, by corner and cell.
@@ -140,6 +169,8 @@ pub fn characterise_specs(specs: &[Spec], pdk_root: &Path, extracted: &Path, run
                     .map(|arc| arcs::arc_job(spec, arc, corner, &models, &netlist, run_root))
                     .collect::<Result<Vec<_>>>()?,
                 Spec::Flop(spec) => sequential::flop_jobs(spec, corner, &models, &netlist, run_root)?,
+                Spec::Latch(spec) => latch::latch_jobs(spec, corner, &models, &netlist, run_root)?,
+                Spec::Pulse(spec) => pulse::pulse_jobs(spec, corner, &models, &netlist, run_root)?,
             };
             owners.extend(std::iter::repeat((corner_index, cell_index)).take(cell_jobs.len()));
             jobs.extend(cell_jobs);
@@ -173,6 +204,14 @@ pub fn characterise_specs(specs: &[Spec], pdk_root: &Path, extracted: &Path, run
                     }
                     data
                 }
+                Spec::Latch(spec) => {
+                    let (data, entries) = latch::latch_data(spec, corner, &own)?;
+                    if !entries.is_empty() {
+                        differs.push(Differs { corner: corner.name.clone(), cell: spec.cell.clone(), entries });
+                    }
+                    data
+                }
+                Spec::Pulse(spec) => pulse::pulse_data(spec, corner, &own)?,
             };
             cells.push(data);
         }

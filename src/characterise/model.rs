@@ -37,6 +37,8 @@ pub enum TimingType {
     FallingEdge,
     SetupRising,
     HoldRising,
+    SetupFalling,
+    HoldFalling,
     RecoveryRising,
     RemovalRising,
     MinPulseWidth,
@@ -73,6 +75,13 @@ pub enum PinDirection {
     Output,
 }
 
+/// Liberty's pulse_clock kinds, for the outputs of a pulse generator.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PulseClock {
+    RiseTriggeredHighPulse,
+    RiseTriggeredLowPulse,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct PinData {
     pub name: String,
@@ -85,6 +94,8 @@ pub struct PinData {
     /// Boolean function in Liberty syntax, for outputs
     pub function: Option<String>,
     pub max_capacitance: Option<f64>,
+    /// Set on a pulse generator's outputs, which have no function
+    pub pulse_clock: Option<PulseClock>,
     pub timing: Vec<Timing>,
     pub power: Vec<InternalPower>,
 }
@@ -96,9 +107,18 @@ pub struct Leakage {
     pub value: f64,
 }
 
-/// A register's state statement, for flip-flops.
+/// Edge-triggered or level-sensitive storage.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Storage {
+    Flop,
+    Latch,
+}
+
+/// A register's state statement. For a latch, `clocked_on` is the enable and `next_state`
+/// the data input.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Register {
+    pub storage: Storage,
     pub state: String,
     pub state_inverted: String,
     pub clocked_on: String,

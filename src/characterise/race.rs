@@ -207,6 +207,7 @@ pub fn race_cell(spec: &FlopSpec, corner: &Corner, measures: &[Measures]) -> Res
         fall_capacitance: None,
         function: None,
         max_capacitance: None,
+        pulse_clock: None,
         timing,
         power: Vec::new(),
     };
@@ -391,6 +392,7 @@ mod tests {
             fall_capacitance: capacitance,
             function: None,
             max_capacitance: None,
+            pulse_clock: None,
             timing,
             power: Vec::new(),
         };

@@ -31,9 +31,9 @@ pub const RAIL_SHARE: f64 = 0.1;
 pub const STEP_LIMIT: usize = 64;
 
 // Timeline of every deck (s)
-const START: f64 = 0.2e-9;
+pub(crate) const START: f64 = 0.2e-9;
 const GAP: f64 = 0.2e-9;
-const MARGIN: f64 = 1.0e-9;
+pub(crate) const MARGIN: f64 = 1.0e-9;
 const SETTLE: f64 = 1.5e-9;
 const SETTLE_PER_PF: f64 = 60e-9;
 const FIRST_HIGH: f64 = 1.0e-9;
@@ -45,15 +45,15 @@ const FIRST_HIGH: f64 = 1.0e-9;
 /// operating point. A dynamic node without a keeper drifts instead, and drives a crowbar
 /// current before Q is lost, so a state's leakage is the least of the times at which Q
 /// still holds.
-const LEAKAGE_TIMES: [f64; 4] = [1e-6, 1e-5, 1e-4, 1e-3];
+pub(crate) const LEAKAGE_TIMES: [f64; 4] = [1e-6, 1e-5, 1e-4, 1e-3];
 
 /// Time step of a search's trials, whose steps are at most five times as long. Only Q's
 /// level at two times counts there, and the boundary moves by less than 0.5 ps against a
 /// step as fine as the delay grid's, in a quarter of the time.
-const SEARCH_STEP: f64 = 1e-12;
+pub(crate) const SEARCH_STEP: f64 = 1e-12;
 
 /// Fast edge of D and of the first capture
-const FAST_TRANSITION: f64 = 0.01;
+pub(crate) const FAST_TRANSITION: f64 = 0.01;
 
 /// Table sizes of a run
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -142,7 +142,7 @@ impl Check {
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Width {
+pub(crate) enum Width {
     High,
     Low,
 }
@@ -156,7 +156,7 @@ impl Width {
     }
 }
 
-fn level(edge: Edge, vdd: f64) -> (f64, f64) {
+pub(crate) fn level(edge: Edge, vdd: f64) -> (f64, f64) {
     match edge {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
@@ -164,7 +164,7 @@ fn level(edge: Edge, vdd: f64) -> (f64, f64) {
 }
 
 /// Control-language pass test
-fn criterion(edge: Edge, entry: &str, vdd: f64) -> String {
+pub(crate) fn criterion(edge: Edge, entry: &str, vdd: f64) -> String {
     let (compare, rail) = match edge {
         Edge::Rise => ("gt", vdd * (1.0 - RAIL_SHARE)),
         Edge::Fall => ("lt", vdd * RAIL_SHARE),
@@ -178,27 +178,27 @@ fn criterion(edge: Edge, entry: &str, vdd: f64) -> String {
     )
 }
 
-fn settle(load_pf: f64) -> f64 {
+pub(crate) fn settle(load_pf: f64) -> f64 {
     SETTLE + SETTLE_PER_PF * load_pf
 }
 
-fn first_high(load_pf: f64) -> f64 {
+pub(crate) fn first_high(load_pf: f64) -> f64 {
     FIRST_HIGH + SETTLE_PER_PF * load_pf
 }
 
 /// Time step for the fastest edge of a run. Q's own edge is fast at light loads whatever
 /// the clock's ramp, so the step follows the lighter of the two.
-fn step(ramp: f64, load_pf: f64) -> f64 {
+pub(crate) fn step(ramp: f64, load_pf: f64) -> f64 {
     let output = 15e-12 + 5e-9 * load_pf;
     (ramp.min(output) / 50.0).clamp(0.2e-12, 2e-12)
 }
 
-fn transient(step: f64, stop: f64) -> String {
+pub(crate) fn transient(step: f64, stop: f64) -> String {
     format!("tran {:e} {:e} 0 {:e}\n", step, stop, step * 5.0)
 }
 
 /// Piecewise-linear vector literal
-fn pwl(points: &[(f64, f64)]) -> String {
+pub(crate) fn pwl(points: &[(f64, f64)]) -> String {
     let mut text = String::from("[");
     for (time, value) in points {
         write!(text, " {:e} {}", time, volts(*value)).unwrap();
@@ -208,7 +208,7 @@ fn pwl(points: &[(f64, f64)]) -> String {
 }
 
 /// Vector of waveform points
-fn vector(name: &str, points: &[(f64, f64)]) -> String {
+pub(crate) fn vector(name: &str, points: &[(f64, f64)]) -> String {
     let mut text = format!("let {} = vector({})\n", name, points.len() * 2);
     for (k, (time, value)) in points.iter().enumerate() {
         writeln!(text, "let {}[{}] = {:e}", name, 2 * k, time).unwrap();
@@ -217,7 +217,7 @@ fn vector(name: &str, points: &[(f64, f64)]) -> String {
     text
 }
 
-fn delay_measure(name: &str, edge: Edge, from: f64, vdd: f64) -> String {
+pub(crate) fn delay_measure(name: &str, edge: Edge, from: f64, vdd: f64) -> String {
     let half = volts(vdd * deck::DELAY_THRESHOLD);
     format!(
         "meas tran {} trig v(clk) val={} rise=1 td={:e} targ v(q) val={} {}=1 td={:e}\n",
@@ -230,7 +230,7 @@ fn delay_measure(name: &str, edge: Edge, from: f64, vdd: f64) -> String {
     )
 }
 
-fn slew_measure(name: &str, edge: Edge, from: f64, vdd: f64) -> String {
+pub(crate) fn slew_measure(name: &str, edge: Edge, from: f64, vdd: f64) -> String {
     let (first, second) = match edge {
         Edge::Rise => (deck::SLEW_LOWER, deck::SLEW_UPPER),
         Edge::Fall => (deck::SLEW_UPPER, deck::SLEW_LOWER),
@@ -248,7 +248,7 @@ fn slew_measure(name: &str, edge: Edge, from: f64, vdd: f64) -> String {
 }
 
 /// Window charges and settled currents
-fn energy_measures(prefix: &str, suffix: &str, input: &str, from: f64, to: f64, expected: &mut Vec<String>) -> String {
+pub(crate) fn energy_measures(prefix: &str, suffix: &str, input: &str, from: f64, to: f64, expected: &mut Vec<String>) -> String {
     let names = ["supply", "bulk", "input", "settled", "settledbulk"].map(|kind| format!("{}_{}_{}", prefix, kind, suffix));
     let mut text = String::new();
     text.push_str(&deck::measure_charge(&names[0], "vpwr", from, to));
@@ -260,7 +260,7 @@ fn energy_measures(prefix: &str, suffix: &str, input: &str, from: f64, to: f64, 
     text
 }
 
-fn level_measure(name: &str, at: f64, expected: &mut Vec<String>) -> String {
+pub(crate) fn level_measure(name: &str, at: f64, expected: &mut Vec<String>) -> String {
     expected.push(name.to_string());
     format!("meas tran {} find v(q) at={:e}\n", name, at)
 }
@@ -293,7 +293,7 @@ fn prelude(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, labe
     Ok(deck)
 }
 
-fn finish(label: String, run_root: &Path, mut deck: String, expected: Vec<String>) -> Job {
+pub(crate) fn finish(label: String, run_root: &Path, mut deck: String, expected: Vec<String>) -> Job {
     deck.push_str(".endc\n.end\n");
     Job { folder: ngspice::folder(run_root, &label), label, deck, expected }
 }
@@ -483,7 +483,7 @@ impl ConstraintTrial {
 }
 
 /// Bisection on the offset in x
-fn search(entry: &str, low_ps: f64, high_ps: f64, trial: &str, expected: &mut Vec<String>) -> String {
+pub(crate) fn search(entry: &str, low_ps: f64, high_ps: f64, trial: &str, expected: &mut Vec<String>) -> String {
     let mut text = String::new();
 
     // Both ends
@@ -517,7 +517,7 @@ fn search(entry: &str, low_ps: f64, high_ps: f64, trial: &str, expected: &mut Ve
 
 /// Vectors that outlive each transient. A vector first made while a transient's plot is
 /// current lives in that plot and goes with `destroy all`.
-const KEPT: &str = "let pass = 0\nlet x = 0\nlet low = 0\nlet high = 0\nlet span = 0\nlet steps = 0\n\
+pub(crate) const KEPT: &str = "let pass = 0\nlet x = 0\nlet low = 0\nlet high = 0\nlet span = 0\nlet steps = 0\n\
 let check = 0\nlet high_passes = 0\nlet low_fails = 0\nlet tcq = 0\nlet width = 0\nlet narrow = 0\n\
 let tcq_rise = 0\nlet tcq_fall = 0\n";
 
@@ -579,7 +579,7 @@ fn constraint_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Pat
 
 /// One trial of a pulse width search. A pulse narrower than its ramp becomes a triangle
 /// whose 50% points keep the width.
-struct WidthTrial {
+pub(crate) struct WidthTrial {
     pulse: Width,
     ramp: f64,
     fast: f64,
@@ -588,11 +588,11 @@ struct WidthTrial {
 }
 
 impl WidthTrial {
-    fn new(pulse: Width, ramp: f64, load_pf: f64) -> WidthTrial {
+    pub(crate) fn new(pulse: Width, ramp: f64, load_pf: f64) -> WidthTrial {
         WidthTrial { pulse, ramp, fast: deck::ramp(FAST_TRANSITION), first_high: first_high(load_pf), settle: settle(load_pf) }
     }
 
-    fn release(&self) -> f64 {
+    pub(crate) fn release(&self) -> f64 {
         match self.pulse {
             Width::High => START + 2.0 * self.fast + self.first_high + GAP,
             Width::Low => START + self.fast + self.first_high,
@@ -600,24 +600,24 @@ impl WidthTrial {
     }
 
     /// Start of the pulse
-    fn pulse_start(&self) -> f64 {
+    pub(crate) fn pulse_start(&self) -> f64 {
         self.release() + self.fast + MARGIN
     }
 
-    fn reach_ps(&self) -> f64 {
+    pub(crate) fn reach_ps(&self) -> f64 {
         (self.ramp + MARGIN) * 1e12
     }
 
-    fn stop(&self) -> f64 {
+    pub(crate) fn stop(&self) -> f64 {
         self.pulse_start() + self.reach_ps() * 1e-12 + self.ramp + self.settle
     }
 
-    fn far(&self) -> f64 {
+    pub(crate) fn far(&self) -> f64 {
         self.stop() + 1e-9
     }
 
     /// Clock waveform and index of the pulse
-    fn clock(&self, vdd: f64) -> (Vec<(f64, f64)>, usize) {
+    pub(crate) fn clock(&self, vdd: f64) -> (Vec<(f64, f64)>, usize) {
         let start = self.pulse_start();
         let (rest, end) = match self.pulse {
             Width::High => (0.0, 0.0),
@@ -638,14 +638,14 @@ impl WidthTrial {
         (points, index)
     }
 
-    fn data(&self, edge: Edge, vdd: f64) -> Vec<(f64, f64)> {
+    pub(crate) fn data(&self, edge: Edge, vdd: f64) -> Vec<(f64, f64)> {
         let (old, new) = level(edge, vdd);
         let release = self.release();
         vec![(0.0, old), (release, old), (release + self.fast, new), (self.far(), new)]
     }
 
     /// 50% time of the capturing edge
-    fn capture(&self) -> String {
+    pub(crate) fn capture(&self) -> String {
         let start = self.pulse_start() + self.ramp / 2.0;
         match self.pulse {
             Width::High => format!("{:e}", start),
@@ -654,7 +654,7 @@ impl WidthTrial {
     }
 
     /// Trial at the width in x (ps)
-    fn run(&self, index: usize, vdd: f64) -> String {
+    pub(crate) fn run(&self, index: usize, vdd: f64) -> String {
         let start = self.pulse_start();
         let ramp = self.ramp;
         let peak = match self.pulse {
@@ -676,7 +676,7 @@ impl WidthTrial {
     }
 }
 
-fn width_entry(pulse: Width, edge: Edge, clock: usize) -> String {
+pub(crate) fn width_entry(pulse: Width, edge: Edge, clock: usize) -> String {
     format!("width_{}_{}_{}", pulse.word(), edge.word(), clock)
 }
 
@@ -935,7 +935,7 @@ pub fn boundary(measures: &Measures, entry: &str, what: &str, low_ps: f64, high_
 }
 
 /// Entries for `[models] differs`
-fn differs(entries: &[(String, f64)]) -> Vec<String> {
+pub(crate) fn differs(entries: &[(String, f64)]) -> Vec<String> {
     entries
         .iter()
         .filter(|(_, boundary)| !guard::fails_short(*boundary))
@@ -943,13 +943,13 @@ fn differs(entries: &[(String, f64)]) -> Vec<String> {
         .collect()
 }
 
-fn energy(get: &dyn Fn(String) -> Result<f64>, prefix: &str, suffix: &str, window: f64, vdd: f64) -> Result<f64> {
+pub(crate) fn energy(get: &dyn Fn(String) -> Result<f64>, prefix: &str, suffix: &str, window: f64, vdd: f64) -> Result<f64> {
     let supply = get(format!("{}_supply_{}", prefix, suffix))? + get(format!("{}_bulk_{}", prefix, suffix))?;
     let settled = get(format!("{}_settled_{}", prefix, suffix))? + get(format!("{}_settledbulk_{}", prefix, suffix))?;
     Ok(-vdd * supply + vdd * settled * window)
 }
 
-fn near_rail(value: f64, high: bool, vdd: f64, what: &str) -> Result<()> {
+pub(crate) fn near_rail(value: f64, high: bool, vdd: f64, what: &str) -> Result<()> {
     let rail = if high { vdd } else { 0.0 };
     if !((value - rail).abs() <= RAIL_SHARE * vdd) {
         fail!("{}: Q is {} V, not within {}% of {} V", what, value, RAIL_SHARE * 100.0, rail);
@@ -957,7 +957,7 @@ fn near_rail(value: f64, high: bool, vdd: f64, what: &str) -> Result<()> {
     Ok(())
 }
 
-fn one_row(index: Vec<f64>, values: Vec<f64>) -> Table {
+pub(crate) fn one_row(index: Vec<f64>, values: Vec<f64>) -> Table {
     Table { index_1: index, index_2: Vec::new(), values: vec![values] }
 }
 
@@ -1188,6 +1188,7 @@ pub fn flop_data(spec: &FlopSpec, corner: &Corner, measures: &[Measures]) -> Res
         fall_capacitance: Some(charge[1]),
         function: None,
         max_capacitance: None,
+        pulse_clock: None,
         timing,
         power: vec![power],
     };
@@ -1203,11 +1204,13 @@ pub fn flop_data(spec: &FlopSpec, corner: &Corner, measures: &[Measures]) -> Res
             fall_capacitance: None,
             function: Some("IQ".to_string()),
             max_capacitance: Some(spec.max_capacitance),
+            pulse_clock: None,
             timing: vec![delay],
             power: vec![output_power],
         },
     ];
     let register = Register {
+        storage: Storage::Flop,
         state: "IQ".to_string(),
         state_inverted: "IQN".to_string(),
         clocked_on: spec.clock.clone(),

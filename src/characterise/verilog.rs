@@ -5,7 +5,7 @@
 use super::liberty::{
     self, check_cell, check_command, expression_of, middle, parse_function, range, signals, Expression,
 };
-use super::model::{CellData, LibraryData, PinData, PinDirection, Register, Table, Timing, TimingType};
+use super::model::{CellData, LibraryData, PinData, PinDirection, Register, Storage, Table, Timing, TimingType};
 use crate::{fail, Error, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -200,15 +200,27 @@ fn ports(out: &mut Vec<String>, module: &str, pins: &[PinData]) {
 fn register(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
     let Some(register) = &cell.register else { return Ok(()) };
     let known = signals(cell);
-    let what = format!("cell {} ff", cell.name);
-    let clock = expression_of(&register.clocked_on, &known, &format!("{} clocked_on", what))?;
-    let (clock_edge, clock_pin) = edge(&clock, &format!("{} clocked_on \"{}\"", what, register.clocked_on))?;
-    let next = translate(&expression_of(&register.next_state, &known, &format!("{} next_state", what))?);
+    let what = format!("cell {} {}", cell.name, liberty::storage_group(register.storage));
+    let (clock_name, data_name) = liberty::register_attributes(register.storage);
+    let clock = expression_of(&register.clocked_on, &known, &format!("{} {}", what, clock_name))?;
+    let next = translate(&expression_of(&register.next_state, &known, &format!("{} {}", what, data_name))?);
 
     out.push("    // Register".to_string());
     out.push(format!("    reg  {};", register.state));
     out.push(format!("    wire {};", register.state_inverted));
     out.push(String::new());
+    if register.storage == Storage::Latch {
+        if register.clear.is_some() {
+            fail!("{}: a latch with a clear is not modelled", what);
+        }
+        out.push("    always @*".to_string());
+        out.push(format!("        if ({})", translate(&clock)));
+        out.push(format!("            {} = {};", register.state, next));
+        out.push(format!("    assign {} = ~{};", register.state_inverted, register.state));
+        out.push(String::new());
+        return Ok(());
+    }
+    let (clock_edge, clock_pin) = edge(&clock, &format!("{} {} \"{}\"", what, clock_name, register.clocked_on))?;
     match &register.clear {
         Some(clear) => {
             let expression = expression_of(clear, &known, &format!("{} clear", what))?;
@@ -268,9 +280,61 @@ fn inverted(pin: &PinData, register: &Register) -> bool {
     }
 }
 
+/// Each pulse output as a register that leaves its rest level at its start delay after the
+/// trigger's rising edge and returns at its end delay. The delays are written into the
+/// assignments rather than a specify block, since a path delay would take the end of the
+/// pulse from whichever trigger edge came last.
+fn pulses(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
+    let known = signals(cell);
+    let mut first = true;
+    for pin in cell.pins.iter().filter(|pin| pin.pulse_clock.is_some()) {
+        let what = format!("cell {} pin {}", cell.name, pin.name);
+        let name = format!("{}_pulse", pin.name);
+        if known.contains(&name) {
+            fail!("{}: a pin takes the name {}, which the model needs for the pulse", what, name);
+        }
+        let mut trigger: Option<&str> = None;
+        let (mut rise, mut fall) = (None, None);
+        for (n, timing) in pin.timing.iter().enumerate() {
+            if timing.timing_type != TimingType::Combinational {
+                fail!("{} timing {}: a pulse arc is combinational", what, n);
+            }
+            if trigger.is_some_and(|related| related != timing.related_pin) {
+                fail!("{}: the pulse has arcs from both {} and {}", what, trigger.unwrap_or_default(), timing.related_pin);
+            }
+            trigger = Some(&timing.related_pin);
+            if let Some(table) = &timing.cell_rise {
+                rise = Some(path_delay(table, &format!("{} timing {} cell_rise", what, n))?);
+            }
+            if let Some(table) = &timing.cell_fall {
+                fall = Some(path_delay(table, &format!("{} timing {} cell_fall", what, n))?);
+            }
+        }
+        let (Some(trigger), Some(rise), Some(fall)) = (trigger, rise, fall) else {
+            fail!("{}: a pulse needs a rise and a fall delay from its trigger", what);
+        };
+        let high = pin.pulse_clock == Some(super::model::PulseClock::RiseTriggeredHighPulse);
+        let (rest, active) = if high { ("1'b0", "1'b1") } else { ("1'b1", "1'b0") };
+        let (start, end) = if high { (rise, fall) } else { (fall, rise) };
+        if first {
+            out.push("    // Pulses".to_string());
+            first = false;
+        }
+        out.push(format!("    reg {};", name));
+        out.push(format!("    initial {} = {};", name, rest));
+        out.push(format!("    always @(posedge {}) begin", trigger));
+        out.push(format!("        {} <= #{} {};", name, start, active));
+        out.push(format!("        {} <= #{} {};", name, end, rest));
+        out.push("    end".to_string());
+        out.push(format!("    assign {} = {};", pin.name, name));
+        out.push(String::new());
+    }
+    Ok(())
+}
+
 fn paths(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
     let known = signals(cell);
-    for pin in cell.pins.iter().filter(|pin| pin.direction == PinDirection::Output) {
+    for pin in cell.pins.iter().filter(|pin| pin.direction == PinDirection::Output && pin.pulse_clock.is_none()) {
         for (n, timing) in pin.timing.iter().enumerate() {
             let what = format!("cell {} pin {} timing {}", cell.name, pin.name, n);
             let condition = match &timing.when {
@@ -316,8 +380,8 @@ fn checks(out: &mut Vec<String>, cell: &CellData, conditions: &[Condition]) -> R
     };
     for pin in cell.pins.iter().filter(|pin| pin.direction == PinDirection::Input) {
         // Pairs by data edge, related pin and condition, in order of appearance
-        let mut order: Vec<(bool, String, &'static str, Option<String>)> = Vec::new();
-        let mut pairs: BTreeMap<(bool, String, &'static str, Option<String>), Pair> = BTreeMap::new();
+        let mut order: Vec<(bool, String, &'static str, &'static str, Option<String>)> = Vec::new();
+        let mut pairs: BTreeMap<(bool, String, &'static str, &'static str, Option<String>), Pair> = BTreeMap::new();
         for (n, timing) in pin.timing.iter().enumerate() {
             let what = format!("cell {} pin {} timing {}", cell.name, pin.name, n);
             let tables = [("posedge", &timing.rise_constraint), ("negedge", &timing.fall_constraint)];
@@ -334,15 +398,25 @@ fn checks(out: &mut Vec<String>, cell: &CellData, conditions: &[Condition]) -> R
                     }
                     TimingType::SetupRising
                     | TimingType::HoldRising
+                    | TimingType::SetupFalling
+                    | TimingType::HoldFalling
                     | TimingType::RecoveryRising
                     | TimingType::RemovalRising => {
-                        let key = (recovery, timing.related_pin.clone(), data_edge, condition(timing));
+                        let reference_edge =
+                            if matches!(timing.timing_type, TimingType::SetupFalling | TimingType::HoldFalling) {
+                                "negedge"
+                            } else {
+                                "posedge"
+                            };
+                        let key = (recovery, timing.related_pin.clone(), reference_edge, data_edge, condition(timing));
                         if !pairs.contains_key(&key) {
                             order.push(key.clone());
                         }
                         let pair = pairs.entry(key).or_default();
-                        let slot = if matches!(timing.timing_type, TimingType::SetupRising | TimingType::RecoveryRising)
-                        {
+                        let slot = if matches!(
+                            timing.timing_type,
+                            TimingType::SetupRising | TimingType::SetupFalling | TimingType::RecoveryRising
+                        ) {
                             &mut pair.first
                         } else {
                             &mut pair.second
@@ -361,9 +435,9 @@ fn checks(out: &mut Vec<String>, cell: &CellData, conditions: &[Condition]) -> R
             }
         }
         for key in order {
-            let (recovery, related, data_edge, named) = &key;
+            let (recovery, related, reference_edge, data_edge, named) = &key;
             let data = format!("{} {}", data_edge, pin.name);
-            let reference = event("posedge", related, named.as_ref());
+            let reference = event(reference_edge, related, named.as_ref());
             out.extend(
                 pair_checks(*recovery, &data, &reference, &pairs[&key])
                     .into_iter()
@@ -402,8 +476,13 @@ pub fn render(cell: &CellData, library: &LibraryData, command: &str) -> Result<S
 
     // Logic
     register(&mut out, cell)?;
-    out.push("    // Outputs".to_string());
-    for pin in cell.pins.iter().filter(|pin| pin.direction == PinDirection::Output) {
+    pulses(&mut out, cell)?;
+    let functions: Vec<&PinData> =
+        cell.pins.iter().filter(|pin| pin.direction == PinDirection::Output && pin.pulse_clock.is_none()).collect();
+    if !functions.is_empty() {
+        out.push("    // Outputs".to_string());
+    }
+    for pin in functions {
         let function = pin.function.as_deref().unwrap_or_default();
         let expression = expression_of(function, &known, &format!("cell {} pin {} function", cell.name, pin.name))?;
         out.push(format!("    assign {} = {};", pin.name, translate(&expression)));
@@ -449,7 +528,7 @@ pub fn write(cell: &CellData, library: &LibraryData, command: &str, path: &Path)
 mod tests {
     use super::*;
     use crate::characterise::liberty::tests::{constraint, delay, flop, library, nand, output};
-    use crate::characterise::model::Sense;
+    use crate::characterise::model::{PulseClock, Sense};
 
     fn verilog(text: &str) -> String {
         translate(&parse_function(text).unwrap())
@@ -545,6 +624,7 @@ mod tests {
         reset.timing.iter_mut().for_each(|timing| timing.fall_constraint = None);
         cell.pins.insert(2, reset);
         cell.register = Some(Register {
+            storage: Storage::Flop,
             state: "IQ".to_string(),
             state_inverted: "IQN".to_string(),
             clocked_on: "CLK".to_string(),
@@ -627,6 +707,63 @@ mod tests {
         let table = cell.pins[2].timing[0].cell_rise.as_mut().unwrap();
         table.values.iter_mut().flatten().for_each(|value| *value -= 1.0);
         assert!(error(&cell).contains("cell adslice_test_nand2 pin Y timing 0 cell_rise: the table lies below zero"));
+    }
+
+    /// A latch open while P is high, with its constraints on P falling
+    fn latch() -> CellData {
+        let mut cell = flop();
+        cell.name = "adslice_test_latch".to_string();
+        cell.pins[0].name = "P".to_string();
+        cell.pins[1].timing = vec![constraint("P", TimingType::SetupFalling, 0.05), constraint("P", TimingType::HoldFalling, -0.05)];
+        cell.pins[2].timing = vec![delay("D", TimingType::Combinational, Sense::PositiveUnate), delay("P", TimingType::RisingEdge, Sense::NonUnate)];
+        cell.pins[2].power[0].related_pin = Some("P".to_string());
+        let register = cell.register.as_mut().unwrap();
+        register.storage = Storage::Latch;
+        register.clocked_on = "P".to_string();
+        cell.leakage[0].when = "P&D".to_string();
+        cell
+    }
+
+    #[test]
+    fn latch_model_is_transparent_while_enabled_and_checked_on_the_closing_edge() {
+        let text = model(&latch());
+        assert!(text.contains("    always @*\n        if (P)\n            IQ = D;\n    assign IQN = ~IQ;"), "{}", text);
+        assert!(!text.contains("posedge P)\n"));
+        assert!(text.contains("        (D => Q) = (0.190, 0.210);"), "{}", text);
+        assert!(text.contains("        (posedge P => (Q +: D)) = (0.190, 0.210);"));
+        assert!(text.contains("        $setup(posedge D, negedge P, 0.080);"), "{}", text);
+        assert!(text.contains("        $hold(negedge P, negedge D, 0.000);"), "{}", text);
+        assert!(!text.contains("posedge P, 0.0"), "{}", text);
+    }
+
+    #[test]
+    fn pulse_model_leaves_and_regains_its_rest_level() {
+        let mut cell = nand();
+        cell.name = "adslice_test_pulse".to_string();
+        cell.pins.truncate(1);
+        cell.pins[0].name = "CLK".to_string();
+        cell.register = None;
+        for (name, kind) in [("P", PulseClock::RiseTriggeredHighPulse), ("PB", PulseClock::RiseTriggeredLowPulse)] {
+            let mut start = delay("CLK", TimingType::Combinational, Sense::PositiveUnate);
+            let mut end = delay("CLK", TimingType::Combinational, Sense::NegativeUnate);
+            (start.cell_fall, start.fall_transition, end.cell_rise, end.rise_transition) = (None, None, None, None);
+            let mut pin = output(name, "", "CLK", vec![start, end]);
+            pin.function = None;
+            pin.pulse_clock = Some(kind);
+            cell.pins.push(pin);
+        }
+        cell.leakage = vec![crate::characterise::model::Leakage { when: "CLK".to_string(), value: 0.01 }];
+        let text = model(&cell);
+        assert!(text.contains("    reg P_pulse;\n    initial P_pulse = 1'b0;\n    always @(posedge CLK) begin\n        P_pulse <= #0.190 1'b1;\n        P_pulse <= #0.210 1'b0;\n    end\n    assign P = P_pulse;"), "{}", text);
+        assert!(text.contains("        PB_pulse <= #0.210 1'b0;\n        PB_pulse <= #0.190 1'b1;"), "{}", text);
+        assert!(!text.contains("specify") && !text.contains("// Outputs"), "{}", text);
+
+        // Arcs from two pins
+        let mut other = cell.pins[0].clone();
+        other.name = "EN".to_string();
+        cell.pins.insert(1, other);
+        cell.pins[2].timing[1].related_pin = "EN".to_string();
+        assert!(error(&cell).contains("pin P: the pulse has arcs from both CLK and EN"), "{}", error(&cell));
     }
 
     #[test]
