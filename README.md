@@ -207,9 +207,40 @@ comparison of every cell, and sign-off's arcs check passes without it. Leakage o
 supply current averaged late in long transients, because a dynamic node cannot be set by an
 operating point.
 
+A latch's D to Q tables are taken with the latch open, and its enable to Q tables from the
+opening edge, with D moved to its new level while the latch was closed. Setup and hold are
+taken against the closing edge and written as setup_falling and hold_falling. A setup trial
+passes when Q reaches its new rail and crosses 50% within 1.1 times the settled D to Q delay
+of the open latch, counted from D's own 50% point. A hold trial passes while Q stays within
+10% of its old rail from the closing edge on. The shortest enable pulse is searched as a
+flip-flop's high clock pulse. The complementary enable of adslice_plat_1 (PB) is driven by a
+behavioural source as the exact complement of P, the same ramp inverted, as sign-off drives a
+pair declared with legal = "P ^ PB". The pair draws its energy once, so P and PB each carry
+half of it, indexed by their own edge. The kit's sky130_fd_sc_hd__dlxtp_1 is characterised in
+the same run at the middle of its tables.
+
+A pulse generator's outputs carry Liberty's pulse_clock attribute and no function. Each pulse
+is given by two combinational arcs from the rising clock edge, one for its start and one for
+its end, over seven loads from 0.5 fF up to max_capacitance, which is 0.03 pF until the pulse
+bench sets it. A load above max_capacitance is refused. Both outputs carry the same load in
+every deck, as in the column. A deck fails when an output does not come within 10% of its
+active rail during the pulse, or moves by more than 10% of the supply on a falling clock. The
+energy of a rising clock, less both loads' C V^2, is shared equally by the four output edges,
+and a falling clock's energy stands on the clock pin. The figures are also returned apart from
+the Liberty data (`pulse::pulse_figures`), for a `bench` form of the cell. The Verilog model
+leaves and regains each output's rest level after the table delays in its own assignments and
+has no specify block, because a path delay would time the end of the pulse from the last clock
+edge of either sense. Yosys builds the library's cells from their functions only with
+`read_liberty -ignore_miss_func`, since these outputs have none. Sign-off reads the library
+with `-lib`.
+
 Characterising the first, 6-site drawing of adslice_ckbuf_4 at both corners took 21.5 s of wall time and 0.68
 core-minutes on two cores (`taskset -c 0,1`, `ADSLICE_JOBS=2`), against 20 core-minutes
-budgeted for nine cells with their sequential arcs.
+budgeted for nine cells with their sequential arcs. A schematic netlist of adslice_plat_1 with
+the provisional sizes, characterised over its full tables at both corners on the same two
+cores, took 325 s of wall time and 10.7 core-minutes in 34 ngspice processes, of which about
+8 s each is the loading of the models. The kit's dlxtp_1 on its extracted layout, at the middle
+of its tables, took 80 s and 2.5 core-minutes.
 
 Every deck runs with a `.spiceinit` beside it that sets `ngbehavior=hsa`, the compatibility
 mode in which sign-off runs its own simulations, and the run stops when the log does not show
@@ -225,11 +256,13 @@ tests are listed below.
 |---|---|
 | Delay and transition, combinational | `measure_rc` (RC step against ln 2 RC and ln 4 RC), `characterise_cells::clock_balance_bench_agrees_with_the_characterised_table` and `middle_transitions_agree_with_the_plain_deck` (a plain deck at tt and ss, at the middle and off the diagonal), `arcs::delay_and_slew_land_at_their_transition_and_load` |
 | CLK to Q and Q transition | `characterise_flop::kit_dfxtp_1_at_tt_and_ss`, `characterise_tspc::tspcq_1_schematic_at_tt_and_ss` (a plain deck within 2%), `sequential::clk_to_q_lands_at_its_transition_and_load` |
-| Setup and hold | `characterise_ideal::master_slave_boundaries_lie_at_the_line_delay`, `rail_rule_passes_at_0_905_and_fails_at_0_895` and `delay_rule_sets_the_latch_setup_boundary` (the production search on cells of known boundary), the two flip-flop tests above (each entry taken at its table value and refused 2 ps short of its boundary), `sequential::data_moves_no_sooner_than_a_gap_after_the_first_clock_fall`, `tspc_setup_near_zero` |
-| Shortest clock pulse | `sequential::pulse_width_takes_the_wider_q_edge_in_either_order` |
-| Pin capacitance | `characterise_ideal::switch_buffer_has_its_capacitor_leak_and_no_internal_energy` and `loaded_flop_has_its_capacitors_leak_and_no_input_energy` (known capacitors), `sequential::clock_capacitance_takes_the_larger_held_state_in_either_order`, `rise_capacitance_comes_from_the_rising_input` |
-| Internal energy | the two ideal-cell tests above (zero internal energy beside a resistor leak), `arcs::load_energy_comes_off_the_rising_output_alone`, `sequential::q_load_energy_comes_off_the_rising_output_alone`, `measure_rc` (C V^2 of a step) |
-| Leakage | the two ideal-cell tests above (V^2 / R), `sequential::leakage_is_the_least_while_q_holds` |
+| Setup and hold | `characterise_ideal::master_slave_boundaries_lie_at_the_line_delay`, `rail_rule_passes_at_0_905_and_fails_at_0_895` and `delay_rule_sets_the_latch_setup_boundary` (the production search on cells of known boundary), the two flip-flop tests above (each entry taken at its table value and refused 2 ps short of its boundary), `sequential::data_moves_no_sooner_than_a_gap_after_the_first_clock_fall`, `tspc_setup_near_zero`, `characterise_latch::pulsed_latch_has_its_write_and_output_timing` (closing-edge setup and hold of a switch latch, against the write time of its store node) |
+| Shortest clock pulse | `sequential::pulse_width_takes_the_wider_q_edge_in_either_order`, `latch::pulse_width_takes_the_wider_q_edge_in_either_order`, the switch latch test above (the store node's write time) |
+| Latch delay and enable sense | `characterise_latch::pulsed_latch_has_its_write_and_output_timing` (enable to Q from the opening edge, D to Q of the open latch), `latch_with_swapped_enables_fails`, `kit_dlxtp_1_agrees_with_a_plain_deck_at_tt` (a plain deck within 2%), `latch::complement_is_the_enable_inverted_on_pb` |
+| Pulse start and end | `characterise_latch::pulse_start_and_end_lie_at_the_line_delays` (a switch generator behind lines of 37 and 137 ps), `pulse::output_on_a_falling_clock_is_refused_just_past_the_rail_share`, `pulse::load_above_max_capacitance_is_refused` |
+| Pin capacitance | `characterise_ideal::switch_buffer_has_its_capacitor_leak_and_no_internal_energy` and `loaded_flop_has_its_capacitors_leak_and_no_input_energy` (known capacitors), `sequential::clock_capacitance_takes_the_larger_held_state_in_either_order`, `rise_capacitance_comes_from_the_rising_input`, the latch and pulse tests of `characterise_latch` (capacitors on D, P, PB and CLK), `latch::data_capacitance_takes_the_larger_of_open_and_closed_in_either_order`, `latch::enable_capacitance_takes_the_larger_held_state_and_pb_rises_as_p_falls` |
+| Internal energy | the two ideal-cell tests above (zero internal energy beside a resistor leak), `arcs::load_energy_comes_off_the_rising_output_alone`, `sequential::q_load_energy_comes_off_the_rising_output_alone`, `measure_rc` (C V^2 of a step), the latch and pulse tests of `characterise_latch`, `latch::complementary_pins_share_the_pair_energy_by_their_own_edge` |
+| Leakage | the two ideal-cell tests above (V^2 / R), `sequential::leakage_is_the_least_while_q_holds`, the latch and pulse tests of `characterise_latch` |
 | Clock-phase retention | `retention_bench` (a leaky flip-flop whose loss time is computed by hand, unequal phase lengths), `retention::reach_stops_at_the_first_loss`, the `check_retention` tests of `datasheet` |
 | Clock balance | the clock_balance test above at tt and ss, `characterise_cells::clock_balance_over_loads_agrees_with_the_characterised_table` (every load of the bench's batched deck against the table), `bench::skew_is_symmetric_in_its_arguments`, `five_percent_boundary`, `worst_load_is_found_in_either_order`, `worst_load_just_past_five_percent`, `missing_or_garbled_measures_fail`, and the `delays_by_load` and `worst_mismatch` tests of `datasheet` |
 | ngspice errors | one test per error branch of `ngspice::parse`, and `run_keeps_an_error_at_its_point` |
