@@ -494,7 +494,9 @@ pub fn render(cell: &CellData, library: &LibraryData, command: &str) -> Result<S
             out.push(format!("    wire {} = {};", condition.name, condition.text));
         }
     }
-    out.push(String::new());
+    if out.last().is_some_and(|line| !line.is_empty()) {
+        out.push(String::new());
+    }
 
     // Specify block
     let mut timing = Vec::new();
