@@ -141,7 +141,7 @@ fn pulsed_latch_has_its_write_and_output_timing() {
     let write_ps = ramp_rc_delay_ps(fast_ps, WRITE_TAU_PS);
     let reach = (fast_ps + 1000.0) * 1.0;
     for (check, sign) in [("setup", 1.0), ("hold", -1.0)] {
-        let (_, measures) = runs.iter().find(|(label, _)| label.ends_with(&format!("/{}_0", check))).unwrap();
+        let (_, measures) = runs.iter().find(|(label, _)| label.ends_with("/constraints_0")).unwrap();
         for edge in ["rise", "fall"] {
             let entry = format!("{}_{}_0_0", check, edge);
             let found = boundary(measures, &entry, &entry, -reach, reach).unwrap();
@@ -150,7 +150,7 @@ fn pulsed_latch_has_its_write_and_output_timing() {
     }
 
     // Shortest enable pulse: the store node must reach half supply while open
-    let (_, measures) = runs.iter().find(|(label, _)| label.ends_with("/pulse_width_0")).unwrap();
+    let (_, measures) = runs.iter().find(|(label, _)| label.ends_with("/constraints_0")).unwrap();
     for edge in ["rise", "fall"] {
         let entry = format!("width_high_{}_0", edge);
         let found = boundary(measures, &entry, &entry, 0.0, 1e4).unwrap();

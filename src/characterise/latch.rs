@@ -348,16 +348,9 @@ fn hold_criterion(edge: Edge, entry: &str, from: f64, to: f64, vdd: f64) -> Stri
     )
 }
 
-fn constraint_job(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Path, run_root: &Path, check: Check, clock: usize) -> Result<Job> {
-    let label = format!("{}/{}/{}_{}", spec.cell, corner.name, check.word(), clock);
-    let vdd = corner.vdd;
+fn constraint_searches(spec: &LatchSpec, vdd: f64, check: Check, clock: usize, deck: &mut String, expected: &mut Vec<String>) {
     let load = spec.loads[CONSTRAINT_LOAD];
     let clock_ramp = deck::ramp(CONSTRAINT_TRANSITIONS[clock]);
-    let mut deck = prelude(spec, corner, models, netlist, &label)?;
-    let mut expected = Vec::new();
-    writeln!(deck, "alter cload = {:e}", load * 1e-12).unwrap();
-    deck.push_str(KEPT);
-    deck.push_str("let tdq = 0\n");
     for edge in [Edge::Rise, Edge::Fall] {
         for data in spec.grid.constraints() {
             let entry = constraint_entry(check, edge, data, clock);
@@ -391,25 +384,18 @@ fn constraint_job(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Pa
                 Check::Hold => run.push_str(&hold_criterion(edge, &entry, trial.closing, trial.stop() - 1e-12, vdd)),
             }
             run.push_str("destroy all\n");
-            deck.push_str(&search(&entry, -reach, reach, &run, &mut expected));
+            deck.push_str(&search(&entry, -reach, reach, &run, expected));
         }
     }
-    Ok(finish(label, run_root, deck, expected))
 }
 
 // ------------------------------------------------------------------
 // Shortest enable pulse
 // ------------------------------------------------------------------
 
-fn width_job(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Path, run_root: &Path, clock: usize) -> Result<Job> {
-    let label = format!("{}/{}/pulse_width_{}", spec.cell, corner.name, clock);
-    let vdd = corner.vdd;
+fn width_searches(spec: &LatchSpec, vdd: f64, clock: usize, deck: &mut String, expected: &mut Vec<String>) {
     let load = spec.loads[CONSTRAINT_LOAD];
     let ramp = deck::ramp(CONSTRAINT_TRANSITIONS[clock]);
-    let mut deck = prelude(spec, corner, models, netlist, &label)?;
-    let mut expected = Vec::new();
-    writeln!(deck, "alter cload = {:e}", load * 1e-12).unwrap();
-    deck.push_str(KEPT);
     for edge in [Edge::Rise, Edge::Fall] {
         let entry = width_entry(Width::High, edge, clock);
         let trial = WidthTrial::new(Width::High, ramp, load);
@@ -435,8 +421,23 @@ fn width_job(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Path, r
         writeln!(run, "meas tran qmid_{} find v(q) at=$&check", entry).unwrap();
         run.push_str(&criterion(edge, &entry, vdd));
         run.push_str("destroy all\n");
-        deck.push_str(&search(&entry, 0.0, trial.reach_ps(), &run, &mut expected));
+        deck.push_str(&search(&entry, 0.0, trial.reach_ps(), &run, expected));
     }
+}
+
+/// Setup, hold and pulse width searches at one enable transition, in one process since
+/// loading the models takes longer than most searches.
+fn constraint_job(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Path, run_root: &Path, clock: usize) -> Result<Job> {
+    let label = format!("{}/{}/constraints_{}", spec.cell, corner.name, clock);
+    let mut deck = prelude(spec, corner, models, netlist, &label)?;
+    let mut expected = Vec::new();
+    writeln!(deck, "alter cload = {:e}", spec.loads[CONSTRAINT_LOAD] * 1e-12).unwrap();
+    deck.push_str(KEPT);
+    deck.push_str("let tdq = 0\n");
+    for check in [Check::Setup, Check::Hold] {
+        constraint_searches(spec, corner.vdd, check, clock, &mut deck, &mut expected);
+    }
+    width_searches(spec, corner.vdd, clock, &mut deck, &mut expected);
     Ok(finish(label, run_root, deck, expected))
 }
 
@@ -601,7 +602,7 @@ fn power_job(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Path, r
 // ------------------------------------------------------------------
 
 fn job_count(spec: &LatchSpec) -> usize {
-    spec.grid.transitions().len() + 3 * spec.grid.constraints().len() + 1
+    spec.grid.transitions().len() + spec.grid.constraints().len() + 1
 }
 
 /// Every ngspice job of a latch at a corner
@@ -612,12 +613,7 @@ pub fn latch_jobs(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Pa
         jobs.push(delay_job(spec, corner, models, netlist, run_root, row)?);
     }
     for clock in spec.grid.constraints() {
-        for check in [Check::Setup, Check::Hold] {
-            jobs.push(constraint_job(spec, corner, models, netlist, run_root, check, clock)?);
-        }
-    }
-    for clock in spec.grid.constraints() {
-        jobs.push(width_job(spec, corner, models, netlist, run_root, clock)?);
+        jobs.push(constraint_job(spec, corner, models, netlist, run_root, clock)?);
     }
     jobs.push(power_job(spec, corner, models, netlist, run_root)?);
     Ok(jobs)
@@ -983,16 +979,14 @@ mod tests {
     }
 
     #[test]
-    fn reduced_grid_has_one_job_of_each_kind() {
+    fn reduced_grid_has_a_delay_a_constraint_and_a_power_job() {
         let jobs = jobs("unitlatch_a");
         let labels: Vec<&str> = jobs.iter().map(|job| job.label.as_str()).collect();
         assert_eq!(
             labels,
             [
                 "unitlatch_a/tt_025C_1v80/delay_3",
-                "unitlatch_a/tt_025C_1v80/setup_0",
-                "unitlatch_a/tt_025C_1v80/hold_0",
-                "unitlatch_a/tt_025C_1v80/pulse_width_0",
+                "unitlatch_a/tt_025C_1v80/constraints_0",
                 "unitlatch_a/tt_025C_1v80/power"
             ]
         );
@@ -1022,8 +1016,9 @@ mod tests {
     #[test]
     fn setup_moves_d_before_the_closing_edge_and_hold_after_it() {
         let jobs = jobs("unitlatch_d");
-        let setup = &jobs[1].deck;
-        let hold = &jobs[2].deck;
+        let deck = &jobs[1].deck;
+        let start = deck.find("echo \"adslice point hold_rise_0_0\"").unwrap();
+        let (setup, hold) = (&deck[..start], &deck[start..]);
         let trial = ConstraintTrial::new(deck::ramp(0.01), deck::ramp(0.01), LOADS_DFXTP_1[CONSTRAINT_LOAD]);
         assert!(setup.contains(&format!("let dwave[2] = {:e} - x * 1e-12 - ", trial.middle())), "{}", setup);
         assert!(hold.contains(&format!("let dwave[2] = {:e} + x * 1e-12 - ", trial.middle())), "{}", hold);
@@ -1196,7 +1191,7 @@ mod tests {
         let mut found = measures(&jobs);
         found.pop();
         let err = latch_data(&spec("unitlatch_l"), &tt(), &found).unwrap_err();
-        assert!(err.0.contains("4 job results for 5 jobs"), "{}", err);
+        assert!(err.0.contains("2 job results for 3 jobs"), "{}", err);
     }
 
     #[test]

@@ -238,9 +238,10 @@ Characterising the first, 6-site drawing of adslice_ckbuf_4 at both corners took
 core-minutes on two cores (`taskset -c 0,1`, `ADSLICE_JOBS=2`), against 20 core-minutes
 budgeted for nine cells with their sequential arcs. A schematic netlist of adslice_plat_1 with
 the provisional sizes, characterised over its full tables at both corners on the same two
-cores, took 325 s of wall time and 10.7 core-minutes in 34 ngspice processes, of which about
-8 s each is the loading of the models. The kit's dlxtp_1 on its extracted layout, at the middle
-of its tables, took 80 s and 2.5 core-minutes.
+cores, took 304 s of wall time and 9.7 core-minutes in 22 ngspice processes, of which about
+8 s each is the loading of the models. A latch's setup, hold and pulse width searches at one
+enable transition therefore share one process. The kit's dlxtp_1 on its extracted layout, at
+the middle of its tables, took 75 s and 2.1 core-minutes.
 
 Every deck runs with a `.spiceinit` beside it that sets `ngbehavior=hsa`, the compatibility
 mode in which sign-off runs its own simulations, and the run stops when the log does not show
