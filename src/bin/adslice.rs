@@ -96,6 +96,7 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         let text = match record.kind {
             Kind::ClockBuffer => datasheet::clock_cell(&record, sites, &compared, COMMAND)?,
             Kind::FlipFlop(_) => flop_datasheet(&record, kit_name, sites, &compared, &pdk_root, &extracted, &out, workers)?,
+            Kind::PulsedLatch(_) | Kind::PulseGenerator(..) => return Err(adslice::Error(format!("{}: no datasheet writer for its kind", record.name))),
         };
         write_text(&out.join("doc/cells").join(format!("{}.rst", record.name)), &text)?;
     }

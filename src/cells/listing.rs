@@ -353,9 +353,14 @@ lib  = ["lib/adslice__tt_025C_1v80.lib"]
         assert!(signoff_ports(&SIGNOFF.replace("ports = \"CLK", "ports = CLK \"")).is_err());
     }
 
+    /// The buffer and the flip-flop alone, so that the pulsed latch is a cell without a record
+    fn two_records() -> Vec<Record> {
+        vec![crate::cells::ckbuf::record(), crate::cells::tspc::record()]
+    }
+
     #[test]
     fn a_missing_extra_or_repeated_cell_fails() {
-        let records = records();
+        let records = two_records();
         check_cells("list", &names(&["adslice_ckbuf_4", "adslice_tspcq_1"]), &records).unwrap();
         check_cells("list", &names(&["adslice_tspcq_1", "adslice_ckbuf_4"]), &records).unwrap();
         let error = check_cells("list", &names(&["adslice_tspcq_1"]), &records).unwrap_err();
@@ -370,7 +375,7 @@ lib  = ["lib/adslice__tt_025C_1v80.lib"]
 
     #[test]
     fn ports_in_another_order_or_of_an_unknown_cell_fail() {
-        let records = records();
+        let records = two_records();
         let ports = |text: &str| vec![("adslice_tspcq_1".to_string(), names(&text.split(' ').collect::<Vec<_>>()))];
         check_ports("sign-off", &ports("CLK D VGND VNB VPB VPWR Q"), &records).unwrap();
         assert!(check_ports("sign-off", &ports("D CLK VGND VNB VPB VPWR Q"), &records).is_err());

@@ -19,12 +19,16 @@ use std::path::PathBuf;
 // ------------------------------------------------------------------
 
 /// How a cell is characterised.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Kind {
     /// Output follows its one input, over the loads of the kit's clkbuf_4
     ClockBuffer,
     /// Positive-edge flip-flop with pins CLK, D and Q over the loads of the kit's dfxtp_1
     FlipFlop(Grid),
+    /// Latch with pins D, P, PB and Q, open while P is high and its complement PB low
+    PulsedLatch(Grid),
+    /// Pulse generator with pins CLK, P and PB, whose tables end at the given load (pF)
+    PulseGenerator(Grid, f64),
 }
 
 /// Supply and body pins of every cell, in the order that the netlists give them
@@ -80,16 +84,12 @@ impl Record {
 
 /// Every row cell of the library.
 pub fn records() -> Vec<Record> {
-    vec![ckbuf::record(), tspc::record()]
+    vec![ckbuf::record(), tspc::record(), plat::record()]
 }
 
 /// Every row cell of the library, generated.
 pub fn library() -> Result<Vec<Cell>> {
-<<<<<<< HEAD
     records().iter().map(|record| (record.generate)()).collect()
-=======
-    Ok(vec![ckbuf::ckbuf_4()?, tspc::tspcq_1()?, plat::plat_1()?])
->>>>>>> i10-plat
 }
 
 /// An empty row cell of the given number of sites: boundary, wells, implants, the npc band,

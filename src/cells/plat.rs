@@ -3,7 +3,8 @@
 // ------------------------------------------------------------------
 
 use super::tspc::nitride_cut;
-use super::{row_cell, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
+use super::{row_cell, Kind, Record, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
+use crate::characterise::sequential::Grid;
 use crate::devices::{Polarity, Stack};
 use crate::geometry::region::touches;
 use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect, GRID};
@@ -54,6 +55,35 @@ pub const SITES: Coord = 8;
 
 pub fn plat_1() -> Result<Cell> {
     plat("adslice_plat_1", PLAT_1)
+}
+
+const TEXT: &str = "adslice_plat_1 is a static pulsed latch with no clock inverter of its own. P and its complement PB come from a shared adslice_plsgen_1, so the clock load of each latch is four gates. A clocked inverter writes the inverse of D into the storage node while P is high and PB low, a clocked keeper driven from Q holds the node while the latch is closed, and an output inverter drives Q. The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write window ends at the later of P falling and PB rising.";
+
+const REASONS: &[(&str, &str)] = &[
+    ("MP1", "twice the minimum, because the storage node rising through the two series pull-ups is the slower write and sets the narrowest writing pulse"),
+    ("MP2", "twice the minimum, the PB half of that stack"),
+    ("MN2", "minimum, the P half of the input pull-down and part of the clock load"),
+    ("MN1", "minimum, the D half of the input pull-down"),
+    ("MP3", "minimum keeper pull-up, driven from Q"),
+    ("MP4", "minimum, the clocked half of the keeper pull-up and part of the clock load"),
+    ("MN4", "minimum, the clocked half of the keeper pull-down and part of the clock load"),
+    ("MN3", "minimum keeper pull-down, driven from Q"),
+    ("MP5", "output pull-up of drive 1, as the kit's dlxtp_1"),
+    ("MN5", "output pull-down of drive 1, as the kit's dlxtp_1"),
+];
+
+pub fn record() -> Record {
+    Record {
+        name:          "adslice_plat_1",
+        function:      "Q follows D while P is high and PB low, and holds while P is low and PB high",
+        pins:          &[("D", Direction::Input), ("P", Direction::Input), ("PB", Direction::Input), ("Q", Direction::Output)],
+        kind:          Kind::PulsedLatch(Grid::Full),
+        kit:           Some("sky130_fd_sc_hd__dlxtp_1"),
+        text:          TEXT,
+        reasons:       REASONS,
+        earlier_sites: None,
+        generate:      plat_1,
+    }
 }
 
 // ------------------------------------------------------------------
