@@ -173,6 +173,60 @@ pub fn workers() -> Result<usize> {
     }
 }
 
+/// Circuit lines and control lines of a deck, with the title line left out
+fn parts<'a>(job: &'a Job) -> Result<(&'a str, &'a str)> {
+    let Some((_, rest)) = job.deck.split_once('\n') else { fail!("{}: the deck has no line after its title", job.label) };
+    let Some((circuit, control)) = rest.split_once(".control\n") else { fail!("{}: the deck has no .control section", job.label) };
+    let Some(body) = control.strip_suffix(".endc\n.end\n") else { fail!("{}: the deck does not end with .endc and .end", job.label) };
+    if body.contains(".control\n") || body.contains(".endc\n") {
+        fail!("{}: the deck has more than one .control section", job.label);
+    }
+    Ok((circuit, body))
+}
+
+/// Joins jobs that simulate one circuit into one ngspice process, so that the models load
+/// once. The decks must agree on every line before `.control` except the title, and no
+/// measure may be expected from two of them. Each job must set every source and element that
+/// it alters before its first analysis, because it starts where the job before it ended.
+pub fn merge(jobs: &[Job], label: &str, folder: &Path) -> Result<Job> {
+    let Some(first) = jobs.first() else { fail!("{}: no jobs to merge", label) };
+    let (circuit, _) = parts(first)?;
+    let mut deck = format!("* adslice merged {}\n{}.control\n", label, circuit);
+    let mut expected: Vec<String> = Vec::new();
+    for job in jobs {
+        let (own, body) = parts(job)?;
+        if own != circuit {
+            fail!("{}: {} simulates another circuit than {}", label, job.label, first.label);
+        }
+        for name in &job.expected {
+            if expected.contains(name) {
+                fail!("{}: measure {} is expected from two jobs", label, name);
+            }
+            expected.push(name.clone());
+        }
+        deck.push_str(&mark(&format!("job {}", job.label)));
+        deck.push_str(body);
+    }
+    deck.push_str(".endc\n.end\n");
+    Ok(Job { label: label.to_string(), folder: folder.to_path_buf(), deck, expected })
+}
+
+/// The measures of each merged job, in job order, from the measures of the merged run.
+pub fn split(jobs: &[Job], measures: &Measures) -> Result<Vec<Measures>> {
+    let mut out = Vec::with_capacity(jobs.len());
+    for job in jobs {
+        let mut own = Measures::new();
+        for name in &job.expected {
+            match measures.get(name) {
+                Some(value) => own.insert(name.clone(), *value),
+                None => fail!("{}: measure {} is missing from the merged run", job.label, name),
+            };
+        }
+        out.push(own);
+    }
+    Ok(out)
+}
+
 /// A run folder under the given root for a label, with unsafe characters replaced.
 pub fn folder(root: &Path, label: &str) -> PathBuf {
     root.join(label.replace(|c: char| !(c.is_ascii_alphanumeric() || c == '_' || c == '-'), "_"))
@@ -308,5 +362,90 @@ mod tests {
     #[test]
     fn worker_count_must_be_positive() {
         assert!(pool(Vec::new(), 0).is_err());
+    }
+
+    // ------------------------------------------------------------------
+    // Merged jobs
+    // ------------------------------------------------------------------
+
+    const RC: &str = "vin in 0 pulse(0 1.8 1n 10p 10p 1n 4n)\nr1 in out 1k\nc1 out 0 1p\n";
+
+    fn rc_job(label: &str, body: &str, expected: &[&str]) -> Job {
+        let deck = format!("* adslice unit {}\n{}.control\nset num_threads=1\n{}.endc\n.end\n", label, RC, body);
+        Job { label: label.into(), folder: PathBuf::from("unused"), deck, expected: names(expected) }
+    }
+
+    const DELAY: &str = "tran 1p 3n\nmeas tran d_plain trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\ndestroy all\n";
+    const HALVED: &str = "alter c1 = 0.5p\ntran 1p 3n\nmeas tran d_halved trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\ndestroy all\n";
+
+    #[test]
+    fn merge_keeps_one_circuit_and_every_body_in_order() {
+        let jobs = [rc_job("unit/plain", DELAY, &["d_plain"]), rc_job("unit/halved", HALVED, &["d_halved"])];
+        let merged = merge(&jobs, "unit/both", Path::new("both")).unwrap();
+        assert_eq!(merged.deck.matches("r1 in out 1k").count(), 1, "{}", merged.deck);
+        assert_eq!(merged.deck.matches(".control\n").count(), 1);
+        assert!(merged.deck.starts_with("* adslice merged unit/both\nvin in 0"), "{}", merged.deck);
+        assert!(merged.deck.ends_with("destroy all\n.endc\n.end\n"), "{}", merged.deck);
+        let plain = merged.deck.find("adslice point job unit/plain").unwrap();
+        let halved = merged.deck.find("adslice point job unit/halved").unwrap();
+        assert!(plain < merged.deck.find("d_plain").unwrap() && merged.deck.find("d_plain").unwrap() < halved);
+        assert_eq!(merged.expected, names(&["d_plain", "d_halved"]));
+        assert_eq!(merged.folder, PathBuf::from("both"));
+    }
+
+    #[test]
+    fn merge_refuses_another_circuit_a_repeated_measure_and_a_broken_deck() {
+        let plain = rc_job("unit/plain", DELAY, &["d_plain"]);
+        let mut other = rc_job("unit/other", HALVED, &["d_halved"]);
+        other.deck = other.deck.replace("r1 in out 1k", "r1 in out 2k");
+        let err = merge(&[plain.clone(), other], "unit/both", Path::new("both")).unwrap_err();
+        assert_eq!(err.0, "unit/both: unit/other simulates another circuit than unit/plain");
+
+        let twice = rc_job("unit/twice", DELAY, &["d_plain"]);
+        let err = merge(&[plain.clone(), twice], "unit/both", Path::new("both")).unwrap_err();
+        assert_eq!(err.0, "unit/both: measure d_plain is expected from two jobs");
+
+        let mut open = rc_job("unit/open", HALVED, &["d_halved"]);
+        open.deck = open.deck.replace(".endc\n.end\n", ".endc\n");
+        assert!(merge(&[plain.clone(), open], "unit/both", Path::new("both")).unwrap_err().0.contains("does not end with .endc and .end"));
+        let mut bare = rc_job("unit/bare", HALVED, &["d_halved"]);
+        bare.deck = bare.deck.replace(".control\n", "");
+        assert!(merge(&[plain.clone(), bare], "unit/both", Path::new("both")).unwrap_err().0.contains("has no .control section"));
+        let mut second = rc_job("unit/second", HALVED, &["d_halved"]);
+        second.deck = second.deck.replace("destroy all\n", "destroy all\n.endc\n.control\n");
+        assert!(merge(&[plain, second], "unit/both", Path::new("both")).unwrap_err().0.contains("more than one .control section"));
+        assert!(merge(&[], "unit/none", Path::new("none")).is_err());
+    }
+
+    #[test]
+    fn split_gives_each_job_its_own_measures() {
+        let jobs = [rc_job("unit/plain", DELAY, &["d_plain"]), rc_job("unit/halved", HALVED, &["d_halved"])];
+        let mut found = Measures::new();
+        found.insert("d_halved".into(), 2.0);
+        found.insert("d_plain".into(), 1.0);
+        let own = split(&jobs, &found).unwrap();
+        assert_eq!((own[0].len(), own[1].len()), (1, 1));
+        assert_eq!((own[0]["d_plain"], own[1]["d_halved"]), (1.0, 2.0));
+        found.remove("d_plain");
+        assert_eq!(split(&jobs, &found).unwrap_err().0, "unit/plain: measure d_plain is missing from the merged run");
+    }
+
+    /// Each job keeps its own R C ln 2 (693.1 ps, then 346.6 ps with the capacitor halved).
+    /// In the other order the plain job inherits the halved capacitor, which is why every
+    /// merged job must alter what it relies on.
+    #[test]
+    fn merged_run_gives_each_job_its_hand_value() {
+        let folder = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/runs/ngspice/unit/merged");
+        let jobs = [rc_job("unit/plain", DELAY, &["d_plain"]), rc_job("unit/halved", HALVED, &["d_halved"])];
+        let measures = run(&merge(&jobs, "unit/both", &folder).unwrap()).unwrap();
+        let own = split(&jobs, &measures).unwrap();
+        let tau = 1e3 * 1e-12;
+        assert!((own[0]["d_plain"] - tau * 2f64.ln()).abs() < 5e-12, "{:?}", own);
+        assert!((own[1]["d_halved"] - 0.5 * tau * 2f64.ln()).abs() < 5e-12, "{:?}", own);
+
+        // Reversed
+        let jobs = [jobs[1].clone(), jobs[0].clone()];
+        let measures = run(&merge(&jobs, "unit/reversed", &folder.with_file_name("reversed")).unwrap()).unwrap();
+        assert!((measures["d_plain"] - 0.5 * tau * 2f64.ln()).abs() < 5e-12, "{:?}", measures);
     }
 }
