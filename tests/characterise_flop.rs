@@ -9,7 +9,7 @@ use adslice::characterise::{corners, flop_spec, liberty};
 use std::path::{Path, PathBuf};
 
 mod common;
-use common::{boundary_ps, flop_cells, flop_cross_checks, pdk_root, root, table_value, timing, CORNERS};
+use common::{boundary_ps, checked_flop_cells, pdk_root, root, table_value, timing, CORNERS};
 
 const KIT_CELL: &str = "sky130_fd_sc_hd__dfxtp_1";
 
@@ -57,10 +57,9 @@ fn kit_dfxtp_1_at_tt_and_ss() {
     let dir = root().join("build/runs/sequential/tests");
     let netlist = kit_netlist(&dir.join("netlists"));
     let spec = flop_spec(KIT_CELL, 20.0192, Grid::Reduced);
-    let cells = flop_cells(&spec, &netlist, &dir.join("runs"));
 
-    // Plain second decks at both corners
-    flop_cross_checks(&cells, &netlist, &dir);
+    // Characterised, and checked against the plain second decks, at both corners
+    let cells = checked_flop_cells(&spec, &netlist, &dir);
 
     for (corner, cell) in CORNERS.iter().zip(cells) {
         let name = corner.name;

@@ -8,7 +8,7 @@ use adslice::characterise::sequential::{Grid, LOADS_DFXTP_1};
 use adslice::characterise::{corners, flop_spec, liberty};
 
 mod common;
-use common::{flop_cells, flop_cross_checks, root, table_value, timing, CORNERS};
+use common::{checked_flop_cells, root, table_value, timing, CORNERS};
 
 const CELL: &str = "adslice_tspcq_1";
 
@@ -20,10 +20,9 @@ fn tspcq_1_schematic_at_tt_and_ss() {
 
     // Area is not judged here
     let spec = flop_spec(CELL, 1.0, Grid::Reduced);
-    let cells = flop_cells(&spec, &schematic, &dir.join("runs"));
 
-    // Plain second decks at both corners
-    flop_cross_checks(&cells, &schematic, &dir);
+    // Characterised, and checked against the plain second decks, at both corners
+    let cells = checked_flop_cells(&spec, &schematic, &dir);
 
     for (corner, cell) in CORNERS.iter().zip(cells) {
         let name = corner.name;

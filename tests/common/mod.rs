@@ -5,12 +5,14 @@
 #![allow(dead_code)]
 
 use adslice::characterise::model::{CellData, Table, Timing, TimingType};
+use adslice::characterise::ngspice::{self, Job, Measures};
 use adslice::characterise::sequential::{flop_data, flop_jobs, FlopSpec};
-use adslice::characterise::{corners, ngspice};
+use adslice::characterise::corners;
 use std::collections::BTreeMap;
 use std::fs::File;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
+use std::sync::Mutex;
 use std::time::{Duration, Instant};
 
 /// A tool that runs longer than this is killed and fails the test.
@@ -73,6 +75,76 @@ pub fn run(mut command: Command, dir: &Path, tag: &str) -> (Output, String) {
     let stderr = std::fs::read(&err_path).unwrap();
     let text = format!("{}{}", String::from_utf8_lossy(&stdout), String::from_utf8_lossy(&stderr));
     (Output { status, stdout, stderr }, text)
+}
+
+// ------------------------------------------------------------------
+// Shared cores
+// ------------------------------------------------------------------
+
+/// A task that runs on its own thread and gives back a value
+pub type Task<'a, T> = Box<dyn FnOnce() -> T + Send + 'a>;
+
+/// Runs the tasks in the given order on at most `workers` threads, and returns their
+/// results in that order. A panic in one task is raised again once every started task
+/// has ended, so that no ngspice process outlives the test.
+pub fn in_parallel<'a, T: Send>(tasks: Vec<Task<'a, T>>, workers: usize) -> Vec<T> {
+    assert!(workers > 0, "at least one worker is needed");
+    let count = tasks.len();
+    let queue = Mutex::new(tasks.into_iter().enumerate().collect::<std::collections::VecDeque<_>>());
+    let results: Mutex<Vec<Option<T>>> = Mutex::new((0..count).map(|_| None).collect());
+    let outcomes: Vec<std::thread::Result<()>> = std::thread::scope(|scope| {
+        let threads: Vec<_> = (0..workers.min(count))
+            .map(|_| {
+                scope.spawn(|| loop {
+                    let next = queue.lock().unwrap().pop_front();
+                    let Some((index, task)) = next else { break };
+                    let value = task();
+                    results.lock().unwrap()[index] = Some(value);
+                })
+            })
+            .collect();
+        threads.into_iter().map(|thread| thread.join()).collect()
+    });
+    for outcome in outcomes {
+        if let Err(payload) = outcome {
+            std::panic::resume_unwind(payload);
+        }
+    }
+    results.into_inner().unwrap().into_iter().map(|value| value.expect("a task never ran")).collect()
+}
+
+/// Runs two tasks side by side when the machine gives two workers, else one after the other.
+pub fn both<A: Send, B: Send>(first: impl FnOnce() -> A + Send, second: impl FnOnce() -> B + Send) -> (A, B) {
+    if ngspice::workers().unwrap() < 2 {
+        return (first(), second());
+    }
+    std::thread::scope(|scope| {
+        let thread = scope.spawn(first);
+        let value = second();
+        (thread.join().unwrap_or_else(|payload| std::panic::resume_unwind(payload)), value)
+    })
+}
+
+/// Runs jobs that simulate one circuit in `groups` ngspice processes, each group merged
+/// so that the models load once per process, and returns every job's measures in order.
+pub fn merged_runs(jobs: &[Job], groups: usize, label: &str, run_root: &Path) -> Vec<Measures> {
+    let groups = groups.clamp(1, jobs.len().max(1));
+    let members: Vec<Vec<usize>> = (0..groups).map(|group| (group..jobs.len()).step_by(groups).collect()).collect();
+    let mut merged = Vec::new();
+    for (group, indices) in members.iter().enumerate() {
+        let own: Vec<Job> = indices.iter().map(|&index| jobs[index].clone()).collect();
+        let name = format!("{}/merged_{}", label, group);
+        merged.push(ngspice::merge(&own, &name, &ngspice::folder(run_root, &name)).unwrap());
+    }
+    let found = ngspice::pool(merged, groups).unwrap();
+    let mut measures: Vec<Option<Measures>> = vec![None; jobs.len()];
+    for (indices, group) in members.iter().zip(&found) {
+        let own: Vec<Job> = indices.iter().map(|&index| jobs[index].clone()).collect();
+        for (&index, value) in indices.iter().zip(ngspice::split(&own, group).unwrap()) {
+            measures[index] = Some(value);
+        }
+    }
+    measures.into_iter().map(|value| value.unwrap()).collect()
 }
 
 // ------------------------------------------------------------------
@@ -274,58 +346,72 @@ impl Placement {
     }
 }
 
-/// A flip-flop characterised on the reduced grid at every corner of `CORNERS`, in order.
-pub fn flop_cells(spec: &FlopSpec, netlist: &Path, run_root: &Path) -> Vec<CellData> {
+/// The plain constraint deck ends here (ns), after the last level it reads at 5.35 ns.
+const CONSTRAINT_STOP_NS: f64 = 5.5;
+
+/// What one task of a flip-flop run gives back
+enum FlopPart {
+    Checked(CellData, Vec<Placement>, BTreeMap<String, f64>),
+    Delays(BTreeMap<String, f64>),
+}
+
+/// A flip-flop characterised on the reduced grid at every corner of `CORNERS`, in order,
+/// and checked against the plain second decks of each corner in dir/plain. The jobs of a
+/// corner share one model load, and its constraint deck follows as soon as they end. The
+/// CLK to Q decks need no table and fill the cores last.
+pub fn checked_flop_cells(spec: &FlopSpec, netlist: &Path, dir: &Path) -> Vec<CellData> {
+    assert_ports(netlist, &spec.cell, "CLK D VGND VNB VPB VPWR Q");
     let models = corners::models(&pdk_root(), "sky130A").unwrap();
-    let mut jobs = Vec::new();
-    let mut counts = Vec::new();
+    let workers = ngspice::workers().unwrap();
+    let per_corner = (workers.saturating_sub(2) / 2).max(1);
+    let run_root = dir.join("runs");
+    let mut tasks: Vec<Task<FlopPart>> = Vec::new();
     for corner in &CORNERS {
-        let corner = corners::corner(corner.name).unwrap();
-        let own = flop_jobs(spec, &corner, &models, netlist, run_root).unwrap();
-        counts.push(own.len());
-        jobs.extend(own);
+        let (models, run_root) = (&models, &run_root);
+        tasks.push(Box::new(move || {
+            let own = corners::corner(corner.name).unwrap();
+            let jobs = flop_jobs(spec, &own, models, netlist, run_root).unwrap();
+            let measures = merged_runs(&jobs, per_corner, &format!("{}/{}", spec.cell, corner.name), run_root);
+            let (cell, differs) = flop_data(spec, &own, &measures).unwrap();
+            println!("{} at {}, differs: {:?}", spec.cell, corner.name, differs);
+            let (placements, found) = plain_flop_constraints(&cell, netlist, corner, &dir.join("plain").join(corner.name).join("constraints"));
+            FlopPart::Checked(cell, placements, found)
+        }));
     }
-    let mut measures = ngspice::pool(jobs, ngspice::workers().unwrap()).unwrap();
+    for corner in &CORNERS {
+        tasks.push(Box::new(move || FlopPart::Delays(plain_flop_delays(&spec.cell, netlist, corner, &dir.join("plain").join(corner.name).join("delays")))));
+    }
+    let mut parts = in_parallel(tasks, workers).into_iter();
+    let mut checked = Vec::new();
+    for _ in &CORNERS {
+        let Some(FlopPart::Checked(cell, placements, found)) = parts.next() else { unreachable!() };
+        checked.push((cell, placements, found));
+    }
     let mut cells = Vec::new();
-    for (corner, count) in CORNERS.iter().zip(counts) {
-        let own: Vec<_> = measures.drain(..count).collect();
-        let (cell, differs) = flop_data(spec, &corners::corner(corner.name).unwrap(), &own).unwrap();
-        println!("{} at {}, differs: {:?}", spec.cell, corner.name, differs);
+    for (corner, (cell, placements, constraints)) in CORNERS.iter().zip(checked) {
+        let Some(FlopPart::Delays(delays)) = parts.next() else { unreachable!() };
+        flop_cross_check(&cell, corner, &delays, &placements, &constraints);
         cells.push(cell);
     }
     cells
 }
 
-/// The plain second decks of every corner, one thread each, in folders under dir/plain.
-pub fn flop_cross_checks(cells: &[CellData], netlist: &Path, dir: &Path) {
-    std::thread::scope(|scope| {
-        for (corner, cell) in CORNERS.iter().zip(cells) {
-            let folder = dir.join("plain").join(corner.name);
-            scope.spawn(move || flop_cross_check(cell, netlist, corner, &folder));
-        }
-    });
-}
-
-/// Runs the plain second deck of a flip-flop with pins CLK D VGND VNB VPB VPWR Q at a
-/// corner, prints both figures of each kind and checks that they agree.
-pub fn flop_cross_check(cell: &CellData, netlist: &Path, corner: &Corner, dir: &Path) {
-    let figures = FlopFigures::of(cell);
-    assert_ports(netlist, &cell.name, "CLK D VGND VNB VPB VPWR Q");
+/// Runs the plain CLK to Q deck of a flip-flop with pins CLK D VGND VNB VPB VPWR Q at a
+/// corner, capturing 0, 1, 0 at 0.5, 4.5 and 8.5 ns. It needs no table value.
+fn plain_flop_delays(cell: &str, netlist: &Path, corner: &Corner, dir: &Path) -> BTreeMap<String, f64> {
     let (vdd, half) = (corner.vdd, corner.half);
     let ramp = DELAY_TRANSITION_NS / 0.6;
     let fast = CONSTRAINT_TRANSITION_NS / 0.6;
-    let mut deck = plain_header(&format!("plain second deck of {} at {}", cell.name, corner.name), corner, netlist);
+    let mut deck = plain_header(&format!("plain CLK to Q deck of {} at {}", cell, corner.name), corner, netlist);
     let mut names: Vec<String> = Vec::new();
     let mut control = String::new();
-
-    // CLK to Q, capturing 0, 1, 0 at 0.5, 4.5 and 8.5 ns
     let mut clock = vec![(0.0, 0.0)];
     for start in [0.5, 4.5, 8.5] {
         clock.extend([(start, 0.0), (start + ramp, vdd), (start + 2.0, vdd), (start + 2.0 + ramp, 0.0)]);
     }
     deck.push_str(&pwl_source("vclk_delay", "clk_delay", &clock));
     deck.push_str(&pwl_source("vd_delay", "d_delay", &[(0.0, 0.0), (3.5, 0.0), (3.5 + fast, vdd), (7.5, vdd), (7.5 + fast, 0.0)]));
-    deck.push_str(&format!("x_delay clk_delay d_delay vgnd vnb vpb vpwr q_delay {}\n", cell.name));
+    deck.push_str(&format!("x_delay clk_delay d_delay vgnd vnb vpb vpwr q_delay {}\n", cell));
     deck.push_str(&format!("c_delay q_delay 0 {}p\n", DELAY_LOAD_PF));
     control.push_str("meas tran held_low find v(q_delay) at=4.4n\nmeas tran held_high find v(q_delay) at=8.4n\n");
     control.push_str(&format!(
@@ -345,11 +431,27 @@ pub fn flop_cross_check(cell: &CellData, netlist: &Path, corner: &Corner, dir: &
         corner.upper, corner.lower
     ));
     names.extend(["held_low", "held_high", "clk_q_rise", "clk_q_fall", "slew_rise", "slew_fall"].map(String::from));
+    deck.push_str(".control\nset num_threads=1\ntran 0.1p 10.5n 0 1p\n");
+    deck.push_str(&control);
+    deck.push_str(".endc\n.end\n");
+    spice(dir, &deck, &names)
+}
 
-    // Constraints: a first capture at 0.5 ns, then the tested edge at 2.85 ns. A dynamic
-    // stage's boundary moves with the time the clock was low before the edge, by about 1 ps
-    // at ss between 1.35 and 2.5 ns, so the edge follows the first fall by 1.35 ns as in
-    // the characteriser's searches.
+/// Runs the plain constraint deck of a flip-flop at a corner, with each constraint at its
+/// table value and 2 ps short of its boundary.
+fn plain_flop_constraints(cell: &CellData, netlist: &Path, corner: &Corner, dir: &Path) -> (Vec<Placement>, BTreeMap<String, f64>) {
+    let figures = FlopFigures::of(cell);
+    let vdd = corner.vdd;
+    let half = corner.half;
+    let fast = CONSTRAINT_TRANSITION_NS / 0.6;
+    let mut deck = plain_header(&format!("plain constraint deck of {} at {}", cell.name, corner.name), corner, netlist);
+    let mut names: Vec<String> = Vec::new();
+    let mut control = String::new();
+
+    // A first capture at 0.5 ns, then the tested edge at 2.85 ns. A dynamic stage's
+    // boundary moves with the time the clock was low before the edge, by about 1 ps at ss
+    // between 1.35 and 2.5 ns, so the edge follows the first fall by 1.35 ns as in the
+    // characteriser's searches.
     let edge = 2.85;
     let middle = edge + fast / 2.0;
     let clock = [(0.0, 0.0), (0.5, 0.0), (0.5 + fast, vdd), (1.5, vdd), (1.5 + fast, 0.0), (edge, 0.0), (edge + fast, vdd)];
@@ -400,18 +502,25 @@ pub fn flop_cross_check(cell: &CellData, netlist: &Path, corner: &Corner, dir: &
         names.extend([format!("before_{}", name), format!("late_{}", name), format!("end_{}", name)]);
     }
 
-    deck.push_str(".control\nset num_threads=1\ntran 0.1p 10.5n 0 1p\n");
+    deck.push_str(&format!(".control\nset num_threads=1\ntran 0.1p {}n 0 1p\n", CONSTRAINT_STOP_NS));
     deck.push_str(&control);
     deck.push_str(".endc\n.end\n");
-    let found = spice(dir, &deck, &names);
+    (placements, spice(dir, &deck, &names))
+}
+
+/// Prints the characterised and plain figures of a flip-flop at a corner and checks that
+/// they agree.
+fn flop_cross_check(cell: &CellData, corner: &Corner, plain: &BTreeMap<String, f64>, placements: &[Placement], found: &BTreeMap<String, f64>) {
+    let figures = FlopFigures::of(cell);
+    let half = corner.half;
 
     // Report
-    let mut report = format!("{} at {}, characterised against the plain deck\n", cell.name, corner.name);
+    let mut report = format!("{} at {}, characterised against the plain decks\n", cell.name, corner.name);
     let delays = [
-        ("CLK to Q, Q rising", figures.cell_rise, found["clk_q_rise"] * 1e9),
-        ("CLK to Q, Q falling", figures.cell_fall, found["clk_q_fall"] * 1e9),
-        ("Q rise transition", figures.rise_transition, found["slew_rise"] * 1e9),
-        ("Q fall transition", figures.fall_transition, found["slew_fall"] * 1e9),
+        ("CLK to Q, Q rising", figures.cell_rise, plain["clk_q_rise"] * 1e9),
+        ("CLK to Q, Q falling", figures.cell_fall, plain["clk_q_fall"] * 1e9),
+        ("Q rise transition", figures.rise_transition, plain["slew_rise"] * 1e9),
+        ("Q fall transition", figures.fall_transition, plain["slew_fall"] * 1e9),
     ];
     for (what, table, plain) in delays {
         report.push_str(&format!("  {:<22} {:>8.4} ns {:>8.4} ns\n", what, table, plain));
@@ -435,9 +544,9 @@ pub fn flop_cross_check(cell: &CellData, netlist: &Path, corner: &Corner, dir: &
     println!("{}", report);
 
     // Known state before each measured edge
-    assert!(found["held_low"] <= corner.low_rail, "{} at {}: Q is {} V before the rising capture", cell.name, corner.name, found["held_low"]);
-    assert!(found["held_high"] >= corner.high_rail, "{} at {}: Q is {} V before the falling capture", cell.name, corner.name, found["held_high"]);
-    for placement in &placements {
+    assert!(plain["held_low"] <= corner.low_rail, "{} at {}: Q is {} V before the rising capture", cell.name, corner.name, plain["held_low"]);
+    assert!(plain["held_high"] >= corner.high_rail, "{} at {}: Q is {} V before the falling capture", cell.name, corner.name, plain["held_high"]);
+    for placement in placements {
         let before = found[&format!("before_{}", placement.name)];
         let opposite = if placement.q_rises() { before <= corner.low_rail } else { before >= corner.high_rail };
         assert!(opposite, "{} at {}: {} starts from Q = {} V, not the opposite rail", cell.name, corner.name, placement.name, before);
