@@ -4,13 +4,14 @@
 
 use adslice::characterise::arcs::{ArcSpec, CombinationalSpec, LOADS_CLKBUF_4, MIDDLE};
 use adslice::characterise::model::{LibraryData, Sense, Table, Timing};
-use adslice::characterise::{bench, characterise_specs, Spec};
+use adslice::characterise::{bench, characterise_specs, ngspice, Spec};
 use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
 mod common;
-use common::{agrees, assert_ports, pdk_root, plain_header, pwl_source, read_measures, root, spice, table_value, Corner, CORNERS};
-
-
+use common::{
+    agrees, assert_ports, in_parallel, pdk_root, plain_header, pwl_source, read_measures, root, spice, table_value, Corner, Task, CORNERS,
+};
 
 /// A folder of netlists named CELL.spice, as sign-off's extraction leaves them.
 fn netlists(name: &str, files: &[(&str, &Path)]) -> PathBuf {
@@ -133,41 +134,83 @@ impl Balance {
     }
 }
 
-/// adslice_ckbuf_4's schematic characterised, benched and run in the plain deck at both corners
-fn balance(name: &str) -> Vec<Balance> {
+/// What one task of the balance run gives back
+enum Part {
+    Library(LibraryData),
+    Bench(Vec<bench::Balance>),
+    Plain([Point; 2]),
+}
+
+/// adslice_ckbuf_4's schematic characterised, benched and run in the plain deck at both
+/// corners. The six ngspice runs are independent and share the cores, the two grids first
+/// because they take longest.
+fn balance_run() -> Vec<Balance> {
+    let name = "balance";
     let cdl = root().join("cells/adslice_ckbuf_4.cdl");
-    let names: Vec<&str> = CORNERS.iter().map(|corner| corner.name).collect();
-    let libraries = run(name, buffer("adslice_ckbuf_4"), &cdl, &names, 2);
     let dir = root().join("build/runs/tests").join(name);
     let models = pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
-    let runs: Vec<(Vec<bench::Balance>, [Point; 2])> = std::thread::scope(|scope| {
-        let threads: Vec<_> = CORNERS
-            .iter()
-            .map(|corner| {
-                let (cdl, dir, models) = (&cdl, dir.join(corner.name), &models);
-                scope.spawn(move || {
-                    // A header as sign-off writes one
-                    std::fs::create_dir_all(&dir).unwrap();
-                    let header = dir.join("header.spice");
-                    std::fs::write(&header, format!(".lib \"{}\" {}\n.temp {}\n", models.display(), corner.process, corner.temp)).unwrap();
-                    let bench = bench::balance_over_loads("adslice_ckbuf_4", "A", "X", false, &LOADS_CLKBUF_4, &header, cdl, corner.vdd, &dir.join("bench"))
-                        .unwrap();
-                    (bench, plain_buffer(cdl, corner, &dir.join("plain")))
-                })
-            })
-            .collect();
-        threads.into_iter().map(|thread| thread.join().unwrap()).collect()
-    });
+    let netlist_dir = netlists(name, &[("adslice_ckbuf_4", &cdl)]);
+    let mut tasks: Vec<Task<Part>> = Vec::new();
+
+    // Characterisation, one corner to a task
+    for corner in &CORNERS {
+        let (netlist_dir, runs) = (netlist_dir.clone(), dir.join("runs"));
+        tasks.push(Box::new(move || {
+            let spec = Spec::Combinational(buffer("adslice_ckbuf_4"));
+            let (mut libraries, _) = characterise_specs(&[spec], &pdk_root(), &netlist_dir, &runs, &[corner.name], 1).unwrap();
+            Part::Library(libraries.remove(0))
+        }));
+    }
+
+    // Bench with a header as sign-off writes one
+    for corner in &CORNERS {
+        let (cdl, folder, models) = (&cdl, dir.join(corner.name), &models);
+        tasks.push(Box::new(move || {
+            std::fs::create_dir_all(&folder).unwrap();
+            let header = folder.join("header.spice");
+            std::fs::write(&header, format!(".lib \"{}\" {}\n.temp {}\n", models.display(), corner.process, corner.temp)).unwrap();
+            let points = bench::balance_over_loads("adslice_ckbuf_4", "A", "X", false, &LOADS_CLKBUF_4, &header, cdl, corner.vdd, &folder.join("bench"));
+            Part::Bench(points.unwrap())
+        }));
+    }
+
+    // Plain decks
+    for corner in &CORNERS {
+        let (cdl, folder) = (&cdl, dir.join(corner.name).join("plain"));
+        tasks.push(Box::new(move || Part::Plain(plain_buffer(cdl, corner, &folder))));
+    }
+
+    let mut parts = in_parallel(tasks, ngspice::workers().unwrap()).into_iter();
+    let mut take = || parts.next().unwrap();
+    let libraries: Vec<LibraryData> = CORNERS.iter().map(|_| match take() { Part::Library(library) => library, _ => unreachable!() }).collect();
+    let benches: Vec<Vec<bench::Balance>> = CORNERS.iter().map(|_| match take() { Part::Bench(points) => points, _ => unreachable!() }).collect();
+    let plains: Vec<[Point; 2]> = CORNERS.iter().map(|_| match take() { Part::Plain(points) => points, _ => unreachable!() }).collect();
     CORNERS
         .iter()
         .zip(libraries)
-        .zip(runs)
+        .zip(benches.into_iter().zip(plains))
         .map(|((corner, library), (bench, [middle, off]))| {
             assert_eq!(library.corner.name, corner.name);
             let timing = library.cells[0].pins[1].timing[0].clone();
             Balance { corner, timing, bench, middle, off }
         })
         .collect()
+}
+
+/// The balance run, made once for the three tests that compare with it. A failure of the
+/// run is kept as its message, so that each of them fails with it and none runs it again.
+fn balance() -> &'static [Balance] {
+    static RUN: OnceLock<Result<Vec<Balance>, String>> = OnceLock::new();
+    let run = RUN.get_or_init(|| {
+        std::panic::catch_unwind(balance_run).map_err(|payload| {
+            let text = payload.downcast_ref::<String>().cloned().or_else(|| payload.downcast_ref::<&str>().map(|text| text.to_string()));
+            format!("the balance run of adslice_ckbuf_4 failed: {}", text.unwrap_or_default())
+        })
+    });
+    match run {
+        Ok(figures) => figures,
+        Err(message) => panic!("{}", message),
+    }
 }
 
 /// Prints every pair, then fails on the first that differs by more than the share.
@@ -183,7 +226,7 @@ fn assert_pairs(pairs: &[(String, f64, f64)]) {
 #[test]
 fn clock_balance_bench_agrees_with_the_characterised_table() {
     let mut pairs = Vec::new();
-    for figures in balance("balance_cross_check") {
+    for figures in balance() {
         let (corner, timing) = (figures.corner.name, &figures.timing);
 
         // Middle point: table, bench and plain deck
@@ -218,7 +261,7 @@ fn clock_balance_bench_agrees_with_the_characterised_table() {
 fn clock_balance_over_loads_agrees_with_the_characterised_table() {
     let mut pairs = Vec::new();
     let mut worst = Vec::new();
-    for figures in balance("balance_over_loads") {
+    for figures in balance() {
         let (corner, timing) = (figures.corner.name, &figures.timing);
         assert_eq!(figures.bench.len(), LOADS_CLKBUF_4.len());
         let mut table_points = Vec::new();
@@ -246,7 +289,7 @@ fn clock_balance_over_loads_agrees_with_the_characterised_table() {
 #[test]
 fn middle_transitions_agree_with_the_plain_deck() {
     let mut pairs = Vec::new();
-    for figures in balance("balance_transitions") {
+    for figures in balance() {
         let (corner, timing) = (figures.corner.name, &figures.timing);
         let rise = (figures.at(&timing.rise_transition, MIDDLE_POINT), figures.middle.slew_rise);
         let fall = (figures.at(&timing.fall_transition, MIDDLE_POINT), figures.middle.slew_fall);
