@@ -5,7 +5,7 @@
 use adslice::characterise::energy::{measure, ClockEnergy, DataState};
 
 mod common;
-use common::{agrees, assert_ports, plain_header, pwl_source, required, root, run_dir, spice, CORNERS};
+use common::{agrees, assert_ports, both, plain_header, pwl_source, required, root, run_dir, spice, CORNERS};
 
 fn state(found: &[ClockEnergy], state: DataState) -> &ClockEnergy {
     found.iter().find(|entry| entry.state == state).unwrap()
@@ -44,7 +44,6 @@ fn tspcq_1_against_a_second_deck() {
     let header = dir.join("header.spice");
     std::fs::write(&header, format!(".lib \"{}\" tt\n.temp 25\n", models.display())).unwrap();
     assert_ports(&netlist, "adslice_tspcq_1", "CLK D VGND VNB VPB VPWR Q");
-    let found = measure(&["adslice_tspcq_1".to_string()], &header, &|_| netlist.clone(), corner.vdd, &dir.join("product"), 1).unwrap();
 
     // Period 5 ns, edges from 1 ns at 0.122474 ns (20% to 80%), cycles 4 to 9 measured
     let ramp = 0.122474 / 0.6;
@@ -66,7 +65,10 @@ fn tspcq_1_against_a_second_deck() {
     }
     control.push_str(".endc\n.end\n");
     deck.push_str(&control);
-    let plain = spice(&dir.join("plain"), &deck, &names);
+
+    // Product and plain deck side by side
+    let product = || measure(&["adslice_tspcq_1".to_string()], &header, &|_| netlist.clone(), corner.vdd, &dir.join("product"), 1).unwrap();
+    let (found, plain) = both(product, || spice(&dir.join("plain"), &deck, &names));
 
     for (tag, which) in [("zero", DataState::Low), ("one", DataState::High)] {
         let internal = -corner.vdd * plain[&format!("drawn_{}", tag)] / 6.0 * 1e15;
