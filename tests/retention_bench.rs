@@ -127,8 +127,10 @@ fn longest_kept_steps_up_to_the_first_loss() {
     }
 }
 
+/// Named to sort first, so that libtest starts it first. Its five rounds run one after
+/// another on one core, and the other tests fill the second core meanwhile.
 #[test]
-fn narrowing_brackets_the_hand_calculated_loss_in_the_leaking_phase_only() {
+fn a_narrowed_search_brackets_the_hand_calculated_loss_in_the_leaking_phase_only() {
     let dir = run_dir("tests", "retention_narrowed");
     let leaky_path = leaky_flop(&dir, "high_leak", SLOW_TAU_NS, true);
     let header = header(&dir);
