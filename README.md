@@ -261,8 +261,45 @@ cores, and this run took 37 minutes.
 | signoff run, with the planted fault | 236 | 18 |
 | total | 2215 | 73 |
 
-The cargo step is over its budget. About 149 s of it is the release build, and the rest is
-the tests, most of all the characteriser's runs of the kit's dfxtp_1, adslice_tspcq_1 and
-adslice_ckbuf_4 at both corners beside their plain second decks. The whole run spent about
-74 core-minutes against the 73 budgeted for the nine cells of the release, with two cells
-drawn, so the budget must be revisited before more cells are added.
+The whole run spent about 74 core-minutes against the 73 budgeted for the nine cells of the
+release, with two cells drawn, so the budget must be revisited before more cells are added.
+
+### 6.1 cargo test
+
+The cargo step was over its budget, mostly because of the integration tests that run
+ngspice. Every ngspice process spends about 9 s of processor time loading the models, and
+cargo runs the test binaries one after another, each with two tests at a time. The tests
+therefore batch their decks. The five jobs of a flip-flop corner run in one process, merged
+by `ngspice::merge`. The plain deck is split in two, so that its constraint half follows
+as soon as the corner's jobs end and its CLK to Q half, which needs no table, runs beside
+them. The clock-balance run of adslice_ckbuf_4 is made once for the three tests that compare with it,
+and independent decks of one test share the cores that `ngspice::workers` gives. Every
+comparison and tolerance is unchanged, and the merged jobs give the same measures as
+separate runs to the last printed digit.
+
+The table gives the wall time of each test binary in one `cargo test --release --locked` on
+two cores (`taskset -c 6,7`), from an empty target folder with the crate cache filled, for
+the tree before and after the batching. The processor time is the sum over the test's own
+ngspice processes. Other work shared one of the two cores during both runs, and its load
+varied, so the retention bench, whose decks did not change, took 38% more processor time in
+the second run.
+
+| Test binary | Wall before (s) | Wall after (s) | ngspice runs before | ngspice runs after | ngspice time before (s) | ngspice time after (s) |
+|---|---|---|---|---|---|---|
+| characterise_cells | 227.0 | 85.7 | 19 | 7 | 447 | 166 |
+| characterise_flop | 166.8 | 118.3 | 12 | 6 | 310 | 201 |
+| characterise_tspc | 200.1 | 66.5 | 12 | 6 | 235 | 130 |
+| retention_bench | 124.7 | 181.2 | 17 | 17 | 177 | 244 |
+| clock_energy | 30.1 | 17.9 | 3 | 3 | 30 | 31 |
+| characterise_ideal | 19.0 | 15.9 | 11 | 11 | 20 | 18 |
+| tspc_setup_near_zero | 15.3 | 13.2 | 1 | 1 | 15 | 13 |
+| shift_chain | 9.6 | 9.3 | 10 | 10 | 10 | 10 |
+| measure_rc | 3.8 | 3.5 | 3 | 3 | 4 | 5 |
+| unit tests, kit_rules, liberty_tools and mag_magic | 17.1 | 11.4 | 2 | 4 | 0 | 0 |
+| release build | 170.8 | 201.6 | | | | |
+| whole step | 984.9 | 725.1 | 90 | 68 | 1249 | 819 |
+
+The step is still over its budget of 8 core-minutes. The rest of its time lies in the
+release build, in the full 7 x 7 grids that `characterise_cells` runs for adslice_ckbuf_4
+at both corners and for its slow-rise case, although the tests compare one row and one point
+of them, and in the retention bench, whose 17 decks each load the models.
