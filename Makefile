@@ -6,7 +6,7 @@ CARGO   ?= cargo
 SIGNOFF ?= signoff
 CONFIG  := signoff/adslice.toml
 ADSLICE := target/release/adslice
-CELLS   := adslice_ckbuf_4 adslice_tspcq_1
+CELLS   := adslice_ckbuf_4 adslice_tspcq_1 adslice_plsgen_1
 
 # Kit cells that the datasheets compare with
 KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__dfxtp_1

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 
 pub mod ckbuf;
+pub mod plsgen;
 pub mod tspc;
 
 use crate::geometry::region::single_rect;
@@ -12,7 +13,7 @@ use crate::{fail, Result};
 
 /// Every row cell of the library, by name.
 pub fn library() -> Result<Vec<Cell>> {
-    Ok(vec![ckbuf::ckbuf_4()?, tspc::tspcq_1()?])
+    Ok(vec![ckbuf::ckbuf_4()?, tspc::tspcq_1()?, plsgen::plsgen_1()?])
 }
 
 /// An empty row cell of the given number of sites: boundary, wells, implants, the npc band,
