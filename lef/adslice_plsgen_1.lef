@@ -24,7 +24,7 @@ MACRO adslice_plsgen_1
         ANTENNADIFFAREA 0.411600 ;
         PORT
             LAYER li1 ;
-                RECT 1.065 0.425 1.235 0.595 ;
+                RECT 1.065 0.295 1.235 0.885 ;
                 RECT 1.070 0.295 1.400 0.465 ;
                 RECT 1.500 2.255 1.830 2.425 ;
                 RECT 1.930 0.295 2.260 0.465 ;
@@ -40,7 +40,7 @@ MACRO adslice_plsgen_1
         ANTENNADIFFAREA 0.397600 ;
         PORT
             LAYER li1 ;
-                RECT 6.125 0.425 6.295 0.595 ;
+                RECT 5.955 0.425 6.555 0.595 ;
                 RECT 5.875 2.255 6.205 2.425 ;
                 RECT 6.305 0.295 6.635 0.465 ;
                 RECT 6.735 2.255 7.065 2.425 ;

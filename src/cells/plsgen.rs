@@ -130,15 +130,16 @@ pub fn check_sizes(name: &str, sizes: &Sizes) -> Result<()> {
         );
     }
     let mut checks: Vec<(String, Coord, Coord, Coord)> = Vec::new();
+    let high = PDIFF_Y1 - HIGH_ROW - LICON - POLY_LICON_PDIFF_SPACING;
     for (index, stage) in sizes.stages.iter().enumerate() {
-        // The CLK contact sits in the low row next to the first stage
-        let nmost = if index == 0 { 420 } else { 650 };
+        // The low and high row contacts sit next to the first stage
+        let (nmost, pmost) = if index == 0 { (420, high) } else { (650, 1000) };
         checks.push((format!("stage {} nfet", index + 1), stage.nfet, NFET_MIN_WIDTH, nmost));
-        checks.push((format!("stage {} pfet", index + 1), stage.pfet, PFET_MIN_WIDTH, 1000));
+        checks.push((format!("stage {} pfet", index + 1), stage.pfet, PFET_MIN_WIDTH, pmost));
     }
     let legs = [
         ("NOR nfet", sizes.nor.nfet, NFET_MIN_WIDTH, 420),
-        ("NOR pfet", sizes.nor.pfet, PFET_MIN_WIDTH, PDIFF_Y1 - HIGH_ROW - LICON - POLY_LICON_PDIFF_SPACING),
+        ("NOR pfet", sizes.nor.pfet, PFET_MIN_WIDTH, high),
         ("NAND nfet", sizes.nand.nfet, NFET_MIN_WIDTH, 650),
         ("NAND pfet", sizes.nand.pfet, PFET_MIN_WIDTH, 1000),
     ];
@@ -256,25 +257,45 @@ impl Wires {
     }
 }
 
-/// The mcon-sized square on a li1 track crossing that touches a net, keeps the li1 spacing
-/// from every other net and leaves room for a met1 landing clear of the cell's met1.
-fn pin_square(net: &str, wires: &Wires, width: Coord) -> Option<Rect> {
+/// A pin on a li1 track crossing: the mcon-sized square there, or that square widened along
+/// a row or column to reach a shape of the net. It must overlap the net, keep the li1
+/// spacing from every shape it does not overlap and leave room for a met1 landing clear
+/// of the cell's met1.
+fn pin_rect(net: &str, wires: &Wires, width: Coord) -> Option<Rect> {
     let columns = (width - LI1_TRACK_X0) / LI1_TRACK_X_PITCH + 1;
     let rows = (ROW_HEIGHT - LI1_TRACK_Y0) / LI1_TRACK_Y_PITCH + 1;
+    let own: Vec<Rect> = wires.li1.iter().filter(|(name, _)| name == net).map(|(_, rect)| *rect).collect();
     for row in 1..rows - 1 {
         for column in 0..columns {
             let x = LI1_TRACK_X0 + column * LI1_TRACK_X_PITCH;
             let y = LI1_TRACK_Y0 + row * LI1_TRACK_Y_PITCH;
             let square = Rect::centred(x, y, MCON, MCON);
-            if square.x0 < measured("li1_edge") || square.x1 > width - measured("li1_edge") {
+            let landings = [square.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE), square.grow_xy(MET1_MCON_ENCLOSURE, MET1_MCON_ENCLOSURE_ONE)];
+            if !landings.iter().any(|landing| wires.met1.iter().all(|(_, rect)| gap(rect, landing) >= MET1_SPACING)) {
                 continue;
             }
-            let touches = wires.li1.iter().any(|(name, rect)| name == net && rect.intersection(&square).is_some());
-            let clear = wires.li1.iter().all(|(name, rect)| name == net || gap(rect, &square) >= LI1_SPACING);
-            let landings = [square.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE), square.grow_xy(MET1_MCON_ENCLOSURE, MET1_MCON_ENCLOSURE_ONE)];
-            let open = landings.iter().any(|landing| wires.met1.iter().all(|(_, rect)| gap(rect, landing) >= MET1_SPACING));
-            if touches && clear && open {
-                return Some(square);
+
+            // The square, then the square stretched to each shape of the net in its row or column
+            let mut candidates = vec![square];
+            for rect in &own {
+                let row_part = Rect::new(rect.x0, square.y0.max(rect.y0), rect.x1, square.y1.min(rect.y1));
+                let column_part = Rect::new(square.x0.max(rect.x0), rect.y0, square.x1.min(rect.x1), rect.y1);
+                for part in [row_part, column_part] {
+                    if part.y0 < part.y1 && part.x0 < part.x1 {
+                        candidates.push(square.union(&part));
+                    }
+                }
+            }
+            for pin in candidates {
+                if pin.x0 < measured("li1_edge") || pin.x1 > width - measured("li1_edge") {
+                    continue;
+                }
+                // A pin that stops short of a shape of its own net would leave a notch
+                let touches = own.iter().any(|rect| rect.intersection(&pin).is_some());
+                let clear = wires.li1.iter().all(|(name, rect)| gap(rect, &pin) >= LI1_SPACING || (name == net && rect.intersection(&pin).is_some()));
+                if touches && clear {
+                    return Some(pin);
+                }
             }
         }
     }
@@ -518,7 +539,7 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
     // ---- Pins ----
     let mut pins = Vec::new();
     for (net, direction, usage) in [("CLK", Direction::Input, PinUse::Clock), ("P", Direction::Output, PinUse::Signal), ("PB", Direction::Output, PinUse::Signal)] {
-        match pin_square(net, &wires, width) {
+        match pin_rect(net, &wires, width) {
             Some(square) => pins.push((net, direction, usage, square)),
             None => fail!("{}: no li1 track crossing is free for pin {}", name, net),
         }
@@ -714,7 +735,7 @@ mod tests {
 
     #[test]
     fn widths_at_their_limits_build() {
-        static WIDEST: [Stage; 5] = [Stage { nfet: 420, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }];
+        static WIDEST: [Stage; 5] = [Stage { nfet: 420, pfet: 635 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }];
         static NARROWEST: [Stage; 5] = [Stage { nfet: 360, pfet: 420 }; 5];
         let widest = with(|s| {
             s.stages = &WIDEST;
@@ -761,37 +782,55 @@ mod tests {
     // Pin squares
     // ------------------------------------------------------------------
 
-    /// A net on one li1 track crossing (690, 850) and another net the given distance to its right.
+    /// A net on the li1 track crossing (690, 850), another net the given distance to its
+    /// right, and a third that covers the other crossing rows.
     fn wires_with_neighbour(distance: Coord) -> Wires {
         let mut wires = Wires::default();
         wires.li1("A", Rect::new(600, 700, 780, 1000));
         let edge = 690 + MCON / 2 + distance;
         wires.li1("B", Rect::new(edge, 0, edge + 170, 2720));
+        wires.li1("D", Rect::new(0, 0, 1840, 595));
+        wires.li1("D", Rect::new(0, 1105, 1840, 2720));
         wires
     }
 
     #[test]
-    fn pin_square_keeps_the_li1_spacing() {
-        assert_eq!(pin_square("A", &wires_with_neighbour(170), 1840), Some(Rect::centred(690, 850, MCON, MCON)));
-        assert_eq!(pin_square("A", &wires_with_neighbour(165), 1840), None);
+    fn pin_keeps_the_li1_spacing() {
+        assert_eq!(pin_rect("A", &wires_with_neighbour(170), 1840), Some(Rect::centred(690, 850, MCON, MCON)));
+        assert_eq!(pin_rect("A", &wires_with_neighbour(165), 1840), None);
     }
 
     #[test]
-    fn pin_square_needs_room_to_land_met1() {
+    fn pin_needs_room_to_land_met1() {
         let mut wires = wires_with_neighbour(400);
         // The landing reaches 30 nm above the square; a strap 140 nm above that leaves room
         let top = 850 + MCON / 2 + MET1_MCON_ENCLOSURE;
         wires.met1.push(("B".into(), Rect::new(0, top + 140, 1840, top + 370)));
-        assert!(pin_square("A", &wires, 1840).is_some());
+        assert!(pin_rect("A", &wires, 1840).is_some());
         wires.met1[0].1 = Rect::new(0, top + 135, 1840, top + 370);
-        assert_eq!(pin_square("A", &wires, 1840), None);
+        assert_eq!(pin_rect("A", &wires, 1840), None);
     }
 
     #[test]
-    fn pin_square_must_touch_its_net() {
+    fn pin_reaches_its_own_net_rather_than_leave_a_notch() {
+        // A second shape of A, 165 nm right of the square in its row
+        let mut wires = wires_with_neighbour(400);
+        let second = Rect::new(690 + MCON / 2 + 165, 700, 1000, 1000);
+        wires.li1("A", second);
+        let pin = pin_rect("A", &wires, 1840).unwrap();
+        assert!(pin.contains(&Rect::centred(690, 850, MCON, MCON)), "{:?}", pin);
+        assert!(pin.intersection(&second).is_some(), "{:?}", pin);
+
+        // The neighbour B between them stops the widening, and no other crossing is free
+        wires.li1[1].1 = Rect::new(690 + MCON / 2 + 20, 0, 690 + MCON / 2 + 40, 2720);
+        assert_eq!(pin_rect("A", &wires, 1840), None);
+    }
+
+    #[test]
+    fn pin_must_touch_its_net() {
+        assert_eq!(pin_rect("C", &wires_with_neighbour(400), 1840), None);
         let mut wires = Wires::default();
-        wires.li1("A", Rect::new(800, 700, 1000, 1000));
-        assert_eq!(pin_square("A", &wires, 1840), None);
-        assert_eq!(pin_square("C", &wires_with_neighbour(400), 1840), None);
+        wires.li1("A", Rect::new(350, 600, 550, 700));
+        assert_eq!(pin_rect("A", &wires, 1840), None);
     }
 }
