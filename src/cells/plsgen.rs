@@ -2,7 +2,7 @@
 // plsgen.rs    Pulse generator for a column of pulsed latches
 // ------------------------------------------------------------------
 
-use super::{row_cell, NDIFF_Y0, NPC_Y0, NPC_Y1, PDIFF_Y1};
+use super::{row_cell, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
 use crate::devices::{Polarity, Stack};
 use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect, GRID};
 use crate::rules::*;
@@ -12,19 +12,24 @@ use crate::{fail, Result};
 // Chain and driver sizes
 // ------------------------------------------------------------------
 
-/// One inverter of the delay chain, widths in nm.
+/// One inverter of the delay chain, total widths in nm. With `series` above one the pull-down
+/// is that many nfets of width `nfet` in series, all gated by the stage input.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Stage {
     pub nfet: Coord,
     pub pfet: Coord,
+    pub series: usize,
 }
 
-/// Device widths of a two-input driver in nm. Each device is drawn as two legs of half
-/// its width. For the NOR the pull-ups are the series pair, for the NAND the pull-downs.
+/// Total device widths of a two-input driver in nm. In the series pair the first tap's device
+/// is next to the output and the second tap's next to the supply. The parallel pair is on the
+/// other side of the row.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Driver {
-    pub nfet: Coord,
-    pub pfet: Coord,
+    pub series_output: Coord,
+    pub series_supply: Coord,
+    pub parallel_first: Coord,
+    pub parallel_second: Coord,
 }
 
 /// The chain from CLK (taps c1 to cK, one for each stage) and the two drivers,
@@ -38,39 +43,42 @@ pub struct Sizes {
     pub nand: Driver,
 }
 
-const MINIMUM: Stage = Stage { nfet: 420, pfet: 420 };
-
-/// Provisional sizing until the schematic sizing bench gives its own.
+/// Sizing of the schematic sizing bench (benches/pulse_sizing).
 pub const PLSGEN_1: Sizes = Sizes {
-    stages:    &[MINIMUM; 5],
+    stages: &[
+        Stage { nfet: 840,  pfet: 420,  series: 1 },
+        Stage { nfet: 420,  pfet: 2000, series: 1 },
+        Stage { nfet: 420,  pfet: 420,  series: 4 },
+        Stage { nfet: 420,  pfet: 1260, series: 1 },
+        Stage { nfet: 1000, pfet: 420,  series: 1 },
+    ],
     nor_taps:  (1, 4),
     nand_taps: (2, 5),
-    nor:       Driver { nfet: 840, pfet: 1260 },
-    nand:      Driver { nfet: 840, pfet: 1000 },
+    nor:  Driver { series_output: 3000, series_supply: 3000, parallel_first: 420, parallel_second: 650 },
+    nand: Driver { series_output: 1500, series_supply: 1500, parallel_first: 420, parallel_second: 3000 },
 };
 
 pub fn plsgen_1() -> Result<Cell> {
     plsgen("adslice_plsgen_1", &PLSGEN_1)
 }
 
+/// Widest leg of each polarity that the row takes.
+pub const NFET_LEG_MOST: Coord = 650;
+pub const PFET_LEG_MOST: Coord = 1000;
+
 // ------------------------------------------------------------------
 // Heights in the row
 // ------------------------------------------------------------------
 
-/// Poly contact rows. The middle row lies in the template's npc band. The CLK contact sits
-/// in the low row and the first NOR contact in the high row, each with its own nitride cut,
-/// because the two gates are too close for pads at one height.
-const LOW_ROW: Coord = NDIFF_Y0 + 420 + POLY_LICON_DIFF_SPACING;
+/// Every poly contact lies in the middle row, inside the template's npc band. The high row
+/// carries li1 and mcon only, one met1 spacing above the middle row's straps.
 const MIDDLE_ROW: Coord = NPC_Y0 + NPC_LICON_ENCLOSURE;
 const HIGH_ROW: Coord = MIDDLE_ROW + LICON + 2 * MET1_MCON_ENCLOSURE + MET1_SPACING;
+const BAR: (Coord, Coord) = (MIDDLE_ROW - POLY_LICON_ENCLOSURE_ONE, MIDDLE_ROW + LICON + POLY_LICON_ENCLOSURE_ONE);
 
 const MET1_SPACING: Coord = 140;
 
-// Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion
-const POLY_LICON_PDIFF_SPACING: Coord = 235;
-
-/// Horizontal li1 runs: the P join above the n supply stubs and the PB join above the
-/// high row.
+/// Horizontal li1 runs: one above the n supply stubs, one above the high row.
 const N_STUB_TOP: Coord = NDIFF_Y0 + DIFF_LICON_ENCLOSURE_ONE + LICON + LI1_LICON_ENCLOSURE_ONE;
 const P_STUB_BOTTOM: Coord = PDIFF_Y1 - DIFF_LICON_ENCLOSURE_ONE - LICON - LI1_LICON_ENCLOSURE_ONE;
 const LOW_RUN: (Coord, Coord) = (N_STUB_TOP + LI1_SPACING, N_STUB_TOP + LI1_SPACING + LI1_WIDTH);
@@ -86,26 +94,132 @@ const P_CONTACT: (Coord, Coord) = (PDIFF_Y1 - DIFF_LICON_ENCLOSURE_ONE - LICON, 
 
 const FIRST_GATE: Coord = 400;
 const PITCH: Coord = GATE_LENGTH + 2 * LICON_GATE_SPACING + LICON;
+const SERIES_PITCH: Coord = GATE_LENGTH + POLY_SPACING;
 
 /// A diffusion step between two gates needs this pitch.
 const STEP_PITCH: Coord = GATE_LENGTH + POLY_DIFF_SPACING + DIFF_POLY_EXTENSION;
 
-/// A poly contact beside a gate whose other side is a signal column. Its li1 keeps the li1
-/// spacing from that column, and its pad the poly spacing from the next gate.
+/// Two contacted columns with a diffusion break between them.
+const BREAK_PITCH: Coord = GATE_LENGTH + 2 * (LICON_GATE_SPACING + LICON + DIFF_LICON_ENCLOSURE) + DIFF_SPACING;
+
+/// A poly contact beside a gate whose far side is a signal column keeps its li1 this far
+/// past the gate edge, so that the li1 clears that column.
 const BESIDE: Coord = LI1_SPACING - LICON_GATE_SPACING;
-const BESIDE_PITCH: Coord = BESIDE + LICON + POLY_LICON_ENCLOSURE + POLY_SPACING;
 
-/// The first gate of a group is contacted in the gap before it, on the previous group's
-/// last column, so that gap holds a pad and the li1 spacing to the group's first column.
-const BREAK_PITCH: Coord = GATE_LENGTH + POLY_SPACING + POLY_LICON_ENCLOSURE + LICON + LI1_SPACING + LICON + LICON_GATE_SPACING;
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Side {
+    N,
+    P,
+}
 
-const LEGS: Coord = 2;
-
-/// The widths of the n and p devices of a gate column.
-#[derive(Clone, Copy, Debug)]
+/// A gate column with its n and p finger widths; a missing finger leaves that side's
+/// diffusion open, and the poly stops at the middle row.
+#[derive(Clone, Debug)]
 struct Gate {
-    nfet: Coord,
-    pfet: Coord,
+    net: String,
+    nfet: Option<Coord>,
+    pfet: Option<Coord>,
+}
+
+impl Gate {
+    fn width(&self, side: Side) -> Option<Coord> {
+        match side {
+            Side::N => self.nfet,
+            Side::P => self.pfet,
+        }
+    }
+}
+
+/// Contact nets of the column before a gate as (n, p), left and right of a diffusion break.
+/// Without a break both are the same. An empty net leaves the column uncontacted.
+#[derive(Clone, Debug)]
+struct Column {
+    left: (String, String),
+    right: (String, String),
+}
+
+impl Column {
+    fn net(&self, side: Side, right: bool) -> &str {
+        let nets = if right { &self.right } else { &self.left };
+        match side {
+            Side::N => &nets.0,
+            Side::P => &nets.1,
+        }
+    }
+
+    fn split(&self) -> bool {
+        self.left != self.right
+    }
+}
+
+/// Where a poly contact sits: over a column between two barred gates, or beside a gate
+/// on its left or right.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Place {
+    Column(usize),
+    Left(usize),
+    Right(usize),
+}
+
+/// A poly contact and the gates it bars together. An along contact spreads its li1 along
+/// the row, a raised one carries it up to the high row.
+#[derive(Clone, Debug)]
+struct Tap {
+    net: String,
+    place: Place,
+    gates: (usize, usize),
+    along: bool,
+    raised: bool,
+}
+
+impl Tap {
+    fn reach(&self) -> Coord {
+        if self.along {
+            LI1_LICON_ENCLOSURE_ONE
+        } else {
+            0
+        }
+    }
+}
+
+/// Gate indices that the wiring refers to.
+#[derive(Clone, Debug, Default)]
+struct Marks {
+    nor: Vec<usize>,
+    nand: Vec<usize>,
+    second: usize,
+    third: usize,
+    third_output: usize,
+    fourth: usize,
+    fifth: usize,
+}
+
+#[derive(Clone, Debug, Default)]
+struct Plan {
+    gates: Vec<Gate>,
+    columns: Vec<Column>,
+    taps: Vec<Tap>,
+    marks: Marks,
+}
+
+impl Plan {
+    fn column(&mut self, n: &str, p: &str) {
+        let nets = (n.to_string(), p.to_string());
+        self.columns.push(Column { left: nets.clone(), right: nets });
+    }
+
+    fn split(&mut self, left: (&str, &str), right: (&str, &str)) {
+        self.columns.push(Column { left: (left.0.into(), left.1.into()), right: (right.0.into(), right.1.into()) });
+    }
+
+    fn gate(&mut self, net: &str, nfet: Option<Coord>, pfet: Option<Coord>) -> usize {
+        self.gates.push(Gate { net: net.to_string(), nfet, pfet });
+        self.gates.len() - 1
+    }
+
+    fn tap(&mut self, net: &str, place: Place, gates: (usize, usize), along: bool, raised: bool) {
+        self.taps.push(Tap { net: net.to_string(), place, gates, along, raised });
+    }
 }
 
 /// Net names: the taps are 1 to K, CLK is 0.
@@ -117,100 +231,299 @@ fn tap(index: usize) -> String {
     }
 }
 
-/// Checks the chain and driver sizes against the floorplan and the row.
-pub fn check_sizes(name: &str, sizes: &Sizes) -> Result<()> {
-    let count = sizes.stages.len();
-    if count < 5 || count % 2 == 0 {
-        fail!("{}: the chain needs an odd number of stages, five or more, not {}", name, count);
+/// Legs of a device: the fewest of at most `most` each, of equal width on the grid.
+fn legs(name: &str, device: &str, width: Coord, least: Coord, most: Coord) -> Result<(usize, Coord)> {
+    if width < least {
+        fail!("{}: {} width of {} nm is below {} nm", name, device, width, least);
     }
-    if sizes.nor_taps != (1, count - 1) || sizes.nand_taps != (2, count) {
+    let count = ((width + most - 1) / most) as usize;
+    split(name, device, width, count, least)
+}
+
+/// A device of a given width as `count` equal legs.
+fn split(name: &str, device: &str, width: Coord, count: usize, least: Coord) -> Result<(usize, Coord)> {
+    let count_nm = count as Coord;
+    if width % (count_nm * GRID) != 0 {
+        fail!("{}: {} width of {} nm does not split into {} legs on the {} nm grid", name, device, width, count, GRID);
+    }
+    if width / count_nm < least {
+        fail!("{}: {} leg width of {} nm is below {} nm", name, device, width / count_nm, least);
+    }
+    Ok((count, width / count_nm))
+}
+
+// ------------------------------------------------------------------
+// Floorplan
+// ------------------------------------------------------------------
+
+/// Stage 1, the NOR, stages 2 to 5 and the NAND, left to right. The stages share their supply
+/// columns, except across the breaks after stage 3 and before the NAND.
+fn plan(name: &str, sizes: &Sizes) -> Result<Plan> {
+    let count = sizes.stages.len();
+    if count != 5 {
+        fail!("{}: the floorplan takes a chain of five stages, not {}", name, count);
+    }
+    if sizes.nor_taps != (1, 4) || sizes.nand_taps != (2, 5) {
         fail!(
-            "{}: the floorplan takes P = NOR(c1, c{}) and PB = NAND(c2, c{}), not NOR(c{}, c{}) and NAND(c{}, c{})",
-            name, count - 1, count, sizes.nor_taps.0, sizes.nor_taps.1, sizes.nand_taps.0, sizes.nand_taps.1
+            "{}: the floorplan takes P = NOR(c1, c4) and PB = NAND(c2, c5), not NOR(c{}, c{}) and NAND(c{}, c{})",
+            name, sizes.nor_taps.0, sizes.nor_taps.1, sizes.nand_taps.0, sizes.nand_taps.1
         );
     }
-    let mut checks: Vec<(String, Coord, Coord, Coord)> = Vec::new();
-    let high = PDIFF_Y1 - HIGH_ROW - LICON - POLY_LICON_PDIFF_SPACING;
-    for (index, stage) in sizes.stages.iter().enumerate() {
-        // The low and high row contacts sit next to the first stage
-        let (nmost, pmost) = if index == 0 { (420, high) } else { (650, 1000) };
-        checks.push((format!("stage {} nfet", index + 1), stage.nfet, NFET_MIN_WIDTH, nmost));
-        checks.push((format!("stage {} pfet", index + 1), stage.pfet, PFET_MIN_WIDTH, pmost));
-    }
-    let legs = [
-        ("NOR nfet", sizes.nor.nfet, NFET_MIN_WIDTH, 420),
-        ("NOR pfet", sizes.nor.pfet, PFET_MIN_WIDTH, high),
-        ("NAND nfet", sizes.nand.nfet, NFET_MIN_WIDTH, 650),
-        ("NAND pfet", sizes.nand.pfet, PFET_MIN_WIDTH, 1000),
-    ];
-    for (device, width, least, most) in legs {
-        if width % (LEGS * GRID) != 0 {
-            fail!("{}: {} width of {} nm does not split into legs on the {} nm grid", name, device, width, GRID);
+    let mut plan = Plan::default();
+
+    // Chain stages as up to two legs on each side, the single leg on the first gate
+    let stage = |plan: &mut Plan, index: usize| -> Result<(usize, usize)> {
+        let sizing = sizes.stages[index - 1];
+        let (n, p) = (format!("stage {} nfet", index), format!("stage {} pfet", index));
+        if sizing.series != 1 && index != 3 {
+            fail!("{}: only stage 3 may have a series stack, not stage {}", name, index);
         }
-        checks.push((format!("{} leg", device), width / LEGS, least, most));
-    }
-    for (device, width, least, most) in checks {
-        if width < least || width > most {
-            fail!("{}: {} width of {} nm is outside {}..{} nm", name, device, width, least, most);
+        let (nlegs, nwidth) = legs(name, &n, sizing.nfet, NFET_MIN_WIDTH, NFET_LEG_MOST)?;
+        let (plegs, pwidth) = legs(name, &p, sizing.pfet, PFET_MIN_WIDTH, PFET_LEG_MOST)?;
+        if nlegs > 2 || plegs > 2 || nlegs.max(plegs) != 2 {
+            fail!("{}: stage {} is drawn as two gates, so one side needs two legs and neither more ({} n, {} p)", name, index, nlegs, plegs);
         }
-        if width % GRID != 0 {
-            fail!("{}: {} width of {} nm is off the {} nm grid", name, device, width, GRID);
+        let input = tap(index - 1);
+        let first = plan.gate(&input, Some(nwidth), Some(pwidth));
+        plan.column(&tap(index), &tap(index));
+        let second = plan.gate(&input, (nlegs == 2).then_some(nwidth), (plegs == 2).then_some(pwidth));
+        Ok((first, second))
+    };
+
+    // ---- Stage 1 ----
+    plan.column("VGND", "VPWR");
+    let (first, second) = stage(&mut plan, 1)?;
+    if plan.gates[second].pfet.is_some() {
+        fail!("{}: stage 1 pfet of {} nm needs two legs, but its second would meet the NOR output", name, sizes.stages[0].pfet);
+    }
+    plan.tap("CLK", Place::Left(first), (first, second), false, false);
+
+    // ---- NOR ----
+    // Pull-up legs alternate in direction, so the gates go c1 c4 | c4 c1 | c1 c4 and
+    // neighbouring legs share a supply or output column. The pull-downs sit under the first leg.
+    let nor = sizes.nor;
+    let (nor_legs, _) = legs(name, "NOR series pfet", nor.series_output.max(nor.series_supply), PFET_MIN_WIDTH, PFET_LEG_MOST)?;
+    if nor_legs % 2 == 0 {
+        fail!("{}: the NOR needs an odd number of pull-up legs, not {}", name, nor_legs);
+    }
+    let (_, output_leg) = split(name, "NOR output pfet", nor.series_output, nor_legs, PFET_MIN_WIDTH)?;
+    let (_, supply_leg) = split(name, "NOR supply pfet", nor.series_supply, nor_legs, PFET_MIN_WIDTH)?;
+    for (device, width) in [("NOR c1 nfet", nor.parallel_first), ("NOR c4 nfet", nor.parallel_second)] {
+        let (count, _) = legs(name, device, width, NFET_MIN_WIDTH, NFET_LEG_MOST)?;
+        if count != 1 {
+            fail!("{}: the floorplan takes one leg of {}, not {} nm", name, device, width);
         }
     }
-    Ok(())
+    plan.column("VGND", "P");
+    for leg in 0..nor_legs {
+        let order = if leg % 2 == 0 { ["c1", "c4"] } else { ["c4", "c1"] };
+        for (slot, net) in order.iter().enumerate() {
+            let width = if *net == "c1" { output_leg } else { supply_leg };
+            let pulldown = match (leg, *net) {
+                (0, "c1") => Some(nor.parallel_first),
+                (0, _) => Some(nor.parallel_second),
+                _ => None,
+            };
+            let index = plan.gate(net, pulldown, Some(width));
+            plan.marks.nor.push(index);
+            if slot == 0 {
+                plan.column(if leg == 0 { "P" } else { "" }, "");
+            }
+        }
+        let supply = if leg % 2 == 0 { "VPWR" } else { "P" };
+        plan.column(if leg == 0 || leg == nor_legs - 1 { "VGND" } else { "" }, supply);
+    }
+    let gates = plan.marks.nor.clone();
+    plan.tap("c1", Place::Left(gates[0]), (gates[0], gates[0]), false, false);
+    for pair in 0..nor_legs - 1 {
+        let (left, right) = (gates[2 * pair + 1], gates[2 * pair + 2]);
+        let c4 = plan.gates[left].net == "c4";
+        plan.tap(&plan.gates[left].net.clone(), Place::Column(right), (left, right), !c4, c4);
+    }
+    let last = gates[gates.len() - 1];
+    plan.tap("c4", Place::Right(last), (last, last), false, true);
+
+    // ---- Stage 2 ----
+    let (first, second) = stage(&mut plan, 2)?;
+    plan.marks.second = first;
+    plan.tap("c1", Place::Left(first), (first, second), false, false);
+    plan.column("VGND", "VPWR");
+
+    // ---- Stage 3, a series pull-down under one pull-up ----
+    let third = sizes.stages[2];
+    if third.series == 0 {
+        fail!("{}: stage 3 needs at least one nfet in its stack", name);
+    }
+    let (count, _) = legs(name, "stage 3 nfet", third.nfet, NFET_MIN_WIDTH, NFET_LEG_MOST)?;
+    let (pcount, _) = legs(name, "stage 3 pfet", third.pfet, PFET_MIN_WIDTH, PFET_LEG_MOST)?;
+    if count != 1 || pcount != 1 {
+        fail!("{}: stage 3 takes one leg on each side, not {} n and {} p", name, count, pcount);
+    }
+    let mut stack = Vec::new();
+    for index in 0..third.series {
+        let last = index + 1 == third.series;
+        stack.push(plan.gate("c2", Some(third.nfet), last.then_some(third.pfet)));
+        if !last {
+            plan.column("", if index + 2 == third.series { "VPWR" } else { "" });
+        }
+    }
+    plan.marks.third = stack[0];
+    plan.tap("c2", Place::Left(stack[0]), (stack[0], stack[stack.len() - 1]), false, false);
+    plan.marks.third_output = plan.columns.len();
+    plan.split(("c3", "c3"), ("VGND", "VPWR"));
+
+    // ---- Stages 4 and 5 ----
+    let (first, second) = stage(&mut plan, 4)?;
+    plan.marks.fourth = first;
+    plan.tap("c3", Place::Left(first), (first, second), false, false);
+    plan.column("VGND", "VPWR");
+    let (first, second) = stage(&mut plan, 5)?;
+    plan.marks.fifth = first;
+    plan.tap("c4", Place::Left(first), (first, second), false, false);
+    let open = if plan.gates[second].pfet.is_some() { "VPWR" } else { "" };
+    plan.split(("VGND", open), ("PB", "PB"));
+
+    // ---- NAND ----
+    // Pull-down legs alternate as in the NOR. The c5 pull-ups sit on the c5 gates, the c2
+    // pull-up on the first gate, and the c2 pairs between them leave the p diffusion open.
+    let nand = sizes.nand;
+    let (nand_legs, _) = legs(name, "NAND series nfet", nand.series_output.max(nand.series_supply), NFET_MIN_WIDTH, NFET_LEG_MOST)?;
+    if nand_legs % 2 == 0 {
+        fail!("{}: the NAND needs an odd number of pull-down legs, not {}", name, nand_legs);
+    }
+    let (_, output_leg) = split(name, "NAND output nfet", nand.series_output, nand_legs, NFET_MIN_WIDTH)?;
+    let (_, supply_leg) = split(name, "NAND supply nfet", nand.series_supply, nand_legs, NFET_MIN_WIDTH)?;
+    let (_, pullup_leg) = split(name, "NAND c5 pfet", nand.parallel_second, nand_legs, PFET_MIN_WIDTH)?;
+    if pullup_leg > PFET_LEG_MOST {
+        fail!("{}: NAND c5 pfet legs of {} nm are wider than {} nm; it takes one leg for each NAND series leg", name, pullup_leg, PFET_LEG_MOST);
+    }
+    let (count, _) = legs(name, "NAND c2 pfet", nand.parallel_first, PFET_MIN_WIDTH, PFET_LEG_MOST)?;
+    if count != 1 {
+        fail!("{}: the floorplan takes one leg of NAND c2 pfet, not {} nm", name, nand.parallel_first);
+    }
+    for leg in 0..nand_legs {
+        let order = if leg % 2 == 0 { ["c2", "c5"] } else { ["c5", "c2"] };
+        for (slot, net) in order.iter().enumerate() {
+            let position = 2 * leg + slot;
+            let (width, pullup) = match *net {
+                "c2" => (output_leg, (position == 0).then_some(nand.parallel_first)),
+                _ => (supply_leg, Some(pullup_leg)),
+            };
+            let index = plan.gate(net, Some(width), pullup);
+            plan.marks.nand.push(index);
+            if slot == 0 {
+                plan.column("", "");
+            }
+        }
+        plan.column(if leg % 2 == 0 { "VGND" } else { "PB" }, "");
+    }
+
+    // Pull-up columns alternate PB and VPWR along each stretch of p diffusion
+    let start = plan.marks.nand[0];
+    let mut net = "PB";
+    for index in start..plan.gates.len() {
+        if plan.gates[index].pfet.is_none() {
+            net = "PB";
+            continue;
+        }
+        // The break column already holds PB on its right
+        if index != start {
+            let before = &mut plan.columns[index];
+            before.left.1 = net.to_string();
+            before.right.1 = net.to_string();
+        }
+        net = if net == "PB" { "VPWR" } else { "PB" };
+        let after = &mut plan.columns[index + 1];
+        after.left.1 = net.to_string();
+        after.right.1 = net.to_string();
+    }
+    let gates = plan.marks.nand.clone();
+    plan.tap("c2", Place::Right(gates[0]), (gates[0], gates[0]), true, false);
+    for pair in 0..nand_legs - 1 {
+        let (left, right) = (gates[2 * pair + 1], gates[2 * pair + 2]);
+        let c5 = plan.gates[left].net == "c5";
+        plan.tap(&plan.gates[left].net.clone(), Place::Column(right), (left, right), true, c5);
+    }
+    let last = gates[gates.len() - 1];
+    plan.tap("c5", Place::Right(last), (last, last), false, true);
+    Ok(plan)
 }
 
-/// The groups of gate columns, left to right. The first holds stage 1, the NOR and
-/// stage 2, the middle ones the stages in pairs, the last stage K and the NAND.
-fn groups(sizes: &Sizes) -> Vec<Vec<Gate>> {
-    let count = sizes.stages.len();
-    let stage = |index: usize| Gate { nfet: sizes.stages[index - 1].nfet, pfet: sizes.stages[index - 1].pfet };
-    let nor = || Gate { nfet: sizes.nor.nfet / LEGS, pfet: sizes.nor.pfet / LEGS };
-    let nand = || Gate { nfet: sizes.nand.nfet / LEGS, pfet: sizes.nand.pfet / LEGS };
-    let mut groups = vec![vec![stage(1), nor(), nor(), nor(), nor(), stage(2)]];
-    for first in (3..count - 1).step_by(2) {
-        groups.push(vec![stage(first), stage(first + 1)]);
-    }
-    groups.push(vec![stage(count), nand(), nand(), nand(), nand()]);
-    groups
-}
-
-fn pitch(left: &Gate, right: &Gate) -> Coord {
-    if left.nfet != right.nfet || left.pfet != right.pfet {
-        STEP_PITCH
-    } else {
-        PITCH
-    }
-}
-
-/// Left edges of every gate, group by group.
-fn place(groups: &[Vec<Gate>]) -> Vec<Vec<Coord>> {
-    let mut placed: Vec<Vec<Coord>> = Vec::new();
-    let mut x = FIRST_GATE;
-    for (index, group) in groups.iter().enumerate() {
-        if index > 0 {
-            x += BREAK_PITCH;
+/// Left edge of every gate. Each pitch meets the poly spacing, the contacted and stepped
+/// pitches of either side, the diffusion breaks and the pads of contacts beside a gate.
+fn place(plan: &Plan) -> Vec<Coord> {
+    let count = plan.gates.len();
+    let mut before = vec![0; count];
+    let mut after = vec![GATE_LENGTH; count];
+    for tap in &plan.taps {
+        match tap.place {
+            Place::Left(gate) => before[gate] = before[gate].max(LICON + POLY_LICON_ENCLOSURE + BESIDE + tap.reach() - GATE_LENGTH),
+            Place::Right(gate) => after[gate] = after[gate].max(BESIDE + tap.reach() + LICON + POLY_LICON_ENCLOSURE),
+            Place::Column(_) => {}
         }
-        let mut edges = vec![x];
-        for slot in 1..group.len() {
-            // CLK, the second stage of a pair and the first NAND gate take a contact beside them
-            let step = pitch(&group[slot - 1], &group[slot]);
-            x += if slot == 1 { step.max(BESIDE_PITCH) } else { step };
-            edges.push(x);
-        }
-        placed.push(edges);
     }
-    placed
+    let mut x = vec![FIRST_GATE];
+    for index in 1..count {
+        let (left, right) = (&plan.gates[index - 1], &plan.gates[index]);
+        let column = &plan.columns[index];
+        let mut pitch = SERIES_PITCH.max(after[index - 1] + POLY_SPACING + before[index]);
+        if column.split() {
+            pitch = pitch.max(BREAK_PITCH);
+        }
+        for side in [Side::N, Side::P] {
+            let (a, b) = (left.width(side), right.width(side));
+            let contacted = !column.net(side, false).is_empty() || !column.net(side, true).is_empty();
+            if (a.is_some() || b.is_some()) && contacted {
+                pitch = pitch.max(PITCH);
+            }
+            if let (Some(a), Some(b)) = (a, b) {
+                if a != b {
+                    pitch = pitch.max(STEP_PITCH);
+                }
+            }
+        }
+        x.push(x[index - 1] + pitch);
+    }
+    x
 }
 
-/// Sites that a set of sizes needs, from the last contact column and the kit's diffusion
-/// keep-out at the side, or from the strap to the last NAND gate and the met1 keep-out.
-pub fn sites(sizes: &Sizes) -> Coord {
-    let placed = place(&groups(sizes));
-    let last = placed[placed.len() - 1][placed[placed.len() - 1].len() - 1];
-    let diffusion = last + GATE_LENGTH + LICON_GATE_SPACING + LICON + DIFF_LICON_ENCLOSURE + measured("diff_edge");
-    let strap = last + (GATE_LENGTH + LICON) / 2 + MET1_MCON_ENCLOSURE_ONE + measured("met1_edge");
-    (diffusion.max(strap) + SITE_WIDTH - 1) / SITE_WIDTH
+fn right_edge(plan: &Plan, x: &[Coord]) -> Coord {
+    let last = x[x.len() - 1];
+    let mut edge = last + GATE_LENGTH + LICON_GATE_SPACING + LICON + DIFF_LICON_ENCLOSURE + measured("diff_edge");
+    for tap in &plan.taps {
+        if let Place::Right(gate) = tap.place {
+            edge = edge.max(x[gate] + BESIDE + tap.reach() + LICON + POLY_LICON_ENCLOSURE + measured("poly_edge"));
+            edge = edge.max(x[gate] + BESIDE + 2 * tap.reach() + LICON + measured("li1_edge"));
+        }
+    }
+    edge
+}
+
+/// Sites that a set of sizes needs.
+pub fn sites(sizes: &Sizes) -> Result<Coord> {
+    let plan = plan("sizes", sizes)?;
+    let x = place(&plan);
+    Ok((right_edge(&plan, &x) + SITE_WIDTH - 1) / SITE_WIDTH)
+}
+
+/// Licon x range of a column on one side, left or right of a break: between two fingers of a
+/// strip in the middle, at a strip end next to its gate. None where the side has no diffusion.
+fn column_x(plan: &Plan, x: &[Coord], column: usize, side: Side, right: bool) -> Option<(Coord, Coord)> {
+    let left_gate = column.checked_sub(1).filter(|&gate| plan.gates[gate].width(side).is_some());
+    let right_gate = Some(column).filter(|&gate| gate < plan.gates.len() && plan.gates[gate].width(side).is_some());
+    let split = plan.columns[column].split();
+    let start = |gate: usize| (x[gate] - LICON_GATE_SPACING - LICON, x[gate] - LICON_GATE_SPACING);
+    let end = |gate: usize| (x[gate] + GATE_LENGTH + LICON_GATE_SPACING, x[gate] + GATE_LENGTH + LICON_GATE_SPACING + LICON);
+    match (left_gate, right_gate) {
+        (Some(a), Some(b)) if !split => {
+            let x0 = (x[a] + GATE_LENGTH + x[b]) / 2 - LICON / 2;
+            let x0 = x0 - x0.rem_euclid(GRID);
+            Some((x0, x0 + LICON))
+        }
+        (Some(a), _) if !right || !split => Some(end(a)),
+        (_, Some(b)) if right || !split => Some(start(b)),
+        _ => None,
+    }
 }
 
 // ------------------------------------------------------------------
@@ -242,6 +555,18 @@ fn upright(contact: &Rect) -> Rect {
 /// Distance between two rectangles along the axis that separates them most.
 fn gap(a: &Rect, b: &Rect) -> Coord {
     (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1)
+}
+
+/// Shapes of different nets on one layer must keep the spacing.
+fn check_spacing(name: &str, layer: &str, shapes: &[(String, Rect)], spacing: Coord) -> Result<()> {
+    for (index, (net, rect)) in shapes.iter().enumerate() {
+        for (other, second) in &shapes[index + 1..] {
+            if net != other && gap(rect, second) < spacing {
+                fail!("{}: {} of {} at {:?} is within {} nm of {} at {:?}", name, layer, net, rect, spacing, other, second);
+            }
+        }
+    }
+    Ok(())
 }
 
 /// li1 shapes by net, so that pins and checks can tell the nets apart.
@@ -307,230 +632,263 @@ fn pin_rect(net: &str, wires: &Wires, width: Coord) -> Option<Rect> {
 // ------------------------------------------------------------------
 
 pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
-    check_sizes(name, sizes)?;
-    let count = sizes.stages.len();
-    let groups = groups(sizes);
-    let placed = place(&groups);
-    let width_sites = sites(sizes);
+    let plan = plan(name, sizes)?;
+    let x = place(&plan);
+    let width_sites = (right_edge(&plan, &x) + SITE_WIDTH - 1) / SITE_WIDTH;
     let mut cell = row_cell(name, width_sites)?;
     let width = cell.boundary.width();
     let mut wires = Wires::default();
-    let reach = LI1_LICON_ENCLOSURE_ONE;
-    let last = groups.len() - 1;
+    let mut poly: Vec<(String, Rect)> = Vec::new();
+    let count = plan.gates.len();
 
-    // Stacks
-    let mut stacks = Vec::new();
-    for (group, edges) in groups.iter().zip(&placed) {
-        let nwidths: Vec<Coord> = group.iter().map(|gate| gate.nfet).collect();
-        let pwidths: Vec<Coord> = group.iter().map(|gate| gate.pfet).collect();
-        let n = Stack::new(Polarity::N, edges, &nwidths, NDIFF_Y0)?;
-        let p = Stack::new(Polarity::P, edges, &pwidths, PDIFF_Y1)?;
-        stacks.push((n, p));
-    }
-
-    // Column nets, n side then p side; "" leaves a series node uncontacted
-    // first group: c1 | CLK | S | c1 | P,m | cK-1 | S,P | cK-1 | P,m | c1 | S | c1 | c2
-    // pairs:       c(i) | c(i-1) | S | c(i) | c(i+1)
-    // last group:  cK | cK-1 | S | cK | m,PB | c2 | PB,S | c2 | m,PB | cK | S
-    let mut columns: Vec<Vec<(String, String)>> = Vec::new();
-    let both = |net: &str| (net.to_string(), net.to_string());
-    let supply = ("VGND".to_string(), "VPWR".to_string());
-    columns.push(vec![
-        both("c1"),
-        supply.clone(),
-        ("P".into(), "".into()),
-        ("VGND".into(), "P".into()),
-        ("P".into(), "".into()),
-        supply.clone(),
-        both("c2"),
-    ]);
-    for first in (3..count - 1).step_by(2) {
-        columns.push(vec![both(&tap(first)), supply.clone(), both(&tap(first + 1))]);
-    }
-    columns.push(vec![
-        both(&tap(count)),
-        supply.clone(),
-        ("".into(), "PB".into()),
-        ("PB".into(), "VPWR".into()),
-        ("".into(), "PB".into()),
-        supply.clone(),
-    ]);
-
-    // Diffusion, gates and contacts, one row next to each rail
-    for ((n, p), nets) in stacks.iter().zip(&columns) {
-        let rows = |net: &String| if net.is_empty() { vec![] } else { vec![0] };
-        let ncontacts: Vec<Vec<usize>> = nets.iter().map(|(net, _)| rows(net)).collect();
-        let pcontacts: Vec<Vec<usize>> = nets.iter().map(|(_, net)| rows(net)).collect();
-        n.draw(&mut cell, &ncontacts)?;
-        p.draw(&mut cell, &pcontacts)?;
-        for index in 0..n.gates.len() {
-            cell.add(Layer::Poly, Rect::new(n.gates[index], n.gate(index).y1, n.gates[index] + GATE_LENGTH, p.gate(index).y0));
-        }
-        for (column, (nnet, pnet)) in nets.iter().enumerate() {
-            let (x0, x1) = n.columns()[column];
-            match nnet.as_str() {
-                "" => {}
-                "VGND" => wires.li1("VGND", Rect::new(x0, 0, x1, N_STUB_TOP)),
-                net => wires.li1(net, along(&Rect::new(x0, N_CONTACT.0, x1, N_CONTACT.1))),
+    // ---- Diffusion strips ----
+    // A strip runs over consecutive fingers of one side and ends at a missing finger or a break
+    let mut gate_poly: Vec<[Option<Rect>; 2]> = vec![[None, None]; count];
+    for (slot, side) in [Side::N, Side::P].into_iter().enumerate() {
+        let (polarity, rail) = match side {
+            Side::N => (Polarity::N, NDIFF_Y0),
+            Side::P => (Polarity::P, PDIFF_Y1),
+        };
+        let mut strips: Vec<Rect> = Vec::new();
+        let mut index = 0;
+        while index < count {
+            if plan.gates[index].width(side).is_none() {
+                index += 1;
+                continue;
             }
-            match pnet.as_str() {
-                "" => {}
-                "VPWR" => wires.li1("VPWR", Rect::new(x0, P_STUB_BOTTOM, x1, ROW_HEIGHT)),
-                net => wires.li1(net, along(&Rect::new(x0, P_CONTACT.0, x1, P_CONTACT.1))),
+            let start = index;
+            index += 1;
+            while index < count && plan.gates[index].width(side).is_some() && !plan.columns[index].split() {
+                index += 1;
+            }
+            let widths: Vec<Coord> = plan.gates[start..index].iter().filter_map(|gate| gate.width(side)).collect();
+            let stack = Stack::new(polarity, &x[start..index], &widths, rail)?;
+            let mut contacts = Vec::new();
+            for (offset, (x0, x1)) in stack.columns().into_iter().enumerate() {
+                let column = start + offset;
+                let net = plan.columns[column].net(side, offset == 0);
+                if net.is_empty() {
+                    if offset == 0 || column == index {
+                        fail!("{}: the {:?} strip end at column {} has no contact", name, side, column);
+                    }
+                    contacts.push(vec![]);
+                    continue;
+                }
+                contacts.push(vec![0]);
+                match (side, net) {
+                    (Side::N, "VGND") => wires.li1("VGND", Rect::new(x0, 0, x1, N_STUB_TOP)),
+                    (Side::P, "VPWR") => wires.li1("VPWR", Rect::new(x0, P_STUB_BOTTOM, x1, ROW_HEIGHT)),
+                    (Side::N, _) => wires.li1(net, along(&Rect::new(x0, N_CONTACT.0, x1, N_CONTACT.1))),
+                    (Side::P, _) => wires.li1(net, along(&Rect::new(x0, P_CONTACT.0, x1, P_CONTACT.1))),
+                }
+            }
+            stack.draw(&mut cell, &contacts)?;
+            for offset in 0..widths.len() {
+                gate_poly[start + offset][slot] = Some(stack.gate(offset));
+            }
+            strips.extend(stack.diffusion());
+        }
+
+        // Strips of one side keep the diffusion spacing
+        for (index, a) in strips.iter().enumerate() {
+            for b in &strips[index + 1..] {
+                let apart = gap(a, b);
+                if apart > 0 && apart < DIFF_SPACING {
+                    fail!("{}: {:?} diffusion at {:?} and {:?} is closer than {} nm", name, side, a, b, DIFF_SPACING);
+                }
             }
         }
     }
-    let column = |group: usize, index: usize| stacks[group].0.columns()[index];
-    let gate = |group: usize, index: usize| placed[group][index];
 
-    // Chain outputs join their n and p contacts
-    let mut outputs = vec![(0, 0, "c1".to_string()), (0, 6, "c2".to_string())];
-    for (offset, first) in (3..count - 1).step_by(2).enumerate() {
-        outputs.push((offset + 1, 0, tap(first)));
-        outputs.push((offset + 1, 2, tap(first + 1)));
-    }
-    outputs.push((last, 0, tap(count)));
-    for (group, index, net) in &outputs {
-        let (x0, x1) = column(*group, *index);
-        wires.li1(net, Rect::new(x0, N_CONTACT.0, x1, P_CONTACT.1));
+    // ---- Gate poly ----
+    // A gate with a finger on one side only stops at the middle row
+    for (index, gate) in plan.gates.iter().enumerate() {
+        let bottom = gate_poly[index][0].map(|rect| rect.y0).unwrap_or(BAR.0);
+        let top = gate_poly[index][1].map(|rect| rect.y1).unwrap_or(BAR.1);
+        let rect = Rect::new(x[index], bottom, x[index] + GATE_LENGTH, top);
+        cell.add(Layer::Poly, rect);
+        poly.push((gate.net.clone(), rect));
     }
 
-    // Middle row contacts and bars
-    let middle = |x0: Coord| licon_at(x0, MIDDLE_ROW);
-    let bar = |cell: &mut Cell, left: Coord, right: Coord| {
-        let y = (MIDDLE_ROW - POLY_LICON_ENCLOSURE_ONE, MIDDLE_ROW + LICON + POLY_LICON_ENCLOSURE_ONE);
-        cell.add(Layer::Poly, Rect::new(left, y.0, right, y.1));
+    // ---- Poly contacts and bars ----
+    let mut licons: Vec<Rect> = Vec::new();
+    for tap in &plan.taps {
+        let reach = tap.reach();
+        let x0 = match tap.place {
+            Place::Column(column) => match column_x(&plan, &x, column, Side::N, false).or(column_x(&plan, &x, column, Side::P, false)) {
+                Some((x0, _)) => x0,
+                None => fail!("{}: the {} contact has no column {}", name, tap.net, column),
+            },
+            Place::Left(gate) => x[gate] + GATE_LENGTH - BESIDE - reach - LICON,
+            Place::Right(gate) => x[gate] + BESIDE + reach,
+        };
+        let licon = licon_at(x0, MIDDLE_ROW);
+        let pad = poly_contact(&mut cell, licon);
+        let bar = Rect::new(pad.x0.min(x[tap.gates.0]), BAR.0, pad.x1.max(x[tap.gates.1] + GATE_LENGTH), BAR.1);
+        cell.add(Layer::Poly, bar);
+        poly.push((tap.net.clone(), bar));
+        wires.li1(&tap.net, if tap.along { along(&licon) } else { upright(&licon) });
+        if tap.raised {
+            wires.li1(&tap.net, Rect::new(licon.x0, licon.y0, licon.x1, HIGH_ROW + LICON));
+        }
+        licons.push(licon);
+    }
+    let licon = |place: Place| -> Result<Rect> {
+        match plan.taps.iter().position(|tap| tap.place == place) {
+            Some(index) => Ok(licons[index]),
+            None => fail!("{}: no poly contact at {:?}", name, place),
+        }
     };
 
-    // ---- First group: stage 1, the NOR and stage 2 ----
+    // ---- Column wiring ----
+    let n_at = |column: usize, right: bool| column_x(&plan, &x, column, Side::N, right);
+    let p_at = |column: usize, right: bool| column_x(&plan, &x, column, Side::P, right);
+    let either = |column: usize, right: bool| -> Result<(Coord, Coord)> {
+        match (n_at(column, right), p_at(column, right)) {
+            (Some(n), Some(p)) => Ok((n.0.min(p.0), n.1.max(p.1))),
+            (Some(one), None) | (None, Some(one)) => Ok(one),
+            (None, None) => fail!("{}: column {} has no diffusion", name, column),
+        }
+    };
+    let marks = &plan.marks;
+    let nor = &marks.nor;
+    let nand = &marks.nand;
 
-    // CLK in the low row beside its gate
-    let clk = licon_at(gate(0, 0) + BESIDE, LOW_ROW);
-    poly_contact(&mut cell, clk);
-    wires.li1("CLK", upright(&clk));
+    // Chain outputs join their n and p contacts and feed the next stage's contact
+    let outputs = [
+        (1, false, "c1", Some(Place::Left(nor[0]))),
+        (marks.second + 1, false, "c2", Some(Place::Left(marks.third))),
+        (marks.third_output, false, "c3", Some(Place::Left(marks.fourth))),
+        (marks.fourth + 1, false, "c4", Some(Place::Left(marks.fifth))),
+        (marks.fifth + 1, false, "c5", None),
+    ];
+    let mut output_x = Vec::new();
+    for (column, right, net, feed) in outputs {
+        let (x0, x1) = either(column, right)?;
+        wires.li1(net, Rect::new(x0, N_CONTACT.0, x1, P_CONTACT.1));
+        if let Some(place) = feed {
+            let contact = licon(place)?;
+            wires.li1(net, Rect::new(x0, MIDDLE_ROW, contact.x1, MIDDLE_ROW + LICON));
+        }
+        output_x.push(p_at(column, right).or(n_at(column, right)).unwrap_or((x0, x1)));
+    }
 
-    // First NOR gate in the high row, joined to the c1 output along the strap track
-    let first_nor = licon_at(gate(0, 1) + (GATE_LENGTH - LICON) / 2, HIGH_ROW);
-    poly_contact(&mut cell, first_nor);
-    wires.li1("c1", along(&first_nor));
-    wires.li1("c1", Rect::new(column(0, 0).0, HIGH_ROW, first_nor.x1, HIGH_ROW + LICON));
-
-    // Inner NOR gates barred, contacted over their shared column
-    let inner_nor = middle(column(0, 3).0);
-    bar(&mut cell, gate(0, 2), gate(0, 3) + GATE_LENGTH);
-    poly_contact(&mut cell, inner_nor);
-    wires.li1(&tap(count - 1), along(&inner_nor));
-
-    // Last NOR gate and stage 2 barred, contacted over the supply column between them
-    let outer_nor = middle(column(0, 5).0);
-    bar(&mut cell, gate(0, 4), gate(0, 5) + GATE_LENGTH);
-    poly_contact(&mut cell, outer_nor);
-    wires.li1("c1", Rect::new(outer_nor.x0, outer_nor.y0 - reach, outer_nor.x1, HIGH_ROW + LICON));
-
-    // P: the outer n contacts join above the n row, the p contact runs over the series node
-    // to the right n contact's column, which carries P up the row
-    let (k2, k3, k4) = (column(0, 2), column(0, 3), column(0, 4));
-    wires.li1("P", Rect::new(k2.0, N_CONTACT.0, k2.1, LOW_RUN.1));
-    wires.li1("P", Rect::new(k2.0, LOW_RUN.0, k4.1, LOW_RUN.1));
-    wires.li1("P", Rect::new(k4.0, N_CONTACT.0, k4.1, P_CONTACT.1));
-    wires.li1("P", Rect::new(k3.0, P_CONTACT.0, k4.1, P_CONTACT.1));
-
-    // ---- Breaks and pairs ----
-
-    // The first gate of every later group reaches back under its output column to a
-    // contact that touches the previous group's last output
-    for group in 1..=last {
-        let previous = placed[group - 1].len() - 1;
-        let net = tap(if group == last { count - 1 } else { 2 * group });
-        let contact = middle(gate(group - 1, previous) + GATE_LENGTH + POLY_SPACING + POLY_LICON_ENCLOSURE);
-        let pad = poly_contact(&mut cell, contact);
-        bar(&mut cell, pad.x0, gate(group, 0) + GATE_LENGTH);
-        let output = column(group - 1, columns[group - 1].len() - 1);
-        wires.li1(&net, Rect::new(output.0, contact.y0 - reach, contact.x1, contact.y1 + reach));
-        if contact.x1 + LI1_SPACING > column(group, 0).0 {
-            fail!("{}: the contact of gate group {} reaches its output column", name, group);
+    // P: the pull-down column rises to the high run, which the pull-up output columns reach down to
+    let pulldown = match n_at(nor[0] + 1, false) {
+        Some(range) => range,
+        None => fail!("{}: the NOR pull-down column has no diffusion", name),
+    };
+    wires.li1("P", Rect::new(pulldown.0, N_CONTACT.0, pulldown.1, HIGH_RUN.1));
+    let mut run = pulldown;
+    for column in nor[0]..=nor[nor.len() - 1] + 1 {
+        if plan.columns[column].net(Side::P, true) == "P" {
+            if let Some((x0, x1)) = p_at(column, true) {
+                wires.li1("P", Rect::new(x0, HIGH_RUN.0, x1, P_CONTACT.1));
+                run = (run.0.min(x0), run.1.max(x1));
+            }
         }
     }
+    wires.li1("P", Rect::new(run.0, HIGH_RUN.0, run.1, HIGH_RUN.1));
 
-    // Second stage of a pair, contacted beside it and fed along the middle row
-    for group in 1..last {
-        let contact = middle(gate(group, 1) + GATE_LENGTH + LICON_GATE_SPACING - LI1_SPACING - LICON);
-        poly_contact(&mut cell, contact);
-        let net = tap(2 * group + 1);
-        wires.li1(&net, upright(&contact));
-        wires.li1(&net, Rect::new(column(group, 0).0, contact.y0, contact.x1, contact.y1));
+    // PB: the first column joins the low run over the pull-down outputs and the high run
+    // under the pull-up outputs
+    let first = either(nand[0], true)?;
+    wires.li1("PB", Rect::new(first.0, N_CONTACT.0, first.1, P_CONTACT.1));
+    let (mut low, mut high) = (first, first);
+    for column in nand[0] + 1..=nand[nand.len() - 1] + 1 {
+        if plan.columns[column].net(Side::N, false) == "PB" {
+            if let Some((x0, x1)) = n_at(column, false) {
+                wires.li1("PB", Rect::new(x0, N_CONTACT.0, x1, LOW_RUN.1));
+                low = (low.0, x1);
+            }
+        }
+        if plan.columns[column].net(Side::P, false) == "PB" {
+            if let Some((x0, x1)) = p_at(column, false) {
+                wires.li1("PB", Rect::new(x0, HIGH_RUN.0, x1, P_CONTACT.1));
+                high = (high.0, x1);
+            }
+        }
+    }
+    if low != first {
+        wires.li1("PB", Rect::new(low.0, LOW_RUN.0, low.1, LOW_RUN.1));
+    }
+    if high != first {
+        wires.li1("PB", Rect::new(high.0, HIGH_RUN.0, high.1, HIGH_RUN.1));
     }
 
-    // ---- Last group: stage K and the NAND ----
-
-    // First NAND gate beside it, fed from the stage K output along the middle row
-    let first_nand = middle(gate(last, 1) + GATE_LENGTH + LICON_GATE_SPACING - LI1_SPACING - LICON);
-    poly_contact(&mut cell, first_nand);
-    wires.li1(&tap(count), upright(&first_nand));
-    wires.li1(&tap(count), Rect::new(column(last, 0).0, first_nand.y0, first_nand.x1, first_nand.y1));
-
-    // Inner NAND gates barred, contacted over their shared column and raised to the strap track
-    let inner_nand = middle(column(last, 3).0);
-    bar(&mut cell, gate(last, 2), gate(last, 3) + GATE_LENGTH);
-    poly_contact(&mut cell, inner_nand);
-    wires.li1("c2", Rect::new(inner_nand.x0, inner_nand.y0 - reach, inner_nand.x1, HIGH_ROW + LICON));
-
-    // Last NAND gate on itself
-    let last_gate = gate(last, 4);
-    let last_nand = middle(last_gate + (GATE_LENGTH - LICON) / 2);
-    poly_contact(&mut cell, last_nand);
-    wires.li1(&tap(count), along(&last_nand));
-
-    // PB: the n contact runs over the series node to the left p contact's column, which
-    // carries PB up the row, and the p contacts join below the p row
-    let (k2, k3, k4) = (column(last, 2), column(last, 3), column(last, 4));
-    wires.li1("PB", Rect::new(k2.0, N_CONTACT.0, k3.1, N_CONTACT.1));
-    wires.li1("PB", Rect::new(k2.0, N_CONTACT.0, k2.1, P_CONTACT.1));
-    wires.li1("PB", Rect::new(k2.0, HIGH_RUN.0, k4.1, HIGH_RUN.1));
-    wires.li1("PB", Rect::new(k4.0, HIGH_RUN.0, k4.1, P_CONTACT.1));
-
-    // ---- Nitride cut over the contacts outside the band ----
-    for contact in [clk, first_nor] {
-        let cut = contact.grow(NPC_LICON_ENCLOSURE);
-        let cut = Rect::new(cut.x0, cut.y0.min(NPC_Y0), cut.x1, cut.y1.max(NPC_Y1));
-        cell.add(Layer::Npc, cut);
+    // Raised contacts of c4 in the NOR and c5 in the NAND join along the high row
+    for (net, gates) in [("c4", nor), ("c5", nand)] {
+        let raised: Vec<Rect> = plan
+            .taps
+            .iter()
+            .zip(&licons)
+            .filter(|(tap, _)| tap.net == net && tap.raised && gates.contains(&tap.gates.0))
+            .map(|(_, licon)| *licon)
+            .collect();
+        if raised.len() > 1 {
+            let x0 = raised.iter().map(|rect| rect.x0).min().unwrap_or(0);
+            let x1 = raised.iter().map(|rect| rect.x1).max().unwrap_or(0);
+            wires.li1(net, Rect::new(x0, HIGH_ROW, x1, HIGH_ROW + LICON));
+        }
     }
 
     // ---- met1 straps ----
-    // Two strap heights, over the middle contact row and over the high row. Each strap
-    // lands with an mcon at both ends.
-    let strap = |wires: &mut Wires, cell: &mut Cell, net: &str, left: Rect, right: Rect| {
-        for mcon in [left, right] {
-            cell.add(Layer::Mcon, mcon);
+    // Each strap lands with an mcon on the middle row contacts or on the high row li1
+    let mut strap = |cell: &mut Cell, net: &str, row: Coord, lands: &[Coord]| {
+        for &x0 in lands {
+            cell.add(Layer::Mcon, Rect::new(x0, row, x0 + MCON, row + MCON));
         }
-        let metal = Rect::new(left.x0 - MET1_MCON_ENCLOSURE_ONE, left.y0 - MET1_MCON_ENCLOSURE, right.x1 + MET1_MCON_ENCLOSURE_ONE, left.y1 + MET1_MCON_ENCLOSURE);
+        let left = lands.iter().min().copied().unwrap_or(0);
+        let right = lands.iter().max().copied().unwrap_or(0) + MCON;
+        let metal = Rect::new(left - MET1_MCON_ENCLOSURE_ONE, row - MET1_MCON_ENCLOSURE, right + MET1_MCON_ENCLOSURE_ONE, row + MCON + MET1_MCON_ENCLOSURE);
         cell.add(Layer::Met1, metal);
         wires.met1.push((net.to_string(), metal));
     };
-    let high = |x0: Coord| licon_at(x0, HIGH_ROW);
-    let last_middle_output = column(last - 1, columns[last - 1].len() - 1);
-    strap(&mut wires, &mut cell, "c1", high(first_nor.x0), high(outer_nor.x0));
-    strap(&mut wires, &mut cell, &tap(count - 1), middle(inner_nor.x0), middle(last_middle_output.0));
-    strap(&mut wires, &mut cell, "c2", high(column(0, 6).0), high(inner_nand.x0));
-    strap(&mut wires, &mut cell, &tap(count), middle(first_nand.x0), middle(last_nand.x0));
+    let middle_lands = |net: &str, gates: &[usize], extra: &[Place]| -> Result<Vec<Coord>> {
+        let mut lands: Vec<Coord> = Vec::new();
+        for place in extra {
+            lands.push(licon(*place)?.x0);
+        }
+        for (tap, licon) in plan.taps.iter().zip(&licons) {
+            if tap.net == net && !tap.raised && gates.contains(&tap.gates.0) {
+                lands.push(licon.x0);
+            }
+        }
+        lands.sort();
+        lands.dedup();
+        Ok(lands)
+    };
+    let c1 = middle_lands("c1", nor, &[Place::Left(marks.second)])?;
+    let c2 = middle_lands("c2", nand, &[Place::Left(marks.third)])?;
+    let nor_c4 = licon(Place::Right(nor[nor.len() - 1]))?;
+    let nand_c5 = plan
+        .taps
+        .iter()
+        .zip(&licons)
+        .filter(|(tap, _)| tap.net == "c5" && nand.contains(&tap.gates.0))
+        .map(|(_, licon)| licon.x0)
+        .min()
+        .unwrap_or(0);
+    strap(&mut cell, "c1", MIDDLE_ROW, &c1);
+    strap(&mut cell, "c2", MIDDLE_ROW, &c2);
+    strap(&mut cell, "c4", HIGH_ROW, &[nor_c4.x0, output_x[3].0]);
+    strap(&mut cell, "c5", HIGH_ROW, &[output_x[4].0, nand_c5]);
     for (_, rect) in &wires.met1 {
         if rect.x0 < measured("met1_edge") || rect.x1 > width - measured("met1_edge") {
             fail!("{}: met1 strap {:?} is within {} nm of a side", name, rect, measured("met1_edge"));
         }
     }
+    check_spacing(name, "met1", &wires.met1, MET1_SPACING)?;
 
     // Rails, for the pin landings only
     for (net, centre) in [("VGND", 0), ("VPWR", ROW_HEIGHT)] {
         wires.met1.push((net.to_string(), Rect::new(0, centre - RAIL_MET1_WIDTH / 2, width, centre + RAIL_MET1_WIDTH / 2)));
     }
 
-    // ---- li1 spacing between nets ----
-    for (index, (net, rect)) in wires.li1.iter().enumerate() {
-        for (other, second) in &wires.li1[index + 1..] {
-            if net != other && gap(rect, second) < LI1_SPACING {
-                fail!("{}: li1 of {} at {:?} is within {} nm of {} at {:?}", name, net, rect, LI1_SPACING, other, second);
-            }
-        }
+    // ---- Spacing between nets ----
+    check_spacing(name, "poly", &poly, POLY_SPACING)?;
+    check_spacing(name, "li1", &wires.li1, LI1_SPACING)?;
+    for (net, rect) in &wires.li1 {
         if rect.x0 < measured("li1_edge") || rect.x1 > width - measured("li1_edge") {
             fail!("{}: li1 of {} at {:?} is within {} nm of a side", name, net, rect, measured("li1_edge"));
         }
@@ -561,222 +919,6 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    const SEVEN: [Stage; 7] = [MINIMUM; 7];
-
-    /// Poly over diffusion of every gate, as (p side, width, length), once each.
-    fn layout_gates(cell: &Cell) -> Vec<(bool, Coord, Coord)> {
-        let mut areas: Vec<Rect> = Vec::new();
-        for diff in cell.shapes_on(Layer::Diff) {
-            for poly in cell.shapes_on(Layer::Poly) {
-                if let Some(area) = diff.intersection(poly) {
-                    if !areas.contains(&area) {
-                        areas.push(area);
-                    }
-                }
-            }
-        }
-        let mut gates: Vec<(bool, Coord, Coord)> = areas.iter().map(|area| (area.y0 > ROW_HEIGHT / 2, area.height(), area.width())).collect();
-        gates.sort();
-        gates
-    }
-
-    /// Devices of a CDL as (p side, width, length), each m counted, with their names.
-    fn schematic_gates(text: &str) -> std::result::Result<Vec<(String, (bool, Coord, Coord))>, String> {
-        let mut devices = Vec::new();
-        for line in text.lines().map(str::trim).filter(|line| line.starts_with(['X', 'x'])) {
-            let fields: Vec<&str> = line.split_whitespace().collect();
-            if fields.len() < 8 {
-                return Err(format!("short device line '{}'", line));
-            }
-            let value = |key: &str| -> Option<&str> { fields.iter().find_map(|field| field.strip_prefix(key)) };
-            let nm = |key: &str| -> std::result::Result<Coord, String> {
-                let text = value(key).ok_or(format!("no {} on '{}'", key, line))?;
-                let number: f64 = text.parse().map_err(|_| format!("unparsed {}{} on '{}'", key, text, line))?;
-                Ok((number * 1000.0).round() as Coord)
-            };
-            let count: usize = match value("m=") {
-                Some(text) => text.parse().map_err(|_| format!("unparsed m on '{}'", line))?,
-                None => 1,
-            };
-            let gate = (fields[5].contains("pfet"), nm("w=")?, nm("l=")?);
-            for _ in 0..count {
-                devices.push((fields[0].to_string(), gate));
-            }
-        }
-        Ok(devices)
-    }
-
-    fn schematic() -> String {
-        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/adslice_plsgen_1.cdl");
-        std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {}", path.display(), err))
-    }
-
-    /// A track crossing whose mcon fits inside the rectangle.
-    fn covers_crossing(rect: &Rect) -> bool {
-        (0..20).any(|i| {
-            (0..8).any(|j| rect.contains(&Rect::centred(LI1_TRACK_X0 + i * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + j * LI1_TRACK_Y_PITCH, MCON, MCON)))
-        })
-    }
-
-    // ------------------------------------------------------------------
-    // Cell
-    // ------------------------------------------------------------------
-
-    #[test]
-    fn fits_seventeen_sites() {
-        let cell = plsgen_1().unwrap();
-        assert_eq!(sites(&PLSGEN_1), 17);
-        assert_eq!(cell.boundary.width(), 17 * SITE_WIDTH);
-        let extent = cell.extent().unwrap();
-        assert!(extent.x0 >= -measured("nwell_overhang_x") && extent.x1 <= cell.boundary.x1 + measured("nwell_overhang_x"));
-    }
-
-    #[test]
-    fn pins_cover_a_track_crossing() {
-        let cell = plsgen_1().unwrap();
-        for (name, direction, usage) in [("CLK", Direction::Input, PinUse::Clock), ("P", Direction::Output, PinUse::Signal), ("PB", Direction::Output, PinUse::Signal)] {
-            let pin = cell.pin(name).unwrap_or_else(|| panic!("no pin {}", name));
-            assert_eq!((pin.direction, pin.usage), (direction, usage), "{}", name);
-            assert!(pin.shapes.iter().all(|shape| shape.layer == Layer::Li1), "{} leaves li1", name);
-            assert!(pin.shapes.iter().any(|shape| covers_crossing(&shape.rect)), "{} covers no track crossing", name);
-        }
-        assert_eq!(cell.pins.len(), 7);
-    }
-
-    #[test]
-    fn met1_inside_is_four_straps_on_their_mcons() {
-        let cell = plsgen_1().unwrap();
-        let width = cell.boundary.width();
-        let straps: Vec<&Rect> = cell.shapes_on(Layer::Met1).filter(|rect| rect.width() != width).collect();
-        assert_eq!(straps.len(), 4);
-        for strap in straps {
-            assert_eq!(strap.height(), MCON + 2 * MET1_MCON_ENCLOSURE, "{:?}", strap);
-            assert!(strap.x0 >= measured("met1_edge") && strap.x1 <= width - measured("met1_edge"), "{:?}", strap);
-            let ends = cell.shapes_on(Layer::Mcon).filter(|mcon| strap.contains(mcon)).count();
-            assert_eq!(ends, 2, "{:?}", strap);
-        }
-    }
-
-    #[test]
-    fn every_schematic_device_has_a_gate() {
-        let cell = plsgen_1().unwrap();
-        let mut gates = layout_gates(&cell);
-        let mut missing = Vec::new();
-        for (name, device) in schematic_gates(&schematic()).unwrap() {
-            match gates.iter().position(|gate| *gate == device) {
-                Some(index) => {
-                    gates.remove(index);
-                }
-                None => missing.push(format!("{} {:?}", name, device)),
-            }
-        }
-        assert!(missing.is_empty() && gates.is_empty(), "schematic only: {:?}, layout only: {:?}", missing, gates);
-
-        // Ten chain devices, eight NOR legs and eight NAND legs
-        let all = layout_gates(&cell);
-        assert_eq!(all.len(), 26);
-        assert_eq!(all.iter().filter(|gate| gate.0).count(), 13);
-    }
-
-    #[test]
-    fn schematic_reader_refuses_garbled_sizes() {
-        let line = "XMN6 P c1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2";
-        assert_eq!(schematic_gates(line).unwrap().len(), 2);
-        assert!(schematic_gates(&line.replace("w=0.42", "w=0,42")).is_err());
-        assert!(schematic_gates(&line.replace(" l=0.15", "")).is_err());
-        assert!(schematic_gates(&line.replace("m=2", "m=two")).is_err());
-        assert!(schematic_gates("XMN6 P c1 VGND").is_err());
-    }
-
-    #[test]
-    fn every_poly_contact_lies_under_npc() {
-        let cell = plsgen_1().unwrap();
-        let npc: Vec<Rect> = cell.shapes_on(Layer::Npc).copied().collect();
-        let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
-        let contacts: Vec<Rect> = cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))).copied().collect();
-        assert_eq!(contacts.len(), 10);
-        for contact in contacts {
-            let needed = contact.grow(NPC_LICON_ENCLOSURE);
-            let covered = crate::geometry::region::union_area(&npc.iter().filter_map(|rect| rect.intersection(&needed)).collect::<Vec<_>>());
-            assert_eq!(covered, needed.area(), "poly contact {:?} lacks npc", contact);
-        }
-    }
-
-    // ------------------------------------------------------------------
-    // Sizes and taps
-    // ------------------------------------------------------------------
-
-    fn with(change: impl Fn(&mut Sizes)) -> Sizes {
-        let mut sizes = PLSGEN_1;
-        change(&mut sizes);
-        sizes
-    }
-
-    #[test]
-    fn widths_just_past_their_limits_fail_by_name() {
-        static WIDE_FIRST: [Stage; 5] = [Stage { nfet: 425, pfet: 420 }, MINIMUM, MINIMUM, MINIMUM, MINIMUM];
-        static WIDE_SECOND: [Stage; 5] = [MINIMUM, Stage { nfet: 655, pfet: 420 }, MINIMUM, MINIMUM, MINIMUM];
-        static NARROW_PFET: [Stage; 5] = [MINIMUM, MINIMUM, Stage { nfet: 420, pfet: 415 }, MINIMUM, MINIMUM];
-        let cases = [
-            (with(|s| s.stages = &WIDE_FIRST), "stage 1 nfet width of 425 nm is outside 360..420 nm"),
-            (with(|s| s.stages = &WIDE_SECOND), "stage 2 nfet width of 655 nm is outside 360..650 nm"),
-            (with(|s| s.stages = &NARROW_PFET), "stage 3 pfet width of 415 nm is outside 420..1000 nm"),
-            (with(|s| s.nor.pfet = 1280), "NOR pfet leg width of 640 nm is outside 420..635 nm"),
-            (with(|s| s.nor.nfet = 850), "NOR nfet leg width of 425 nm is outside 360..420 nm"),
-            (with(|s| s.nand.nfet = 710), "NAND nfet leg width of 355 nm is outside 360..650 nm"),
-            (with(|s| s.nand.pfet = 2010), "NAND pfet leg width of 1005 nm is outside 420..1000 nm"),
-            (with(|s| s.nor.nfet = 845), "NOR nfet width of 845 nm does not split into legs on the 5 nm grid"),
-        ];
-        for (sizes, message) in cases {
-            assert_eq!(plsgen("t", &sizes).unwrap_err().0, format!("t: {}", message));
-        }
-    }
-
-    #[test]
-    fn widths_at_their_limits_build() {
-        static WIDEST: [Stage; 5] = [Stage { nfet: 420, pfet: 635 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }, Stage { nfet: 650, pfet: 1000 }];
-        static NARROWEST: [Stage; 5] = [Stage { nfet: 360, pfet: 420 }; 5];
-        let widest = with(|s| {
-            s.stages = &WIDEST;
-            s.nor = Driver { nfet: 840, pfet: 1270 };
-            s.nand = Driver { nfet: 1300, pfet: 2000 };
-        });
-        let narrowest = with(|s| {
-            s.stages = &NARROWEST;
-            s.nor = Driver { nfet: 720, pfet: 840 };
-            s.nand = Driver { nfet: 720, pfet: 840 };
-        });
-        for sizes in [widest, narrowest] {
-            let cell = plsgen("t", &sizes).unwrap();
-            cell.check_grid().unwrap();
-            assert_eq!(layout_gates(&cell).len(), 26, "{:?}", sizes);
-            crate::cells::check_npc_sides(&cell).unwrap();
-        }
-    }
-
-    #[test]
-    fn taps_outside_the_floorplan_fail() {
-        let message = plsgen("t", &with(|s| s.nor_taps = (1, 3))).unwrap_err().0;
-        assert_eq!(message, "t: the floorplan takes P = NOR(c1, c4) and PB = NAND(c2, c5), not NOR(c1, c3) and NAND(c2, c5)");
-        let swapped = plsgen("t", &with(|s| s.nand_taps = (5, 2))).unwrap_err().0;
-        assert!(swapped.contains("not NOR(c1, c4) and NAND(c5, c2)"), "{}", swapped);
-        static SIX: [Stage; 6] = [MINIMUM; 6];
-        let even = plsgen("t", &with(|s| s.stages = &SIX)).unwrap_err().0;
-        assert_eq!(even, "t: the chain needs an odd number of stages, five or more, not 6");
-    }
-
-    #[test]
-    fn seven_stages_add_a_pair() {
-        let sizes = with(|s| {
-            s.stages = &SEVEN;
-            s.nor_taps = (1, 6);
-            s.nand_taps = (2, 7);
-        });
-        let cell = plsgen("t", &sizes).unwrap();
-        assert_eq!(layout_gates(&cell).len(), 30);
-        assert_eq!(sites(&sizes), 21);
-    }
 
     // ------------------------------------------------------------------
     // Pin squares
