@@ -48,13 +48,13 @@ pub const PLSGEN_1: Sizes = Sizes {
     stages: &[
         Stage { nfet: 840,  pfet: 420,  series: 1 },
         Stage { nfet: 420,  pfet: 2000, series: 1 },
-        Stage { nfet: 420,  pfet: 420,  series: 4 },
+        Stage { nfet: 420,  pfet: 420,  series: 5 },
         Stage { nfet: 420,  pfet: 1260, series: 1 },
         Stage { nfet: 1000, pfet: 420,  series: 1 },
     ],
     nor_taps:  (1, 4),
     nand_taps: (2, 5),
-    nor:  Driver { series_output: 3000, series_supply: 3000, parallel_first: 420, parallel_second: 650 },
+    nor:  Driver { series_output: 3500, series_supply: 3500, parallel_first: 420, parallel_second: 550 },
     nand: Driver { series_output: 1500, series_supply: 1500, parallel_first: 420, parallel_second: 3000 },
 };
 
@@ -303,9 +303,6 @@ fn plan(name: &str, sizes: &Sizes) -> Result<Plan> {
     // neighbouring legs share a supply or output column. The pull-downs sit under the first leg.
     let nor = sizes.nor;
     let (nor_legs, _) = legs(name, "NOR series pfet", nor.series_output.max(nor.series_supply), PFET_MIN_WIDTH, PFET_LEG_MOST)?;
-    if nor_legs % 2 == 0 {
-        fail!("{}: the NOR needs an odd number of pull-up legs, not {}", name, nor_legs);
-    }
     let (_, output_leg) = split(name, "NOR output pfet", nor.series_output, nor_legs, PFET_MIN_WIDTH)?;
     let (_, supply_leg) = split(name, "NOR supply pfet", nor.series_supply, nor_legs, PFET_MIN_WIDTH)?;
     for (device, width) in [("NOR c1 nfet", nor.parallel_first), ("NOR c4 nfet", nor.parallel_second)] {
@@ -331,7 +328,13 @@ fn plan(name: &str, sizes: &Sizes) -> Result<Plan> {
             }
         }
         let supply = if leg % 2 == 0 { "VPWR" } else { "P" };
-        plan.column(if leg == 0 || leg == nor_legs - 1 { "VGND" } else { "" }, supply);
+        if leg + 1 < nor_legs {
+            plan.column(if leg == 0 { "VGND" } else { "" }, supply);
+        } else if supply == "VPWR" {
+            plan.column("VGND", "VPWR");
+        } else {
+            plan.split(("", "P"), ("VGND", "VPWR"));
+        }
     }
     let gates = plan.marks.nor.clone();
     plan.tap("c1", Place::Left(gates[0]), (gates[0], gates[0]), false, false);
@@ -340,13 +343,21 @@ fn plan(name: &str, sizes: &Sizes) -> Result<Plan> {
         let c4 = plan.gates[left].net == "c4";
         plan.tap(&plan.gates[left].net.clone(), Place::Column(right), (left, right), !c4, c4);
     }
-    let last = gates[gates.len() - 1];
-    plan.tap("c4", Place::Right(last), (last, last), false, true);
+    let nor_last = gates[gates.len() - 1];
+    if plan.gates[nor_last].net == "c4" {
+        plan.tap("c4", Place::Right(nor_last), (nor_last, nor_last), false, true);
+    }
 
     // ---- Stage 2 ----
     let (first, second) = stage(&mut plan, 2)?;
     plan.marks.second = first;
-    plan.tap("c1", Place::Left(first), (first, second), false, false);
+    // After an even number of NOR legs the last NOR gate is c1 too, and one contact in the
+    // diffusion break bars it with stage 2
+    if plan.gates[nor_last].net == "c1" {
+        plan.tap("c1", Place::Column(first), (nor_last, second), false, false);
+    } else {
+        plan.tap("c1", Place::Left(first), (first, second), false, false);
+    }
     plan.column("VGND", "VPWR");
 
     // ---- Stage 3, a series pull-down under one pull-up ----
@@ -715,10 +726,10 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
     for tap in &plan.taps {
         let reach = tap.reach();
         let x0 = match tap.place {
-            Place::Column(column) => match column_x(&plan, &x, column, Side::N, false).or(column_x(&plan, &x, column, Side::P, false)) {
-                Some((x0, _)) => x0,
-                None => fail!("{}: the {} contact has no column {}", name, tap.net, column),
-            },
+            Place::Column(column) => {
+                let x0 = (x[column - 1] + GATE_LENGTH + x[column]) / 2 - LICON / 2;
+                x0 - x0.rem_euclid(GRID)
+            }
             Place::Left(gate) => x[gate] + GATE_LENGTH - BESIDE - reach - LICON,
             Place::Right(gate) => x[gate] + BESIDE + reach,
         };
@@ -781,10 +792,12 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
     wires.li1("P", Rect::new(pulldown.0, N_CONTACT.0, pulldown.1, HIGH_RUN.1));
     let mut run = pulldown;
     for column in nor[0]..=nor[nor.len() - 1] + 1 {
-        if plan.columns[column].net(Side::P, true) == "P" {
-            if let Some((x0, x1)) = p_at(column, true) {
-                wires.li1("P", Rect::new(x0, HIGH_RUN.0, x1, P_CONTACT.1));
-                run = (run.0.min(x0), run.1.max(x1));
+        for right in [false, true] {
+            if plan.columns[column].net(Side::P, right) == "P" {
+                if let Some((x0, x1)) = p_at(column, right) {
+                    wires.li1("P", Rect::new(x0, HIGH_RUN.0, x1, P_CONTACT.1));
+                    run = (run.0.min(x0), run.1.max(x1));
+                }
             }
         }
     }
@@ -844,35 +857,28 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
         cell.add(Layer::Met1, metal);
         wires.met1.push((net.to_string(), metal));
     };
-    let middle_lands = |net: &str, gates: &[usize], extra: &[Place]| -> Result<Vec<Coord>> {
-        let mut lands: Vec<Coord> = Vec::new();
-        for place in extra {
-            lands.push(licon(*place)?.x0);
-        }
-        for (tap, licon) in plan.taps.iter().zip(&licons) {
-            if tap.net == net && !tap.raised && gates.contains(&tap.gates.0) {
-                lands.push(licon.x0);
-            }
-        }
+    let lands = |net: &str, gates: &[usize], raised: bool| -> Vec<Coord> {
+        let mut lands: Vec<Coord> = plan
+            .taps
+            .iter()
+            .zip(&licons)
+            .filter(|(tap, _)| tap.net == net && tap.raised == raised && gates.contains(&tap.gates.0))
+            .map(|(_, licon)| licon.x0)
+            .collect();
         lands.sort();
-        lands.dedup();
-        Ok(lands)
+        lands
     };
-    let c1 = middle_lands("c1", nor, &[Place::Left(marks.second)])?;
-    let c2 = middle_lands("c2", nand, &[Place::Left(marks.third)])?;
-    let nor_c4 = licon(Place::Right(nor[nor.len() - 1]))?;
-    let nand_c5 = plan
-        .taps
-        .iter()
-        .zip(&licons)
-        .filter(|(tap, _)| tap.net == "c5" && nand.contains(&tap.gates.0))
-        .map(|(_, licon)| licon.x0)
-        .min()
-        .unwrap_or(0);
+    let c1 = lands("c1", &[nor.as_slice(), &[marks.second]].concat(), false);
+    let c2 = lands("c2", &[nand.as_slice(), &[marks.third]].concat(), false);
+    let nor_c4 = lands("c4", nor, true);
+    let nand_c5 = lands("c5", nand, true);
+    if c1.len() < 2 || c2.len() < 2 || nor_c4.is_empty() || nand_c5.is_empty() {
+        fail!("{}: a strap has too few landings", name);
+    }
     strap(&mut cell, "c1", MIDDLE_ROW, &c1);
     strap(&mut cell, "c2", MIDDLE_ROW, &c2);
-    strap(&mut cell, "c4", HIGH_ROW, &[nor_c4.x0, output_x[3].0]);
-    strap(&mut cell, "c5", HIGH_ROW, &[output_x[4].0, nand_c5]);
+    strap(&mut cell, "c4", HIGH_ROW, &[nor_c4[nor_c4.len() - 1], output_x[3].0]);
+    strap(&mut cell, "c5", HIGH_ROW, &[output_x[4].0, nand_c5[0]]);
     for (_, rect) in &wires.met1 {
         if rect.x0 < measured("met1_edge") || rect.x1 > width - measured("met1_edge") {
             fail!("{}: met1 strap {:?} is within {} nm of a side", name, rect, measured("met1_edge"));
