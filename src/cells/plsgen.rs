@@ -498,6 +498,20 @@ fn place(plan: &Plan) -> Vec<Coord> {
     x
 }
 
+/// Left edge of a poly contact's licon.
+fn tap_x0(tap: &Tap, x: &[Coord]) -> Coord {
+    match tap.place {
+        Place::Column(column) => {
+            let x0 = (x[column - 1] + GATE_LENGTH + x[column]) / 2 - LICON / 2;
+            x0 - x0.rem_euclid(GRID)
+        }
+        Place::Left(gate) => x[gate] + GATE_LENGTH - BESIDE - tap.reach() - LICON,
+        Place::Right(gate) => x[gate] + BESIDE + tap.reach(),
+    }
+}
+
+/// The right side clears the last diffusion, the pads and li1 of contacts beside the last
+/// gates, and the c5 strap, which may end on the last NAND gate.
 fn right_edge(plan: &Plan, x: &[Coord]) -> Coord {
     let last = x[x.len() - 1];
     let mut edge = last + GATE_LENGTH + LICON_GATE_SPACING + LICON + DIFF_LICON_ENCLOSURE + measured("diff_edge");
@@ -506,6 +520,10 @@ fn right_edge(plan: &Plan, x: &[Coord]) -> Coord {
             edge = edge.max(x[gate] + BESIDE + tap.reach() + LICON + POLY_LICON_ENCLOSURE + measured("poly_edge"));
             edge = edge.max(x[gate] + BESIDE + 2 * tap.reach() + LICON + measured("li1_edge"));
         }
+    }
+    let strap = plan.taps.iter().filter(|tap| tap.net == "c5" && tap.raised).map(|tap| tap_x0(tap, x)).min();
+    if let Some(x0) = strap {
+        edge = edge.max(x0 + MCON + MET1_MCON_ENCLOSURE_ONE + measured("met1_edge"));
     }
     edge
 }
@@ -566,6 +584,19 @@ fn upright(contact: &Rect) -> Rect {
 /// Distance between two rectangles along the axis that separates them most.
 fn gap(a: &Rect, b: &Rect) -> Coord {
     (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1)
+}
+
+/// Diffusion strips of one side keep the diffusion spacing where they do not touch.
+fn check_strips(name: &str, side: Side, strips: &[Rect]) -> Result<()> {
+    for (index, a) in strips.iter().enumerate() {
+        for b in &strips[index + 1..] {
+            let apart = gap(a, b);
+            if apart > 0 && apart < DIFF_SPACING {
+                fail!("{}: {:?} diffusion at {:?} and {:?} is closer than {} nm", name, side, a, b, DIFF_SPACING);
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Shapes of different nets on one layer must keep the spacing.
@@ -700,15 +731,7 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
             strips.extend(stack.diffusion());
         }
 
-        // Strips of one side keep the diffusion spacing
-        for (index, a) in strips.iter().enumerate() {
-            for b in &strips[index + 1..] {
-                let apart = gap(a, b);
-                if apart > 0 && apart < DIFF_SPACING {
-                    fail!("{}: {:?} diffusion at {:?} and {:?} is closer than {} nm", name, side, a, b, DIFF_SPACING);
-                }
-            }
-        }
+        check_strips(name, side, &strips)?;
     }
 
     // ---- Gate poly ----
@@ -724,16 +747,7 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
     // ---- Poly contacts and bars ----
     let mut licons: Vec<Rect> = Vec::new();
     for tap in &plan.taps {
-        let reach = tap.reach();
-        let x0 = match tap.place {
-            Place::Column(column) => {
-                let x0 = (x[column - 1] + GATE_LENGTH + x[column]) / 2 - LICON / 2;
-                x0 - x0.rem_euclid(GRID)
-            }
-            Place::Left(gate) => x[gate] + GATE_LENGTH - BESIDE - reach - LICON,
-            Place::Right(gate) => x[gate] + BESIDE + reach,
-        };
-        let licon = licon_at(x0, MIDDLE_ROW);
+        let licon = licon_at(tap_x0(tap, &x), MIDDLE_ROW);
         let pad = poly_contact(&mut cell, licon);
         let bar = Rect::new(pad.x0.min(x[tap.gates.0]), BAR.0, pad.x1.max(x[tap.gates.1] + GATE_LENGTH), BAR.1);
         cell.add(Layer::Poly, bar);
@@ -925,6 +939,373 @@ pub fn plsgen(name: &str, sizes: &Sizes) -> Result<Cell> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Poly over diffusion of every gate, as (p side, width, length), once each.
+    fn layout_gates(cell: &Cell) -> Vec<(bool, Coord, Coord)> {
+        let mut areas: Vec<Rect> = Vec::new();
+        for diff in cell.shapes_on(Layer::Diff) {
+            for poly in cell.shapes_on(Layer::Poly) {
+                if let Some(area) = diff.intersection(poly) {
+                    if !areas.iter().any(|known| known.intersection(&area).is_some()) {
+                        areas.push(area);
+                    }
+                }
+            }
+        }
+        let mut gates: Vec<(bool, Coord, Coord)> = areas.iter().map(|area| (area.y0 > ROW_HEIGHT / 2, area.height(), area.width())).collect();
+        gates.sort();
+        gates
+    }
+
+    /// A device line of a CDL.
+    #[derive(Clone, Debug)]
+    struct Device {
+        name: String,
+        drain: String,
+        gate: String,
+        source: String,
+        pfet: bool,
+        width: Coord,
+        length: Coord,
+    }
+
+    /// Devices of a CDL, each m counted.
+    fn schematic_devices(text: &str) -> std::result::Result<Vec<Device>, String> {
+        let mut devices = Vec::new();
+        for line in text.lines().map(str::trim).filter(|line| line.starts_with(['X', 'x'])) {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            if fields.len() < 8 {
+                return Err(format!("short device line '{}'", line));
+            }
+            let value = |key: &str| -> Option<&str> { fields.iter().find_map(|field| field.strip_prefix(key)) };
+            let nm = |key: &str| -> std::result::Result<Coord, String> {
+                let text = value(key).ok_or(format!("no {} on '{}'", key, line))?;
+                let number: f64 = text.parse().map_err(|_| format!("unparsed {}{} on '{}'", key, text, line))?;
+                Ok((number * 1000.0).round() as Coord)
+            };
+            let count: usize = match value("m=") {
+                Some(text) => text.parse().map_err(|_| format!("unparsed m on '{}'", line))?,
+                None => 1,
+            };
+            let device = Device {
+                name: fields[0].to_string(),
+                drain: fields[1].to_string(),
+                gate: fields[2].to_string(),
+                source: fields[3].to_string(),
+                pfet: fields[5].contains("pfet"),
+                width: nm("w=")?,
+                length: nm("l=")?,
+            };
+            for _ in 0..count {
+                devices.push(device.clone());
+            }
+        }
+        Ok(devices)
+    }
+
+    fn schematic() -> Vec<Device> {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/adslice_plsgen_1.cdl");
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{}: {}", path.display(), err));
+        schematic_devices(&text).unwrap()
+    }
+
+    /// A track crossing whose mcon fits inside the rectangle.
+    fn covers_crossing(rect: &Rect) -> bool {
+        (0..40).any(|i| {
+            (0..8).any(|j| rect.contains(&Rect::centred(LI1_TRACK_X0 + i * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + j * LI1_TRACK_Y_PITCH, MCON, MCON)))
+        })
+    }
+
+    // ------------------------------------------------------------------
+    // Cell
+    // ------------------------------------------------------------------
+
+    #[test]
+    fn fits_thirty_one_sites() {
+        let cell = plsgen_1().unwrap();
+        assert_eq!(sites(&PLSGEN_1).unwrap(), 31);
+        assert_eq!(cell.boundary.width(), 31 * SITE_WIDTH);
+        let extent = cell.extent().unwrap();
+        assert!(extent.x0 >= -measured("nwell_overhang_x") && extent.x1 <= cell.boundary.x1 + measured("nwell_overhang_x"));
+    }
+
+    #[test]
+    fn pins_cover_a_track_crossing() {
+        let cell = plsgen_1().unwrap();
+        for (name, direction, usage) in [("CLK", Direction::Input, PinUse::Clock), ("P", Direction::Output, PinUse::Signal), ("PB", Direction::Output, PinUse::Signal)] {
+            let pin = cell.pin(name).unwrap_or_else(|| panic!("no pin {}", name));
+            assert_eq!((pin.direction, pin.usage), (direction, usage), "{}", name);
+            assert!(pin.shapes.iter().all(|shape| shape.layer == Layer::Li1), "{} leaves li1", name);
+            assert!(pin.shapes.iter().any(|shape| covers_crossing(&shape.rect)), "{} covers no track crossing", name);
+        }
+        assert_eq!(cell.pins.len(), 7);
+    }
+
+    #[test]
+    fn met1_inside_is_four_straps_on_their_mcons() {
+        let cell = plsgen_1().unwrap();
+        let width = cell.boundary.width();
+        let straps: Vec<&Rect> = cell.shapes_on(Layer::Met1).filter(|rect| rect.width() != width).collect();
+        assert_eq!(straps.len(), 4);
+        let mut landings = Vec::new();
+        for strap in straps {
+            assert_eq!(strap.height(), MCON + 2 * MET1_MCON_ENCLOSURE, "{:?}", strap);
+            assert!(strap.x0 >= measured("met1_edge") && strap.x1 <= width - measured("met1_edge"), "{:?}", strap);
+            landings.push(cell.shapes_on(Layer::Mcon).filter(|mcon| strap.contains(mcon)).count());
+        }
+
+        // c1 lands on two NOR contacts and the one it shares with stage 2, c2 on stage 3 and
+        // two NAND contacts
+        landings.sort();
+        assert_eq!(landings, vec![2, 2, 3, 3]);
+    }
+
+    #[test]
+    fn every_schematic_device_has_a_gate() {
+        let cell = plsgen_1().unwrap();
+        let mut gates = layout_gates(&cell);
+        let mut missing = Vec::new();
+        for device in schematic() {
+            let wanted = (device.pfet, device.width, device.length);
+            match gates.iter().position(|gate| *gate == wanted) {
+                Some(index) => {
+                    gates.remove(index);
+                }
+                None => missing.push(format!("{} {:?}", device.name, wanted)),
+            }
+        }
+        assert!(missing.is_empty() && gates.is_empty(), "schematic only: {:?}, layout only: {:?}", missing, gates);
+
+        // Chain 11 n and 7 p, NOR 2 n and 8 p, NAND 6 n and 4 p
+        let all = layout_gates(&cell);
+        assert_eq!(all.len(), 38);
+        assert_eq!(all.iter().filter(|gate| gate.0).count(), 19);
+    }
+
+    #[test]
+    fn schematic_widths_follow_the_sizing() {
+        // Total width by polarity and gate net, from the sizes and from the CDL
+        let sizes = PLSGEN_1;
+        let stage = |index: usize| sizes.stages[index - 1];
+        let expected = [
+            (false, "CLK", stage(1).nfet),
+            (true, "CLK", stage(1).pfet),
+            (false, "c1", stage(2).nfet + sizes.nor.parallel_first),
+            (true, "c1", stage(2).pfet + sizes.nor.series_output),
+            (false, "c2", stage(3).nfet * stage(3).series as Coord + sizes.nand.series_output),
+            (true, "c2", stage(3).pfet + sizes.nand.parallel_first),
+            (false, "c3", stage(4).nfet),
+            (true, "c3", stage(4).pfet),
+            (false, "c4", stage(5).nfet + sizes.nor.parallel_second),
+            (true, "c4", stage(5).pfet + sizes.nor.series_supply),
+            (false, "c5", sizes.nand.series_supply),
+            (true, "c5", sizes.nand.parallel_second),
+        ];
+        let devices = schematic();
+        for (pfet, net, width) in expected {
+            let drawn: Coord = devices.iter().filter(|device| device.pfet == pfet && device.gate == net).map(|device| device.width).sum();
+            assert_eq!(drawn, width, "{} {}", if pfet { "pfet" } else { "nfet" }, net);
+        }
+        assert_eq!(devices.iter().map(|device| device.width).sum::<Coord>(), expected.iter().map(|entry| entry.2).sum::<Coord>());
+    }
+
+    #[test]
+    fn schematic_series_pairs_keep_the_sizing_order() {
+        // Series nodes are named pu and pd. The first tap's device touches the output, the
+        // second tap's the supply.
+        let devices = schematic();
+        let touches = |device: &Device, net: &str| device.drain == net || device.source == net;
+        let inner = |device: &Device, prefix: &str| device.drain.starts_with(prefix) || device.source.starts_with(prefix);
+        for (prefix, output, supply, first, second, count) in [("pu", "P", "VPWR", "c1", "c4", 8), ("pd", "PB", "VGND", "c2", "c5", 6)] {
+            let series: Vec<&Device> = devices.iter().filter(|device| inner(device, prefix)).collect();
+            assert_eq!(series.len(), count, "{}", output);
+            for device in series {
+                if touches(device, output) {
+                    assert_eq!(device.gate, first, "{}", device.name);
+                } else {
+                    assert!(touches(device, supply), "{} touches neither {} nor {}", device.name, output, supply);
+                    assert_eq!(device.gate, second, "{}", device.name);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn drawn_series_pairs_keep_the_sizing_order() {
+        // Each NOR pull-up gate has P beside it when it is c1 and VPWR when it is c4, each
+        // NAND pull-down PB beside it when it is c2 and VGND when it is c5
+        let plan = plan("t", &PLSGEN_1).unwrap();
+        let checks = [(&plan.marks.nor, Side::P, "c1", "P", "VPWR"), (&plan.marks.nand, Side::N, "c2", "PB", "VGND")];
+        for (gates, side, first, output, supply) in checks {
+            for &gate in gates.iter() {
+                if plan.gates[gate].width(side).is_none() {
+                    continue;
+                }
+                let beside = [plan.columns[gate].net(side, true), plan.columns[gate + 1].net(side, false)];
+                let wanted = if plan.gates[gate].net == first { output } else { supply };
+                assert!(beside.contains(&wanted), "gate {} ({}) has {:?} beside it", gate, plan.gates[gate].net, beside);
+            }
+        }
+    }
+
+    #[test]
+    fn schematic_reader_refuses_garbled_sizes() {
+        let line = "XMN6 P c1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2";
+        assert_eq!(schematic_devices(line).unwrap().len(), 2);
+        assert!(schematic_devices(&line.replace("w=0.42", "w=0,42")).is_err());
+        assert!(schematic_devices(&line.replace(" l=0.15", "")).is_err());
+        assert!(schematic_devices(&line.replace("m=2", "m=two")).is_err());
+        assert!(schematic_devices("XMN6 P c1 VGND").is_err());
+    }
+
+    #[test]
+    fn every_poly_contact_lies_under_npc() {
+        let cell = plsgen_1().unwrap();
+        let npc: Vec<Rect> = cell.shapes_on(Layer::Npc).copied().collect();
+        let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
+        let contacts: Vec<Rect> = cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))).copied().collect();
+        assert_eq!(contacts.len(), 13);
+        for contact in contacts {
+            let needed = contact.grow(NPC_LICON_ENCLOSURE);
+            let covered = crate::geometry::region::union_area(&npc.iter().filter_map(|rect| rect.intersection(&needed)).collect::<Vec<_>>());
+            assert_eq!(covered, needed.area(), "poly contact {:?} lacks npc", contact);
+        }
+    }
+
+    // ------------------------------------------------------------------
+    // Sizes, legs and taps
+    // ------------------------------------------------------------------
+
+    fn with(change: impl Fn(&mut Sizes)) -> Sizes {
+        let mut sizes = PLSGEN_1;
+        change(&mut sizes);
+        sizes
+    }
+
+    fn stages(change: impl Fn(&mut [Stage])) -> &'static [Stage] {
+        let mut stages = PLSGEN_1.stages.to_vec();
+        change(&mut stages);
+        Box::leak(stages.into_boxed_slice())
+    }
+
+    #[test]
+    fn legs_split_equally_up_to_their_limit() {
+        assert_eq!(legs("t", "d", 650, 360, 650).unwrap(), (1, 650));
+        assert_eq!(legs("t", "d", 1300, 360, 650).unwrap(), (2, 650));
+        assert_eq!(legs("t", "d", 1305, 360, 650).unwrap(), (3, 435));
+        assert_eq!(legs("t", "d", 3500, 420, 1000).unwrap(), (4, 875));
+        assert_eq!(legs("t", "d", 655, 360, 650).unwrap_err().0, "t: d width of 655 nm does not split into 2 legs on the 5 nm grid");
+        assert_eq!(legs("t", "d", 660, 360, 650).unwrap_err().0, "t: d leg width of 330 nm is below 360 nm");
+        assert_eq!(legs("t", "d", 415, 420, 1000).unwrap_err().0, "t: d width of 415 nm is below 420 nm");
+    }
+
+    #[test]
+    fn widths_past_what_the_floorplan_takes_fail_by_name() {
+        let cases = [
+            (with(|s| s.stages = stages(|t| t[0].nfet = 1305)), "stage 1 is drawn as two gates, so one side needs two legs and neither more (3 n, 1 p)"),
+            (with(|s| s.stages = stages(|t| t[1].pfet = 1000)), "stage 2 is drawn as two gates, so one side needs two legs and neither more (1 n, 1 p)"),
+            (with(|s| s.stages = stages(|t| t[0].pfet = 1010)), "stage 1 pfet of 1010 nm needs two legs, but its second would meet the NOR output"),
+            (with(|s| s.stages = stages(|t| t[2].pfet = 415)), "stage 3 pfet width of 415 nm is below 420 nm"),
+            (with(|s| s.stages = stages(|t| t[2].nfet = 655)), "stage 3 nfet width of 655 nm does not split into 2 legs on the 5 nm grid"),
+            (with(|s| s.stages = stages(|t| t[3].series = 2)), "only stage 3 may have a series stack, not stage 4"),
+            (with(|s| s.nor.parallel_second = 655), "NOR c4 nfet width of 655 nm does not split into 2 legs on the 5 nm grid"),
+            (with(|s| s.nor.parallel_first = 720), "the floorplan takes one leg of NOR c1 nfet, not 720 nm"),
+            (with(|s| s.nor.series_output = 3510), "NOR series pfet width of 3510 nm does not split into 4 legs on the 5 nm grid"),
+            (with(|s| s.nand.series_supply = 1960), "the NAND needs an odd number of pull-down legs, not 4"),
+            (with(|s| s.nand.parallel_second = 3015), "NAND c5 pfet legs of 1005 nm are wider than 1000 nm; it takes one leg for each NAND series leg"),
+            (with(|s| s.nand.parallel_first = 1010), "the floorplan takes one leg of NAND c2 pfet, not 1010 nm"),
+        ];
+        for (sizes, message) in cases {
+            assert_eq!(plsgen("t", &sizes).unwrap_err().0, format!("t: {}", message));
+        }
+    }
+
+    #[test]
+    fn widths_at_their_limits_build() {
+        let widest = with(|s| {
+            s.stages = stages(|t| {
+                t[0] = Stage { nfet: 1300, pfet: 1000, series: 1 };
+                t[1] = Stage { nfet: 1300, pfet: 2000, series: 1 };
+                t[2] = Stage { nfet: 650, pfet: 1000, series: 1 };
+                t[3] = Stage { nfet: 1300, pfet: 2000, series: 1 };
+                t[4] = Stage { nfet: 1300, pfet: 2000, series: 1 };
+            });
+            s.nor = Driver { series_output: 1000, series_supply: 1000, parallel_first: 650, parallel_second: 650 };
+            s.nand = Driver { series_output: 650, series_supply: 650, parallel_first: 1000, parallel_second: 1000 };
+        });
+        let narrowest = with(|s| {
+            s.stages = stages(|t| {
+                for stage in t.iter_mut() {
+                    *stage = Stage { nfet: 720, pfet: 420, series: 1 };
+                }
+                t[2] = Stage { nfet: 360, pfet: 420, series: 1 };
+            });
+            s.nor = Driver { series_output: 420, series_supply: 420, parallel_first: 360, parallel_second: 360 };
+            s.nand = Driver { series_output: 360, series_supply: 360, parallel_first: 420, parallel_second: 420 };
+        });
+        for sizes in [widest, narrowest] {
+            let cell = plsgen("t", &sizes).unwrap();
+            cell.check_grid().unwrap();
+            crate::cells::check_npc_sides(&cell).unwrap();
+        }
+    }
+
+    #[test]
+    fn leg_counts_of_the_drivers_build() {
+        for (nor, nand) in [(1000, 650), (2000, 650), (3000, 1950), (5000, 3250)] {
+            let sizes = with(|s| {
+                s.nor.series_output = nor;
+                s.nor.series_supply = nor;
+                s.nand.series_output = nand;
+                s.nand.series_supply = nand;
+                s.nand.parallel_second = 420 * (nand / 650);
+            });
+            let cell = plsgen("t", &sizes).unwrap_or_else(|err| panic!("NOR {} nm, NAND {} nm: {}", nor, nand, err.0));
+            let plan = plan("t", &sizes).unwrap();
+            assert_eq!(plan.marks.nor.len() as Coord, 2 * nor / 1000);
+            assert_eq!(plan.marks.nand.len() as Coord, 2 * nand / 650);
+            crate::cells::check_npc_sides(&cell).unwrap();
+        }
+    }
+
+    #[test]
+    fn taps_outside_the_floorplan_fail() {
+        let message = plsgen("t", &with(|s| s.nor_taps = (1, 3))).unwrap_err().0;
+        assert_eq!(message, "t: the floorplan takes P = NOR(c1, c4) and PB = NAND(c2, c5), not NOR(c1, c3) and NAND(c2, c5)");
+        let swapped = plsgen("t", &with(|s| s.nand_taps = (5, 2))).unwrap_err().0;
+        assert!(swapped.contains("not NOR(c1, c4) and NAND(c5, c2)"), "{}", swapped);
+        let six = with(|s| s.stages = Box::leak(vec![PLSGEN_1.stages[0]; 6].into_boxed_slice()));
+        assert_eq!(plsgen("t", &six).unwrap_err().0, "t: the floorplan takes a chain of five stages, not 6");
+    }
+
+    // ------------------------------------------------------------------
+    // Spacing checks
+    // ------------------------------------------------------------------
+
+    #[test]
+    fn spacing_check_takes_nets_in_either_order() {
+        let a = ("A".to_string(), Rect::new(0, 0, 170, 500));
+        let near = |distance: Coord| ("B".to_string(), Rect::new(170 + distance, 0, 340 + distance, 500));
+        check_spacing("t", "li1", &[a.clone(), near(170)], 170).unwrap();
+        check_spacing("t", "li1", &[near(170), a.clone()], 170).unwrap();
+        assert!(check_spacing("t", "li1", &[a.clone(), near(165)], 170).is_err());
+        assert!(check_spacing("t", "li1", &[near(165), a.clone()], 170).is_err());
+        let same = ("A".to_string(), near(10).1);
+        check_spacing("t", "li1", &[a, same], 170).unwrap();
+    }
+
+    #[test]
+    fn strips_keep_the_diffusion_spacing() {
+        let left = Rect::new(0, 235, 500, 655);
+        let apart = |distance: Coord| Rect::new(500 + distance, 235, 900 + distance, 655);
+        check_strips("t", Side::N, &[left, apart(270)]).unwrap();
+        check_strips("t", Side::N, &[apart(270), left]).unwrap();
+        assert!(check_strips("t", Side::N, &[left, apart(265)]).is_err());
+        assert!(check_strips("t", Side::N, &[apart(265), left]).is_err());
+
+        // Touching parts of one strip are not spaced
+        check_strips("t", Side::N, &[left, apart(0)]).unwrap();
+    }
 
     // ------------------------------------------------------------------
     // Pin squares
