@@ -5,6 +5,7 @@
 pub mod ckbuf;
 pub mod listing;
 pub mod plat;
+pub mod plsgen;
 pub mod tspc;
 
 use crate::characterise::sequential::Grid;
@@ -84,7 +85,7 @@ impl Record {
 
 /// Every row cell of the library.
 pub fn records() -> Vec<Record> {
-    vec![ckbuf::record(), tspc::record(), plat::record()]
+    vec![ckbuf::record(), tspc::record(), plat::record(), plsgen::record()]
 }
 
 /// Every row cell of the library, generated.
