@@ -72,6 +72,7 @@ test:
 	$(CARGO) test --release --locked
 	python3 -m unittest discover -s benches/ckbuf_sizing
 	python3 -m unittest discover -s benches/tspc_sizing
+	python3 -m unittest discover -s benches/pulse_sizing
 	$(MAKE) all
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
