@@ -72,10 +72,13 @@ HIGH_PHASE = 1.25
 DATA_AFTER = 1.2
 SETTLE_CHECK = 1.1
 STEP = 0.005
-SEARCH_STEP = 0.010
+ENERGY_STEP = 0.010
+FINE_STEP = 0.001
+HOLD_CHECK_STEP = 0.002
+HOLD_STOP = 1.6
 ENERGY_WARMUP = 2
 ENERGY_CYCLES = 8
-COARSE_LOADS = (4.0, 6.0, 8.0, 10.0)
+COARSE_LOADS = (6.0, 8.0)
 FINE_LOADS = (2.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0)
 
 # Limits
@@ -86,6 +89,8 @@ GLITCH = 0.1
 SEARCH_RESOLUTION = 0.5e-12
 HOLD_RESOLUTION = 1e-12
 SEARCH_STEPS = 24
+CHECK_OFFSET = 5e-12
+CHECK_SHARE = 0.03
 
 # Processes
 
@@ -784,22 +789,29 @@ def meas_value(lines, name):
     raise MeasureError(f"ngspice gave no value for {name}")
 
 
-def column_hold(session, corner, rows, nominal, transition):
-    # D falls after the second pulse and rises after the third. Offsets run
-    # from the close of each latch's own pulse to the 50% point of D.
+def hold_trial(session, corner, rows, nominal, transition, step):
+    # D falls after the second pulse, goes back to 1 for the third and rises
+    # after the fourth, which writes a 0 from a 1 whatever the second did.
+    # Offsets run from the close of each latch's own pulse to the 50% point
+    # of D, and the fourth pulse closes one period after the nominal third.
     vdd = corner.vdd
-    edges = clock_edges(3)
+    edges = clock_edges(4)
     ramp_ns = transition * 1e9
+    stop = edges[3] + HOLD_STOP
 
     def trial(offsets):
         per_row = {}
         for row in range(1, rows + 1):
             pulses = nominal["latches"][row]["pulses"]
             fall_at = pulses[0]["close"] * 1e9 + offsets[(row, "fall")] * 1e9
-            rise_at = pulses[1]["close"] * 1e9 + offsets[(row, "rise")] * 1e9
-            per_row[row] = steps(vdd, 0, [(edges[0] + DATA_AFTER, 1), (fall_at, 0), (rise_at, 1)], ramp_ns / RAMP_PER_TRANSITION)
+            rise_at = pulses[1]["close"] * 1e9 + PERIOD + offsets[(row, "rise")] * 1e9
+            changes = [(edges[0] + DATA_AFTER, 1), (fall_at, 0), (edges[1] + DATA_AFTER, 1),
+                       (edges[2] + DATA_AFTER, 0), (rise_at, 1)]
+            per_row[row] = steps(vdd, 0, changes, ramp_ns / RAMP_PER_TRANSITION)
         set_data(session, corner, rows, per_row)
-        session.transient(edges[2] + PERIOD, SEARCH_STEP)
+        session.send(f"alter @vin[pwl] = {pwl_vector(clock_points(vdd, edges))}")
+        session.transient(stop, step)
+        session.send(f"alter @vin[pwl] = {pwl_vector(clock_points(vdd, clock_edges(3)))}")
         waves = session.waves([f"v(q{row})" for row in range(1, rows + 1)])
         verdicts = {}
         third_open = min(nominal["latches"][row]["pulses"][1]["open"] for row in range(1, rows + 1))
@@ -807,9 +819,15 @@ def column_hold(session, corner, rows, nominal, transition):
             q = waves[f"v(q{row})"]
             crossings = nominal["latches"][row]["q_cross"]
             verdicts[(row, "fall")] = measures.kept(q, vdd, 1, crossings[0] + 2e-11, third_open - 2e-11)
-            verdicts[(row, "rise")] = measures.kept(q, vdd, 0, crossings[1] + 2e-11, edges[2] * 1e-9 + PERIOD * 1e-9 - 1e-11)
+            verdicts[(row, "rise")] = measures.kept(q, vdd, 0, crossings[1] + PERIOD * 1e-9 + 2e-11,
+                                                    stop * 1e-9 - 1e-11)
         return verdicts
 
+    return trial
+
+
+def column_hold(session, corner, rows, nominal, transition):
+    trial = hold_trial(session, corner, rows, nominal, transition, STEP)
     passing, failing = {}, {}
     for row in range(1, rows + 1):
         for edge, pulse_entry in (("fall", 0), ("rise", 1)):
@@ -817,6 +835,15 @@ def column_hold(session, corner, rows, nominal, transition):
             passing[(row, edge)] = 0.2e-9
             failing[(row, edge)] = pulse_info["open"] - pulse_info["close"] - 0.1e-9
     return measures.bisect_together(trial, passing, failing, HOLD_RESOLUTION, SEARCH_STEPS)
+
+
+def hold_check(session, corner, rows, nominal, transition, holds):
+    # Every boundary again at the finer step, CHECK_OFFSET either side
+    trial = hold_trial(session, corner, rows, nominal, transition, HOLD_CHECK_STEP)
+    late = trial({key: value + CHECK_OFFSET for key, value in holds.items()})
+    early = trial({key: value - CHECK_OFFSET for key, value in holds.items()})
+    return {"late_pass": sum(late.values()), "early_fail": sum(not verdict for verdict in early.values()),
+            "count": len(holds)}
 
 
 def column_energy(session, corner, rows):
@@ -829,7 +856,7 @@ def column_energy(session, corner, rows):
     for value in (0, 1):
         level = [(0.0, value * vdd), (edges[-1] + PERIOD, value * vdd)]
         set_data(session, corner, rows, {row: level for row in range(1, rows + 1)})
-        session.transient(edges[-1] + PERIOD, SEARCH_STEP)
+        session.transient(edges[-1] + PERIOD, ENERGY_STEP)
         waves = session.waves(["i(vgen)", "i(vcol)", "i(vclk)", "v(clk)"])
         start = (edges[ENERGY_WARMUP] - 0.2) * 1e-9
         stop = start + ENERGY_CYCLES * PERIOD * 1e-9
@@ -865,7 +892,7 @@ def latch_pulses(vdd, widths, shape):
     return p, pb
 
 
-def latch_trial(session, corner, shapes, widths):
+def latch_trial(session, corner, shapes, widths, step=None):
     # Runs every copy with its own pulse width in s, returns the Q waves
     vdd = corner.vdd
     first, _, reset, _ = LATCH_PULSES
@@ -875,29 +902,36 @@ def latch_trial(session, corner, shapes, widths):
         session.send(f"alter @vp{index}[pwl] = {pwl_vector(p)}")
         session.send(f"alter @vpb{index}[pwl] = {pwl_vector(pb)}")
         session.send(f"alter @vd{index}[pwl] = {pwl_vector(data)}")
-    session.transient(LATCH_STOP)
+    session.transient(LATCH_STOP, step)
     names = [f"v(q{index})" for index in widths] + [f"v(p{index})" for index in widths] + [f"v(pb{index})" for index in widths]
     return session.waves(names)
 
 
+def pair_written(waves, vdd, index):
+    _, _, reset, _ = LATCH_PULSES
+    q = waves[f"v(q{index})"]
+    return (measures.written(q, vdd, 1, (reset - 0.3) * 1e-9)
+            and measures.written(q, vdd, 0, (LATCH_STOP - 0.1) * 1e-9))
+
+
 def narrowest(session, corner, shapes):
     # Pulse pairs with the far latch's edges, aligned at their 50% points
-    vdd = corner.vdd
-    _, _, reset, _ = LATCH_PULSES
-
     def trial(widths):
         waves = latch_trial(session, corner, shapes, widths)
-        verdicts = {}
-        for index in widths:
-            q = waves[f"v(q{index})"]
-            one = measures.written(q, vdd, 1, (reset - 0.3) * 1e-9)
-            zero = measures.written(q, vdd, 0, (LATCH_STOP - 0.1) * 1e-9)
-            verdicts[index] = one and zero
-        return verdicts
+        return {index: pair_written(waves, corner.vdd, index) for index in widths}
 
     keys = list(shapes)
     return measures.bisect_together(trial, dict.fromkeys(keys, 1.0e-9), dict.fromkeys(keys, 1e-12),
                                     SEARCH_RESOLUTION, SEARCH_STEPS)
+
+
+def narrowest_check(session, corner, shape, width):
+    # The same pair 3% either side of the boundary, at a 1 ps step
+    verdicts = {}
+    for name, scale in (("below", 1 - CHECK_SHARE), ("above", 1 + CHECK_SHARE)):
+        waves = latch_trial(session, corner, {0: shape}, {0: width * scale}, FINE_STEP)
+        verdicts[name] = pair_written(waves, corner.vdd, 0)
+    return verdicts
 
 
 def pin_capacitance(session, corner, count=1):
@@ -931,7 +965,7 @@ def pin_capacitance(session, corner, count=1):
 # One corner
 # ------------------------------------------------------------------
 
-def corner_run(design, corner, folder, rows=ROWS, loads=(), energy=False, hold=True):
+def corner_run(design, corner, folder, rows=ROWS, loads=(), energy=False, longest=False):
     wire = wiring(tech_values())
     figures = {"corner": corner.name, "wire": wire}
 
@@ -949,9 +983,10 @@ def corner_run(design, corner, folder, rows=ROWS, loads=(), energy=False, hold=T
         nominal = column_nominal(session, corner, rows)
         print(f"{corner.name}: column nominal {time.monotonic() - began:.0f} s", flush=True)
         figures["nominal"] = nominal
-        if hold:
-            figures["hold"] = column_hold(session, corner, rows, nominal, figures["adder"]["sum_transition"])
-            print(f"{corner.name}: hold {time.monotonic() - began:.0f} s", flush=True)
+        transition = figures["adder"]["sum_transition"]
+        figures["hold"] = column_hold(session, corner, rows, nominal, transition)
+        figures["hold_check"] = hold_check(session, corner, rows, nominal, transition, figures["hold"])
+        print(f"{corner.name}: hold {time.monotonic() - began:.0f} s", flush=True)
         if energy:
             figures["energy"] = column_energy(session, corner, rows)
         figures["loads"] = {}
@@ -964,7 +999,9 @@ def corner_run(design, corner, folder, rows=ROWS, loads=(), energy=False, hold=T
     session = Session(folder, "latch", latch_deck([design], corner))
     try:
         figures["pins"] = pin_capacitance(session, corner)[0]
-        figures["narrowest"] = narrowest(session, corner, {0: nominal["latches"][rows]["shape"]})[0]
+        shape = nominal["latches"][rows]["shape"]
+        figures["narrowest"] = narrowest(session, corner, {0: shape})[0]
+        figures["narrowest_check"] = narrowest_check(session, corner, shape, figures["narrowest"])
         figures["load_narrowest"] = {}
         for added, entry in figures["loads"].items():
             far = entry["latches"][rows]
@@ -972,7 +1009,32 @@ def corner_run(design, corner, folder, rows=ROWS, loads=(), energy=False, hold=T
                                                 if "error" not in far else None)
     finally:
         session.close()
+
+    # The longest column that the largest load allows, simulated as a column
+    if longest and loads:
+        figures["longest"] = longest_column(design, corner, folder, wire, plain(figures))
     return figures
+
+
+def longest_column(design, corner, folder, wire, saved):
+    rows = capacity(saved, corner)["longest"]
+    session = Session(folder / "longest", "column", column_deck(design, corner, wire, rows))
+    try:
+        nominal = column_nominal(session, corner, rows, strict=False)
+    finally:
+        session.close()
+    far = nominal["latches"][rows]
+    if "error" in far:
+        return {"rows": rows, "passes": False, "error": far["error"]}
+    session = Session(folder / "longest", "latch", latch_deck([design], corner))
+    try:
+        narrowest_pulse = narrowest(session, corner, {0: far["shape"]})[0]
+    finally:
+        session.close()
+    passes = all(measures.far_passes(item, far["wrote"], narrowest_pulse, corner.vdd, WRITE_MARGIN, SWING)
+                 for item in far["pulses"])
+    return {"rows": rows, "passes": passes, "margin": min(measures.narrower(item) for item in far["pulses"]) / narrowest_pulse,
+            "p_peak": min(item["p_peak"] for item in far["pulses"]) / corner.vdd}
 
 
 def print_summary(design, corner, corner_figures):
@@ -1223,6 +1285,12 @@ def results_lines(saved):
                   f"| max_capacitance on P (fF) | {found['P']:.1f} |",
                   f"| max_capacitance on PB (fF) | {found['PB']:.1f} |",
                   f"| Longest column at the row pitch (rows) | {found['longest']} |", ""]
+        longest = figures[SS.name].get("longest")
+        if longest:
+            verdict = ("passes" if longest["passes"] else "fails") + (
+                f", with margin {longest['margin']:.2f} and P at {100 * longest['p_peak']:.1f}% of the supply"
+                if "margin" in longest else f" ({longest['error']})")
+            lines += [f"A column of {longest['rows']} rows, simulated as such, {verdict}.", ""]
 
     # Second readings
     lines += ["## 9. Second readings", "",
@@ -1243,6 +1311,16 @@ def results_lines(saved):
             lines.append(f"| {label} | {name} | {ps(bench)} | {ps(other)} |")
         lines.append(f"| P peak (V) | {name} | {second['p_peak']:.3f} | {meas['p_peak']:.3f} |")
         lines.append(f"| PB lowest (V) | {name} | {second['pb_lowest']:.3f} | {meas['pb_lowest']:.3f} |")
+    lines += ["", f"Each search boundary was tried again at a finer step. The narrowest pair was run at a "
+              f"{FINE_STEP * 1e3:.0f} ps step {100 * CHECK_SHARE:.0f}% either side of its width, and every hold "
+              f"boundary at a {HOLD_CHECK_STEP * 1e3:.0f} ps step {CHECK_OFFSET * 1e12:.0f} ps either side.", "",
+              "| Corner | Narrowest pair below and above | Hold boundaries passing late | Hold boundaries failing early |",
+              "|---|---|---|---|"]
+    for name in names:
+        check = figures[name]["narrowest_check"]
+        hold = figures[name]["hold_check"]
+        lines.append(f"| {name} | {'writes' if check['below'] else 'fails'} and {'writes' if check['above'] else 'fails'} "
+                     f"| {hold['late_pass']} of {hold['count']} | {hold['early_fail']} of {hold['count']} |")
     return lines
 
 
@@ -1281,7 +1359,7 @@ def main():
         sys.exit(f"{MODELS} is missing, PDK_ROOT must name the folder that holds sky130A")
     started = time.monotonic()
     loads = FINE_LOADS if arguments.fine else COARSE_LOADS
-    options = {SS.name: {"loads": loads}, TT.name: {"energy": True}}
+    options = {SS.name: {"loads": loads, "longest": True}, TT.name: {"energy": True}}
     results = run_corners(design, folder, CORNERS, **options)
     saved = {"command": " ".join(["python3", str(Path(__file__).resolve().relative_to(REPO)), *sys.argv[1:]]),
              "minutes": (time.monotonic() - started) / 60, "version": ngspice_version(),

@@ -158,7 +158,9 @@ def corner_figures():
             "hold": hold, "pins": {"P": 0.70e-15, "PB": 1.15e-15}, "narrowest": 100 * PS,
             "loads": {"10.0": {"latches": {"8": latch_entry(150 * PS, 20 * PS, 100 * PS)}},
                       "20.0": {"latches": {"8": {"error": "row 8 did not write"}}}},
-            "load_narrowest": {"10.0": 110 * PS, "20.0": None}}
+            "load_narrowest": {"10.0": 110 * PS, "20.0": None},
+            "narrowest_check": {"below": False, "above": True},
+            "hold_check": {"late_pass": 16, "early_fail": 15, "count": 16}}
 
 
 class Results(unittest.TestCase):
@@ -194,6 +196,7 @@ class Results(unittest.TestCase):
         self.assertIn("| Room (ps) | 40.0 | 40.0 |", text)
         self.assertIn("| max_capacitance on PB (fF) | 24.4 |", text)
         self.assertIn("| Fastest fa_1 path (ps) | ss_100C_1v60 | 80.0 | 80.2 |", text)
+        self.assertIn("| ff_n40C_1v95 | fails and writes | 16 of 16 | 15 of 16 |", text)
 
     def test_missing_hold_entry_fails(self):
         figures = corner_figures()

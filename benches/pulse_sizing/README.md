@@ -114,7 +114,7 @@ tests on hand-made waveforms in `test_measures.py`. Thresholds are 50% of the su
 | Edges | 10% to 90% of the pulse's own swing, leading and trailing |
 | Narrowest writing pulse | bisection to 0.5 ps on the 50% width of a P and PB pair with the far latch's edges, aligned at their 50% points, applied to one latch with its fa_1; it must write both a 1 and a 0 |
 | P to Q | from the earlier of P rising and PB falling to Q, for both Q edges |
-| Hold | bisection to 1 ps on the time from the later of P falling and PB rising to the 50% point of a D edge after it, for both D edges, with the D transition of the fastest fa_1 SUM edge; Q must keep the captured value and never pass mid-supply |
+| Hold | bisection to 1 ps on the time from the later of P falling and PB rising to the 50% point of a D edge after it, for a falling D after a 1 is written and a rising D after a 0 is written over a 1, with the D transition of the fastest fa_1 SUM edge; Q must keep the captured value and never pass mid-supply |
 | Fastest fa_1 path | least delay from A, B or CIN to SUM or COUT, over every state of the other inputs and both edges, with each input driven by an open plat_1 and each output loading a plat_1 D pin |
 | Loop room | fastest P to Q + fastest fa_1 path, less the wider of the two pulse widths, the larger skew and the larger hold, at every latch, with the least reported |
 | Falling edge | highest P and lowest PB on every line node within 1 ns after a falling CLK edge, which must stay below 10% and above 90% of the supply |
@@ -136,14 +136,15 @@ The table gives the main figures of `results.md`. Every requirement holds except
 | P peak and PB lowest (% of supply, 90 and 10 needed at ss) | 92.4 and -0.2 | 96.9 and -1.0 | 78.0 and -0.4 |
 | Fastest P to Q (ps) | 150.3 | 251.2 | 105.2 |
 | Fastest fa_1 path, CIN rising to SUM (ps) | 116.5 | 205.7 | 79.3 |
-| Hold (ps) | -105.7 | -209.4 | -70.4 |
-| Loop room (ps) | 71.0 | 159.6 | 53.1 |
+| Hold (ps) | -100.1 | -178.6 | -67.4 |
+| Loop room (ps) | 65.4 | 128.9 | 50.1 |
 | Falling CLK edge, highest P and lowest PB (% of supply) | 0.4 and 99.2 | 0.4 and 99.4 | 0.4 and 99.0 |
 
 At ss the far latch is still written with margin 1.3 and full swing with 6 fF added to each line at
 its far end, and not with 8 fF. The generator's max_capacitance is therefore 15.8 fF on P and 20.6 fF
 on PB (pins and wiring, coupling counted twice, against 9.8 fF and 14.6 fF for the column of eight),
-which allows a column of 11 rows at the 2.72 um pitch. The P line with eight writes of a 1 sets
+which allows a column of 11 rows at the 2.72 um pitch. A column of 11 rows, simulated as such, is
+written with margin 1.56 and P at 91.0% of the supply. The P line with eight writes of a 1 sets
 both, because X falling in every latch pulls P down through MN2.
 
 The clock energy at tt is 27.46 fJ per bit from the supplies of the generator and the column with
@@ -166,14 +167,15 @@ the wider. The hold is negative at every corner, because a D edge shortly before
 pull X through two devices in series, and the keeper restores X once the pulse has closed.
 
 The alternatives below were run on the column with `--design`, and their figures come from those
-runs, which are not committed.
+runs, which are not committed. They ran with the first hold search of section 7, so their loop
+rooms, and the chosen design's beside them, are from that search.
 
 | Figure | chosen | four_stack | minimum_close |
 |---|---|---|---|
 | Delay nfets in series, NOR pfets and NOR closing nfet (um) | 5, 3.50, 0.55 | 4, 3.00, 0.65 | 5, 3.50, 0.42 |
 | Margin and P peak at ss | 1.69, 96.9% | 1.42, 91.1% | 1.56, 97.1% |
-| Loop room tt / ss / ff (ps) | 71.0 / 159.6 / 53.1 | 121.7 / 207.0 / 37.9 | 23.8 / 60.7 / 48.1 |
-| Added loads passing at ss (fF) | 4 and 6, not 8 | none of 10, 20 and 40 | 3 and 6, not 10 |
+| Loop room tt / ss / ff, first hold search (ps) | 71.0 / 159.6 / 53.1 | 121.7 / 207.0 / 37.9 | 23.8 / 60.7 / 48.1 |
+| Added loads passing at ss (fF) | 6, not 8 | none of 10, 20 and 40 | 3 and 6, not 10 |
 | Energy per bit at tt with D low (fJ) | 28.15 | 26.68 | 28.05 |
 
 The loop room uses the sum of the wider width and the larger skew, which counts the skew twice when
@@ -186,19 +188,30 @@ heavier, which the largest load of section 5 must cover.
 ## 7. Method and command
 
 `python3 benches/pulse_sizing/pulse.py` runs the check of the chosen design at the three corners
-and writes `results.md`. It adds loads of 4, 6, 8 and 10 fF at ss for the largest load, and
+and writes `results.md`. It adds loads of 6 and 8 fF at ss for the largest load, and
 `--fine` tries 2, 4, 5, 6, 7, 8, 9 and 10 fF. `--design four_stack` and `--design minimum_close`
 run the alternatives of section 6 into `build/runs/pulse_sizing/`, and `--from-figures` rewrites
-`results.md` from the saved figures. The last run took 5.0 minutes under `taskset -c 0,1,2`.
+`results.md` from the saved figures. The last run took 10.8 minutes under `taskset -c 0,1,2`, most of it in the hold search.
 
 Each corner runs its ngspice processes one after another, so at most three run at once, each with
 one thread. Every deck loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` once and
 runs in pipe mode, so that a search sends its transients to the same process without loading the
 models again. A value that alter sets must be plain SI, because ngspice reads 1f there as one
-farad. Transients run with a largest step of 5 ps, and the hold and energy runs with 10 ps. On the
+farad. Transients run with a largest step of 5 ps, and the energy runs with 10 ps. On the
 four_stack design at ff, 10 ps moved the far latch's widths, skews and P to Q by under 0.5 ps
-against a 2 ps step, in a trial that is not part of the bench.
+against a 2 ps step, in a trial that is not part of the bench. The hold search runs at 5 ps and its
+check at 2 ps.
 
-The unit tests run with `python3 -m unittest discover -s benches/pulse_sizing`. Section 9 of
-`results.md` sets ngspice's own measures of the same runs beside the bench's figures, and section 7
-sets the energy beside a hand sum of C V^2.
+The hold search first ran both D edges in one transient of three pulses. A latch that lost its 1
+after the second pulse then met the third without a write under way, so its boundary for a rising
+D came out about 5 ps late, and the check at the finer step failed for half of the boundaries.
+A fourth pulse now writes the 1 back before the 0 is written, so the two searches no longer share a
+state.
+
+The unit tests run with `python3 -m unittest discover -s benches/pulse_sizing`. Each kind of figure
+is read a second way in the same run. Section 9 of `results.md` sets ngspice's own measures of the
+widths, skews, peak, lowest, P to Q and fastest fa_1 path beside the bench's. The narrowest pair
+is run again at a 1 ps step 3% either side of its boundary, and every hold boundary at a 2 ps step
+5 ps either side. Section 7 sets the energy beside a hand sum of C V^2, and section 8 simulates the
+longest column that the largest load allows as a column of that length. The highest P after a
+falling CLK edge has no second reading.
