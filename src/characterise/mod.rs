@@ -15,6 +15,7 @@ pub mod liberty;
 pub mod model;
 pub mod ngspice;
 pub mod pulse;
+pub mod pulsed;
 pub mod race;
 pub mod retention;
 pub mod sequential;
