@@ -73,34 +73,74 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     }
 
     // Datasheets
-    let find = |set: &[LibraryData], index: usize, name: &str| -> adslice::Result<CellData> {
-        match set[index].cells.iter().find(|cell| cell.name == name) {
-            Some(cell) => Ok(cell.clone()),
-            None => Err(adslice::Error(format!("no characterised cell {} at {}", name, set[index].corner.name))),
-        }
-    };
     for record in cells::records() {
-        let Some(kit_name) = record.kit else {
-            return Err(adslice::Error(format!("{}: no kit cell to set the datasheet beside", record.name)));
-        };
-        let mut ours = Vec::new();
-        let mut theirs = Vec::new();
-        for index in 0..libraries.len() {
-            ours.push(find(&libraries, index, record.name)?);
-            theirs.push(find(&kit, index, kit_name)?);
-        }
-        let compared: Vec<datasheet::Compared> = (0..libraries.len())
-            .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
-            .collect();
         let sites = ((record.generate)()?.boundary.width() / adslice::rules::SITE_WIDTH) as u32;
         let text = match record.kind {
-            Kind::ClockBuffer => datasheet::clock_cell(&record, sites, &compared, COMMAND)?,
-            Kind::FlipFlop(_) => flop_datasheet(&record, kit_name, sites, &compared, &pdk_root, &extracted, &out, workers)?,
-            Kind::PulsedLatch(_) | Kind::PulseGenerator(..) => return Err(adslice::Error(format!("{}: no datasheet writer for its kind", record.name))),
+            Kind::PulsedLatch(_) | Kind::PulseGenerator(..) => pulsed_datasheet(&record, sites, &libraries, &kit)?,
+            Kind::ClockBuffer | Kind::FlipFlop(_) => {
+                let Some(kit_name) = record.kit else {
+                    return Err(adslice::Error(format!("{}: no kit cell to set the datasheet beside", record.name)));
+                };
+                let mut ours = Vec::new();
+                let mut theirs = Vec::new();
+                for index in 0..libraries.len() {
+                    ours.push(find(&libraries, index, record.name)?);
+                    theirs.push(find(&kit, index, kit_name)?);
+                }
+                let compared: Vec<datasheet::Compared> = (0..libraries.len())
+                    .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
+                    .collect();
+                match record.kind {
+                    Kind::ClockBuffer => datasheet::clock_cell(&record, sites, &compared, COMMAND)?,
+                    _ => flop_datasheet(&record, kit_name, sites, &compared, &pdk_root, &extracted, &out, workers)?,
+                }
+            }
         };
         write_text(&out.join("doc/cells").join(format!("{}.rst", record.name)), &text)?;
     }
     Ok(())
+}
+
+fn find(set: &[LibraryData], index: usize, name: &str) -> adslice::Result<CellData> {
+    match set[index].cells.iter().find(|cell| cell.name == name) {
+        Some(cell) => Ok(cell.clone()),
+        None => Err(adslice::Error(format!("no characterised cell {} at {}", name, set[index].corner.name))),
+    }
+}
+
+/// The only record of a kind, such as the generator that drives the pulsed latch.
+fn only_record(kind: fn(&Kind) -> bool, what: &str) -> adslice::Result<Record> {
+    let mut found: Vec<Record> = cells::records().into_iter().filter(|record| kind(&record.kind)).collect();
+    match found.len() {
+        1 => Ok(found.remove(0)),
+        0 => Err(adslice::Error(format!("no {} among the cell records", what))),
+        count => Err(adslice::Error(format!("{} {}s among the cell records, and the datasheets pair exactly one with the other", count, what))),
+    }
+}
+
+/// The datasheet of the pulsed latch or of its generator. Each needs the other's figures,
+/// and the latch's needs the kit's dlxtp_1 and dfxtp_1 from the same run.
+fn pulsed_datasheet(record: &Record, sites: u32, libraries: &[LibraryData], kit: &[LibraryData]) -> adslice::Result<String> {
+    use characterise::pulsed;
+    let latch = only_record(|kind| matches!(kind, Kind::PulsedLatch(_)), "pulsed latch")?;
+    let generator = only_record(|kind| matches!(kind, Kind::PulseGenerator(..)), "pulse generator")?;
+    let Some(kit_latch) = latch.kit else {
+        return Err(adslice::Error(format!("{}: no kit latch to set the datasheet beside", latch.name)));
+    };
+    let mut cells = Vec::new();
+    for index in 0..libraries.len() {
+        cells.push([find(libraries, index, latch.name)?, find(libraries, index, generator.name)?, find(kit, index, kit_latch)?, find(kit, index, &pulsed::kit_flop())?]);
+    }
+    let corners: Vec<pulsed::PulsedCorner> = cells
+        .iter()
+        .zip(libraries)
+        .map(|([latch, generator, kit_latch, kit_flop], library)| pulsed::PulsedCorner { corner: &library.corner, latch, generator, kit_latch, kit_flop })
+        .collect();
+    if record.name == latch.name {
+        pulsed::latch_cell(record, &generator, sites, &corners, COMMAND)
+    } else {
+        pulsed::generator_cell(record, &latch, sites, &corners, COMMAND)
+    }
 }
 
 /// The datasheet of a flip-flop with its clock phase limits, its rows and races and its

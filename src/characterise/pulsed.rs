@@ -746,10 +746,18 @@ mod tests {
         let mut hold = blank("P", TimingType::HoldFalling);
         hold.rise_constraint = Some(square(vec![vec![-0.12, -0.11, -0.10]; 3]));
         hold.fall_constraint = Some(square(vec![vec![-0.08, -0.07, -0.06]; 3]));
-        data.timing = vec![blank("P", TimingType::SetupFalling), hold];
+        let mut setup = blank("P", TimingType::SetupFalling);
+        setup.rise_constraint = Some(square(vec![vec![0.05, 0.06, 0.07]; 3]));
+        setup.fall_constraint = Some(square(vec![vec![0.08, 0.09, 0.1]; 3]));
+        data.timing = vec![setup, hold];
         let mut arc = blank("P", TimingType::RisingEdge);
         arc.cell_rise = Some(square(vec![vec![0.15, 0.2, 0.3], vec![0.17, 0.22, 0.32], vec![0.2, 0.25, 0.35]]));
         arc.cell_fall = Some(square(vec![vec![0.16, 0.21, 0.31]; 3]));
+        let mut through = blank("D", TimingType::Combinational);
+        through.cell_rise = Some(square(vec![vec![0.18, 0.19, 0.2]; 3]));
+        through.cell_fall = Some(square(vec![vec![0.21, 0.22, 0.23]; 3]));
+        let mut width = blank("P", TimingType::MinPulseWidth);
+        width.rise_constraint = Some(Table { index_1: vec![0.01, 0.5, 1.5], index_2: Vec::new(), values: vec![vec![0.1, 0.12, 0.15]] });
         let output = PinData {
             name: "Q".into(),
             direction: PinDirection::Output,
@@ -760,10 +768,12 @@ mod tests {
             function: Some("IQ".into()),
             max_capacitance: Some(0.16),
             pulse_clock: None,
-            timing: vec![blank("D", TimingType::Combinational), arc],
+            timing: vec![through, arc],
             power: Vec::new(),
         };
-        let pins = vec![data, input("P", 0.0006, 0.002, 0.001), input("PB", 0.0012, 0.001, 0.002), output];
+        let mut enable = input("P", 0.0006, 0.002, 0.001);
+        enable.timing = vec![width];
+        let pins = vec![data, enable, input("PB", 0.0012, 0.001, 0.002), output];
         let leakage = vec![Leakage { when: "a".into(), value: 0.02 }, Leakage { when: "b".into(), value: 0.05 }];
         CellData { name: "unitlatch".into(), area: 10.0, pins, leakage, register: None }
     }
@@ -999,5 +1009,127 @@ mod tests {
         assert_eq!(leakage_range(&cell).unwrap(), (20.0, 50.0));
         cell.leakage.clear();
         assert!(leakage_range(&cell).is_err());
+    }
+    // ------------------------------------------------------------------
+    // Datasheets
+    // ------------------------------------------------------------------
+
+    /// The latch with GATE for P and no complement, 12 sites as the kit's dlxtp_1
+    fn kit_latch() -> CellData {
+        let mut cell = latch();
+        cell.name = "unitkitlatch".into();
+        cell.area = 15.0144;
+        cell.pins.retain(|pin| pin.name != "PB");
+        for pin in &mut cell.pins {
+            if pin.name == "P" {
+                pin.name = "GATE".into();
+            }
+            for entry in &mut pin.timing {
+                if entry.related_pin == "P" {
+                    entry.related_pin = "GATE".into();
+                }
+            }
+        }
+        cell
+    }
+
+    /// A flip-flop of 16 sites whose clock takes 30 + 10 fJ internal and 1.7 fF
+    fn kit_flop_cell() -> CellData {
+        let mut clock = input("CLK", 0.0017, 0.03, 0.01);
+        let mut width = blank("CLK", TimingType::MinPulseWidth);
+        width.rise_constraint = Some(Table { index_1: vec![0.5], index_2: Vec::new(), values: vec![vec![0.3]] });
+        width.fall_constraint = Some(Table { index_1: vec![0.5], index_2: Vec::new(), values: vec![vec![0.35]] });
+        clock.timing = vec![width];
+        let mut data = input("D", 0.0018, 0.0, 0.0);
+        let mut setup = blank("CLK", TimingType::SetupRising);
+        let mut hold = blank("CLK", TimingType::HoldRising);
+        for (entry, values) in [(&mut setup, [0.1, 0.2]), (&mut hold, [-0.05, -0.04])] {
+            entry.rise_constraint = Some(square(vec![vec![values[0]; 3]; 3]));
+            entry.fall_constraint = Some(square(vec![vec![values[1]; 3]; 3]));
+        }
+        data.timing = vec![setup, hold];
+        let mut arc = blank("CLK", TimingType::RisingEdge);
+        arc.cell_rise = Some(square(vec![vec![0.3; 3]; 3]));
+        arc.cell_fall = Some(square(vec![vec![0.32; 3]; 3]));
+        arc.rise_transition = Some(square(vec![vec![0.05; 3]; 3]));
+        arc.fall_transition = Some(square(vec![vec![0.04; 3]; 3]));
+        let mut output = latch().pins.pop().unwrap();
+        output.timing = vec![arc];
+        let leakage = vec![Leakage { when: "a".into(), value: 0.06 }, Leakage { when: "b".into(), value: 0.01 }];
+        CellData { name: "unitkitflop".into(), area: 20.0192, pins: vec![clock, data, output], leakage, register: None }
+    }
+
+    fn tt() -> Corner {
+        Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 }
+    }
+
+    /// The generator's record borrows the latch's netlist, the only one at hand, for its
+    /// device table.
+    fn records() -> (Record, Record) {
+        let latch = crate::cells::plat::record();
+        let generator = Record { function: "P gives one high pulse and PB one low pulse after each rising edge of CLK", ..latch.clone() };
+        (latch, generator)
+    }
+
+    fn write(latch_cell_data: &CellData, flop: &CellData, as_generator: bool) -> Result<String> {
+        let (latch_record, generator_record) = records();
+        let (corner, generator, kit) = (tt(), generator(), kit_latch());
+        let corners = [PulsedCorner { corner: &corner, latch: latch_cell_data, generator: &generator, kit_latch: &kit, kit_flop: flop }];
+        if as_generator {
+            generator_cell(&generator_record, &latch_record, 17, &corners, "adslice characterise (make characterise)")
+        } else {
+            latch_cell(&latch_record, &generator_record, 8, &corners, "adslice characterise (make characterise)")
+        }
+    }
+
+    #[test]
+    fn latch_sheet_sets_the_column_beside_the_flip_flop() {
+        let out = write(&latch(), &kit_flop_cell(), false).unwrap();
+        assert!(out.contains("   * - unitkitlatch\n     - 12\n     - 5.52\n"), "{}", out);
+        assert!(out.contains("   * - unitkitflop\n     - 16\n     - 7.36\n"), "{}", out);
+        assert!(out.contains("   * - MP1\n     - D\n"), "{}", out);
+        assert!(out.contains("   * - D to Q, Q rising (ps)\n     - 190\n     - 190\n     - \n"), "{}", out);
+        assert!(out.contains("   * - PB capacitance (fF)\n     - 1.20\n     - \n     - \n"), "{}", out);
+        assert!(out.contains("   * - Leakage, largest state (pW)\n     - 50.0\n     - 50.0\n     - 60.0\n"), "{}", out);
+
+        // 19.314 fJ per bit against 40 + 5.508 fJ
+        assert!(out.contains("   * - Column, per bit\n     - 19.3\n"), "{}", out);
+        assert!(out.contains("   * - unitkitflop total\n     - 45.5\n"), "{}", out);
+        assert!(out.contains("   * - Column per bit over the flip-flop\n     - 0.42\n"), "{}", out);
+        assert!(out.contains("so it misses the goal of 0.35"), "{}", out);
+    }
+
+    #[test]
+    fn latch_sheet_without_a_kit_figure_fails() {
+        let mut flop = kit_flop_cell();
+        flop.pins[0].power.clear();
+        assert!(write(&latch(), &flop, false).unwrap_err().0.contains("CLK has no internal power"));
+        let mut cell = latch();
+        cell.pins[1].timing.clear();
+        assert!(write(&cell, &kit_flop_cell(), false).unwrap_err().0.contains("no MinPulseWidth timing of P from P"));
+    }
+
+    #[test]
+    fn generator_sheet_gives_the_column_and_the_loop() {
+        let out = write(&latch(), &kit_flop_cell(), true).unwrap();
+        assert!(out.contains("   * - P width (ps)\n     - 200\n"), "{}", out);
+        assert!(out.contains("   * - 30.0\n     - 110\n     - 310\n     - 200\n     - 120\n     - 330\n     - 210\n     - 10.0\n     - 20.0\n"), "{}", out);
+        assert!(out.contains("The longest column is 16 rows of adslice_plat_1"), "{}", out);
+        assert!(out.contains("-edge_shift {0 0.300 0} [get_pins g/P]"), "{}", out);
+        assert!(out.contains("   * - Shortest loop delay (ps)\n     - 12.4\n"), "{}", out);
+    }
+
+    #[test]
+    fn generator_sheet_without_a_reason_or_arc_fails() {
+        let (latch_record, _) = records();
+        let bare = Record { reasons: &[], ..latch_record.clone() };
+        let (corner, generator, kit, flop, cell) = (tt(), generator(), kit_latch(), kit_flop_cell(), latch());
+        let corners = [PulsedCorner { corner: &corner, latch: &cell, generator: &generator, kit_latch: &kit, kit_flop: &flop }];
+        assert!(generator_cell(&bare, &latch_record, 17, &corners, "x").unwrap_err().0.contains("has no stated reason"));
+        let mut broken = generator.clone();
+        broken.pins[1].timing.remove(0);
+        let corners = [PulsedCorner { corner: &corner, latch: &cell, generator: &broken, kit_latch: &kit, kit_flop: &flop }];
+        assert!(generator_cell(&latch_record, &latch_record, 17, &corners, "x").unwrap_err().0.contains("no arc from CLK to P rising"));
+        assert!(generator_cell(&latch_record, &latch_record, 17, &[], "x").is_err());
     }
 }
