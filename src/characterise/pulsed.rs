@@ -665,6 +665,8 @@ pub fn generator_cell(record: &Record, latch: &Record, sites: u32, corners: &[Pu
         end = loops[0].pulse.p_end / 1e3
     )
     .unwrap();
+    let ends: Vec<String> = corners.iter().zip(&loops).map(|(entry, found)| format!("{:.3} ns at {}", found.pulse.p_end / 1e3, entry.corner.name)).collect();
+    writeln!(out, "The end delay at the loads of that column is {}.\n", ends.join(" and ")).unwrap();
     writeln!(
         out,
         "The shortest loop delay is the write window at the latch, plus the largest hold of {latch} over its tables, less its least P to Q over its tables. The window runs from the earlier of P rising and PB falling to the later of P falling and PB rising, which is the P width plus the skew that lies outside it. It is read from the tables of this run at the middle CLK transition and the loads of a column of {rows} rows. The tables give the loads lumped at the pins, so the delay of the met2 lines is not in these figures.\n",
@@ -1116,6 +1118,7 @@ mod tests {
         assert!(out.contains("   * - 30.0\n     - 110\n     - 310\n     - 200\n     - 120\n     - 330\n     - 210\n     - 10.0\n     - 20.0\n"), "{}", out);
         assert!(out.contains("The longest column is 16 rows of adslice_plat_1"), "{}", out);
         assert!(out.contains("-edge_shift {0 0.300 0} [get_pins g/P]"), "{}", out);
+        assert!(out.contains("The end delay at the loads of that column is 0.300 ns at tt_025C_1v80.\n"), "{}", out);
         assert!(out.contains("   * - Shortest loop delay (ps)\n     - 12.4\n"), "{}", out);
     }
 
