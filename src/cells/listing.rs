@@ -279,7 +279,6 @@ pub fn check_netlist(text: &str, record: &Record) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::records;
 
     const MAKEFILE: &str = "CARGO   ?= cargo\nCELLS   := adslice_ckbuf_4 adslice_tspcq_1\nKIT_CELLS := sky130_fd_sc_hd__clkbuf_4\n\nextract: layout\n\t$(SIGNOFF) extract $(CONFIG) $(CELLS)\n";
 
