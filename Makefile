@@ -8,10 +8,10 @@ CONFIG  := signoff/adslice.toml
 ADSLICE := target/release/adslice
 CELLS   := adslice_ckbuf_4 adslice_tspcq_1
 
-# Kit cells that the datasheets compare with
+# Kit cells that the datasheets compare with, characterised by make kit alone
 KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__dfxtp_1
 
-.PHONY: all crate layout extract retention chain characterise views test clean
+.PHONY: all crate layout extract retention chain characterise kit views test clean
 
 all: characterise
 
@@ -30,7 +30,7 @@ layout: crate
 # ------------------------------------------------------------------
 
 extract: layout
-	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
 # ------------------------------------------------------------------
 # Clock-phase retention of the TSPC flip-flop at tt, ss and ff hot
@@ -52,6 +52,17 @@ chain: extract
 
 characterise: retention chain
 	$(ADSLICE) characterise --extracted build/extracted --out build
+
+# ------------------------------------------------------------------
+# Kit cells' figures for the datasheets, committed in doc/kit. Run
+# after a change of the kit or of the characteriser, never in CI.
+# ------------------------------------------------------------------
+
+kit: crate
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+	$(ADSLICE) kit --extracted build/extracted --out build
+	mkdir -p doc/kit
+	cp build/kit/*.txt doc/kit/
 
 # ------------------------------------------------------------------
 # Refresh the committed views from a build

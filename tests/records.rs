@@ -4,8 +4,9 @@
 
 mod common;
 
-use adslice::cells::listing::{check_cells, check_netlist, check_ports, makefile_cells, signoff_cells, signoff_ports};
+use adslice::cells::listing::{check_cells, check_netlist, check_ports, makefile_list, signoff_cells, signoff_ports};
 use adslice::cells::records;
+use adslice::characterise::kit_specs;
 use common::root;
 
 fn read(path: &str) -> String {
@@ -15,8 +16,21 @@ fn read(path: &str) -> String {
 
 #[test]
 fn makefile_cells_are_the_records() {
-    let cells = makefile_cells(&read("Makefile")).unwrap();
+    let cells = makefile_list(&read("Makefile"), "CELLS").unwrap();
     check_cells("Makefile CELLS", &cells, &records()).unwrap();
+}
+
+#[test]
+fn kit_cells_are_those_that_the_records_name() {
+    let mut named: Vec<String> = records().iter().filter_map(|record| record.kit.map(str::to_string)).collect();
+    named.sort();
+    named.dedup();
+    let mut listed = makefile_list(&read("Makefile"), "KIT_CELLS").unwrap();
+    listed.sort();
+    assert_eq!(listed, named, "Makefile KIT_CELLS");
+    let mut characterised: Vec<String> = kit_specs().iter().map(|spec| spec.cell().to_string()).collect();
+    characterised.sort();
+    assert_eq!(characterised, named, "characterise::kit_specs");
 }
 
 #[test]

@@ -3,6 +3,9 @@
 // ------------------------------------------------------------------
 
 use adslice::cells::{self, Kind, Record};
+use adslice::characterise::chain::{ChainResult, Tolerance};
+use adslice::characterise::energy::ClockEnergy;
+use adslice::characterise::kit::{self, KitFigures};
 use adslice::characterise::model::{CellData, LibraryData};
 use adslice::characterise::sequential::FlopSpec;
 use adslice::characterise::{self, chain, corners, datasheet, energy, liberty, ngspice, race, verilog, Spec};
@@ -17,6 +20,7 @@ const USAGE: &str = "usage: adslice build [--out DIR]
        adslice bench tspc_retention
        adslice bench shift_chain [--cell NAME] [--skew-ps DELAY]
        adslice chain [--extracted DIR] [--out DIR]
+       adslice kit [--extracted DIR] [--out DIR]
        adslice retention [--extracted DIR] [--out DIR]";
 
 // Written into the header of every generated Liberty, Verilog and datasheet file
@@ -31,13 +35,10 @@ fn write_text(path: &Path, text: &str) -> adslice::Result<()> {
 }
 
 fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
-    let pdk_root = match std::env::var_os("PDK_ROOT") {
-        Some(path) => PathBuf::from(path),
-        None => return Err(adslice::Error("PDK_ROOT is not set".into())),
-    };
+    let pdk_root = pdk_root()?;
     let workers = ngspice::workers()?;
 
-    let (everything, differs) = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
+    let (libraries, differs) = characterise::characterise(&pdk_root, &extracted, &out.join("runs/characterise"), corners::SIGNOFF, workers)?;
 
     // Entries that sign-off's 30% rule cannot judge, for [models] differs
     let mut listing = String::new();
@@ -51,17 +52,6 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         eprintln!("adslice: constraint entries too close to zero for the 30% rule:\n{}", listing);
     }
 
-    // Kit cells apart, for the datasheets only
-    let split = |keep_kit: bool| -> Vec<LibraryData> {
-        everything
-            .iter()
-            .map(|library| LibraryData {
-                corner: library.corner.clone(),
-                cells: library.cells.iter().filter(|cell| cell.name.starts_with(characterise::KIT_PREFIX) == keep_kit).cloned().collect(),
-            })
-            .collect()
-    };
-    let (libraries, kit) = (split(false), split(true));
     for library in &libraries {
         liberty::write(library, COMMAND, &out.join("lib").join(format!("adslice__{}.lib", library.corner.name)))?;
     }
@@ -73,21 +63,22 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     }
 
     // Datasheets
-    let find = |set: &[LibraryData], index: usize, name: &str| -> adslice::Result<CellData> {
-        match set[index].cells.iter().find(|cell| cell.name == name) {
+    let find = |library: &LibraryData, name: &str| -> adslice::Result<CellData> {
+        match library.cells.iter().find(|cell| cell.name == name) {
             Some(cell) => Ok(cell.clone()),
-            None => Err(adslice::Error(format!("no characterised cell {} at {}", name, set[index].corner.name))),
+            None => Err(adslice::Error(format!("no characterised cell {} at {}", name, library.corner.name))),
         }
     };
     for record in cells::records() {
         let Some(kit_name) = record.kit else {
             return Err(adslice::Error(format!("{}: no kit cell to set the datasheet beside", record.name)));
         };
+        let kit_figures = kit::read(&kit::path(Path::new(kit::FOLDER), kit_name))?;
         let mut ours = Vec::new();
         let mut theirs = Vec::new();
-        for index in 0..libraries.len() {
-            ours.push(find(&libraries, index, record.name)?);
-            theirs.push(find(&kit, index, kit_name)?);
+        for library in &libraries {
+            ours.push(find(library, record.name)?);
+            theirs.push(kit_figures.at(&library.corner)?.clone());
         }
         let compared: Vec<datasheet::Compared> = (0..libraries.len())
             .map(|index| datasheet::Compared { corner: &libraries[index].corner, ours: &ours[index], kit: &theirs[index] })
@@ -95,7 +86,7 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
         let sites = ((record.generate)()?.boundary.width() / adslice::rules::SITE_WIDTH) as u32;
         let text = match record.kind {
             Kind::ClockBuffer => datasheet::clock_cell(&record, sites, &compared, COMMAND)?,
-            Kind::FlipFlop(_) => flop_datasheet(&record, kit_name, sites, &compared, &pdk_root, &extracted, &out, workers)?,
+            Kind::FlipFlop(_) => flop_datasheet(&record, &kit_figures, sites, &compared, &pdk_root, &extracted, &out, workers)?,
         };
         write_text(&out.join("doc/cells").join(format!("{}.rst", record.name)), &text)?;
     }
@@ -105,15 +96,13 @@ fn characterise(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
 /// The datasheet of a flip-flop with its clock phase limits, its rows and races and its
 /// clock energy, each beside the kit cell's.
 #[allow(clippy::too_many_arguments)]
-fn flop_datasheet(record: &Record, kit: &str, sites: u32, compared: &[datasheet::Compared], pdk_root: &Path, extracted: &Path, out: &Path, workers: usize) -> adslice::Result<String> {
+fn flop_datasheet(record: &Record, kit: &KitFigures, sites: u32, compared: &[datasheet::Compared], pdk_root: &Path, extracted: &Path, out: &Path, workers: usize) -> adslice::Result<String> {
     let retention = datasheet::read_retention(&out.join("retention.csv"))?;
     let stated = (characterise::retention::STATED_LOW_NS, characterise::retention::STATED_HIGH_NS);
-    let pair = [record.name, kit];
 
-    // Races at the sign-off corners. The kit flip-flop's tables hold only the middle, so its
-    // race comes from the race jobs alone. Those jobs run for ours too, and must give the
-    // race of its full tables.
-    let alone = subset_races(&flop_specs(&pair)?, corners::SIGNOFF, pdk_root, extracted, &out.join("runs/race"), workers)?;
+    // Races at the sign-off corners from the tables. The race jobs run alone, as make chain
+    // and make kit run them, must give the same race.
+    let alone = subset_races(&flop_specs(&[record.name])?, corners::SIGNOFF, pdk_root, extracted, &out.join("runs/race"), workers)?;
     let mut races = Vec::new();
     for entry in compared {
         let ours = race::race(entry.ours, &entry.corner.name)?;
@@ -125,26 +114,18 @@ fn flop_datasheet(record: &Record, kit: &str, sites: u32, compared: &[datasheet:
         }
         races.push(ours);
     }
-    races.extend(alone.into_iter().filter(|found| found.cell == kit));
     races.extend(race::read_races(&out.join("race.csv"))?);
-    let chains = chain::read_chains(&out.join("chain.csv"))?;
-    let tolerances = chain::read_tolerances(&out.join("tolerance.csv"))?;
-
-    // Clock energy by data state at the typical corner
-    let typical = corners::corner(corners::SIGNOFF[0])?;
-    let folder = std::env::current_dir()?.join(out).join("runs/energy");
-    let header = corner_header(pdk_root, &typical, &folder)?;
-    let extracted_folder = extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))?;
-    let netlist_of = |cell: &str| extracted_folder.join(format!("{}.spice", cell));
-    let flops: Vec<String> = pair.iter().map(|name| name.to_string()).collect();
-    let energies = energy::measure(&flops, &header, &netlist_of, typical.vdd, &folder, workers)?;
-    for entry in &energies {
-        println!("clock energy of {} with {}: {:.2} fJ internal, {:.2} fJ CLK pin C V2", entry.cell, entry.state.text(), entry.internal_fj, entry.pin_fj);
-    }
+    races.extend(kit.races.iter().cloned());
+    let mut chains = chain::read_chains(&out.join("chain.csv"))?;
+    chains.extend(kit.chains.iter().cloned());
+    let mut tolerances = chain::read_tolerances(&out.join("tolerance.csv"))?;
+    tolerances.extend(kit.tolerances.iter().cloned());
+    let mut energies = clock_energies(&[record.name.to_string()], pdk_root, extracted, &out.join("runs/energy"), workers)?;
+    energies.extend(kit.energies.iter().cloned());
 
     let in_row = datasheet::InRow {
-        kit,
-        chain_corners: &CHAIN_CORNERS,
+        kit: &kit.cell,
+        chain_corners: &chain::CORNERS,
         chains: &chains,
         tolerances: &tolerances,
         races: &races,
@@ -152,6 +133,20 @@ fn flop_datasheet(record: &Record, kit: &str, sites: u32, compared: &[datasheet:
         chain_run: CHAIN_COMMAND,
     };
     datasheet::flop_cell(record, sites, compared, &retention, stated, &in_row, COMMAND)
+}
+
+/// Clock energy of the flip-flops by data state at the typical corner.
+fn clock_energies(cells: &[String], pdk_root: &Path, extracted: &Path, folder: &Path, workers: usize) -> adslice::Result<Vec<ClockEnergy>> {
+    let typical = corners::corner(corners::SIGNOFF[0])?;
+    let folder = std::env::current_dir()?.join(folder);
+    let header = corner_header(pdk_root, &typical, &folder)?;
+    let extracted = extracted_folder(extracted)?;
+    let netlist_of = |cell: &str| extracted.join(format!("{}.spice", cell));
+    let energies = energy::measure(cells, &header, &netlist_of, typical.vdd, &folder, workers)?;
+    for entry in &energies {
+        println!("clock energy of {} with {}: {:.2} fJ internal, {:.2} fJ CLK pin C V2", entry.cell, entry.state.text(), entry.internal_fj, entry.pin_fj);
+    }
+    Ok(energies)
 }
 
 fn build(out: PathBuf) -> adslice::Result<()> {
@@ -249,10 +244,7 @@ fn shift_chain(args: &[String]) -> adslice::Result<()> {
 /// lost, written to OUT/retention.csv for the datasheet.
 fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     use characterise::retention::{narrowed, worst_by_phase, LENGTHS_NS};
-    let pdk_root = match std::env::var_os("PDK_ROOT") {
-        Some(path) => PathBuf::from(path),
-        None => return Err(adslice::Error("PDK_ROOT is not set".into())),
-    };
+    let pdk_root = pdk_root()?;
     let models = corners::models(&pdk_root, "sky130A")?;
     let netlist = extracted.join("adslice_tspcq_1.spice");
     let netlist = netlist.canonicalize().map_err(|_| adslice::Error(format!("{}: no extracted netlist", netlist.display())))?;
@@ -293,18 +285,11 @@ fn retention(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
 // Flip-flops in a row
 // ------------------------------------------------------------------
 
-/// Corners of the shift chain run
-const CHAIN_CORNERS: [&str; 3] = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"];
 const CHAIN_COMMAND: &str = "adslice chain (make chain)";
 
-/// Every flip-flop of the library, each followed by the kit cell beside it.
+/// Every flip-flop of the library.
 fn flops() -> Vec<String> {
-    let mut names = Vec::new();
-    for record in cells::records().into_iter().filter(|record| matches!(record.kind, Kind::FlipFlop(_))) {
-        names.push(record.name.to_string());
-        names.extend(record.kit.map(str::to_string));
-    }
-    names
+    cells::records().into_iter().filter(|record| matches!(record.kind, Kind::FlipFlop(_))).map(|record| record.name.to_string()).collect()
 }
 
 /// Models and temperature of a corner, written as a header in the folder.
@@ -319,7 +304,7 @@ fn corner_header(pdk_root: &Path, corner: &characterise::model::Corner, folder: 
 /// Flip-flops as the characteriser sets them up, in the order named.
 fn flop_specs(names: &[&str]) -> adslice::Result<Vec<FlopSpec>> {
     let mut all = Vec::new();
-    for spec in characterise::specs()?.into_iter().chain(characterise::kit_specs()) {
+    for spec in characterise::specs()? {
         if let Spec::Flop(flop) = spec {
             all.push(flop);
         }
@@ -360,80 +345,114 @@ fn subset_races(specs: &[FlopSpec], corner_names: &[&str], pdk_root: &Path, extr
     Ok(found)
 }
 
-/// Shift chains of both flip-flops at three corners, the receiving clock delay that each
-/// tolerates at tt, and the races at ff cold, written to OUT/chain.csv, OUT/tolerance.csv
-/// and OUT/race.csv for the datasheet.
-fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
-    use characterise::chain::{chain_line, count_errors, tolerance_line, tolerances, Chain, ChainResult, CHAIN_HEADER, SKEW_PS, TOLERANCE_HEADER};
-    let pdk_root = match std::env::var_os("PDK_ROOT") {
-        Some(path) => PathBuf::from(path),
-        None => return Err(adslice::Error("PDK_ROOT is not set".into())),
-    };
-    let workers = ngspice::workers()?;
-    let extracted = extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))?;
-    let flops = flops();
-    for cell in &flops {
+/// Shift chains of flip-flops and the receiving clock delay that each tolerates at tt.
+struct Rows {
+    chains: Vec<ChainResult>,
+    tolerances: Vec<(String, Tolerance)>,
+    processes: usize,
+}
+
+/// Shift chains of the flip-flops at every chain corner in one pool, then the search for the
+/// largest receiving clock delay of each at tt, in folders under `root`.
+fn rows(cells: &[String], pdk_root: &Path, extracted: &Path, root: &Path, workers: usize) -> adslice::Result<Rows> {
+    use characterise::chain::{count_errors, tolerances, Chain, SKEW_PS};
+    for cell in cells {
         let netlist = extracted.join(format!("{}.spice", cell));
         if !netlist.exists() {
             return Err(adslice::Error(format!("{}: no extracted netlist", netlist.display())));
         }
     }
     let netlist_of = |cell: &str| extracted.join(format!("{}.spice", cell));
-    let root = std::env::current_dir()?.join(&out).join("runs/chain");
-    if root.exists() {
-        std::fs::remove_dir_all(&root)?;
-    }
-    let started = std::time::Instant::now();
-    let mut processes = 0;
 
-    // Chains at the sign-off delay, every corner and cell in one pool
+    // Chains at the sign-off delay
     let mut chains = Vec::new();
     let mut jobs = Vec::new();
     let mut headers = Vec::new();
-    for name in CHAIN_CORNERS {
+    for name in chain::CORNERS {
         let corner = corners::corner(name)?;
         let folder = root.join(name);
-        let header = corner_header(&pdk_root, &corner, &folder)?;
-        for cell in &flops {
+        let header = corner_header(pdk_root, &corner, &folder)?;
+        for cell in cells {
             let chain = Chain::new(cell, SKEW_PS, corner.vdd)?;
             jobs.push(chain.job(&header, &netlist_of(cell), &folder)?);
             chains.push((name, chain));
         }
         headers.push(header);
     }
-    processes += jobs.len();
+    let mut processes = jobs.len();
     let results = ngspice::pool(jobs, workers)?;
-    let mut csv = format!("{}\n", CHAIN_HEADER);
+    let mut found = Rows { chains: Vec::new(), tolerances: Vec::new(), processes: 0 };
     for ((corner, chain), measures) in chains.iter().zip(&results) {
         let errors = count_errors(measures, &chain.pattern, chain.vdd)?;
         let entry = ChainResult { cell: chain.cell.clone(), corner: corner.to_string(), skew_ps: SKEW_PS, errors };
         println!("{} at {}, receiving clock {} ps late: {} wrong bits of {}", entry.cell, corner, SKEW_PS, errors, chain.pattern.len());
-        csv.push_str(&format!("{}\n", chain_line(&entry)));
+        found.chains.push(entry);
     }
 
     // Largest receiving clock delay at tt
-    let typical = corners::corner(CHAIN_CORNERS[0])?;
-    let found = tolerances(&flops, typical.vdd, &headers[0], &netlist_of, &root.join("search"), workers)?;
-    let mut summary = format!("{}\n", TOLERANCE_HEADER);
-    for entry in &found {
+    let typical = corners::corner(chain::CORNERS[0])?;
+    for entry in tolerances(cells, typical.vdd, &headers[0], &netlist_of, &root.join("search"), workers)? {
         processes += entry.trials;
         let kept = entry.kept_ps.map(|value| format!("{} ps", value)).unwrap_or_else(|| "no delay".into());
         println!("{} at {}: kept {}, first wrong bit at {} ps ({} runs)", entry.cell, typical.name, kept, entry.lost_ps, entry.trials);
-        summary.push_str(&format!("{}\n", tolerance_line(entry, &typical.name)));
+        found.tolerances.push((typical.name.clone(), entry));
+    }
+    found.processes = processes;
+    Ok(found)
+}
+
+/// A fresh run folder under OUT, as an absolute path for the decks.
+fn fresh_folder(out: &Path, below: &str) -> adslice::Result<PathBuf> {
+    let root = std::env::current_dir()?.join(out).join(below);
+    if root.exists() {
+        std::fs::remove_dir_all(&root)?;
+    }
+    Ok(root)
+}
+
+fn extracted_folder(extracted: &Path) -> adslice::Result<PathBuf> {
+    extracted.canonicalize().map_err(|_| adslice::Error(format!("{}: no folder of extracted netlists", extracted.display())))
+}
+
+fn pdk_root() -> adslice::Result<PathBuf> {
+    match std::env::var_os("PDK_ROOT") {
+        Some(path) => Ok(PathBuf::from(path)),
+        None => Err(adslice::Error("PDK_ROOT is not set".into())),
+    }
+}
+
+/// Shift chains of the library's flip-flops at three corners, the receiving clock delay
+/// that each tolerates at tt, and the races at ff cold, written to OUT/chain.csv,
+/// OUT/tolerance.csv and OUT/race.csv for the datasheet.
+fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
+    use characterise::chain::{chain_line, tolerance_line, CHAIN_HEADER, TOLERANCE_HEADER};
+    let pdk_root = pdk_root()?;
+    let workers = ngspice::workers()?;
+    let extracted = extracted_folder(&extracted)?;
+    let root = fresh_folder(&out, "runs/chain")?;
+    let started = std::time::Instant::now();
+    let flops = flops();
+
+    let found = rows(&flops, &pdk_root, &extracted, &root, workers)?;
+    let mut processes = found.processes;
+    let mut csv = format!("{}\n", CHAIN_HEADER);
+    for entry in &found.chains {
+        csv.push_str(&format!("{}\n", chain_line(entry)));
+    }
+    let mut summary = format!("{}\n", TOLERANCE_HEADER);
+    for (corner, entry) in &found.tolerances {
+        summary.push_str(&format!("{}\n", tolerance_line(entry, corner)));
     }
 
     // Races at ff cold from the characteriser's race jobs
-    let cold = CHAIN_CORNERS[2];
+    let cold = chain::CORNERS[2];
     let names: Vec<&str> = flops.iter().map(String::as_str).collect();
     let specs = flop_specs(&names)?;
     let found = subset_races(&specs, &[cold], &pdk_root, &extracted, &root.join("race"), workers)?;
     processes += race::RACE_JOBS.len() * specs.len();
     let mut races = format!("{}\n", race::RACE_HEADER);
     for entry in found {
-        println!(
-            "{} at {}: D transition {:.1} ps, rising-D hold {:.1} ps, CLK to Q {:.1} ps, margin {:.1} ps",
-            entry.cell, cold, entry.data_transition_ps, entry.hold_ps, entry.clock_to_q_ps, entry.margin_ps
-        );
+        print_race(&entry);
         races.push_str(&format!("{}\n", race::race_line(&entry)));
     }
 
@@ -442,6 +461,69 @@ fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     std::fs::write(out.join("tolerance.csv"), summary)?;
     std::fs::write(out.join("race.csv"), races)?;
     println!("adslice chain: {} ngspice processes on {} workers in {:.0} s", processes, workers, started.elapsed().as_secs_f64());
+    Ok(())
+}
+
+fn print_race(entry: &race::Race) {
+    println!(
+        "{} at {}: D transition {:.1} ps, rising-D hold {:.1} ps, CLK to Q {:.1} ps, margin {:.1} ps",
+        entry.cell, entry.corner, entry.data_transition_ps, entry.hold_ps, entry.clock_to_q_ps, entry.margin_ps
+    );
+}
+
+// ------------------------------------------------------------------
+// Kit cells beside ours
+// ------------------------------------------------------------------
+
+/// Figures of the kit cells that the datasheets compare with, written to OUT/kit/CELL.txt
+/// for doc/kit: the tables at the sign-off corners and, for a flip-flop, the races, rows
+/// and clock energy that the library's own flip-flops get in make.
+fn kit_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
+    let pdk_root = pdk_root()?;
+    let workers = ngspice::workers()?;
+    let extracted = extracted_folder(&extracted)?;
+    let root = fresh_folder(&out, "runs/kit")?;
+    let started = std::time::Instant::now();
+
+    // Tables. Entries too close to zero for the 30% rule matter to sign-off alone, which
+    // never reads the kit cells' figures.
+    let specs = characterise::kit_specs();
+    let (libraries, _) = characterise::characterise_specs(&specs, &pdk_root, &extracted, &root.join("characterise"), corners::SIGNOFF, workers)?;
+
+    // Races, rows and clock energy of the flip-flops
+    let flops: Vec<FlopSpec> = specs
+        .iter()
+        .filter_map(|spec| match spec {
+            Spec::Flop(flop) => Some(flop.clone()),
+            Spec::Combinational(_) => None,
+        })
+        .collect();
+    let names: Vec<String> = flops.iter().map(|flop| flop.cell.clone()).collect();
+    let mut race_corners = corners::SIGNOFF.to_vec();
+    race_corners.push(chain::CORNERS[2]);
+    let races = subset_races(&flops, &race_corners, &pdk_root, &extracted, &root.join("race"), workers)?;
+    races.iter().for_each(print_race);
+    let found = rows(&names, &pdk_root, &extracted, &root.join("chain"), workers)?;
+    let energies = clock_energies(&names, &pdk_root, &extracted, &root.join("energy"), workers)?;
+
+    for spec in &specs {
+        let cell = spec.cell();
+        let mut figures = KitFigures::new(cell);
+        for library in &libraries {
+            match library.cells.iter().find(|found| found.name == cell) {
+                Some(data) => figures.corners.push((library.corner.clone(), data.clone())),
+                None => return Err(adslice::Error(format!("no characterised cell {} at {}", cell, library.corner.name))),
+            }
+        }
+        figures.races = races.iter().filter(|entry| entry.cell == cell).cloned().collect();
+        figures.chains = found.chains.iter().filter(|entry| entry.cell == cell).cloned().collect();
+        figures.tolerances = found.tolerances.iter().filter(|(_, entry)| entry.cell == cell).cloned().collect();
+        figures.energies = energies.iter().filter(|entry| entry.cell == cell).cloned().collect();
+        let path = kit::path(&out.join("kit"), cell);
+        kit::write(&figures, kit::COMMAND, &path)?;
+        println!("wrote {}", path.display());
+    }
+    println!("adslice kit: {} cells on {} workers in {:.0} s", specs.len(), workers, started.elapsed().as_secs_f64());
     Ok(())
 }
 
@@ -483,7 +565,7 @@ fn main() -> ExitCode {
                 return ExitCode::from(2);
             }
         },
-        Some(command @ ("retention" | "characterise" | "chain")) => {
+        Some(command @ ("retention" | "characterise" | "chain" | "kit")) => {
             let Some((extracted, out)) = folders(&args[1..]) else {
                 eprintln!("{}", USAGE);
                 return ExitCode::from(2);
@@ -491,6 +573,7 @@ fn main() -> ExitCode {
             match command {
                 "retention" => retention(extracted, out),
                 "chain" => chain_run(extracted, out),
+                "kit" => kit_run(extracted, out),
                 _ => characterise(extracted, out),
             }
         }

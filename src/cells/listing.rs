@@ -11,8 +11,8 @@ use std::collections::BTreeSet;
 // Makefile
 // ------------------------------------------------------------------
 
-/// The cells that a Makefile assigns to CELLS, continuation lines joined.
-pub fn makefile_cells(text: &str) -> Result<Vec<String>> {
+/// The words that a Makefile assigns to a variable, continuation lines joined.
+pub fn makefile_list(text: &str, variable: &str) -> Result<Vec<String>> {
     let joined = text.replace("\\\n", " ");
     let mut found: Option<Vec<String>> = None;
     for line in joined.lines() {
@@ -28,21 +28,21 @@ pub fn makefile_cells(text: &str) -> Result<Vec<String>> {
             Some(mark @ (':' | '?' | '+' | '!')) => (left[..left.len() - 1].trim(), mark),
             _ => (left.trim(), '='),
         };
-        if name != "CELLS" {
+        if name != variable {
             continue;
         }
         if operator != ':' && operator != '=' {
-            fail!("Makefile: CELLS is set with {}=, not := or =", operator);
+            fail!("Makefile: {} is set with {}=, not := or =", variable, operator);
         }
         if found.is_some() {
-            fail!("Makefile: CELLS is set twice");
+            fail!("Makefile: {} is set twice", variable);
         }
         found = Some(right.split_whitespace().map(str::to_string).collect());
     }
     match found {
         Some(cells) if !cells.is_empty() => Ok(cells),
-        Some(_) => fail!("Makefile: CELLS is empty"),
-        None => fail!("Makefile: CELLS is not set"),
+        Some(_) => fail!("Makefile: {} is empty", variable),
+        None => fail!("Makefile: {} is not set", variable),
     }
 }
 
@@ -310,19 +310,20 @@ lib  = ["lib/adslice__tt_025C_1v80.lib"]
 
     #[test]
     fn makefile_cells_are_read_with_continuations() {
-        assert_eq!(makefile_cells(MAKEFILE).unwrap(), names(&["adslice_ckbuf_4", "adslice_tspcq_1"]));
+        assert_eq!(makefile_list(MAKEFILE, "CELLS").unwrap(), names(&["adslice_ckbuf_4", "adslice_tspcq_1"]));
         let split = MAKEFILE.replace("adslice_ckbuf_4 ", "adslice_ckbuf_4 \\\n\t");
-        assert_eq!(makefile_cells(&split).unwrap(), names(&["adslice_ckbuf_4", "adslice_tspcq_1"]));
-        assert_eq!(makefile_cells("CELLS=one # two\n").unwrap(), names(&["one"]));
+        assert_eq!(makefile_list(&split, "CELLS").unwrap(), names(&["adslice_ckbuf_4", "adslice_tspcq_1"]));
+        assert_eq!(makefile_list("CELLS=one # two\n", "CELLS").unwrap(), names(&["one"]));
+        assert_eq!(makefile_list(MAKEFILE, "KIT_CELLS").unwrap(), names(&["sky130_fd_sc_hd__clkbuf_4"]));
     }
 
     #[test]
     fn missing_empty_or_appended_makefile_cells_fail() {
-        assert!(makefile_cells(&MAKEFILE.replace("CELLS   :=", "SELLS   :=")).unwrap_err().0.contains("not set"));
-        assert!(makefile_cells("CELLS :=\n").unwrap_err().0.contains("empty"));
-        assert!(makefile_cells(&format!("{}CELLS += adslice_plat_1\n", MAKEFILE)).unwrap_err().0.contains("+="));
-        assert!(makefile_cells(&format!("{}CELLS := adslice_plat_1\n", MAKEFILE)).unwrap_err().0.contains("twice"));
-        assert!(makefile_cells("").is_err());
+        assert!(makefile_list(&MAKEFILE.replace("CELLS   :=", "SELLS   :="), "CELLS").unwrap_err().0.contains("not set"));
+        assert!(makefile_list("CELLS :=\n", "CELLS").unwrap_err().0.contains("empty"));
+        assert!(makefile_list(&format!("{}CELLS += adslice_plat_1\n", MAKEFILE), "CELLS").unwrap_err().0.contains("+="));
+        assert!(makefile_list(&format!("{}CELLS := adslice_plat_1\n", MAKEFILE), "CELLS").unwrap_err().0.contains("twice"));
+        assert!(makefile_list("", "CELLS").is_err());
     }
 
     #[test]

@@ -20,6 +20,9 @@ pub const PATTERN: &str = "10110011100011110000011010100111001101011000101111100
 /// Receiving clock delay per stage of the sign-off bench (ps)
 pub const SKEW_PS: f64 = 100.0;
 
+/// Corners of the chain runs, the last of them the coldest and fastest
+pub const CORNERS: [&str; 3] = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"];
+
 /// Clock period (s). At ss_100C_1v60 a falling-D setup plus CLK to Q of adslice_tspcq_1
 /// is 1.24 ns and its shortest CLK high 0.85 ns, so each phase of 1.5 ns leaves room.
 pub const PERIOD: f64 = 3e-9;

@@ -442,8 +442,8 @@ pub fn clock_cell(record: &Record, sites: u32, corners: &[Compared], command: &s
     section(&mut out, 3, "Figures at the middle of the grid");
     writeln!(
         out,
-        "The table gives the arc from {} to {} at an input transition of 0.1225 ns and a load of 16.08 fF, from the characterisation of the extracted layout. The kit cell is characterised in the same run on its own extracted layout, so the columns compare like with like. The clock_balance bench of sign-off measures the balance row again on the same netlist and gates it at 5%.\n",
-        input, output
+        "The table gives the arc from {} to {} at an input transition of 0.1225 ns and a load of 16.08 fF, from the characterisation of the extracted layout. The kit cell is characterised with the same decks on its own extracted layout by `{}`, so the columns compare like with like. The clock_balance bench of sign-off measures the balance row again on the same netlist and gates it at 5%.\n",
+        input, output, super::kit::COMMAND
     )
     .unwrap();
     let mut header = vec!["Figure".to_string()];
@@ -477,8 +477,8 @@ pub fn clock_cell(record: &Record, sites: u32, corners: &[Compared], command: &s
     section(&mut out, 4, "Balance over every load");
     writeln!(
         out,
-        "A clock buffer sees the whole load range of its tables in a tree. The tables below give the delays from {} to {} at every load and an input transition of 0.1225 ns, one for each corner, with the mismatch as rise less fall over their mean. The kit cell's figures come from the same characterisation run. The clock_balance bench of sign-off measures the same points and gates the worst at 5%.\n",
-        input, output
+        "A clock buffer sees the whole load range of its tables in a tree. The tables below give the delays from {} to {} at every load and an input transition of 0.1225 ns, one for each corner, with the mismatch as rise less fall over their mean. The kit cell's figures come from `{}`. The clock_balance bench of sign-off measures the same points and gates the worst at 5%.\n",
+        input, output, super::kit::COMMAND
     )
     .unwrap();
     for entry in corners {
@@ -752,8 +752,8 @@ pub fn in_row_sections(out: &mut String, cell: &str, in_row: &InRow, first: usiz
     let (skew, _) = chain_errors(in_row, cell, in_row.chain_corners.first().copied().unwrap_or(""))?;
     writeln!(
         out,
-        "Two flip-flops in a row with no logic between them race when the receiving clock arrives late. The shift_chain bench connects four extracted flip-flops of one cell Q to D, each receiving its clock {} ps later than its sender, with clock and first-D edges of 0.01 ns, a clock period of 3 ns and a fixed 64-bit pattern on the first D. The table gives the wrong bits at the last stage from `{}`. Sign-off runs the same bench at its two corners.\n",
-        skew, in_row.chain_run
+        "Two flip-flops in a row with no logic between them race when the receiving clock arrives late. The shift_chain bench connects four extracted flip-flops of one cell Q to D, each receiving its clock {} ps later than its sender, with clock and first-D edges of 0.01 ns, a clock period of 3 ns and a fixed 64-bit pattern on the first D. The table gives the wrong bits at the last stage from `{}`, and those of {} from `{}`. Sign-off runs the same bench at its two corners.\n",
+        skew, in_row.chain_run, kit, super::kit::COMMAND
     )
     .unwrap();
     let mut rows = vec![vec!["Corner".to_string(), format!("{} wrong bits of 64", cell), format!("{} wrong bits of 64", kit)]];
@@ -768,7 +768,7 @@ pub fn in_row_sections(out: &mut String, cell: &str, in_row: &InRow, first: usiz
     list_table(out, &[30, 35, 35], &rows);
 
     let (corner, _) = tolerance(in_row, cell)?;
-    writeln!(out, "The same run bisects the receiving clock delay per stage at {} to 10 ps. The table gives the largest delay that gave no wrong bit and the least delay that gave one.\n", corner).unwrap();
+    writeln!(out, "The same runs bisect the receiving clock delay per stage at {} to 10 ps. The table gives the largest delay that gave no wrong bit and the least delay that gave one.\n", corner).unwrap();
     let mut rows = vec![vec!["Cell".to_string(), "Largest delay kept (ps)".into(), "First delay lost (ps)".into()]];
     for name in [cell, kit] {
         let (_, entry) = tolerance(in_row, name)?;
@@ -779,8 +779,8 @@ pub fn in_row_sections(out: &mut String, cell: &str, in_row: &InRow, first: usiz
 
     writeln!(
         out,
-        "The race margin is the rising CLK to Q at the least load of the tables less the rising-D hold, both at the fastest clock transition of 0.01 ns. The hold is read at the D transition that the cell's own Q gives into one D pin, and the margin must be at least {} ps at every corner. The figures of {} at the sign-off corners come from the tables of this run. Those of {} there, whose tables hold only the middle of the grid, and those of both cells at ff_n40C_1v95 in `{}` come from the characteriser's decks of the fastest clock row, the hold searches at the fastest clock edge and the pin charges, run alone.\n",
-        REQUIRED_MARGIN_PS, cell, kit, in_row.chain_run
+        "The race margin is the rising CLK to Q at the least load of the tables less the rising-D hold, both at the fastest clock transition of 0.01 ns. The hold is read at the D transition that the cell's own Q gives into one D pin, and the margin must be at least {} ps at every corner. The figures of {} at the sign-off corners come from the tables of this run. Its figures at ff_n40C_1v95 come from `{}`, and those of {}, whose tables hold only the middle of the grid, from `{}`. Both take them from the characteriser's decks of the fastest clock row, the hold searches at the fastest clock edge and the pin charges, run alone.\n",
+        REQUIRED_MARGIN_PS, cell, in_row.chain_run, kit, super::kit::COMMAND
     )
     .unwrap();
     let mut rows = vec![vec!["Corner".to_string(), "Cell".into(), "D transition (ps)".into(), "Rising-D hold (ps)".into(), "CLK to Q (ps)".into(), "Margin (ps)".into(), format!("At least {} ps", REQUIRED_MARGIN_PS)]];
@@ -798,10 +798,12 @@ pub fn in_row_sections(out: &mut String, cell: &str, in_row: &InRow, first: usiz
     section(out, first + 1, "Clock energy by data state");
     writeln!(
         out,
-        "The second stage precharges while CLK is low and evaluates when it rises, so it discharges in every cycle while D is 0 and stays high while D is 1. The clock energy therefore depends on the data. It is measured at tt_025C_1v80 on the extracted layout over {} cycles of {} ns after {} cycles of warm-up, at a clock transition of 0.1225 ns and a load of 1.31 fF. Internal energy is what the supplies give less leakage and less the C V2 of the load, and the CLK pin's C V2 is the clock's charge on each rising edge times the supply. Toggling D moves 1.5 ns before each clock edge, and its internal energy holds that of the data edges too.\n",
+        "The second stage precharges while CLK is low and evaluates when it rises, so it discharges in every cycle while D is 0 and stays high while D is 1. The clock energy therefore depends on the data. It is measured at tt_025C_1v80 on the extracted layout over {} cycles of {} ns after {} cycles of warm-up, at a clock transition of 0.1225 ns and a load of 1.31 fF. Internal energy is what the supplies give less leakage and less the C V2 of the load, and the CLK pin's C V2 is the clock's charge on each rising edge times the supply. Toggling D moves 1.5 ns before each clock edge, and its internal energy holds that of the data edges too. The figures of {} come from `{}`.\n",
         super::energy::CYCLES,
         super::energy::PERIOD * 1e9,
-        super::energy::WARM_UP
+        super::energy::WARM_UP,
+        kit,
+        super::kit::COMMAND
     )
     .unwrap();
     let mut rows = vec![vec![
@@ -861,7 +863,7 @@ pub fn flop_cell(record: &Record, sites: u32, corners: &[Compared], retention: &
 
     // Figures
     section(&mut out, 4, "Figures at the middle of the grid");
-    out.push_str("The table gives CLK to Q at a clock transition of 0.1225 ns and a load of 9.0 fF, constraints at 0.5 ns on both pins, and the clock energy with D held, from the characterisation of the extracted layout. The kit cell is characterised in the same run on its own extracted layout. Clock energy is the internal energy of one rising and one falling clock edge, and the pin's C V2 is what the clock net spends on the pin itself.\n\n");
+    writeln!(out, "The table gives CLK to Q at a clock transition of 0.1225 ns and a load of 9.0 fF, constraints at 0.5 ns on both pins, and the clock energy with D held, from the characterisation of the extracted layout. The kit cell is characterised with the same decks on its own extracted layout by `{}`. Clock energy is the internal energy of one rising and one falling clock edge, and the pin's C V2 is what the clock net spends on the pin itself.\n", super::kit::COMMAND).unwrap();
     let mut header = vec!["Figure".to_string()];
     let mut columns = Vec::new();
     for entry in corners {

@@ -361,7 +361,7 @@ pub(crate) fn is_delay(kind: TimingType) -> bool {
     matches!(kind, TimingType::Combinational | TimingType::RisingEdge | TimingType::FallingEdge)
 }
 
-fn sense_name(sense: Sense) -> &'static str {
+pub(crate) fn sense_name(sense: Sense) -> &'static str {
     match sense {
         Sense::PositiveUnate => "positive_unate",
         Sense::NegativeUnate => "negative_unate",

@@ -10,6 +10,7 @@ pub mod datasheet;
 pub mod deck;
 pub mod energy;
 pub mod guard;
+pub mod kit;
 pub mod liberty;
 pub mod model;
 pub mod ngspice;
@@ -107,7 +108,8 @@ pub fn specs() -> Result<Vec<Spec>> {
 }
 
 /// Kit cells that the datasheets compare with, characterised the same way on their own
-/// extracted layout. The flip-flop is characterised at the middle of its tables only.
+/// extracted layout by `adslice kit`. The flip-flop is characterised at the middle of its
+/// tables only.
 pub const KIT_PREFIX: &str = "sky130_fd_sc_hd__";
 
 pub fn kit_specs() -> Vec<Spec> {
@@ -122,13 +124,11 @@ pub struct Differs {
     pub entries: Vec<String>,
 }
 
-/// Characterises every cell, and the kit cells the datasheets compare with, at every named
-/// corner on the netlists in `extracted`, running ngspice in folders under `run_root`.
-/// The kit cells come back in the libraries too, named with the kit's prefix.
+/// Characterises every cell of the library at every named corner on the netlists in
+/// `extracted`, running ngspice in folders under `run_root`. The kit cells that the
+/// datasheets compare with are characterised apart, by `adslice kit`.
 pub fn characterise(pdk_root: &Path, extracted: &Path, run_root: &Path, corner_names: &[&str], workers: usize) -> Result<(Vec<LibraryData>, Vec<Differs>)> {
-    let mut all = specs()?;
-    all.extend(kit_specs());
-    characterise_specs(&all, pdk_root, extracted, run_root, corner_names, workers)
+    characterise_specs(&specs()?, pdk_root, extracted, run_root, corner_names, workers)
 }
 
 /// Characterises the given cells, whose netlists are CELL.spice in `extracted`.

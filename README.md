@@ -66,8 +66,8 @@ sign-off's clock_balance bench from `signoff run signoff/adslice.toml` on the sa
 
 The second table gives the worst mismatch over the seven loads of the tables at the same
 input transition, from the same two runs. Sign-off gates the bench's figure at 5% in its row
-ckbuf_balance_all_loads. The kit's clkbuf_4, characterised in the same run on its own extracted
-layout, is given beside it.
+ckbuf_balance_all_loads. The kit's clkbuf_4, characterised with the same decks on its own
+extracted layout by `make kit` (section 3), is given beside it.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -88,8 +88,8 @@ keepers. The keepers hold the second and third stage nodes through the slowest c
 the tables (1.5 ns), where the clocked devices of two stages conduct together. Its datasheet,
 `doc/cells/adslice_tspcq_1.rst`, gives the devices with the reason for each size, the stated
 clock-phase limits beside the retention found at tt, ss and ff at 1.95 V and 100 C, and the
-figures at the middle of the grid beside the kit's dfxtp_1, which is characterised in the
-same run on its own extracted layout.
+figures at the middle of the grid beside the kit's dfxtp_1, which is characterised with the
+same decks on its own extracted layout by `make kit`.
 
 The cell is 10 sites wide. The target of 9 sites was not met. The pull-up row sets the width,
 with seven gates in two strips (P1 and P2, then P3, P7, P4, P6 and P5) and eight contact
@@ -99,7 +99,7 @@ Two of these flip-flops in a row, Q to D with no logic between, capture correctl
 see the same clock edge. They fail once the receiving clock arrives late, because stage 1's
 pull-down is not clocked, so a rising D shortly after the edge pulls X low and stops stage 2
 from evaluating. The table gives the figures of `make` (`adslice chain` and
-`adslice characterise` on the extracted cells), beside the kit's dfxtp_1 from the same runs.
+`adslice characterise` on the extracted cells), beside the kit's dfxtp_1 from `make kit`.
 The rule is a rising-D hold at least 100 ps shorter than the rising CLK to Q at the least load,
 with the D edge that the cell's own Q gives and the fastest clock edge.
 
@@ -150,6 +150,15 @@ The repository has two commands.
 `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a
 change to a generator or to the characteriser. Sign-off compares the committed views with the
 rebuilt ones on every run.
+
+The datasheets set each cell beside a kit cell (sky130_fd_sc_hd__clkbuf_4 and
+sky130_fd_sc_hd__dfxtp_1 today). The kit cells' figures are not characterised again in `make`
+or `make test`. They are committed in `doc/kit/`, one text file for each kit cell, and the
+datasheet writer reads them there. `make kit` extracts the kit cells and writes these files
+with `adslice kit`, and the header of each file names that command. A change of the kit or of
+the characteriser requires `make kit` and a commit of the new files, followed by `make views`.
+A missing or garbled file stops `adslice characterise`, and so does a file whose corner
+settings differ from the run's.
 
 The following tools must be on the machine.
 
@@ -206,6 +215,15 @@ must not. It is not declared under `[models] differs`, because that key turns of
 comparison of every cell, and sign-off's arcs check passes without it. Leakage of a flip-flop state is the
 supply current averaged late in long transients, because a dynamic node cannot be set by an
 operating point.
+
+The kit cells that the datasheets compare with are characterised by `adslice kit` (`make kit`)
+with the same decks, on the netlists that `signoff extract` writes for them. It runs the
+combinational arcs of clkbuf_4 over its whole grid and dfxtp_1 at the middle of its tables, the
+race decks of dfxtp_1 at tt, ss and ff at 1.95 V and -40 C, its shift chains and receiving clock
+delay search, and its clock energy. The figures go to `doc/kit/` with every value written as the
+shortest decimal that reads back to the same binary number, so the datasheets are the same as
+when the kit cells ran beside ours. `make` characterises only the library's own cells, and it
+still checks that the race decks of adslice_tspcq_1 run alone give the race of its full tables.
 
 Characterising the first, 6-site drawing of adslice_ckbuf_4 at both corners took 21.5 s of wall time and 0.68
 core-minutes on two cores (`taskset -c 0,1`, `ADSLICE_JOBS=2`), against 20 core-minutes
@@ -266,3 +284,9 @@ the tests, most of all the characteriser's runs of the kit's dfxtp_1, adslice_ts
 adslice_ckbuf_4 at both corners beside their plain second decks. The whole run spent about
 74 core-minutes against the 73 budgeted for the nine cells of the release, with two cells
 drawn, so the budget must be revisited before more cells are added.
+
+The kit cells' runs have since moved out of `make` into `make kit` (section 3). On two cores
+(`taskset -c 5,6`, `ADSLICE_JOBS=2`), with other jobs sharing those cores, `make retention chain
+characterise` after a build took 2922 s with the kit cells and 2055 s without them, 867 s
+(30%) less, and `make kit` took 951 s. The Liberty and Verilog files of the two runs are equal.
+The table above predates the move.
