@@ -379,7 +379,7 @@ pub(crate) fn storage_group(storage: Storage) -> &'static str {
     }
 }
 
-fn sense_name(sense: Sense) -> &'static str {
+pub(crate) fn sense_name(sense: Sense) -> &'static str {
     match sense {
         Sense::PositiveUnate => "positive_unate",
         Sense::NegativeUnate => "negative_unate",
