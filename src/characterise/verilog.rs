@@ -281,10 +281,10 @@ fn inverted(pin: &PinData, register: &Register) -> bool {
 }
 
 /// Each pulse output as a register that leaves its rest level at its start delay after the
-/// trigger's rising edge and returns at its end delay. The delays are written into the
-/// assignments rather than a specify block, since a path delay would take the end of the
-/// pulse from whichever trigger edge came last.
-fn pulses(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
+/// trigger's rising edge and returns at its end delay. The same delays go into the specify
+/// block as edge-sensitive paths from the rising trigger alone, since a plain path delay would
+/// take the end of the pulse from whichever trigger edge came last.
+fn pulses(out: &mut Vec<String>, specify: &mut Vec<String>, cell: &CellData) -> Result<()> {
     let known = signals(cell);
     let mut first = true;
     for pin in cell.pins.iter().filter(|pin| pin.pulse_clock.is_some()) {
@@ -315,7 +315,7 @@ fn pulses(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
         };
         let high = pin.pulse_clock == Some(super::model::PulseClock::RiseTriggeredHighPulse);
         let (rest, active) = if high { ("1'b0", "1'b1") } else { ("1'b1", "1'b0") };
-        let (start, end) = if high { (rise, fall) } else { (fall, rise) };
+        let (start, end) = if high { (&rise, &fall) } else { (&fall, &rise) };
         if first {
             out.push("    // Pulses".to_string());
             first = false;
@@ -328,6 +328,8 @@ fn pulses(out: &mut Vec<String>, cell: &CellData) -> Result<()> {
         out.push("    end".to_string());
         out.push(format!("    assign {} = {};", pin.name, name));
         out.push(String::new());
+        let polarity = if high { "+" } else { "-" };
+        specify.push(format!("        (posedge {} => ({} {}: 1'b1)) = ({}, {});", trigger, pin.name, polarity, rise, fall));
     }
     Ok(())
 }
@@ -476,7 +478,8 @@ pub fn render(cell: &CellData, library: &LibraryData, command: &str) -> Result<S
 
     // Logic
     register(&mut out, cell)?;
-    pulses(&mut out, cell)?;
+    let mut pulse_paths = Vec::new();
+    pulses(&mut out, &mut pulse_paths, cell)?;
     let functions: Vec<&PinData> =
         cell.pins.iter().filter(|pin| pin.direction == PinDirection::Output && pin.pulse_clock.is_none()).collect();
     if !functions.is_empty() {
@@ -499,7 +502,7 @@ pub fn render(cell: &CellData, library: &LibraryData, command: &str) -> Result<S
     }
 
     // Specify block
-    let mut timing = Vec::new();
+    let mut timing = pulse_paths;
     paths(&mut timing, cell)?;
     checks(&mut timing, cell, &conditions)?;
     if !timing.is_empty() {
@@ -758,7 +761,8 @@ mod tests {
         let text = model(&cell);
         assert!(text.contains("    reg P_pulse;\n    initial P_pulse = 1'b0;\n    always @(posedge CLK) begin\n        P_pulse <= #0.190 1'b1;\n        P_pulse <= #0.210 1'b0;\n    end\n    assign P = P_pulse;"), "{}", text);
         assert!(text.contains("        PB_pulse <= #0.210 1'b0;\n        PB_pulse <= #0.190 1'b1;"), "{}", text);
-        assert!(!text.contains("specify") && !text.contains("// Outputs"), "{}", text);
+        assert!(text.contains("    specify\n        (posedge CLK => (P +: 1'b1)) = (0.190, 0.210);\n        (posedge CLK => (PB -: 1'b1)) = (0.190, 0.210);\n    endspecify"), "{}", text);
+        assert!(!text.contains("// Outputs"), "{}", text);
 
         // Arcs from two pins
         let mut other = cell.pins[0].clone();
