@@ -11,12 +11,11 @@ XMP1 c1 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN2 c2 c1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2 c2 c1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2
 
-* stage 3 pulls down through five nfets in series for delay
+* stage 3 pulls down through four nfets in series for delay
 XMN3A c3 c2 s3a VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN3B s3a c2 s3b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN3C s3b c2 s3c VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN3D s3c c2 s3d VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN3E s3d c2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3D s3c c2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP3 c3 c2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 XMN4 c4 c3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -27,6 +27,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 KIT_NETLIST = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 TECH = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+EXTRACTED = REPO / "build" / "extracted"
 ADDER = "sky130_fd_sc_hd__fa_1"
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 
@@ -114,10 +115,10 @@ Latch = namedtuple("Latch", "mp1 mp2 mn2 mn1 mp3 mp4 mn4 mn3 mp5 mn5")
 Generator = namedtuple("Generator", "stages p_open p_close pb_open pb_close nor_p nor_n nor_n_open "
                                      "nand_n nand_p nand_p_open")
 
-Design = namedtuple("Design", "name latch generator")
+Design = namedtuple("Design", "name latch generator extracted", defaults=(False,))
 
-LATCH = Latch(mp1=1.00, mp2=0.84, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65)
-GENERATOR = Generator(stages=((0.42, 0.84, 1, 1), (2.00, 0.42, 1, 1), (0.42, 0.42, 1, 5),
+LATCH = Latch(mp1=0.84, mp2=0.84, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65)
+GENERATOR = Generator(stages=((0.42, 0.84, 1, 1), (2.00, 0.42, 1, 1), (0.42, 0.42, 1, 4),
                               (1.26, 0.42, 1, 1), (0.42, 1.00, 1, 1)),
                       p_open=1, p_close=4, pb_open=2, pb_close=5,
                       nor_p=3.50, nor_n=0.55, nor_n_open=0.42, nand_n=1.50, nand_p=3.00, nand_p_open=0.42)
@@ -132,7 +133,8 @@ ALTERNATIVES = {
 
 
 def design_dict(design):
-    return {"name": design.name, "latch": design.latch._asdict(), "generator": design.generator._asdict()}
+    return {"name": design.name, "latch": design.latch._asdict(), "generator": design.generator._asdict(),
+            "extracted": design.extracted}
 
 
 # ------------------------------------------------------------------
@@ -278,6 +280,104 @@ def kit_subckt(cell):
         length = float(size["l"].rstrip("u")) * 1e-6
         devices.append(Device(fields[0], *fields[1:6], round(width, 3), round(length, 3)))
     return subckt(cell, ports, devices)
+
+
+# ------------------------------------------------------------------
+# Extracted cells
+# ------------------------------------------------------------------
+
+EXTRACTED_MODELS = {PFET: "pfet", NFET: "nfet", NFET_SPECIAL: "nfet"}
+WIDTH_TOLERANCE = 0.01
+
+
+def netlist_lines(text):
+    # Joins continuation lines and drops comments
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError(f"continuation before any line: {stripped}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise ValueError(text)
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def extracted_subckt(path, cell, ports, devices, name=None):
+    # The extracted cell is wrapped in the bench's port order under the bench's name, and its
+    # widths by polarity must equal the bench's devices, so that a stale extraction fails.
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing, run signoff extract for {cell}")
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", path.read_text(), re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    own = match.group(1).split()
+    if sorted(own) != sorted(ports):
+        raise MeasureError(f"{path}: {cell} has ports {' '.join(own)}, not {' '.join(ports)}")
+
+    widths = {"pfet": 0.0, "nfet": 0.0}
+    count = 0
+    body = netlist_lines(match.group(2))
+    for line in body:
+        fields = line.split()
+        kind = fields[0][0].upper()
+        try:
+            if kind in "XM":
+                model = fields[5]
+                if model not in EXTRACTED_MODELS:
+                    raise ValueError(model)
+                size = dict(field.split("=", 1) for field in fields[6:])
+                width = spice_number(size["w"]) * spice_number(size.get("m", "1"))
+                spice_number(size["l"])
+                widths[EXTRACTED_MODELS[model]] += width * 1e-6
+                count += 1
+            elif kind in "CR" and len(fields) == 4:
+                spice_number(fields[3])
+            else:
+                raise ValueError(line)
+        except (ValueError, KeyError, IndexError):
+            raise MeasureError(f"{path}: unreadable line '{line}'")
+    if not count:
+        raise MeasureError(f"{path}: {cell} holds no device")
+
+    for polarity in ("pfet", "nfet"):
+        expected = sum(device.width for device in devices
+                       if EXTRACTED_MODELS.get(device.model) == polarity) * 1e-6
+        if abs(widths[polarity] - expected) > WIDTH_TOLERANCE * expected:
+            raise MeasureError(f"{path}: {cell} has {widths[polarity] * 1e6:.3f} um of {polarity}, "
+                               f"the bench {expected * 1e6:.3f} um")
+
+    inner = f"extracted_{cell}"
+    return ([f".subckt {inner} {' '.join(own)}"] + body + [".ends", "",
+            f".subckt {name or cell} {' '.join(ports)}",
+            f"xcell {' '.join(own)} {inner}",
+            ".ends", ""])
+
+
+def latch_cell(design, name="adslice_plat_1"):
+    devices = latch_devices(design.latch)
+    if design.extracted:
+        return extracted_subckt(EXTRACTED / "adslice_plat_1.spice", "adslice_plat_1", LATCH_PORTS, devices, name)
+    return subckt(name, LATCH_PORTS, devices)
+
+
+def generator_cell(design):
+    devices = generator_devices(design.generator)
+    if design.extracted:
+        return extracted_subckt(EXTRACTED / "adslice_plsgen_1.spice", "adslice_plsgen_1", GENERATOR_PORTS, devices)
+    return subckt("adslice_plsgen_1", GENERATOR_PORTS, devices)
 
 
 # ------------------------------------------------------------------
@@ -504,9 +604,7 @@ def deck_head(title, corner):
 # ------------------------------------------------------------------
 
 def cells(design):
-    return (subckt("adslice_plat_1", LATCH_PORTS, latch_devices(design.latch))
-            + subckt("adslice_plsgen_1", GENERATOR_PORTS, generator_devices(design.generator))
-            + kit_subckt(ADDER))
+    return latch_cell(design) + generator_cell(design) + kit_subckt(ADDER)
 
 
 def clock_points(vdd, edges, high_phase=HIGH_PHASE, transition=CLOCK_TRANSITION):
@@ -556,7 +654,7 @@ def latch_deck(designs, corner):
     vdd = corner.vdd
     lines = deck_head("adslice_plat_1 alone", corner)
     for index, design in enumerate(designs):
-        lines += subckt(f"plat{index}", LATCH_PORTS, latch_devices(design.latch))
+        lines += latch_cell(design, f"plat{index}")
     lines += kit_subckt(ADDER)
     lines.append(f"vdd vdd 0 {vdd}")
     for index in range(len(designs)):
@@ -1173,6 +1271,11 @@ def results_lines(saved):
              f"The run took {saved['minutes']:.1f} minutes on {PROCESSES} {saved['version']} processes of one "
              f"thread each. Every figure comes from the column of {ROWS} latches unless a section names the latch alone.",
              ""]
+    if design.get("extracted"):
+        lines += ["Both cells are the extracted netlists of `signoff extract` in build/extracted, with the wiring inside "
+                  "the cells. The met2 lines and the fa_1 loads are modelled as in section 3.", ""]
+    else:
+        lines += ["Both cells are schematic netlists with estimated diffusion and no wiring inside the cells.", ""]
 
     # Sizes
     latch = design["latch"]
@@ -1347,10 +1450,19 @@ def main():
     parser.add_argument("--fine", action="store_true", help="six added loads at ss instead of three")
     parser.add_argument("--design", choices=sorted(ALTERNATIVES), help="run an alternative, results to build/runs only")
     parser.add_argument("--from-figures", action="store_true", help="rewrite results.md from the last run")
+    parser.add_argument("--extracted", action="store_true",
+                        help="take both cells from build/extracted, as signoff extract writes them")
     arguments = parser.parse_args()
     design = ALTERNATIVES[arguments.design] if arguments.design else CHOSEN
     folder = RUNS / design.name
     figures_path = folder / "figures.json"
+    if arguments.extracted:
+        design = design._replace(extracted=True)
+        try:
+            latch_cell(design)
+            generator_cell(design)
+        except MeasureError as problem:
+            sys.exit(str(problem))
     if arguments.from_figures:
         saved = json.loads(figures_path.read_text())
         RESULTS.write_text("\n".join(results_lines(saved)) + "\n")

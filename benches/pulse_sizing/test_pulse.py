@@ -90,8 +90,92 @@ class Netlists(unittest.TestCase):
 
     def test_series_nodes_get_the_short_strip(self):
         lines = pulse.diffusion(pulse.latch_devices(pulse.LATCH), pulse.LATCH_PORTS)
+        # n1 is a series node, 0.84 um x 0.21 / 2 um, while VPWR is a 0.29 um contacted strip
         mp1 = next(line for line in lines if line.startswith("XMP1 "))
-        self.assertIn("ad=0.10500", mp1)
+        self.assertIn("ad=0.08820 as=0.24360", mp1)
+
+
+LATCH_NETLIST = """* adslice_plat_1, extracted by Magic
+.subckt adslice_plat_1 Q D P PB VGND VNB VPB VPWR
+X0 VPWR D n1 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.1 ps=1 w=0.84 l=0.15
+X1 n1 PB x VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+X2 x P n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 n2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X4 VPWR Q n3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X5 n3 P x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X6 x PB n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X7 n4 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X8 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 m=2
+X9 Q x VGND VNB sky130_fd_pr__nfet_01v8
++ w=0.65 l=0.15
+Cw0 P PB 9.334e-17
+Cw1 x Q 2.3417e-16
+.ends adslice_plat_1
+"""
+
+
+class Extracted(unittest.TestCase):
+
+    def read(self, text, latch=pulse.LATCH):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "adslice_plat_1.spice"
+            path.write_text(text)
+            return pulse.extracted_subckt(path, "adslice_plat_1", pulse.LATCH_PORTS,
+                                          pulse.latch_devices(latch), "plat0")
+
+    def test_wrapped_in_the_bench_port_order(self):
+        lines = self.read(LATCH_NETLIST)
+        self.assertIn(".subckt extracted_adslice_plat_1 Q D P PB VGND VNB VPB VPWR", lines)
+        self.assertIn(".subckt plat0 D P PB VGND VNB VPB VPWR Q", lines)
+        self.assertIn("xcell Q D P PB VGND VNB VPB VPWR extracted_adslice_plat_1", lines)
+        self.assertIn("X9 Q x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", lines)
+        self.assertIn("Cw1 x Q 2.3417e-16", lines)
+
+    def test_design_takes_both_cells_from_the_folder(self):
+        design = pulse.CHOSEN._replace(extracted=True)
+        with tempfile.TemporaryDirectory() as folder:
+            saved = pulse.EXTRACTED
+            pulse.EXTRACTED = Path(folder)
+            try:
+                (Path(folder) / "adslice_plat_1.spice").write_text(LATCH_NETLIST)
+                self.assertEqual(pulse.latch_cell(design)[-3], "xcell Q D P PB VGND VNB VPB VPWR extracted_adslice_plat_1")
+                with self.assertRaises(MeasureError):
+                    pulse.generator_cell(design)
+            finally:
+                pulse.EXTRACTED = saved
+        self.assertEqual(pulse.latch_cell(pulse.CHOSEN)[0], ".subckt adslice_plat_1 D P PB VGND VNB VPB VPWR Q")
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(MeasureError):
+            pulse.extracted_subckt(Path("no_such_folder") / "adslice_plat_1.spice", "adslice_plat_1",
+                                   pulse.LATCH_PORTS, pulse.latch_devices(pulse.LATCH))
+
+    def test_garbled_netlist_fails(self):
+        garbled = [
+            LATCH_NETLIST.replace("adslice_plat_1 Q D", "adslice_plsgen_1 Q D"),
+            LATCH_NETLIST.replace(".ends adslice_plat_1", ""),
+            LATCH_NETLIST.replace(" VPWR\nX0", " VDD\nX0"),
+            LATCH_NETLIST.replace("Cw0 P PB 9.334e-17", "Cw0 P PB 9.334x-17"),
+            LATCH_NETLIST.replace("Cw0 P PB 9.334e-17", "Cw0 P PB"),
+            LATCH_NETLIST.replace("w=0.65 l=0.15", "l=0.15"),
+            LATCH_NETLIST.replace("sky130_fd_pr__nfet_01v8\n", "nokit_nfet\n"),
+            LATCH_NETLIST.replace("Cw1 x Q", "Lw1 x Q"),
+            LATCH_NETLIST.replace("X9 Q x VGND VNB sky130_fd_pr__nfet_01v8\n", "+ X9\n"),
+        ]
+        for text in garbled:
+            self.assertNotEqual(text, LATCH_NETLIST)
+            with self.assertRaises(MeasureError, msg=text):
+                self.read(text)
+
+    def test_widths_must_equal_the_bench(self):
+        # 3.52 um of pfet against 3.68 um for MP1 at 1.00 um, and the other way round
+        with self.assertRaises(MeasureError):
+            self.read(LATCH_NETLIST, pulse.LATCH._replace(mp1=1.00))
+        with self.assertRaises(MeasureError):
+            self.read(LATCH_NETLIST.replace("w=0.84 l=0.15", "w=1.00 l=0.15", 1))
+        self.read(LATCH_NETLIST.replace("w=0.5 l=0.15 m=2", "w=1.005 l=0.15"))
+        with self.assertRaises(MeasureError):
+            self.read(LATCH_NETLIST.replace("w=0.65 l=0.15", "w=0.70 l=0.15"))
 
 
 class Waveforms(unittest.TestCase):

@@ -44,12 +44,12 @@ pub struct Sizes {
     pub nand: Driver,
 }
 
-/// Sizing of the schematic sizing bench (benches/pulse_sizing).
+/// Sizing of the sizing bench (benches/pulse_sizing), with the delay stage set on the extracted cells.
 pub const PLSGEN_1: Sizes = Sizes {
     stages: &[
         Stage { nfet: 840,  pfet: 420,  series: 1 },
         Stage { nfet: 420,  pfet: 2000, series: 1 },
-        Stage { nfet: 420,  pfet: 420,  series: 5 },
+        Stage { nfet: 420,  pfet: 420,  series: 4 },
         Stage { nfet: 420,  pfet: 1260, series: 1 },
         Stage { nfet: 1000, pfet: 420,  series: 1 },
     ],
@@ -67,18 +67,17 @@ pub fn plsgen_1() -> Result<Cell> {
 /// written with margin at ss (benches/pulse_sizing)
 pub const MAX_CAPACITANCE: f64 = 0.0158;
 
-const TEXT: &str = "adslice_plsgen_1 gives one high pulse on P and its complement on PB after every rising edge of CLK, and none after a falling edge. CLK runs down a chain of five inverters whose middle stage pulls down through five series nfets and sets the pulse width. P is the NOR of the first and fourth taps and PB the NAND of the second and fifth, so each output is driven by one gate of its own, and the two gates are sized so that their edges arrive together at the far end of a column of eight adslice_plat_1.";
+const TEXT: &str = "adslice_plsgen_1 gives one high pulse on P and its complement on PB after every rising edge of CLK, and none after a falling edge. CLK runs down a chain of five inverters whose middle stage pulls down through four series nfets and sets the pulse width. P is the NOR of the first and fourth taps and PB the NAND of the second and fifth, so each output is driven by one gate of its own, and the two gates are sized so that their edges arrive together at the far end of a column of eight adslice_plat_1.";
 
 const REASONS: &[(&str, &str)] = &[
     ("MN1", "twice the minimum, so that c1 falls soon after CLK rises and P starts early"),
     ("MP1", "minimum, c1 rising on a falling CLK starts no pulse"),
     ("MN2", "minimum, c2 falling ends a pulse only after a falling CLK"),
     ("MP2", "two fingers of 1.0 um, so that c2 rises soon after c1 falls and PB starts together with P"),
-    ("MN3A", "one of five minimum nfets in series, the delay stage that sets the pulse width"),
-    ("MN3B", "one of five minimum nfets in series, the delay stage that sets the pulse width"),
-    ("MN3C", "one of five minimum nfets in series, the delay stage that sets the pulse width"),
-    ("MN3D", "one of five minimum nfets in series, the delay stage that sets the pulse width"),
-    ("MN3E", "one of five minimum nfets in series, the delay stage that sets the pulse width"),
+    ("MN3A", "one of four minimum nfets in series that set the pulse width, the fewest that still write the far latch of eight with margin at ss on the extracted cells"),
+    ("MN3B", "one of four minimum nfets in series that set the pulse width, the fewest that still write the far latch of eight with margin at ss on the extracted cells"),
+    ("MN3C", "one of four minimum nfets in series that set the pulse width, the fewest that still write the far latch of eight with margin at ss on the extracted cells"),
+    ("MN3D", "one of four minimum nfets in series that set the pulse width, the fewest that still write the far latch of eight with margin at ss on the extracted cells"),
     ("MP3", "minimum, c3 rising follows a falling CLK and sets no pulse edge"),
     ("MN4", "minimum, c4 falling follows a falling CLK"),
     ("MP4", "two fingers of 0.63 um, c4 rising ends the pulse on P"),
@@ -1077,10 +1076,10 @@ mod tests {
     // ------------------------------------------------------------------
 
     #[test]
-    fn fits_thirty_one_sites() {
+    fn fits_thirty_sites() {
         let cell = plsgen_1().unwrap();
-        assert_eq!(sites(&PLSGEN_1).unwrap(), 31);
-        assert_eq!(cell.boundary.width(), 31 * SITE_WIDTH);
+        assert_eq!(sites(&PLSGEN_1).unwrap(), 30);
+        assert_eq!(cell.boundary.width(), 30 * SITE_WIDTH);
         let extent = cell.extent().unwrap();
         assert!(extent.x0 >= -measured("nwell_overhang_x") && extent.x1 <= cell.boundary.x1 + measured("nwell_overhang_x"));
     }
@@ -1132,9 +1131,9 @@ mod tests {
         }
         assert!(missing.is_empty() && gates.is_empty(), "schematic only: {:?}, layout only: {:?}", missing, gates);
 
-        // Chain 11 n and 7 p, NOR 2 n and 8 p, NAND 6 n and 4 p
+        // Chain 10 n and 7 p, NOR 2 n and 8 p, NAND 6 n and 4 p
         let all = layout_gates(&cell);
-        assert_eq!(all.len(), 38);
+        assert_eq!(all.len(), 37);
         assert_eq!(all.iter().filter(|gate| gate.0).count(), 19);
     }
 

@@ -1,10 +1,12 @@
 # pulse_sizing
 
-This bench sizes adslice_plsgen_1 and adslice_plat_1 at schematic level, in the column that the
-generator drives in the accumulator: one plsgen_1, eight plat_1 on met2 P and PB lines and a kit
-sky130_fd_sc_hd__fa_1 on every Q. The check writes its figures to `results.md` in this folder, a
-generated file that is committed with the bench, and to `build/runs/pulse_sizing/chosen/figures.json`.
-The figures quoted below are taken from `results.md`.
+This bench sizes adslice_plsgen_1 and adslice_plat_1 in the column that the generator drives in the
+accumulator: one plsgen_1, eight plat_1 on met2 P and PB lines and a kit
+sky130_fd_sc_hd__fa_1 on every Q. It runs either on schematic netlists of both cells or, with
+`--extracted`, on the netlists that `signoff extract` writes for the drawn cells. The check writes its
+figures to `results.md` in this folder, a generated file that is committed with the bench, and to
+`build/runs/pulse_sizing/chosen/figures.json`. The committed `results.md` comes from the extracted
+cells, and so do the figures of section 5. Sections 2 and 6 quote schematic runs where they say so.
 
 ## 1. Circuit
 
@@ -28,8 +30,8 @@ sky130_fd_pr__nfet_01v8. The latch devices are the following.
 
 | Device | Gate | Between | Width (um) | Reason |
 |---|---|---|---|---|
-| MP1 | D | VPWR and n1 | 1.00 | writing a 0 pulls X up through MP1 and MP2 in series, the slow edge of the latch |
-| MP2 | PB | n1 and X | 0.84 | the same edge, held below MP1 because it loads PB |
+| MP1 | D | VPWR and n1 | 0.84 | writing a 0 pulls X up through MP1 and MP2 in series, the slow edge of the latch |
+| MP2 | PB | n1 and X | 0.84 | the same edge |
 | MN2 | P | X and n2 | 0.42 | writing a 1 is already the faster edge at minimum width |
 | MN1 | D | n2 and VGND | 0.42 | as MN2 |
 | MP3 | Q | VPWR and n3 | 0.42 | keeper, minimum |
@@ -43,7 +45,8 @@ With the provisional 0.42 um pull-up stack the latch alone needed a pulse of 351
 at tt, 143 ps at ff at -40 C) to write both values with 50 ps edges, and writing the 0 set every
 one of these. MP1 at 1.00 um and MP2 at 0.84 um bring the ss figure to 168 ps and add 0.42 fF to
 each PB pin. Both at 1.00 um gave 160 ps for a further 0.15 fF on each PB pin, and an output
-inverter of 0.84 and 0.55 um gained 3 to 5 ps, so neither was taken. These figures come from a
+inverter of 0.84 and 0.55 um gained 3 to 5 ps, so neither was taken. MP1 at 1.00 um does not fit
+the 8 sites of the drawn latch, so both pull-ups are drawn at 0.84 um, and the bench uses that size. These figures come from a
 set of latch-alone runs made with the bench's functions while sizing and are not in `results.md`.
 
 The chain stages are the following. A stage with more than one device on a side has them in
@@ -53,7 +56,7 @@ series with a common gate.
 |---|---|---|---|---|
 | 1 | c1 | 0.42 | 0.84 | a fast fall of c1 opens P through the 3.00 um NOR pfet |
 | 2 | c2 | 2.00 | 0.42 | a fast rise of c2 opens PB, and its delay offsets the slow NOR rise so that P and PB open together |
-| 3 | c3 | 0.42 | 5 x 0.42 in series | the delay of the pulse, in the falling edge of c3 |
+| 3 | c3 | 0.42 | 4 x 0.42 in series | the delay of the pulse, in the falling edge of c3 |
 | 4 | c4 | 1.26 | 0.42 | the rise of c4 closes P |
 | 5 | c5 | 0.42 | 1.00 | the fall of c5 closes PB |
 
@@ -75,6 +78,12 @@ delay therefore sits in one stage of four nfets in series, so that only one node
 taps that drive the NOR and NAND stay fast. The chain and the drivers were chosen from about sixty
 variants run on lumped line loads with the bench's functions, and then checked on the column. Those
 lumped runs are not in `results.md` and their scripts are not committed.
+
+The schematic sizing had five delay nfets. The wiring inside the drawn generator (17 fF in all, with
+3.2 fF on c2 and 3.1 fF on c4) widens the pulse, so the stack was shortened on the extracted cells,
+where the ff loop room is smallest. At ss the far latch is written with a margin of 1.35 with four
+nfets, 1.14 with three, and not at all with two. Those screening runs took only the column and the
+latch alone at ss, with the extracted cells of each count, and are not in `results.md`.
 
 ## 3. Column model
 
@@ -166,8 +175,9 @@ NOR rise is the slowest edge, P is the narrower pulse and PB the wider one, whil
 the wider. The hold is negative at every corner, because a D edge shortly before the close must still
 pull X through two devices in series, and the keeper restores X once the pulse has closed.
 
-The alternatives below were run on the column with `--design`, and their figures come from those
-runs, which are not committed. They ran with the first hold search of section 7, so their loop
+The alternatives below were run on the column with `--design` on schematic cells, with MP1 at
+1.00 um and, for the chosen design, five delay nfets. Their figures come from those runs, which are
+not committed. They ran with the first hold search of section 7, so their loop
 rooms, and the chosen design's beside them, are from that search.
 
 | Figure | chosen | four_stack | minimum_close |
@@ -187,8 +197,13 @@ heavier, which the largest load of section 5 must cover.
 
 ## 7. Method and command
 
-`python3 benches/pulse_sizing/pulse.py` runs the check of the chosen design at the three corners
-and writes `results.md`. It adds loads of 6 and 8 fF at ss for the largest load, and
+`python3 benches/pulse_sizing/pulse.py --extracted` runs the check of the chosen design at the three
+corners on the extracted cells and writes `results.md`. The cells must first be built and extracted
+with `cargo build --release --locked`, `target/release/adslice build --out build` and
+`signoff extract signoff/adslice.toml adslice_plat_1 adslice_plsgen_1`. The bench stops if a netlist
+is missing or has a line it cannot read, or if its total pfet or nfet width differs by more than 1%
+from the bench's sizes, so that a stale extraction is never simulated. Without `--extracted` the
+same check runs on schematic netlists. It adds loads of 6 and 8 fF at ss for the largest load, and
 `--fine` tries 2, 4, 5, 6, 7, 8, 9 and 10 fF. `--design four_stack` and `--design minimum_close`
 run the alternatives of section 6 into `build/runs/pulse_sizing/`, and `--from-figures` rewrites
 `results.md` from the saved figures. The last run took 10.8 minutes under `taskset -c 0,1,2`, most of it in the hold search.
