@@ -1480,7 +1480,7 @@ def main():
         saved["corners"][corner.name] = plain(results[corner.name])
         print_summary(design, corner, saved["corners"][corner.name])
     figures_path.write_text(json.dumps(saved, indent=1))
-    target = RESULTS if design is CHOSEN else folder / "results.md"
+    target = RESULTS if not arguments.design else folder / "results.md"
     target.write_text("\n".join(results_lines(saved)) + "\n")
     print(f"{target} written after {saved['minutes']:.1f} minutes")
 

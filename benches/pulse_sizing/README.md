@@ -135,32 +135,39 @@ tt_025C_1v80, ss_100C_1v60 and ff at 1.95 V and -40 C (ff_n40C_1v95 below).
 
 ## 5. Results
 
-The table gives the main figures of `results.md`. Every requirement holds except the energy goal.
+The table gives the main figures of `results.md`, from the extracted cells with MP1 at 0.84 um and
+four delay nfets. Every requirement holds except the energy goal.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| P and PB width at the far latch (ps) | 246.0 and 223.9 | 430.3 and 363.7 | 120.2 and 170.5 |
-| Narrowest writing pulse, latch alone (ps) | 138.1 | 214.7 | 105.9 |
-| Narrower width over narrowest (1.3 needed at ss) | 1.62 | 1.69 | 1.14 |
-| P peak and PB lowest (% of supply, 90 and 10 needed at ss) | 92.4 and -0.2 | 96.9 and -1.0 | 78.0 and -0.4 |
-| Fastest P to Q (ps) | 150.3 | 251.2 | 105.2 |
-| Fastest fa_1 path, CIN rising to SUM (ps) | 116.5 | 205.7 | 79.3 |
-| Hold (ps) | -100.1 | -178.6 | -67.4 |
-| Loop room (ps) | 65.4 | 128.9 | 50.1 |
-| Falling CLK edge, highest P and lowest PB (% of supply) | 0.4 and 99.2 | 0.4 and 99.4 | 0.4 and 99.0 |
+| P and PB width at the far latch (ps) | 295.2 and 265.2 | 517.9 and 412.4 | 187.0 and 196.0 |
+| Narrowest writing pulse, latch alone (ps) | 196.6 | 304.4 | 145.9 |
+| Narrower width over narrowest (1.3 needed at ss) | 1.35 | 1.35 | 1.28 |
+| P peak and PB lowest (% of supply, 90 and 10 needed at ss) | 88.0 and -0.4 | 92.8 and -0.0 | 82.6 and -0.5 |
+| Fastest P to Q (ps) | 191.8 | 326.2 | 135.3 |
+| Fastest fa_1 path, CIN rising to SUM (ps) | 121.3 | 214.7 | 82.7 |
+| Hold (ps) | -94.8 | -157.9 | -61.1 |
+| Loop room (ps) | 30.0 | 35.6 | 31.4 |
+| Falling CLK edge, highest P and lowest PB (% of supply) | 0.4 and 99.2 | 0.6 and 99.4 | 0.4 and 99.1 |
 
-At ss the far latch is still written with margin 1.3 and full swing with 6 fF added to each line at
-its far end, and not with 8 fF. The generator's max_capacitance is therefore 15.8 fF on P and 20.6 fF
-on PB (pins and wiring, coupling counted twice, against 9.8 fF and 14.6 fF for the column of eight),
-which allows a column of 11 rows at the 2.72 um pitch. A column of 11 rows, simulated as such, is
-written with margin 1.56 and P at 91.0% of the supply. The P line with eight writes of a 1 sets
-both, because X falling in every latch pulls P down through MN2.
+At ss the far latch is written with margin 1.35 and P at 92.8% of the supply with no added load,
+and not with 6 fF added to each line at its far end. The generator's max_capacitance is therefore
+the column of eight itself, 14.4 fF on P and 22.5 fF on PB (latch pins with their own wiring and the
+lines, coupling counted twice), and `MAX_CAPACITANCE` in `src/cells/plsgen.rs` takes the P figure.
+The bench gives 7 rows as the longest column, because the load of eight rows divided by the load of
+one comes out just under 8 before it is rounded down. A column of 7 rows, simulated as such, is
+written with margin 1.43 and P at 95.9% of the supply.
 
-The clock energy at tt is 27.46 fJ per bit from the supplies of the generator and the column with
-D low, and 0.70 fJ more for the CLK pin, 28.15 fJ in all. The project takes the kit's dfxtp_1 as
-about 41 fJ internal and 6.6 fJ of CLK pin C V^2 at tt, so the column takes 0.59 of it against a
-goal of 0.35 (16.7 fJ). The hand sum of C V^2 over the pins, lines, generator gates and drains
-gives 23.40 fJ per bit, and the rest is crossover current in the drivers.
+The clock energy at tt is 37.25 fJ per bit from the supplies of the generator and the column with
+D low, and 0.99 fJ more for the CLK pin, 38.24 fJ in all. The project takes the kit's dfxtp_1 as
+about 41 fJ internal and 6.6 fJ of CLK pin C V^2 at tt, so the column takes 0.80 of it against a
+goal of 0.35 (16.7 fJ). The hand sum of C V^2 gives 33.09 fJ per bit. Its gate capacitance per um
+is taken from the extracted P pin, which includes the latch wiring on P, so on the extracted cells
+the hand sum is a rough check only.
+
+On schematic cells, with MP1 at 1.00 um and five delay nfets, the loop room was 65.4, 128.9 and
+50.1 ps at tt, ss and ff, with margin 1.69 at ss, a max_capacitance of 15.8 fF on P and 20.6 fF on
+PB, and 28.15 fJ per bit. Those figures are from the previous `results.md`.
 
 ## 6. Findings
 
@@ -170,10 +177,10 @@ much again. A NOR of 3.00 um pfets already gave the first column design (one del
 26.7 fJ per bit, and with it P reached only 91.1% of the supply at ss and none of the added loads
 tried passed, so the drivers were made stronger rather than weaker.
 
-The loop room is set at ff at -40 C, where the hvt pfets are slow against the nfets. There the
+On schematic cells the loop room was set at ff at -40 C, where the hvt pfets are slow against the nfets. There the
 NOR rise is the slowest edge, P is the narrower pulse and PB the wider one, while at tt and ss P is
 the wider. The hold is negative at every corner, because a D edge shortly before the close must still
-pull X through two devices in series, and the keeper restores X once the pulse has closed.
+pull X through two devices in series, and the keeper restores X once the pulse has closed. On the extracted cells the three corners come within 6 ps of each other, and tt has the least room.
 
 The alternatives below were run on the column with `--design` on schematic cells, with MP1 at
 1.00 um and, for the chosen design, five delay nfets. Their figures come from those runs, which are
@@ -192,8 +199,8 @@ The loop room uses the sum of the wider width and the larger skew, which counts 
 one pulse lies inside the other. `results.md` also gives the room from the open window itself, from
 the earlier opening edge to the later closing edge.
 
-Schematic figures leave out the wiring inside both cells. The extracted P and PB pins will be
-heavier, which the largest load of section 5 must cover.
+Schematic figures leave out the wiring inside both cells. On the extracted cells the pulse is wider
+at every corner and the latch needs a wider pulse, so the margin at ss leaves no room for an added load.
 
 ## 7. Method and command
 
@@ -206,7 +213,7 @@ from the bench's sizes, so that a stale extraction is never simulated. Without `
 same check runs on schematic netlists. It adds loads of 6 and 8 fF at ss for the largest load, and
 `--fine` tries 2, 4, 5, 6, 7, 8, 9 and 10 fF. `--design four_stack` and `--design minimum_close`
 run the alternatives of section 6 into `build/runs/pulse_sizing/`, and `--from-figures` rewrites
-`results.md` from the saved figures. The last run took 10.8 minutes under `taskset -c 0,1,2`, most of it in the hold search.
+`results.md` from the saved figures. The last run, on the extracted cells, took 12.3 minutes under `taskset -c 0,1,2`, most of it in the hold search.
 
 Each corner runs its ngspice processes one after another, so at most three run at once, each with
 one thread. Every deck loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` once and
