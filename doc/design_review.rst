@@ -33,8 +33,14 @@ listed in ``signoff/pending``.
      - serious
      - P and PB each come from one matched pulse gate. The write window ends at the later of
        P falling and PB rising, and the latch is declared with legal = "P ^ PB".
-     - The pulse_write bench (skew and pulse_hold_covered rows). Pending, with plsgen_1 and
-       plat_1.
+     - The latch characteriser drives PB as the exact complement of P and takes setup and
+       hold against the closing edge (``characterise_latch::pulsed_latch_has_its_write_and_output_timing``,
+       ``latch_with_swapped_enables_fails``), and sign-off's arcs check passes the setup and
+       hold of adslice_plat_1 at both corners with legal = "P ^ PB". The P and PB skew at
+       the far latch of the column model is measured by ``benches/pulse_sizing`` (tests
+       ``Pulse.test_widths_and_skews_by_hand`` and ``test_early_pb_gives_negative_skew``).
+       The skew and pulse_hold_covered rows of the pulse_write bench on the drawn column are
+       pending with adslice_acc8.
    * - R3
      - No plain NLDM arc describes the end of the pulse, and a rising_edge arc makes OpenSTA
        take the generator for a register.
@@ -42,7 +48,14 @@ listed in ``signoff/pending``.
      - P and PB carry Liberty's pulse_clock attribute, tried alone with
        ``signoff run --only liberty,arcs``. If sign-off cannot simulate it, plsgen uses bench
        and reason with binding rows for start delay, end delay, width and skew.
-     - A plsgen-only sign-off run, then the full run. Pending, with plsgen_1.
+     - A sign-off run of ``--only liberty,arcs`` with the pulse_clock form of adslice_plsgen_1
+       reported at both corners "no delay of adslice_plsgen_1 could be simulated: it has no
+       arc, or no allowed input sequence shows one". The cell is therefore declared with
+       ``bench = "pulse_write"`` and a reason, and its arcs check passes with the note that a
+       bench stands in. Its logic item stays pending until the pulse_write bench of
+       adslice_acc8 exists. How OpenSTA 3.1.0 times a pulsed column is in
+       ``benches/pulse_sta/README.md``: it reads the attribute, but it does not check the race
+       within one pulse.
    * - R4
      - A fixed 5 ps guard on constraints fails the 30% test for every boundary from -22 to
        +12 ps.
@@ -72,15 +85,21 @@ listed in ``signoff/pending``.
      - pulse_writes is a direct write of both values into the farthest latch, pulse_swing
        requires 90% and 10% of the supply there, and pulse_margin compares with the narrowest
        writing pulse of the same edge shape.
-     - The pulse_write bench. Pending, with plsgen_1 and plat_1.
+     - The column model of ``benches/pulse_sizing`` on the extracted plsgen_1 and plat_1
+       (write of both values at the far latch, narrowest writing pulse of the same edge
+       shape, peak of P and lowest of PB, with the unit tests of ``measures.py``). The
+       pulse_write bench on the drawn column is pending with adslice_acc8.
    * - R7
      - The generator's load grid held loads into which no pulse comes out (0.13 to 0.20 V
        into 181 fF at ss).
      - serious
      - Each plsgen has max_capacitance on P and PB at the largest load that still writes with
        margin at ss, its tables end there and the exerciser flow repairs to it.
-     - The characteriser test ``load_above_max_capacitance_is_refused``, now. The plsgen
-       limit itself and the exerciser's routed nets are pending, with plsgen_1.
+     - The characteriser test ``pulse::tests::load_above_max_capacitance_is_refused`` and
+       ``loads_end_at_max_capacitance``. max_capacitance of adslice_plsgen_1 is set from the
+       column model on the extracted cells at ss (``benches/pulse_sizing/results.md``). Its
+       confirmation on the drawn column and the exerciser's routed nets are pending with
+       adslice_acc8 and the exerciser.
    * - R8
      - A minimum TSPC held its state for 60 us at ss, 100 C but lost it after 19 us at ff,
        1.95 V, 100 C with a 1.5 ns clock edge.
@@ -114,14 +133,14 @@ listed in ``signoff/pending``.
        illegal vectors.
      - minor
      - The latch is declared with legal = "P ^ PB".
-     - The logic check of adslice_plat_1. Pending, with plat_1.
+     - The logic check of sign-off on adslice_plat_1, whose [[cell]] entry declares
+       legal = "P ^ PB", at both corners.
 
 2. Cases of the second review
 -----------------------------
 
-A second reading of the architecture and the specification raised the cases below. Nothing was
-simulated for them yet, because none of the parts that they concern is built. Each rule is
-recorded here for its part, and each part's pending row repeats it.
+A second reading of the architecture and the specification raised the cases below. Each rule
+is recorded here for its part, and the pending row of a part that is not built yet repeats it.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +172,10 @@ recorded here for its part, and each part's pending row repeats it.
        are offered.
      - pulse_write runs every generator with every latch, at eight latches and at the
        longest stated column, and reports the worst.
-     - not built yet (``adslice:spec:pulse_writes``)
+     - The generator's datasheet states the longest column from max_capacitance, and the
+       column model runs eight latches and that longest column at ss. The pulse_write bench on
+       the drawn column, at eight latches and at the longest column, is pending with
+       adslice_acc8 (``adslice:spec:pulse_writes``).
    * - 4
      - A constraint 10% from the failure boundary can have a CLK to Q delay far above its
        table value, so two tables pass apart and fail together.
@@ -228,7 +250,10 @@ the project. One reviewer then read the changed architecture. The findings are l
      - serious
      - adslice_acc8 is drawn before the pulse bench, max_capacitance and pulse_chain_short
        are set on its extraction.
-     - Not built yet. Pending with plsgen_1 and adslice_acc8.
+     - The chain of adslice_plsgen_1 was sized on the column model with the met2 lines and
+       their coupling counted twice, and then sized again on the extracted cells, because the
+       generator's own wiring widened the pulse by about 130 ps at tt. The pulse bench on the
+       drawn column and pulse_chain_short are pending with adslice_acc8.
    * - R18
      - The kit's npc reaches a side as high as 1.715 um and starts as low as 0.745 um.
      - minor
@@ -239,7 +264,11 @@ the project. One reviewer then read the changed architecture. The findings are l
      - The pulse-return limit at ff, 1.95 V, -40 C leaves about 40 to 60 ps by kit figures.
      - minor
      - The latch's P to Q is taken from the earlier of P rising and PB falling.
-     - Not built yet. Pending with plsgen_1 and plat_1.
+     - ``benches/pulse_sizing`` gives the room at tt, ss and ff at 1.95 V and -40 C on the
+       extracted cells (``Room.test_room_by_hand``, ``Latch.test_p_to_q_from_the_earlier_opening_edge``),
+       and the generator's datasheet gives the shortest loop delay from the Liberty figures
+       (``pulsed::tests::loop_delay_agrees_with_the_hand_value``). The spec row
+       pulse_return_room on the drawn column is pending with adslice_acc8.
    * - R20
      - With nine cells and the added kit neighbours the abutment check may pass its 500
        junctions outside release runs.
