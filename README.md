@@ -15,6 +15,8 @@ The cells below are drawn today. The remaining cells of the release are listed i
 |---|---|---|---|---|
 | adslice_ckbuf_4 | X = A, two inverters with five input and six output pull-up fingers, balanced over every load of its tables | 12 | 5.52 | sky130_fd_sc_hd__clkbuf_4, 6 sites |
 | adslice_tspcq_1 | Q takes D on the rising edge of CLK; true single-phase clock, three clocked stages, two keepers and a static output inverter | 10 | 4.60 | sky130_fd_sc_hd__dfxtp_1, 16 sites |
+| adslice_plat_1 | latch, open while P is high and PB low; clocked input inverter, clocked keeper and output inverter | 8 | 3.68 | sky130_fd_sc_hd__dlxtp_1, 12 sites |
+| adslice_plsgen_1 | a pulse on P and its complement on PB after each rising edge of CLK; five-stage chain, a NOR for P and a NAND for PB | 30 | 13.80 | none (one for each column of latches) |
 
 Each cell has a hand-written CDL netlist in `cells/`, its generator in `src/cells/`, a LEF
 abstract in `lef/`, Liberty tables at both sign-off corners in `lib/`, a Verilog model with
@@ -114,6 +116,50 @@ race study of `benches/tspc_sizing/race.py` (figures in `race.md`) tried thirtee
 schematic level. Wider devices and weaker keepers moved the hold at ff by 8 to 16 ps, and the
 best candidate, a device gated by Y in series with N1, still missed the rule at ff by 6 ps and
 needs a gate column that the present layout does not have.
+
+### 1.3 adslice_plat_1 and adslice_plsgen_1
+
+The pulsed latch has no clock inverter of its own. P and its complement PB come from one
+adslice_plsgen_1 for a column of latches, so the clock load of each latch is its four clocked
+gates. A clocked inverter writes the inverse of D into the storage node while P is high and
+PB low, a clocked keeper driven from Q holds the node while the latch is closed, and an output
+inverter of drive 1 drives Q. The pull-down of the input inverter needs P high and its
+pull-up needs PB low, so the write window ends at the later of P falling and PB rising, and
+sign-off drives the pair with legal = "P ^ PB". The latch is 8 sites wide against 12 for the
+kit's dlxtp_1. Its input pull-ups are 0.84 um, because the storage node rising through them
+is the slower write, and wider ones do not fit the 8 sites.
+
+The generator runs CLK down a chain of five inverters. The third stage pulls down through
+four series nfets and sets the pulse width. P is the NOR of the first and fourth taps and PB
+the NAND of the second and fifth, so each output has a gate of its own, sized so that the two
+edges arrive together at the far end of a column of eight latches. The NOR's series pull-ups
+are 3.5 um in four legs, because the hvt pfets in series must lift P above 90% of the supply
+at the far latch at ss. The cell is 30 sites wide.
+
+Both cells were sized on a model of the accumulator's column in `benches/pulse_sizing`: the
+generator driving eight latches over met2 P and PB lines of 8 x 2.72 um side by side, whose
+coupling counts twice, with one via to each latch and a kit fa_1 on each Q. The chain was
+sized first on schematic cells and then again on the extracted ones, because the generator's
+own wiring widened the pulse by about 130 ps at tt. The table gives the figures of the final
+run on the extracted cells (`python3 benches/pulse_sizing/pulse.py --extracted`, its
+`results.md`). The loop room is the fastest P to Q plus the fastest fa_1 path, less the pulse
+width at the latch, the P and PB skew and the latch's hold.
+
+| Figure at the farthest latch | tt | ss | ff at 1.95 V and -40 C |
+|---|---|---|---|
+| P and PB width at 50% (ps) | 295 / 265 | 518 / 412 | 187 / 196 |
+| Narrowest writing pulse of the same edges (ps) | 197 | 304 | 146 |
+| Narrower width over the narrowest (1.3 required at ss) | 1.35 | 1.35 | 1.28 |
+| P peak and PB lowest (% of supply, 90 and 10 required at ss) | 88.0 / -0.4 | 92.8 / 0.0 | 82.6 / -0.5 |
+| P and PB skew at start and end (ps) | 45.0 / -22.7 | 100.7 / -49.3 | 28.3 / 22.5 |
+| Loop room (ps) | 30.0 | 35.6 | 31.4 |
+
+Both bounds hold at once, but with little to spare. The write margin at ss is 1.35, and the
+largest load at which the far latch is still written with margin at ss sets max_capacitance
+on P and PB, so the generator drives the column of eight and hardly more. The clock energy of
+the column is given in the latch's datasheet beside dfxtp_1's. Sign-off cannot simulate the
+generator's pulse_clock arcs, so the generator is declared with the pulse_write bench of the
+accumulator standing in for them, and that bench is not built yet (`signoff/pending`).
 
 ## 2. Template
 
