@@ -656,23 +656,43 @@ fn check_limit(cell: &CellData, line: &str, used: &mut Vec<*const Table>) {
     }
 }
 
-/// A pulse model has no specify block. Each output leaves and regains its rest level in
-/// assignments such as "P_pulse <= #0.254 1'b1;", whose delays must lie within the tables of
-/// the output edge that they make.
+/// A pulse model leaves and regains each output's rest level in assignments such as
+/// "P_pulse <= #0.254 1'b1;", and gives the same delays as an edge-sensitive path from the
+/// rising trigger, such as "(posedge CLK => (P +: 1'b1)) = (0.254, 0.612);". Each delay must
+/// lie within the table of the output edge that it makes, and the path must repeat the
+/// assignments.
 fn check_pulses(cell: &CellData, text: &str) {
-    assert!(!text.contains("specify"), "cell {} has a specify block beside its pulses", cell.name);
+    let start = text.find("    specify\n").unwrap_or_else(|| panic!("cell {} has no specify block", cell.name));
+    let specify = &text[start..text.find("    endspecify\n").unwrap()];
     for pin in cell.pins.iter().filter(|pin| pin.pulse_clock.is_some()) {
+        let table_of = |level: &str, line: &str| -> &Table {
+            pin.timing
+                .iter()
+                .find_map(|timing| if level == "1'b1" { timing.cell_rise.as_ref() } else { timing.cell_fall.as_ref() })
+                .unwrap_or_else(|| panic!("{:?} has no table in cell {}", line, cell.name))
+        };
         let mut used = Vec::new();
+        let mut assigned = Vec::new();
         for line in text.lines().map(str::trim).filter(|line| line.starts_with(&format!("{}_pulse <= #", pin.name))) {
             let (delay, level) = line.trim_start_matches(&format!("{}_pulse <= #", pin.name)).split_once(' ').unwrap();
-            let table = pin
-                .timing
-                .iter()
-                .find_map(|timing| if level == "1'b1;" { timing.cell_rise.as_ref() } else { timing.cell_fall.as_ref() })
-                .unwrap_or_else(|| panic!("{:?} has no table in cell {}", line, cell.name));
-            inside(delay, table, line, &mut used);
+            let level = level.trim_end_matches(';');
+            inside(delay, table_of(level, line), line, &mut used);
+            assigned.push((level.to_string(), delay.to_string()));
         }
         assert_eq!(used.len(), 2, "cell {} pin {} has {} pulse assignments", cell.name, pin.name, used.len());
+
+        let high = pin.pulse_clock == Some(PulseClock::RiseTriggeredHighPulse);
+        let head = format!("(posedge CLK => ({} {}: 1'b1)) = (", pin.name, if high { "+" } else { "-" });
+        let lines: Vec<&str> = specify.lines().map(str::trim).filter(|line| line.starts_with(&head)).collect();
+        assert_eq!(lines.len(), 1, "cell {} pin {} has {} pulse paths in {:?}", cell.name, pin.name, lines.len(), specify);
+        let numbers: Vec<&str> = lines[0].trim_start_matches(&head).trim_end_matches(");").split(", ").collect();
+        let mut path_used = Vec::new();
+        inside(numbers[0], table_of("1'b1", lines[0]), lines[0], &mut path_used);
+        inside(numbers[1], table_of("1'b0", lines[0]), lines[0], &mut path_used);
+        for (level, delay) in &assigned {
+            let expected = if level == "1'b1" { numbers[0] } else { numbers[1] };
+            assert_eq!(delay, expected, "cell {} pin {}: the path {:?} and the assignments differ", cell.name, pin.name, lines[0]);
+        }
     }
 }
 
