@@ -8,6 +8,7 @@ use adslice::cells::records;
 use adslice::characterise::arcs::{LOADS_CLKBUF_4, TRANSITIONS};
 use adslice::characterise::energy::DataState;
 use adslice::characterise::kit::{self, KitFigures};
+use adslice::characterise::model::Storage;
 use adslice::characterise::{chain, corners};
 use common::root;
 
@@ -18,15 +19,29 @@ fn committed(cell: &str) -> (String, KitFigures) {
 }
 
 #[test]
-fn every_kit_cell_of_a_record_has_its_file() {
+fn every_kit_cell_has_its_file() {
+    let kit_cells: Vec<String> = adslice::characterise::kit_specs().iter().map(|spec| spec.cell().to_string()).collect();
     for record in records() {
-        let cell = record.kit.unwrap_or_else(|| panic!("{} names no kit cell", record.name));
+        if let Some(cell) = record.kit {
+            assert!(kit_cells.iter().any(|name| name == cell), "{} names {}, which make kit does not characterise", record.name, cell);
+        }
+    }
+    for cell in &kit_cells {
         let (text, figures) = committed(cell);
         assert!(text.lines().take(6).any(|line| line.contains(kit::COMMAND)), "{} does not name {}", cell, kit::COMMAND);
         assert_eq!(kit::render(&figures, kit::COMMAND).unwrap(), text, "{} is not as the writer gives it", cell);
         for name in corners::SIGNOFF {
             figures.at(&corners::corner(name).unwrap()).unwrap();
         }
+    }
+}
+
+#[test]
+fn dlxtp_1_is_a_latch_enabled_by_gate() {
+    let (_, figures) = committed("sky130_fd_sc_hd__dlxtp_1");
+    for (corner, cell) in &figures.corners {
+        let register = cell.register.as_ref().unwrap_or_else(|| panic!("no register at {}", corner.name));
+        assert_eq!((register.storage, register.clocked_on.as_str(), register.next_state.as_str()), (Storage::Latch, "GATE", "D"), "{}", corner.name);
     }
 }
 
