@@ -276,8 +276,8 @@ half of it, indexed by their own edge. The kit's sky130_fd_sc_hd__dlxtp_1 is cha
 
 A pulse generator's outputs carry Liberty's pulse_clock attribute and no function. Each pulse
 is given by two combinational arcs from the rising clock edge, one for its start and one for
-its end, over seven loads from 0.5 fF up to max_capacitance, which is 0.03 pF until the pulse
-bench sets it. A load above max_capacitance is refused. Both outputs carry the same load in
+its end, over seven loads from 0.5 fF up to max_capacitance, which the column model of
+`benches/pulse_sizing` sets (16.4 fF for adslice_plsgen_1). A load above max_capacitance is refused. Both outputs carry the same load in
 every deck, as in the column. A deck fails when an output does not come within 10% of its
 active rail during the pulse, or moves by more than 10% of the supply on a falling clock. The
 energy of a rising clock, less both loads' C V^2, is shared equally by the four output edges,

@@ -150,13 +150,12 @@ four delay nfets. Every requirement holds except the energy goal.
 | Loop room (ps) | 30.0 | 35.6 | 31.4 |
 | Falling CLK edge, highest P and lowest PB (% of supply) | 0.4 and 99.2 | 0.6 and 99.4 | 0.4 and 99.1 |
 
-At ss the far latch is written with margin 1.35 and P at 92.8% of the supply with no added load,
-and not with 6 fF added to each line at its far end. The generator's max_capacitance is therefore
-the column of eight itself, 14.4 fF on P and 22.5 fF on PB (latch pins with their own wiring and the
-lines, coupling counted twice), and `MAX_CAPACITANCE` in `src/cells/plsgen.rs` takes the P figure.
-The bench gives 7 rows as the longest column, because the load of eight rows divided by the load of
-one comes out just under 8 before it is rounded down. A column of 7 rows, simulated as such, is
-written with margin 1.43 and P at 95.9% of the supply.
+At ss the far latch is written with margin 1.35 and P at 92.8% of the supply with no added load
+and with 2 fF added to each line at its far end, and not with 4 fF (`--fine`). The generator's
+max_capacitance is therefore 16.4 fF on P and 24.5 fF on PB (latch pins with their own wiring and
+the lines, coupling counted twice, plus the added load), and `MAX_CAPACITANCE` in
+`src/cells/plsgen.rs` takes the P figure. The longest column at the row pitch is 8 rows, the
+column of the accumulator, and it is simulated as such.
 
 The clock energy at tt is 37.25 fJ per bit from the supplies of the generator and the column with
 D low, and 0.99 fJ more for the CLK pin, 38.24 fJ in all. The project takes the kit's dfxtp_1 as
