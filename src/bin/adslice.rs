@@ -351,7 +351,7 @@ fn subset_races(specs: &[FlopSpec], corner_names: &[&str], pdk_root: &Path, extr
             jobs.extend(own);
         }
     }
-    let mut measures = ngspice::pool(jobs, workers)?.into_iter();
+    let mut measures = ngspice::batched(jobs, workers)?.into_iter();
     let mut found = Vec::new();
     for (corner, spec, count) in owners {
         let own: Vec<_> = measures.by_ref().take(count).collect();
@@ -428,7 +428,7 @@ fn chain_run(extracted: PathBuf, out: PathBuf) -> adslice::Result<()> {
     let names: Vec<&str> = flops.iter().map(String::as_str).collect();
     let specs = flop_specs(&names)?;
     let found = subset_races(&specs, &[cold], &pdk_root, &extracted, &root.join("race"), workers)?;
-    processes += race::RACE_JOBS.len() * specs.len();
+    processes += race::RACE_JOBS.len().min(workers) * specs.len();
     let mut races = format!("{}\n", race::RACE_HEADER);
     for entry in found {
         println!(

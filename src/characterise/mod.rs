@@ -181,7 +181,7 @@ pub fn characterise_specs(specs: &[Spec], pdk_root: &Path, extracted: &Path, run
     };
     let corners: Vec<Corner> = corner_names.iter().map(|name| corners::corner(name)).collect::<Result<_>>()?;
 
-    // Every job of every cell and corner in one pool
+    // Every job of every cell and corner in one pool, each cell's jobs at a corner in batches
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
     for (corner_index, corner) in corners.iter().enumerate() {
@@ -201,7 +201,7 @@ pub fn characterise_specs(specs: &[Spec], pdk_root: &Path, extracted: &Path, run
             jobs.extend(cell_jobs);
         }
     }
-    let measures = ngspice::pool(jobs, workers)?;
+    let measures = ngspice::batched(jobs, workers)?;
 
     let mut libraries = Vec::new();
     let mut differs = Vec::new();

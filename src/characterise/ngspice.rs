@@ -188,6 +188,7 @@ fn parts<'a>(job: &'a Job) -> Result<(&'a str, &'a str)> {
 /// once. The decks must agree on every line before `.control` except the title, and no
 /// measure may be expected from two of them. Each job must set every source and element that
 /// it alters before its first analysis, because it starts where the job before it ended.
+/// A point marker of a job names the job too, so that an error still names its arc.
 pub fn merge(jobs: &[Job], label: &str, folder: &Path) -> Result<Job> {
     let Some(first) = jobs.first() else { fail!("{}: no jobs to merge", label) };
     let (circuit, _) = parts(first)?;
@@ -205,7 +206,15 @@ pub fn merge(jobs: &[Job], label: &str, folder: &Path) -> Result<Job> {
             expected.push(name.clone());
         }
         deck.push_str(&mark(&format!("job {}", job.label)));
-        deck.push_str(body);
+        let name = job.label.rsplit('/').next().unwrap_or(&job.label);
+        for line in body.lines() {
+            if line.trim_start().starts_with(&format!("echo \"{}", POINT_MARK)) {
+                deck.push_str(&line.replacen(POINT_MARK, &format!("{}{} ", POINT_MARK, name), 1));
+            } else {
+                deck.push_str(line);
+            }
+            deck.push('\n');
+        }
     }
     deck.push_str(".endc\n.end\n");
     Ok(Job { label: label.to_string(), folder: folder.to_path_buf(), deck, expected })
@@ -225,6 +234,165 @@ pub fn split(jobs: &[Job], measures: &Measures) -> Result<Vec<Measures>> {
         out.push(own);
     }
     Ok(out)
+}
+
+// ------------------------------------------------------------------
+// Batched pool
+// ------------------------------------------------------------------
+
+/// Rounds that a bisection loop is taken to run when a deck's cost is estimated. A search
+/// from a few ns down to 0.5 ps takes 12 to 14.
+const LOOP_ROUNDS: f64 = 13.0;
+
+/// Time steps assumed for a transient whose times are not plain numbers
+const UNKNOWN_STEPS: f64 = 1000.0;
+
+/// A spice number with an optional scale suffix (1e-12, 10p, 2.5n)
+fn spice_number(word: &str) -> Option<f64> {
+    let lower = word.to_ascii_lowercase();
+    let (digits, scale) = match lower.find(|c: char| c.is_ascii_alphabetic() && c != 'e') {
+        Some(at) => {
+            let scale = match &lower[at..] {
+                suffix if suffix.starts_with("meg") => 1e6,
+                suffix => match suffix.as_bytes()[0] {
+                    b'f' => 1e-15,
+                    b'p' => 1e-12,
+                    b'n' => 1e-9,
+                    b'u' => 1e-6,
+                    b'm' => 1e-3,
+                    b'k' => 1e3,
+                    b'g' => 1e9,
+                    _ => return None,
+                },
+            };
+            (&lower[..at], scale)
+        }
+        None => (lower.as_str(), 1.0),
+    };
+    digits.parse::<f64>().ok().map(|value| value * scale)
+}
+
+/// Time steps of one `tran` line: its stop time over its largest step, or over its step
+/// when it sets none.
+fn transient_steps(line: &str) -> f64 {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let number = |index: usize| words.get(index).and_then(|word| spice_number(word));
+    let step = match number(4) {
+        Some(largest) if largest > 0.0 => Some(largest),
+        _ => number(1),
+    };
+    match (step, number(2)) {
+        (Some(step), Some(stop)) if step > 0.0 && stop > 0.0 => stop / step,
+        _ => UNKNOWN_STEPS,
+    }
+}
+
+/// Estimated cost of a job in transient time steps, with every loop taken `LOOP_ROUNDS`
+/// times. It orders and balances the batches only, and never changes a result.
+pub fn cost(job: &Job) -> f64 {
+    let control = job.deck.split_once(".control\n").map(|(_, control)| control).unwrap_or("");
+    let mut blocks: Vec<bool> = Vec::new();
+    let mut total = 0.0;
+    for line in control.lines() {
+        let text = line.trim();
+        let first = text.split_whitespace().next().unwrap_or("");
+        match first {
+            "while" | "repeat" | "dowhile" | "foreach" => blocks.push(true),
+            "if" => blocks.push(false),
+            "end" => {
+                blocks.pop();
+            }
+            "tran" => {
+                let rounds = blocks.iter().filter(|looped| **looped).count() as i32;
+                total += transient_steps(text) * LOOP_ROUNDS.powi(rounds);
+            }
+            _ => {}
+        }
+    }
+    total
+}
+
+/// Batches of jobs: the jobs of one circuit are shared among at most `workers` batches,
+/// longest first into the batch with the least cost so far, and each batch keeps the jobs
+/// in their given order. Batches come in the order of their first jobs within a circuit,
+/// and circuit by circuit in the order of their first jobs.
+pub fn batches(jobs: &[Job], workers: usize) -> Result<Vec<Vec<usize>>> {
+    if workers == 0 {
+        fail!("the job pool needs at least one worker");
+    }
+    let mut circuits: Vec<(&str, Vec<usize>)> = Vec::new();
+    for (index, job) in jobs.iter().enumerate() {
+        let (circuit, _) = parts(job)?;
+        match circuits.iter_mut().find(|(known, _)| *known == circuit) {
+            Some((_, members)) => members.push(index),
+            None => circuits.push((circuit, vec![index])),
+        }
+    }
+    let mut out = Vec::new();
+    for (_, members) in circuits {
+        let count = members.len().min(workers);
+        let mut longest = members.clone();
+        longest.sort_by(|a, b| cost(&jobs[*b]).total_cmp(&cost(&jobs[*a])).then(a.cmp(b)));
+        let mut shares: Vec<(f64, Vec<usize>)> = vec![(0.0, Vec::new()); count];
+        for index in longest {
+            let least = (0..count).min_by(|a, b| shares[*a].0.total_cmp(&shares[*b].0).then(a.cmp(b))).unwrap();
+            shares[least].0 += cost(&jobs[index]);
+            shares[least].1.push(index);
+        }
+        let mut shares: Vec<Vec<usize>> = shares.into_iter().map(|(_, mut share)| {
+            share.sort();
+            share
+        }).collect();
+        shares.sort();
+        out.extend(shares);
+    }
+    Ok(out)
+}
+
+/// Runs the jobs as `pool` does, with the jobs of each circuit merged into batches so that
+/// the models load once per batch, and returns their measures in job order. A batch of one
+/// job runs that job unchanged.
+pub fn batched(jobs: Vec<Job>, workers: usize) -> Result<Vec<Measures>> {
+    let plan = batches(&jobs, workers)?;
+
+    // One job per batch, numbered within its label's stem
+    let mut merged = Vec::with_capacity(plan.len());
+    let mut numbers: BTreeMap<String, usize> = BTreeMap::new();
+    for members in &plan {
+        if let [only] = members.as_slice() {
+            merged.push(jobs[*only].clone());
+            continue;
+        }
+        let first = &jobs[members[0]];
+        let stem = first.label.rsplit_once('/').map(|(stem, _)| stem).unwrap_or(&first.label).to_string();
+        let number = numbers.entry(stem.clone()).or_insert(0);
+        let label = format!("{}/merged_{}", stem, number);
+        *number += 1;
+        let Some(root) = first.folder.parent() else { fail!("{}: run folder {} has no parent", label, first.folder.display()) };
+        let own: Vec<Job> = members.iter().map(|&index| jobs[index].clone()).collect();
+        merged.push(merge(&own, &label, &folder(root, &label))?);
+    }
+
+    // The pool starts from the last job, so the longest batch goes last
+    let mut order: Vec<usize> = (0..merged.len()).collect();
+    order.sort_by(|a, b| cost(&merged[*a]).total_cmp(&cost(&merged[*b])).then(b.cmp(a)));
+    let queued: Vec<Job> = order.iter().map(|&index| merged[index].clone()).collect();
+    let found = pool(queued, workers)?;
+
+    // Measures back to their jobs
+    let mut by_batch: Vec<Option<Measures>> = vec![None; plan.len()];
+    for (&index, measures) in order.iter().zip(found) {
+        by_batch[index] = Some(measures);
+    }
+    let mut out: Vec<Option<Measures>> = vec![None; jobs.len()];
+    for (members, measures) in plan.iter().zip(by_batch) {
+        let Some(measures) = measures else { fail!("a batch of {} jobs never ran", members.len()) };
+        let own: Vec<Job> = members.iter().map(|&index| jobs[index].clone()).collect();
+        for (&index, found) in members.iter().zip(split(&own, &measures)?) {
+            out[index] = Some(found);
+        }
+    }
+    out.into_iter().enumerate().map(|(index, measures)| measures.ok_or_else(|| Error(format!("job {} never ran", index)))).collect()
 }
 
 /// A run folder under the given root for a label, with unsafe characters replaced.
@@ -447,5 +615,109 @@ mod tests {
         let jobs = [jobs[1].clone(), jobs[0].clone()];
         let measures = run(&merge(&jobs, "unit/reversed", &folder.with_file_name("reversed")).unwrap()).unwrap();
         assert!((measures["d_plain"] - 0.5 * tau * 2f64.ln()).abs() < 5e-12, "{:?}", measures);
+    }
+
+    // ------------------------------------------------------------------
+    // Batches
+    // ------------------------------------------------------------------
+
+    /// An RC job whose transient runs `steps` largest steps of 1 ps
+    fn sized_job(label: &str, circuit: &str, steps: usize) -> Job {
+        let body = format!("tran 1p {}p 0 1p\nmeas tran d_{} trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\ndestroy all\n", steps, label);
+        let deck = format!("* adslice unit {}\n{}.control\nset num_threads=1\n{}.endc\n.end\n", label, circuit, body);
+        Job { label: format!("unit/{}", label), folder: PathBuf::from("runs").join(label), deck, expected: names(&[&format!("d_{}", label)]) }
+    }
+
+    #[test]
+    fn cost_counts_steps_and_loop_rounds() {
+        assert_eq!(spice_number("10p"), Some(10e-12));
+        assert_eq!(spice_number("2.5e-9"), Some(2.5e-9));
+        assert_eq!(spice_number("1meg"), Some(1e6));
+        assert_eq!(spice_number("x"), None);
+        assert_eq!(cost(&sized_job("a", RC, 3000)), 3000.0);
+
+        // Largest step missing, then a transient in a loop inside an if block
+        let mut job = sized_job("a", RC, 3000);
+        job.deck = job.deck.replace("tran 1p 3000p 0 1p", "tran 2p 3000p");
+        assert_eq!(cost(&job), 1500.0);
+        job.deck = job.deck.replace("tran 2p 3000p", "if 1 gt 0\nwhile steps lt 3\ntran 2p 3000p\nend\nend\ntran 1p 10p");
+        assert_eq!(cost(&job), 1500.0 * LOOP_ROUNDS + 10.0);
+        job.deck = job.deck.replace("tran 1p 10p", "tran 1p $&stop");
+        assert_eq!(cost(&job), 1500.0 * LOOP_ROUNDS + UNKNOWN_STEPS);
+    }
+
+    #[test]
+    fn batches_share_each_circuit_among_the_workers_longest_first() {
+        let other = RC.replace("1p", "2p");
+        let jobs = [
+            sized_job("a", RC, 100),
+            sized_job("b", RC, 400),
+            sized_job("c", &other, 50),
+            sized_job("d", RC, 300),
+            sized_job("e", RC, 200),
+        ];
+
+        // 400 and 300 open the batches, 200 joins 300, 100 joins 400
+        assert_eq!(batches(&jobs, 2).unwrap(), vec![vec![0, 1], vec![3, 4], vec![2]]);
+        assert_eq!(batches(&jobs, 1).unwrap(), vec![vec![0, 1, 3, 4], vec![2]]);
+        assert_eq!(batches(&jobs, 8).unwrap(), vec![vec![0], vec![1], vec![3], vec![4], vec![2]]);
+
+        // Equal costs go by job order
+        let even = [sized_job("a", RC, 100), sized_job("b", RC, 100), sized_job("c", RC, 100)];
+        assert_eq!(batches(&even, 2).unwrap(), vec![vec![0, 2], vec![1]]);
+        assert!(batches(&even, 0).is_err());
+    }
+
+    #[test]
+    fn garbled_batch_input_fails() {
+        let mut open = sized_job("b", RC, 200);
+        open.deck = open.deck.replace(".endc\n.end\n", ".endc\n");
+        let err = batched(vec![sized_job("a", RC, 100), open], 1).unwrap_err();
+        assert!(err.0.contains("unit/b: the deck does not end with .endc and .end"), "{}", err);
+
+        let mut twice = sized_job("b", RC, 200);
+        twice.expected = names(&["d_a"]);
+        let err = batched(vec![sized_job("a", RC, 100), twice], 1).unwrap_err();
+        assert_eq!(err.0, "unit/merged_0: measure d_a is expected from two jobs");
+    }
+
+    #[test]
+    fn merged_markers_name_their_job() {
+        let mut job = sized_job("a", RC, 100);
+        job.deck = job.deck.replace("tran 1p", &format!("{}  {}tran 1p", mark("3 4"), mark("5 6")));
+        let merged = merge(&[job, sized_job("b", RC, 100)], "unit/both", Path::new("both")).unwrap();
+        assert!(merged.deck.contains("echo \"adslice point a 3 4\"\n  echo \"adslice point a 5 6\"\n"), "{}", merged.deck);
+        assert!(merged.deck.contains("echo \"adslice point job unit/b\"\n"), "{}", merged.deck);
+        let log = "adslice point job unit/a\nadslice point a 3 4\nError: no such vector\n";
+        assert_eq!(parse("unit/both", log, &[]).unwrap_err().0, "unit/both at point a 3 4: ngspice reported 'Error: no such vector'");
+    }
+
+    /// Five RC jobs of two circuits, each altering its own capacitor, give the same printed
+    /// measures in batches as in processes of their own.
+    #[test]
+    fn batched_run_gives_the_measures_of_separate_runs() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/runs/ngspice/unit/batched");
+        let other = RC.replace("r1 in out 1k", "r1 in out 2k");
+        let mut jobs = Vec::new();
+        for (index, (circuit, load)) in [(RC, "1p"), (RC, "0.5p"), (other.as_str(), "0.3p"), (RC, "0.2p"), (other.as_str(), "0.4p")].iter().enumerate() {
+            let label = format!("rc_{}", index);
+            let body = format!(
+                "alter c1 = {}\ntran 1p 6n 0 1p\nmeas tran d_{l} trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\nmeas tran s_{l} find v(out) at=1.5n\ndestroy all\n",
+                load,
+                l = label
+            );
+            let deck = format!("* adslice unit {}\n{}.control\nset num_threads=1\n{}.endc\n.end\n", label, circuit, body);
+            jobs.push(Job { folder: folder(&root.join("separate"), &label), label: format!("unit/{}", label), deck, expected: names(&[&format!("d_{}", label), &format!("s_{}", label)]) });
+        }
+        let separate = pool(jobs.clone(), 2).unwrap();
+        for job in &mut jobs {
+            job.folder = folder(&root.join("batched"), &job.label);
+        }
+        assert_eq!(batches(&jobs, 2).unwrap().len(), 4);
+        let together = batched(jobs, 2).unwrap();
+        assert_eq!(together, separate);
+
+        // R C ln 2 of the 2k line with 0.4 pF
+        assert!((together[4]["d_rc_4"] - 2e3 * 0.4e-12 * 2f64.ln()).abs() < 5e-12, "{:?}", together[4]);
     }
 }

@@ -95,19 +95,30 @@ fn timing(phase: Phase, length: f64) -> Timing {
     Timing { edge, phase_start, stop: phase_start + length }
 }
 
-/// A piecewise-linear source written as ngspice expects it.
+/// Points of a piecewise-linear source as the vector that `alter` takes
 fn pwl(points: &[(f64, f64)]) -> String {
-    let mut text = String::from("pwl(");
+    let mut text = String::from("[");
     for (time, value) in points {
         write!(text, " {:e} {}", time, deck::volts(*value)).unwrap();
     }
-    text.push_str(" )");
+    text.push_str(" ]");
     text
+}
+
+/// The part of a measure name that gives the phase length, so that jobs of several
+/// lengths can share one process.
+fn length_tag(length_ns: f64) -> String {
+    format!("{}ns", length_ns).replace('.', "p")
+}
+
+fn measure_name(case: Case, length_ns: f64, kind: &str) -> String {
+    format!("{}_{}_{}", case.name(), length_tag(length_ns), kind)
 }
 
 /// One deck holds every case as its own copy of the flip-flop with its own sources, so the
 /// models load once. Each copy is captured twice with the slowest clock edge, first the
-/// opposite value and then the stored one.
+/// opposite value and then the stored one. The sources take their waveforms by `alter`, so
+/// that decks of one set of cases and of any length simulate the same circuit.
 pub fn job(cell: &str, cases: &[Case], length_ns: f64, header: &Path, netlist: &Path, vdd: f64, folder: &Path) -> Result<Job> {
     if !(length_ns > 0.0) {
         fail!("{}: a retention phase must be longer than zero, not {} ns", cell, length_ns);
@@ -121,6 +132,7 @@ pub fn job(cell: &str, cases: &[Case], length_ns: f64, header: &Path, netlist: &
     for (name, value) in [("vpwr", vdd), ("vpb", vdd), ("vgnd", 0.0), ("vnb", 0.0)] {
         writeln!(text, "{} {} 0 {}", name, name, value).unwrap();
     }
+    let mut waves = String::new();
     let mut measures = String::new();
     let mut expected = Vec::new();
     let mut stop: f64 = 0.0;
@@ -163,21 +175,23 @@ pub fn job(cell: &str, cases: &[Case], length_ns: f64, header: &Path, netlist: &
             nodes.push(node);
         }
         writeln!(text, "* {}", case.name()).unwrap();
-        writeln!(text, "vclk{} clk{} 0 {}", index, index, pwl(&clock)).unwrap();
-        writeln!(text, "vd{} d{} 0 {}", index, index, pwl(&data)).unwrap();
+        writeln!(text, "vclk{} clk{} 0 pwl(0 0 1e-9 0)", index, index).unwrap();
+        writeln!(text, "vd{} d{} 0 pwl(0 0 1e-9 0)", index, index).unwrap();
+        writeln!(waves, "alter @vclk{}[pwl] = {}", index, pwl(&clock)).unwrap();
+        writeln!(waves, "alter @vd{}[pwl] = {}", index, pwl(&data)).unwrap();
         writeln!(text, "xdut{} {} {}", index, nodes.join(" "), cell).unwrap();
         writeln!(text, "cload{} q{} 0 2f", index, index).unwrap();
-        let name = case.name();
-        writeln!(measures, "meas tran {}_start find v(q{}) at={:e}", name, index, times.phase_start).unwrap();
-        writeln!(measures, "meas tran {}_least min v(q{}) from={:e} to={:e}", name, index, times.phase_start, times.stop).unwrap();
-        writeln!(measures, "meas tran {}_most max v(q{}) from={:e} to={:e}", name, index, times.phase_start, times.stop).unwrap();
-        for kind in ["start", "least", "most"] {
-            expected.push(format!("{}_{}", name, kind));
-        }
+        let name = |kind: &str| measure_name(*case, length_ns, kind);
+        writeln!(measures, "meas tran {} find v(q{}) at={:e}", name("start"), index, times.phase_start).unwrap();
+        writeln!(measures, "meas tran {} min v(q{}) from={:e} to={:e}", name("least"), index, times.phase_start, times.stop).unwrap();
+        writeln!(measures, "meas tran {} max v(q{}) from={:e} to={:e}", name("most"), index, times.phase_start, times.stop).unwrap();
+        expected.extend(["start", "least", "most"].map(name));
     }
     text.push_str(".control\nset num_threads=1\n");
+    text.push_str(&waves);
     writeln!(text, "tran 10p {:e} 0 {:e}", stop, (length_ns * 1e-9 / 200.0).max(50e-12)).unwrap();
     text.push_str(&measures);
+    text.push_str("destroy all\n");
     text.push_str(".endc\n.end\n");
     Ok(Job {
         label: format!("tspc_retention/{}/{}ns", cell, length_ns),
@@ -187,17 +201,16 @@ pub fn job(cell: &str, cases: &[Case], length_ns: f64, header: &Path, netlist: &
     })
 }
 
-/// Whether a case kept its state: Q started at its stored rail and never left it by more
-/// than the loss share of the supply.
-pub fn kept(case: Case, measures: &Measures, vdd: f64) -> Result<bool> {
+/// Whether a case kept its state over a phase length (ns): Q started at its stored rail and
+/// never left it by more than the loss share of the supply.
+pub fn kept(case: Case, length_ns: f64, measures: &Measures, vdd: f64) -> Result<bool> {
     let get = |name: &str| -> Result<f64> {
         match measures.get(name) {
             Some(value) => Ok(*value),
             None => fail!("retention: no measure {}", name),
         }
     };
-    let name = case.name();
-    let (start, least, most) = (get(&format!("{}_start", name))?, get(&format!("{}_least", name))?, get(&format!("{}_most", name))?);
+    let (start, least, most) = (get(&measure_name(case, length_ns, "start"))?, get(&measure_name(case, length_ns, "least"))?, get(&measure_name(case, length_ns, "most"))?);
     let margin = LOSS_SHARE * vdd;
     Ok(if case.stored {
         start > vdd - margin && least > vdd - margin
@@ -217,9 +230,9 @@ pub fn count_losses(cell: &str, low_ns: f64, high_ns: f64, header: &Path, netlis
     ];
     let results = ngspice::pool(jobs, workers)?;
     let mut lost = [0, 0];
-    for (slot, (group, measures)) in [low_cases, high_cases].iter().zip(&results).enumerate() {
+    for (slot, ((group, length_ns), measures)) in [(low_cases, low_ns), (high_cases, high_ns)].iter().zip(&results).enumerate() {
         for case in group {
-            if !kept(*case, measures, vdd)? {
+            if !kept(*case, *length_ns, measures, vdd)? {
                 lost[slot] += 1;
             }
         }
@@ -233,9 +246,9 @@ mod tests {
 
     fn measures(case: Case, start: f64, least: f64, most: f64) -> Measures {
         let mut found = Measures::new();
-        found.insert(format!("{}_start", case.name()), start);
-        found.insert(format!("{}_least", case.name()), least);
-        found.insert(format!("{}_most", case.name()), most);
+        found.insert(format!("{}_1000ns_start", case.name()), start);
+        found.insert(format!("{}_1000ns_least", case.name()), least);
+        found.insert(format!("{}_1000ns_most", case.name()), most);
         found
     }
 
@@ -250,25 +263,26 @@ mod tests {
     #[test]
     fn a_one_is_kept_only_above_ninety_percent() {
         let case = Case { phase: Phase::Low, stored: true, switched: false };
-        assert!(kept(case, &measures(case, 1.80, 1.63, 1.80), 1.8).unwrap());
-        assert!(!kept(case, &measures(case, 1.80, 1.61, 1.80), 1.8).unwrap());
-        assert!(!kept(case, &measures(case, 1.60, 1.70, 1.80), 1.8).unwrap());
+        assert!(kept(case, 1000.0, &measures(case, 1.80, 1.63, 1.80), 1.8).unwrap());
+        assert!(!kept(case, 1000.0, &measures(case, 1.80, 1.61, 1.80), 1.8).unwrap());
+        assert!(!kept(case, 1000.0, &measures(case, 1.60, 1.70, 1.80), 1.8).unwrap());
     }
 
     #[test]
     fn a_zero_is_kept_only_below_ten_percent() {
         let case = Case { phase: Phase::High, stored: false, switched: true };
-        assert!(kept(case, &measures(case, 0.0, 0.0, 0.17), 1.8).unwrap());
-        assert!(!kept(case, &measures(case, 0.0, 0.0, 0.19), 1.8).unwrap());
-        assert!(!kept(case, &measures(case, 0.19, 0.0, 0.1), 1.8).unwrap());
+        assert!(kept(case, 1000.0, &measures(case, 0.0, 0.0, 0.17), 1.8).unwrap());
+        assert!(!kept(case, 1000.0, &measures(case, 0.0, 0.0, 0.19), 1.8).unwrap());
+        assert!(!kept(case, 1000.0, &measures(case, 0.19, 0.0, 0.1), 1.8).unwrap());
     }
 
     #[test]
     fn missing_measure_fails() {
         let case = Case { phase: Phase::High, stored: false, switched: false };
         let mut found = measures(case, 0.0, 0.0, 0.0);
-        found.remove(&format!("{}_most", case.name()));
-        assert!(kept(case, &found, 1.8).is_err());
+        assert!(kept(case, 3000.0, &found, 1.8).is_err());
+        found.remove(&format!("{}_1000ns_most", case.name()));
+        assert!(kept(case, 1000.0, &found, 1.8).is_err());
     }
 
     #[test]
@@ -286,11 +300,11 @@ mod tests {
         let case = Case { phase: Phase::High, stored: true, switched: true };
         let job = job("cell", &[case], 1000.0, Path::new("header.spice"), &netlist, 1.8, &dir).unwrap();
         assert!(job.deck.contains("xdut0 clk0 d0 vgnd vnb vpb vpwr q0 cell"), "{}", job.deck);
-        assert_eq!(job.expected.len(), 3);
-        let data = job.deck.lines().find(|line| line.starts_with("vd0 ")).unwrap().to_string();
+        assert_eq!(job.expected, ["high_one_switched_1000ns_start", "high_one_switched_1000ns_least", "high_one_switched_1000ns_most"]);
+        let data = job.deck.lines().find(|line| line.starts_with("alter @vd0[pwl] = ")).unwrap().to_string();
         // 1.8 V stored from 22.1 ns, switched to 0 half a nanosecond after the edge's middle
         assert!(data.contains("2.21e-8 1.8"), "{}", data);
-        assert!(data.contains(" 0 )"), "{}", data);
+        assert!(data.contains(" 0 ]"), "{}", data);
         std::fs::remove_dir_all(dir).ok();
     }
 }
@@ -337,11 +351,11 @@ fn attempt(cell: &str, trials: &[Trial], header: &Path, netlist: &Path, vdd: f64
     for trial in trials {
         jobs.push(job(cell, &trial.cases, trial.length_ns, header, netlist, vdd, &trial.folder)?);
     }
-    let results = ngspice::pool(jobs, workers)?;
+    let results = ngspice::batched(jobs, workers)?;
     let mut outcomes = Vec::new();
     for (trial, measures) in trials.iter().zip(&results) {
         for case in &trial.cases {
-            outcomes.push((*case, trial.length_ns, kept(*case, measures, vdd)?));
+            outcomes.push((*case, trial.length_ns, kept(*case, trial.length_ns, measures, vdd)?));
         }
     }
     Ok(outcomes)
