@@ -178,11 +178,20 @@ and dfxtp_1 gives the figures of the kit's LEF.
 
 `adslice characterise` reads the netlists that `signoff extract` writes to `build/extracted/`,
 which are the netlists that sign-off simulates, and the kit's models from
-`libs.tech/combined/sky130.lib.spice`. It runs one ngspice process for each cell, corner and
-arc, each with one thread in its own folder under `build/runs/characterise/`. A process loops
-over the 7 x 7 grid in its `.control` section and changes the load and the input ramp with
-`alter`, so the models are loaded once. The pool starts as many processes as the machine has
-processors, or `ADSLICE_JOBS`.
+`libs.tech/combined/sky130.lib.spice`. Its jobs are written one for each cell, corner and arc
+group. A job loops over its part of the 7 x 7 grid in its `.control` section and changes the
+load and the input ramp with `alter`. The pool starts as many processes as the machine has
+processors, or `ADSLICE_JOBS`, each with one thread in its own folder under
+`build/runs/characterise/`.
+
+Loading the models takes about 9 s of processor time in every process, so `ngspice::batched`
+runs the jobs of one circuit (one cell at one corner) in one process for each worker at most.
+The jobs are shared among these batches longest first, by their count of transient steps, and
+each batch keeps them in the order in which they were written. The longest batch starts first.
+The plan depends on the jobs and the worker count alone and not on any timing. The race jobs
+of `adslice chain` and `adslice characterise` and the retention lengths of `adslice retention`
+run in batches too. A retention deck sets its sources with `alter`, so that decks of every
+length simulate one circuit.
 
 The tables follow the kit's conventions. Delay is taken at 50% of the supply and transition
 from 20% to 80%, and the input is a straight ramp whose 20% to 80% time is the table's
