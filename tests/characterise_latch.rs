@@ -259,7 +259,7 @@ fn pulse_start_and_end_lie_at_the_line_delays() {
     let dir = run_dir("latch", "ideal_plsgen");
     let corner = tt();
     let vdd = corner.vdd;
-    let spec = pulse_spec("ideal_plsgen", 1.0, MAX_CAPACITANCE, Grid::Reduced);
+    let spec = pulse_spec("ideal_plsgen", 1.0, MAX_CAPACITANCE, MAX_CAPACITANCE, Grid::Reduced);
     let jobs = pulse_jobs(&spec, &corner, &empty_models(&dir), &ideal(), &dir.join("runs")).unwrap();
     let measures = ngspice::pool(jobs, 1).unwrap();
     let figures = pulse_figures(&spec, &corner, &measures).unwrap();

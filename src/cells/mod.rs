@@ -28,8 +28,9 @@ pub enum Kind {
     FlipFlop(Grid),
     /// Latch with pins D, P, PB and Q, open while P is high and its complement PB low
     PulsedLatch(Grid),
-    /// Pulse generator with pins CLK, P and PB, whose tables end at the given load (pF)
-    PulseGenerator(Grid, f64),
+    /// Pulse generator with pins CLK, P and PB, whose tables end at the max_capacitance of
+    /// P and of PB (pF)
+    PulseGenerator(Grid, f64, f64),
 }
 
 /// Supply and body pins of every cell, in the order that the netlists give them

@@ -124,11 +124,11 @@ pub fn record_spec(record: &Record, area: f64) -> Result<Spec> {
             }
             Ok(Spec::Latch(latch_spec(record.name, "P", Some("PB"), area, grid)))
         }
-        Kind::PulseGenerator(grid, max_capacitance) => {
+        Kind::PulseGenerator(grid, max_capacitance, low_max_capacitance) => {
             if inputs != ["CLK"] || outputs != ["P", "PB"] {
                 fail!("{}: a pulse generator has input CLK and outputs P and PB, not {:?} and {:?}", record.name, inputs, outputs);
             }
-            Ok(Spec::Pulse(pulse::pulse_spec(record.name, area, max_capacitance, grid)))
+            Ok(Spec::Pulse(pulse::pulse_spec(record.name, area, max_capacitance, low_max_capacitance, grid)))
         }
     }
 }

@@ -18,16 +18,20 @@ pub const MAX_CAPACITANCE: f64 = 0.03;
 pub const LIGHTEST: f64 = 0.0005;
 
 /// A generator of one high pulse on `high` and one low pulse on `low` after every rising
-/// edge of `clock`. Both outputs carry the same load in every deck, as in the column.
+/// edge of `clock`. Both outputs are loaded in every deck, each with the load of the same
+/// column of its own grid, as in a column, where the two loads grow together.
 #[derive(Clone, Debug)]
 pub struct PulseSpec {
     pub cell: String,
     pub clock: String,
     pub high: String,
     pub low: String,
-    /// Delay table loads (pF), ending at max_capacitance
+    /// Delay table loads of the high output (pF), ending at its max_capacitance
     pub loads: [f64; 7],
     pub max_capacitance: f64,
+    /// The same for the low output
+    pub low_loads: [f64; 7],
+    pub low_max_capacitance: f64,
     /// Area (um2), as the LEF's
     pub area: f64,
     pub grid: Grid,
@@ -44,8 +48,8 @@ pub fn pulse_loads(max_capacitance: f64) -> [f64; 7] {
     loads
 }
 
-/// The generator with pins CLK, P and PB
-pub fn pulse_spec(cell: &str, area: f64, max_capacitance: f64, grid: Grid) -> PulseSpec {
+/// The generator with pins CLK, P and PB, with the max_capacitance of each output (pF)
+pub fn pulse_spec(cell: &str, area: f64, max_capacitance: f64, low_max_capacitance: f64, grid: Grid) -> PulseSpec {
     PulseSpec {
         cell: cell.into(),
         clock: "CLK".into(),
@@ -53,21 +57,32 @@ pub fn pulse_spec(cell: &str, area: f64, max_capacitance: f64, grid: Grid) -> Pu
         low: "PB".into(),
         loads: pulse_loads(max_capacitance),
         max_capacitance,
+        low_loads: pulse_loads(low_max_capacitance),
+        low_max_capacitance,
         area,
         grid,
     }
 }
 
+impl PulseSpec {
+    /// The heavier of the two loads of a grid column (pF), which sets the deck's settling time
+    fn heavier(&self, column: usize) -> f64 {
+        self.loads[column].max(self.low_loads[column])
+    }
+}
+
 /// Refuses a load grid that does not increase or that reaches beyond max_capacitance.
 pub fn check_loads(spec: &PulseSpec) -> Result<()> {
-    for pair in spec.loads.windows(2) {
-        if !(pair[0] < pair[1]) {
-            fail!("{}: loads must increase, not {} then {} pF", spec.cell, pair[0], pair[1]);
+    for (output, loads, max_capacitance) in [(&spec.high, &spec.loads, spec.max_capacitance), (&spec.low, &spec.low_loads, spec.low_max_capacitance)] {
+        for pair in loads.windows(2) {
+            if !(pair[1] > pair[0]) {
+                fail!("{}: loads of {} must increase, not {} then {} pF", spec.cell, output, pair[0], pair[1]);
+            }
         }
-    }
-    let largest = spec.loads[spec.loads.len() - 1];
-    if largest > spec.max_capacitance {
-        fail!("{}: load {} pF lies above max_capacitance {} pF", spec.cell, largest, spec.max_capacitance);
+        let largest = loads[loads.len() - 1];
+        if largest > max_capacitance {
+            fail!("{}: load {} pF of {} lies above max_capacitance {} pF", spec.cell, largest, output, max_capacitance);
+        }
     }
     if !spec.grid.transitions().contains(&MIDDLE) || !spec.grid.loads().contains(&MIDDLE) {
         fail!("{}: the grid has no middle point for pin capacitance", spec.cell);
@@ -180,13 +195,13 @@ fn delay_job(spec: &PulseSpec, corner: &Corner, models: &Path, netlist: &Path, r
     let mut expected = Vec::new();
     let ramp = deck::ramp(TRANSITIONS[row]);
     for column in spec.grid.loads() {
-        let load = spec.loads[column];
+        let load = spec.heavier(column);
         let point = PulsePoint { ramp, settle: settle(load) };
         let suffix = format!("{}_{}", row, column);
         writeln!(deck, "\n* point {} {}", row, column).unwrap();
         deck.push_str(&ngspice::mark(&format!("{} {}", row, column)));
-        writeln!(deck, "alter cloadp = {:e}", load * 1e-12).unwrap();
-        writeln!(deck, "alter cloadpb = {:e}", load * 1e-12).unwrap();
+        writeln!(deck, "alter cloadp = {:e}", spec.loads[column] * 1e-12).unwrap();
+        writeln!(deck, "alter cloadpb = {:e}", spec.low_loads[column] * 1e-12).unwrap();
         writeln!(deck, "alter @vclk[pwl] = {}", pwl(&point.clock(vdd))).unwrap();
         deck.push_str(&transient(step(ramp, load), point.stop()));
 
@@ -249,7 +264,8 @@ pub struct PulseFigures {
     pub low_end: Table,
     pub low_start_transition: Table,
     pub low_end_transition: Table,
-    /// Supply energy of a rising clock less leakage and both loads' C V^2
+    /// Supply energy of a rising clock less leakage and both loads' C V^2, indexed by the
+    /// high output's load
     pub pulse_energy: Table,
     /// Supply energy of a falling clock less leakage, by transition at the middle load
     pub fall_energy: Vec<f64>,
@@ -295,12 +311,13 @@ pub fn pulse_figures(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -
     };
     let row_index: Vec<f64> = rows.iter().map(|&i| TRANSITIONS[i]).collect();
     let column_index: Vec<f64> = columns.iter().map(|&j| spec.loads[j]).collect();
+    let low_column_index: Vec<f64> = columns.iter().map(|&j| spec.low_loads[j]).collect();
 
     // Full swing on the rising clock, none on the falling one
     let (low_rail, high_rail) = (RAIL_SHARE * vdd, (1.0 - RAIL_SHARE) * vdd);
     for &i in &rows {
         for &j in &columns {
-            let at = format!("at transition {} ns and load {} pF", TRANSITIONS[i], spec.loads[j]);
+            let at = format!("at transition {} ns and loads {} and {} pF", TRANSITIONS[i], spec.loads[j], spec.low_loads[j]);
             let suffix = format!("{}_{}", i, j);
             let peak = get(format!("p_peak_{}", suffix))?;
             if !(peak > high_rail) {
@@ -322,7 +339,7 @@ pub fn pulse_figures(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -
     }
 
     // Tables
-    let grid = |value: &dyn Fn(usize, usize) -> Result<f64>| -> Result<Table> {
+    let grid_on = |index_2: &Vec<f64>, value: &dyn Fn(usize, usize) -> Result<f64>| -> Result<Table> {
         let mut values = Vec::new();
         for &i in &rows {
             let mut row = Vec::new();
@@ -331,15 +348,17 @@ pub fn pulse_figures(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -
             }
             values.push(row);
         }
-        Ok(Table { index_1: row_index.clone(), index_2: column_index.clone(), values })
+        Ok(Table { index_1: row_index.clone(), index_2: index_2.clone(), values })
     };
+    let grid = |value: &dyn Fn(usize, usize) -> Result<f64>| grid_on(&column_index, value);
+    let low_grid = |value: &dyn Fn(usize, usize) -> Result<f64>| grid_on(&low_column_index, value);
     let seconds = |name: &'static str| move |i: usize, j: usize| -> Result<f64> { Ok(get(format!("{}_{}_{}", name, i, j))? * 1e9) };
     let window = |i: usize, j: usize, edge: Edge| {
-        let (from, to) = PulsePoint { ramp: deck::ramp(TRANSITIONS[i]), settle: settle(spec.loads[j]) }.window(edge);
+        let (from, to) = PulsePoint { ramp: deck::ramp(TRANSITIONS[i]), settle: settle(spec.heavier(j)) }.window(edge);
         to - from
     };
     let pulse_energy = grid(&|i, j| {
-        let loads = 2.0 * spec.loads[j] * 1e-12 * vdd * vdd;
+        let loads = (spec.loads[j] + spec.low_loads[j]) * 1e-12 * vdd * vdd;
         Ok((energy(&get, "clock", &format!("rise_{}_{}", i, j), window(i, j, Edge::Rise), vdd)? - loads) * 1e12)
     })?;
     let mut fall_energy = Vec::new();
@@ -352,10 +371,10 @@ pub fn pulse_figures(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -
         high_end: grid(&seconds("p_end"))?,
         high_start_transition: grid(&seconds("p_start_slew"))?,
         high_end_transition: grid(&seconds("p_end_slew"))?,
-        low_start: grid(&seconds("pb_start"))?,
-        low_end: grid(&seconds("pb_end"))?,
-        low_start_transition: grid(&seconds("pb_start_slew"))?,
-        low_end_transition: grid(&seconds("pb_end_slew"))?,
+        low_start: low_grid(&seconds("pb_start"))?,
+        low_end: low_grid(&seconds("pb_end"))?,
+        low_start_transition: low_grid(&seconds("pb_start_slew"))?,
+        low_end_transition: low_grid(&seconds("pb_end_slew"))?,
         pulse_energy,
         fall_energy,
         rise_capacitance: charge(Edge::Rise)?,
@@ -390,7 +409,8 @@ pub fn pulse_data(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -> R
         values: figures.pulse_energy.values.iter().map(|row| row.iter().map(|value| value / 4.0).collect()).collect(),
         ..figures.pulse_energy.clone()
     };
-    let output = |name: &str, kind: PulseClock, timing: Vec<Timing>| PinData {
+    let low_quarter = Table { index_2: spec.grid.loads().iter().map(|&j| spec.low_loads[j]).collect(), ..quarter.clone() };
+    let output = |name: &str, kind: PulseClock, max_capacitance: f64, energy: &Table, timing: Vec<Timing>| PinData {
         name: name.to_string(),
         direction: PinDirection::Output,
         clock: false,
@@ -398,10 +418,10 @@ pub fn pulse_data(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -> R
         rise_capacitance: None,
         fall_capacitance: None,
         function: None,
-        max_capacitance: Some(spec.max_capacitance),
+        max_capacitance: Some(max_capacitance),
         pulse_clock: Some(kind),
         timing,
-        power: vec![InternalPower { related_pin: Some(spec.clock.clone()), rise_power: quarter.clone(), fall_power: quarter.clone() }],
+        power: vec![InternalPower { related_pin: Some(spec.clock.clone()), rise_power: energy.clone(), fall_power: energy.clone() }],
     };
     let rows: Vec<f64> = spec.grid.transitions().iter().map(|&i| TRANSITIONS[i]).collect();
     let clock = PinData {
@@ -424,6 +444,8 @@ pub fn pulse_data(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -> R
     let high = output(
         &spec.high,
         PulseClock::RiseTriggeredHighPulse,
+        spec.max_capacitance,
+        &quarter,
         vec![
             arc(&spec.clock, Sense::PositiveUnate, Some((&figures.high_start, &figures.high_start_transition)), None),
             arc(&spec.clock, Sense::NegativeUnate, None, Some((&figures.high_end, &figures.high_end_transition))),
@@ -432,6 +454,8 @@ pub fn pulse_data(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -> R
     let low = output(
         &spec.low,
         PulseClock::RiseTriggeredLowPulse,
+        spec.low_max_capacitance,
+        &low_quarter,
         vec![
             arc(&spec.clock, Sense::NegativeUnate, None, Some((&figures.low_start, &figures.low_start_transition))),
             arc(&spec.clock, Sense::PositiveUnate, Some((&figures.low_end, &figures.low_end_transition)), None),
@@ -454,7 +478,7 @@ mod tests {
     }
 
     fn spec(cell: &str) -> PulseSpec {
-        pulse_spec(cell, 3.0, MAX_CAPACITANCE, Grid::Reduced)
+        pulse_spec(cell, 3.0, MAX_CAPACITANCE, 1.5 * MAX_CAPACITANCE, Grid::Reduced)
     }
 
     fn jobs(cell: &str) -> Vec<Job> {
@@ -500,9 +524,16 @@ mod tests {
         assert!(check_loads(&generator).is_ok());
         generator.max_capacitance = generator.loads[6] * 0.99;
         let err = check_loads(&generator).unwrap_err();
-        assert!(err.0.contains("above max_capacitance"), "{}", err);
+        assert!(err.0.contains("of P lies above max_capacitance"), "{}", err);
+        let mut generator = spec("unitpulse_a");
+        generator.low_max_capacitance = generator.low_loads[6] * 0.99;
+        let err = check_loads(&generator).unwrap_err();
+        assert!(err.0.contains("of PB lies above max_capacitance"), "{}", err);
         let mut generator = spec("unitpulse_a");
         generator.loads.swap(2, 3);
+        assert!(check_loads(&generator).is_err());
+        let mut generator = spec("unitpulse_a");
+        generator.low_loads.swap(2, 3);
         assert!(check_loads(&generator).is_err());
     }
 
@@ -522,8 +553,9 @@ mod tests {
         assert_eq!(jobs.len(), 1);
         let deck = &jobs[0].deck;
         assert!(deck.contains("xdut clk vgnd vnb vpb vpwr p pb unitpulse_b\n"), "{}", deck);
-        let load = format!("{:e}", spec("unitpulse_b").loads[6] * 1e-12);
-        assert!(deck.contains(&format!("alter cloadp = {}\nalter cloadpb = {}\n", load, load)), "{}", deck);
+        let generator = spec("unitpulse_b");
+        let (load, low_load) = (format!("{:e}", generator.loads[6] * 1e-12), format!("{:e}", generator.low_loads[6] * 1e-12));
+        assert!(deck.contains(&format!("alter cloadp = {}\nalter cloadpb = {}\n", load, low_load)), "{}", deck);
         for (node, edge, part) in PULSE_EDGES {
             let start = format!("meas tran {}_{}_3_6 trig v(clk) val=0.9 rise=1 td=", node, part);
             let line = deck.lines().find(|line| line.starts_with(&start)).unwrap_or_else(|| panic!("{}", start));
@@ -546,6 +578,10 @@ mod tests {
         assert_eq!(cell.pins[1].pulse_clock, Some(PulseClock::RiseTriggeredHighPulse));
         assert_eq!(cell.pins[2].pulse_clock, Some(PulseClock::RiseTriggeredLowPulse));
         assert_eq!(cell.pins[1].max_capacitance, Some(MAX_CAPACITANCE));
+        assert_eq!(cell.pins[2].max_capacitance, Some(1.5 * MAX_CAPACITANCE));
+        let low_loads: Vec<f64> = spec("unitpulse_c").grid.loads().iter().map(|&j| spec("unitpulse_c").low_loads[j]).collect();
+        assert_eq!(cell.pins[2].timing[0].cell_fall.as_ref().unwrap().index_2, low_loads);
+        assert_eq!(cell.pins[2].power[0].rise_power.index_2, low_loads);
 
         // Start of PB on its falling arc, end on its rising arc
         let low = &cell.pins[2];

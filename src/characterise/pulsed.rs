@@ -334,31 +334,33 @@ pub fn loop_delay(latch: &CellData, generator: &CellData, rows: usize, line: Row
 // ------------------------------------------------------------------
 
 /// What one latch row adds to P and to PB, pin and line (fF), against the generator's
-/// max_capacitance (fF).
+/// max_capacitance of each (fF).
 #[derive(Clone, Debug, PartialEq)]
 pub struct ColumnLimit {
     pub p_row_ff: f64,
     pub pb_row_ff: f64,
-    pub max_capacitance_ff: f64,
+    pub p_max_ff: f64,
+    pub pb_max_ff: f64,
 }
 
 impl ColumnLimit {
-    /// Rows that fit on the heavier of P and PB. A load of exactly max_capacitance fits.
+    /// Rows that fit on both P and PB. A load of exactly max_capacitance fits.
     pub fn rows(&self) -> usize {
-        (self.max_capacitance_ff / self.p_row_ff.max(self.pb_row_ff) * (1.0 + 1e-9)).floor() as usize
+        let fit = |max: f64, row: f64| (max / row * (1.0 + 1e-9)).floor() as usize;
+        fit(self.p_max_ff, self.p_row_ff).min(fit(self.pb_max_ff, self.pb_row_ff))
     }
 }
 
 pub fn column_limit(latch: &CellData, generator: &CellData, line: RowLine) -> Result<ColumnLimit> {
-    let mut limit = f64::INFINITY;
+    let mut limits = Vec::new();
     for output in ["P", "PB"] {
         match pin(generator, output)?.max_capacitance {
-            Some(value) => limit = limit.min(value),
+            Some(value) => limits.push(value * 1e3),
             None => fail!("{}: {} has no max_capacitance", generator.name, output),
         }
     }
     let (p_row, pb_row) = column_loads(latch, 1, line)?;
-    Ok(ColumnLimit { p_row_ff: p_row * 1e3, pb_row_ff: pb_row * 1e3, max_capacitance_ff: limit * 1e3 })
+    Ok(ColumnLimit { p_row_ff: p_row * 1e3, pb_row_ff: pb_row * 1e3, p_max_ff: limits[0], pb_max_ff: limits[1] })
 }
 
 /// The least rows over the corners, with the index of the corner that sets it.
@@ -641,17 +643,18 @@ pub fn generator_cell(record: &Record, latch: &Record, sites: u32, corners: &[Pu
     let (rows_least, at) = least_rows(&limits)?;
     writeln!(
         out,
-        "P and PB carry a max_capacitance of {} fF, and the tables end there. Each row of a column of {} adds its latch's P or PB pin and {} fF of met2 line to each output (ground and twice the coupling to the other line). The heavier of the two sets the number of rows. The table gives the load per row at each corner.\n",
-        three(limits[0].max_capacitance_ff),
+        "P carries a max_capacitance of {} fF and PB one of {} fF, and the tables of each end there. Each row of a column of {} adds its latch's P or PB pin and {} fF of met2 line to each output (ground and twice the coupling to the other line). The output that fills first sets the number of rows. The table gives the load per row at each corner.\n",
+        three(limits[0].p_max_ff),
+        three(limits[0].pb_max_ff),
         latch.name,
         three(MET2_ROW.effective_ff())
     )
     .unwrap();
-    let mut rows = vec![vec!["Corner".to_string(), "P per row (fF)".into(), "PB per row (fF)".into(), "max_capacitance (fF)".into(), "Rows".into()]];
+    let mut rows = vec![vec!["Corner".to_string(), "P per row (fF)".into(), "PB per row (fF)".into(), "Rows".into()]];
     for (entry, limit) in corners.iter().zip(&limits) {
-        rows.push(vec![entry.corner.name.clone(), three(limit.p_row_ff), three(limit.pb_row_ff), three(limit.max_capacitance_ff), limit.rows().to_string()]);
+        rows.push(vec![entry.corner.name.clone(), three(limit.p_row_ff), three(limit.pb_row_ff), limit.rows().to_string()]);
     }
-    list_table(&mut out, &[28, 18, 18, 18, 18], &rows);
+    list_table(&mut out, &[34, 22, 22, 22], &rows);
     writeln!(out, "The longest column is {} rows of {}, set at {}.\n", rows_least, latch.name, corners[at].corner.name).unwrap();
 
     // Static timing
@@ -983,20 +986,22 @@ mod tests {
 
     #[test]
     fn least_rows_over_corners_in_either_order() {
-        let typical = ColumnLimit { p_row_ff: 1.2, pb_row_ff: 1.8, max_capacitance_ff: 30.0 };
-        let slow = ColumnLimit { p_row_ff: 1.3, pb_row_ff: 2.0, max_capacitance_ff: 30.0 };
+        let typical = ColumnLimit { p_row_ff: 1.2, pb_row_ff: 1.8, p_max_ff: 30.0, pb_max_ff: 30.0 };
+        let slow = ColumnLimit { p_row_ff: 1.3, pb_row_ff: 2.0, p_max_ff: 30.0, pb_max_ff: 30.0 };
         assert_eq!(least_rows(&[typical.clone(), slow.clone()]).unwrap(), (15, 1));
         assert_eq!(least_rows(&[slow, typical]).unwrap(), (15, 0));
         assert!(least_rows(&[]).is_err());
     }
 
     #[test]
-    fn smaller_max_capacitance_of_the_two_outputs_sets_the_limit() {
-        for (p, pb) in [(0.02, 0.03), (0.03, 0.02)] {
+    fn each_output_is_held_to_its_own_max_capacitance() {
+        // P takes 1.25 fF and PB 1.85 fF a row: 20 / 1.25 = 16, 30 / 1.85 = 16.2, 12 / 1.25 = 9.6
+        // and 12 / 1.85 = 6.5 rows
+        for (p, pb, rows) in [(0.02, 0.03, 16), (0.012, 0.03, 9), (0.03, 0.012, 6)] {
             let mut gen = generator();
             gen.pins[1].max_capacitance = Some(p);
             gen.pins[2].max_capacitance = Some(pb);
-            assert_eq!(column_limit(&latch(), &gen, MET2_ROW).unwrap().rows(), 10);
+            assert_eq!(column_limit(&latch(), &gen, MET2_ROW).unwrap().rows(), rows, "{} and {} pF", p, pb);
         }
         let mut gen = generator();
         gen.pins[2].max_capacitance = None;
