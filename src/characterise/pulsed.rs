@@ -541,19 +541,23 @@ pub fn latch_cell(record: &Record, generator: &Record, sites: u32, corners: &[Pu
 // Datasheet of the pulse generator
 // ------------------------------------------------------------------
 
-/// The pulse at every load of the tables, at the middle input transition, with the load (fF).
-pub fn pulse_by_load(generator: &CellData) -> Result<Vec<(f64, Pulse)>> {
-    let reference = pulse_edge(generator, "P", true)?;
-    let mut found = Vec::new();
+/// The pulse at every column of the load tables, at the middle input transition, with the
+/// loads of P and PB (fF). Both outputs are loaded together in each column of the grid.
+pub fn pulse_by_load(generator: &CellData) -> Result<Vec<(f64, f64, Pulse)>> {
+    let mut grids = Vec::new();
     for output in ["P", "PB"] {
-        for rising in [true, false] {
-            if pulse_edge(generator, output, rising)?.index_2 != reference.index_2 {
-                fail!("{}: the pulse tables of P and PB have different loads", generator.name);
-            }
+        let reference = pulse_edge(generator, output, true)?;
+        if pulse_edge(generator, output, false)?.index_2 != reference.index_2 {
+            fail!("{}: the start and end tables of {} have different loads", generator.name, output);
         }
+        grids.push(reference.index_2.clone());
     }
-    for &load in &reference.index_2 {
-        found.push((load * 1e3, pulse_at(generator, load, load)?));
+    if grids[0].len() != grids[1].len() {
+        fail!("{}: P and PB have {} and {} loads", generator.name, grids[0].len(), grids[1].len());
+    }
+    let mut found = Vec::new();
+    for (&p_load, &pb_load) in grids[0].iter().zip(&grids[1]) {
+        found.push((p_load * 1e3, pb_load * 1e3, pulse_at(generator, p_load, pb_load)?));
     }
     Ok(found)
 }
@@ -583,24 +587,25 @@ pub fn generator_cell(record: &Record, latch: &Record, sites: u32, corners: &[Pu
     section(&mut out, 3, "Pulse at the middle of the grid");
     writeln!(
         out,
-        "Every delay is taken from the 50% point of the rising CLK to the 50% point of the output edge, at a CLK transition of 0.1225 ns with the same load on P and PB. The start of P is its rising edge and the start of PB its falling edge. The width is end less start, and the skew is PB less P. The table gives the figures at the middle load of the tables, from the characterisation of the extracted layout.\n"
+        "Every delay is taken from the 50% point of the rising CLK to the 50% point of the output edge, at a CLK transition of 0.1225 ns with both outputs loaded, each at the middle of its own load grid. The start of P is its rising edge and the start of PB its falling edge. The width is end less start, and the skew is PB less P. The table gives the figures at the middle load of the tables, from the characterisation of the extracted layout.\n"
     )
     .unwrap();
     let mut header = vec!["Figure".to_string()];
     let mut columns = Vec::new();
     for entry in corners {
         header.push(entry.corner.name.clone());
-        let table = pulse_edge(entry.generator, "P", true)?;
-        let load = table.index_2[table.index_2.len() / 2];
-        columns.push((load, pulse_at(entry.generator, load, load)?, capacitance(entry.generator, "CLK")? * 1e3, leakage_range(entry.generator)?));
+        let grid = pulse_by_load(entry.generator)?;
+        let (p_load, pb_load, pulse) = grid[grid.len() / 2].clone();
+        columns.push(((p_load, pb_load), pulse, capacitance(entry.generator, "CLK")? * 1e3, leakage_range(entry.generator)?));
     }
     let mut table = vec![header];
-    let mut line = |label: &str, pick: &dyn Fn(&(f64, Pulse, f64, (f64, f64))) -> f64| {
+    let mut line = |label: &str, pick: &dyn Fn(&((f64, f64), Pulse, f64, (f64, f64))) -> f64| {
         let mut row = vec![label.to_string()];
         row.extend(columns.iter().map(|column| three(pick(column))));
         table.push(row);
     };
-    line("Load on P and on PB (fF)", &|c| c.0 * 1e3);
+    line("Load on P (fF)", &|c| c.0 .0);
+    line("Load on PB (fF)", &|c| c.0 .1);
     line("P start (ps)", &|c| c.1.p_start);
     line("P end (ps)", &|c| c.1.p_end);
     line("P width (ps)", &|c| c.1.p_width());
@@ -620,7 +625,8 @@ pub fn generator_cell(record: &Record, latch: &Record, sites: u32, corners: &[Pu
     for entry in corners {
         writeln!(out, "The figures at {} are as follows.\n", entry.corner.name).unwrap();
         let mut rows = vec![vec![
-            "Load (fF)".to_string(),
+            "P load (fF)".to_string(),
+            "PB load (fF)".into(),
             "P start (ps)".into(),
             "P end (ps)".into(),
             "P width (ps)".into(),
@@ -630,11 +636,11 @@ pub fn generator_cell(record: &Record, latch: &Record, sites: u32, corners: &[Pu
             "Start skew (ps)".into(),
             "End skew (ps)".into(),
         ]];
-        for (load, pulse) in pulse_by_load(entry.generator)? {
+        for (p_load, pb_load, pulse) in pulse_by_load(entry.generator)? {
             let (start, end) = pulse.skews();
-            rows.push(vec![three(load), three(pulse.p_start), three(pulse.p_end), three(pulse.p_width()), three(pulse.pb_start), three(pulse.pb_end), three(pulse.pb_width()), three(start), three(end)]);
+            rows.push(vec![three(p_load), three(pb_load), three(pulse.p_start), three(pulse.p_end), three(pulse.p_width()), three(pulse.pb_start), three(pulse.pb_end), three(pulse.pb_width()), three(start), three(end)]);
         }
-        list_table(&mut out, &[12, 11, 11, 11, 11, 11, 11, 11, 11], &rows);
+        list_table(&mut out, &[10, 10, 10, 10, 10, 10, 10, 10, 10, 10], &rows);
     }
 
     // Longest column
@@ -953,10 +959,14 @@ mod tests {
     fn pulse_by_load_covers_every_load_and_refuses_unequal_grids() {
         let found = pulse_by_load(&generator()).unwrap();
         assert_eq!(found.len(), 3);
-        assert!((found[2].0 - 30.0).abs() < 1e-9 && (found[2].1.pb_end - 330.0).abs() < 1e-9, "{:?}", found);
+        assert!((found[2].0 - 30.0).abs() < 1e-9 && (found[2].1 - 30.0).abs() < 1e-9 && (found[2].2.pb_end - 330.0).abs() < 1e-9, "{:?}", found);
         let mut gen = generator();
         gen.pins[2].timing[0].cell_fall.as_mut().unwrap().index_2[1] = 0.02;
-        assert!(pulse_by_load(&gen).unwrap_err().0.contains("different loads"));
+        assert!(pulse_by_load(&gen).unwrap_err().0.contains("start and end tables of PB have different loads"));
+        let mut gen = generator();
+        gen.pins[2].timing[0].cell_fall.as_mut().unwrap().index_2.pop();
+        gen.pins[2].timing[1].cell_rise.as_mut().unwrap().index_2.pop();
+        assert!(pulse_by_load(&gen).unwrap_err().0.contains("P and PB have 3 and 2 loads"));
     }
 
     // ------------------------------------------------------------------
@@ -1120,7 +1130,7 @@ mod tests {
     fn generator_sheet_gives_the_column_and_the_loop() {
         let out = write(&latch(), &kit_flop_cell(), true).unwrap();
         assert!(out.contains("   * - P width (ps)\n     - 200\n"), "{}", out);
-        assert!(out.contains("   * - 30.0\n     - 110\n     - 310\n     - 200\n     - 120\n     - 330\n     - 210\n     - 10.0\n     - 20.0\n"), "{}", out);
+        assert!(out.contains("   * - 30.0\n     - 30.0\n     - 110\n     - 310\n     - 200\n     - 120\n     - 330\n     - 210\n     - 10.0\n     - 20.0\n"), "{}", out);
         assert!(out.contains("The longest column is 16 rows of adslice_plat_1"), "{}", out);
         assert!(out.contains("-edge_shift {0 0.300 0} [get_pins g/P]"), "{}", out);
         assert!(out.contains("The end delay at the loads of that column is 0.300 ns at tt_025C_1v80.\n"), "{}", out);
