@@ -274,5 +274,5 @@ the project. One reviewer then read the changed architecture. The findings are l
        junctions outside release runs.
      - minor
      - The count is read from sign-off's report as cells are added.
-     - Two cells with the added neighbours give 154 side-by-side junctions in 17 rows
-       (``signoff run --only abutment -v``).
+     - Two cells with the added neighbours gave 154 side-by-side junctions in 17 rows, and
+       four cells give 324 in 22 rows (``signoff run``, abutment item in its report).

@@ -156,8 +156,20 @@ width at the latch, the P and PB skew and the latch's hold.
 
 Both bounds hold at once, but with little to spare. The write margin at ss is 1.35, and the
 largest load at which the far latch is still written with margin at ss sets max_capacitance
-on P and PB, so the generator drives the column of eight and hardly more. The clock energy of
-the column is given in the latch's datasheet beside dfxtp_1's. Sign-off cannot simulate the
+on P and PB, so the generator drives the column of eight and hardly more.
+
+The clock energy per bit and cycle of a column of eight is 38.3 fJ at tt against 48.0 fJ for
+the kit's dfxtp_1 (its internal clock energy plus its CLK pin's C V^2), 0.80 of it, from the
+Liberty tables of `make` (the latch's datasheet gives each term). The goal was 0.35, and it is
+missed. The generator's internal energy, 177 fJ a cycle, is most of it: the NOR's wide series
+pull-ups and the chain that makes a pulse wide enough at ss. The column model gives 38.2 fJ from
+the supplies of the same column in ngspice, which agrees with the sum of the tables.
+
+The generator's datasheet gives a shortest loop delay from the tables alone (the write window
+plus the latch's largest hold, less its least P to Q at the lightest load and sharpest edge):
+135 ps at tt and 227 ps at ss. The fastest fa_1 path is shorter than that (121 ps at tt), while
+the column model with the real P edges and the fa_1 loads leaves 30 ps of room. The pulse bench
+on the drawn accumulator decides between the two. Sign-off cannot simulate the
 generator's pulse_clock arcs, so the generator is declared with the pulse_write bench of the
 accumulator standing in for them, and that bench is not built yet (`signoff/pending`).
 
