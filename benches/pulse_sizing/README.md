@@ -91,7 +91,7 @@ The P and PB lines are met2, 0.14 um wide, side by side at the 0.46 um track pit
 and 8 x 2.72 um long. Each row is one RC segment with its ground capacitance and its coupling
 capacitance to the other line at the far end, and one via1 and one mcon of resistance lead to the
 latch pins. The values are read from the default extract style of the kit's Magic technology file
-(`libs.tech/magic/sky130A.tech`) on every run, and a test recomputes them by hand.
+(`libs.tech/magic/sky130A.tech`) on every run, and a unit test checks them against a hand calculation from the same coefficients.
 
 | Item | Technology file | Per row of 2.72 um |
 |---|---|---|
