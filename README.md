@@ -366,22 +366,27 @@ fails when sign-off fails.
 
 ## 6. CI time
 
-The table gives the time of one `bash .ci/run` on a clean clone of the present tree, with an
-empty HOME and a cold crate cache, on two cores (`taskset -c 0,1`). Other processes ran on the
-remaining cores of the machine during the measurement. CI must end within 60 minutes on two
-cores, and this run took 37 minutes.
+The table gives the time of one `bash .ci/run` on a clean clone of commit c4f90a3, with an
+empty HOME, a cold crate cache and shared/ beside it, on two cores (`taskset -c 0,1`). Other
+processes ran on the remaining cores of the machine during the measurement. The step times are
+read from the times at which each step wrote its first and last files. The run took 1559 s, 26
+minutes, against the 30 minutes that CI may take on two cores with the four cells drawn.
 
 | Step | Wall time (s) | Budget (core-minutes) |
 |---|---|---|
-| cargo test, with crate downloads and a release build, and the sizing benches' unit tests | 782 | 8 |
+| cargo test, with crate downloads and a release build (192 s), and the sizing benches' unit tests | 593 | 8 |
 | make: layout and extraction | 4 | 1 |
-| make: retention of adslice_tspcq_1 at tt, ss and ff hot, and the shift chains of it and dfxtp_1 at tt, ss and ff cold | 514 | 14 |
-| make: characterisation of both cells and of the kit's clkbuf_4 and dfxtp_1 at both corners, with the race and clock energy decks | 679 | 20 |
-| signoff run, with the planted fault | 236 | 18 |
-| total | 2215 | 73 |
+| make: retention of adslice_tspcq_1 at tt, ss and ff hot | 67 | 14, with the next row |
+| make: shift chains of adslice_tspcq_1 at tt, ss and ff cold, its receiving clock search and its race at ff cold | 202 | |
+| make: characterisation of the four cells at both corners, with the race and clock energy decks of the flip-flop and the datasheets | 623 | 20 |
+| signoff run, with the planted fault | 67 | 18 |
+| total | 1556 | 61, without the 12 of the routed blocks |
 
-The whole run spent about 74 core-minutes against the 73 budgeted for the nine cells of the
-release, with two cells drawn, so the budget must be revisited before more cells are added.
+The whole run spent about 52 core-minutes. The cargo step is still over its budget (section
+6.1). The kit cells are characterised by `make kit`
+outside CI (section 3), and the jobs of one circuit share one ngspice process for each worker
+(section 4). The earlier run of two cells, with the kit cells characterised in CI and one
+process for each job, took 2215 s on two cores.
 
 ### 6.1 cargo test
 
@@ -423,8 +428,8 @@ release build, in the full 7 x 7 grids that `characterise_cells` runs for adslic
 at both corners and for its slow-rise case, although the tests compare one row and one point
 of them, and in the retention bench, whose 17 decks each load the models.
 
-The kit cells' runs have since moved out of `make` into `make kit` (section 3). On two cores
+The kit cells' runs moved out of `make` into `make kit` (section 3). On two cores
 (`taskset -c 5,6`, `ADSLICE_JOBS=2`), with other jobs sharing those cores, `make retention chain
-characterise` after a build took 2922 s with the kit cells and 2055 s without them, 867 s
-(30%) less, and `make kit` took 951 s. The Liberty and Verilog files of the two runs are equal.
-The table above predates the move.
+characterise` of the two cells drawn then took 2922 s with the kit cells and 2055 s without
+them, 867 s (30%) less, and `make kit` took 951 s. The Liberty and Verilog files of the two
+runs are equal.
