@@ -8,8 +8,8 @@ use super::guard;
 use super::model::*;
 use super::ngspice::{self, Job, Measures};
 use super::sequential::{
-    boundary, criterion, delay_measure, differs, energy, energy_measures, finish, first_high, level, level_measure,
-    near_rail, one_row, pwl, search, settle, slew_measure, step, transient, vector, width_entry, Grid, Width,
+    boundary, constraint_timings, criterion, delay_measure, differs, energy, energy_measures, finish, first_high, level, level_measure,
+    near_rail, one_row, pwl, search, search_entry, settle, slew_measure, step, transient, vector, width_entry, Grid, Width,
     WidthTrial, CONSTRAINT_LOAD, CONSTRAINT_TRANSITIONS, DELAY_FACTOR, FAST_TRANSITION, KEPT, LEAKAGE_TIMES,
     MARGIN, RAIL_SHARE, SEARCH_STEP, START,
 };
@@ -327,7 +327,7 @@ impl ConstraintTrial {
 }
 
 fn constraint_entry(check: Check, edge: Edge, data: usize, clock: usize) -> String {
-    format!("{}_{}_{}_{}", check.word(), edge.word(), data, clock)
+    search_entry(check.word(), edge, data, clock)
 }
 
 /// A hold trial passes while Q stays within the rail share of its old rail from the
@@ -712,49 +712,11 @@ pub fn latch_data(spec: &LatchSpec, corner: &Corner, measures: &[Measures]) -> R
 
     // Setup and hold against the closing edge
     let mut entries = Vec::new();
-    let mut data_timing = Vec::new();
-    for check in [Check::Setup, Check::Hold] {
-        let mut tables = Vec::new();
-        for edge in [Edge::Rise, Edge::Fall] {
-            let mut values = Vec::new();
-            for &data in &constraints {
-                let mut row = Vec::new();
-                for &clock in &constraints {
-                    let entry = constraint_entry(check, edge, data, clock);
-                    let description = format!(
-                        "{} {} {} {}/{}",
-                        super::liberty::timing_type_name(check.timing_type()),
-                        spec.data,
-                        edge.word(),
-                        CONSTRAINT_TRANSITIONS[data],
-                        CONSTRAINT_TRANSITIONS[clock]
-                    );
-                    let trial =
-                        ConstraintTrial::new(deck::ramp(CONSTRAINT_TRANSITIONS[data]), deck::ramp(CONSTRAINT_TRANSITIONS[clock]), load);
-                    let reach = trial.reach_ps();
-                    let found = boundary(&all, &entry, &format!("{} {}", what, description), -reach, reach)?;
-                    row.push(guard::guarded(found) / 1000.0);
-                    entries.push((description, found));
-                }
-                values.push(row);
-            }
-            tables.push(Table { index_1: constraint_index.clone(), index_2: constraint_index.clone(), values });
-        }
-        let fall = tables.pop();
-        let rise = tables.pop();
-        data_timing.push(Timing {
-            related_pin: spec.enable.clone(),
-            timing_type: check.timing_type(),
-            sense: None,
-            when: None,
-            cell_rise: None,
-            cell_fall: None,
-            rise_transition: None,
-            fall_transition: None,
-            rise_constraint: rise,
-            fall_constraint: fall,
-        });
-    }
+    let reach = |data: usize, clock: usize| {
+        ConstraintTrial::new(deck::ramp(CONSTRAINT_TRANSITIONS[data]), deck::ramp(CONSTRAINT_TRANSITIONS[clock]), load).reach_ps()
+    };
+    let checks = [Check::Setup, Check::Hold].map(|check| (check.word(), check.timing_type()));
+    let data_timing = constraint_timings(&all, &what, &spec.data, &spec.enable, checks, &constraints, &reach, &mut entries)?;
 
     // Shortest high pulse, wider Q edge
     let mut widths = Vec::new();

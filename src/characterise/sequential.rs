@@ -522,7 +522,72 @@ let check = 0\nlet high_passes = 0\nlet low_fails = 0\nlet tcq = 0\nlet width = 
 let tcq_rise = 0\nlet tcq_fall = 0\n";
 
 fn constraint_entry(check: Check, edge: Edge, data: usize, clock: usize) -> String {
-    format!("{}_{}_{}_{}", check.word(), edge.word(), data, clock)
+    search_entry(check.word(), edge, data, clock)
+}
+
+/// Name of one constraint search in a deck, by check word, data edge and transition indices
+pub(crate) fn search_entry(word: &str, edge: Edge, data: usize, clock: usize) -> String {
+    format!("{}_{}_{}_{}", word, edge.word(), data, clock)
+}
+
+/// Setup and hold of a data pin against a related pin from the searched boundaries of every
+/// entry, each guarded, with every boundary listed for the 30% rule. `checks` gives the
+/// search word and timing type of setup and of hold, and `reach_ps` the search range of a data
+/// and clock transition index.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn constraint_timings(
+    all: &Measures,
+    what: &str,
+    data_pin: &str,
+    related_pin: &str,
+    checks: [(&str, TimingType); 2],
+    constraints: &[usize],
+    reach_ps: &dyn Fn(usize, usize) -> f64,
+    entries: &mut Vec<(String, f64)>,
+) -> Result<Vec<Timing>> {
+    let index: Vec<f64> = constraints.iter().map(|&i| CONSTRAINT_TRANSITIONS[i]).collect();
+    let mut timings = Vec::new();
+    for (word, timing_type) in checks {
+        let mut tables = Vec::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            let mut values = Vec::new();
+            for &data in constraints {
+                let mut row = Vec::new();
+                for &clock in constraints {
+                    let entry = search_entry(word, edge, data, clock);
+                    let description = format!(
+                        "{} {} {} {}/{}",
+                        super::liberty::timing_type_name(timing_type),
+                        data_pin,
+                        edge.word(),
+                        CONSTRAINT_TRANSITIONS[data],
+                        CONSTRAINT_TRANSITIONS[clock]
+                    );
+                    let reach = reach_ps(data, clock);
+                    let found = boundary(all, &entry, &format!("{} {}", what, description), -reach, reach)?;
+                    row.push(guard::guarded(found) / 1000.0);
+                    entries.push((description, found));
+                }
+                values.push(row);
+            }
+            tables.push(Table { index_1: index.clone(), index_2: index.clone(), values });
+        }
+        let fall = tables.pop();
+        let rise = tables.pop();
+        timings.push(Timing {
+            related_pin: related_pin.to_string(),
+            timing_type,
+            sense: None,
+            when: None,
+            cell_rise: None,
+            cell_fall: None,
+            rise_transition: None,
+            fall_transition: None,
+            rise_constraint: rise,
+            fall_constraint: fall,
+        });
+    }
+    Ok(timings)
 }
 
 fn constraint_job(spec: &FlopSpec, corner: &Corner, models: &Path, netlist: &Path, run_root: &Path, check: Check, clock: usize) -> Result<Job> {
@@ -1034,49 +1099,11 @@ pub fn flop_data(spec: &FlopSpec, corner: &Corner, measures: &[Measures]) -> Res
 
     // Setup and hold
     let mut entries = Vec::new();
-    let mut data_timing = Vec::new();
-    for check in [Check::Setup, Check::Hold] {
-        let mut tables = Vec::new();
-        for edge in [Edge::Rise, Edge::Fall] {
-            let mut values = Vec::new();
-            for &data in &constraints {
-                let mut row = Vec::new();
-                for &clock in &constraints {
-                    let entry = constraint_entry(check, edge, data, clock);
-                    let description = format!(
-                        "{} {} {} {}/{}",
-                        super::liberty::timing_type_name(check.timing_type()),
-                        spec.data,
-                        edge.word(),
-                        CONSTRAINT_TRANSITIONS[data],
-                        CONSTRAINT_TRANSITIONS[clock]
-                    );
-                    let trial =
-                        ConstraintTrial::new(deck::ramp(CONSTRAINT_TRANSITIONS[data]), deck::ramp(CONSTRAINT_TRANSITIONS[clock]), load);
-                    let reach = trial.reach_ps();
-                    let found = boundary(&all, &entry, &format!("{} {}", what, description), -reach, reach)?;
-                    row.push(guard::guarded(found) / 1000.0);
-                    entries.push((description, found));
-                }
-                values.push(row);
-            }
-            tables.push(Table { index_1: constraint_index.clone(), index_2: constraint_index.clone(), values });
-        }
-        let fall = tables.pop();
-        let rise = tables.pop();
-        data_timing.push(Timing {
-            related_pin: spec.clock.clone(),
-            timing_type: check.timing_type(),
-            sense: None,
-            when: None,
-            cell_rise: None,
-            cell_fall: None,
-            rise_transition: None,
-            fall_transition: None,
-            rise_constraint: rise,
-            fall_constraint: fall,
-        });
-    }
+    let reach = |data: usize, clock: usize| {
+        ConstraintTrial::new(deck::ramp(CONSTRAINT_TRANSITIONS[data]), deck::ramp(CONSTRAINT_TRANSITIONS[clock]), load).reach_ps()
+    };
+    let checks = [Check::Setup, Check::Hold].map(|check| (check.word(), check.timing_type()));
+    let data_timing = constraint_timings(&all, &what, &spec.data, &spec.clock, checks, &constraints, &reach, &mut entries)?;
 
     // Pulse widths, wider Q edge
     let mut widths = Vec::new();
