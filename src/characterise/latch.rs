@@ -9,7 +9,7 @@ use super::model::*;
 use super::ngspice::{self, Job, Measures};
 use super::sequential::{
     boundary, constraint_timings, criterion, delay_measure, differs, energy, energy_measures, finish, first_high, level, level_measure,
-    near_rail, one_row, pwl, search, search_entry, settle, slew_measure, step, transient, vector, width_entry, Grid, Width,
+    near_rail, one_row, pwl, search, search_entry, settle, RiseFallPoint, slew_measure, step, transient, vector, width_entry, Grid, Width,
     WidthTrial, CONSTRAINT_LOAD, CONSTRAINT_TRANSITIONS, DELAY_FACTOR, FAST_TRANSITION, KEPT, LEAKAGE_TIMES,
     MARGIN, RAIL_SHARE, SEARCH_STEP, START,
 };
@@ -138,32 +138,6 @@ fn held(vdd: f64) -> Vec<(f64, f64)> {
 // Delay
 // ------------------------------------------------------------------
 
-/// D moving through the open latch: a rise and then a fall
-struct DataPoint {
-    ramp: f64,
-    settle: f64,
-}
-
-impl DataPoint {
-    fn window(&self, edge: Edge) -> (f64, f64) {
-        let length = self.ramp + self.settle;
-        match edge {
-            Edge::Rise => (START, START + length),
-            Edge::Fall => (START + length, START + 2.0 * length),
-        }
-    }
-
-    fn stop(&self) -> f64 {
-        self.window(Edge::Fall).1
-    }
-
-    fn data(&self, vdd: f64) -> Vec<(f64, f64)> {
-        let (rise, _) = self.window(Edge::Rise);
-        let (fall, _) = self.window(Edge::Fall);
-        vec![(0.0, 0.0), (rise, 0.0), (rise + self.ramp, vdd), (fall, vdd), (fall + self.ramp, 0.0), (self.stop() + 1e-9, 0.0)]
-    }
-}
-
 /// The enable opening on a new D: Q rises on the first opening and falls on the second.
 /// Each opening follows a fast closing and a quiet move of D.
 struct EnablePoint {
@@ -220,12 +194,12 @@ fn delay_job(spec: &LatchSpec, corner: &Corner, models: &Path, netlist: &Path, r
         let load = spec.loads[column];
 
         // D to Q, latch open
-        let point = DataPoint { ramp, settle: settle(load) };
+        let point = RiseFallPoint { ramp, settle: settle(load) };
         writeln!(deck, "\n* data point {} {}", row, column).unwrap();
         deck.push_str(&ngspice::mark(&format!("data {} {}", row, column)));
         writeln!(deck, "alter cload = {:e}", load * 1e-12).unwrap();
         writeln!(deck, "alter @vclk[pwl] = {}", pwl(&held(vdd))).unwrap();
-        writeln!(deck, "alter @vd[pwl] = {}", pwl(&point.data(vdd))).unwrap();
+        writeln!(deck, "alter @vd[pwl] = {}", pwl(&point.wave(vdd))).unwrap();
         deck.push_str(&transient(step(ramp, load), point.stop()));
         for edge in [Edge::Rise, Edge::Fall] {
             let (from, to) = point.window(edge);
@@ -672,7 +646,7 @@ pub fn latch_data(spec: &LatchSpec, corner: &Corner, measures: &[Measures]) -> R
                 let value = match kind {
                     "energy" => {
                         let (from, to) = if prefix == "dq" {
-                            DataPoint { ramp, settle: settle(spec.loads[j]) }.window(edge)
+                            RiseFallPoint { ramp, settle: settle(spec.loads[j]) }.window(edge)
                         } else {
                             EnablePoint { ramp, fast, settle: settle(spec.loads[j]) }.window(edge)
                         };

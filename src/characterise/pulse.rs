@@ -6,7 +6,7 @@ use super::arcs::{self, MIDDLE, TRANSITIONS};
 use super::deck::{self, volts, Edge};
 use super::model::*;
 use super::ngspice::{self, Job, Measures};
-use super::sequential::{energy, energy_measures, finish, one_row, pwl, settle, step, transient, Grid, RAIL_SHARE, START};
+use super::sequential::{energy, energy_measures, finish, one_row, pwl, settle, step, transient, Grid, RiseFallPoint, RAIL_SHARE};
 use crate::{fail, Result};
 use std::fmt::Write;
 use std::path::Path;
@@ -120,32 +120,6 @@ fn prelude(spec: &PulseSpec, corner: &Corner, models: &Path, netlist: &Path, lab
     Ok(deck)
 }
 
-/// A rising clock edge and its pulse, then a falling edge that must give none
-struct PulsePoint {
-    ramp: f64,
-    settle: f64,
-}
-
-impl PulsePoint {
-    fn window(&self, edge: Edge) -> (f64, f64) {
-        let length = self.ramp + self.settle;
-        match edge {
-            Edge::Rise => (START, START + length),
-            Edge::Fall => (START + length, START + 2.0 * length),
-        }
-    }
-
-    fn stop(&self) -> f64 {
-        self.window(Edge::Fall).1
-    }
-
-    fn clock(&self, vdd: f64) -> Vec<(f64, f64)> {
-        let (rise, _) = self.window(Edge::Rise);
-        let (fall, _) = self.window(Edge::Fall);
-        vec![(0.0, 0.0), (rise, 0.0), (rise + self.ramp, vdd), (fall, vdd), (fall + self.ramp, 0.0), (self.stop() + 1e-9, 0.0)]
-    }
-}
-
 /// The output edges of a pulse: which output, its node, its edge and whether it starts
 /// the pulse
 const PULSE_EDGES: [(&str, Edge, &str); 4] = [("p", Edge::Rise, "start"), ("p", Edge::Fall, "end"), ("pb", Edge::Fall, "start"), ("pb", Edge::Rise, "end")];
@@ -196,13 +170,14 @@ fn delay_job(spec: &PulseSpec, corner: &Corner, models: &Path, netlist: &Path, r
     let ramp = deck::ramp(TRANSITIONS[row]);
     for column in spec.grid.loads() {
         let load = spec.heavier(column);
-        let point = PulsePoint { ramp, settle: settle(load) };
+        // Rising clock and its pulse, then a falling clock that must give none
+        let point = RiseFallPoint { ramp, settle: settle(load) };
         let suffix = format!("{}_{}", row, column);
         writeln!(deck, "\n* point {} {}", row, column).unwrap();
         deck.push_str(&ngspice::mark(&format!("{} {}", row, column)));
         writeln!(deck, "alter cloadp = {:e}", spec.loads[column] * 1e-12).unwrap();
         writeln!(deck, "alter cloadpb = {:e}", spec.low_loads[column] * 1e-12).unwrap();
-        writeln!(deck, "alter @vclk[pwl] = {}", pwl(&point.clock(vdd))).unwrap();
+        writeln!(deck, "alter @vclk[pwl] = {}", pwl(&point.wave(vdd))).unwrap();
         deck.push_str(&transient(step(ramp, load), point.stop()));
 
         // Start and end of each pulse
@@ -354,7 +329,7 @@ pub fn pulse_figures(spec: &PulseSpec, corner: &Corner, measures: &[Measures]) -
     let low_grid = |value: &dyn Fn(usize, usize) -> Result<f64>| grid_on(&low_column_index, value);
     let seconds = |name: &'static str| move |i: usize, j: usize| -> Result<f64> { Ok(get(format!("{}_{}_{}", name, i, j))? * 1e9) };
     let window = |i: usize, j: usize, edge: Edge| {
-        let (from, to) = PulsePoint { ramp: deck::ramp(TRANSITIONS[i]), settle: settle(spec.heavier(j)) }.window(edge);
+        let (from, to) = RiseFallPoint { ramp: deck::ramp(TRANSITIONS[i]), settle: settle(spec.heavier(j)) }.window(edge);
         to - from
     };
     let pulse_energy = grid(&|i, j| {

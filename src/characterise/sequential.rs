@@ -298,6 +298,32 @@ pub(crate) fn finish(label: String, run_root: &Path, mut deck: String, expected:
     Job { folder: ngspice::folder(run_root, &label), label, deck, expected }
 }
 
+/// One input rising and then falling, each edge followed by its settling time
+pub(crate) struct RiseFallPoint {
+    pub(crate) ramp: f64,
+    pub(crate) settle: f64,
+}
+
+impl RiseFallPoint {
+    pub(crate) fn window(&self, edge: Edge) -> (f64, f64) {
+        let length = self.ramp + self.settle;
+        match edge {
+            Edge::Rise => (START, START + length),
+            Edge::Fall => (START + length, START + 2.0 * length),
+        }
+    }
+
+    pub(crate) fn stop(&self) -> f64 {
+        self.window(Edge::Fall).1
+    }
+
+    pub(crate) fn wave(&self, vdd: f64) -> Vec<(f64, f64)> {
+        let (rise, _) = self.window(Edge::Rise);
+        let (fall, _) = self.window(Edge::Fall);
+        vec![(0.0, 0.0), (rise, 0.0), (rise + self.ramp, vdd), (fall, vdd), (fall + self.ramp, 0.0), (self.stop() + 1e-9, 0.0)]
+    }
+}
+
 /// Delay grid point capturing 0, 1, 0
 struct DelayPoint {
     ramp: f64,
