@@ -84,6 +84,7 @@ test:
 	python3 -m unittest discover -s benches/ckbuf_sizing
 	python3 -m unittest discover -s benches/tspc_sizing
 	python3 -m unittest discover -s benches/pulse_sizing
+	python3 -m unittest discover -s benches/q_load
 	$(MAKE) all
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"

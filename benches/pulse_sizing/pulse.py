@@ -33,7 +33,8 @@ CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 
 # Corners
 
-Corner = namedtuple("Corner", "name process vdd temp")
+# A corner with a header takes its models and temperature from that file, as sign-off writes it
+Corner = namedtuple("Corner", "name process vdd temp header", defaults=(None,))
 TT = Corner("tt_025C_1v80", "tt", 1.80, 25)
 SS = Corner("ss_100C_1v60", "ss", 1.60, 100)
 FF = Corner("ff_n40C_1v95", "ff", 1.95, -40)
@@ -115,7 +116,9 @@ Latch = namedtuple("Latch", "mp1 mp2 mn2 mn1 mp3 mp4 mn4 mn3 mp5 mn5")
 Generator = namedtuple("Generator", "stages p_open p_close pb_open pb_close nor_p nor_n nor_n_open "
                                      "nand_n nand_p nand_p_open")
 
-Design = namedtuple("Design", "name latch generator extracted", defaults=(False,))
+# With extracted set, both cells come from the netlist that signoff extract wrote, from
+# build/extracted unless netlist names another file that holds them.
+Design = namedtuple("Design", "name latch generator extracted netlist", defaults=(False, None))
 
 LATCH = Latch(mp1=0.84, mp2=0.84, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65)
 GENERATOR = Generator(stages=((0.42, 0.84, 1, 1), (2.00, 0.42, 1, 1), (0.42, 0.42, 1, 4),
@@ -366,17 +369,21 @@ def extracted_subckt(path, cell, ports, devices, name=None):
             ".ends", ""])
 
 
+def extracted_path(design, cell):
+    return Path(design.netlist) if design.netlist else EXTRACTED / f"{cell}.spice"
+
+
 def latch_cell(design, name="adslice_plat_1"):
     devices = latch_devices(design.latch)
     if design.extracted:
-        return extracted_subckt(EXTRACTED / "adslice_plat_1.spice", "adslice_plat_1", LATCH_PORTS, devices, name)
+        return extracted_subckt(extracted_path(design, "adslice_plat_1"), "adslice_plat_1", LATCH_PORTS, devices, name)
     return subckt(name, LATCH_PORTS, devices)
 
 
 def generator_cell(design):
     devices = generator_devices(design.generator)
     if design.extracted:
-        return extracted_subckt(EXTRACTED / "adslice_plsgen_1.spice", "adslice_plsgen_1", GENERATOR_PORTS, devices)
+        return extracted_subckt(extracted_path(design, "adslice_plsgen_1"), "adslice_plsgen_1", GENERATOR_PORTS, devices)
     return subckt("adslice_plsgen_1", GENERATOR_PORTS, devices)
 
 
@@ -513,10 +520,11 @@ class Session:
     # One ngspice in pipe mode, so that a search can run its transients one
     # after another without loading the models again.
 
-    def __init__(self, folder, name, text):
+    def __init__(self, folder, name, text, init=()):
         self.folder = folder
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\nset rndseed=1\n")
+        lines = ["set ng_nomodcheck", "set num_threads=1", "set rndseed=1", *init]
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
         self.deck = folder / f"{name}.sp"
         self.deck.write_text(text)
         self.log = (folder / f"{name}.log").open("w")
@@ -593,8 +601,7 @@ def deck_head(title, corner):
             f"* {title}, {corner.name}",
             "* ------------------------------------------------------------------",
             "",
-            f".lib {MODELS} {corner.process}",
-            f".temp {corner.temp}",
+            *([f'.include "{corner.header}"'] if corner.header else [f".lib {MODELS} {corner.process}", f".temp {corner.temp}"]),
             ".options klu",
             ""]
 
