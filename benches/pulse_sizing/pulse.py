@@ -105,9 +105,9 @@ SLOTS = threading.Semaphore(PROCESSES)
 # ------------------------------------------------------------------
 
 # Latch widths in um. The input inverter has MP1 and MN1 on D and MP2 (PB)
-# and MN2 (P) at X, the keeper MP3 and MN3 on Q and MP4 (P) and MN4 (PB)
-# at X, and MP5 and MN5 drive Q.
-Latch = namedtuple("Latch", "mp1 mp2 mn2 mn1 mp3 mp4 mn4 mn3 mp5 mn5")
+# and MN2 (P) at X, MP6 and MN6 drive XB from X, the keeper has MP3 and MN3
+# on XB and MP4 (P) and MN4 (PB) at X, and MP5 and MN5 drive Q from X.
+Latch = namedtuple("Latch", "mp1 mp2 mn2 mn1 mp3 mp4 mn4 mn3 mp5 mn5 mp6 mn6")
 
 # Generator. stages holds (pfet width, nfet width, pfets in series, nfets
 # in series) for each chain inverter. P = NOR2(tap p_open, tap p_close) and PB =
@@ -120,7 +120,8 @@ Generator = namedtuple("Generator", "stages p_open p_close pb_open pb_close nor_
 # build/extracted unless netlist names another file that holds them.
 Design = namedtuple("Design", "name latch generator extracted netlist", defaults=(False, None))
 
-LATCH = Latch(mp1=0.84, mp2=0.84, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65)
+LATCH = Latch(mp1=0.84, mp2=0.84, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65,
+              mp6=0.42, mn6=0.55)
 GENERATOR = Generator(stages=((0.42, 0.84, 1, 1), (2.00, 0.42, 1, 1), (0.42, 0.42, 1, 4),
                               (1.26, 0.42, 1, 1), (0.42, 1.00, 1, 1)),
                       p_open=1, p_close=4, pb_open=2, pb_close=5,
@@ -208,11 +209,15 @@ def latch_devices(latch):
         nfet("XMN2", "X", "P", "n2", latch.mn2),
         nfet("XMN1", "n2", "D", "VGND", latch.mn1),
 
+        # Keeper inverter, X to XB
+        pfet("XMP6", "XB", "X", "VPWR", latch.mp6),
+        nfet("XMN6", "XB", "X", "VGND", latch.mn6),
+
         # Clocked keeper, on while closed
-        pfet("XMP3", "n3", "Q", "VPWR", latch.mp3),
+        pfet("XMP3", "n3", "XB", "VPWR", latch.mp3),
         pfet("XMP4", "X", "P", "n3", latch.mp4),
         nfet("XMN4", "X", "PB", "n4", latch.mn4),
-        nfet("XMN3", "n4", "Q", "VGND", latch.mn3),
+        nfet("XMN3", "n4", "XB", "VGND", latch.mn3),
 
         # Output inverter
         pfet("XMP5", "Q", "X", "VPWR", latch.mp5),

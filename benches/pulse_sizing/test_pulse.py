@@ -101,10 +101,12 @@ X0 VPWR D n1 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.1 ps=1 w=0.84 l=0.
 X1 n1 PB x VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 X2 x P n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X3 n2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X4 VPWR Q n3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X4 VPWR xb n3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X5 n3 P x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X6 x PB n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X7 n4 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X7 n4 xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X10 xb x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X11 xb x VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 X8 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 m=2
 X9 Q x VGND VNB sky130_fd_pr__nfet_01v8
 + w=0.65 l=0.15
