@@ -11,11 +11,15 @@ XMP2 X PB n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XMN2 X P n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1 n3 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
-* clocked keeper, Q to X while closed
-XMP3 n2 Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* clocked keeper, XB to X while closed
+XMP3 n2 XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP4 X P n2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN4 X PB n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN3 n4 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3 n4 XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* keeper inverter, X to XB
+XMP6 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN6 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 
 * output inverter
 XMP5 Q X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15

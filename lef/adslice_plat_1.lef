@@ -5,7 +5,7 @@ MACRO adslice_plat_1
     CLASS CORE  ;
     FOREIGN adslice_plat_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.680 BY 2.720 ;
+    SIZE 4.140 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN D
@@ -14,7 +14,8 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.189000 ;
         PORT
             LAYER li1 ;
-                RECT 0.085 0.995 0.435 1.325 ;
+                RECT 0.905 0.765 1.235 0.935 ;
+                RECT 0.905 0.765 1.075 1.325 ;
         END
     END D
     PIN P
@@ -23,8 +24,8 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.126000 ;
         PORT
             LAYER li1 ;
-                RECT 1.065 0.765 1.460 0.935 ;
-                RECT 1.290 0.765 1.460 1.095 ;
+                RECT 1.525 0.765 2.035 0.935 ;
+                RECT 1.865 0.765 2.035 1.095 ;
         END
     END P
     PIN PB
@@ -33,24 +34,19 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.189000 ;
         PORT
             LAYER li1 ;
-                RECT 0.605 1.105 1.060 1.410 ;
-                RECT 1.970 0.765 2.140 1.095 ;
+                RECT 1.305 1.105 1.695 1.375 ;
+                RECT 2.545 0.765 2.715 1.095 ;
         END
     END PB
     PIN Q
         DIRECTION OUTPUT ;
         USE SIGNAL ;
-        ANTENNAGATEAREA 0.126000 ;
         ANTENNADIFFAREA 0.437250 ;
         PORT
             LAYER li1 ;
-                RECT 3.270 0.295 3.535 0.805 ;
-                RECT 3.190 0.295 3.520 0.465 ;
-                RECT 3.270 0.295 3.440 2.425 ;
-                RECT 3.190 2.255 3.520 2.425 ;
-                RECT 2.450 0.995 2.620 1.325 ;
-                RECT 2.450 0.635 2.620 1.245 ;
-                RECT 2.450 0.635 3.440 0.805 ;
+                RECT 0.095 0.295 0.425 0.805 ;
+                RECT 0.095 1.915 0.425 2.425 ;
+                RECT 0.085 0.295 0.255 2.425 ;
         END
     END Q
     PIN VGND
@@ -59,7 +55,7 @@ MACRO adslice_plat_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 3.680 0.240 ;
+                RECT 0.000 -0.240 4.140 0.240 ;
         END
     END VGND
     PIN VNB
@@ -75,7 +71,7 @@ MACRO adslice_plat_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 3.870 2.910 ;
+                RECT -0.190 1.305 4.330 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -84,27 +80,34 @@ MACRO adslice_plat_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 3.680 2.960 ;
+                RECT 0.000 2.480 4.140 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.085 3.680 0.085 ;
-            RECT 0.000 2.635 3.680 2.805 ;
-            RECT 0.175 1.835 0.345 2.720 ;
-            RECT 2.720 2.175 2.890 2.720 ;
-            RECT 0.175 0.000 0.345 0.545 ;
-            RECT 2.720 0.000 2.890 0.465 ;
-            RECT 2.640 0.295 2.970 0.465 ;
-            RECT 1.550 0.295 1.880 0.465 ;
-            RECT 1.630 0.295 1.800 2.425 ;
-            RECT 1.550 2.255 1.880 2.425 ;
-            RECT 1.630 1.495 3.100 1.665 ;
-            RECT 2.930 1.075 3.100 1.665 ;
-            RECT 2.930 0.995 3.100 1.325 ;
+            RECT 0.000 -0.085 4.140 0.085 ;
+            RECT 0.000 2.635 4.140 2.805 ;
+            RECT 0.675 2.175 0.845 2.720 ;
+            RECT 0.675 0.000 0.845 0.465 ;
+            RECT 0.595 0.295 0.925 0.465 ;
+            RECT 3.250 2.175 3.420 2.720 ;
+            RECT 3.250 0.000 3.420 0.465 ;
+            RECT 3.170 0.295 3.500 0.465 ;
+            RECT 2.125 0.295 2.455 0.465 ;
+            RECT 2.205 0.295 2.375 2.425 ;
+            RECT 2.125 2.255 2.455 2.425 ;
+            RECT 0.425 1.545 3.580 1.715 ;
+            RECT 0.425 0.995 0.595 1.715 ;
+            RECT 3.410 1.535 3.580 1.865 ;
+            RECT 3.670 0.295 4.000 0.465 ;
+            RECT 3.750 0.295 3.920 2.425 ;
+            RECT 3.670 2.255 4.000 2.425 ;
+            RECT 3.025 0.995 3.195 1.325 ;
+            RECT 3.025 0.635 3.195 1.245 ;
+            RECT 3.025 0.635 3.920 0.805 ;
         LAYER met1 ;
-            RECT 0.750 1.210 2.170 1.440 ;
-            RECT 1.940 0.785 2.170 1.440 ;
+            RECT 1.325 1.175 2.745 1.405 ;
+            RECT 2.515 0.785 2.745 1.405 ;
     END
 END adslice_plat_1
 END LIBRARY

@@ -18,56 +18,65 @@ pub struct Sizes {
     pub mp1: Coord,
     /// MP2, gated by PB
     pub mp2: Coord,
-    /// MP3, keeper gated by Q
+    /// MP3, keeper gated by XB
     pub mp3: Coord,
     /// MP4, keeper gated by P
     pub mp4: Coord,
     /// MP5, output pull-up
     pub mp5: Coord,
+    /// MP6, keeper inverter pull-up
+    pub mp6: Coord,
     /// MN1, gated by D
     pub mn1: Coord,
     /// MN2, gated by P
     pub mn2: Coord,
-    /// MN3, keeper gated by Q
+    /// MN3, keeper gated by XB
     pub mn3: Coord,
     /// MN4, keeper gated by PB
     pub mn4: Coord,
     /// MN5, output pull-down
     pub mn5: Coord,
+    /// MN6, keeper inverter pull-down
+    pub mn6: Coord,
 }
 
 /// The input pull-ups are twice the least width, because X rising through them is the slower
 /// write. The other stack devices are the least width, and the output inverter has drive 1.
+/// The keeper inverter drives only the two keeper gates.
 pub const PLAT_1: Sizes = Sizes {
     mp1: 840,
     mp2: 840,
     mp3: 420,
     mp4: 420,
     mp5: 1000,
+    mp6: 420,
     mn1: 420,
     mn2: 420,
     mn3: 420,
     mn4: 420,
     mn5: 650,
+    mn6: 550,
 };
 
-pub const SITES: Coord = 8;
+pub const SITES: Coord = 9;
 
 pub fn plat_1() -> Result<Cell> {
     plat("adslice_plat_1", PLAT_1)
 }
 
-const TEXT: &str = "adslice_plat_1 is a static pulsed latch with no clock inverter of its own. P and its complement PB come from a shared adslice_plsgen_1, so the clock load of each latch is four gates. A clocked inverter writes the inverse of D into the storage node while P is high and PB low, a clocked keeper driven from Q holds the node while the latch is closed, and an output inverter drives Q. The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write window ends at the later of P falling and PB rising.";
+const TEXT: &str = "adslice_plat_1 is a static pulsed latch with no clock inverter of its own. P and its complement PB come from a shared adslice_plsgen_1, so the clock load of each latch is four gates. A clocked inverter writes the inverse of D into the storage node X while P is high and PB low, and an output inverter drives Q from X. While the latch is closed a clocked keeper holds X. The keeper is driven from XB, the output of a small inverter inside the cell, so the load on Q does not bear on the write. The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write window ends at the later of P falling and PB rising.";
 
 const REASONS: &[(&str, &str)] = &[
     ("MP1", "twice the minimum, because the storage node rising through the two series pull-ups is the slower write and sets the narrowest writing pulse"),
     ("MP2", "twice the minimum, the PB half of that stack"),
     ("MN2", "minimum, the P half of the input pull-down and part of the clock load"),
     ("MN1", "minimum, the D half of the input pull-down"),
-    ("MP3", "minimum keeper pull-up, driven from Q"),
+    ("MP3", "minimum keeper pull-up, driven from XB"),
     ("MP4", "minimum, the clocked half of the keeper pull-up and part of the clock load"),
     ("MN4", "minimum, the clocked half of the keeper pull-down and part of the clock load"),
-    ("MN3", "minimum keeper pull-down, driven from Q"),
+    ("MN3", "minimum keeper pull-down, driven from XB"),
+    ("MP6", "minimum, as the keeper inverter drives only the gates of MP3 and MN3"),
+    ("MN6", "above the minimum, so that XB falls soon after X rises, the slower write, and the keeper holds the new value when the pulse ends"),
     ("MP5", "output pull-up of drive 1, as the kit's dlxtp_1"),
     ("MN5", "output pull-down of drive 1, as the kit's dlxtp_1"),
 ];
@@ -91,38 +100,41 @@ pub fn record() -> Record {
 // ------------------------------------------------------------------
 
 // Gate columns, left edges
-// The clocked gates swap sides between the stacks, PB over P on the left and P over PB on the
-// right. The gap between them holds the P contact, the X column and a P poly that climbs from
-// MN2 to MP4 between the two PB contacts. The left PB contact sits between D and MP2, so that
-// wide input pull-ups leave room for it above the P poly.
-const GATE_D: Coord     = 400;
-const GATE_LEFT: Coord  = 1030;
-const GATE_RIGHT: Coord = 1870;
-const GATE_Q: Coord     = 2400;
-const GATE_X: Coord     = 3065;
+// The X gates stand at the two ends of the row, the output inverter's on the left and the
+// keeper inverter's on the right. The clocked gates swap sides between the stacks, PB over P
+// on the left and P over PB on the right. The gap between them holds the P contact, the X
+// column and a P poly that climbs from MN2 to MP4 between the two PB contacts.
+const GATE_OUTPUT: Coord = 400;
+const GATE_D: Coord      = 975;
+const GATE_LEFT: Coord   = 1605;
+const GATE_RIGHT: Coord  = 2445;
+const GATE_XB: Coord     = 2975;
+const GATE_X: Coord      = 3545;
 
 // P poly riser and X contact column, left edges
 const RISER: Coord    = GATE_LEFT + GATE_LENGTH + POLY_SPACING;
-const X_COLUMN: Coord = 1630;
+const X_COLUMN: Coord = 2205;
 
 // Poly contacts, left edges
-const CONTACT_D_X: Coord        = GATE_D - 135;
+const CONTACT_OUTPUT_X: Coord   = GATE_OUTPUT + 25;
+const CONTACT_D_X: Coord        = GATE_D - 70;
 const CONTACT_PB_LEFT_X: Coord  = GATE_LEFT - 220;
 const CONTACT_P_X: Coord        = GATE_LEFT + 260;
 const CONTACT_PB_RIGHT_X: Coord = GATE_RIGHT + 100;
-const CONTACT_Q_X: Coord        = GATE_Q + 50;
+const CONTACT_XB_X: Coord       = GATE_XB + 50;
 const CONTACT_X_X: Coord        = GATE_X - 135;
 
-// The Q and X contacts lie between the wide output devices, where only the band is clear.
+// Contacts in the band, lower edge
 const BAND_CONTACT_Y0: Coord = NPC_Y0 + NPC_LICON_ENCLOSURE;
 
-// li1 tracks across the row
-const Q_TRACK: (Coord, Coord) = (635, 805);
-const X_TRACK: (Coord, Coord) = (1495, 1665);
+// li1 track of XB over the right ground column
+const XB_TRACK: (Coord, Coord) = (635, 805);
 
-// Track columns of the P and PB pins
-const P_PIN_TRACK: Coord  = LI1_TRACK_X0 + 2 * LI1_TRACK_X_PITCH;
-const PB_PIN_TRACK: Coord = LI1_TRACK_X0 + LI1_TRACK_X_PITCH;
+// Track crossings of the pins
+const D_PIN: (Coord, Coord) = (LI1_TRACK_X0 + 2 * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 2 * LI1_TRACK_Y_PITCH);
+const P_PIN_TRACK: Coord    = LI1_TRACK_X0 + 3 * LI1_TRACK_X_PITCH;
+const PB_PIN_TRACK: Coord   = LI1_TRACK_X0 + 3 * LI1_TRACK_X_PITCH;
+const Q_PIN_ROW: Coord      = LI1_TRACK_Y0 + LI1_TRACK_Y_PITCH;
 
 // Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion, not 190.
 pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
@@ -131,21 +143,24 @@ pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
 const MET1_SPACING: Coord = 140;
 
 /// Each width with its name and the range that the contacts and the stepped P poly clear.
-/// Wide pull-ups and pull-downs in the stacks also share the height at the left clocked gate,
-/// which the spacing check at the end of the generator covers.
-fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 10] {
+/// Wide pull-ups and pull-downs in the stacks also share the height at the clocked gates,
+/// which the spacing check at the end of the generator covers. MP3 and MP6 stop where the
+/// keeper inverter's contact, stacked over the XB contact, meets their diffusion.
+fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 12] {
     let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
     [
         ("mp1", sizes.mp1, p, 875),
         ("mp2", sizes.mp2, p, 875),
-        ("mp3", sizes.mp3, p, 875),
+        ("mp3", sizes.mp3, p, 465),
         ("mp4", sizes.mp4, p, 875),
         ("mp5", sizes.mp5, p, 1000),
+        ("mp6", sizes.mp6, p, 465),
         ("mn1", sizes.mn1, n, 650),
         ("mn2", sizes.mn2, n, 650),
         ("mn3", sizes.mn3, n, 650),
         ("mn4", sizes.mn4, n, 650),
         ("mn5", sizes.mn5, n, 650),
+        ("mn6", sizes.mn6, n, 650),
     ]
 }
 
@@ -187,6 +202,13 @@ fn crossing_near(x: Coord, y: Coord) -> Rect {
     Rect::centred(snap(x, LI1_TRACK_X0, LI1_TRACK_X_PITCH), snap(y, LI1_TRACK_Y0, LI1_TRACK_Y_PITCH), MCON, MCON)
 }
 
+/// The mcon at the track crossing nearest to x, on the highest track row at or below y.
+fn crossing_below(x: Coord, y: Coord) -> Rect {
+    let near = crossing_near(x, y);
+    let row = LI1_TRACK_Y0 + (y - LI1_TRACK_Y0).div_euclid(LI1_TRACK_Y_PITCH) * LI1_TRACK_Y_PITCH;
+    Rect::centred(near.centre().x, row, MCON, MCON)
+}
+
 pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     check_sizes(name, &sizes)?;
     let mut cell = row_cell(name, SITES)?;
@@ -194,99 +216,116 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     let reach = LI1_LICON_ENCLOSURE_ONE;
 
     // ------------------------------------------------------------------
+    // Heights
+    // ------------------------------------------------------------------
+
+    // The stack pull-downs set how close the low contacts come to the diffusion. The left PB
+    // contact stands a poly spacing and a gate length above them, so that MP2's poly, which
+    // leaves the pad at its upper edge, clears the P pad. The X track runs just above the PB
+    // contact and the band contacts.
+    let n_top = NDIFF_Y0 + [sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4].into_iter().max().unwrap();
+    let low_y0 = n_top + POLY_LICON_DIFF_SPACING;
+    let high_y0 = low_y0 + POLY_SPACING + GATE_LENGTH;
+    let x_track_y0 = (high_y0 + LICON).max(BAND_CONTACT_Y0 + LICON + LI1_LICON_ENCLOSURE_ONE) + LI1_SPACING;
+    let x_track = (x_track_y0, x_track_y0 + LI1_WIDTH);
+
+    // ------------------------------------------------------------------
     // Strips
     // ------------------------------------------------------------------
 
-    // p  VPWR MP1 n1 MP2 X MP4 n2 MP3 VPWR MP5 Q
-    // n  VGND MN1 n3 MN2 X MN4 n4 MN3 VGND MN5 Q
-    let gates = [GATE_D, GATE_LEFT, GATE_RIGHT, GATE_Q, GATE_X];
-    let p = Stack::new(Polarity::P, &gates, &[sizes.mp1, sizes.mp2, sizes.mp4, sizes.mp3, sizes.mp5], PDIFF_Y1)?;
-    let n = Stack::new(Polarity::N, &gates, &[sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3, sizes.mn5], NDIFF_Y0)?;
+    // p  Q MP5 VPWR MP1 n1 MP2 X MP4 n2 MP3 VPWR MP6 XB
+    // n  Q MN5 VGND MN1 n3 MN2 X MN4 n4 MN3 VGND MN6 XB
+    let gates = [GATE_OUTPUT, GATE_D, GATE_LEFT, GATE_RIGHT, GATE_XB, GATE_X];
+    let p = Stack::new(Polarity::P, &gates, &[sizes.mp5, sizes.mp1, sizes.mp2, sizes.mp4, sizes.mp3, sizes.mp6], PDIFF_Y1)?;
+    let n = Stack::new(Polarity::N, &gates, &[sizes.mn5, sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3, sizes.mn6], NDIFF_Y0)?;
 
     // Diffusion contacts
-    // The ground columns keep one row, so that the Q track can pass above them. The X contacts
-    // sit right of the middle of their gap, clear of the P pin.
+    // The ground columns keep one row, so that the XB track can pass above the right one. On
+    // the left, the Q and supply columns keep the upper p rows that clear the X track. The X
+    // contacts sit right of the middle of their gap, clear of the P pin.
     let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
-    let p_rows = [all(&p, 0), vec![], vec![], vec![], all(&p, 4), all(&p, 5)];
-    let n_rows = [vec![0], vec![], vec![], vec![], vec![0], all(&n, 5)];
+    let above_track = |column: usize, margin: Coord| {
+        let rows = p.rows(column);
+        (0..rows.len()).filter(|&row| rows[row].0 - margin >= x_track.1 + LI1_SPACING).collect::<Vec<_>>()
+    };
+    let p_rows = [above_track(0, 0), above_track(1, reach), vec![], vec![], vec![], all(&p, 5), all(&p, 6)];
+    let n_rows = [all(&n, 0), vec![0], vec![], vec![], vec![], vec![0], all(&n, 6)];
     p.draw(&mut cell, &p_rows)?;
     n.draw(&mut cell, &n_rows)?;
-    for (y0, y1) in p.rows(2).into_iter().chain(n.rows(2)) {
+    for (y0, y1) in p.rows(3).into_iter().chain(n.rows(3)) {
         cell.add(Layer::Licon, Rect::new(X_COLUMN, y0, X_COLUMN + LICON, y1));
     }
 
     // Supply columns
-    for index in [0, 4] {
+    for index in [1, 5] {
         let (x0, x1) = p.columns()[index];
         let lowest = p.rows(index)[*p_rows[index].last().unwrap()].0;
         cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
+        let (x0, x1) = n.columns()[index];
+        let row = n.rows(index)[0];
+        cell.add(Layer::Li1, Rect::new(x0, 0, x1, row.1));
+        cell.add(Layer::Li1, Rect::new(x0 - reach, row.0, x1 + reach, row.1));
     }
-    let (x0, x1) = n.columns()[0];
-    cell.add(Layer::Li1, Rect::new(x0, 0, x1, n.rows(0)[0].1 + reach));
-    let (x0, x1) = n.columns()[4];
-    let row = n.rows(4)[0];
-    cell.add(Layer::Li1, Rect::new(x0, 0, x1, row.1));
-    cell.add(Layer::Li1, Rect::new(x0 - reach, row.0, x1 + reach, row.1));
 
     // ------------------------------------------------------------------
     // Poly
     // ------------------------------------------------------------------
 
-    // The stack devices set how close the low and high contacts come to the diffusion.
-    let n_top = NDIFF_Y0 + [sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4].into_iter().max().unwrap();
-    let p_bottom = PDIFF_Y1 - [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4].into_iter().max().unwrap();
-    let low_y0 = n_top + POLY_LICON_DIFF_SPACING;
-    let high_y0 = p_bottom - POLY_LICON_PDIFF_SPACING - LICON;
-
     // Shared gate columns
-    for index in [0, 3, 4] {
+    for index in [0, 1, 4, 5] {
         cell.add(Layer::Poly, column(gates[index], n.gate(index).y1, p.gate(index).y0));
     }
 
     // Poly contacts
+    // The keeper inverter's contact stands over the XB contact, a poly spacing above its pad.
+    let (contact_output, _) = poly_contact(&mut cell, CONTACT_OUTPUT_X, BAND_CONTACT_Y0);
     let (contact_d, _) = poly_contact(&mut cell, CONTACT_D_X, BAND_CONTACT_Y0);
     let (contact_pb_left, pad_pb_left) = poly_contact(&mut cell, CONTACT_PB_LEFT_X, high_y0);
     let (contact_p, pad_p) = poly_contact(&mut cell, CONTACT_P_X, low_y0);
     let (contact_pb_right, pad_pb_right) = poly_contact(&mut cell, CONTACT_PB_RIGHT_X, low_y0);
-    let (contact_q, _) = poly_contact(&mut cell, CONTACT_Q_X, BAND_CONTACT_Y0);
-    let (contact_x, pad_x) = poly_contact(&mut cell, CONTACT_X_X, BAND_CONTACT_Y0);
+    let (contact_xb, pad_xb) = poly_contact(&mut cell, CONTACT_XB_X, BAND_CONTACT_Y0);
+    let (contact_x, pad_x) = poly_contact(&mut cell, CONTACT_X_X, pad_xb.y1 + POLY_SPACING + POLY_LICON_ENCLOSURE_ONE);
     cell.add(Layer::Poly, Rect::new(pad_x.x0, pad_x.y0, GATE_X + GATE_LENGTH, pad_x.y1));
-    nitride_cut(&mut cell, &[contact_d, contact_pb_left, contact_p, contact_pb_right, contact_q, contact_x]);
+    nitride_cut(&mut cell, &[contact_output, contact_d, contact_pb_left, contact_p, contact_pb_right, contact_xb, contact_x]);
 
     // PB gates
     // Each ends in its own contact, and a met1 strap joins the two over the X column. MP2 meets
     // its pad along the pad's upper edge only, to keep its spacing to the P contact.
-    cell.add(Layer::Poly, column(GATE_LEFT, pad_pb_left.y1 - GATE_LENGTH, p.gate(1).y0));
-    cell.add(Layer::Poly, column(GATE_RIGHT, n.gate(2).y1, pad_pb_right.y1));
+    cell.add(Layer::Poly, column(GATE_LEFT, pad_pb_left.y1 - GATE_LENGTH, p.gate(2).y0));
+    cell.add(Layer::Poly, column(GATE_RIGHT, n.gate(3).y1, pad_pb_right.y1));
 
     // P gates
     // The P poly leaves MN2 low, crosses under the X column and climbs at the riser to pass over
     // the right PB contact into MP4.
     let low_bar = (n_top + POLY_DIFF_SPACING, n_top + POLY_DIFF_SPACING + GATE_LENGTH);
     let high_bar = (pad_pb_right.y1 + POLY_SPACING, pad_pb_right.y1 + POLY_SPACING + GATE_LENGTH);
-    cell.add(Layer::Poly, column(GATE_LEFT, n.gate(1).y1, low_bar.1));
+    cell.add(Layer::Poly, column(GATE_LEFT, n.gate(2).y1, low_bar.1));
     cell.add(Layer::Poly, Rect::new(GATE_LEFT, low_bar.0, pad_p.x1, low_bar.1));
     cell.add(Layer::Poly, column(RISER, low_bar.0, high_bar.1));
     cell.add(Layer::Poly, Rect::new(RISER, high_bar.0, GATE_RIGHT + GATE_LENGTH, high_bar.1));
-    cell.add(Layer::Poly, column(GATE_RIGHT, high_bar.0, p.gate(2).y0));
+    cell.add(Layer::Poly, column(GATE_RIGHT, high_bar.0, p.gate(3).y0));
 
     // ------------------------------------------------------------------
     // li1
     // ------------------------------------------------------------------
 
-    // D pin around its contact at the left side
-    let d_pin = Rect::new(measured("li1_edge"), contact_d.y0 - reach, contact_d.x1, contact_d.y1 + reach);
+    // D pin, down from its contact to a track crossing
+    let d_mcon = Rect::centred(D_PIN.0, D_PIN.1, MCON, MCON);
+    let d_pin = Rect::new(contact_d.x0, d_mcon.y0, d_mcon.x1, d_mcon.y1);
     cell.add_pin("D", Direction::Input, PinUse::Signal, Layer::Li1, d_pin)?;
+    cell.add_net_shape("D", Layer::Li1, Rect::new(contact_d.x0, d_mcon.y0, contact_d.x1, contact_d.y1 + reach))?;
 
     // P pin, reaching left from its contact to a track crossing
-    let p_mcon = crossing_near(P_PIN_TRACK, contact_p.centre().y);
+    // The P and PB pins take the track rows at or below their contacts, which keeps them a
+    // row apart and the PB pin under the X track whatever the pull-down widths.
+    let p_mcon = crossing_below(P_PIN_TRACK, contact_p.centre().y);
     let p_pin = Rect::new(p_mcon.x0, p_mcon.y0, contact_p.x1, p_mcon.y1);
     cell.add_pin("P", Direction::Input, PinUse::Clock, Layer::Li1, p_pin)?;
-    cell.add_net_shape("P", Layer::Li1, upright(&contact_p))?;
+    cell.add_net_shape("P", Layer::Li1, upright(&contact_p).union(&Rect::new(contact_p.x0, p_mcon.y0, contact_p.x1, p_mcon.y1)))?;
 
     // PB pin on the left contact, strapped in met1 to the right one
-    let pb_mcon = crossing_near(PB_PIN_TRACK, contact_pb_left.centre().y);
-    let pb_pin = along(&contact_pb_left).union(&Rect::new(pb_mcon.x0, pb_mcon.y0, contact_pb_left.x1, pb_mcon.y1));
+    let pb_mcon = crossing_below(PB_PIN_TRACK, contact_pb_left.centre().y);
+    let pb_pin = along(&contact_pb_left).union(&pb_mcon);
     cell.add_pin("PB", Direction::Input, PinUse::Clock, Layer::Li1, pb_pin)?;
     cell.add_net_shape("PB", Layer::Li1, upright(&contact_pb_right))?;
     for contact in [contact_pb_left, contact_pb_right] {
@@ -298,39 +337,50 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Met1, Rect::new(lower.x0, lower.y0, lower.x1, upper.y1));
 
     // X net
-    // The X column crosses the row over the P poly, and a track above the Q contact takes X to
-    // the output gate contact.
-    let n_row = n.rows(2)[0];
-    let p_row = p.rows(2)[0];
+    // The X column crosses the row over the P poly. The X track passes over the left PB contact
+    // and joins the column to both X gate contacts.
+    let n_row = n.rows(3)[0];
+    let p_row = p.rows(3)[0];
     let x_column = (X_COLUMN, X_COLUMN + LICON);
     for rect in [
         Rect::new(x_column.0 - reach, n_row.0, x_column.1 + reach, n_row.1),
         Rect::new(x_column.0, n_row.0, x_column.1, p_row.1),
         Rect::new(x_column.0 - reach, p_row.0, x_column.1 + reach, p_row.1),
-        Rect::new(x_column.0, X_TRACK.0, contact_x.x1, X_TRACK.1),
-        Rect::new(contact_x.x0, contact_x.y0, contact_x.x1, X_TRACK.1),
+        Rect::new(contact_output.x0, x_track.0, contact_x.x1, x_track.1),
+        Rect::new(contact_output.x0, contact_output.y0 - reach, contact_output.x1, x_track.1),
         upright(&contact_x),
     ] {
         cell.add(Layer::Li1, rect);
     }
 
     // Q net
-    // The keeper gate contact drops to a track under the X contact and runs to the output column.
-    let q_column = p.columns()[5];
-    let q_n_row = n.rows(5)[0];
-    let q_p_row = p.rows(5)[0];
-    let q_mcon = crossing_near((q_column.0 + q_column.1) / 2, LI1_TRACK_Y0 + LI1_TRACK_Y_PITCH);
-    let q_pin = Rect::new(q_column.0.min(q_mcon.x0), q_n_row.0, q_column.1.max(q_mcon.x1), Q_TRACK.1);
+    // Between its rows the Q column runs along the left side of the cell, clear of the output
+    // gate contact.
+    let q_column = p.columns()[0];
+    let q_n_rows = n.rows(0);
+    let q_p_top = p.rows(0)[0].1;
+    let q_p_low = p.rows(0)[*p_rows[0].last().unwrap()].0;
+    let q_mcon = crossing_near((q_column.0 + q_column.1) / 2, Q_PIN_ROW);
+    let q_pin = Rect::new(q_column.0 - reach, q_n_rows[0].0, q_column.1 + reach, q_n_rows[q_n_rows.len() - 1].1.max(q_mcon.y1));
     cell.add_pin("Q", Direction::Output, PinUse::Signal, Layer::Li1, q_pin)?;
+    let side = measured("li1_edge");
+    cell.add_net_shape("Q", Layer::Li1, Rect::new(q_column.0 - reach, q_p_low, q_column.1 + reach, q_p_top))?;
+    cell.add_net_shape("Q", Layer::Li1, Rect::new(side, q_n_rows[0].0, side + LI1_WIDTH, q_p_top))?;
+
+    // XB net
+    // The keeper gate contact drops to a track and runs under the X contact to the XB column.
+    let xb_column = p.columns()[6];
+    let xb_n_rows = n.rows(6);
+    let xb_p_row = p.rows(6)[0];
     for rect in [
-        Rect::new(q_column.0 - reach, q_n_row.0, q_column.1 + reach, q_n_row.1),
-        Rect::new(q_column.0, q_n_row.0, q_column.1, q_p_row.1),
-        Rect::new(q_column.0 - reach, q_p_row.0, q_column.1 + reach, q_p_row.1),
-        upright(&contact_q),
-        Rect::new(contact_q.x0, Q_TRACK.0, contact_q.x1, contact_q.y1),
-        Rect::new(contact_q.x0, Q_TRACK.0, q_column.1, Q_TRACK.1),
+        Rect::new(xb_column.0 - reach, xb_n_rows[0].0, xb_column.1 + reach, xb_n_rows[xb_n_rows.len() - 1].1),
+        Rect::new(xb_column.0, xb_n_rows[0].0, xb_column.1, xb_p_row.1),
+        Rect::new(xb_column.0 - reach, xb_p_row.0, xb_column.1 + reach, xb_p_row.1),
+        upright(&contact_xb),
+        Rect::new(contact_xb.x0, XB_TRACK.0, contact_xb.x1, contact_xb.y1),
+        Rect::new(contact_xb.x0, XB_TRACK.0, xb_column.1, XB_TRACK.1),
     ] {
-        cell.add_net_shape("Q", Layer::Li1, rect)?;
+        cell.add(Layer::Li1, rect);
     }
 
     check_spacing(&cell)?;
@@ -451,11 +501,13 @@ mod tests {
         mp3: 420,
         mp4: 420,
         mp5: 1000,
+        mp6: 420,
         mn1: 420,
         mn2: 420,
         mn3: 420,
         mn4: 420,
         mn5: 650,
+        mn6: 420,
     };
 
     const NARROWEST: Sizes = Sizes {
@@ -464,11 +516,13 @@ mod tests {
         mp3: PFET_MIN_WIDTH,
         mp4: PFET_MIN_WIDTH,
         mp5: PFET_MIN_WIDTH,
+        mp6: PFET_MIN_WIDTH,
         mn1: NFET_MIN_WIDTH,
         mn2: NFET_MIN_WIDTH,
         mn3: NFET_MIN_WIDTH,
         mn4: NFET_MIN_WIDTH,
         mn5: NFET_MIN_WIDTH,
+        mn6: NFET_MIN_WIDTH,
     };
 
     // Wide pull-ups and pull-downs share the height at the left clocked gate, so the widest
@@ -476,27 +530,31 @@ mod tests {
     const WIDEST_P: Sizes = Sizes {
         mp1: 875,
         mp2: 875,
-        mp3: 875,
+        mp3: 465,
         mp4: 875,
         mp5: 1000,
+        mp6: 465,
         mn1: 420,
         mn2: 420,
         mn3: 420,
         mn4: 420,
         mn5: 650,
+        mn6: 650,
     };
 
     const WIDEST_N: Sizes = Sizes {
         mp1: 635,
         mp2: 635,
-        mp3: 635,
+        mp3: 465,
         mp4: 635,
         mp5: 1000,
+        mp6: 465,
         mn1: 650,
         mn2: 650,
         mn3: 650,
         mn4: 650,
         mn5: 650,
+        mn6: 650,
     };
 
     /// Size sets across the ranges, with unequal neighbours in both orders.
@@ -512,8 +570,10 @@ mod tests {
             Sizes { mn1: 650, mp2: 635, ..BASE },
             Sizes { mp2: 875, mn1: 360, mp5: 420, mn5: 360, ..BASE },
             Sizes { mp4: 875, mn3: 360, ..BASE },
-            Sizes { mn4: 650, mp3: 635, ..NARROWEST },
-            Sizes { mp3: 875, mn4: 360, mp5: 840, ..BASE },
+            Sizes { mn4: 650, mp3: 465, ..NARROWEST },
+            Sizes { mp3: 465, mn4: 360, mp5: 840, ..BASE },
+            Sizes { mp6: 465, mn6: 360, ..BASE },
+            Sizes { mn6: 650, mn3: 360, mp3: 465, ..BASE },
         ]
     }
 
@@ -544,7 +604,11 @@ mod tests {
 
     /// The cell of least stack widths with one shape of a layer, found by its rectangle, moved.
     fn moved(layer: Layer, rect: Rect, dx: Coord, dy: Coord) -> Cell {
-        let mut cell = plat("t", BASE).unwrap();
+        moved_in(BASE, layer, rect, dx, dy)
+    }
+
+    fn moved_in(sizes: Sizes, layer: Layer, rect: Rect, dx: Coord, dy: Coord) -> Cell {
+        let mut cell = plat("t", sizes).unwrap();
         let shape = cell.shapes.iter_mut().find(|shape| shape.layer == layer && shape.rect == rect).unwrap_or_else(|| panic!("no {} {:?}", layer.name(), rect));
         shape.rect = shape.rect.translate(dx, dy);
         cell
@@ -566,8 +630,8 @@ mod tests {
 
     #[test]
     fn spacing_check_refuses_each_rule_one_grid_step_short() {
-        let q_pad = Rect::new(CONTACT_Q_X, BAND_CONTACT_Y0, CONTACT_Q_X + LICON, BAND_CONTACT_Y0 + LICON).grow_xy(50, 80);
-        assert!(spacing_error(&moved(Layer::Poly, q_pad, GRID, 0)).contains("205 nm apart, less than 210 nm"));
+        let xb_pad = Rect::new(CONTACT_XB_X, BAND_CONTACT_Y0, CONTACT_XB_X + LICON, BAND_CONTACT_Y0 + LICON).grow_xy(50, 80);
+        assert!(spacing_error(&moved(Layer::Poly, xb_pad, -GRID, 0)).contains("205 nm apart, less than 210 nm"));
 
         let x_column = Rect::new(X_COLUMN, 295, X_COLUMN + LICON, 2425);
         assert!(spacing_error(&moved(Layer::Li1, x_column, -GRID, 0)).contains("165 nm apart, less than 170 nm"));
@@ -575,15 +639,15 @@ mod tests {
         let p_contact = Rect::new(CONTACT_P_X, 845, CONTACT_P_X + LICON, 1015);
         assert!(spacing_error(&moved(Layer::Licon, p_contact, 0, -GRID)).contains("185 nm from diffusion"));
 
-        let pb_contact = Rect::new(CONTACT_PB_LEFT_X, 1660, CONTACT_PB_LEFT_X + LICON, 1830);
-        assert!(spacing_error(&moved(Layer::Licon, pb_contact, 0, GRID)).contains("230 nm from diffusion"));
+        let pb_contact = Rect::new(CONTACT_PB_LEFT_X, 1205, CONTACT_PB_LEFT_X + LICON, 1375);
+        assert!(spacing_error(&moved_in(Sizes { mp2: 875, ..BASE }, Layer::Licon, pb_contact, 0, GRID)).contains("230 nm from diffusion"));
 
         let low = NDIFF_Y0 + 420 + POLY_DIFF_SPACING;
         let low_bar = Rect::new(GATE_LEFT, low, CONTACT_P_X + LICON + POLY_LICON_ENCLOSURE, low + GATE_LENGTH);
         assert!(spacing_error(&moved(Layer::Poly, low_bar, 0, -GRID)).contains("is 70 nm from diffusion"));
 
         let mut cell = plat("t", BASE).unwrap();
-        cell.add(Layer::Poly, Rect::new(1300, 600, 1450, 880));
+        cell.add(Layer::Poly, Rect::new(1875, 600, 2025, 880));
         assert!(spacing_error(&cell).contains("ends on diffusion"));
 
         let mut cell = plat("t", BASE).unwrap();
@@ -644,7 +708,7 @@ mod tests {
     fn every_schematic_device_has_its_gate() {
         let cell = plat_1().unwrap();
         assert_eq!(schematic_gates(&schematic()).unwrap(), layout_gates(&cell));
-        assert_eq!(layout_gates(&cell).len(), 10);
+        assert_eq!(layout_gates(&cell).len(), 12);
     }
 
     #[test]
@@ -672,10 +736,10 @@ mod tests {
             let cell = plat("t", sizes).unwrap();
             cell.check_grid().unwrap();
             assert_eq!(cell.boundary.width(), SITES * SITE_WIDTH);
-            let mut expected: Vec<(bool, Coord, Coord)> = [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4, sizes.mp5]
+            let mut expected: Vec<(bool, Coord, Coord)> = [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4, sizes.mp5, sizes.mp6]
                 .iter()
                 .map(|width| (true, *width, GATE_LENGTH))
-                .chain([sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4, sizes.mn5].iter().map(|width| (false, *width, GATE_LENGTH)))
+                .chain([sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4, sizes.mn5, sizes.mn6].iter().map(|width| (false, *width, GATE_LENGTH)))
                 .collect();
             expected.sort();
             assert_eq!(layout_gates(&cell), expected, "{:?}", sizes);
@@ -699,14 +763,14 @@ mod tests {
     }
 
     #[test]
-    fn inner_widths_share_the_height_at_the_left_clocked_gate() {
+    fn inner_widths_share_the_height_at_the_clocked_gates() {
         plat("t", Sizes { mp2: 875, mn4: 420, ..BASE }).unwrap();
         plat("t", Sizes { mp2: 795, mn1: 500, ..BASE }).unwrap();
         let error = plat("t", Sizes { mp2: 800, mn1: 500, ..BASE }).unwrap_err();
-        assert!(error.0.contains("205 nm apart, less than 210 nm"), "{}", error.0);
-        plat("t", Sizes { mn4: 580, mp3: 635, ..BASE }).unwrap();
-        let error = plat("t", Sizes { mn4: 580, mp3: 640, ..BASE }).unwrap_err();
-        assert!(error.0.contains("165 nm apart, less than 170 nm"), "{}", error.0);
+        assert!(error.0.contains("230 nm from diffusion"), "{}", error.0);
+        plat("t", Sizes { mp4: 875, mn4: 500, ..BASE }).unwrap();
+        let error = plat("t", Sizes { mp4: 875, mn4: 505, ..BASE }).unwrap_err();
+        assert!(error.0.contains("is 70 nm from diffusion"), "{}", error.0);
     }
 
     #[test]
@@ -714,7 +778,7 @@ mod tests {
         for sizes in size_sets() {
             let cell = plat("t", sizes).unwrap();
             let contacts = poly_contacts(&cell);
-            assert_eq!(contacts.len(), 6);
+            assert_eq!(contacts.len(), 7);
             for contact in &contacts {
                 for diff in cell.shapes_on(Layer::Diff) {
                     let least = if diff.y0 > ROW_HEIGHT / 2 { POLY_LICON_PDIFF_SPACING } else { POLY_LICON_DIFF_SPACING };
