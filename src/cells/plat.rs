@@ -755,6 +755,8 @@ mod tests {
             (Sizes { mn2: 355, ..PLAT_1 }, "mn2 width of 355 nm is outside 360..650 nm"),
             (Sizes { mn5: 655, ..PLAT_1 }, "mn5 width of 655 nm is outside 360..650 nm"),
             (Sizes { mn3: 422, ..PLAT_1 }, "mn3 width of 422 nm is off the 5 nm grid"),
+            (Sizes { mp3: 470, ..PLAT_1 }, "mp3 width of 470 nm is outside 420..465 nm"),
+            (Sizes { mn6: 655, ..PLAT_1 }, "mn6 width of 655 nm is outside 360..650 nm"),
         ];
         for (sizes, message) in cases {
             assert_eq!(plat("t", sizes).unwrap_err().0, format!("t: {}", message));
@@ -771,6 +773,19 @@ mod tests {
         plat("t", Sizes { mp4: 875, mn4: 500, ..BASE }).unwrap();
         let error = plat("t", Sizes { mp4: 875, mn4: 505, ..BASE }).unwrap_err();
         assert!(error.0.contains("is 70 nm from diffusion"), "{}", error.0);
+    }
+
+    #[test]
+    fn keeper_inverter_contact_stands_between_the_xb_pad_and_the_pull_ups() {
+        let sizes = Sizes { mp3: 465, mp6: 465, ..BASE };
+        let cell = plat("t", sizes).unwrap();
+        let contact = Rect::new(CONTACT_X_X, 1615, CONTACT_X_X + LICON, 1785);
+        assert!(poly_contacts(&cell).contains(&contact));
+        assert_eq!(cell.shapes_on(Layer::Diff).map(|diff| gap(&contact, diff)).min(), Some(POLY_LICON_PDIFF_SPACING));
+        assert!(spacing_error(&moved_in(sizes, Layer::Licon, contact, 0, GRID)).contains("230 nm from diffusion"));
+        let pad = contact.grow_xy(50, 80);
+        assert!(spacing_error(&moved_in(sizes, Layer::Poly, pad, 0, -GRID)).contains("205 nm apart, less than 210 nm"));
+        assert!(plat("t", Sizes { mp6: 470, ..sizes }).unwrap_err().0.contains("mp6 width of 470 nm is outside 420..465 nm"));
     }
 
     #[test]
