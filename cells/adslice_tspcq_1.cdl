@@ -24,10 +24,16 @@ XN5 n3 Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP5 Q Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XN6 Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
+* keeper gate inverter
+* XP6 takes its gate from ZB, which the output load does not reach. The
+* wide pull-up raises the trip point and turns XP6 off early while Z falls.
+XP8 ZB Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XN7 ZB Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
 * keepers
 * A 1.5 ns clock fall leaves CLK devices of two stages on together. XP6
-* holds Z high for Q low and XP7 holds Y high for Q high through it.
-XP6 Z Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* holds Z high for ZB low and XP7 holds Y high for Z low through it.
+XP6 Z ZB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XP7 Y Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 .ENDS adslice_tspcq_1

@@ -5,7 +5,7 @@ MACRO adslice_tspcq_1
     CLASS CORE  ;
     FOREIGN adslice_tspcq_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 4.600 BY 2.720 ;
+    SIZE 5.520 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN CLK
@@ -29,15 +29,12 @@ MACRO adslice_tspcq_1
     PIN Q
         DIRECTION OUTPUT ;
         USE SIGNAL ;
-        ANTENNAGATEAREA 0.063000 ;
         ANTENNADIFFAREA 0.394850 ;
         PORT
             LAYER li1 ;
-                RECT 4.255 0.295 4.455 2.425 ;
-                RECT 4.040 0.295 4.370 0.465 ;
-                RECT 4.040 1.915 4.370 2.425 ;
-                RECT 3.415 1.120 3.585 1.685 ;
-                RECT 3.415 1.515 4.455 1.685 ;
+                RECT 5.175 0.295 5.375 2.425 ;
+                RECT 4.980 0.295 5.310 0.805 ;
+                RECT 4.980 1.915 5.310 2.425 ;
         END
     END Q
     PIN VGND
@@ -46,7 +43,7 @@ MACRO adslice_tspcq_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 4.600 0.240 ;
+                RECT 0.000 -0.240 5.520 0.240 ;
         END
     END VGND
     PIN VNB
@@ -62,7 +59,7 @@ MACRO adslice_tspcq_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 4.790 2.910 ;
+                RECT -0.190 1.305 5.710 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -71,19 +68,21 @@ MACRO adslice_tspcq_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 4.600 2.960 ;
+                RECT 0.000 2.480 5.520 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.085 4.600 0.085 ;
-            RECT 0.000 2.635 4.600 2.805 ;
+            RECT 0.000 -0.085 5.520 0.085 ;
+            RECT 0.000 2.635 5.520 2.805 ;
             RECT 0.175 2.175 0.345 2.720 ;
             RECT 1.515 2.175 1.685 2.720 ;
             RECT 2.470 2.175 2.640 2.720 ;
-            RECT 3.660 2.175 3.830 2.720 ;
+            RECT 3.655 2.175 3.825 2.720 ;
+            RECT 4.630 1.835 4.800 2.720 ;
             RECT 0.625 0.000 0.795 0.545 ;
-            RECT 3.305 0.000 3.475 0.545 ;
+            RECT 3.300 0.000 3.470 0.545 ;
+            RECT 4.630 0.000 4.800 0.885 ;
             RECT 0.095 0.295 0.425 0.465 ;
             RECT 0.095 0.295 0.265 0.895 ;
             RECT 0.095 0.725 1.455 0.895 ;
@@ -99,10 +98,15 @@ MACRO adslice_tspcq_1
             RECT 2.710 1.120 2.880 1.790 ;
             RECT 2.055 0.295 2.385 0.465 ;
             RECT 2.225 0.295 2.395 1.440 ;
-            RECT 2.225 0.725 4.075 0.895 ;
-            RECT 3.905 0.725 4.075 1.335 ;
+            RECT 2.225 0.725 4.065 0.895 ;
+            RECT 3.895 0.725 4.065 1.335 ;
             RECT 2.980 2.255 3.310 2.425 ;
             RECT 3.060 0.725 3.230 2.425 ;
+            RECT 4.030 0.295 4.360 0.465 ;
+            RECT 4.030 2.255 4.360 2.425 ;
+            RECT 4.235 0.295 4.405 2.425 ;
+            RECT 3.415 1.505 4.405 1.675 ;
+            RECT 3.415 1.120 3.585 1.675 ;
     END
 END adslice_tspcq_1
 END LIBRARY

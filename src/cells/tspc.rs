@@ -18,10 +18,12 @@ pub struct Sizes {
     pub p_stage3: Coord,
     /// P5
     pub p_out: Coord,
-    /// P6, gated by Q, holds Z high
+    /// P6, gated by ZB, holds Z high
     pub p_keeper_z: Coord,
     /// P7, gated by Z, holds Y high
     pub p_keeper_y: Coord,
+    /// P8, the ZB inverter pull-up
+    pub p_zb: Coord,
     /// N1
     pub n_in: Coord,
     /// N2 and N3
@@ -30,6 +32,8 @@ pub struct Sizes {
     pub n_stage3: Coord,
     /// N6
     pub n_out: Coord,
+    /// N7, the ZB inverter pull-down
+    pub n_zb: Coord,
 }
 
 impl Default for Sizes {
@@ -40,15 +44,17 @@ impl Default for Sizes {
             p_out: 840,
             p_keeper_z: 420,
             p_keeper_y: 420,
+            p_zb: 840,
             n_in: 420,
             n_stage2: 420,
             n_stage3: 420,
             n_out: 650,
+            n_zb: 420,
         }
     }
 }
 
-pub const SITES: Coord = 10;
+pub const SITES: Coord = 12;
 
 pub fn tspcq_1() -> Result<Cell> {
     tspc("adslice_tspcq_1", Sizes::default())
@@ -58,7 +64,7 @@ pub fn tspcq_1() -> Result<Cell> {
 // Record
 // ------------------------------------------------------------------
 
-const TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, two keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. The keepers hold the second and third stage nodes through the slowest clock edges of the tables, where the clocked devices of two stages conduct together.";
+const TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, two keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. The keepers hold the second and third stage nodes through the slowest clock edges of the tables, where the clocked devices of two stages conduct together. The keeper of the output node is gated by ZB from an internal inverter of that node, not by Q, so the load on Q has no bearing on the capture.";
 
 const REASONS: &[(&str, &str)] = &[
     ("P1", "minimum, the D half of the stage 1 pull-up stack"),
@@ -72,7 +78,9 @@ const REASONS: &[(&str, &str)] = &[
     ("N5", "minimum, the stage 2 half of the stage 3 pull-down"),
     ("P5", "output pull-up for the load range of the kit's dfxtp_1"),
     ("N6", "output pull-down for the same load range, the widest that the row template allows"),
-    ("P6", "minimum keeper that holds the output node high while Q is low"),
+    ("P8", "twice the minimum, raises the trip point of the ZB inverter so that ZB turns P6 off early while the output node falls"),
+    ("N7", "minimum, pulls ZB low to hold P6 on while the output node is high"),
+    ("P6", "minimum keeper that holds the output node high while ZB is low"),
     ("P7", "minimum keeper that holds the stage 2 node high while the output node is low"),
 ];
 
@@ -91,8 +99,9 @@ pub fn record() -> Record {
 }
 
 // Gate columns, left edges
-// The p side is one strip for stage 1 and one for the rest, the n side one strip up to Y and
-// one from Z. D, Y and Z share their columns, and all four clock gates join in poly.
+// The p side is one strip for stage 1, one from P3 to the ZB inverter and one for P5. The n side
+// is one strip up to Y, one from Z to ZB and one for N6. D, Y and the two Z columns are shared,
+// and all four clock gates join in poly.
 const GATE_D: Coord = 400;
 const GATE_P2: Coord = 760;
 const GATE_N3: Coord = 875;
@@ -102,7 +111,8 @@ const GATE_P7: Coord = 2245;
 const GATE_N4: Coord = 2360;
 const GATE_Y: Coord = 2720;
 const GATE_P6: Coord = 3425;
-const GATE_Z: Coord = 3915;
+const GATE_Z: Coord = 3905;
+const GATE_OUT: Coord = 4855;
 
 // Poly contacts, lower left corners
 // The D contact's nitride cut rises above the band, so it starts the npc spacing in from the
@@ -112,25 +122,27 @@ const CONTACT_CLK: (Coord, Coord) = (1065, 1605);
 const CONTACT_X: (Coord, Coord) = (GATE_N2 + 50, 875);
 const CONTACT_P7: (Coord, Coord) = (GATE_P7 - 20, 1190);
 const CONTACT_Y: (Coord, Coord) = (GATE_Y - 10, 1200);
-const CONTACT_Q: (Coord, Coord) = (GATE_P6 - 10, 1200);
+const CONTACT_ZB: (Coord, Coord) = (GATE_P6 - 10, 1200);
 const CONTACT_Z: (Coord, Coord) = (GATE_Z - 10, 1085);
 
-// Clock bars
-// The upper bar joins P2, N3 and P3 above the N2 contact, the lower one joins P3 and N4
-// under the P7 contact.
+// Poly bars
+// The upper clock bar joins P2, N3 and P3 above the N2 contact, the lower one joins P3 and N4
+// under the P7 contact. The Z bar carries Z from the ZB inverter to the output inverter.
 const UPPER_BAR: (Coord, Coord) = (1615, 1765);
 const LOWER_BAR: (Coord, Coord) = (745, 895);
+const Z_BAR: (Coord, Coord) = (1085, 1255);
 
 // li1 tracks across the row
 const LOW_TRACK: (Coord, Coord) = (725, 895);
-const Q_TRACK: (Coord, Coord) = (1515, 1685);
+const ZB_TRACK: (Coord, Coord) = (1505, 1675);
 const Y_TRACK: (Coord, Coord) = (1620, 1790);
 
 // li1 columns up the row
 const X_RISE: (Coord, Coord) = (710, 880);
 const Y_RISE: (Coord, Coord) = (1635, 1805);
 const Y_COLUMN: (Coord, Coord) = (1865, 2045);
-const Q_COLUMN: (Coord, Coord) = (4255, 4455);
+const ZB_RISE: (Coord, Coord) = (4235, 4405);
+const Q_COLUMN: (Coord, Coord) = (5175, 5375);
 
 // Track crossings under the pins
 const D_CROSSING: (Coord, Coord) = (230, 1190);
@@ -140,7 +152,7 @@ const CLK_CROSSING: (Coord, Coord) = (1150, 1530);
 const NPC_SPACING: Coord = 270;
 
 /// Each width with its name and the range that the fixed contacts and bars clear.
-fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 9] {
+fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 11] {
     let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
     [
         ("p_core", sizes.p_core, p, 470),
@@ -148,10 +160,12 @@ fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 9] {
         ("p_out", sizes.p_out, p, 880),
         ("p_keeper_z", sizes.p_keeper_z, p, 880),
         ("p_keeper_y", sizes.p_keeper_y, p, 880),
+        ("p_zb", sizes.p_zb, p, 880),
         ("n_in", sizes.n_in, n, 650),
         ("n_stage2", sizes.n_stage2, n, 450),
         ("n_stage3", sizes.n_stage3, n, 435),
         ("n_out", sizes.n_out, n, 650),
+        ("n_zb", sizes.n_zb, n, 650),
     ]
 }
 
@@ -221,43 +235,56 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
 
     // Strips
     // p_left  VPWR P1 n1 P2 X
-    // p_main  VPWR P3 Y P7 VPWR P4 Z P6 VPWR P5 Q
+    // p_main  VPWR P3 Y P7 VPWR P4 Z P6 VPWR P8 ZB
+    // p_out   VPWR P5 Q
     // n_left  X N1 VGND N3 n2 N2 Y
-    // n_right Z N4 n3 N5 VGND N6 Q
+    // n_right Z N4 n3 N5 VGND N7 ZB
+    // n_out   VGND N6 Q
     let (core, stage2, stage3) = (sizes.p_core, sizes.n_stage2, sizes.n_stage3);
     let p_left = Stack::new(Polarity::P, &[GATE_D, GATE_P2], &[core, core], PDIFF_Y1)?;
     let p_main = Stack::new(
         Polarity::P,
         &[GATE_P3, GATE_P7, GATE_Y, GATE_P6, GATE_Z],
-        &[core, sizes.p_keeper_y, sizes.p_stage3, sizes.p_keeper_z, sizes.p_out],
+        &[core, sizes.p_keeper_y, sizes.p_stage3, sizes.p_keeper_z, sizes.p_zb],
         PDIFF_Y1,
     )?;
+    let p_out = Stack::new(Polarity::P, &[GATE_OUT], &[sizes.p_out], PDIFF_Y1)?;
     let n_left = Stack::new(Polarity::N, &[GATE_D, GATE_N3, GATE_N2], &[sizes.n_in, stage2, stage2], NDIFF_Y0)?;
-    let n_right = Stack::new(Polarity::N, &[GATE_N4, GATE_Y, GATE_Z], &[stage3, stage3, sizes.n_out], NDIFF_Y0)?;
+    let n_right = Stack::new(Polarity::N, &[GATE_N4, GATE_Y, GATE_Z], &[stage3, stage3, sizes.n_zb], NDIFF_Y0)?;
+    let n_out = Stack::new(Polarity::N, &[GATE_OUT], &[sizes.n_out], NDIFF_Y0)?;
 
     // Diffusion contacts
-    // Supply columns and the p side of Q take every row, signal columns one. Between P7 and P5
-    // a second supply row would reach the Y and Q tracks at the widest fingers, and the n side
-    // of Q keeps one row so that the Z track can pass above it.
+    // Supply columns and Q take every row, the other signal columns one. Between P7 and P8 a
+    // second supply row would reach the Y and ZB tracks at the widest fingers.
     let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
     let p_left_rows = [all(&p_left, 0), vec![], vec![0]];
-    let p_main_rows = [all(&p_main, 0), vec![0], vec![0], vec![0], vec![0], all(&p_main, 5)];
+    let p_main_rows = [all(&p_main, 0), vec![0], vec![0], vec![0], vec![0], vec![0]];
+    let p_out_rows = [all(&p_out, 0), all(&p_out, 1)];
     let n_left_rows = [vec![0], all(&n_left, 1), vec![], vec![0]];
     let n_right_rows = [vec![0], vec![], all(&n_right, 2), vec![0]];
+    let n_out_rows = [all(&n_out, 0), all(&n_out, 1)];
     p_left.draw(&mut cell, &p_left_rows)?;
     p_main.draw(&mut cell, &p_main_rows)?;
+    p_out.draw(&mut cell, &p_out_rows)?;
     n_left.draw(&mut cell, &n_left_rows)?;
     n_right.draw(&mut cell, &n_right_rows)?;
+    n_out.draw(&mut cell, &n_out_rows)?;
 
     // Supply columns
-    let p_supply =
-        [(&p_left, 0, &p_left_rows[..]), (&p_main, 0, &p_main_rows[..]), (&p_main, 2, &p_main_rows[..]), (&p_main, 4, &p_main_rows[..])];
+    let p_supply = [
+        (&p_left, 0, &p_left_rows[..]),
+        (&p_main, 0, &p_main_rows[..]),
+        (&p_main, 2, &p_main_rows[..]),
+        (&p_main, 4, &p_main_rows[..]),
+        (&p_out, 0, &p_out_rows[..]),
+    ];
     for (stack, index, rows) in p_supply {
         let (x0, x1) = stack.columns()[index];
         let lowest = stack.rows(index)[*rows[index].iter().max().unwrap()].0;
         cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
     }
-    for (stack, index, rows) in [(&n_left, 1, &n_left_rows[..]), (&n_right, 2, &n_right_rows[..])] {
+    let n_supply = [(&n_left, 1, &n_left_rows[..]), (&n_right, 2, &n_right_rows[..]), (&n_out, 0, &n_out_rows[..])];
+    for (stack, index, rows) in n_supply {
         let (x0, x1) = stack.columns()[index];
         let highest = stack.rows(index)[*rows[index].iter().max().unwrap()].1;
         cell.add(Layer::Li1, Rect::new(x0, 0, x1, highest + reach));
@@ -274,15 +301,17 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     let y_p = pad(p_main.columns()[1], p_row);
     let z_n = pad(n_right.columns()[0], n_row);
     let z_p = pad(p_main.columns()[3], p_row);
-    let q_n = pad(n_right.columns()[3], n_row);
-    let q_rows = p_main.rows(5);
-    let q_p = pad(p_main.columns()[5], (q_rows.last().unwrap().0, q_rows[0].1));
+    let zb_n = pad(n_right.columns()[3], n_row);
+    let zb_p = pad(p_main.columns()[5], p_row);
+    let (q_n_rows, q_p_rows) = (n_out.rows(1), p_out.rows(1));
+    let q_n = pad(n_out.columns()[1], (q_n_rows[0].0, q_n_rows.last().unwrap().1));
+    let q_p = pad(p_out.columns()[1], (q_p_rows.last().unwrap().0, q_p_rows[0].1));
 
     // Shared gate columns
     cell.add(Layer::Poly, column(GATE_D, n_left.gate(0).y1, p_left.gate(0).y0));
-    for (n_index, p_index, x) in [(1, 2, GATE_Y), (2, 4, GATE_Z)] {
-        cell.add(Layer::Poly, column(x, n_right.gate(n_index).y1, p_main.gate(p_index).y0));
-    }
+    cell.add(Layer::Poly, column(GATE_Y, n_right.gate(1).y1, p_main.gate(2).y0));
+    cell.add(Layer::Poly, column(GATE_Z, n_right.gate(2).y1, p_main.gate(4).y0));
+    cell.add(Layer::Poly, column(GATE_OUT, n_out.gate(0).y1, p_out.gate(0).y0));
 
     // Clock poly
     // P2 and N3 meet the upper bar, P3 runs from its gate down to the lower bar and N4 rises to it.
@@ -292,6 +321,10 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Poly, column(GATE_P3, LOWER_BAR.0, p_main.gate(0).y0));
     cell.add(Layer::Poly, Rect::new(GATE_P3, LOWER_BAR.0, GATE_N4 + GATE_LENGTH, LOWER_BAR.1));
     cell.add(Layer::Poly, column(GATE_N4, n_right.gate(0).y1, LOWER_BAR.1));
+
+    // Z poly
+    // The bar passes under the ZB rise and across the diffusion break to P5 and N6.
+    cell.add(Layer::Poly, Rect::new(GATE_Z, Z_BAR.0, GATE_OUT + GATE_LENGTH, Z_BAR.1));
 
     // Poly contacts
     // The clock pad reaches left to P2, so that no notch is left between them above the bar.
@@ -304,10 +337,10 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     let contact_p7 = poly_contact(&mut cell, CONTACT_P7);
     cell.add(Layer::Poly, column(GATE_P7, pad_of(&contact_p7).y0, p_main.gate(1).y0));
     let contact_y = poly_contact(&mut cell, CONTACT_Y);
-    let contact_q = poly_contact(&mut cell, CONTACT_Q);
-    cell.add(Layer::Poly, column(GATE_P6, pad_of(&contact_q).y0, p_main.gate(3).y0));
+    let contact_zb = poly_contact(&mut cell, CONTACT_ZB);
+    cell.add(Layer::Poly, column(GATE_P6, pad_of(&contact_zb).y0, p_main.gate(3).y0));
     let contact_z = poly_contact(&mut cell, CONTACT_Z);
-    nitride_cut(&mut cell, &[contact_d, contact_clk, contact_x, contact_p7, contact_y, contact_q, contact_z]);
+    nitride_cut(&mut cell, &[contact_d, contact_clk, contact_x, contact_p7, contact_y, contact_zb, contact_z]);
 
     // X net
     // The N1 contact rises at the cell edge to the low track, which runs to the N2 gate contact.
@@ -348,8 +381,8 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     }
 
     // Z net
-    // The N4 contact rises to the P7 gate contact. The low track runs under the Y and Q gate
-    // contacts to the P5 and N6 gate contact, and the P4 to P6 contact drops to it between them.
+    // The N4 contact rises to the P7 gate contact. The low track runs under the Y and ZB gate
+    // contacts to the P8 and N7 gate contact, and the P4 to P6 contact drops to it between them.
     let z_drop = p_main.columns()[3];
     for rect in [
         z_n,
@@ -362,16 +395,23 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
         cell.add(Layer::Li1, rect);
     }
 
-    // Q pin
-    // The P6 gate contact reaches over the Z gate contact to the column at the right edge.
-    let q_pin = Rect::new(Q_COLUMN.0, n_row.0, Q_COLUMN.1, q_p.y1);
-    cell.add_pin("Q", Direction::Output, PinUse::Signal, Layer::Li1, q_pin)?;
+    // ZB net
+    // The N7 and P8 contacts join in the diffusion break, and a track above the Z gate contact
+    // runs back to the P6 gate contact.
     for rect in [
-        q_n,
-        q_p,
-        Rect::new(contact_q.x0, contact_q.y0 - reach, contact_q.x1, Q_TRACK.1),
-        Rect::new(contact_q.x0, Q_TRACK.0, Q_COLUMN.1, Q_TRACK.1),
+        zb_n,
+        zb_p,
+        Rect::new(ZB_RISE.0, n_row.0, ZB_RISE.1, p_row.1),
+        Rect::new(contact_zb.x0, ZB_TRACK.0, ZB_RISE.1, ZB_TRACK.1),
+        Rect::new(contact_zb.x0, contact_zb.y0 - reach, contact_zb.x1, ZB_TRACK.1),
     ] {
+        cell.add(Layer::Li1, rect);
+    }
+
+    // Q pin
+    let q_pin = Rect::new(Q_COLUMN.0, q_n.y0, Q_COLUMN.1, q_p.y1);
+    cell.add_pin("Q", Direction::Output, PinUse::Signal, Layer::Li1, q_pin)?;
+    for rect in [q_n, q_p] {
         cell.add_net_shape("Q", Layer::Li1, rect)?;
     }
     Ok(cell)
@@ -390,10 +430,12 @@ mod tests {
         p_out: 880,
         p_keeper_z: 880,
         p_keeper_y: 880,
+        p_zb: 880,
         n_in: 650,
         n_stage2: 450,
         n_stage3: 435,
         n_out: 650,
+        n_zb: 650,
     };
 
     const NARROWEST: Sizes = Sizes {
@@ -402,10 +444,12 @@ mod tests {
         p_out: PFET_MIN_WIDTH,
         p_keeper_z: PFET_MIN_WIDTH,
         p_keeper_y: PFET_MIN_WIDTH,
+        p_zb: PFET_MIN_WIDTH,
         n_in: NFET_MIN_WIDTH,
         n_stage2: NFET_MIN_WIDTH,
         n_stage3: NFET_MIN_WIDTH,
         n_out: NFET_MIN_WIDTH,
+        n_zb: NFET_MIN_WIDTH,
     };
 
     /// A gate of the layout or a device of the schematic
@@ -489,9 +533,9 @@ mod tests {
     }
 
     #[test]
-    fn fits_ten_sites() {
+    fn fits_twelve_sites() {
         let cell = tspcq_1().unwrap();
-        assert_eq!(cell.boundary.width(), 10 * SITE_WIDTH);
+        assert_eq!(cell.boundary.width(), 12 * SITE_WIDTH);
         let extent = cell.extent().unwrap();
         assert!(extent.x0 >= -measured("nwell_overhang_x") && extent.x1 <= cell.boundary.x1 + measured("nwell_overhang_x"));
     }
@@ -527,10 +571,11 @@ mod tests {
     fn widths_across_the_range_build() {
         let keepers_wide = Sizes { p_keeper_z: 880, p_keeper_y: 880, ..Sizes::default() };
         let outputs_narrow = Sizes { p_stage3: 420, p_out: 420, n_out: 420, ..Sizes::default() };
-        for sizes in [Sizes::default(), NARROWEST, WIDEST, keepers_wide, outputs_narrow] {
+        let inverter_wide = Sizes { p_zb: 880, n_zb: 650, ..Sizes::default() };
+        for sizes in [Sizes::default(), NARROWEST, WIDEST, keepers_wide, outputs_narrow, inverter_wide] {
             let cell = tspc("t", sizes).unwrap();
             cell.check_grid().unwrap();
-            assert_eq!(layout_gates(&cell).len(), 13, "{:?}", sizes);
+            assert_eq!(layout_gates(&cell).len(), 15, "{:?}", sizes);
         }
     }
 
@@ -542,6 +587,8 @@ mod tests {
             (Sizes { p_keeper_y: 415, ..Sizes::default() }, "p_keeper_y width of 415 nm is outside 420..880 nm"),
             (Sizes { n_in: 355, ..Sizes::default() }, "n_in width of 355 nm is outside 360..650 nm"),
             (Sizes { n_stage3: 440, ..Sizes::default() }, "n_stage3 width of 440 nm is outside 360..435 nm"),
+            (Sizes { p_zb: 885, ..Sizes::default() }, "p_zb width of 885 nm is outside 420..880 nm"),
+            (Sizes { n_zb: 655, ..Sizes::default() }, "n_zb width of 655 nm is outside 360..650 nm"),
             (Sizes { n_out: 652, ..Sizes::default() }, "n_out width of 652 nm is outside 360..650 nm"),
             (Sizes { n_out: 422, ..Sizes::default() }, "n_out width of 422 nm is off the 5 nm grid"),
         ];
@@ -587,7 +634,7 @@ mod tests {
         let cell = tspcq_1().unwrap();
         let text = "XP9 a b c d sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n";
         let missing = unmatched(&cell, text);
-        assert_eq!(missing.iter().filter(|line| line.starts_with("layout")).count(), 12);
+        assert_eq!(missing.iter().filter(|line| line.starts_with("layout")).count(), 14);
         assert!(unmatched(&cell, &text.replace("w=0.42", "w=1.5"))[0].starts_with("XP9"));
     }
 
@@ -611,8 +658,8 @@ mod tests {
             missing.join(", ")
         );
 
-        // Seven pull-ups with the two keepers, six pull-downs
-        assert_eq!((count(&gates, true), count(&gates, false)), (7, 6));
+        // Eight pull-ups with the two keepers, seven pull-downs
+        assert_eq!((count(&gates, true), count(&gates, false)), (8, 7));
         let keepers = schematic_gates(&text).into_iter().filter(|(name, _)| name == "XP6" || name == "XP7").count();
         assert_eq!(keepers, 2);
     }
