@@ -73,13 +73,14 @@ SERIES_LENGTH = 0.21
 # Design points
 
 # Widths and lengths in um. P2 and P3 share wp, N2 and N3 share wn_stage2,
-# N4 and N5 share wn_stage3. Keeper P6 holds Z high from Q, keeper P7 holds
-# Y high from Z, and a keeper of zero width is left out. With clock_first
-# the clocked pull-up P2 sits at VPWR and P1 at X.
+# N4 and N5 share wn_stage3. Keeper P6 holds Z high from ZB, which the
+# inverter P8 (wp_zb) and N7 (wn_zb) drives from Z, and keeper P7 holds Y
+# high from Z. A keeper of zero width is left out, P6 with its inverter.
+# With clock_first the clocked pull-up P2 sits at VPWR and P1 at X.
 Design = namedtuple("Design", "wp_in wp wp_z wp_out wn_in wn_stage2 wn_stage3 wn_out "
-                              "kz_w kz_l ky_w ky_l clock_first")
+                              "kz_w kz_l wp_zb wn_zb ky_w ky_l clock_first")
 
-CHOSEN = Design(0.42, 0.42, 0.84, 0.84, 0.42, 0.42, 0.42, 0.65, 0.42, 0.15, 0.42, 0.15, False)
+CHOSEN = Design(0.42, 0.42, 0.84, 0.84, 0.42, 0.42, 0.42, 0.65, 0.42, 0.15, 0.84, 0.42, 0.42, 0.15, False)
 ALTERNATIVES = [
     # Wider second stage, shorter hold and faster fall for 0.23 um more on CLK
     CHOSEN._replace(wn_stage2=0.65),
@@ -139,6 +140,9 @@ def nfet_model(width):
 def inside_template(design):
     pfets = [design.wp_in, design.wp, design.wp_z, design.wp_out] + [width for width in (design.kz_w, design.ky_w) if width]
     nfets = [design.wn_in, design.wn_stage2, design.wn_stage3, design.wn_out]
+    if design.kz_w:
+        pfets.append(design.wp_zb)
+        nfets.append(design.wn_zb)
     return (all(PFET_RANGE[0] - 1e-9 <= width <= PFET_RANGE[1] + 1e-9 for width in pfets)
             and all(NFET_RANGE[0] - 1e-9 <= width <= NFET_RANGE[1] + 1e-9 for width in nfets)
             and all(abs(snap(width) - width) < 1e-9 for width in pfets + nfets))
@@ -174,9 +178,11 @@ def tspc_devices(design):
         Device("XN6", "Q", "z", "VGND", "VNB", nfet_model(design.wn_out), design.wn_out, GATE_LENGTH),
     ]
 
-    # Keepers
+    # Keepers, P6 with the inverter that gates it
     if design.kz_w:
-        devices.append(Device("XP6", "z", "Q", "VPWR", "VPB", PFET, design.kz_w, design.kz_l))
+        devices += [Device("XP8", "zb", "z", "VPWR", "VPB", PFET, design.wp_zb, GATE_LENGTH),
+                    Device("XN7", "zb", "z", "VGND", "VNB", nfet_model(design.wn_zb), design.wn_zb, GATE_LENGTH),
+                    Device("XP6", "z", "zb", "VPWR", "VPB", PFET, design.kz_w, design.kz_l)]
     if design.ky_w:
         devices.append(Device("XP7", "y", "z", "VPWR", "VPB", PFET, design.ky_w, design.ky_l))
     return devices
@@ -239,6 +245,7 @@ def label(design):
         return f"{width:.2f}/{length:.2f}" if width else "-"
     return (f"p{design.wp_in:.3f}/{design.wp:.3f}/{design.wp_z:.3f}/{design.wp_out:.3f} n{design.wn_in:.3f}/{design.wn_stage2:.3f}/"
             f"{design.wn_stage3:.3f}/{design.wn_out:.3f} kz {keeper(design.kz_w, design.kz_l)}"
+            f"{f' zb {design.wp_zb:.2f}/{design.wn_zb:.2f}' if design.kz_w else ''}"
             f" ky {keeper(design.ky_w, design.ky_l)}{' clock first' if design.clock_first else ''}")
 
 
@@ -795,7 +802,7 @@ def sweep_grid():
             (0.42, 0.64, 0.84), (0.42, 0.64, 0.84, 1.00), (0.42, 0.55, 0.65),
             (0.36, 0.42, 0.55), (0.42, 0.55, 0.65), (0.15, 0.30)):
         grid.append(Design(CHOSEN.wp_in, 0.42, wp_z, wp_out, 0.42, wn_stage2, wn_stage3, wn_out,
-                           0.42, keeper_l, 0.42, keeper_l, False))
+                           0.42, keeper_l, CHOSEN.wp_zb, CHOSEN.wn_zb, 0.42, keeper_l, False))
     return grid
 
 
