@@ -396,12 +396,14 @@ mod tests {
     }
 
     #[test]
-    fn tspcq_1_output_drives_its_keeper() {
-        // Q also gates P6
-        let expected = cdl_gate_area(&schematic("adslice_tspcq_1"), "Q").unwrap();
-        let q = antenna(&tspc::tspcq_1().unwrap(), "Q");
-        assert_eq!(q.gate_area, expected);
-        assert!(q.diff_area > 0);
+    fn sequential_outputs_drive_no_gate_of_their_own() {
+        // The keepers take their own inverters, so Q is diffusion alone
+        for (cell, name) in [(tspc::tspcq_1().unwrap(), "adslice_tspcq_1"), (plat::plat_1().unwrap(), "adslice_plat_1")] {
+            assert!(cdl_gate_area(&schematic(name), "Q").is_err(), "{}", name);
+            let q = antenna(&cell, "Q");
+            assert_eq!(q.gate_area, 0, "{}", name);
+            assert!(q.diff_area > 0, "{}", name);
+        }
     }
 
     #[test]
