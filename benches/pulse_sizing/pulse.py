@@ -367,7 +367,8 @@ def extracted_subckt(path, cell, ports, devices, name=None):
             raise MeasureError(f"{path}: {cell} has {widths[polarity] * 1e6:.3f} um of {polarity}, "
                                f"the bench {expected * 1e6:.3f} um")
 
-    inner = f"extracted_{cell}"
+    # Each wrapper has its own inner name, since ngspice keeps the first of two equal names
+    inner = f"extracted_{name or cell}"
     return ([f".subckt {inner} {' '.join(own)}"] + body + [".ends", "",
             f".subckt {name or cell} {' '.join(ports)}",
             f"xcell {' '.join(own)} {inner}",

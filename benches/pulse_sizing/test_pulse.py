@@ -127,9 +127,9 @@ class Extracted(unittest.TestCase):
 
     def test_wrapped_in_the_bench_port_order(self):
         lines = self.read(LATCH_NETLIST)
-        self.assertIn(".subckt extracted_adslice_plat_1 Q D P PB VGND VNB VPB VPWR", lines)
+        self.assertIn(".subckt extracted_plat0 Q D P PB VGND VNB VPB VPWR", lines)
         self.assertIn(".subckt plat0 D P PB VGND VNB VPB VPWR Q", lines)
-        self.assertIn("xcell Q D P PB VGND VNB VPB VPWR extracted_adslice_plat_1", lines)
+        self.assertIn("xcell Q D P PB VGND VNB VPB VPWR extracted_plat0", lines)
         self.assertIn("X9 Q x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", lines)
         self.assertIn("Cw1 x Q 2.3417e-16", lines)
 
