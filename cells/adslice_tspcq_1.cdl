@@ -31,9 +31,12 @@ XP8 ZB Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XN7 ZB Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * keepers
-* A 1.5 ns clock fall leaves CLK devices of two stages on together. XP6
-* holds Z high for ZB low and XP7 holds Y high for Z low through it.
+* XP6 holds Z high for ZB low, XN8 holds Z low through XN5 while Y is
+* high, and XP7 holds Y high for Z low. XP6 and XP7 carry the nodes through
+* a 1.5 ns clock fall, which leaves CLK devices of two stages on together.
+* XN8 keeps Q rising late under a heavy load from lifting the floating Z.
 XP6 Z ZB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN8 Z ZB n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP7 Y Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 .ENDS adslice_tspcq_1

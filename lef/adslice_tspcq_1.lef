@@ -5,7 +5,7 @@ MACRO adslice_tspcq_1
     CLASS CORE  ;
     FOREIGN adslice_tspcq_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 5.520 BY 2.720 ;
+    SIZE 5.980 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN CLK
@@ -32,9 +32,9 @@ MACRO adslice_tspcq_1
         ANTENNADIFFAREA 0.394850 ;
         PORT
             LAYER li1 ;
-                RECT 5.175 0.295 5.375 2.425 ;
-                RECT 4.980 0.295 5.310 0.805 ;
-                RECT 4.980 1.915 5.310 2.425 ;
+                RECT 5.610 0.295 5.835 2.425 ;
+                RECT 5.360 0.295 5.690 0.805 ;
+                RECT 5.360 1.915 5.690 2.425 ;
         END
     END Q
     PIN VGND
@@ -43,7 +43,7 @@ MACRO adslice_tspcq_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 5.520 0.240 ;
+                RECT 0.000 -0.240 5.980 0.240 ;
         END
     END VGND
     PIN VNB
@@ -59,7 +59,7 @@ MACRO adslice_tspcq_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 5.710 2.910 ;
+                RECT -0.190 1.305 6.170 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -68,21 +68,21 @@ MACRO adslice_tspcq_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 5.520 2.960 ;
+                RECT 0.000 2.480 5.980 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.085 5.520 0.085 ;
-            RECT 0.000 2.635 5.520 2.805 ;
+            RECT 0.000 -0.085 5.980 0.085 ;
+            RECT 0.000 2.635 5.980 2.805 ;
             RECT 0.175 2.175 0.345 2.720 ;
             RECT 1.515 2.175 1.685 2.720 ;
             RECT 2.470 2.175 2.640 2.720 ;
-            RECT 3.655 2.175 3.825 2.720 ;
-            RECT 4.630 1.835 4.800 2.720 ;
+            RECT 3.805 2.175 3.975 2.720 ;
+            RECT 5.010 1.835 5.180 2.720 ;
             RECT 0.625 0.000 0.795 0.545 ;
-            RECT 3.300 0.000 3.470 0.545 ;
-            RECT 4.630 0.000 4.800 0.885 ;
+            RECT 3.085 0.000 3.255 0.545 ;
+            RECT 4.985 0.000 5.155 0.545 ;
             RECT 0.095 0.295 0.425 0.465 ;
             RECT 0.095 0.295 0.265 0.895 ;
             RECT 0.095 0.725 1.455 0.895 ;
@@ -98,15 +98,21 @@ MACRO adslice_tspcq_1
             RECT 2.710 1.120 2.880 1.790 ;
             RECT 2.055 0.295 2.385 0.465 ;
             RECT 2.225 0.295 2.395 1.440 ;
-            RECT 2.225 0.725 4.065 0.895 ;
-            RECT 3.895 0.725 4.065 1.335 ;
+            RECT 2.225 0.755 4.365 0.925 ;
+            RECT 4.195 0.755 4.365 1.335 ;
             RECT 2.980 2.255 3.310 2.425 ;
-            RECT 3.060 0.725 3.230 2.425 ;
-            RECT 4.030 0.295 4.360 0.465 ;
-            RECT 4.030 2.255 4.360 2.425 ;
-            RECT 4.235 0.295 4.405 2.425 ;
-            RECT 3.415 1.505 4.405 1.675 ;
+            RECT 3.060 0.755 3.230 2.425 ;
+            RECT 3.910 0.295 4.240 0.465 ;
+            RECT 3.990 0.295 4.160 0.925 ;
+            RECT 2.565 0.255 2.735 0.585 ;
+            RECT 3.535 0.255 3.705 0.585 ;
+            RECT 4.455 0.295 4.785 0.465 ;
+            RECT 4.330 2.255 4.660 2.425 ;
+            RECT 4.535 0.295 4.705 2.425 ;
+            RECT 3.415 1.505 4.705 1.675 ;
             RECT 3.415 1.120 3.585 1.675 ;
+        LAYER met1 ;
+            RECT 2.505 0.385 3.765 0.615 ;
     END
 END adslice_tspcq_1
 END LIBRARY

@@ -34,6 +34,8 @@ pub struct Sizes {
     pub n_out: Coord,
     /// N7, the ZB inverter pull-down
     pub n_zb: Coord,
+    /// N8, gated by ZB, holds Z low through N5
+    pub n_keeper_z: Coord,
 }
 
 impl Default for Sizes {
@@ -50,11 +52,12 @@ impl Default for Sizes {
             n_stage3: 420,
             n_out: 650,
             n_zb: 420,
+            n_keeper_z: 420,
         }
     }
 }
 
-pub const SITES: Coord = 12;
+pub const SITES: Coord = 13;
 
 pub fn tspcq_1() -> Result<Cell> {
     tspc("adslice_tspcq_1", Sizes::default())
@@ -100,8 +103,9 @@ pub fn record() -> Record {
 
 // Gate columns, left edges
 // The p side is one strip for stage 1, one from P3 to the ZB inverter and one for P5. The n side
-// is one strip up to Y, one from Z to ZB and one for N6. D, Y and the two Z columns are shared,
-// and all four clock gates join in poly.
+// is one strip up to Y, one for N4, one for N5 and N8 and one for N7 and N6. The D and output
+// columns are shared, and all four clock gates join in poly. N5 sits right of the Y column and
+// takes Y from a bar, so that it shares an n3 contact with N8 clear of the Z rise.
 const GATE_D: Coord = 400;
 const GATE_P2: Coord = 760;
 const GATE_N3: Coord = 875;
@@ -110,9 +114,12 @@ const GATE_P3: Coord = 1740;
 const GATE_P7: Coord = 2245;
 const GATE_N4: Coord = 2360;
 const GATE_Y: Coord = 2720;
+const GATE_N5: Coord = 3310;
 const GATE_P6: Coord = 3425;
-const GATE_Z: Coord = 3905;
-const GATE_OUT: Coord = 4855;
+const GATE_N8: Coord = 3785;
+const GATE_Z: Coord = 4205;
+const GATE_N7: Coord = 4760;
+const GATE_OUT: Coord = 5235;
 
 // Poly contacts, lower left corners
 // The D contact's nitride cut rises above the band, so it starts the npc spacing in from the
@@ -127,13 +134,16 @@ const CONTACT_Z: (Coord, Coord) = (GATE_Z - 10, 1085);
 
 // Poly bars
 // The upper clock bar joins P2, N3 and P3 above the N2 contact, the lower one joins P3 and N4
-// under the P7 contact. The Z bar carries Z from the ZB inverter to the output inverter.
+// under the P7 contact. The Y bar carries Y from its column to N5 at the height of the lower
+// clock bar, and the Z bar carries Z from P8 to N7 and the output inverter.
 const UPPER_BAR: (Coord, Coord) = (1615, 1765);
 const LOWER_BAR: (Coord, Coord) = (745, 895);
+const Y_BAR: (Coord, Coord) = LOWER_BAR;
 const Z_BAR: (Coord, Coord) = (1085, 1255);
 
 // li1 tracks across the row
 const LOW_TRACK: (Coord, Coord) = (725, 895);
+const Z_TRACK: (Coord, Coord) = (755, 925);
 const ZB_TRACK: (Coord, Coord) = (1505, 1675);
 const Y_TRACK: (Coord, Coord) = (1620, 1790);
 
@@ -141,18 +151,23 @@ const Y_TRACK: (Coord, Coord) = (1620, 1790);
 const X_RISE: (Coord, Coord) = (710, 880);
 const Y_RISE: (Coord, Coord) = (1635, 1805);
 const Y_COLUMN: (Coord, Coord) = (1865, 2045);
-const ZB_RISE: (Coord, Coord) = (4235, 4405);
-const Q_COLUMN: (Coord, Coord) = (5175, 5375);
+const ZB_RISE: (Coord, Coord) = (4535, 4705);
+const Q_COLUMN: (Coord, Coord) = (5610, 5835);
 
 // Track crossings under the pins
 const D_CROSSING: (Coord, Coord) = (230, 1190);
 const CLK_CROSSING: (Coord, Coord) = (1150, 1530);
 
+// Raised n3 contacts
+// Their li1 encloses them above and below, clear of the VGND rail, so it needs no pad along the
+// row beside the Z rise. The mcon on top keeps the strap's met1 the met1 spacing above the rail.
+const N3_ROW: (Coord, Coord) = (NDIFF_Y0 + 100, NDIFF_Y0 + 100 + LICON);
+
 // Closer npc shapes merge, as npc.2 asks
 const NPC_SPACING: Coord = 270;
 
 /// Each width with its name and the range that the fixed contacts and bars clear.
-fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 11] {
+fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 12] {
     let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
     [
         ("p_core", sizes.p_core, p, 470),
@@ -166,6 +181,7 @@ fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 11] {
         ("n_stage3", sizes.n_stage3, n, 435),
         ("n_out", sizes.n_out, n, 650),
         ("n_zb", sizes.n_zb, n, 650),
+        ("n_keeper_z", sizes.n_keeper_z, n, 650),
     ]
 }
 
@@ -234,12 +250,13 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     let column = |x: Coord, y0: Coord, y1: Coord| Rect::new(x, y0, x + GATE_LENGTH, y1);
 
     // Strips
-    // p_left  VPWR P1 n1 P2 X
-    // p_main  VPWR P3 Y P7 VPWR P4 Z P6 VPWR P8 ZB
-    // p_out   VPWR P5 Q
-    // n_left  X N1 VGND N3 n2 N2 Y
-    // n_right Z N4 n3 N5 VGND N7 ZB
-    // n_out   VGND N6 Q
+    // p_left   VPWR P1 n1 P2 X
+    // p_main   VPWR P3 Y P7 VPWR P4 Z P6 VPWR P8 ZB
+    // p_out    VPWR P5 Q
+    // n_left   X N1 VGND N3 n2 N2 Y
+    // n_clock  Z N4 n3
+    // n_stage3 VGND N5 n3 N8 Z
+    // n_out    ZB N7 VGND N6 Q
     let (core, stage2, stage3) = (sizes.p_core, sizes.n_stage2, sizes.n_stage3);
     let p_left = Stack::new(Polarity::P, &[GATE_D, GATE_P2], &[core, core], PDIFF_Y1)?;
     let p_main = Stack::new(
@@ -250,24 +267,28 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     )?;
     let p_out = Stack::new(Polarity::P, &[GATE_OUT], &[sizes.p_out], PDIFF_Y1)?;
     let n_left = Stack::new(Polarity::N, &[GATE_D, GATE_N3, GATE_N2], &[sizes.n_in, stage2, stage2], NDIFF_Y0)?;
-    let n_right = Stack::new(Polarity::N, &[GATE_N4, GATE_Y, GATE_Z], &[stage3, stage3, sizes.n_zb], NDIFF_Y0)?;
-    let n_out = Stack::new(Polarity::N, &[GATE_OUT], &[sizes.n_out], NDIFF_Y0)?;
+    let n_clock = Stack::new(Polarity::N, &[GATE_N4], &[stage3], NDIFF_Y0)?;
+    let n_stage3 = Stack::new(Polarity::N, &[GATE_N5, GATE_N8], &[stage3, sizes.n_keeper_z], NDIFF_Y0)?;
+    let n_out = Stack::new(Polarity::N, &[GATE_N7, GATE_OUT], &[sizes.n_zb, sizes.n_out], NDIFF_Y0)?;
 
     // Diffusion contacts
     // Supply columns and Q take every row, the other signal columns one. Between P7 and P8 a
-    // second supply row would reach the Y and ZB tracks at the widest fingers.
+    // second supply row would reach the Y and ZB tracks at the widest fingers. The n3 columns
+    // take raised contacts of their own, drawn with the strap.
     let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
     let p_left_rows = [all(&p_left, 0), vec![], vec![0]];
     let p_main_rows = [all(&p_main, 0), vec![0], vec![0], vec![0], vec![0], vec![0]];
     let p_out_rows = [all(&p_out, 0), all(&p_out, 1)];
     let n_left_rows = [vec![0], all(&n_left, 1), vec![], vec![0]];
-    let n_right_rows = [vec![0], vec![], all(&n_right, 2), vec![0]];
-    let n_out_rows = [all(&n_out, 0), all(&n_out, 1)];
+    let n_clock_rows = [vec![0], vec![]];
+    let n_stage3_rows = [all(&n_stage3, 0), vec![], vec![0]];
+    let n_out_rows = [vec![0], all(&n_out, 1), all(&n_out, 2)];
     p_left.draw(&mut cell, &p_left_rows)?;
     p_main.draw(&mut cell, &p_main_rows)?;
     p_out.draw(&mut cell, &p_out_rows)?;
     n_left.draw(&mut cell, &n_left_rows)?;
-    n_right.draw(&mut cell, &n_right_rows)?;
+    n_clock.draw(&mut cell, &n_clock_rows)?;
+    n_stage3.draw(&mut cell, &n_stage3_rows)?;
     n_out.draw(&mut cell, &n_out_rows)?;
 
     // Supply columns
@@ -283,7 +304,7 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
         let lowest = stack.rows(index)[*rows[index].iter().max().unwrap()].0;
         cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
     }
-    let n_supply = [(&n_left, 1, &n_left_rows[..]), (&n_right, 2, &n_right_rows[..]), (&n_out, 0, &n_out_rows[..])];
+    let n_supply = [(&n_left, 1, &n_left_rows[..]), (&n_stage3, 0, &n_stage3_rows[..]), (&n_out, 1, &n_out_rows[..])];
     for (stack, index, rows) in n_supply {
         let (x0, x1) = stack.columns()[index];
         let highest = stack.rows(index)[*rows[index].iter().max().unwrap()].1;
@@ -299,19 +320,18 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     let x_p = pad(p_left.columns()[2], p_row);
     let y_n = pad(n_left.columns()[3], n_row);
     let y_p = pad(p_main.columns()[1], p_row);
-    let z_n = pad(n_right.columns()[0], n_row);
+    let z_n = pad(n_clock.columns()[0], n_row);
     let z_p = pad(p_main.columns()[3], p_row);
-    let zb_n = pad(n_right.columns()[3], n_row);
+    let z_keeper = pad(n_stage3.columns()[2], n_row);
+    let zb_n = pad(n_out.columns()[0], n_row);
     let zb_p = pad(p_main.columns()[5], p_row);
-    let (q_n_rows, q_p_rows) = (n_out.rows(1), p_out.rows(1));
-    let q_n = pad(n_out.columns()[1], (q_n_rows[0].0, q_n_rows.last().unwrap().1));
+    let (q_n_rows, q_p_rows) = (n_out.rows(2), p_out.rows(1));
+    let q_n = pad(n_out.columns()[2], (q_n_rows[0].0, q_n_rows.last().unwrap().1));
     let q_p = pad(p_out.columns()[1], (q_p_rows.last().unwrap().0, q_p_rows[0].1));
 
     // Shared gate columns
     cell.add(Layer::Poly, column(GATE_D, n_left.gate(0).y1, p_left.gate(0).y0));
-    cell.add(Layer::Poly, column(GATE_Y, n_right.gate(1).y1, p_main.gate(2).y0));
-    cell.add(Layer::Poly, column(GATE_Z, n_right.gate(2).y1, p_main.gate(4).y0));
-    cell.add(Layer::Poly, column(GATE_OUT, n_out.gate(0).y1, p_out.gate(0).y0));
+    cell.add(Layer::Poly, column(GATE_OUT, n_out.gate(1).y1, p_out.gate(0).y0));
 
     // Clock poly
     // P2 and N3 meet the upper bar, P3 runs from its gate down to the lower bar and N4 rises to it.
@@ -320,11 +340,18 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Poly, column(GATE_N3, n_left.gate(1).y1, UPPER_BAR.1));
     cell.add(Layer::Poly, column(GATE_P3, LOWER_BAR.0, p_main.gate(0).y0));
     cell.add(Layer::Poly, Rect::new(GATE_P3, LOWER_BAR.0, GATE_N4 + GATE_LENGTH, LOWER_BAR.1));
-    cell.add(Layer::Poly, column(GATE_N4, n_right.gate(0).y1, LOWER_BAR.1));
+    cell.add(Layer::Poly, column(GATE_N4, n_clock.gate(0).y1, LOWER_BAR.1));
+
+    // Y poly
+    cell.add(Layer::Poly, column(GATE_Y, Y_BAR.0, p_main.gate(2).y0));
+    cell.add(Layer::Poly, Rect::new(GATE_Y, Y_BAR.0, GATE_N5 + GATE_LENGTH, Y_BAR.1));
+    cell.add(Layer::Poly, column(GATE_N5, n_stage3.gate(0).y1, Y_BAR.1));
 
     // Z poly
-    // The bar passes under the ZB rise and across the diffusion break to P5 and N6.
+    // P8 drops to the bar, which runs past the ZB rise to N7 and on to P5 and N6.
+    cell.add(Layer::Poly, column(GATE_Z, Z_BAR.0, p_main.gate(4).y0));
     cell.add(Layer::Poly, Rect::new(GATE_Z, Z_BAR.0, GATE_OUT + GATE_LENGTH, Z_BAR.1));
+    cell.add(Layer::Poly, column(GATE_N7, n_out.gate(0).y1, Z_BAR.1));
 
     // Poly contacts
     // The clock pad reaches left to P2, so that no notch is left between them above the bar.
@@ -341,6 +368,12 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Poly, column(GATE_P6, pad_of(&contact_zb).y0, p_main.gate(3).y0));
     let contact_z = poly_contact(&mut cell, CONTACT_Z);
     nitride_cut(&mut cell, &[contact_d, contact_clk, contact_x, contact_p7, contact_y, contact_zb, contact_z]);
+
+    // ZB poly
+    // A bar along the foot of the P6 pad carries ZB over the Z track to N8.
+    let zb_bar = (pad_of(&contact_zb).y0, pad_of(&contact_zb).y0 + GATE_LENGTH);
+    cell.add(Layer::Poly, Rect::new(GATE_P6, zb_bar.0, GATE_N8 + GATE_LENGTH, zb_bar.1));
+    cell.add(Layer::Poly, column(GATE_N8, n_stage3.gate(1).y1, zb_bar.1));
 
     // X net
     // The N1 contact rises at the cell edge to the low track, which runs to the N2 gate contact.
@@ -381,19 +414,42 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     }
 
     // Z net
-    // The N4 contact rises to the P7 gate contact. The low track runs under the Y and ZB gate
-    // contacts to the P8 and N7 gate contact, and the P4 to P6 contact drops to it between them.
+    // The N4 contact rises to the P7 gate contact. The Z track runs under the Y and ZB gate
+    // contacts to the P8 gate contact, the P4 to P6 contact drops to it and the N8 contact
+    // rises to it.
     let z_drop = p_main.columns()[3];
+    let z_rise = n_stage3.columns()[2];
     for rect in [
         z_n,
         Rect::new(contact_p7.x0, n_row.0, contact_p7.x1, contact_p7.y1 + reach),
-        Rect::new(contact_p7.x0, LOW_TRACK.0, contact_z.x1, LOW_TRACK.1),
-        Rect::new(contact_z.x0, LOW_TRACK.0, contact_z.x1, contact_z.y1 + reach),
+        Rect::new(contact_p7.x0, Z_TRACK.0, contact_z.x1, Z_TRACK.1),
+        Rect::new(contact_z.x0, Z_TRACK.0, contact_z.x1, contact_z.y1 + reach),
         z_p,
-        Rect::new(z_drop.0, LOW_TRACK.0, z_drop.1, p_row.1),
+        Rect::new(z_drop.0, Z_TRACK.0, z_drop.1, p_row.1),
+        z_keeper,
+        Rect::new(z_rise.0, n_row.0, z_rise.1, Z_TRACK.1),
     ] {
         cell.add(Layer::Li1, rect);
     }
+
+    // n3 strap
+    // The N4 source and the N5 and N8 contact both lie under the Z track, with the N5 source
+    // between them. Its li1 to the rail leaves no room for an n3 track under Z, so a met1 strap
+    // joins them.
+    let mut lands = Vec::new();
+    for (x0, x1) in [n_clock.columns()[1], n_stage3.columns()[1]] {
+        let li1 = Rect::new(x0, N3_ROW.0 - reach, x1, N3_ROW.1 + reach);
+        let mcon = Rect::new(x0, li1.y1 - MCON, x1, li1.y1);
+        cell.add(Layer::Licon, Rect::new(x0, N3_ROW.0, x1, N3_ROW.1));
+        cell.add(Layer::Li1, li1);
+        cell.add(Layer::Mcon, mcon);
+        lands.push(mcon);
+    }
+    let (left, right) = (lands[0], lands[1]);
+    cell.add(
+        Layer::Met1,
+        Rect::new(left.x0 - MET1_MCON_ENCLOSURE_ONE, left.y0 - MET1_MCON_ENCLOSURE, right.x1 + MET1_MCON_ENCLOSURE_ONE, right.y1 + MET1_MCON_ENCLOSURE),
+    );
 
     // ZB net
     // The N7 and P8 contacts join in the diffusion break, and a track above the Z gate contact
@@ -436,6 +492,7 @@ mod tests {
         n_stage3: 435,
         n_out: 650,
         n_zb: 650,
+        n_keeper_z: 650,
     };
 
     const NARROWEST: Sizes = Sizes {
@@ -450,6 +507,7 @@ mod tests {
         n_stage3: NFET_MIN_WIDTH,
         n_out: NFET_MIN_WIDTH,
         n_zb: NFET_MIN_WIDTH,
+        n_keeper_z: NFET_MIN_WIDTH,
     };
 
     /// A gate of the layout or a device of the schematic
@@ -533,9 +591,9 @@ mod tests {
     }
 
     #[test]
-    fn fits_twelve_sites() {
+    fn fits_thirteen_sites() {
         let cell = tspcq_1().unwrap();
-        assert_eq!(cell.boundary.width(), 12 * SITE_WIDTH);
+        assert_eq!(cell.boundary.width(), 13 * SITE_WIDTH);
         let extent = cell.extent().unwrap();
         assert!(extent.x0 >= -measured("nwell_overhang_x") && extent.x1 <= cell.boundary.x1 + measured("nwell_overhang_x"));
     }
@@ -560,10 +618,32 @@ mod tests {
     }
 
     #[test]
-    fn draws_no_met1_beyond_the_rails() {
+    fn met1_beyond_the_rails_is_the_n3_strap() {
         let cell = tspcq_1().unwrap();
-        for rect in cell.shapes_on(Layer::Met1) {
-            assert_eq!(rect.width(), cell.boundary.width(), "inner met1 {:?}", rect);
+        let width = cell.boundary.width();
+        let straps: Vec<Rect> = cell.shapes_on(Layer::Met1).filter(|rect| rect.width() != width).copied().collect();
+        assert_eq!(straps.len(), 1, "{:?}", straps);
+        let strap = straps[0];
+        assert_eq!(strap.height(), MCON + 2 * MET1_MCON_ENCLOSURE);
+        assert!(strap.x0 >= measured("met1_edge") && strap.x1 <= width - measured("met1_edge"), "{:?}", strap);
+
+        // Each end lands on the li1 of an n diffusion contact, the N4 source and the N5 drain
+        let mcons: Vec<Rect> = cell.shapes_on(Layer::Mcon).filter(|mcon| strap.contains(mcon)).copied().collect();
+        assert_eq!(mcons.len(), 2);
+        let n_columns = [
+            Stack::new(Polarity::N, &[GATE_N4], &[NFET_MIN_WIDTH], NDIFF_Y0).unwrap().columns()[1],
+            Stack::new(Polarity::N, &[GATE_N5, GATE_N8], &[NFET_MIN_WIDTH, NFET_MIN_WIDTH], NDIFF_Y0).unwrap().columns()[1],
+        ];
+        for (mcon, column) in mcons.iter().zip(n_columns) {
+            assert_eq!((mcon.x0, mcon.x1), column, "{:?}", mcon);
+            // The strips are drawn as one rectangle for each gate, so a contact between two gates
+            // lies on two of them
+            let on_diff = |licon: &Rect| -> bool {
+                let covered: i128 = cell.shapes_on(Layer::Diff).filter_map(|diff| diff.intersection(licon)).map(|rect| rect.area()).sum();
+                covered >= licon.area()
+            };
+            let below = cell.shapes_on(Layer::Licon).any(|licon| licon.x0 == mcon.x0 && licon.y1 < ROW_HEIGHT / 2 && on_diff(licon));
+            assert!(below, "mcon {:?} has no diffusion contact below", mcon);
         }
     }
 
@@ -572,10 +652,12 @@ mod tests {
         let keepers_wide = Sizes { p_keeper_z: 880, p_keeper_y: 880, ..Sizes::default() };
         let outputs_narrow = Sizes { p_stage3: 420, p_out: 420, n_out: 420, ..Sizes::default() };
         let inverter_wide = Sizes { p_zb: 880, n_zb: 650, ..Sizes::default() };
-        for sizes in [Sizes::default(), NARROWEST, WIDEST, keepers_wide, outputs_narrow, inverter_wide] {
+        let low_keeper_wide = Sizes { n_keeper_z: 650, ..Sizes::default() };
+        let low_keeper_narrow = Sizes { n_keeper_z: 360, n_stage3: 435, ..Sizes::default() };
+        for sizes in [Sizes::default(), NARROWEST, WIDEST, keepers_wide, outputs_narrow, inverter_wide, low_keeper_wide, low_keeper_narrow] {
             let cell = tspc("t", sizes).unwrap();
             cell.check_grid().unwrap();
-            assert_eq!(layout_gates(&cell).len(), 15, "{:?}", sizes);
+            assert_eq!(layout_gates(&cell).len(), 16, "{:?}", sizes);
         }
     }
 
@@ -589,6 +671,7 @@ mod tests {
             (Sizes { n_stage3: 440, ..Sizes::default() }, "n_stage3 width of 440 nm is outside 360..435 nm"),
             (Sizes { p_zb: 885, ..Sizes::default() }, "p_zb width of 885 nm is outside 420..880 nm"),
             (Sizes { n_zb: 655, ..Sizes::default() }, "n_zb width of 655 nm is outside 360..650 nm"),
+            (Sizes { n_keeper_z: 355, ..Sizes::default() }, "n_keeper_z width of 355 nm is outside 360..650 nm"),
             (Sizes { n_out: 652, ..Sizes::default() }, "n_out width of 652 nm is outside 360..650 nm"),
             (Sizes { n_out: 422, ..Sizes::default() }, "n_out width of 422 nm is off the 5 nm grid"),
         ];
@@ -634,7 +717,7 @@ mod tests {
         let cell = tspcq_1().unwrap();
         let text = "XP9 a b c d sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n";
         let missing = unmatched(&cell, text);
-        assert_eq!(missing.iter().filter(|line| line.starts_with("layout")).count(), 14);
+        assert_eq!(missing.iter().filter(|line| line.starts_with("layout")).count(), 15);
         assert!(unmatched(&cell, &text.replace("w=0.42", "w=1.5"))[0].starts_with("XP9"));
     }
 
@@ -658,9 +741,9 @@ mod tests {
             missing.join(", ")
         );
 
-        // Eight pull-ups with the two keepers, seven pull-downs
-        assert_eq!((count(&gates, true), count(&gates, false)), (8, 7));
-        let keepers = schematic_gates(&text).into_iter().filter(|(name, _)| name == "XP6" || name == "XP7").count();
-        assert_eq!(keepers, 2);
+        // Eight pull-ups with two keepers, eight pull-downs with one
+        assert_eq!((count(&gates, true), count(&gates, false)), (8, 8));
+        let keepers = schematic_gates(&text).into_iter().filter(|(name, _)| ["XP6", "XN8", "XP7"].contains(&name.as_str())).count();
+        assert_eq!(keepers, 3);
     }
 }
