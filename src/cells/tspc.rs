@@ -67,7 +67,7 @@ pub fn tspcq_1() -> Result<Cell> {
 // Record
 // ------------------------------------------------------------------
 
-const TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, two keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. The keepers hold the second and third stage nodes through the slowest clock edges of the tables, where the clocked devices of two stages conduct together. The keeper of the output node is gated by ZB from an internal inverter of that node, not by Q, so the load on Q has no bearing on the capture.";
+const TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, three keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. Two keepers hold the second and third stage nodes high through the slowest clock edges of the tables, where the clocked devices of two stages conduct together. The third holds the output node low through the stage 2 half of the stage 3 pull-down while the second stage node is high, because a late rise of Q under a heavy load would otherwise couple the floating node back up through the output inverter. Both keepers of the output node are gated by ZB from an internal inverter of that node, not by Q, and the load on Q has no bearing on the capture.";
 
 const REASONS: &[(&str, &str)] = &[
     ("P1", "minimum, the D half of the stage 1 pull-up stack"),
@@ -84,6 +84,7 @@ const REASONS: &[(&str, &str)] = &[
     ("P8", "twice the minimum, raises the trip point of the ZB inverter so that ZB turns P6 off early while the output node falls"),
     ("N7", "minimum, pulls ZB low to hold P6 on while the output node is high"),
     ("P6", "minimum keeper that holds the output node high while ZB is low"),
+    ("N8", "minimum keeper that holds the output node low through N5 while the stage 2 node is high, so that Q rising late under a heavy load cannot lift the floating output node back through the output inverter, and does not oppose P4 since a capture of 0 turns N5 off first"),
     ("P7", "minimum keeper that holds the stage 2 node high while the output node is low"),
 ];
 
