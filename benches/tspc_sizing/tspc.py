@@ -74,9 +74,12 @@ SERIES_LENGTH = 0.21
 
 # Widths and lengths in um. P2 and P3 share wp, N2 and N3 share wn_stage2,
 # N4 and N5 share wn_stage3. Keeper P6 holds Z high from ZB, which the
-# inverter P8 (wp_zb) and N7 (wn_zb) drives from Z, and keeper P7 holds Y
-# high from Z. A keeper of zero width is left out, P6 with its inverter.
+# inverter P8 (wp_zb) and N7 (wn_zb) drives from Z, keeper N8 holds Z low
+# from ZB through N5 while Y is high, and keeper P7 holds Y high from Z. A
+# keeper of zero width is left out, P6 with its inverter and N8. N8 keeps
+# the minimum width in every design.
 # With clock_first the clocked pull-up P2 sits at VPWR and P1 at X.
+WN_KEEPER_Z = 0.42
 Design = namedtuple("Design", "wp_in wp wp_z wp_out wn_in wn_stage2 wn_stage3 wn_out "
                               "kz_w kz_l wp_zb wn_zb ky_w ky_l clock_first")
 
@@ -142,7 +145,7 @@ def inside_template(design):
     nfets = [design.wn_in, design.wn_stage2, design.wn_stage3, design.wn_out]
     if design.kz_w:
         pfets.append(design.wp_zb)
-        nfets.append(design.wn_zb)
+        nfets += [design.wn_zb, WN_KEEPER_Z]
     return (all(PFET_RANGE[0] - 1e-9 <= width <= PFET_RANGE[1] + 1e-9 for width in pfets)
             and all(NFET_RANGE[0] - 1e-9 <= width <= NFET_RANGE[1] + 1e-9 for width in nfets)
             and all(abs(snap(width) - width) < 1e-9 for width in pfets + nfets))
@@ -178,11 +181,12 @@ def tspc_devices(design):
         Device("XN6", "Q", "z", "VGND", "VNB", nfet_model(design.wn_out), design.wn_out, GATE_LENGTH),
     ]
 
-    # Keepers, P6 with the inverter that gates it
+    # Keepers, P6 and N8 with the inverter that gates them
     if design.kz_w:
         devices += [Device("XP8", "zb", "z", "VPWR", "VPB", PFET, design.wp_zb, GATE_LENGTH),
                     Device("XN7", "zb", "z", "VGND", "VNB", nfet_model(design.wn_zb), design.wn_zb, GATE_LENGTH),
-                    Device("XP6", "z", "zb", "VPWR", "VPB", PFET, design.kz_w, design.kz_l)]
+                    Device("XP6", "z", "zb", "VPWR", "VPB", PFET, design.kz_w, design.kz_l),
+                    Device("XN8", "z", "zb", "n3", "VNB", nfet_model(WN_KEEPER_Z), WN_KEEPER_Z, GATE_LENGTH)]
     if design.ky_w:
         devices.append(Device("XP7", "y", "z", "VPWR", "VPB", PFET, design.ky_w, design.ky_l))
     return devices
