@@ -6,7 +6,7 @@ use super::tspc::nitride_cut;
 use super::{row_cell, Kind, Record, NDIFF_Y0, NPC_Y0, PDIFF_Y1};
 use crate::characterise::sequential::Grid;
 use crate::devices::{Polarity, Stack};
-use crate::geometry::region::touches;
+use crate::geometry::region::{subtract, touches};
 use crate::geometry::{Cell, Coord, Direction, Layer, PinUse, Rect, GRID};
 use crate::rules::*;
 use crate::{fail, Result};
@@ -448,6 +448,50 @@ fn least_gap(rects: &[Rect]) -> Option<(Coord, Rect, Rect)> {
     least
 }
 
+/// A gap narrower than the spacing between two shapes of one group that the group does not
+/// fill, which leaves a notch in the merged shape. Shapes side by side must face each other
+/// across empty space, and shapes corner to corner must both turn a convex corner there.
+fn notch(rects: &[Rect], least: Coord) -> Option<(Coord, Rect, Rect)> {
+    for group in groups(rects) {
+        let empty = |rect: Rect| subtract(&rect, &group) == vec![rect];
+        // A corner that faces (sx, sy) is convex when the three grid squares outside it are empty.
+        let convex = |x: Coord, y: Coord, sx: Coord, sy: Coord| {
+            let square = |dx: Coord, dy: Coord| Rect::new(x.min(x + dx), y.min(y + dy), x.max(x + dx), y.max(y + dy));
+            [square(sx * GRID, sy * GRID), square(sx * GRID, -sy * GRID), square(-sx * GRID, sy * GRID)].into_iter().all(empty)
+        };
+        for (index, a) in group.iter().enumerate() {
+            for b in &group[index + 1..] {
+                let value = gap(a, b);
+                if touches(a, b) || value >= least {
+                    continue;
+                }
+                let (left, right) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
+                let (low, high) = if a.y1 <= b.y0 { (a, b) } else { (b, a) };
+                let across_x = a.x0 < b.x1 && b.x0 < a.x1;
+                let across_y = a.y0 < b.y1 && b.y0 < a.y1;
+                let found = if across_x {
+                    let between = Rect::new(a.x0.max(b.x0), low.y1, a.x1.min(b.x1), high.y0);
+                    subtract(&between, &group).iter().any(|piece| piece.y0 == between.y0 && piece.y1 == between.y1)
+                } else if across_y {
+                    let between = Rect::new(left.x1, a.y0.max(b.y0), right.x0, a.y1.min(b.y1));
+                    subtract(&between, &group).iter().any(|piece| piece.x0 == between.x0 && piece.x1 == between.x1)
+                } else {
+                    let rising = left.y1 <= right.y0;
+                    let sy = if rising { 1 } else { -1 };
+                    let (lx, ly) = (left.x1, if rising { left.y1 } else { left.y0 });
+                    let (rx, ry) = (right.x0, if rising { right.y0 } else { right.y1 });
+                    let between = Rect::new(lx, ly.min(ry), rx, ly.max(ry));
+                    empty(between) && convex(lx, ly, 1, sy) && convex(rx, ry, -1, -sy)
+                };
+                if found {
+                    return Some((value, *a, *b));
+                }
+            }
+        }
+    }
+    None
+}
+
 /// Poly contacts: licon that lies inside poly.
 fn poly_contacts(cell: &Cell) -> Vec<Rect> {
     let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
@@ -455,8 +499,8 @@ fn poly_contacts(cell: &Cell) -> Vec<Rect> {
 }
 
 /// Checks the spacings that the placement depends on: between unconnected shapes of poly,
-/// li1, met1 and npc, from poly contacts to diffusion, and from poly to diffusion away from
-/// the gates.
+/// li1, met1 and npc and across notches in their merged shapes, from poly contacts to
+/// diffusion, and from poly to diffusion away from the gates.
 fn check_spacing(cell: &Cell) -> Result<()> {
     for (layer, least) in [(Layer::Poly, POLY_SPACING), (Layer::Li1, LI1_SPACING), (Layer::Met1, MET1_SPACING), (Layer::Npc, NPC_SPACING)] {
         let rects: Vec<Rect> = cell.shapes_on(layer).copied().collect();
@@ -464,6 +508,9 @@ fn check_spacing(cell: &Cell) -> Result<()> {
             if value < least {
                 fail!("cell {}: {} {:?} and {:?} are {} nm apart, less than {} nm", cell.name, layer.name(), a, b, value, least);
             }
+        }
+        if let Some((value, a, b)) = notch(&rects, least) {
+            fail!("cell {}: {} {:?} and {:?} leave a notch of {} nm, less than {} nm", cell.name, layer.name(), a, b, value, least);
         }
     }
     let diffusion: Vec<Rect> = cell.shapes_on(Layer::Diff).copied().collect();
@@ -642,12 +689,20 @@ mod tests {
         let pb_contact = Rect::new(CONTACT_PB_LEFT_X, 1205, CONTACT_PB_LEFT_X + LICON, 1375);
         assert!(spacing_error(&moved_in(Sizes { mp2: 875, ..BASE }, Layer::Licon, pb_contact, 0, GRID)).contains("230 nm from diffusion"));
 
-        let low = NDIFF_Y0 + 420 + POLY_DIFF_SPACING;
-        let low_bar = Rect::new(GATE_LEFT, low, CONTACT_P_X + LICON + POLY_LICON_ENCLOSURE, low + GATE_LENGTH);
-        assert!(spacing_error(&moved(Layer::Poly, low_bar, 0, -GRID)).contains("is 70 nm from diffusion"));
+        let diff = Rect::new(100, NDIFF_Y0, 900, NDIFF_Y0 + 420);
+        for (y0, passes) in [(diff.y1 + POLY_DIFF_SPACING, true), (diff.y1 + POLY_DIFF_SPACING - GRID, false)] {
+            let mut cell = Cell::new("t", Rect::new(0, 0, 1000, ROW_HEIGHT));
+            cell.add(Layer::Diff, diff);
+            cell.add(Layer::Poly, Rect::new(400, y0, 550, 1000));
+            assert_eq!(check_spacing(&cell).is_ok(), passes);
+            if !passes {
+                assert!(spacing_error(&cell).contains("is 70 nm from diffusion"));
+            }
+        }
 
-        let mut cell = plat("t", BASE).unwrap();
-        cell.add(Layer::Poly, Rect::new(1875, 600, 2025, 880));
+        let mut cell = Cell::new("t", Rect::new(0, 0, 1000, ROW_HEIGHT));
+        cell.add(Layer::Diff, diff);
+        cell.add(Layer::Poly, Rect::new(400, 500, 550, 900));
         assert!(spacing_error(&cell).contains("ends on diffusion"));
 
         let mut cell = plat("t", BASE).unwrap();
@@ -657,6 +712,31 @@ mod tests {
         let mut cell = plat("t", BASE).unwrap();
         cell.add(Layer::Npc, Rect::new(2000, NPC_Y1 + NPC_SPACING - GRID, 2400, 2000));
         assert!(spacing_error(&cell).contains("265 nm apart, less than 270 nm"));
+    }
+
+    #[test]
+    fn notches_narrower_than_the_spacing_fail_unless_filled() {
+        let low = Rect::new(0, 0, 500, 170);
+        let high = Rect::new(0, 300, 500, 470);
+        let joint = Rect::new(0, 0, 170, 470);
+        assert_eq!(notch(&[low, high, joint], LI1_SPACING), Some((130, low, high)));
+        assert_eq!(notch(&[low, high, joint, Rect::new(170, 170, 500, 300)], LI1_SPACING), None);
+        assert_eq!(notch(&[low, high.translate(0, 40), joint.grow_xy(0, 40)], LI1_SPACING), None);
+
+        // Corner to corner, a notch only where both corners are convex
+        let corner = Rect::new(0, 0, 200, 200);
+        let facing = Rect::new(300, 300, 500, 500);
+        let path = [Rect::new(0, -600, 200, 0), Rect::new(0, -600, 1200, -400), Rect::new(1000, -600, 1200, 500), Rect::new(500, 300, 1200, 500)];
+        assert_eq!(notch(&[corner, facing, path[0], path[1], path[2], path[3]], POLY_SPACING), Some((100, corner, facing)));
+        let column = Rect::new(0, 0, 150, 300);
+        let pad = Rect::new(210, 330, 500, 650);
+        assert_eq!(notch(&[column, Rect::new(0, 300, 700, 450), pad], POLY_SPACING), None);
+
+        let mut cell = Cell::new("t", Rect::new(0, 0, 1000, 1000));
+        for rect in [low, high, joint] {
+            cell.add(Layer::Li1, rect);
+        }
+        assert!(spacing_error(&cell).contains("leave a notch of 130 nm, less than 170 nm"));
     }
 
     // ------------------------------------------------------------------
