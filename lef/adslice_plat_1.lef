@@ -5,7 +5,7 @@ MACRO adslice_plat_1
     CLASS CORE  ;
     FOREIGN adslice_plat_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 4.140 BY 2.720 ;
+    SIZE 4.600 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN D
@@ -14,8 +14,7 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.189000 ;
         PORT
             LAYER li1 ;
-                RECT 0.905 0.765 1.235 0.935 ;
-                RECT 0.905 0.765 1.075 1.325 ;
+                RECT 0.145 0.995 0.430 1.325 ;
         END
     END D
     PIN P
@@ -24,8 +23,7 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.126000 ;
         PORT
             LAYER li1 ;
-                RECT 1.525 0.765 2.035 0.935 ;
-                RECT 1.865 0.765 2.035 1.095 ;
+                RECT 1.515 1.660 1.845 1.955 ;
         END
     END P
     PIN PB
@@ -34,8 +32,8 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.189000 ;
         PORT
             LAYER li1 ;
-                RECT 1.305 1.105 1.695 1.375 ;
-                RECT 2.545 0.765 2.715 1.095 ;
+                RECT 0.605 0.995 0.980 1.325 ;
+                RECT 1.980 0.845 2.310 1.015 ;
         END
     END PB
     PIN Q
@@ -44,9 +42,9 @@ MACRO adslice_plat_1
         ANTENNADIFFAREA 0.437250 ;
         PORT
             LAYER li1 ;
-                RECT 0.095 0.295 0.425 0.805 ;
-                RECT 0.095 1.915 0.425 2.425 ;
-                RECT 0.085 0.295 0.255 2.425 ;
+                RECT 4.285 0.295 4.455 2.425 ;
+                RECT 4.040 0.295 4.370 0.805 ;
+                RECT 4.040 1.575 4.370 2.425 ;
         END
     END Q
     PIN VGND
@@ -55,7 +53,7 @@ MACRO adslice_plat_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 4.140 0.240 ;
+                RECT 0.000 -0.240 4.600 0.240 ;
         END
     END VGND
     PIN VNB
@@ -71,7 +69,7 @@ MACRO adslice_plat_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 4.330 2.910 ;
+                RECT -0.190 1.305 4.790 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -80,34 +78,38 @@ MACRO adslice_plat_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 4.140 2.960 ;
+                RECT 0.000 2.480 4.600 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.085 4.140 0.085 ;
-            RECT 0.000 2.635 4.140 2.805 ;
-            RECT 0.675 2.175 0.845 2.720 ;
-            RECT 0.675 0.000 0.845 0.465 ;
-            RECT 0.595 0.295 0.925 0.465 ;
-            RECT 3.250 2.175 3.420 2.720 ;
-            RECT 3.250 0.000 3.420 0.465 ;
-            RECT 3.170 0.295 3.500 0.465 ;
-            RECT 2.125 0.295 2.455 0.465 ;
-            RECT 2.205 0.295 2.375 2.425 ;
-            RECT 2.125 2.255 2.455 2.425 ;
-            RECT 0.425 1.545 3.580 1.715 ;
-            RECT 0.425 0.995 0.595 1.715 ;
-            RECT 3.410 1.535 3.580 1.865 ;
-            RECT 3.670 0.295 4.000 0.465 ;
-            RECT 3.750 0.295 3.920 2.425 ;
-            RECT 3.670 2.255 4.000 2.425 ;
-            RECT 3.025 0.995 3.195 1.325 ;
-            RECT 3.025 0.635 3.195 1.245 ;
-            RECT 3.025 0.635 3.920 0.805 ;
+            RECT 0.000 -0.085 4.600 0.085 ;
+            RECT 0.000 2.635 4.600 2.805 ;
+            RECT 0.175 1.835 0.345 2.720 ;
+            RECT 0.175 0.000 0.345 0.465 ;
+            RECT 0.095 0.295 0.425 0.465 ;
+            RECT 2.695 2.175 2.865 2.720 ;
+            RECT 2.695 0.000 2.865 0.545 ;
+            RECT 3.665 2.175 3.835 2.720 ;
+            RECT 3.665 0.000 3.835 0.545 ;
+            RECT 1.150 1.835 1.320 2.165 ;
+            RECT 1.150 1.250 1.320 2.085 ;
+            RECT 1.560 0.295 1.890 0.465 ;
+            RECT 1.640 0.295 1.810 1.420 ;
+            RECT 1.150 1.250 3.600 1.420 ;
+            RECT 3.350 1.075 3.680 1.420 ;
+            RECT 3.135 0.295 3.465 0.465 ;
+            RECT 3.135 2.255 3.465 2.425 ;
+            RECT 2.390 1.660 2.720 1.830 ;
+            RECT 2.470 1.660 2.640 2.005 ;
+            RECT 2.470 1.830 3.385 2.005 ;
+            RECT 3.215 1.830 3.385 2.425 ;
+            RECT 2.525 0.715 2.855 1.015 ;
+            RECT 2.525 0.715 3.385 0.885 ;
+            RECT 3.215 0.295 3.385 0.885 ;
         LAYER met1 ;
-            RECT 1.325 1.175 2.745 1.405 ;
-            RECT 2.515 0.785 2.745 1.405 ;
+            RECT 0.750 0.815 1.040 1.275 ;
+            RECT 0.750 0.815 2.290 1.045 ;
     END
 END adslice_plat_1
 END LIBRARY

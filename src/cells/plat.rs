@@ -58,7 +58,7 @@ pub const PLAT_1: Sizes = Sizes {
     mn6: 550,
 };
 
-pub const SITES: Coord = 9;
+pub const SITES: Coord = 10;
 
 pub fn plat_1() -> Result<Cell> {
     plat("adslice_plat_1", PLAT_1)
@@ -100,41 +100,41 @@ pub fn record() -> Record {
 // ------------------------------------------------------------------
 
 // Gate columns, left edges
-// The X gates stand at the two ends of the row, the output inverter's on the left and the
-// keeper inverter's on the right. The clocked gates swap sides between the stacks, PB over P
-// on the left and P over PB on the right. The gap between them holds the P contact, the X
-// column and a P poly that climbs from MN2 to MP4 between the two PB contacts.
-const GATE_OUTPUT: Coord = 400;
-const GATE_D: Coord      = 975;
-const GATE_LEFT: Coord   = 1605;
-const GATE_RIGHT: Coord  = 2445;
-const GATE_XB: Coord     = 2975;
-const GATE_X: Coord      = 3545;
+// The clocked devices are offset between the strips, so that MN2 and MP4 share the straight P
+// column while MP2 and MN4 each have a stub of their own. The two inverters on X share a
+// supply column at the right end, beyond a break from the stack, so that a short poly bridge
+// joins their gates. XB runs between its drain column and the gate of MP3 and MN3 through
+// that gate's own poly, which leaves the band free for the X track.
+const GATE_D: Coord        = 400;
+const GATE_PB_HIGH: Coord  = 875;
+const GATE_P: Coord        = 1435;
+const GATE_PB_LOW: Coord   = 1910;
+const GATE_XB: Coord       = 2490;
+const GATE_KEEPER: Coord   = 3440;
+const GATE_OUTPUT: Coord   = 3915;
 
-// P poly riser and X contact column, left edges
-const RISER: Coord    = GATE_LEFT + GATE_LENGTH + POLY_SPACING;
-const X_COLUMN: Coord = 2205;
+// X contact columns, left edges. The p side is clear of the PB pin and inside MP2's
+// diffusion, and the n side stands against the P column.
+const X_COLUMN: Coord   = 1150;
+const X_N_COLUMN: Coord = GATE_P + GATE_LENGTH + LICON_GATE_SPACING;
 
 // Poly contacts, left edges
-const CONTACT_OUTPUT_X: Coord   = GATE_OUTPUT + 25;
-const CONTACT_D_X: Coord        = GATE_D - 70;
-const CONTACT_PB_LEFT_X: Coord  = GATE_LEFT - 220;
-const CONTACT_P_X: Coord        = GATE_LEFT + 260;
-const CONTACT_PB_RIGHT_X: Coord = GATE_RIGHT + 100;
-const CONTACT_XB_X: Coord       = GATE_XB + 50;
-const CONTACT_X_X: Coord        = GATE_X - 135;
+const CONTACT_D_X: Coord       = GATE_D - 140;
+const CONTACT_PB_HIGH_X: Coord = GATE_PB_HIGH - 65;
+const CONTACT_P_X: Coord       = GATE_P + 160;
+const CONTACT_PB_LOW_X: Coord  = X_N_COLUMN + LICON + LI1_SPACING + LI1_LICON_ENCLOSURE_ONE;
+const CONTACT_XB_X: Coord      = GATE_XB - 20;
+const CONTACT_XB_LOW_X: Coord  = GATE_XB + 115;
+const CONTACT_X_X: Coord       = GATE_KEEPER - 10;
 
 // Contacts in the band, lower edge
 const BAND_CONTACT_Y0: Coord = NPC_Y0 + NPC_LICON_ENCLOSURE;
 
-// li1 track of XB over the right ground column
-const XB_TRACK: (Coord, Coord) = (635, 805);
-
 // Track crossings of the pins
-const D_PIN: (Coord, Coord) = (LI1_TRACK_X0 + 2 * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 2 * LI1_TRACK_Y_PITCH);
-const P_PIN_TRACK: Coord    = LI1_TRACK_X0 + 3 * LI1_TRACK_X_PITCH;
-const PB_PIN_TRACK: Coord   = LI1_TRACK_X0 + 3 * LI1_TRACK_X_PITCH;
-const Q_PIN_ROW: Coord      = LI1_TRACK_Y0 + LI1_TRACK_Y_PITCH;
+const D_PIN: (Coord, Coord)  = (LI1_TRACK_X0, LI1_TRACK_Y0 + 3 * LI1_TRACK_Y_PITCH);
+const PB_PIN: (Coord, Coord) = (LI1_TRACK_X0 + LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 3 * LI1_TRACK_Y_PITCH);
+const P_PIN: (Coord, Coord)  = (LI1_TRACK_X0 + 3 * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 5 * LI1_TRACK_Y_PITCH);
+const Q_PIN: (Coord, Coord)  = (LI1_TRACK_X0 + 9 * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 3 * LI1_TRACK_Y_PITCH);
 
 // Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion, not 190.
 pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
@@ -142,23 +142,24 @@ pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
 // Least metal 1 spacing
 const MET1_SPACING: Coord = 140;
 
-/// Each width with its name and the range that the contacts and the stepped P poly clear.
-/// Wide pull-ups and pull-downs in the stacks also share the height at the clocked gates,
-/// which the spacing check at the end of the generator covers. MP3 and MP6 stop where the
-/// keeper inverter's contact, stacked over the XB contact, meets their diffusion.
+/// Each width with its name and the range that the contacts clear. MP1, MP2 and MN1 meet the
+/// band contacts of D and PB, and MP5 the X contact on the keeper inverter's gate. The keeper
+/// stack's pull-downs set the low contacts and its pull-ups the high ones, with the X track
+/// between the two rows, so the two groups also share the height, which the spacing check
+/// covers.
 fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 12] {
     let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
     [
-        ("mp1", sizes.mp1, p, 875),
-        ("mp2", sizes.mp2, p, 875),
-        ("mp3", sizes.mp3, p, 465),
-        ("mp4", sizes.mp4, p, 875),
+        ("mp1", sizes.mp1, p, 1000),
+        ("mp2", sizes.mp2, p, 1000),
+        ("mp3", sizes.mp3, p, 615),
+        ("mp4", sizes.mp4, p, 615),
         ("mp5", sizes.mp5, p, 1000),
-        ("mp6", sizes.mp6, p, 465),
+        ("mp6", sizes.mp6, p, 875),
         ("mn1", sizes.mn1, n, 650),
-        ("mn2", sizes.mn2, n, 650),
-        ("mn3", sizes.mn3, n, 650),
-        ("mn4", sizes.mn4, n, 650),
+        ("mn2", sizes.mn2, n, 555),
+        ("mn3", sizes.mn3, n, 555),
+        ("mn4", sizes.mn4, n, 555),
         ("mn5", sizes.mn5, n, 650),
         ("mn6", sizes.mn6, n, 650),
     ]
@@ -196,17 +197,34 @@ fn upright(contact: &Rect) -> Rect {
     contact.grow_xy(0, LI1_LICON_ENCLOSURE_ONE)
 }
 
-/// The mcon at the track crossing nearest to (x, y).
-fn crossing_near(x: Coord, y: Coord) -> Rect {
-    let snap = |value: Coord, first: Coord, pitch: Coord| first + ((value - first) as f64 / pitch as f64).round() as Coord * pitch;
-    Rect::centred(snap(x, LI1_TRACK_X0, LI1_TRACK_X_PITCH), snap(y, LI1_TRACK_Y0, LI1_TRACK_Y_PITCH), MCON, MCON)
+/// The mcon centred on a track crossing.
+fn crossing(at: (Coord, Coord)) -> Rect {
+    Rect::centred(at.0, at.1, MCON, MCON)
 }
 
-/// The mcon at the track crossing nearest to x, on the highest track row at or below y.
-fn crossing_below(x: Coord, y: Coord) -> Rect {
-    let near = crossing_near(x, y);
-    let row = LI1_TRACK_Y0 + (y - LI1_TRACK_Y0).div_euclid(LI1_TRACK_Y_PITCH) * LI1_TRACK_Y_PITCH;
-    Rect::centred(near.centre().x, row, MCON, MCON)
+/// Lower edge of the lowest contact row in a p diffusion of the given width.
+fn lowest_p_row(width: Coord) -> Coord {
+    let top = PDIFF_Y1 - DIFF_LICON_ENCLOSURE_ONE;
+    let rows = (width - 2 * DIFF_LICON_ENCLOSURE_ONE - LICON) / LICON_PITCH;
+    top - LICON - rows * LICON_PITCH
+}
+
+/// li1 over a supply column, from the rail to its contact rows. The last row is enclosed
+/// along the row or, where a neighbour in the row is near, up and down.
+fn supply(cell: &mut Cell, stack: &Stack, index: usize, along_rows: bool) {
+    let (x0, x1) = stack.columns()[index];
+    let rows = stack.rows(index);
+    let last = rows[rows.len() - 1];
+    let reach = if along_rows { 0 } else { LI1_LICON_ENCLOSURE_ONE };
+    match stack.polarity {
+        Polarity::P => cell.add(Layer::Li1, Rect::new(x0, last.0 - reach, x1, ROW_HEIGHT)),
+        Polarity::N => cell.add(Layer::Li1, Rect::new(x0, 0, x1, last.1 + reach)),
+    }
+    if along_rows {
+        for row in rows {
+            cell.add(Layer::Li1, Rect::new(x0 - LI1_LICON_ENCLOSURE_ONE, row.0, x1 + LI1_LICON_ENCLOSURE_ONE, row.1));
+        }
+    }
 }
 
 pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
@@ -219,52 +237,45 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     // Heights
     // ------------------------------------------------------------------
 
-    // The stack pull-downs set how close the low contacts come to the diffusion. The left PB
-    // contact stands a poly spacing and a gate length above them, so that MP2's poly, which
-    // leaves the pad at its upper edge, clears the P pad. The X track runs just above the PB
-    // contact and the band contacts.
-    let n_top = NDIFF_Y0 + [sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4].into_iter().max().unwrap();
-    let low_y0 = n_top + POLY_LICON_DIFF_SPACING;
-    let high_y0 = low_y0 + POLY_SPACING + GATE_LENGTH;
-    let x_track_y0 = (high_y0 + LICON).max(BAND_CONTACT_Y0 + LICON + LI1_LICON_ENCLOSURE_ONE) + LI1_SPACING;
+    // The keeper stack's pull-downs set how high the low contacts of PB and XB stand, and its
+    // pull-ups how low the high contacts of P and XB stand. The X track runs midway between
+    // the two rows, whose li1 keeps to the rows themselves.
+    let n_keeper = NDIFF_Y0 + [sizes.mn2, sizes.mn4, sizes.mn3].into_iter().max().unwrap();
+    let p_keeper = PDIFF_Y1 - [sizes.mp4, sizes.mp3].into_iter().max().unwrap();
+    let pb_low_y0 = n_keeper + POLY_LICON_DIFF_SPACING;
+    let high_y0 = p_keeper - POLY_LICON_PDIFF_SPACING - LICON;
+    let x_track_y0 = (pb_low_y0 + LICON + high_y0 - LI1_WIDTH) / 2 / GRID * GRID;
     let x_track = (x_track_y0, x_track_y0 + LI1_WIDTH);
 
     // ------------------------------------------------------------------
     // Strips
     // ------------------------------------------------------------------
 
-    // p  Q MP5 VPWR MP1 n1 MP2 X MP4 n2 MP3 VPWR MP6 XB
-    // n  Q MN5 VGND MN1 n3 MN2 X MN4 n4 MN3 VGND MN6 XB
-    let gates = [GATE_OUTPUT, GATE_D, GATE_LEFT, GATE_RIGHT, GATE_XB, GATE_X];
-    let p = Stack::new(Polarity::P, &gates, &[sizes.mp5, sizes.mp1, sizes.mp2, sizes.mp4, sizes.mp3, sizes.mp6], PDIFF_Y1)?;
-    let n = Stack::new(Polarity::N, &gates, &[sizes.mn5, sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3, sizes.mn6], NDIFF_Y0)?;
+    // p  VPWR MP1 n1 MP2 X MP4 n2 MP3 VPWR    XB MP6 VPWR MP5 Q
+    // n  VGND MN1 n3 MN2 X MN4 n4 MN3 VGND    XB MN6 VGND MN5 Q
+    let p = Stack::new(Polarity::P, &[GATE_D, GATE_PB_HIGH, GATE_P, GATE_XB], &[sizes.mp1, sizes.mp2, sizes.mp4, sizes.mp3], PDIFF_Y1)?;
+    let n = Stack::new(Polarity::N, &[GATE_D, GATE_P, GATE_PB_LOW, GATE_XB], &[sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3], NDIFF_Y0)?;
+    let p_out = Stack::new(Polarity::P, &[GATE_KEEPER, GATE_OUTPUT], &[sizes.mp6, sizes.mp5], PDIFF_Y1)?;
+    let n_out = Stack::new(Polarity::N, &[GATE_KEEPER, GATE_OUTPUT], &[sizes.mn6, sizes.mn5], NDIFF_Y0)?;
 
     // Diffusion contacts
-    // The ground columns keep one row, so that the XB track can pass above the right one. On
-    // the left, the Q and supply columns keep the upper p rows that clear the X track. The X
-    // contacts sit right of the middle of their gap, clear of the P pin.
+    // The X contact on the p side takes the lowest row of MP2's diffusion, which shortens the
+    // X column.
     let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
-    let above_track = |column: usize, margin: Coord| {
-        let rows = p.rows(column);
-        (0..rows.len()).filter(|&row| rows[row].0 - margin >= x_track.1 + LI1_SPACING).collect::<Vec<_>>()
-    };
-    let p_rows = [above_track(0, 0), above_track(1, reach), vec![], vec![], vec![], all(&p, 5), all(&p, 6)];
-    let n_rows = [all(&n, 0), vec![0], vec![], vec![], vec![], vec![0], all(&n, 6)];
-    p.draw(&mut cell, &p_rows)?;
-    n.draw(&mut cell, &n_rows)?;
-    for (y0, y1) in p.rows(3).into_iter().chain(n.rows(3)) {
-        cell.add(Layer::Licon, Rect::new(X_COLUMN, y0, X_COLUMN + LICON, y1));
+    p.draw(&mut cell, &[all(&p, 0), vec![], vec![], vec![], all(&p, 4)])?;
+    n.draw(&mut cell, &[all(&n, 0), vec![], vec![], vec![], all(&n, 4)])?;
+    for stack in [&p_out, &n_out] {
+        stack.draw(&mut cell, &[all(stack, 0), all(stack, 1), all(stack, 2)])?;
     }
+    let x_p_y0 = lowest_p_row(sizes.mp2.max(sizes.mp4));
+    let x_p_contact = Rect::new(X_COLUMN, x_p_y0, X_COLUMN + LICON, x_p_y0 + LICON);
+    cell.add(Layer::Licon, x_p_contact);
 
     // Supply columns
-    for index in [1, 5] {
-        let (x0, x1) = p.columns()[index];
-        let lowest = p.rows(index)[*p_rows[index].last().unwrap()].0;
-        cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
-        let (x0, x1) = n.columns()[index];
-        let row = n.rows(index)[0];
-        cell.add(Layer::Li1, Rect::new(x0, 0, x1, row.1));
-        cell.add(Layer::Li1, Rect::new(x0 - reach, row.0, x1 + reach, row.1));
+    // The left ground column ends at its top row, under the D pin. The others enclose their
+    // last row up and down, clear of the XB and Q rows beside them.
+    for (stack, index, along_rows) in [(&p, 0, false), (&n, 0, true), (&p, 4, false), (&n, 4, false), (&p_out, 1, false), (&n_out, 1, false)] {
+        supply(&mut cell, stack, index, along_rows);
     }
 
     // ------------------------------------------------------------------
@@ -272,116 +283,107 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     // ------------------------------------------------------------------
 
     // Shared gate columns
-    for index in [0, 1, 4, 5] {
-        cell.add(Layer::Poly, column(gates[index], n.gate(index).y1, p.gate(index).y0));
-    }
+    cell.add(Layer::Poly, column(GATE_D, n.gate(0).y1, p.gate(0).y0));
+    cell.add(Layer::Poly, column(GATE_P, n.gate(1).y1, p.gate(2).y0));
+    cell.add(Layer::Poly, column(GATE_XB, n.gate(3).y1, p.gate(3).y0));
+    cell.add(Layer::Poly, column(GATE_KEEPER, n_out.gate(0).y1, p_out.gate(0).y0));
+    cell.add(Layer::Poly, column(GATE_OUTPUT, n_out.gate(1).y1, p_out.gate(1).y0));
 
     // Poly contacts
-    // The keeper inverter's contact stands over the XB contact, a poly spacing above its pad.
-    let (contact_output, _) = poly_contact(&mut cell, CONTACT_OUTPUT_X, BAND_CONTACT_Y0);
     let (contact_d, _) = poly_contact(&mut cell, CONTACT_D_X, BAND_CONTACT_Y0);
-    let (contact_pb_left, pad_pb_left) = poly_contact(&mut cell, CONTACT_PB_LEFT_X, high_y0);
-    let (contact_p, pad_p) = poly_contact(&mut cell, CONTACT_P_X, low_y0);
-    let (contact_pb_right, pad_pb_right) = poly_contact(&mut cell, CONTACT_PB_RIGHT_X, low_y0);
-    let (contact_xb, pad_xb) = poly_contact(&mut cell, CONTACT_XB_X, BAND_CONTACT_Y0);
-    let (contact_x, pad_x) = poly_contact(&mut cell, CONTACT_X_X, pad_xb.y1 + POLY_SPACING + POLY_LICON_ENCLOSURE_ONE);
-    cell.add(Layer::Poly, Rect::new(pad_x.x0, pad_x.y0, GATE_X + GATE_LENGTH, pad_x.y1));
-    nitride_cut(&mut cell, &[contact_output, contact_d, contact_pb_left, contact_p, contact_pb_right, contact_xb, contact_x]);
+    let (contact_pb_high, pad_pb_high) = poly_contact(&mut cell, CONTACT_PB_HIGH_X, BAND_CONTACT_Y0);
+    let (contact_p, _) = poly_contact(&mut cell, CONTACT_P_X, high_y0);
+    let (contact_pb_low, pad_pb_low) = poly_contact(&mut cell, CONTACT_PB_LOW_X, pb_low_y0);
+    let (contact_xb, _) = poly_contact(&mut cell, CONTACT_XB_X, high_y0);
+    let (contact_xb_low, _) = poly_contact(&mut cell, CONTACT_XB_LOW_X, pb_low_y0);
+    let (contact_x, pad_x) = poly_contact(&mut cell, CONTACT_X_X, BAND_CONTACT_Y0);
+    nitride_cut(&mut cell, &[contact_d, contact_pb_high, contact_p, contact_pb_low, contact_xb, contact_xb_low, contact_x]);
 
-    // PB gates
-    // Each ends in its own contact, and a met1 strap joins the two over the X column. MP2 meets
-    // its pad along the pad's upper edge only, to keep its spacing to the P contact.
-    cell.add(Layer::Poly, column(GATE_LEFT, pad_pb_left.y1 - GATE_LENGTH, p.gate(2).y0));
-    cell.add(Layer::Poly, column(GATE_RIGHT, n.gate(3).y1, pad_pb_right.y1));
+    // PB stubs
+    cell.add(Layer::Poly, column(GATE_PB_HIGH, pad_pb_high.y0, p.gate(1).y0));
+    cell.add(Layer::Poly, column(GATE_PB_LOW, n.gate(2).y1, pad_pb_low.y1));
 
-    // P gates
-    // The P poly leaves MN2 low, crosses under the X column and climbs at the riser to pass over
-    // the right PB contact into MP4.
-    let low_bar = (n_top + POLY_DIFF_SPACING, n_top + POLY_DIFF_SPACING + GATE_LENGTH);
-    let high_bar = (pad_pb_right.y1 + POLY_SPACING, pad_pb_right.y1 + POLY_SPACING + GATE_LENGTH);
-    cell.add(Layer::Poly, column(GATE_LEFT, n.gate(2).y1, low_bar.1));
-    cell.add(Layer::Poly, Rect::new(GATE_LEFT, low_bar.0, pad_p.x1, low_bar.1));
-    cell.add(Layer::Poly, column(RISER, low_bar.0, high_bar.1));
-    cell.add(Layer::Poly, Rect::new(RISER, high_bar.0, GATE_RIGHT + GATE_LENGTH, high_bar.1));
-    cell.add(Layer::Poly, column(GATE_RIGHT, high_bar.0, p.gate(3).y0));
+    // Bridge between the two inverter gates, across the band of their shared supply column
+    cell.add(Layer::Poly, Rect::new(GATE_KEEPER + GATE_LENGTH, pad_x.y1 - GATE_LENGTH, GATE_OUTPUT + GATE_LENGTH, pad_x.y1));
 
     // ------------------------------------------------------------------
     // li1
     // ------------------------------------------------------------------
 
-    // D pin, down from its contact to a track crossing
-    let d_mcon = Rect::centred(D_PIN.0, D_PIN.1, MCON, MCON);
-    let d_pin = Rect::new(contact_d.x0, d_mcon.y0, d_mcon.x1, d_mcon.y1);
+    // D pin, reaching left from its contact to a track crossing
+    let d_pin = upright(&contact_d).union(&crossing(D_PIN));
     cell.add_pin("D", Direction::Input, PinUse::Signal, Layer::Li1, d_pin)?;
-    cell.add_net_shape("D", Layer::Li1, Rect::new(contact_d.x0, d_mcon.y0, contact_d.x1, contact_d.y1 + reach))?;
 
-    // P pin, reaching left from its contact to a track crossing
-    // The P and PB pins take the track rows at or below their contacts, which keeps them a
-    // row apart and the PB pin under the X track whatever the pull-down widths.
-    let p_mcon = crossing_below(P_PIN_TRACK, contact_p.centre().y);
-    let p_pin = Rect::new(p_mcon.x0, p_mcon.y0, contact_p.x1, p_mcon.y1);
-    cell.add_pin("P", Direction::Input, PinUse::Clock, Layer::Li1, p_pin)?;
-    cell.add_net_shape("P", Layer::Li1, upright(&contact_p).union(&Rect::new(contact_p.x0, p_mcon.y0, contact_p.x1, p_mcon.y1)))?;
-
-    // PB pin on the left contact, strapped in met1 to the right one
-    let pb_mcon = crossing_below(PB_PIN_TRACK, contact_pb_left.centre().y);
-    let pb_pin = along(&contact_pb_left).union(&pb_mcon);
+    // PB pin on the MP2 contact, strapped in met1 to the MN4 contact
+    // The strap runs under the X track and crosses X only at the column from the n side.
+    let pb_pin = upright(&contact_pb_high).union(&crossing(PB_PIN));
     cell.add_pin("PB", Direction::Input, PinUse::Clock, Layer::Li1, pb_pin)?;
-    cell.add_net_shape("PB", Layer::Li1, upright(&contact_pb_right))?;
-    for contact in [contact_pb_left, contact_pb_right] {
+    cell.add_net_shape("PB", Layer::Li1, along(&contact_pb_low))?;
+    for contact in [contact_pb_high, contact_pb_low] {
         cell.add(Layer::Mcon, contact);
     }
-    let upper = contact_pb_left.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE);
-    let lower = contact_pb_right.grow_xy(MET1_MCON_ENCLOSURE, MET1_MCON_ENCLOSURE_ONE);
-    cell.add(Layer::Met1, Rect::new(upper.x0, upper.y0, lower.x1, upper.y1));
-    cell.add(Layer::Met1, Rect::new(lower.x0, lower.y0, lower.x1, upper.y1));
+    let high = contact_pb_high.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE);
+    let low = contact_pb_low.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE);
+    cell.add(Layer::Met1, Rect::new(high.x0, low.y0, high.x1, high.y1));
+    cell.add(Layer::Met1, Rect::new(high.x0, low.y0, low.x1, low.y1));
+
+    // P pin on its contact, reaching up to a track crossing
+    let p_pin = along(&contact_p).union(&crossing(P_PIN));
+    cell.add_pin("P", Direction::Input, PinUse::Clock, Layer::Li1, p_pin)?;
 
     // X net
-    // The X column crosses the row over the P poly. The X track passes over the left PB contact
-    // and joins the column to both X gate contacts.
-    let n_row = n.rows(3)[0];
-    let p_row = p.rows(3)[0];
-    let x_column = (X_COLUMN, X_COLUMN + LICON);
+    // A column drops from the p contact to the X track and another rises from the n contact,
+    // and the track runs right to the keeper inverter's gate contact.
+    let (n_x0, n_x1) = (X_N_COLUMN, X_N_COLUMN + LICON);
+    let n_row = n.rows(2)[0];
+    cell.add(Layer::Licon, Rect::new(n_x0, n_row.0, n_x1, n_row.1));
+    // A contact in the top row of MP2 takes its li1 along the row, clear of the rail.
+    let rail_clear = x_p_contact.y1 + LI1_LICON_ENCLOSURE_ONE + LI1_SPACING <= ROW_HEIGHT - RAIL_LI1_WIDTH / 2;
     for rect in [
-        Rect::new(x_column.0 - reach, n_row.0, x_column.1 + reach, n_row.1),
-        Rect::new(x_column.0, n_row.0, x_column.1, p_row.1),
-        Rect::new(x_column.0 - reach, p_row.0, x_column.1 + reach, p_row.1),
-        Rect::new(contact_output.x0, x_track.0, contact_x.x1, x_track.1),
-        Rect::new(contact_output.x0, contact_output.y0 - reach, contact_output.x1, x_track.1),
-        upright(&contact_x),
+        if rail_clear { upright(&x_p_contact) } else { along(&x_p_contact) },
+        Rect::new(X_COLUMN, x_track.0, X_COLUMN + LICON, x_p_contact.y1),
+        Rect::new(n_x0 - reach, n_row.0, n_x1 + reach, n_row.1),
+        Rect::new(n_x0, n_row.0, n_x1, x_track.1),
+        Rect::new(X_COLUMN, x_track.0, contact_x.x1, x_track.1),
+        along(&contact_x).union(&Rect::new(contact_x.x0, contact_x.y0, contact_x.x1, x_track.1)),
+    ] {
+        cell.add(Layer::Li1, rect);
+    }
+
+    // XB net
+    // Each drain row of MP6 and MN6 reaches its own contact on the gate of MP3 and MN3, the p
+    // row above the X track and the n row below it, and that gate's poly closes the net.
+    let (xb_x0, xb_x1) = p_out.columns()[0];
+    let xb_n_rows = n_out.rows(0);
+    let xb_p_rows = p_out.rows(0);
+    for row in xb_n_rows.iter().chain(xb_p_rows.iter()) {
+        cell.add(Layer::Li1, Rect::new(xb_x0 - reach, row.0, xb_x1 + reach, row.1));
+    }
+    let xb_top = p.rows(4)[0].0 - reach - LI1_SPACING;
+    let xb_low = n.rows(4)[n.rows(4).len() - 1].1 + reach + LI1_SPACING;
+    let high_route = if xb_top - LI1_WIDTH - contact_xb.y1 >= LI1_SPACING { xb_top - LI1_WIDTH } else { contact_xb.y1 };
+    for rect in [
+        along(&contact_xb),
+        Rect::new(contact_xb.x0, contact_xb.y0, contact_xb.x1, xb_top),
+        Rect::new(contact_xb.x0, high_route, xb_x1, xb_top),
+        Rect::new(xb_x0, high_route, xb_x1, xb_p_rows[0].1),
+        along(&contact_xb_low).union(&Rect::new(contact_xb_low.x0 - reach, xb_low, contact_xb_low.x1 + reach, contact_xb_low.y0)),
+        Rect::new(contact_xb_low.x0 - reach, xb_low, xb_x1, xb_low + LI1_WIDTH),
+        Rect::new(xb_x0, xb_n_rows[0].0, xb_x1, xb_low + LI1_WIDTH),
     ] {
         cell.add(Layer::Li1, rect);
     }
 
     // Q net
-    // Between its rows the Q column runs along the left side of the cell, clear of the output
-    // gate contact.
-    let q_column = p.columns()[0];
-    let q_n_rows = n.rows(0);
-    let q_p_top = p.rows(0)[0].1;
-    let q_p_low = p.rows(0)[*p_rows[0].last().unwrap()].0;
-    let q_mcon = crossing_near((q_column.0 + q_column.1) / 2, Q_PIN_ROW);
-    let q_pin = Rect::new(q_column.0 - reach, q_n_rows[0].0, q_column.1 + reach, q_n_rows[q_n_rows.len() - 1].1.max(q_mcon.y1));
+    // The pin column stands over a track crossing beside the diffusion column, which keeps it
+    // clear of the output gate across the band.
+    let (q_x0, q_x1) = p_out.columns()[2];
+    let q_n_rows = n_out.rows(2);
+    let q_p_rows = p_out.rows(2);
+    let q_pin = Rect::new(Q_PIN.0 - LI1_WIDTH / 2, q_n_rows[0].0, Q_PIN.0 + LI1_WIDTH / 2, q_p_rows[0].1);
     cell.add_pin("Q", Direction::Output, PinUse::Signal, Layer::Li1, q_pin)?;
-    let side = measured("li1_edge");
-    cell.add_net_shape("Q", Layer::Li1, Rect::new(q_column.0 - reach, q_p_low, q_column.1 + reach, q_p_top))?;
-    cell.add_net_shape("Q", Layer::Li1, Rect::new(side, q_n_rows[0].0, side + LI1_WIDTH, q_p_top))?;
-
-    // XB net
-    // The keeper gate contact drops to a track and runs under the X contact to the XB column.
-    let xb_column = p.columns()[6];
-    let xb_n_rows = n.rows(6);
-    let xb_p_row = p.rows(6)[0];
-    for rect in [
-        Rect::new(xb_column.0 - reach, xb_n_rows[0].0, xb_column.1 + reach, xb_n_rows[xb_n_rows.len() - 1].1),
-        Rect::new(xb_column.0, xb_n_rows[0].0, xb_column.1, xb_p_row.1),
-        Rect::new(xb_column.0 - reach, xb_p_row.0, xb_column.1 + reach, xb_p_row.1),
-        upright(&contact_xb),
-        Rect::new(contact_xb.x0, XB_TRACK.0, contact_xb.x1, contact_xb.y1),
-        Rect::new(contact_xb.x0, XB_TRACK.0, xb_column.1, XB_TRACK.1),
-    ] {
-        cell.add(Layer::Li1, rect);
-    }
+    cell.add_net_shape("Q", Layer::Li1, Rect::new(q_x0 - reach, q_n_rows[0].0, q_x1 + reach, q_n_rows[q_n_rows.len() - 1].1))?;
+    cell.add_net_shape("Q", Layer::Li1, Rect::new(q_x0 - reach, q_p_rows[q_p_rows.len() - 1].0, q_x1 + reach, q_p_rows[0].1))?;
 
     check_spacing(&cell)?;
     Ok(cell)
@@ -572,37 +574,40 @@ mod tests {
         mn6: NFET_MIN_WIDTH,
     };
 
-    // Wide pull-ups and pull-downs share the height at the left clocked gate, so the widest
-    // sets are wide on one side only.
+    // The keeper stack's pull-ups and pull-downs share the height around the X track, so the
+    // widest sets are wide on one side only.
     const WIDEST_P: Sizes = Sizes {
-        mp1: 875,
-        mp2: 875,
-        mp3: 465,
-        mp4: 875,
+        mp1: 1000,
+        mp2: 1000,
+        mp3: 615,
+        mp4: 615,
         mp5: 1000,
-        mp6: 465,
-        mn1: 420,
-        mn2: 420,
-        mn3: 420,
-        mn4: 420,
+        mp6: 875,
+        mn1: 650,
+        mn2: 360,
+        mn3: 360,
+        mn4: 360,
         mn5: 650,
         mn6: 650,
     };
 
     const WIDEST_N: Sizes = Sizes {
-        mp1: 635,
-        mp2: 635,
-        mp3: 465,
-        mp4: 635,
+        mp1: 1000,
+        mp2: 1000,
+        mp3: 420,
+        mp4: 420,
         mp5: 1000,
-        mp6: 465,
+        mp6: 875,
         mn1: 650,
-        mn2: 650,
-        mn3: 650,
-        mn4: 650,
+        mn2: 555,
+        mn3: 555,
+        mn4: 555,
         mn5: 650,
         mn6: 650,
     };
+
+    // Least keeper pull-downs, which free the most height for the keeper pull-ups
+    const LOW_KEEPER: Sizes = Sizes { mn2: 360, mn3: 360, mn4: 360, ..BASE };
 
     /// Size sets across the ranges, with unequal neighbours in both orders.
     fn size_sets() -> Vec<Sizes> {
@@ -613,14 +618,16 @@ mod tests {
             WIDEST_P,
             WIDEST_N,
             Sizes { mp1: 840, mp2: 840, ..BASE },
-            Sizes { mp1: 875, mn2: 360, ..BASE },
+            Sizes { mp1: 1000, mn1: 360, ..BASE },
             Sizes { mn1: 650, mp2: 635, ..BASE },
-            Sizes { mp2: 875, mn1: 360, mp5: 420, mn5: 360, ..BASE },
-            Sizes { mp4: 875, mn3: 360, ..BASE },
-            Sizes { mn4: 650, mp3: 465, ..NARROWEST },
-            Sizes { mp3: 465, mn4: 360, mp5: 840, ..BASE },
-            Sizes { mp6: 465, mn6: 360, ..BASE },
-            Sizes { mn6: 650, mn3: 360, mp3: 465, ..BASE },
+            Sizes { mp2: 1000, mn1: 360, mp5: 420, mn5: 360, ..BASE },
+            Sizes { mp2: 420, mp4: 615, ..LOW_KEEPER },
+            Sizes { mp4: 615, mp3: 420, mn6: 650, ..LOW_KEEPER },
+            Sizes { mp3: 615, mp4: 420, mp5: 840, ..LOW_KEEPER },
+            Sizes { mn4: 555, mn2: 360, mp3: 420, ..NARROWEST },
+            Sizes { mn2: 555, mn3: 360, mn4: 420, ..BASE },
+            Sizes { mp6: 875, mn6: 360, ..BASE },
+            Sizes { mn6: 650, mn3: 555, mp3: 420, ..BASE },
         ]
     }
 
@@ -677,17 +684,17 @@ mod tests {
 
     #[test]
     fn spacing_check_refuses_each_rule_one_grid_step_short() {
-        let xb_pad = Rect::new(CONTACT_XB_X, BAND_CONTACT_Y0, CONTACT_XB_X + LICON, BAND_CONTACT_Y0 + LICON).grow_xy(50, 80);
-        assert!(spacing_error(&moved(Layer::Poly, xb_pad, -GRID, 0)).contains("205 nm apart, less than 210 nm"));
+        let pb_low_pad = Rect::new(CONTACT_PB_LOW_X, 845, CONTACT_PB_LOW_X + LICON, 1015).grow_xy(50, 80);
+        assert!(spacing_error(&moved(Layer::Poly, pb_low_pad, GRID, 0)).contains("205 nm apart, less than 210 nm"));
 
-        let x_column = Rect::new(X_COLUMN, 295, X_COLUMN + LICON, 2425);
-        assert!(spacing_error(&moved(Layer::Li1, x_column, -GRID, 0)).contains("165 nm apart, less than 170 nm"));
+        let pb_pin = Rect::new(PB_PIN.0 - MCON / 2, 995, CONTACT_PB_HIGH_X + LICON, 1325);
+        assert!(spacing_error(&moved(Layer::Li1, pb_pin, GRID, 0)).contains("165 nm apart, less than 170 nm"));
 
-        let p_contact = Rect::new(CONTACT_P_X, 845, CONTACT_P_X + LICON, 1015);
-        assert!(spacing_error(&moved(Layer::Licon, p_contact, 0, -GRID)).contains("185 nm from diffusion"));
+        let p_contact = Rect::new(CONTACT_P_X, 1660, CONTACT_P_X + LICON, 1830);
+        assert!(spacing_error(&moved(Layer::Licon, p_contact, 0, GRID)).contains("230 nm from diffusion"));
 
-        let pb_contact = Rect::new(CONTACT_PB_LEFT_X, 1205, CONTACT_PB_LEFT_X + LICON, 1375);
-        assert!(spacing_error(&moved_in(Sizes { mp2: 875, ..BASE }, Layer::Licon, pb_contact, 0, GRID)).contains("230 nm from diffusion"));
+        let pb_low_contact = Rect::new(CONTACT_PB_LOW_X, 845, CONTACT_PB_LOW_X + LICON, 1015);
+        assert!(spacing_error(&moved(Layer::Licon, pb_low_contact, 0, -GRID)).contains("185 nm from diffusion"));
 
         let diff = Rect::new(100, NDIFF_Y0, 900, NDIFF_Y0 + 420);
         for (y0, passes) in [(diff.y1 + POLY_DIFF_SPACING, true), (diff.y1 + POLY_DIFF_SPACING - GRID, false)] {
@@ -710,7 +717,7 @@ mod tests {
         assert!(spacing_error(&cell).contains("135 nm apart, less than 140 nm"));
 
         let mut cell = plat("t", BASE).unwrap();
-        cell.add(Layer::Npc, Rect::new(2000, NPC_Y1 + NPC_SPACING - GRID, 2400, 2000));
+        cell.add(Layer::Npc, Rect::new(3900, NPC_Y1 + NPC_SPACING - GRID, 4300, 2000));
         assert!(spacing_error(&cell).contains("265 nm apart, less than 270 nm"));
     }
 
@@ -829,43 +836,39 @@ mod tests {
     #[test]
     fn widths_out_of_range_fail_by_name() {
         let cases = [
-            (Sizes { mp1: 415, ..PLAT_1 }, "mp1 width of 415 nm is outside 420..875 nm"),
-            (Sizes { mp4: 880, ..PLAT_1 }, "mp4 width of 880 nm is outside 420..875 nm"),
+            (Sizes { mp1: 415, ..PLAT_1 }, "mp1 width of 415 nm is outside 420..1000 nm"),
+            (Sizes { mp1: 1005, ..PLAT_1 }, "mp1 width of 1005 nm is outside 420..1000 nm"),
+            (Sizes { mp4: 620, ..PLAT_1 }, "mp4 width of 620 nm is outside 420..615 nm"),
             (Sizes { mp5: 1005, ..PLAT_1 }, "mp5 width of 1005 nm is outside 420..1000 nm"),
-            (Sizes { mn2: 355, ..PLAT_1 }, "mn2 width of 355 nm is outside 360..650 nm"),
+            (Sizes { mn1: 655, ..PLAT_1 }, "mn1 width of 655 nm is outside 360..650 nm"),
+            (Sizes { mn2: 355, ..PLAT_1 }, "mn2 width of 355 nm is outside 360..555 nm"),
             (Sizes { mn5: 655, ..PLAT_1 }, "mn5 width of 655 nm is outside 360..650 nm"),
             (Sizes { mn3: 422, ..PLAT_1 }, "mn3 width of 422 nm is off the 5 nm grid"),
-            (Sizes { mp3: 470, ..PLAT_1 }, "mp3 width of 470 nm is outside 420..465 nm"),
+            (Sizes { mp6: 880, ..PLAT_1 }, "mp6 width of 880 nm is outside 420..875 nm"),
             (Sizes { mn6: 655, ..PLAT_1 }, "mn6 width of 655 nm is outside 360..650 nm"),
         ];
         for (sizes, message) in cases {
             assert_eq!(plat("t", sizes).unwrap_err().0, format!("t: {}", message));
         }
-        plat("t", Sizes { mp1: 875, mp5: 1000, mn2: 360, mn1: 360, ..PLAT_1 }).unwrap();
+        plat("t", Sizes { mp1: 1000, mp5: 1000, mn2: 360, mn1: 360, ..PLAT_1 }).unwrap();
     }
 
     #[test]
-    fn inner_widths_share_the_height_at_the_clocked_gates() {
-        plat("t", Sizes { mp2: 875, mn4: 420, ..BASE }).unwrap();
-        plat("t", Sizes { mp2: 795, mn1: 500, ..BASE }).unwrap();
-        let error = plat("t", Sizes { mp2: 800, mn1: 500, ..BASE }).unwrap_err();
-        assert!(error.0.contains("230 nm from diffusion"), "{}", error.0);
-        plat("t", Sizes { mp4: 875, mn4: 500, ..BASE }).unwrap();
-        let error = plat("t", Sizes { mp4: 875, mn4: 505, ..BASE }).unwrap_err();
-        assert!(error.0.contains("is 70 nm from diffusion"), "{}", error.0);
+    fn keeper_widths_share_the_height_around_the_x_track() {
+        plat("t", Sizes { mp4: 615, ..LOW_KEEPER }).unwrap();
+        let error = plat("t", Sizes { mp4: 615, mn2: 365, ..LOW_KEEPER }).unwrap_err();
+        assert!(error.0.contains("less than 170 nm"), "{}", error.0);
+        plat("t", Sizes { mn3: 555, ..WIDEST_N }).unwrap();
+        let error = plat("t", Sizes { mp3: 425, ..WIDEST_N }).unwrap_err();
+        assert!(error.0.contains("less than 170 nm"), "{}", error.0);
     }
 
     #[test]
-    fn keeper_inverter_contact_stands_between_the_xb_pad_and_the_pull_ups() {
-        let sizes = Sizes { mp3: 465, mp6: 465, ..BASE };
-        let cell = plat("t", sizes).unwrap();
-        let contact = Rect::new(CONTACT_X_X, 1615, CONTACT_X_X + LICON, 1785);
+    fn x_contact_keeps_clear_of_the_output_pull_up() {
+        let cell = plat_1().unwrap();
+        let contact = Rect::new(CONTACT_X_X, BAND_CONTACT_Y0, CONTACT_X_X + LICON, BAND_CONTACT_Y0 + LICON);
         assert!(poly_contacts(&cell).contains(&contact));
-        assert_eq!(cell.shapes_on(Layer::Diff).map(|diff| gap(&contact, diff)).min(), Some(POLY_LICON_PDIFF_SPACING));
-        assert!(spacing_error(&moved_in(sizes, Layer::Licon, contact, 0, GRID)).contains("230 nm from diffusion"));
-        let pad = contact.grow_xy(50, 80);
-        assert!(spacing_error(&moved_in(sizes, Layer::Poly, pad, 0, -GRID)).contains("205 nm apart, less than 210 nm"));
-        assert!(plat("t", Sizes { mp6: 470, ..sizes }).unwrap_err().0.contains("mp6 width of 470 nm is outside 420..465 nm"));
+        assert!(spacing_error(&moved_in(PLAT_1, Layer::Licon, contact, 0, 2 * GRID)).contains("230 nm from diffusion"));
     }
 
     #[test]
