@@ -40,17 +40,17 @@ pub struct Sizes {
     pub mn6: Coord,
 }
 
-/// The input pull-ups are twice the least width, because X rising through them is the slower
-/// write. The other stack devices are the least width, and the output inverter has drive 1.
-/// The keeper inverter drives only the two keeper gates.
+/// X rising through the input pull-ups is the slower write, so MP1 is as wide as the band
+/// contacts allow, and MN1 is widened for the other write. The clocked devices stay small,
+/// the output inverter has drive 1 and the keeper inverter drives only the two keeper gates.
 pub const PLAT_1: Sizes = Sizes {
-    mp1: 840,
+    mp1: 1000,
     mp2: 840,
     mp3: 420,
     mp4: 420,
     mp5: 1000,
     mp6: 420,
-    mn1: 420,
+    mn1: 650,
     mn2: 420,
     mn3: 420,
     mn4: 420,
@@ -67,10 +67,10 @@ pub fn plat_1() -> Result<Cell> {
 const TEXT: &str = "adslice_plat_1 is a static pulsed latch with no clock inverter of its own. P and its complement PB come from a shared adslice_plsgen_1, so the clock load of each latch is four gates. A clocked inverter writes the inverse of D into the storage node X while P is high and PB low, and an output inverter drives Q from X. While the latch is closed a clocked keeper holds X. The keeper is driven from XB, the output of a small inverter inside the cell, so the load on Q does not bear on the write. The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write window ends at the later of P falling and PB rising.";
 
 const REASONS: &[(&str, &str)] = &[
-    ("MP1", "twice the minimum, because the storage node rising through the two series pull-ups is the slower write and sets the narrowest writing pulse"),
+    ("MP1", "as wide as the output pull-up, because the storage node rising through MP1 and MP2 is the slower write and sets the narrowest writing pulse"),
     ("MP2", "twice the minimum, the PB half of that stack"),
     ("MN2", "minimum, the P half of the input pull-down and part of the clock load"),
-    ("MN1", "minimum, the D half of the input pull-down"),
+    ("MN1", "above the minimum, because writing a 1 pulls X down through MN2 and MN1 and must stay within the narrowest pulse that writes a 0, while the clocked MP2 and MN2 stay small as they load P and PB in every latch of the column"),
     ("MP3", "minimum keeper pull-up, driven from XB"),
     ("MP4", "minimum, the clocked half of the keeper pull-up and part of the clock load"),
     ("MN4", "minimum, the clocked half of the keeper pull-down and part of the clock load"),
@@ -861,6 +861,17 @@ mod tests {
         plat("t", Sizes { mn3: 555, ..WIDEST_N }).unwrap();
         let error = plat("t", Sizes { mp3: 425, ..WIDEST_N }).unwrap_err();
         assert!(error.0.contains("less than 170 nm"), "{}", error.0);
+    }
+
+    #[test]
+    fn band_contacts_stand_between_mp1_and_mn1() {
+        let cell = plat_1().unwrap();
+        let contact = Rect::new(CONTACT_D_X, BAND_CONTACT_Y0, CONTACT_D_X + LICON, BAND_CONTACT_Y0 + LICON);
+        assert!(poly_contacts(&cell).contains(&contact));
+        let n_gap = cell.shapes_on(Layer::Diff).filter(|diff| diff.y0 < ROW_HEIGHT / 2).map(|diff| gap(&contact, diff)).min();
+        let p_gap = cell.shapes_on(Layer::Diff).filter(|diff| diff.y0 > ROW_HEIGHT / 2).map(|diff| gap(&contact, diff)).min();
+        assert_eq!((n_gap, p_gap), (Some(POLY_LICON_DIFF_SPACING), Some(POLY_LICON_PDIFF_SPACING + GRID)));
+        assert!(spacing_error(&moved_in(PLAT_1, Layer::Licon, contact, 0, -GRID)).contains("185 nm from diffusion"));
     }
 
     #[test]
