@@ -110,7 +110,8 @@ MACRO adslice_plat_1
             RECT 3.215 0.295 3.385 0.885 ;
         LAYER met1 ;
             RECT 0.750 0.815 1.040 1.275 ;
-            RECT 0.750 0.815 2.290 1.045 ;
+            RECT 0.750 0.815 2.290 0.955 ;
+            RECT 2.000 0.815 2.290 1.045 ;
     END
 END adslice_plat_1
 END LIBRARY

@@ -139,8 +139,9 @@ const Q_PIN: (Coord, Coord)  = (LI1_TRACK_X0 + 9 * LI1_TRACK_X_PITCH, LI1_TRACK_
 // Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion, not 190.
 pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
 
-// Least metal 1 spacing
+// Least metal 1 spacing and width
 const MET1_SPACING: Coord = 140;
+const MET1_WIDTH: Coord   = 140;
 
 /// Each width with its name and the range that the contacts clear. MP1, MP2 and MN1 meet the
 /// band contacts of D and PB, and MP5 the X contact on the keeper inverter's gate. The keeper
@@ -315,7 +316,8 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add_pin("D", Direction::Input, PinUse::Signal, Layer::Li1, d_pin)?;
 
     // PB pin on the MP2 contact, strapped in met1 to the MN4 contact
-    // The strap runs under the X track and crosses X only at the column from the n side.
+    // The strap runs under the X track and crosses X only at the column from the n side,
+    // where it narrows to the least width.
     let pb_pin = upright(&contact_pb_high).union(&crossing(PB_PIN));
     cell.add_pin("PB", Direction::Input, PinUse::Clock, Layer::Li1, pb_pin)?;
     cell.add_net_shape("PB", Layer::Li1, along(&contact_pb_low))?;
@@ -325,7 +327,8 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     let high = contact_pb_high.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE);
     let low = contact_pb_low.grow_xy(MET1_MCON_ENCLOSURE_ONE, MET1_MCON_ENCLOSURE);
     cell.add(Layer::Met1, Rect::new(high.x0, low.y0, high.x1, high.y1));
-    cell.add(Layer::Met1, Rect::new(high.x0, low.y0, low.x1, low.y1));
+    cell.add(Layer::Met1, Rect::new(high.x0, low.y0, low.x1, low.y0 + MET1_WIDTH));
+    cell.add(Layer::Met1, low);
 
     // P pin on its contact, reaching up to a track crossing
     let p_pin = along(&contact_p).union(&crossing(P_PIN));
@@ -959,7 +962,7 @@ mod tests {
         let cell = plat_1().unwrap();
         let width = cell.boundary.width();
         let strap: Vec<Rect> = cell.shapes_on(Layer::Met1).filter(|rect| rect.width() != width).copied().collect();
-        assert_eq!(strap.len(), 2);
+        assert_eq!(strap.len(), 3);
         let mcons: Vec<Rect> = cell.shapes_on(Layer::Mcon).filter(|mcon| strap.iter().any(|rect| rect.contains(mcon))).copied().collect();
         assert_eq!(mcons.len(), 2);
         for mcon in mcons {
