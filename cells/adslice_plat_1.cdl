@@ -9,7 +9,7 @@
 XMP1 n1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP2 X PB n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XMN2 X P n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN1 n3 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 n3 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * clocked keeper, XB to X while closed
 XMP3 n2 XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

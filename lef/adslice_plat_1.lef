@@ -11,7 +11,7 @@ MACRO adslice_plat_1
     PIN D
         DIRECTION INPUT ;
         USE SIGNAL ;
-        ANTENNAGATEAREA 0.247500 ;
+        ANTENNAGATEAREA 0.213000 ;
         PORT
             LAYER li1 ;
                 RECT 0.145 0.995 0.430 1.325 ;
@@ -86,9 +86,8 @@ MACRO adslice_plat_1
             RECT 0.000 -0.085 4.600 0.085 ;
             RECT 0.000 2.635 4.600 2.805 ;
             RECT 0.175 1.495 0.345 2.720 ;
-            RECT 0.175 0.000 0.345 0.805 ;
+            RECT 0.175 0.000 0.345 0.465 ;
             RECT 0.095 0.295 0.425 0.465 ;
-            RECT 0.095 0.635 0.425 0.805 ;
             RECT 2.695 2.175 2.865 2.720 ;
             RECT 2.695 0.000 2.865 0.545 ;
             RECT 3.665 2.175 3.835 2.720 ;

@@ -90,14 +90,14 @@ class Netlists(unittest.TestCase):
 
     def test_series_nodes_get_the_short_strip(self):
         lines = pulse.diffusion(pulse.latch_devices(pulse.LATCH), pulse.LATCH_PORTS)
-        # n1 is a series node, 0.84 um x 0.21 / 2 um, while VPWR is a 0.29 um contacted strip
+        # n1 is a series node, 1.00 um x 0.21 / 2 um, while VPWR is a 0.29 um contacted strip
         mp1 = next(line for line in lines if line.startswith("XMP1 "))
-        self.assertIn("ad=0.08820 as=0.24360", mp1)
+        self.assertIn("ad=0.10500 as=0.29000", mp1)
 
 
 LATCH_NETLIST = """* adslice_plat_1, extracted by Magic
 .subckt adslice_plat_1 Q D P PB VGND VNB VPB VPWR
-X0 VPWR D n1 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.1 ps=1 w=0.84 l=0.15
+X0 VPWR D n1 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.15
 X1 n1 PB x VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 X2 x P n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X3 n2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -170,9 +170,9 @@ class Extracted(unittest.TestCase):
                 self.read(text)
 
     def test_widths_must_equal_the_bench(self):
-        # 3.52 um of pfet against 3.68 um for MP1 at 1.00 um, and the other way round
+        # 4.10 um of pfet against 4.30 um for MP1 at 1.20 um, and the other way round
         with self.assertRaises(MeasureError):
-            self.read(LATCH_NETLIST, pulse.LATCH._replace(mp1=1.00))
+            self.read(LATCH_NETLIST, pulse.LATCH._replace(mp1=1.20))
         with self.assertRaises(MeasureError):
             self.read(LATCH_NETLIST.replace("w=0.84 l=0.15", "w=1.00 l=0.15", 1))
         self.read(LATCH_NETLIST.replace("w=0.5 l=0.15 m=2", "w=1.005 l=0.15"))

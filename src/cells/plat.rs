@@ -41,8 +41,8 @@ pub struct Sizes {
 }
 
 /// X rising through the input pull-ups is the slower write, so MP1 is as wide as the band
-/// contacts allow, and MN1 is widened for the other write. The clocked devices stay small,
-/// the output inverter has drive 1 and the keeper inverter drives only the two keeper gates.
+/// contacts allow. The clocked devices stay small, the output inverter has drive 1 and the
+/// keeper inverter drives only the two keeper gates.
 pub const PLAT_1: Sizes = Sizes {
     mp1: 1000,
     mp2: 840,
@@ -50,7 +50,7 @@ pub const PLAT_1: Sizes = Sizes {
     mp4: 420,
     mp5: 1000,
     mp6: 420,
-    mn1: 650,
+    mn1: 420,
     mn2: 420,
     mn3: 420,
     mn4: 420,
@@ -70,7 +70,7 @@ const REASONS: &[(&str, &str)] = &[
     ("MP1", "as wide as the output pull-up, because the storage node rising through MP1 and MP2 is the slower write and sets the narrowest writing pulse"),
     ("MP2", "twice the minimum, the PB half of that stack"),
     ("MN2", "minimum, the P half of the input pull-down and part of the clock load"),
-    ("MN1", "above the minimum, because writing a 1 pulls X down through MN2 and MN1 and must stay within the narrowest pulse that writes a 0, while the clocked MP2 and MN2 stay small as they load P and PB in every latch of the column"),
+    ("MN1", "minimum, the D half of the input pull-down, because a wider MN1 shortens P to Q and so the loop from Q through the adder back to D, without narrowing the writing pulse"),
     ("MP3", "minimum keeper pull-up, driven from XB"),
     ("MP4", "minimum, the clocked half of the keeper pull-up and part of the clock load"),
     ("MN4", "minimum, the clocked half of the keeper pull-down and part of the clock load"),
@@ -868,13 +868,15 @@ mod tests {
 
     #[test]
     fn band_contacts_stand_between_mp1_and_mn1() {
-        let cell = plat_1().unwrap();
+        // MN1 at its widest beside MP1 at 1.00 um leaves the contact at the least spacing on both sides
+        let sizes = Sizes { mn1: 650, ..PLAT_1 };
+        let cell = plat("t", sizes).unwrap();
         let contact = Rect::new(CONTACT_D_X, BAND_CONTACT_Y0, CONTACT_D_X + LICON, BAND_CONTACT_Y0 + LICON);
         assert!(poly_contacts(&cell).contains(&contact));
         let n_gap = cell.shapes_on(Layer::Diff).filter(|diff| diff.y0 < ROW_HEIGHT / 2).map(|diff| gap(&contact, diff)).min();
         let p_gap = cell.shapes_on(Layer::Diff).filter(|diff| diff.y0 > ROW_HEIGHT / 2).map(|diff| gap(&contact, diff)).min();
         assert_eq!((n_gap, p_gap), (Some(POLY_LICON_DIFF_SPACING), Some(POLY_LICON_PDIFF_SPACING + GRID)));
-        assert!(spacing_error(&moved_in(PLAT_1, Layer::Licon, contact, 0, -GRID)).contains("185 nm from diffusion"));
+        assert!(spacing_error(&moved_in(sizes, Layer::Licon, contact, 0, -GRID)).contains("185 nm from diffusion"));
     }
 
     #[test]
