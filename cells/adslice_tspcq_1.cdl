@@ -26,9 +26,10 @@ XN6 Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 * keeper gate inverter
 * XP6 takes its gate from ZB, which the output load does not reach. The
-* wide pull-up raises the trip point and turns XP6 off early while Z falls.
+* ratio is the output inverter's, so that a dip of Z in a slow clock fall
+* does not flip ZB.
 XP8 ZB Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XN7 ZB Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 ZB Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 * keepers
 * XP6 holds Z high for ZB low, XN8 holds Z low through XN5 while Y is

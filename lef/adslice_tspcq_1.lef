@@ -82,7 +82,7 @@ MACRO adslice_tspcq_1
             RECT 5.010 1.835 5.180 2.720 ;
             RECT 0.625 0.000 0.795 0.545 ;
             RECT 3.085 0.000 3.255 0.545 ;
-            RECT 4.985 0.000 5.155 0.545 ;
+            RECT 4.985 0.000 5.155 0.885 ;
             RECT 0.095 0.295 0.425 0.465 ;
             RECT 0.095 0.295 0.265 0.895 ;
             RECT 0.095 0.725 1.455 0.895 ;

@@ -51,7 +51,7 @@ impl Default for Sizes {
             n_stage2: 420,
             n_stage3: 420,
             n_out: 650,
-            n_zb: 420,
+            n_zb: 650,
             n_keeper_z: 420,
         }
     }
@@ -81,8 +81,8 @@ const REASONS: &[(&str, &str)] = &[
     ("N5", "minimum, the stage 2 half of the stage 3 pull-down"),
     ("P5", "output pull-up for the load range of the kit's dfxtp_1"),
     ("N6", "output pull-down for the same load range, the widest that the row template allows"),
-    ("P8", "twice the minimum, raises the trip point of the ZB inverter so that ZB turns P6 off early while the output node falls"),
-    ("N7", "minimum, pulls ZB low to hold P6 on while the output node is high"),
+    ("P8", "as the output pull-up, and with N7 in the output inverter's ratio, so that the ZB inverter switches where Q would"),
+    ("N7", "as the output pull-down, because a ZB inverter of higher trip point flipped on the dip of the output node during a 1.5 ns clock fall and lost a stored 0 at tt"),
     ("P6", "minimum keeper that holds the output node high while ZB is low"),
     ("N8", "minimum keeper that holds the output node low through N5 while the stage 2 node is high, so that Q rising late under a heavy load cannot lift the floating output node back through the output inverter, and does not oppose P4 since a capture of 0 turns N5 off first"),
     ("P7", "minimum keeper that holds the stage 2 node high while the output node is low"),
