@@ -7,7 +7,7 @@
 
 * clocked input inverter, D to X
 XMP1 n1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMP2 X PB n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP2 X PB n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMN2 X P n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1 n3 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
@@ -18,7 +18,7 @@ XMN4 X PB n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN3 n4 XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * keeper inverter, X to XB
-XMP6 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP6 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 XMN6 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 
 * output inverter

@@ -29,7 +29,7 @@ MACRO adslice_plat_1
     PIN PB
         DIRECTION INPUT ;
         USE CLOCK ;
-        ANTENNAGATEAREA 0.189000 ;
+        ANTENNAGATEAREA 0.213000 ;
         PORT
             LAYER li1 ;
                 RECT 0.605 0.995 0.980 1.325 ;
@@ -92,8 +92,8 @@ MACRO adslice_plat_1
             RECT 2.695 0.000 2.865 0.545 ;
             RECT 3.665 2.175 3.835 2.720 ;
             RECT 3.665 0.000 3.835 0.545 ;
-            RECT 1.150 1.835 1.320 2.165 ;
-            RECT 1.150 1.250 1.320 2.085 ;
+            RECT 1.150 1.495 1.320 1.825 ;
+            RECT 1.150 1.250 1.320 1.745 ;
             RECT 1.560 0.295 1.890 0.465 ;
             RECT 1.640 0.295 1.810 1.420 ;
             RECT 1.150 1.250 3.600 1.420 ;

@@ -120,8 +120,8 @@ Generator = namedtuple("Generator", "stages p_open p_close pb_open pb_close nor_
 # build/extracted unless netlist names another file that holds them.
 Design = namedtuple("Design", "name latch generator extracted netlist", defaults=(False, None))
 
-LATCH = Latch(mp1=1.00, mp2=0.84, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65,
-              mp6=0.42, mn6=0.55)
+LATCH = Latch(mp1=1.00, mp2=1.00, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65,
+              mp6=0.60, mn6=0.55)
 GENERATOR = Generator(stages=((0.42, 0.84, 1, 1), (2.00, 0.42, 1, 1), (0.42, 0.42, 1, 4),
                               (1.26, 0.42, 1, 1), (0.42, 1.00, 1, 1)),
                       p_open=1, p_close=4, pb_open=2, pb_close=5,

@@ -98,14 +98,14 @@ class Netlists(unittest.TestCase):
 LATCH_NETLIST = """* adslice_plat_1, extracted by Magic
 .subckt adslice_plat_1 Q D P PB VGND VNB VPB VPWR
 X0 VPWR D n1 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.15
-X1 n1 PB x VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+X1 n1 PB x VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 X2 x P n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X3 n2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X4 VPWR xb n3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X5 n3 P x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X6 x PB n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X7 n4 xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X10 xb x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X10 xb x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 X11 xb x VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 X8 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 m=2
 X9 Q x VGND VNB sky130_fd_pr__nfet_01v8
@@ -170,11 +170,11 @@ class Extracted(unittest.TestCase):
                 self.read(text)
 
     def test_widths_must_equal_the_bench(self):
-        # 4.10 um of pfet against 4.30 um for MP1 at 1.20 um, and the other way round
+        # 4.44 um of pfet against 4.64 um for MP1 at 1.20 um, and the other way round
         with self.assertRaises(MeasureError):
             self.read(LATCH_NETLIST, pulse.LATCH._replace(mp1=1.20))
         with self.assertRaises(MeasureError):
-            self.read(LATCH_NETLIST.replace("w=0.84 l=0.15", "w=1.00 l=0.15", 1))
+            self.read(LATCH_NETLIST.replace("w=0.6 l=0.15", "w=0.80 l=0.15", 1))
         self.read(LATCH_NETLIST.replace("w=0.5 l=0.15 m=2", "w=1.005 l=0.15"))
         with self.assertRaises(MeasureError):
             self.read(LATCH_NETLIST.replace("w=0.65 l=0.15", "w=0.70 l=0.15"))

@@ -40,16 +40,16 @@ pub struct Sizes {
     pub mn6: Coord,
 }
 
-/// X rising through the input pull-ups is the slower write, so MP1 is as wide as the band
-/// contacts allow. The clocked devices stay small, the output inverter has drive 1 and the
-/// keeper inverter drives only the two keeper gates.
+/// X rising through the input pull-ups is the slower write, so MP1 and MP2 are as wide as
+/// the band contacts allow. MN2 and the keeper's clocked devices stay small, since they load
+/// P and PB of every latch in the column, and the output inverter has drive 1.
 pub const PLAT_1: Sizes = Sizes {
     mp1: 1000,
-    mp2: 840,
+    mp2: 1000,
     mp3: 420,
     mp4: 420,
     mp5: 1000,
-    mp6: 420,
+    mp6: 600,
     mn1: 420,
     mn2: 420,
     mn3: 420,
@@ -67,15 +67,15 @@ pub fn plat_1() -> Result<Cell> {
 const TEXT: &str = "adslice_plat_1 is a static pulsed latch with no clock inverter of its own. P and its complement PB come from a shared adslice_plsgen_1, so the clock load of each latch is four gates. A clocked inverter writes the inverse of D into the storage node X while P is high and PB low, and an output inverter drives Q from X. While the latch is closed a clocked keeper holds X. The keeper is driven from XB, the output of a small inverter inside the cell, so the load on Q does not bear on the write. The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write window ends at the later of P falling and PB rising.";
 
 const REASONS: &[(&str, &str)] = &[
-    ("MP1", "as wide as the output pull-up, because the storage node rising through MP1 and MP2 is the slower write and sets the narrowest writing pulse"),
-    ("MP2", "twice the minimum, the PB half of that stack"),
+    ("MP1", "as wide as the output pull-up, because the storage node rising through MP1 and MP2 is the slower write"),
+    ("MP2", "as MP1, the PB half of that stack, which adds 0.16 um of gate to PB against a faster write"),
     ("MN2", "minimum, the P half of the input pull-down and part of the clock load"),
     ("MN1", "minimum, the D half of the input pull-down, because a wider MN1 shortens P to Q and so the loop from Q through the adder back to D, without narrowing the writing pulse"),
     ("MP3", "minimum keeper pull-up, driven from XB"),
     ("MP4", "minimum, the clocked half of the keeper pull-up and part of the clock load"),
     ("MN4", "minimum, the clocked half of the keeper pull-down and part of the clock load"),
     ("MN3", "minimum keeper pull-down, driven from XB"),
-    ("MP6", "minimum, as the keeper inverter drives only the gates of MP3 and MN3"),
+    ("MP6", "above the minimum, so that XB rises soon after X falls and the keeper holds a written 1 when the pulse ends, which sets the narrowest writing pulse with MN6"),
     ("MN6", "above the minimum, so that XB falls soon after X rises, the slower write, and the keeper holds the new value when the pulse ends"),
     ("MP5", "output pull-up of drive 1, as the kit's dlxtp_1"),
     ("MN5", "output pull-down of drive 1, as the kit's dlxtp_1"),
