@@ -2,7 +2,7 @@
 
 This bench sizes adslice_tspcq_1 at schematic level and simulates the kit's
 sky130_fd_sc_hd__dfxtp_1 from its SPICE netlist in the same decks. Every figure below comes
-from the runs named in section 10. The check writes its figures to `results.md` in this
+from the runs named in sections 10 and 11. The check writes its figures to `results.md` in this
 folder, a generated file that is committed with the bench, and to
 `build/runs/tspc_sizing/check/figures.json`. Figures from the sweep are not held in
 `results.md`, and each paragraph that quotes them says so.
@@ -21,14 +21,21 @@ sweep. In that order n1 shares its charge with X when D falls during the clock-h
 it was not taken, and its setup, hold and retention were not run. These delays come from the
 sweep of `python3 benches/tspc_sizing/tspc.py`, and `results.md` does not hold them.
 
-Two keepers were added because the plain circuit lost its state at ff with 1.5 ns clock edges.
-While CLK falls slowly, P2 and P3 turn on well before N3 and N4 turn off. With Q low, Y
-precharges while N4 and N5 both conduct, and Z is pulled down. With Q high and D switched low
-during the high phase, X rises while N3 still conducts, Y falls and P4 pulls Z up. P6 (gate Q)
-holds Z high while Q is low, and P7 (gate Z) holds Y high while Q is high. In the sweep's
-function run at ff the chosen sizes without keepers made 8 capture errors, with P6 alone 4,
-with P7 alone 4 and with both none. These counts also come from the sweep and are not in
-`results.md`. Both keepers use the template's 0.15 um gate length.
+Keepers were added because the plain circuit lost its state at ff with 1.5 ns clock edges.
+While CLK falls slowly, P2 and P3 turn on well before N3 and N4 turn off. With Z high, Y
+precharges while N4 and N5 both conduct, and Z is pulled down. With Z low and D switched low
+during the high phase, X rises while N3 still conducts, Y falls and P4 pulls Z up. P6 (gate
+ZB) holds Z high, and P7 (gate Z) holds Y high while Z is low. In the sweep's function run at
+ff the chosen sizes without keepers made 8 capture errors, with P6 alone 4, with P7 alone 4 and
+with both none. These counts also come from the sweep and are not in `results.md`.
+
+P6 takes its gate from ZB, the output of its own inverter P8 and N7 driven from Z, and not from
+Q. Q carries the external load, and with P6 gated from Q a heavy load made the capture fail or
+need a much longer clock pulse. P8 is wide to raise the inverter's trip point, so P6 turns off
+early while Z falls. Once CLK falls Z floats low, and Q still rising under a heavy load couples
+it back up through the output inverter. N8 (gate ZB) runs from Z to n3, in parallel with N4 and
+in series with N5, and holds Z low while Y is high. A capture of 0 discharges Y and turns N5
+off, so N8 does not oppose P4. All three keepers use the template's 0.15 um gate length.
 
 ## 2. Sizes
 
@@ -48,15 +55,19 @@ The chosen devices are listed below. All gates are 0.15 um long, and the netlist
 | N5 | Y | n3 | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
 | P5 | Z | Q | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
 | N6 | Z | Q | VGND | 0.65 | sky130_fd_pr__nfet_01v8 |
-| P6 | Q | Z | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+| P8 | Z | ZB | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
+| N7 | Z | ZB | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
+| P6 | ZB | Z | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
+| N8 | ZB | Z | n3 | 0.42 | sky130_fd_pr__nfet_01v8 |
 | P7 | Z | Y | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
 
 The pull-ups use two widths and the pull-downs two. P4 and P5 at 0.84 um set the two output
-edges, and N6 at 0.65 um matches the kit's output pull-down. Every other device is at the 0.42
-um minimum, so the gate width on CLK (P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives
-1.06 um, but its two internal clock inverters switch further gates every cycle. With every
-pull-up at 0.42 um the sweep gave a rise delay of 365 ps at tt and 614 ps at ss, 20% and 28%
-slower than the kit. These two delays come from the sweep and are not in `results.md`.
+edges, N6 at 0.65 um matches the kit's output pull-down, and P8 at 0.84 um turns P6 off early
+as section 1 describes. Every other device is at the 0.42 um minimum, so the gate width on CLK
+(P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives 1.06 um, but its two internal clock
+inverters switch further gates every cycle. With every pull-up at 0.42 um the sweep gave a rise
+delay of 365 ps at tt and 614 ps at ss, 20% and 28% slower than the kit. These two delays come
+from the sweep and are not in `results.md`.
 
 ## 3. Function and glitch
 
@@ -71,15 +82,15 @@ and 1.5 ns.
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
 |---|---|---|---|
 | Capture errors | 0 | 0 | 0 |
-| Worst excursion of Q, D equal to Q (% of supply) | 1.0 | 0.8 | 1.0 |
-| Worst excursion of Q at the falling edge (% of supply) | 0.3 | 0.3 | 0.3 |
-| Worst excursion of Q, D equal to Q, 0.5 fF on Q (% of supply) | 2.2 | 2.1 | 2.6 |
-| Deepest dip of Z in the same cycles (% of supply) | 31.8 | 28.2 | 32.5 |
+| Worst excursion of Q, D equal to Q (% of supply) | 0.5 | 0.5 | 0.6 |
+| Worst excursion of Q at the falling edge (% of supply) | 0.2 | 0.2 | 0.2 |
+| Worst excursion of Q, D equal to Q, 0.5 fF on Q (% of supply) | 1.1 | 1.2 | 1.4 |
+| Deepest dip of Z in the same cycles (% of supply) | 24.8 | 22.6 | 26.5 |
 
 The worst case at every corner is D low with Q low at the 0.01 ns edge, where Y discharges
 while N4 and N5 briefly pull Z down. The case of D high with Q high stays below it. Z falls by
-about a third of the supply, and Q moves by 1% with 16 fF and by under 3% at the smallest load
-of the kit's grid. The kit's flip-flop moves Q by at most 0.1% in the same decks.
+about a quarter of the supply, and Q moves by at most 0.6% with 16 fF and by at most 1.4% at the
+smallest load of the kit's grid. The kit's flip-flop moves Q by at most 0.1% in the same decks.
 
 ## 4. CLK to Q
 
@@ -92,21 +103,22 @@ and 10.8 fF.
 
 | Figure (ps) | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
 |---|---|---|---|
-| Rise, adslice_tspcq_1 | 259.7 | 404.0 | 214.5 |
+| Rise, adslice_tspcq_1 | 271.1 | 433.7 | 220.2 |
 | Rise, dfxtp_1 netlist | 304.0 | 479.0 | 222.1 |
 | Rise, dfxtp_1 Liberty | 369.7 | 806.4 | 249.4 |
-| Fall, adslice_tspcq_1 | 234.6 | 383.4 | 178.7 |
+| Fall, adslice_tspcq_1 | 277.7 | 448.3 | 212.8 |
 | Fall, dfxtp_1 netlist | 249.6 | 396.8 | 190.0 |
 | Fall, dfxtp_1 Liberty | 345.5 | 719.4 | 244.6 |
-| Rise transition 20-80%, adslice_tspcq_1 | 143 | 204 | 123 |
+| Rise transition 20-80%, adslice_tspcq_1 | 133 | 191 | 110 |
 | Rise transition 20-80%, dfxtp_1 netlist | 107 | 148 | 94 |
-| Fall transition 20-80%, adslice_tspcq_1 | 53 | 79 | 48 |
+| Fall transition 20-80%, adslice_tspcq_1 | 56 | 84 | 51 |
 | Fall transition 20-80%, dfxtp_1 netlist | 51 | 75 | 45 |
 
-Both edges are faster than the kit's netlist at every corner, by 15% and 6% at tt and by 16%
-and 3% at ss. The fall passes three stages, and at tt Y crosses mid-supply 85 ps after CLK and
-Z 175 ps after it, because P7 fights N2 and N3 until Z rises. The rise transition is slower
-than the kit's, because P5 is 0.84 um against the kit's 1.0 um.
+The rise is faster than the kit's netlist at every corner, by 11% at tt, 9% at ss and 1% at
+ff. The fall is slower, by 11% at tt, 13% at ss and 12% at ff. It passes three stages, and at
+tt Y crosses mid-supply 85 ps after CLK and Z 208 ps after it. P7 fights N2 and N3 until Z
+rises, and Z carries the gates of P8 and N7 as well as those of the output inverter. The rise
+transition is slower than the kit's, because P5 is 0.84 um against the kit's 1.0 um.
 
 ## 5. Setup and hold
 
@@ -119,9 +131,9 @@ second design review. Positive setup means D before the edge and positive hold D
 
 | Figure (ps) | tt, ours | tt, dfxtp_1 | ss, ours | ss, dfxtp_1 |
 |---|---|---|---|---|
-| Setup, D rising | -45 / -39 | 102 / 105 | -45 / -45 | 171 / 180 |
+| Setup, D rising | -45 / -39 | 102 / 105 | -45 / -39 | 171 / 180 |
 | Setup, D falling | 417 / 429 | 252 / 258 | 583 / 592 | 294 / 315 |
-| Hold, D rising | 300 / 306 | -94 / -91 | 381 / 384 | -157 / -145 |
+| Hold, D rising | 318 / 324 | -94 / -91 | 408 / 417 | -157 / -145 |
 | Hold, D falling | -343 / -340 | -211 / -202 | -499 / -493 | -244 / -223 |
 
 The kit's Liberty gives 84, 200, -60 and -141 ps at tt and 280, 586, -225 and -452 ps at ss in
@@ -141,14 +153,14 @@ what a driver of the pin pays per cycle.
 
 | Figure per cycle | ours, D low | ours, D high | dfxtp_1, D low | dfxtp_1, D high |
 |---|---|---|---|---|
-| Internal energy from VPWR (fJ) | 14.22 | 0.00 | 19.01 | 19.00 |
-| CLK pin capacitance (fF) | 1.75 | 1.67 | 1.32 | 1.32 |
-| CLK pin C V² (fJ) | 5.67 | 5.40 | 4.28 | 4.28 |
-| Total (fJ) | 19.89 | 5.39 | 23.29 | 23.28 |
+| Internal energy from VPWR (fJ) | 15.24 | 0.00 | 19.01 | 19.00 |
+| CLK pin capacitance (fF) | 1.76 | 1.67 | 1.32 | 1.32 |
+| CLK pin C V² (fJ) | 5.69 | 5.41 | 4.28 | 4.28 |
+| Total (fJ) | 20.94 | 5.40 | 23.29 | 23.28 |
 
 With D high no internal node of the TSPC switches, and the pin is the whole cost. With D low Y
-precharges and discharges every cycle, and Z dips by a third at each rising edge. The quiet
-current subtracted is below 0.02 fJ per cycle. It still holds the slow subthreshold charging of
+precharges and discharges every cycle, and Z dips by a quarter at each rising edge. The quiet
+current subtracted is below 0.03 fJ per cycle. It still holds the slow subthreshold charging of
 n2 and n3, so it overstates leakage, which is not reported here.
 
 ## 7. Retention
@@ -156,7 +168,7 @@ n2 and n3, so it overstates leakage, which is not reported here.
 Each copy captures a value from the opposite state with a 1.5 ns clock edge. CLK then either
 stays high, or falls with a 1.5 ns edge and stays low. D either stays constant or switches to
 the opposite value 50 ps after the hold time that the search found for that edge. At tt a
-rising D then moves 615 ps after the 50% point of CLK and a falling D 311 ps before it. The
+rising D then moves 645 ps after the 50% point of CLK and a falling D 311 ps before it. The
 figure is the earliest time, from 5 ns after the last edge, at which Q, X, Y or Z passes
 mid-supply, over both stored values and both kinds of D, within a 100 us window. A state counts
 as lost when Q is already wrong at the start.
@@ -164,84 +176,86 @@ as lost when Q is already wrong at the start.
 | Phase | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
 |---|---|---|---|
 | CLK low, states lost | 0 | 0 | 0 |
-| CLK low, earliest crossing | over 100 us | over 100 us | 15.9 us |
+| CLK low, earliest crossing | over 100 us | over 100 us | over 100 us |
 | CLK high, states lost | 0 | 0 | 0 |
-| CLK high, earliest crossing | over 100 us | over 100 us | 22.6 us |
+| CLK high, earliest crossing | over 100 us | over 100 us | 21.9 us |
 
 The specification asks for 1 us in both phases. At tt and ss nothing crossed within the window,
-at least 100 times the specification. At ff the first crossing of the clock-low phase is Z, and
-Q with it, at 15.9 us for a stored 1 with D switched, where Z floats low and leaks up through
-P4 and P6. That is 15.9 times the specification. In the clock-high phase X crosses first, at
-22.6 us for a stored 1 with D switched, where X floats low behind P2 while Y is held by P7, and
-Q stays until 96.9 us. The first flip of Q in that phase comes at 25.3 us, for a stored 0 with
-D switched, where Y floats low. With D constant nothing crossed in the clock-high phase at any
-corner. In the clock-low phase at ff, Z and Q crossed at 16.0 us for a stored 1 with D
-constant, next to the 15.9 us with D switched, because Z floats low there whatever D does.
+at least 100 times the specification. In the clock-low phase nothing crossed at ff either,
+because N8 holds a low Z through N5 while Y is precharged. In the clock-high phase at ff X
+crosses first, at 21.9 us for a stored 1 with D switched, where X floats low behind P2 while Y
+is held by P7, and Q in that copy stays for the whole window. That is 21.9 times the
+specification. The first flip of Q in that phase comes at 25.4 us, for a stored 0 with D
+switched, where Y floats low. With D constant nothing crossed at any corner.
 
 ## 8. Sweep and alternatives
 
 The sweep ran 648 sizings with the keepers, P1 to P3 at 0.42 um and the other widths on a grid,
 at tt and ss. For each width of N2 and N3, width of N4 and N5 and keeper length it took the
 sizing whose worst delay was the smallest fraction of the kit's, and ran the function bench on
-it at all three corners. All 18 passed with at most 1.5% excursion. The chosen design has the
-least clock load among the sizings with both keepers at 0.15 um that beat the kit's netlist on
-both edges at both corners and keep to two pull-down widths. N4 and N5 at 0.36 um would save
-another 0.06 um on CLK, at the cost of a third pull-down width and the special_nfet model. P5
-takes the width of P4 rather than the 0.64 um of the best sizing at that load, which leaves one
-width step on the pull-up side. The figures of this paragraph come from the sweep of
-`python3 benches/tspc_sizing/tspc.py`, and `results.md` does not hold them.
+it at all three corners. All 18 passed with at most 1.5% excursion. In the sweep the chosen
+design had the least clock load among the sizings with both keepers at 0.15 um that beat the
+kit's netlist on both edges at both corners and keep to two pull-down widths. N4 and N5 at
+0.36 um would save another 0.06 um on CLK, at the cost of a third pull-down width and the
+special_nfet model. P5 takes the width of P4 rather than the 0.64 um of the best sizing at that
+load, which leaves one width step on the pull-up side. The figures of this paragraph come from
+the sweep of `python3 benches/tspc_sizing/tspc.py`, and `results.md` does not hold them.
 
 The alternatives below were run through every bench with the chosen design.
 
 | Figure | chosen | 1, N2 and N3 at 0.65 um | 2, keepers 0.30 um long | 3, as 1 with P1 at 0.84 um |
 |---|---|---|---|---|
 | Gate width on CLK (um) | 1.68 | 1.91 | 1.68 | 1.91 |
-| CLK to Q rise and fall at tt (ps) | 260 / 235 | 260 / 198 | 241 / 215 | 260 / 200 |
-| CLK to Q rise and fall at ss (ps) | 404 / 383 | 404 / 300 | 368 / 344 | 404 / 305 |
-| Setup, D falling, tt and ss (ps) | 429 / 592 | 447 / 607 | 423 / 583 | 393 / 517 |
-| Hold, D rising, tt and ss (ps) | 306 / 384 | 225 / 258 | 243 / 309 | 225 / 258 |
-| Energy per cycle at tt, D low and high (fJ) | 19.9 / 5.4 | 21.5 / 6.3 | 19.9 / 5.4 | 21.5 / 6.3 |
-| Earliest retention crossing at ff, low and high (us) | 15.9 / 22.6 | 15.9 / 26.6 | 31.2 / 20.3 | 15.9 / 26.7 |
+| CLK to Q rise and fall at tt (ps) | 271 / 278 | 271 / 237 | 258 / 254 | 271 / 240 |
+| CLK to Q rise and fall at ss (ps) | 434 / 448 | 434 / 357 | 406 / 400 | 434 / 362 |
+| Setup, D falling, tt and ss (ps) | 429 / 592 | 447 / 607 | 420 / 583 | 393 / 517 |
+| Hold, D rising, tt and ss (ps) | 324 / 417 | 240 / 276 | 252 / 327 | 240 / 276 |
+| Energy per cycle at tt, D low and high (fJ) | 20.9 / 5.4 | 22.5 / 6.3 | 20.9 / 5.4 | 22.6 / 6.3 |
+| Retention states lost at ff, low and high | 0 / 0 | 0 / 0 | 1 / 0 | 0 / 0 |
+| Earliest retention crossing at ff, low and high (us) | over 100 / 21.9 | over 100 / 25.8 | over 100 / 15.5 | over 100 / 25.9 |
 
-Alternative 1 spends 0.23 um more on CLK for a fall delay 37 to 83 ps shorter and a hold for
-rising D about 80 to 125 ps shorter, both at tt and ss. Alternative 2 is the fastest at the same
-clock load, but its longer keepers need a gate length that the stack generator does not draw
-today. Alternative 3 adds a width step in the stage 1 pull-up stack, which cuts setup for
-falling D by 54 ps at tt and 90 ps at ss against alternative 1.
+Alternative 1 spends 0.23 um more on CLK for a fall delay 41 ps shorter at tt and 91 ps at ss,
+and a hold for rising D 84 ps and 141 ps shorter. Alternative 2 is the fastest at the same
+clock load, but it loses a state in the clock-low phase at ff, and its longer keepers need a
+gate length that the stack generator does not draw. Alternative 3 adds a width step in the
+stage 1 pull-up stack, which cuts setup for falling D by 54 ps at tt and 90 ps at ss against
+alternative 1.
 
 ## 9. Problems seen
 
 The slow clock fall is the hazard that decides the circuit. Without the keepers both stored
 values were lost at ff with 1.5 ns edges, as section 1 describes. With them the capture before a
-slow fall is still the tightest case. In the first run the retention decks, at a 1 ns step and
-the default tolerance, lost the value 1 at ff with D switched for alternatives 2 and 3, and the
-second run with reltol at 1e-4 kept it. The script now runs every retention deck with reltol at
-1e-4, so `results.md` does not hold the first run's result. A result that turns on the solver's
-tolerance marks a small margin. The chosen design has the 0.15 um keepers and the 0.42 um P1,
-and kept every state in both runs.
+slow fall is still the tightest case. Every retention deck runs with reltol at 1e-4 and a 1 ns
+step, because at the default tolerance whether alternatives 2 and 3 kept a stored 1 at ff with
+D switched depended on the tolerance. A result that turns on the solver's tolerance marks a
+small margin, and at 1e-4 alternative 2, with its 0.30 um keepers, loses one state in the
+clock-low phase at ff. The chosen design has the 0.15 um keepers and the 0.42 um P1, and kept
+every state.
 
-The rising edge with D equal to Q leaves a dip of about a third of the supply on Z, from the
-charge that N4 and N5 take while Y falls. Q stays within 3% at 16 fF and at the grid's smallest
-load of 0.5 fF, but Z is a weak node for a moment and the extracted layout should be checked
-for coupling into it.
+The rising edge with D equal to Q leaves a dip of about a quarter of the supply on Z, from the
+charge that N4 and N5 take while Y falls. Q stays within 1.4% at 16 fF and at the grid's
+smallest load of 0.5 fF, but Z is a weak node for a moment and the extracted layout should be
+checked for coupling into it.
 
-Hold for rising D is 300 ps at tt and 381 ps at ss with 0.5 ns edges, while CLK to Q for a
-rising Q is 260 ps and 404 ps at the middle of the grid. A path from one adslice_tspcq_1 to
-another on the same clock therefore has little or no hold margin at tt, and needs a bench with
-the real D slew, or alternative 1, before the cell is used that way.
+Hold for rising D is 318 ps at tt and 408 ps at ss with 0.5 ns edges, while CLK to Q for a
+rising Q is 271 ps and 434 ps at the middle of the grid. A path from one adslice_tspcq_1 to
+another on the same clock therefore has no hold margin at tt and little at ss, and needs a
+bench with the real D slew, or alternative 1, before the cell is used that way. Section 11
+gives that bench.
 
 ## 10. Method and command
 
 The figures come from two kinds of run of the generator. The sweep (sections 1, 2 and 8) and the
 first check came from `python3 benches/tspc_sizing/tspc.py`, in 41 minutes on 3 ngspice
-processes. The sweep was not run again, and `results.md` does not hold its figures. The check in
-sections 2 to 9 came from `python3 benches/tspc_sizing/tspc.py --skip-sweep`, after the
-retention decks gained their tolerance. Its latest run took 36 minutes on 3 ngspice processes,
-on a machine shared with other runs, and wrote `results.md`, from which the figures of sections
-2 to 9 are taken. It writes the decks of the check into this folder and runs them from
-`build/runs/tspc_sizing/check`, where the logs and `figures.json` stay. The sweep writes its
-decks, logs and `sweep.csv` under `build/runs/tspc_sizing/sweep`. The Liberty reader, the
-retention summary and the results file have short tests, run with
+processes, and `results.md` does not hold the sweep's figures. The sweep ran on the circuit
+before P8, N7 and N8 were added, with P6 gated by Q, and its figures are kept from that run. The
+check in sections 2 to 9 came from `python3 benches/tspc_sizing/tspc.py --skip-sweep`, whose
+latest run took 24 minutes on 3 ngspice-45 processes and wrote `results.md`, from which the
+figures of sections 2 to 9 are taken. It writes the decks of the check into this folder and
+runs them from `build/runs/tspc_sizing/check`, where the logs and `figures.json` stay. The sweep
+writes its decks, logs and `sweep.csv` under `build/runs/tspc_sizing/sweep`. The Liberty reader,
+the retention summary, the results file, the race study's judging and parsing, and its model of
+the present cell against `cells/adslice_tspcq_1.cdl` have short tests, run with
 `python3 -m unittest discover -s benches/tspc_sizing`.
 
 Every deck loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at the corner's
@@ -259,65 +273,69 @@ cell's own Q gives into one D pin and a 0.01 ns clock edge, the rising-D hold mu
 1.95 V and -40 C (ff_n40C_1v95 below). Four copies in a row, each clocked 100 ps after its
 sender, must pass a 64-bit pattern at the same corners. `race.py` measures both for each
 candidate, and the figures quoted here are in `race.md`, written by
-`python3 benches/tspc_sizing/race.py --out benches/tspc_sizing/race.md` in 32 minutes on 3
-ngspice processes.
+`python3 benches/tspc_sizing/race.py --out benches/tspc_sizing/race.md` in 23 minutes on 3
+ngspice-45 processes.
 
 The bench drives D from a second copy of the candidate, so that the D edge is the one Q gives
 into one D pin. The hold is the D 50% point against the clock 50% point at the boundary, with
 the same pass rule as the characteriser (Q at the captured rail after both clock phases and no
 later than 1.1 times its settled CLK to Q), and the worse of a stored 0 and a stored 1. With a
-stored 1, P7 holds Y high against N2 and N3, and this case sets the hold of every sizing.
+stored 1, P7 holds Y high against N2 and N3, and this case sets the hold of every sizing. Every
+candidate carries the present stage 3, output inverter, P8, N7, P6 and N8, and differs from the
+present sizes in stages 1 and 2 only.
 
 The candidates add one change at a time. The table below gives the margin (CLK to Q less
 hold) and the errors of the four-copy chain at the 0.01 ns clock edge.
 
 | Candidate | Margin tt / ss / ff (ps) | Chain errors tt / ss / ff |
 |---|---|---|
-| present sizes | 24 / 47 / 14 | 36 / 18 / 65 |
-| N1 at 0.36 um | 19 / 48 / 9 | 53 / 18 / 65 |
-| N2 and N3 at 0.45 um | 29 / 63 / 14 | 18 / 18 / 65 |
-| N2 and N3 at 0.65 um | 50 / 111 / 30 | 18 / 0 / 65 |
-| P7 0.30 um long | 45 / 90 / 25 | 18 / 0 / 65 |
-| P7 as two in series | 51 / 107 / 31 | 18 / 0 / 65 |
-| N1 as two in series on D | 36 / 68 / 22 | 18 / 0 / 65 |
-| N1 on D and a device on Y, from X | 62 / 118 / 37 | 18 / 0 / 65 |
-| a device on Y and N1 on D, from X | 88 / 165 / 52 | 18 / 0 / 65 |
-| a device on Y and two on D, from X | 101 / 196 / 61 | 0 / 0 / 65 |
-| a device on n2 and N1 on D, from X | 119 / 246 / 73 | 0 / 132 / 18 |
-| a device on n2 and two on D, from X | 136 / 281 / 86 | 0 / 132 / 0 |
+| present sizes | 29 / 73 / 14 | 21 / 0 / 65 |
+| N1 at 0.36 um | 30 / 75 / 9 | 21 / 0 / 65 |
+| N2 and N3 at 0.45 um | 39 / 94 / 14 | 21 / 0 / 65 |
+| N2 and N3 at 0.65 um | 60 / 146 / 29 | 18 / 0 / 65 |
+| P7 0.30 um long | 60 / 125 / 34 | 21 / 0 / 65 |
+| P7 as two in series | 65 / 141 / 35 | 21 / 0 / 65 |
+| N1 as two in series on D | 40 / 93 / 22 | 18 / 0 / 65 |
+| N1 on D and a device on Y, from X | 82 / 169 / 52 | 21 / 0 / 65 |
+| a device on Y and N1 on D, from X | 108 / 222 / 62 | 0 / 0 / 65 |
+| a device on Y and two on D, from X | 126 / 247 / 76 | 0 / 0 / 50 |
+| a device on n2 and N1 on D, from X | 145 / 300 / 83 | 0 / 132 / 0 |
+| a device on n2 and two on D, from X | 161 / 336 / 96 | 0 / 132 / 0 |
 
 None of the candidates meets the rule at all three corners. The ff corner at -40 C binds, where
-CLK to Q at 0.5 fF is only 67 ps without wiring, so the hold must lie 33 ps before the clock
-edge. Widths and keepers move the hold by 8 to 16 ps there. A device gated by Y between X and
-N1 turns the stage 1 pull-down off as Y starts to fall, which removes most of the race at tt
-and ss, but at ff the chain still fails. A device gated by n2 cuts it off at the clock edge
-itself and passes the chain at tt and ff, but n2 reaches only a threshold below Y while CLK is
-low, and at ss a rising D no longer pulls X down in time. Its rising-D setup lies beyond the
-2.5 ns span of the search, and the chain fails at ss.
+CLK to Q at 0.5 fF is only 80 ps without wiring, so the hold must lie 20 ps before the clock
+edge. Widths and keepers shorten the hold there by at most 17 ps. A device gated by Y between X
+and N1 turns the stage 1 pull-down off as Y starts to fall, which meets the rule at tt and ss,
+but at ff the margin stays short and the chain still fails. A device gated by n2 cuts it off at
+the clock edge itself and passes the chain at tt and ff, but n2 reaches only a threshold below
+Y while CLK is low, and at ss a rising D no longer pulls X down in time. Its rising-D setup lies
+beyond the 2.5 ns span of the search, and the chain fails at ss.
 
 Wiring lengthens CLK to Q more than the hold, so the margins grow once the cell is drawn. The
 run `python3 benches/tspc_sizing/race.py --race-only --wiring
 build/extracted/adslice_tspcq_1.spice --only today 'N1 on Y and D' 'N1 on Y, D and D' --out
-benches/tspc_sizing/race_wired.md` gives each candidate the capacitors of the present
-extraction. The present sizes then come to 59, 110 and 33 ps, close to the extracted 59, 116
-and 33 ps, the device on Y with N1 to 138, 266 and 81 ps, and the device on Y with two on D to
-152, 289 and 94 ps. The last is 6 ps short at ff. A further step on top of it, for example P7
-as two in series, was not run.
+benches/tspc_sizing/race_wired.md`, in 4 minutes on 3 ngspice-45 processes, gives each
+candidate the capacitors of the present extraction. The present sizes then come to 63, 148 and
+29 ps, close to the extracted 63, 153 and 29 ps, the device on Y with N1 to 164, 327 and 97 ps,
+and the device on Y with two on D to 176, 348 and 108 ps. The last meets the rule at every
+corner, with 8 ps to spare at ff. The run holds no chain, and without wiring that candidate
+makes 50 chain errors at ff.
 
-The present sizes were therefore kept. Every candidate with a gated device needs a further
+The drawn cell keeps the present sizes. Every candidate with a gated device needs a further
 gate column on the X side of N1, and its gate signal comes from stage 2, which lies on the other
-side of the X and D wiring in the present layout.
+side of the X and D wiring in the present layout. The wired estimate holds none of the
+capacitance of that column or of the route of Y to it.
 
 The extracted layout of the present cell was checked in the same way by
 `python3 benches/tspc_sizing/race.py --extracted build/extracted/adslice_tspcq_1.spice --kit
 build/extracted/sky130_fd_sc_hd__dfxtp_1.spice --liberty-check --out
-benches/tspc_sizing/race_extracted.md`. Wiring slows CLK to Q at 0.5 fF to 144, 268 and 92 ps
-and leaves the hold at 85, 152 and 59 ps, so the margins are 59, 116 and 33 ps. The chain makes
-18 errors at tt and 57 at ff, and none at ss.
+benches/tspc_sizing/race_extracted.md`, in 3 minutes on 3 ngspice-45 processes. Wiring slows CLK
+to Q at 0.5 fF to 169, 326 and 104 ps and lengthens the hold less, to 106, 173 and 75 ps, so the
+margins are 63, 153 and 29 ps. The present cell therefore meets the rule at ss only. The chain
+makes 21 errors at tt and 18 at ff, and none at ss.
 
-The bench was compared with two other simulations. On the extracted layout its hold for a
-straight 0.01 ns D ramp from a stored 1 was 101 ps at tt and 185 ps at ss, against 107 and 198 ps
-in the committed Liberty, and its CLK to Q at 0.5 fF was 144 and 268 ps against 144.4 and 268.4
-ps. The bench's hold is about 6% shorter than the characteriser's, whose trials take at most 5 ps
-steps against the bench's 10 ps. Without wiring its CLK to Q at the middle of the grid, its falling-D
-setup and its clock energy agree with sections 4 to 6 within 2%.
+Without wiring the bench's CLK to Q at the middle of the grid, its falling-D setup and its clock
+energy agree with sections 4 to 6 within 2%. On the extracted layout its hold for a straight
+0.01 ns D ramp from a stored 1 is 116 ps at tt and 206 ps at ss, and its CLK to Q at 0.5 fF is
+169 and 326 ps. The Liberty in `lib/` was characterised before P8, N7 and N8 were added, so it
+does not check these figures.
