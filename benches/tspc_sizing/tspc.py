@@ -83,7 +83,7 @@ WN_KEEPER_Z = 0.42
 Design = namedtuple("Design", "wp_in wp wp_z wp_out wn_in wn_stage2 wn_stage3 wn_out "
                               "kz_w kz_l wp_zb wn_zb ky_w ky_l clock_first")
 
-CHOSEN = Design(0.42, 0.42, 0.84, 0.84, 0.42, 0.42, 0.42, 0.65, 0.42, 0.15, 0.84, 0.42, 0.42, 0.15, False)
+CHOSEN = Design(0.42, 0.42, 0.84, 0.84, 0.42, 0.42, 0.42, 0.65, 0.42, 0.15, 0.84, 0.65, 0.42, 0.15, False)
 ALTERNATIVES = [
     # Wider second stage, shorter hold and faster fall for 0.23 um more on CLK
     CHOSEN._replace(wn_stage2=0.65),
