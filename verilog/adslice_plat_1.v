@@ -36,11 +36,11 @@ module adslice_plat_1 (
 
     // Timing at tt_025C_1v80
     specify
-        (D => Q) = (0.228, 0.261);
-        (posedge P => (Q +: D)) = (0.218, 0.237);
-        $setuphold(negedge P, posedge D, 0.440, -0.237);
-        $setuphold(negedge P, negedge D, 0.641, -0.428);
-        $width(posedge P, 0.517);
+        (D => Q) = (0.240, 0.266);
+        (posedge P => (Q +: D)) = (0.225, 0.245);
+        $setuphold(negedge P, posedge D, 0.483, -0.272);
+        $setuphold(negedge P, negedge D, 0.643, -0.432);
+        $width(posedge P, 0.528);
     endspecify
 
 endmodule

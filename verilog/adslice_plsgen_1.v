@@ -26,7 +26,7 @@ module adslice_plsgen_1 (
     initial P_pulse = 1'b0;
     always @(posedge CLK) begin
         P_pulse <= #0.117 1'b1;
-        P_pulse <= #0.457 1'b0;
+        P_pulse <= #0.456 1'b0;
     end
     assign P = P_pulse;
 
@@ -40,7 +40,7 @@ module adslice_plsgen_1 (
 
     // Timing at tt_025C_1v80
     specify
-        (posedge CLK => (P +: 1'b1)) = (0.117, 0.457);
+        (posedge CLK => (P +: 1'b1)) = (0.117, 0.456);
         (posedge CLK => (PB -: 1'b1)) = (0.456, 0.163);
     endspecify
 

@@ -34,12 +34,12 @@ module adslice_tspcq_1 (
 
     // Timing at tt_025C_1v80
     specify
-        (posedge CLK => (Q +: D)) = (0.300, 0.265);
-        $width(posedge CLK, 0.626);
-        $width(negedge CLK, 0.550);
+        (posedge CLK => (Q +: D)) = (0.326, 0.319);
+        $width(posedge CLK, 0.690);
+        $width(negedge CLK, 0.558);
         $setup(posedge D, posedge CLK, 0.000);
-        $hold(posedge CLK, posedge D, 0.319);
-        $setuphold(posedge CLK, negedge D, 0.552, -0.345);
+        $hold(posedge CLK, posedge D, 0.343);
+        $setuphold(posedge CLK, negedge D, 0.552, -0.343);
     endspecify
 
 endmodule
