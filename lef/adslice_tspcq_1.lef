@@ -5,7 +5,7 @@ MACRO adslice_tspcq_1
     CLASS CORE  ;
     FOREIGN adslice_tspcq_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 5.980 BY 2.720 ;
+    SIZE 6.900 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN CLK
@@ -32,9 +32,9 @@ MACRO adslice_tspcq_1
         ANTENNADIFFAREA 0.394850 ;
         PORT
             LAYER li1 ;
-                RECT 5.610 0.295 5.835 2.425 ;
-                RECT 5.360 0.295 5.690 0.805 ;
-                RECT 5.360 1.915 5.690 2.425 ;
+                RECT 6.560 0.295 6.785 2.425 ;
+                RECT 6.310 0.295 6.640 0.805 ;
+                RECT 6.310 1.915 6.640 2.425 ;
         END
     END Q
     PIN VGND
@@ -43,7 +43,7 @@ MACRO adslice_tspcq_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 5.980 0.240 ;
+                RECT 0.000 -0.240 6.900 0.240 ;
         END
     END VGND
     PIN VNB
@@ -59,7 +59,7 @@ MACRO adslice_tspcq_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 6.170 2.910 ;
+                RECT -0.190 1.305 7.090 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -68,21 +68,23 @@ MACRO adslice_tspcq_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 5.980 2.960 ;
+                RECT 0.000 2.480 6.900 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.085 5.980 0.085 ;
-            RECT 0.000 2.635 5.980 2.805 ;
+            RECT 0.000 -0.085 6.900 0.085 ;
+            RECT 0.000 2.635 6.900 2.805 ;
             RECT 0.175 2.175 0.345 2.720 ;
             RECT 1.515 2.175 1.685 2.720 ;
             RECT 2.470 2.175 2.640 2.720 ;
             RECT 3.805 2.175 3.975 2.720 ;
             RECT 5.010 1.835 5.180 2.720 ;
+            RECT 5.960 1.835 6.130 2.720 ;
             RECT 0.625 0.000 0.795 0.545 ;
             RECT 3.085 0.000 3.255 0.545 ;
-            RECT 4.985 0.000 5.155 0.885 ;
+            RECT 4.985 0.000 5.155 0.545 ;
+            RECT 5.960 0.000 6.130 0.885 ;
             RECT 0.095 0.295 0.425 0.465 ;
             RECT 0.095 0.295 0.265 0.895 ;
             RECT 0.095 0.725 1.455 0.895 ;
@@ -111,6 +113,13 @@ MACRO adslice_tspcq_1
             RECT 4.535 0.295 4.705 2.425 ;
             RECT 3.415 1.505 4.705 1.675 ;
             RECT 3.415 1.120 3.585 1.675 ;
+            RECT 4.535 1.200 5.395 1.370 ;
+            RECT 5.225 1.120 5.395 1.450 ;
+            RECT 5.360 0.295 5.690 0.465 ;
+            RECT 5.360 1.915 5.690 2.425 ;
+            RECT 5.565 0.295 5.735 2.425 ;
+            RECT 5.565 1.200 6.345 1.370 ;
+            RECT 6.175 1.120 6.345 1.450 ;
         LAYER met1 ;
             RECT 2.505 0.385 3.765 0.615 ;
     END

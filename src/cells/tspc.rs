@@ -16,7 +16,7 @@ pub struct Sizes {
     pub p_core: Coord,
     /// P4, the stage 3 pull-up
     pub p_stage3: Coord,
-    /// P5
+    /// P5, gated by QB
     pub p_out: Coord,
     /// P6, gated by ZB, holds Z high
     pub p_keeper_z: Coord,
@@ -24,16 +24,20 @@ pub struct Sizes {
     pub p_keeper_y: Coord,
     /// P8, the ZB inverter pull-up
     pub p_zb: Coord,
+    /// P9, the QB inverter pull-up
+    pub p_qb: Coord,
     /// N1
     pub n_in: Coord,
     /// N2 and N3
     pub n_stage2: Coord,
     /// N4 and N5
     pub n_stage3: Coord,
-    /// N6
+    /// N6, gated by QB
     pub n_out: Coord,
     /// N7, the ZB inverter pull-down
     pub n_zb: Coord,
+    /// N9, the QB inverter pull-down
+    pub n_qb: Coord,
     /// N8, gated by ZB, holds Z low through N5
     pub n_keeper_z: Coord,
 }
@@ -47,17 +51,19 @@ impl Default for Sizes {
             p_keeper_z: 420,
             p_keeper_y: 420,
             p_zb: 840,
+            p_qb: 640,
             n_in: 420,
             n_stage2: 420,
             n_stage3: 420,
             n_out: 650,
             n_zb: 650,
+            n_qb: 420,
             n_keeper_z: 420,
         }
     }
 }
 
-pub const SITES: Coord = 13;
+pub const SITES: Coord = 15;
 
 pub fn tspcq_1() -> Result<Cell> {
     tspc("adslice_tspcq_1", Sizes::default())
@@ -67,7 +73,7 @@ pub fn tspcq_1() -> Result<Cell> {
 // Record
 // ------------------------------------------------------------------
 
-const TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, three keepers and a static output inverter, and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the output node, which floats while CLK is low. Two keepers hold the second and third stage nodes high through the slowest clock edges of the tables, where the clocked devices of two stages conduct together. The third holds the output node low through the stage 2 half of the stage 3 pull-down while the second stage node is high, because a late rise of Q under a heavy load would otherwise couple the floating node back up through the output inverter. Both keepers of the output node are gated by ZB from an internal inverter of that node, not by Q, and the load on Q has no bearing on the capture.";
+const TEXT: &str = "adslice_tspcq_1 is a true single-phase-clock flip-flop with three clocked stages, three keepers and no clock inverter of its own. Stage 1 follows D while CLK is low, stage 2 precharges while CLK is low and evaluates when it rises, and stage 3 drives the node Z, which floats while CLK is low. An inverter drives ZB from Z, a second drives QB from ZB and the output inverter drives Q from QB, so Z and ZB are internal and the load on Q reaches neither. Two keepers hold the stage 2 node and Z high through the slowest clock edges of the tables, where the clocked devices of two stages conduct together. The third holds Z low through the stage 2 half of the stage 3 pull-down while the stage 2 node is high. Both keepers of Z are gated by ZB, and the load on Q has no bearing on the capture.";
 
 const REASONS: &[(&str, &str)] = &[
     ("P1", "minimum, the D half of the stage 1 pull-up stack"),
@@ -76,16 +82,18 @@ const REASONS: &[(&str, &str)] = &[
     ("P3", "minimum, precharges the stage 2 node and is part of the clock load"),
     ("N2", "minimum, evaluates the stage 2 node from the stage 1 node"),
     ("N3", "minimum, the clocked foot of stage 2 and part of the clock load"),
-    ("P4", "twice the minimum, pulls the output node up when stage 2 falls and so sets CLK to Q for Q falling"),
+    ("P4", "twice the minimum, pulls Z up when stage 2 falls and so sets CLK to Q for Q falling"),
     ("N4", "minimum, the clocked device of stage 3 and part of the clock load"),
     ("N5", "minimum, the stage 2 half of the stage 3 pull-down"),
     ("P5", "output pull-up for the load range of the kit's dfxtp_1"),
     ("N6", "output pull-down for the same load range, the widest that the row template allows"),
-    ("P8", "as the output pull-up, and with N7 in the output inverter's ratio, so that the ZB inverter switches where Q would"),
-    ("N7", "as the output pull-down, because a ZB inverter of higher trip point flipped on the dip of the output node during a 1.5 ns clock fall and lost a stored 0 at tt"),
-    ("P6", "minimum keeper that holds the output node high while ZB is low"),
-    ("N8", "minimum keeper that holds the output node low through N5 while the stage 2 node is high, so that Q rising late under a heavy load cannot lift the floating output node back through the output inverter, and does not oppose P4 since a capture of 0 turns N5 off first"),
-    ("P7", "minimum keeper that holds the stage 2 node high while the output node is low"),
+    ("P8", "twice the minimum, which raises the trip point of the ZB inverter so that P6 turns off early while Z falls, and with N7 in the output inverter's ratio"),
+    ("N7", "as the output pull-down, because a ZB inverter of higher trip point flipped on the dip of Z during a 1.5 ns clock fall and lost a stored 0 at tt"),
+    ("P9", "small, as it drives only the output inverter's gates and loads ZB lightly, and its delay lengthens CLK to Q, so that a chain of flip-flops each clocked 100 ps after its sender holds its data"),
+    ("N9", "minimum, the pull-down of the QB inverter"),
+    ("P6", "minimum keeper that holds Z high while ZB is low"),
+    ("N8", "minimum keeper that holds Z low through N5 while the stage 2 node is high, so that Z does not float low while CLK is low, and does not oppose P4 since a capture of 0 turns N5 off first"),
+    ("P7", "minimum keeper that holds the stage 2 node high while Z is low"),
 ];
 
 pub fn record() -> Record {
@@ -103,10 +111,11 @@ pub fn record() -> Record {
 }
 
 // Gate columns, left edges
-// The p side is one strip for stage 1, one from P3 to the ZB inverter and one for P5. The n side
-// is one strip up to Y, one for N4, one for N5 and N8 and one for N7 and N6. The D and output
-// columns are shared, and all four clock gates join in poly. N5 sits right of the Y column and
-// takes Y from a bar, so that it shares an n3 contact with N8 clear of the Z rise.
+// The p side is one strip for stage 1, one from P3 to the ZB inverter, one for P9 and one for P5.
+// The n side is one strip up to Y, one for N4, one for N5 and N8, one for N7 and N9 and one for
+// N6. The D, QB inverter and output columns are shared, and all four clock gates join in poly.
+// N5 sits right of the Y column and takes Y from a bar, so that it shares an n3 contact with N8
+// clear of the Z rise.
 const GATE_D: Coord = 400;
 const GATE_P2: Coord = 760;
 const GATE_N3: Coord = 875;
@@ -120,7 +129,8 @@ const GATE_P6: Coord = 3425;
 const GATE_N8: Coord = 3785;
 const GATE_Z: Coord = 4205;
 const GATE_N7: Coord = 4760;
-const GATE_OUT: Coord = 5235;
+const GATE_ZB: Coord = 5235;
+const GATE_OUT: Coord = 6185;
 
 // Poly contacts, lower left corners
 // The D contact's nitride cut rises above the band, so it starts the npc spacing in from the
@@ -132,11 +142,13 @@ const CONTACT_P7: (Coord, Coord) = (GATE_P7 - 20, 1190);
 const CONTACT_Y: (Coord, Coord) = (GATE_Y - 10, 1200);
 const CONTACT_ZB: (Coord, Coord) = (GATE_P6 - 10, 1200);
 const CONTACT_Z: (Coord, Coord) = (GATE_Z - 10, 1085);
+const CONTACT_P9: (Coord, Coord) = (GATE_ZB - 10, 1200);
+const CONTACT_QB: (Coord, Coord) = (GATE_OUT - 10, 1200);
 
 // Poly bars
 // The upper clock bar joins P2, N3 and P3 above the N2 contact, the lower one joins P3 and N4
 // under the P7 contact. The Y bar carries Y from its column to N5 at the height of the lower
-// clock bar, and the Z bar carries Z from P8 to N7 and the output inverter.
+// clock bar, and the Z bar carries Z from P8 to N7.
 const UPPER_BAR: (Coord, Coord) = (1615, 1765);
 const LOWER_BAR: (Coord, Coord) = (745, 895);
 const Y_BAR: (Coord, Coord) = LOWER_BAR;
@@ -153,7 +165,8 @@ const X_RISE: (Coord, Coord) = (710, 880);
 const Y_RISE: (Coord, Coord) = (1635, 1805);
 const Y_COLUMN: (Coord, Coord) = (1865, 2045);
 const ZB_RISE: (Coord, Coord) = (4535, 4705);
-const Q_COLUMN: (Coord, Coord) = (5610, 5835);
+const QB_RISE: (Coord, Coord) = (5565, 5735);
+const Q_COLUMN: (Coord, Coord) = (6560, 6785);
 
 // Track crossings under the pins
 const D_CROSSING: (Coord, Coord) = (230, 1190);
@@ -168,7 +181,7 @@ const N3_ROW: (Coord, Coord) = (NDIFF_Y0 + 100, NDIFF_Y0 + 100 + LICON);
 const NPC_SPACING: Coord = 270;
 
 /// Each width with its name and the range that the fixed contacts and bars clear.
-fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 12] {
+fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 14] {
     let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
     [
         ("p_core", sizes.p_core, p, 470),
@@ -177,11 +190,13 @@ fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 12] {
         ("p_keeper_z", sizes.p_keeper_z, p, 880),
         ("p_keeper_y", sizes.p_keeper_y, p, 880),
         ("p_zb", sizes.p_zb, p, 880),
+        ("p_qb", sizes.p_qb, p, 880),
         ("n_in", sizes.n_in, n, 650),
         ("n_stage2", sizes.n_stage2, n, 450),
         ("n_stage3", sizes.n_stage3, n, 435),
         ("n_out", sizes.n_out, n, 650),
         ("n_zb", sizes.n_zb, n, 650),
+        ("n_qb", sizes.n_qb, n, 650),
         ("n_keeper_z", sizes.n_keeper_z, n, 650),
     ]
 }
@@ -251,13 +266,15 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     let column = |x: Coord, y0: Coord, y1: Coord| Rect::new(x, y0, x + GATE_LENGTH, y1);
 
     // Strips
-    // p_left   VPWR P1 n1 P2 X
-    // p_main   VPWR P3 Y P7 VPWR P4 Z P6 VPWR P8 ZB
-    // p_out    VPWR P5 Q
-    // n_left   X N1 VGND N3 n2 N2 Y
-    // n_clock  Z N4 n3
-    // n_stage3 VGND N5 n3 N8 Z
-    // n_out    ZB N7 VGND N6 Q
+    // p_left      VPWR P1 n1 P2 X
+    // p_main      VPWR P3 Y P7 VPWR P4 Z P6 VPWR P8 ZB
+    // p_qb        VPWR P9 QB
+    // p_out       VPWR P5 Q
+    // n_left      X N1 VGND N3 n2 N2 Y
+    // n_clock     Z N4 n3
+    // n_stage3    VGND N5 n3 N8 Z
+    // n_inverters ZB N7 VGND N9 QB
+    // n_out       VGND N6 Q
     let (core, stage2, stage3) = (sizes.p_core, sizes.n_stage2, sizes.n_stage3);
     let p_left = Stack::new(Polarity::P, &[GATE_D, GATE_P2], &[core, core], PDIFF_Y1)?;
     let p_main = Stack::new(
@@ -266,30 +283,36 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
         &[core, sizes.p_keeper_y, sizes.p_stage3, sizes.p_keeper_z, sizes.p_zb],
         PDIFF_Y1,
     )?;
+    let p_qb = Stack::new(Polarity::P, &[GATE_ZB], &[sizes.p_qb], PDIFF_Y1)?;
     let p_out = Stack::new(Polarity::P, &[GATE_OUT], &[sizes.p_out], PDIFF_Y1)?;
     let n_left = Stack::new(Polarity::N, &[GATE_D, GATE_N3, GATE_N2], &[sizes.n_in, stage2, stage2], NDIFF_Y0)?;
     let n_clock = Stack::new(Polarity::N, &[GATE_N4], &[stage3], NDIFF_Y0)?;
     let n_stage3 = Stack::new(Polarity::N, &[GATE_N5, GATE_N8], &[stage3, sizes.n_keeper_z], NDIFF_Y0)?;
-    let n_out = Stack::new(Polarity::N, &[GATE_N7, GATE_OUT], &[sizes.n_zb, sizes.n_out], NDIFF_Y0)?;
+    let n_inverters = Stack::new(Polarity::N, &[GATE_N7, GATE_ZB], &[sizes.n_zb, sizes.n_qb], NDIFF_Y0)?;
+    let n_out = Stack::new(Polarity::N, &[GATE_OUT], &[sizes.n_out], NDIFF_Y0)?;
 
     // Diffusion contacts
-    // Supply columns and Q take every row, the other signal columns one. Between P7 and P8 a
+    // Supply columns, QB and Q take every row, the other signal columns one. Between P7 and P8 a
     // second supply row would reach the Y and ZB tracks at the widest fingers. The n3 columns
     // take raised contacts of their own, drawn with the strap.
     let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
     let p_left_rows = [all(&p_left, 0), vec![], vec![0]];
     let p_main_rows = [all(&p_main, 0), vec![0], vec![0], vec![0], vec![0], vec![0]];
+    let p_qb_rows = [all(&p_qb, 0), all(&p_qb, 1)];
     let p_out_rows = [all(&p_out, 0), all(&p_out, 1)];
     let n_left_rows = [vec![0], all(&n_left, 1), vec![], vec![0]];
     let n_clock_rows = [vec![0], vec![]];
     let n_stage3_rows = [all(&n_stage3, 0), vec![], vec![0]];
-    let n_out_rows = [vec![0], all(&n_out, 1), all(&n_out, 2)];
+    let n_inverters_rows = [vec![0], all(&n_inverters, 1), all(&n_inverters, 2)];
+    let n_out_rows = [all(&n_out, 0), all(&n_out, 1)];
     p_left.draw(&mut cell, &p_left_rows)?;
     p_main.draw(&mut cell, &p_main_rows)?;
+    p_qb.draw(&mut cell, &p_qb_rows)?;
     p_out.draw(&mut cell, &p_out_rows)?;
     n_left.draw(&mut cell, &n_left_rows)?;
     n_clock.draw(&mut cell, &n_clock_rows)?;
     n_stage3.draw(&mut cell, &n_stage3_rows)?;
+    n_inverters.draw(&mut cell, &n_inverters_rows)?;
     n_out.draw(&mut cell, &n_out_rows)?;
 
     // Supply columns
@@ -298,6 +321,7 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
         (&p_main, 0, &p_main_rows[..]),
         (&p_main, 2, &p_main_rows[..]),
         (&p_main, 4, &p_main_rows[..]),
+        (&p_qb, 0, &p_qb_rows[..]),
         (&p_out, 0, &p_out_rows[..]),
     ];
     for (stack, index, rows) in p_supply {
@@ -305,7 +329,12 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
         let lowest = stack.rows(index)[*rows[index].iter().max().unwrap()].0;
         cell.add(Layer::Li1, Rect::new(x0, lowest - reach, x1, ROW_HEIGHT));
     }
-    let n_supply = [(&n_left, 1, &n_left_rows[..]), (&n_stage3, 0, &n_stage3_rows[..]), (&n_out, 1, &n_out_rows[..])];
+    let n_supply = [
+        (&n_left, 1, &n_left_rows[..]),
+        (&n_stage3, 0, &n_stage3_rows[..]),
+        (&n_inverters, 1, &n_inverters_rows[..]),
+        (&n_out, 0, &n_out_rows[..]),
+    ];
     for (stack, index, rows) in n_supply {
         let (x0, x1) = stack.columns()[index];
         let highest = stack.rows(index)[*rows[index].iter().max().unwrap()].1;
@@ -324,15 +353,19 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     let z_n = pad(n_clock.columns()[0], n_row);
     let z_p = pad(p_main.columns()[3], p_row);
     let z_keeper = pad(n_stage3.columns()[2], n_row);
-    let zb_n = pad(n_out.columns()[0], n_row);
+    let zb_n = pad(n_inverters.columns()[0], n_row);
     let zb_p = pad(p_main.columns()[5], p_row);
-    let (q_n_rows, q_p_rows) = (n_out.rows(2), p_out.rows(1));
-    let q_n = pad(n_out.columns()[2], (q_n_rows[0].0, q_n_rows.last().unwrap().1));
+    let (qb_n_rows, qb_p_rows) = (n_inverters.rows(2), p_qb.rows(1));
+    let qb_n = pad(n_inverters.columns()[2], (qb_n_rows[0].0, qb_n_rows.last().unwrap().1));
+    let qb_p = pad(p_qb.columns()[1], (qb_p_rows.last().unwrap().0, qb_p_rows[0].1));
+    let (q_n_rows, q_p_rows) = (n_out.rows(1), p_out.rows(1));
+    let q_n = pad(n_out.columns()[1], (q_n_rows[0].0, q_n_rows.last().unwrap().1));
     let q_p = pad(p_out.columns()[1], (q_p_rows.last().unwrap().0, q_p_rows[0].1));
 
     // Shared gate columns
     cell.add(Layer::Poly, column(GATE_D, n_left.gate(0).y1, p_left.gate(0).y0));
-    cell.add(Layer::Poly, column(GATE_OUT, n_out.gate(1).y1, p_out.gate(0).y0));
+    cell.add(Layer::Poly, column(GATE_ZB, n_inverters.gate(1).y1, p_qb.gate(0).y0));
+    cell.add(Layer::Poly, column(GATE_OUT, n_out.gate(0).y1, p_out.gate(0).y0));
 
     // Clock poly
     // P2 and N3 meet the upper bar, P3 runs from its gate down to the lower bar and N4 rises to it.
@@ -349,10 +382,10 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Poly, column(GATE_N5, n_stage3.gate(0).y1, Y_BAR.1));
 
     // Z poly
-    // P8 drops to the bar, which runs past the ZB rise to N7 and on to P5 and N6.
+    // P8 drops to the bar, which runs past the ZB rise to N7 and ends there.
     cell.add(Layer::Poly, column(GATE_Z, Z_BAR.0, p_main.gate(4).y0));
-    cell.add(Layer::Poly, Rect::new(GATE_Z, Z_BAR.0, GATE_OUT + GATE_LENGTH, Z_BAR.1));
-    cell.add(Layer::Poly, column(GATE_N7, n_out.gate(0).y1, Z_BAR.1));
+    cell.add(Layer::Poly, Rect::new(GATE_Z, Z_BAR.0, GATE_N7 + GATE_LENGTH, Z_BAR.1));
+    cell.add(Layer::Poly, column(GATE_N7, n_inverters.gate(0).y1, Z_BAR.1));
 
     // Poly contacts
     // The clock pad reaches left to P2, so that no notch is left between them above the bar.
@@ -368,7 +401,9 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
     let contact_zb = poly_contact(&mut cell, CONTACT_ZB);
     cell.add(Layer::Poly, column(GATE_P6, pad_of(&contact_zb).y0, p_main.gate(3).y0));
     let contact_z = poly_contact(&mut cell, CONTACT_Z);
-    nitride_cut(&mut cell, &[contact_d, contact_clk, contact_x, contact_p7, contact_y, contact_zb, contact_z]);
+    let contact_p9 = poly_contact(&mut cell, CONTACT_P9);
+    let contact_qb = poly_contact(&mut cell, CONTACT_QB);
+    nitride_cut(&mut cell, &[contact_d, contact_clk, contact_x, contact_p7, contact_y, contact_zb, contact_z, contact_p9, contact_qb]);
 
     // ZB poly
     // A bar along the foot of the P6 pad carries ZB over the Z track to N8.
@@ -454,13 +489,27 @@ pub fn tspc(name: &str, sizes: Sizes) -> Result<Cell> {
 
     // ZB net
     // The N7 and P8 contacts join in the diffusion break, and a track above the Z gate contact
-    // runs back to the P6 gate contact.
+    // runs back to the P6 gate contact. A branch from the rise runs over N7 to the P9 gate contact.
     for rect in [
         zb_n,
         zb_p,
         Rect::new(ZB_RISE.0, n_row.0, ZB_RISE.1, p_row.1),
         Rect::new(contact_zb.x0, ZB_TRACK.0, ZB_RISE.1, ZB_TRACK.1),
         Rect::new(contact_zb.x0, contact_zb.y0 - reach, contact_zb.x1, ZB_TRACK.1),
+        Rect::new(ZB_RISE.0, contact_p9.y0, contact_p9.x1, contact_p9.y1),
+        contact_p9.grow_xy(0, reach),
+    ] {
+        cell.add(Layer::Li1, rect);
+    }
+
+    // QB net
+    // The rise stands right of the QB contacts, the li1 spacing clear of the P9 gate contact.
+    for rect in [
+        qb_n,
+        qb_p,
+        Rect::new(QB_RISE.0, qb_n.y0, QB_RISE.1, qb_p.y1),
+        Rect::new(QB_RISE.0, contact_qb.y0, contact_qb.x1, contact_qb.y1),
+        contact_qb.grow_xy(0, reach),
     ] {
         cell.add(Layer::Li1, rect);
     }
@@ -488,11 +537,13 @@ mod tests {
         p_keeper_z: 880,
         p_keeper_y: 880,
         p_zb: 880,
+        p_qb: 880,
         n_in: 650,
         n_stage2: 450,
         n_stage3: 435,
         n_out: 650,
         n_zb: 650,
+        n_qb: 650,
         n_keeper_z: 650,
     };
 
@@ -503,11 +554,13 @@ mod tests {
         p_keeper_z: PFET_MIN_WIDTH,
         p_keeper_y: PFET_MIN_WIDTH,
         p_zb: PFET_MIN_WIDTH,
+        p_qb: PFET_MIN_WIDTH,
         n_in: NFET_MIN_WIDTH,
         n_stage2: NFET_MIN_WIDTH,
         n_stage3: NFET_MIN_WIDTH,
         n_out: NFET_MIN_WIDTH,
         n_zb: NFET_MIN_WIDTH,
+        n_qb: NFET_MIN_WIDTH,
         n_keeper_z: NFET_MIN_WIDTH,
     };
 
@@ -592,9 +645,9 @@ mod tests {
     }
 
     #[test]
-    fn fits_thirteen_sites() {
+    fn fits_fifteen_sites() {
         let cell = tspcq_1().unwrap();
-        assert_eq!(cell.boundary.width(), 13 * SITE_WIDTH);
+        assert_eq!(cell.boundary.width(), 15 * SITE_WIDTH);
         let extent = cell.extent().unwrap();
         assert!(extent.x0 >= -measured("nwell_overhang_x") && extent.x1 <= cell.boundary.x1 + measured("nwell_overhang_x"));
     }
@@ -655,10 +708,24 @@ mod tests {
         let inverter_wide = Sizes { p_zb: 880, n_zb: 650, ..Sizes::default() };
         let low_keeper_wide = Sizes { n_keeper_z: 650, ..Sizes::default() };
         let low_keeper_narrow = Sizes { n_keeper_z: 360, n_stage3: 435, ..Sizes::default() };
-        for sizes in [Sizes::default(), NARROWEST, WIDEST, keepers_wide, outputs_narrow, inverter_wide, low_keeper_wide, low_keeper_narrow] {
+        let qb_wide = Sizes { p_qb: 880, n_qb: 650, ..Sizes::default() };
+        let qb_narrow = Sizes { p_qb: 420, n_qb: 360, n_zb: 650, ..Sizes::default() };
+        let cases = [
+            Sizes::default(),
+            NARROWEST,
+            WIDEST,
+            keepers_wide,
+            outputs_narrow,
+            inverter_wide,
+            low_keeper_wide,
+            low_keeper_narrow,
+            qb_wide,
+            qb_narrow,
+        ];
+        for sizes in cases {
             let cell = tspc("t", sizes).unwrap();
             cell.check_grid().unwrap();
-            assert_eq!(layout_gates(&cell).len(), 16, "{:?}", sizes);
+            assert_eq!(layout_gates(&cell).len(), 18, "{:?}", sizes);
         }
     }
 
@@ -672,6 +739,8 @@ mod tests {
             (Sizes { n_stage3: 440, ..Sizes::default() }, "n_stage3 width of 440 nm is outside 360..435 nm"),
             (Sizes { p_zb: 885, ..Sizes::default() }, "p_zb width of 885 nm is outside 420..880 nm"),
             (Sizes { n_zb: 655, ..Sizes::default() }, "n_zb width of 655 nm is outside 360..650 nm"),
+            (Sizes { p_qb: 885, ..Sizes::default() }, "p_qb width of 885 nm is outside 420..880 nm"),
+            (Sizes { n_qb: 355, ..Sizes::default() }, "n_qb width of 355 nm is outside 360..650 nm"),
             (Sizes { n_keeper_z: 355, ..Sizes::default() }, "n_keeper_z width of 355 nm is outside 360..650 nm"),
             (Sizes { n_out: 652, ..Sizes::default() }, "n_out width of 652 nm is outside 360..650 nm"),
             (Sizes { n_out: 422, ..Sizes::default() }, "n_out width of 422 nm is off the 5 nm grid"),
@@ -704,7 +773,7 @@ mod tests {
         let poly: Vec<Rect> = cell.shapes_on(Layer::Poly).copied().collect();
         let contacts: Vec<Rect> =
             cell.shapes_on(Layer::Licon).filter(|licon| poly.iter().any(|rect| rect.contains(licon))).copied().collect();
-        assert_eq!(contacts.len(), 7);
+        assert_eq!(contacts.len(), 9);
         for contact in contacts {
             let needed = contact.grow(NPC_LICON_ENCLOSURE);
             let area: i128 = npc.iter().filter_map(|rect| rect.intersection(&needed)).map(|rect| rect.area()).sum();
@@ -718,7 +787,7 @@ mod tests {
         let cell = tspcq_1().unwrap();
         let text = "XP9 a b c d sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n";
         let missing = unmatched(&cell, text);
-        assert_eq!(missing.iter().filter(|line| line.starts_with("layout")).count(), 15);
+        assert_eq!(missing.iter().filter(|line| line.starts_with("layout")).count(), 17);
         assert!(unmatched(&cell, &text.replace("w=0.42", "w=1.5"))[0].starts_with("XP9"));
     }
 
@@ -742,8 +811,8 @@ mod tests {
             missing.join(", ")
         );
 
-        // Eight pull-ups with two keepers, eight pull-downs with one
-        assert_eq!((count(&gates, true), count(&gates, false)), (8, 8));
+        // Nine pull-ups with two keepers, nine pull-downs with one
+        assert_eq!((count(&gates, true), count(&gates, false)), (9, 9));
         let keepers = schematic_gates(&text).into_iter().filter(|(name, _)| ["XP6", "XN8", "XP7"].contains(&name.as_str())).count();
         assert_eq!(keepers, 3);
     }
