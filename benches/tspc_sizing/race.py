@@ -73,8 +73,8 @@ Device = tspc.Device
 PFET = tspc.PFET
 L = tspc.GATE_LENGTH
 
-BASE = dict(p1=0.42, p2=0.42, p3=0.42, p4=0.84, p5=0.84, p6=0.42, p7=0.42, p8=0.84,
-            n1=0.42, n2=0.42, n3=0.42, n4=0.42, n5=0.42, n6=0.65, n7=0.65, n8=0.42,
+BASE = dict(p1=0.42, p2=0.42, p3=0.42, p4=0.84, p5=0.84, p6=0.42, p7=0.42, p8=0.84, p9=0.64,
+            n1=0.42, n2=0.42, n3=0.42, n4=0.42, n5=0.42, n6=0.65, n7=0.65, n8=0.42, n9=0.42,
             stack=("D",), n1_length=L, p7_length=L, p7_count=1)
 
 
@@ -98,8 +98,10 @@ def candidate_devices(sizes):
         Device("XP4", "z", "y", "VPWR", "VPB", PFET, sizes["p4"], L),
         Device("XN4", "z", "CLK", "n3", "VNB", nfet(sizes["n4"]), sizes["n4"], L),
         Device("XN5", "n3", "y", "VGND", "VNB", nfet(sizes["n5"]), sizes["n5"], L),
-        Device("XP5", "Q", "z", "VPWR", "VPB", PFET, sizes["p5"], L),
-        Device("XN6", "Q", "z", "VGND", "VNB", nfet(sizes["n6"]), sizes["n6"], L),
+        Device("XP5", "Q", "qb", "VPWR", "VPB", PFET, sizes["p5"], L),
+        Device("XN6", "Q", "qb", "VGND", "VNB", nfet(sizes["n6"]), sizes["n6"], L),
+        Device("XP9", "qb", "zb", "VPWR", "VPB", PFET, sizes["p9"], L),
+        Device("XN9", "qb", "zb", "VGND", "VNB", nfet(sizes["n9"]), sizes["n9"], L),
 
         # Keepers of Z and the inverter that gates them
         Device("XP8", "zb", "z", "VPWR", "VPB", PFET, sizes["p8"], L),
@@ -131,7 +133,7 @@ def from_sizes(name, wiring=(), **changes):
 
 def wiring_of(path):
     # The capacitors of an extracted netlist, for the nets that every candidate shares
-    shared = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "x", "y", "z", "zb", "n1", "n2", "n3"}
+    shared = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "x", "y", "z", "zb", "qb", "n1", "n2", "n3"}
     lines = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()

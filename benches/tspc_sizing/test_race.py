@@ -118,7 +118,7 @@ class Candidates(unittest.TestCase):
         self.assertEqual(modelled, tspc.cdl_devices())
 
     def test_every_candidate_keeps_stage_3_the_output_and_the_z_keepers(self):
-        kept = ("XP4", "XN4", "XN5", "XP5", "XN6", "XP8", "XN7", "XP6", "XN8")
+        kept = ("XP4", "XN4", "XN5", "XP5", "XN6", "XP9", "XN9", "XP8", "XN7", "XP6", "XN8")
         present = {device.name: device for device in race.candidate_devices(race.BASE)}
         for name, changes in race.STUDY:
             devices = {device.name: device for device in race.candidate_devices(dict(race.BASE, **changes))}
@@ -130,6 +130,13 @@ class Candidates(unittest.TestCase):
         self.assertIn("\nXP6 z zb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150 ", text)
         self.assertIn("\nXN8 z zb n3 VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150 ", text)
         self.assertIn("\nXP8 zb z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150 ", text)
+
+    def test_the_output_inverter_takes_qb_from_zb(self):
+        text = race.from_sizes("today").text
+        self.assertIn("\nXP9 qb zb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.640 l=0.150 ", text)
+        self.assertIn("\nXN9 qb zb VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150 ", text)
+        self.assertIn("\nXP5 Q qb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150 ", text)
+        self.assertIn("\nXN6 Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150 ", text)
 
 
 class Report(unittest.TestCase):

@@ -73,17 +73,20 @@ SERIES_LENGTH = 0.21
 # Design points
 
 # Widths and lengths in um. P2 and P3 share wp, N2 and N3 share wn_stage2,
-# N4 and N5 share wn_stage3. Keeper P6 holds Z high from ZB, which the
-# inverter P8 (wp_zb) and N7 (wn_zb) drives from Z, keeper N8 holds Z low
-# from ZB through N5 while Y is high, and keeper P7 holds Y high from Z. A
-# keeper of zero width is left out, P6 with its inverter and N8. N8 keeps
+# N4 and N5 share wn_stage3. The inverter P8 (wp_zb) and N7 (wn_zb) drives
+# ZB from Z, P9 (wp_qb) and N9 (wn_qb) drive QB from ZB, and the output
+# inverter P5 (wp_out) and N6 (wn_out) drives Q from QB. Keeper P6 holds Z
+# high from ZB, keeper N8 holds Z low from ZB through N5 while Y is high,
+# and keeper P7 holds Y high from Z. A keeper of zero width is left out, P6
+# together with N8, and the ZB inverter stays because it drives QB. N8 keeps
 # the minimum width in every design.
 # With clock_first the clocked pull-up P2 sits at VPWR and P1 at X.
 WN_KEEPER_Z = 0.42
 Design = namedtuple("Design", "wp_in wp wp_z wp_out wn_in wn_stage2 wn_stage3 wn_out "
-                              "kz_w kz_l wp_zb wn_zb ky_w ky_l clock_first")
+                              "kz_w kz_l wp_zb wn_zb wp_qb wn_qb ky_w ky_l clock_first")
 
-CHOSEN = Design(0.42, 0.42, 0.84, 0.84, 0.42, 0.42, 0.42, 0.65, 0.42, 0.15, 0.84, 0.65, 0.42, 0.15, False)
+CHOSEN = Design(0.42, 0.42, 0.84, 0.84, 0.42, 0.42, 0.42, 0.65, 0.42, 0.15, 0.84, 0.65, 0.64, 0.42, 0.42, 0.15,
+                False)
 ALTERNATIVES = [
     # Wider second stage, shorter hold and faster fall for 0.23 um more on CLK
     CHOSEN._replace(wn_stage2=0.65),
@@ -141,11 +144,11 @@ def nfet_model(width):
 
 
 def inside_template(design):
-    pfets = [design.wp_in, design.wp, design.wp_z, design.wp_out] + [width for width in (design.kz_w, design.ky_w) if width]
-    nfets = [design.wn_in, design.wn_stage2, design.wn_stage3, design.wn_out]
+    pfets = [design.wp_in, design.wp, design.wp_z, design.wp_out, design.wp_zb, design.wp_qb]
+    pfets += [width for width in (design.kz_w, design.ky_w) if width]
+    nfets = [design.wn_in, design.wn_stage2, design.wn_stage3, design.wn_out, design.wn_zb, design.wn_qb]
     if design.kz_w:
-        pfets.append(design.wp_zb)
-        nfets += [design.wn_zb, WN_KEEPER_Z]
+        nfets.append(WN_KEEPER_Z)
     return (all(PFET_RANGE[0] - 1e-9 <= width <= PFET_RANGE[1] + 1e-9 for width in pfets)
             and all(NFET_RANGE[0] - 1e-9 <= width <= NFET_RANGE[1] + 1e-9 for width in nfets)
             and all(abs(snap(width) - width) < 1e-9 for width in pfets + nfets))
@@ -177,15 +180,21 @@ def tspc_devices(design):
         Device("XN5", "n3", "y", "VGND", "VNB", nfet_model(design.wn_stage3), design.wn_stage3, GATE_LENGTH),
 
         # Output inverter
-        Device("XP5", "Q", "z", "VPWR", "VPB", PFET, design.wp_out, GATE_LENGTH),
-        Device("XN6", "Q", "z", "VGND", "VNB", nfet_model(design.wn_out), design.wn_out, GATE_LENGTH),
+        Device("XP5", "Q", "qb", "VPWR", "VPB", PFET, design.wp_out, GATE_LENGTH),
+        Device("XN6", "Q", "qb", "VGND", "VNB", nfet_model(design.wn_out), design.wn_out, GATE_LENGTH),
+
+        # QB inverter
+        Device("XP9", "qb", "zb", "VPWR", "VPB", PFET, design.wp_qb, GATE_LENGTH),
+        Device("XN9", "qb", "zb", "VGND", "VNB", nfet_model(design.wn_qb), design.wn_qb, GATE_LENGTH),
+
+        # ZB inverter
+        Device("XP8", "zb", "z", "VPWR", "VPB", PFET, design.wp_zb, GATE_LENGTH),
+        Device("XN7", "zb", "z", "VGND", "VNB", nfet_model(design.wn_zb), design.wn_zb, GATE_LENGTH),
     ]
 
-    # Keepers, P6 and N8 with the inverter that gates them
+    # Keepers, P6 and N8 gated by ZB
     if design.kz_w:
-        devices += [Device("XP8", "zb", "z", "VPWR", "VPB", PFET, design.wp_zb, GATE_LENGTH),
-                    Device("XN7", "zb", "z", "VGND", "VNB", nfet_model(design.wn_zb), design.wn_zb, GATE_LENGTH),
-                    Device("XP6", "z", "zb", "VPWR", "VPB", PFET, design.kz_w, design.kz_l),
+        devices += [Device("XP6", "z", "zb", "VPWR", "VPB", PFET, design.kz_w, design.kz_l),
                     Device("XN8", "z", "zb", "n3", "VNB", nfet_model(WN_KEEPER_Z), WN_KEEPER_Z, GATE_LENGTH)]
     if design.ky_w:
         devices.append(Device("XP7", "y", "z", "VPWR", "VPB", PFET, design.ky_w, design.ky_l))
@@ -249,7 +258,7 @@ def label(design):
         return f"{width:.2f}/{length:.2f}" if width else "-"
     return (f"p{design.wp_in:.3f}/{design.wp:.3f}/{design.wp_z:.3f}/{design.wp_out:.3f} n{design.wn_in:.3f}/{design.wn_stage2:.3f}/"
             f"{design.wn_stage3:.3f}/{design.wn_out:.3f} kz {keeper(design.kz_w, design.kz_l)}"
-            f"{f' zb {design.wp_zb:.2f}/{design.wn_zb:.2f}' if design.kz_w else ''}"
+            f" zb {design.wp_zb:.2f}/{design.wn_zb:.2f} qb {design.wp_qb:.2f}/{design.wn_qb:.2f}"
             f" ky {keeper(design.ky_w, design.ky_l)}{' clock first' if design.clock_first else ''}")
 
 
@@ -806,7 +815,8 @@ def sweep_grid():
             (0.42, 0.64, 0.84), (0.42, 0.64, 0.84, 1.00), (0.42, 0.55, 0.65),
             (0.36, 0.42, 0.55), (0.42, 0.55, 0.65), (0.15, 0.30)):
         grid.append(Design(CHOSEN.wp_in, 0.42, wp_z, wp_out, 0.42, wn_stage2, wn_stage3, wn_out,
-                           0.42, keeper_l, CHOSEN.wp_zb, CHOSEN.wn_zb, 0.42, keeper_l, False))
+                           0.42, keeper_l, CHOSEN.wp_zb, CHOSEN.wn_zb, CHOSEN.wp_qb, CHOSEN.wn_qb, 0.42, keeper_l,
+                           False))
     return grid
 
 
