@@ -21,8 +21,10 @@ XMN3 n4 XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP6 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 XMN6 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 
-* output inverter
-XMP5 Q X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMN5 Q X VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* output stage, XB to QB to Q
+XMP7 QB XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN7 QB XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP5 Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMN5 Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 .ENDS adslice_plat_1

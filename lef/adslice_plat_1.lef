@@ -5,7 +5,7 @@ MACRO adslice_plat_1
     CLASS CORE  ;
     FOREIGN adslice_plat_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 4.600 BY 2.720 ;
+    SIZE 5.060 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN D
@@ -23,7 +23,8 @@ MACRO adslice_plat_1
         ANTENNAGATEAREA 0.126000 ;
         PORT
             LAYER li1 ;
-                RECT 1.515 1.660 1.845 1.955 ;
+                RECT 1.515 1.660 1.845 1.830 ;
+                RECT 1.525 1.660 1.695 1.955 ;
         END
     END P
     PIN PB
@@ -42,9 +43,9 @@ MACRO adslice_plat_1
         ANTENNADIFFAREA 0.437250 ;
         PORT
             LAYER li1 ;
-                RECT 4.285 0.295 4.455 2.425 ;
-                RECT 4.040 0.295 4.370 0.805 ;
-                RECT 4.040 1.575 4.370 2.425 ;
+                RECT 4.745 0.295 4.915 2.425 ;
+                RECT 4.550 0.295 4.880 0.805 ;
+                RECT 4.550 1.575 4.880 2.425 ;
         END
     END Q
     PIN VGND
@@ -53,7 +54,7 @@ MACRO adslice_plat_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 4.600 0.240 ;
+                RECT 0.000 -0.240 5.060 0.240 ;
         END
     END VGND
     PIN VNB
@@ -69,7 +70,7 @@ MACRO adslice_plat_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 4.790 2.910 ;
+                RECT -0.190 1.305 5.250 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -78,35 +79,39 @@ MACRO adslice_plat_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 4.600 2.960 ;
+                RECT 0.000 2.480 5.060 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.085 4.600 0.085 ;
-            RECT 0.000 2.635 4.600 2.805 ;
+            RECT 0.000 -0.085 5.060 0.085 ;
+            RECT 0.000 2.635 5.060 2.805 ;
             RECT 0.175 1.495 0.345 2.720 ;
             RECT 0.175 0.000 0.345 0.465 ;
             RECT 0.095 0.295 0.425 0.465 ;
-            RECT 2.695 2.175 2.865 2.720 ;
-            RECT 2.695 0.000 2.865 0.545 ;
-            RECT 3.665 2.175 3.835 2.720 ;
-            RECT 3.665 0.000 3.835 0.545 ;
+            RECT 2.715 2.175 2.885 2.720 ;
+            RECT 2.715 0.000 2.885 0.545 ;
+            RECT 4.175 1.835 4.345 2.720 ;
+            RECT 4.175 0.000 4.345 0.545 ;
             RECT 1.150 1.495 1.320 1.825 ;
-            RECT 1.150 1.250 1.320 1.745 ;
+            RECT 1.150 1.210 1.320 1.745 ;
             RECT 1.560 0.295 1.890 0.465 ;
-            RECT 1.640 0.295 1.810 1.420 ;
-            RECT 1.150 1.250 3.600 1.420 ;
-            RECT 3.350 1.075 3.680 1.420 ;
-            RECT 3.135 0.295 3.465 0.465 ;
-            RECT 3.135 2.255 3.465 2.425 ;
-            RECT 2.390 1.660 2.720 1.830 ;
-            RECT 2.470 1.660 2.640 2.005 ;
-            RECT 2.470 1.830 3.385 2.005 ;
-            RECT 3.215 1.830 3.385 2.425 ;
-            RECT 2.525 0.715 2.855 1.015 ;
-            RECT 2.525 0.715 3.385 0.885 ;
-            RECT 3.215 0.295 3.385 0.885 ;
+            RECT 1.640 0.295 1.810 1.380 ;
+            RECT 1.150 1.210 3.075 1.380 ;
+            RECT 2.905 0.995 3.075 1.380 ;
+            RECT 3.090 0.295 3.420 0.465 ;
+            RECT 3.090 2.255 3.420 2.425 ;
+            RECT 2.310 1.580 2.480 1.910 ;
+            RECT 2.310 1.660 2.480 2.005 ;
+            RECT 2.310 1.830 3.555 2.005 ;
+            RECT 3.170 1.830 3.340 2.425 ;
+            RECT 3.170 0.295 3.420 0.805 ;
+            RECT 3.385 0.635 3.555 2.005 ;
+            RECT 3.725 0.295 3.895 2.425 ;
+            RECT 3.645 2.255 3.975 2.425 ;
+            RECT 3.645 0.295 3.975 0.465 ;
+            RECT 3.725 1.075 4.575 1.245 ;
+            RECT 4.405 0.995 4.575 1.325 ;
         LAYER met1 ;
             RECT 0.750 0.815 1.040 1.275 ;
             RECT 0.750 0.815 2.290 0.955 ;

@@ -22,10 +22,12 @@ pub struct Sizes {
     pub mp3: Coord,
     /// MP4, keeper gated by P
     pub mp4: Coord,
-    /// MP5, output pull-up
+    /// MP5, output pull-up gated by QB
     pub mp5: Coord,
     /// MP6, keeper inverter pull-up
     pub mp6: Coord,
+    /// MP7, pull-up from XB to QB
+    pub mp7: Coord,
     /// MN1, gated by D
     pub mn1: Coord,
     /// MN2, gated by P
@@ -34,15 +36,18 @@ pub struct Sizes {
     pub mn3: Coord,
     /// MN4, keeper gated by PB
     pub mn4: Coord,
-    /// MN5, output pull-down
+    /// MN5, output pull-down gated by QB
     pub mn5: Coord,
     /// MN6, keeper inverter pull-down
     pub mn6: Coord,
+    /// MN7, pull-down from XB to QB
+    pub mn7: Coord,
 }
 
 /// X rising through the input pull-ups is the slower write, so MP1 and MP2 are as wide as
 /// the band contacts allow. MN2 and the keeper's clocked devices stay small, since they load
-/// P and PB of every latch in the column, and the output inverter has drive 1.
+/// P and PB of every latch in the column. Q is driven from XB through two inverters, the
+/// last of drive 1.
 pub const PLAT_1: Sizes = Sizes {
     mp1: 1000,
     mp2: 1000,
@@ -50,21 +55,23 @@ pub const PLAT_1: Sizes = Sizes {
     mp4: 420,
     mp5: 1000,
     mp6: 600,
+    mp7: 640,
     mn1: 420,
     mn2: 420,
     mn3: 420,
     mn4: 420,
     mn5: 650,
     mn6: 550,
+    mn7: 420,
 };
 
-pub const SITES: Coord = 10;
+pub const SITES: Coord = 11;
 
 pub fn plat_1() -> Result<Cell> {
     plat("adslice_plat_1", PLAT_1)
 }
 
-const TEXT: &str = "adslice_plat_1 is a static pulsed latch with no clock inverter of its own. P and its complement PB come from a shared adslice_plsgen_1, so the clock load of each latch is four gates. A clocked inverter writes the inverse of D into the storage node X while P is high and PB low, and an output inverter drives Q from X. While the latch is closed a clocked keeper holds X. The keeper is driven from XB, the output of a small inverter inside the cell, so the load on Q does not bear on the write. The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write window ends at the later of P falling and PB rising.";
+const TEXT: &str = "adslice_plat_1 is a static pulsed latch with no clock inverter of its own. P and its complement PB come from a shared adslice_plsgen_1, so the clock load of each latch is four gates. A clocked inverter writes the inverse of D into the storage node X while P is high and PB low. A small inverter drives XB from X, and while the latch is closed a clocked keeper driven from XB holds X. Q is driven from XB through two more inverters, by way of QB. X and XB are internal and the load on Q reaches neither of them, which leaves the write and its timing independent of that load. The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write window ends at the later of P falling and PB rising.";
 
 const REASONS: &[(&str, &str)] = &[
     ("MP1", "as wide as the output pull-up, because the storage node rising through MP1 and MP2 is the slower write"),
@@ -77,8 +84,10 @@ const REASONS: &[(&str, &str)] = &[
     ("MN3", "minimum keeper pull-down, driven from XB"),
     ("MP6", "above the minimum, so that XB rises soon after X falls and the keeper holds a written 1 when the pulse ends, which sets the narrowest writing pulse with MN6"),
     ("MN6", "above the minimum, so that XB falls soon after X rises, the slower write, and the keeper holds the new value when the pulse ends"),
-    ("MP5", "output pull-up of drive 1, as the kit's dlxtp_1"),
-    ("MN5", "output pull-down of drive 1, as the kit's dlxtp_1"),
+    ("MP7", "pull-up of the inverter from XB to QB, which drives the output inverter and keeps the load on Q off X and XB"),
+    ("MN7", "minimum, the pull-down of the inverter from XB to QB"),
+    ("MP5", "output pull-up of drive 1 on QB, as the kit's dlxtp_1"),
+    ("MN5", "output pull-down of drive 1 on QB, as the kit's dlxtp_1"),
 ];
 
 pub fn record() -> Record {
@@ -101,17 +110,18 @@ pub fn record() -> Record {
 
 // Gate columns, left edges
 // The clocked devices are offset between the strips, so that MN2 and MP4 share the straight P
-// column while MP2 and MN4 each have a stub of their own. The two inverters on X share a
-// supply column at the right end, beyond a break from the stack, so that a short poly bridge
-// joins their gates. XB runs between its drain column and the gate of MP3 and MN3 through
-// that gate's own poly, which leaves the band free for the X track.
-const GATE_D: Coord        = 400;
-const GATE_PB_HIGH: Coord  = 875;
-const GATE_P: Coord        = 1435;
-const GATE_PB_LOW: Coord   = 1910;
-const GATE_XB: Coord       = 2490;
-const GATE_KEEPER: Coord   = 3440;
-const GATE_OUTPUT: Coord   = 3915;
+// column while MP2 and MN4 each have a stub of their own. The keeper inverter shares the
+// stack's right supply column, which keeps the X track short. The output stage stands beyond
+// a break, and a poly bar from a contact in the break carries XB under the QB column to the
+// gate of MP7 and MN7.
+const GATE_D: Coord         = 400;
+const GATE_PB_HIGH: Coord   = 875;
+const GATE_P: Coord         = 1435;
+const GATE_PB_LOW: Coord    = 1910;
+const GATE_XB: Coord        = 2490;
+const GATE_KEEPER: Coord    = 2965;
+const GATE_QB_DRIVER: Coord = 3950;
+const GATE_OUTPUT: Coord    = 4425;
 
 // X contact columns, left edges. The p side is clear of the PB pin and inside MP2's
 // diffusion, and the n side stands against the P column.
@@ -119,13 +129,16 @@ const X_COLUMN: Coord   = 1150;
 const X_N_COLUMN: Coord = GATE_P + GATE_LENGTH + LICON_GATE_SPACING;
 
 // Poly contacts, left edges
+// The XB contact stands left of its gate, because MP6 is wider than MP3 and its diffusion
+// starts just past that gate.
 const CONTACT_D_X: Coord       = GATE_D - 140;
 const CONTACT_PB_HIGH_X: Coord = GATE_PB_HIGH - 65;
 const CONTACT_P_X: Coord       = GATE_P + 160;
 const CONTACT_PB_LOW_X: Coord  = X_N_COLUMN + LICON + LI1_SPACING + LI1_LICON_ENCLOSURE_ONE;
-const CONTACT_XB_X: Coord      = GATE_XB - 20;
-const CONTACT_XB_LOW_X: Coord  = GATE_XB + 115;
-const CONTACT_X_X: Coord       = GATE_KEEPER - 10;
+const CONTACT_XB_X: Coord       = GATE_XB - 180;
+const CONTACT_X_X: Coord        = GATE_KEEPER - 60;
+const CONTACT_XB_BREAK_X: Coord = CONTACT_X_X + LICON + 2 * POLY_LICON_ENCLOSURE + POLY_SPACING;
+const CONTACT_QB_X: Coord       = GATE_OUTPUT - 20;
 
 // Contacts in the band, lower edge
 const BAND_CONTACT_Y0: Coord = NPC_Y0 + NPC_LICON_ENCLOSURE;
@@ -134,7 +147,7 @@ const BAND_CONTACT_Y0: Coord = NPC_Y0 + NPC_LICON_ENCLOSURE;
 const D_PIN: (Coord, Coord)  = (LI1_TRACK_X0, LI1_TRACK_Y0 + 3 * LI1_TRACK_Y_PITCH);
 const PB_PIN: (Coord, Coord) = (LI1_TRACK_X0 + LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 3 * LI1_TRACK_Y_PITCH);
 const P_PIN: (Coord, Coord)  = (LI1_TRACK_X0 + 3 * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 5 * LI1_TRACK_Y_PITCH);
-const Q_PIN: (Coord, Coord)  = (LI1_TRACK_X0 + 9 * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 3 * LI1_TRACK_Y_PITCH);
+const Q_PIN: (Coord, Coord)  = (LI1_TRACK_X0 + 10 * LI1_TRACK_X_PITCH, LI1_TRACK_Y0 + 3 * LI1_TRACK_Y_PITCH);
 
 // Magic's licon.9 and psdm.5a keep a poly contact 235 nm from p diffusion, not 190.
 pub const POLY_LICON_PDIFF_SPACING: Coord = 235;
@@ -144,11 +157,13 @@ const MET1_SPACING: Coord = 140;
 const MET1_WIDTH: Coord   = 140;
 
 /// Each width with its name and the range that the contacts clear. MP1, MP2 and MN1 meet the
-/// band contacts of D and PB, and MP5 the X contact on the keeper inverter's gate. The keeper
-/// stack's pull-downs set the low contacts and its pull-ups the high ones, with the X track
-/// between the two rows, so the two groups also share the height, which the spacing check
-/// covers.
-fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 12] {
+/// band contacts of D and PB, MP6 and MN6 the X contact on their gate, and MP5 and MN5 the QB
+/// contact on theirs. MP7 and MN7 meet the XB contact in the break. MN7 also stops below
+/// 630 nm, where the ground column beside MN5 would take a second row and meet the QB
+/// contact. The keeper stack's pull-downs set the low contacts and its pull-ups the high
+/// ones, with the X track between the two rows, so the two groups also share the height,
+/// which the spacing check covers.
+fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 14] {
     let (p, n) = (PFET_MIN_WIDTH, NFET_MIN_WIDTH);
     [
         ("mp1", sizes.mp1, p, 1000),
@@ -157,12 +172,14 @@ fn ranges(sizes: &Sizes) -> [(&'static str, Coord, Coord, Coord); 12] {
         ("mp4", sizes.mp4, p, 615),
         ("mp5", sizes.mp5, p, 1000),
         ("mp6", sizes.mp6, p, 875),
+        ("mp7", sizes.mp7, p, 1000),
         ("mn1", sizes.mn1, n, 650),
         ("mn2", sizes.mn2, n, 555),
         ("mn3", sizes.mn3, n, 555),
         ("mn4", sizes.mn4, n, 555),
         ("mn5", sizes.mn5, n, 650),
         ("mn6", sizes.mn6, n, 650),
+        ("mn7", sizes.mn7, n, 625),
     ]
 }
 
@@ -238,33 +255,49 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     // Heights
     // ------------------------------------------------------------------
 
-    // The keeper stack's pull-downs set how high the low contacts of PB and XB stand, and its
-    // pull-ups how low the high contacts of P and XB stand. The X track runs midway between
-    // the two rows, whose li1 keeps to the rows themselves.
+    // The keeper stack's pull-downs set how high the low contact of PB stands, and its pull-ups
+    // how low the high contacts of P and XB stand. The X track runs midway between the two
+    // rows, whose li1 keeps to the rows themselves.
+    // Where the height allows, the track drops by half an enclosure so that the XB contact can
+    // take its li1 up and down. That keeps XB's li1 further from the P pin.
     let n_keeper = NDIFF_Y0 + [sizes.mn2, sizes.mn4, sizes.mn3].into_iter().max().unwrap();
     let p_keeper = PDIFF_Y1 - [sizes.mp4, sizes.mp3].into_iter().max().unwrap();
     let pb_low_y0 = n_keeper + POLY_LICON_DIFF_SPACING;
     let high_y0 = p_keeper - POLY_LICON_PDIFF_SPACING - LICON;
-    let x_track_y0 = (pb_low_y0 + LICON + high_y0 - LI1_WIDTH) / 2 / GRID * GRID;
+    let track_least = pb_low_y0 + LICON + LI1_SPACING;
+    let track_most = high_y0 - LI1_SPACING - LI1_WIDTH;
+    let xb_upright = track_most - reach >= track_least;
+    let track_top = if xb_upright { track_most - reach } else { track_most };
+    let x_track_y0 = (track_least + track_top) / 2 / GRID * GRID;
     let x_track = (x_track_y0, x_track_y0 + LI1_WIDTH);
 
     // ------------------------------------------------------------------
     // Strips
     // ------------------------------------------------------------------
 
-    // p  VPWR MP1 n1 MP2 X MP4 n2 MP3 VPWR    XB MP6 VPWR MP5 Q
-    // n  VGND MN1 n3 MN2 X MN4 n4 MN3 VGND    XB MN6 VGND MN5 Q
-    let p = Stack::new(Polarity::P, &[GATE_D, GATE_PB_HIGH, GATE_P, GATE_XB], &[sizes.mp1, sizes.mp2, sizes.mp4, sizes.mp3], PDIFF_Y1)?;
-    let n = Stack::new(Polarity::N, &[GATE_D, GATE_P, GATE_PB_LOW, GATE_XB], &[sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3], NDIFF_Y0)?;
-    let p_out = Stack::new(Polarity::P, &[GATE_KEEPER, GATE_OUTPUT], &[sizes.mp6, sizes.mp5], PDIFF_Y1)?;
-    let n_out = Stack::new(Polarity::N, &[GATE_KEEPER, GATE_OUTPUT], &[sizes.mn6, sizes.mn5], NDIFF_Y0)?;
+    // p  VPWR MP1 n1 MP2 X MP4 n2 MP3 VPWR MP6 XB    QB MP7 VPWR MP5 Q
+    // n  VGND MN1 n3 MN2 X MN4 n4 MN3 VGND MN6 XB    QB MN7 VGND MN5 Q
+    let p = Stack::new(
+        Polarity::P,
+        &[GATE_D, GATE_PB_HIGH, GATE_P, GATE_XB, GATE_KEEPER],
+        &[sizes.mp1, sizes.mp2, sizes.mp4, sizes.mp3, sizes.mp6],
+        PDIFF_Y1,
+    )?;
+    let n = Stack::new(
+        Polarity::N,
+        &[GATE_D, GATE_P, GATE_PB_LOW, GATE_XB, GATE_KEEPER],
+        &[sizes.mn1, sizes.mn2, sizes.mn4, sizes.mn3, sizes.mn6],
+        NDIFF_Y0,
+    )?;
+    let p_out = Stack::new(Polarity::P, &[GATE_QB_DRIVER, GATE_OUTPUT], &[sizes.mp7, sizes.mp5], PDIFF_Y1)?;
+    let n_out = Stack::new(Polarity::N, &[GATE_QB_DRIVER, GATE_OUTPUT], &[sizes.mn7, sizes.mn5], NDIFF_Y0)?;
 
     // Diffusion contacts
     // The X contact on the p side takes the lowest row of MP2's diffusion, which shortens the
     // X column.
     let all = |stack: &Stack, column: usize| (0..stack.rows(column).len()).collect::<Vec<_>>();
-    p.draw(&mut cell, &[all(&p, 0), vec![], vec![], vec![], all(&p, 4)])?;
-    n.draw(&mut cell, &[all(&n, 0), vec![], vec![], vec![], all(&n, 4)])?;
+    p.draw(&mut cell, &[all(&p, 0), vec![], vec![], vec![], all(&p, 4), all(&p, 5)])?;
+    n.draw(&mut cell, &[all(&n, 0), vec![], vec![], vec![], all(&n, 4), all(&n, 5)])?;
     for stack in [&p_out, &n_out] {
         stack.draw(&mut cell, &[all(stack, 0), all(stack, 1), all(stack, 2)])?;
     }
@@ -274,7 +307,7 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
 
     // Supply columns
     // The left ground column ends at its top row, under the D pin. The others enclose their
-    // last row up and down, clear of the XB and Q rows beside them.
+    // last row up and down, clear of the drain rows beside them.
     for (stack, index, along_rows) in [(&p, 0, false), (&n, 0, true), (&p, 4, false), (&n, 4, false), (&p_out, 1, false), (&n_out, 1, false)] {
         supply(&mut cell, stack, index, along_rows);
     }
@@ -287,7 +320,8 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Poly, column(GATE_D, n.gate(0).y1, p.gate(0).y0));
     cell.add(Layer::Poly, column(GATE_P, n.gate(1).y1, p.gate(2).y0));
     cell.add(Layer::Poly, column(GATE_XB, n.gate(3).y1, p.gate(3).y0));
-    cell.add(Layer::Poly, column(GATE_KEEPER, n_out.gate(0).y1, p_out.gate(0).y0));
+    cell.add(Layer::Poly, column(GATE_KEEPER, n.gate(4).y1, p.gate(4).y0));
+    cell.add(Layer::Poly, column(GATE_QB_DRIVER, n_out.gate(0).y1, p_out.gate(0).y0));
     cell.add(Layer::Poly, column(GATE_OUTPUT, n_out.gate(1).y1, p_out.gate(1).y0));
 
     // Poly contacts
@@ -296,16 +330,17 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     let (contact_p, _) = poly_contact(&mut cell, CONTACT_P_X, high_y0);
     let (contact_pb_low, pad_pb_low) = poly_contact(&mut cell, CONTACT_PB_LOW_X, pb_low_y0);
     let (contact_xb, _) = poly_contact(&mut cell, CONTACT_XB_X, high_y0);
-    let (contact_xb_low, _) = poly_contact(&mut cell, CONTACT_XB_LOW_X, pb_low_y0);
-    let (contact_x, pad_x) = poly_contact(&mut cell, CONTACT_X_X, BAND_CONTACT_Y0);
-    nitride_cut(&mut cell, &[contact_d, contact_pb_high, contact_p, contact_pb_low, contact_xb, contact_xb_low, contact_x]);
+    let (contact_x, _) = poly_contact(&mut cell, CONTACT_X_X, BAND_CONTACT_Y0);
+    let (contact_xb_break, pad_xb_break) = poly_contact(&mut cell, CONTACT_XB_BREAK_X, BAND_CONTACT_Y0);
+    let (contact_qb, _) = poly_contact(&mut cell, CONTACT_QB_X, BAND_CONTACT_Y0);
+    nitride_cut(&mut cell, &[contact_d, contact_pb_high, contact_p, contact_pb_low, contact_xb, contact_x, contact_xb_break, contact_qb]);
 
     // PB stubs
     cell.add(Layer::Poly, column(GATE_PB_HIGH, pad_pb_high.y0, p.gate(1).y0));
     cell.add(Layer::Poly, column(GATE_PB_LOW, n.gate(2).y1, pad_pb_low.y1));
 
-    // Bridge between the two inverter gates, across the band of their shared supply column
-    cell.add(Layer::Poly, Rect::new(GATE_KEEPER + GATE_LENGTH, pad_x.y1 - GATE_LENGTH, GATE_OUTPUT + GATE_LENGTH, pad_x.y1));
+    // XB bar from the break to the gate of MP7 and MN7, across the band under the QB column
+    cell.add(Layer::Poly, Rect::new(pad_xb_break.x1, pad_xb_break.y1 - GATE_LENGTH, GATE_QB_DRIVER, pad_xb_break.y1));
 
     // ------------------------------------------------------------------
     // li1
@@ -331,8 +366,9 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
     cell.add(Layer::Met1, low);
 
     // P pin on its contact, reaching up to a track crossing
-    let p_pin = along(&contact_p).union(&crossing(P_PIN));
-    cell.add_pin("P", Direction::Input, PinUse::Clock, Layer::Li1, p_pin)?;
+    cell.add_pin("P", Direction::Input, PinUse::Clock, Layer::Li1, along(&contact_p))?;
+    let p_crossing = crossing(P_PIN);
+    cell.add_net_shape("P", Layer::Li1, Rect::new(p_crossing.x0, contact_p.y0, p_crossing.x1, p_crossing.y1))?;
 
     // X net
     // A column drops from the p contact to the X track and another rises from the n contact,
@@ -348,38 +384,57 @@ pub fn plat(name: &str, sizes: Sizes) -> Result<Cell> {
         Rect::new(n_x0 - reach, n_row.0, n_x1 + reach, n_row.1),
         Rect::new(n_x0, n_row.0, n_x1, x_track.1),
         Rect::new(X_COLUMN, x_track.0, contact_x.x1, x_track.1),
-        along(&contact_x).union(&Rect::new(contact_x.x0, contact_x.y0, contact_x.x1, x_track.1)),
+        upright(&contact_x).union(&Rect::new(contact_x.x0, x_track.0, contact_x.x1, x_track.1)),
     ] {
         cell.add(Layer::Li1, rect);
     }
 
     // XB net
-    // Each drain row of MP6 and MN6 reaches its own contact on the gate of MP3 and MN3, the p
-    // row above the X track and the n row below it, and that gate's poly closes the net.
-    let (xb_x0, xb_x1) = p_out.columns()[0];
-    let xb_n_rows = n_out.rows(0);
-    let xb_p_rows = p_out.rows(0);
+    // The drain rows of MP6 and MN6 meet in a wall in the break, which holds the contact of the
+    // XB bar, and the p side runs left above the X track to the contact on the gate of MP3 and
+    // MN3. The wall keeps clear of the X contact to its left and of the QB rows to its right.
+    let (xb_x0, xb_x1) = p.columns()[5];
+    let (qb_x0, qb_x1) = p_out.columns()[0];
+    let xb_p_rows = p.rows(5);
+    let xb_n_rows = n.rows(5);
+    let qb_p_rows = p_out.rows(0);
+    let qb_n_rows = n_out.rows(0);
     for row in xb_n_rows.iter().chain(xb_p_rows.iter()) {
         cell.add(Layer::Li1, Rect::new(xb_x0 - reach, row.0, xb_x1 + reach, row.1));
     }
     let xb_top = p.rows(4)[0].0 - reach - LI1_SPACING;
-    let xb_low = n.rows(4)[n.rows(4).len() - 1].1 + reach + LI1_SPACING;
     let high_route = if xb_top - LI1_WIDTH - contact_xb.y1 >= LI1_SPACING { xb_top - LI1_WIDTH } else { contact_xb.y1 };
+    let wall_y0 = qb_n_rows[0].1 + LI1_SPACING;
+    let wall = Rect::new(contact_xb_break.x0, wall_y0, contact_xb_break.x1, xb_top);
     for rect in [
-        along(&contact_xb),
+        if xb_upright { upright(&contact_xb) } else { along(&contact_xb) },
         Rect::new(contact_xb.x0, contact_xb.y0, contact_xb.x1, xb_top),
-        Rect::new(contact_xb.x0, high_route, xb_x1, xb_top),
+        Rect::new(contact_xb.x0, high_route, wall.x1, xb_top),
         Rect::new(xb_x0, high_route, xb_x1, xb_p_rows[0].1),
-        along(&contact_xb_low).union(&Rect::new(contact_xb_low.x0 - reach, xb_low, contact_xb_low.x1 + reach, contact_xb_low.y0)),
-        Rect::new(contact_xb_low.x0 - reach, xb_low, xb_x1, xb_low + LI1_WIDTH),
-        Rect::new(xb_x0, xb_n_rows[0].0, xb_x1, xb_low + LI1_WIDTH),
+        Rect::new(xb_x0, xb_n_rows[0].0, xb_x1 + reach, wall_y0 + LI1_WIDTH),
+        wall,
+    ] {
+        cell.add(Layer::Li1, rect);
+    }
+
+    // QB net
+    // The column joins the drain rows of MP7 and MN7, whose outer rows reach along the row
+    // clear of the rails, and a run across the band reaches the output gate's contact.
+    let qb_top = qb_p_rows[0];
+    let qb_bottom = qb_n_rows[0];
+    for rect in [
+        Rect::new(qb_x0, qb_bottom.0, qb_x1, qb_top.1),
+        Rect::new(qb_x0 - reach, qb_top.0, qb_x1 + reach, qb_top.1),
+        Rect::new(qb_x0 - reach, qb_bottom.0, qb_x1 + reach, qb_bottom.1),
+        Rect::new(qb_x0, contact_qb.y0, contact_qb.x1, contact_qb.y1),
+        upright(&contact_qb),
     ] {
         cell.add(Layer::Li1, rect);
     }
 
     // Q net
     // The pin column stands over a track crossing beside the diffusion column, which keeps it
-    // clear of the output gate across the band.
+    // clear of the QB contact across the band.
     let (q_x0, q_x1) = p_out.columns()[2];
     let q_n_rows = n_out.rows(2);
     let q_p_rows = p_out.rows(2);
@@ -554,12 +609,14 @@ mod tests {
         mp4: 420,
         mp5: 1000,
         mp6: 420,
+        mp7: 420,
         mn1: 420,
         mn2: 420,
         mn3: 420,
         mn4: 420,
         mn5: 650,
         mn6: 420,
+        mn7: 420,
     };
 
     const NARROWEST: Sizes = Sizes {
@@ -569,12 +626,14 @@ mod tests {
         mp4: PFET_MIN_WIDTH,
         mp5: PFET_MIN_WIDTH,
         mp6: PFET_MIN_WIDTH,
+        mp7: PFET_MIN_WIDTH,
         mn1: NFET_MIN_WIDTH,
         mn2: NFET_MIN_WIDTH,
         mn3: NFET_MIN_WIDTH,
         mn4: NFET_MIN_WIDTH,
         mn5: NFET_MIN_WIDTH,
         mn6: NFET_MIN_WIDTH,
+        mn7: NFET_MIN_WIDTH,
     };
 
     // The keeper stack's pull-ups and pull-downs share the height around the X track, so the
@@ -586,12 +645,14 @@ mod tests {
         mp4: 615,
         mp5: 1000,
         mp6: 875,
+        mp7: 1000,
         mn1: 650,
         mn2: 360,
         mn3: 360,
         mn4: 360,
         mn5: 650,
         mn6: 650,
+        mn7: 625,
     };
 
     const WIDEST_N: Sizes = Sizes {
@@ -601,12 +662,14 @@ mod tests {
         mp4: 420,
         mp5: 1000,
         mp6: 875,
+        mp7: 1000,
         mn1: 650,
         mn2: 555,
         mn3: 555,
         mn4: 555,
         mn5: 650,
         mn6: 650,
+        mn7: 625,
     };
 
     // Least keeper pull-downs, which free the most height for the keeper pull-ups
@@ -631,6 +694,10 @@ mod tests {
             Sizes { mn2: 555, mn3: 360, mn4: 420, ..BASE },
             Sizes { mp6: 875, mn6: 360, ..BASE },
             Sizes { mn6: 650, mn3: 555, mp3: 420, ..BASE },
+            Sizes { mp7: 1000, mn7: 625, ..BASE },
+            Sizes { mp7: 1000, mp5: 420, mn7: 360, mn5: 650, ..BASE },
+            Sizes { mp7: 420, mp5: 1000, mn7: 625, mn5: 360, ..NARROWEST },
+            Sizes { mn7: 625, mn6: 650, mp7: 640, mp6: 875, ..PLAT_1 },
         ]
     }
 
@@ -722,6 +789,12 @@ mod tests {
         let mut cell = plat("t", BASE).unwrap();
         cell.add(Layer::Npc, Rect::new(3900, NPC_Y1 + NPC_SPACING - GRID, 4300, 2000));
         assert!(spacing_error(&cell).contains("265 nm apart, less than 270 nm"));
+
+        let x_pad = Rect::new(CONTACT_X_X, BAND_CONTACT_Y0, CONTACT_X_X + LICON, BAND_CONTACT_Y0 + LICON).grow_xy(50, 80);
+        assert!(spacing_error(&moved(Layer::Poly, x_pad, GRID, 0)).contains("205 nm apart, less than 210 nm"));
+
+        let xb_wall = Rect::new(CONTACT_XB_BREAK_X, 635, CONTACT_XB_BREAK_X + LICON, 2005);
+        assert!(spacing_error(&moved(Layer::Li1, xb_wall, GRID, 0)).contains("165 nm apart, less than 170 nm"));
     }
 
     #[test]
@@ -798,7 +871,7 @@ mod tests {
     fn every_schematic_device_has_its_gate() {
         let cell = plat_1().unwrap();
         assert_eq!(schematic_gates(&schematic()).unwrap(), layout_gates(&cell));
-        assert_eq!(layout_gates(&cell).len(), 12);
+        assert_eq!(layout_gates(&cell).len(), 14);
     }
 
     #[test]
@@ -826,10 +899,10 @@ mod tests {
             let cell = plat("t", sizes).unwrap();
             cell.check_grid().unwrap();
             assert_eq!(cell.boundary.width(), SITES * SITE_WIDTH);
-            let mut expected: Vec<(bool, Coord, Coord)> = [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4, sizes.mp5, sizes.mp6]
+            let mut expected: Vec<(bool, Coord, Coord)> = [sizes.mp1, sizes.mp2, sizes.mp3, sizes.mp4, sizes.mp5, sizes.mp6, sizes.mp7]
                 .iter()
                 .map(|width| (true, *width, GATE_LENGTH))
-                .chain([sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4, sizes.mn5, sizes.mn6].iter().map(|width| (false, *width, GATE_LENGTH)))
+                .chain([sizes.mn1, sizes.mn2, sizes.mn3, sizes.mn4, sizes.mn5, sizes.mn6, sizes.mn7].iter().map(|width| (false, *width, GATE_LENGTH)))
                 .collect();
             expected.sort();
             assert_eq!(layout_gates(&cell), expected, "{:?}", sizes);
@@ -849,6 +922,8 @@ mod tests {
             (Sizes { mn3: 422, ..PLAT_1 }, "mn3 width of 422 nm is off the 5 nm grid"),
             (Sizes { mp6: 880, ..PLAT_1 }, "mp6 width of 880 nm is outside 420..875 nm"),
             (Sizes { mn6: 655, ..PLAT_1 }, "mn6 width of 655 nm is outside 360..650 nm"),
+            (Sizes { mp7: 1005, ..PLAT_1 }, "mp7 width of 1005 nm is outside 420..1000 nm"),
+            (Sizes { mn7: 630, ..PLAT_1 }, "mn7 width of 630 nm is outside 360..625 nm"),
         ];
         for (sizes, message) in cases {
             assert_eq!(plat("t", sizes).unwrap_err().0, format!("t: {}", message));
@@ -880,11 +955,45 @@ mod tests {
     }
 
     #[test]
-    fn x_contact_keeps_clear_of_the_output_pull_up() {
+    fn qb_contact_keeps_clear_of_the_output_pull_up() {
         let cell = plat_1().unwrap();
-        let contact = Rect::new(CONTACT_X_X, BAND_CONTACT_Y0, CONTACT_X_X + LICON, BAND_CONTACT_Y0 + LICON);
+        let contact = Rect::new(CONTACT_QB_X, BAND_CONTACT_Y0, CONTACT_QB_X + LICON, BAND_CONTACT_Y0 + LICON);
         assert!(poly_contacts(&cell).contains(&contact));
         assert!(spacing_error(&moved_in(PLAT_1, Layer::Licon, contact, 0, 2 * GRID)).contains("230 nm from diffusion"));
+    }
+
+    #[test]
+    fn band_contacts_on_x_and_xb_clear_the_widest_pull_downs() {
+        // MN6 and MN7 at their widest leave both contacts at the least spacing to the n side
+        let sizes = Sizes { mn6: 650, mn7: 625, mn5: 360, ..PLAT_1 };
+        let cell = plat("t", sizes).unwrap();
+        for x0 in [CONTACT_X_X, CONTACT_XB_BREAK_X] {
+            let contact = Rect::new(x0, BAND_CONTACT_Y0, x0 + LICON, BAND_CONTACT_Y0 + LICON);
+            assert!(poly_contacts(&cell).contains(&contact));
+            let n_gap = cell.shapes_on(Layer::Diff).filter(|diff| diff.y0 < ROW_HEIGHT / 2).map(|diff| gap(&contact, diff)).min();
+            assert_eq!(n_gap, Some(POLY_LICON_DIFF_SPACING));
+            assert!(spacing_error(&moved_in(sizes, Layer::Licon, contact, 0, -GRID)).contains("185 nm from diffusion"));
+        }
+    }
+
+    #[test]
+    fn xb_contact_keeps_clear_of_the_keeper_inverter() {
+        // MP6 is wider than MP3, so its diffusion starts just past the gate of MP3
+        let cell = plat_1().unwrap();
+        let contact = Rect::new(CONTACT_XB_X, 1660, CONTACT_XB_X + LICON, 1830);
+        assert!(poly_contacts(&cell).contains(&contact));
+        assert!(spacing_error(&moved_in(PLAT_1, Layer::Licon, contact, GRID, 0)).contains("230 nm from diffusion"));
+    }
+
+    #[test]
+    fn xb_contact_takes_its_li1_upright_where_the_height_allows() {
+        for (sizes, upright_li1) in [(PLAT_1, true), (Sizes { mp4: 615, ..LOW_KEEPER }, false)] {
+            let cell = plat("t", sizes).unwrap();
+            let contact = *poly_contacts(&cell).iter().find(|contact| contact.x0 == CONTACT_XB_X).unwrap();
+            let li1: Vec<Rect> = cell.shapes_on(Layer::Li1).copied().collect();
+            assert_eq!(li1.contains(&upright(&contact)), upright_li1, "{:?}", sizes);
+            assert_eq!(li1.contains(&along(&contact)), !upright_li1, "{:?}", sizes);
+        }
     }
 
     #[test]
@@ -892,7 +1001,7 @@ mod tests {
         for sizes in size_sets() {
             let cell = plat("t", sizes).unwrap();
             let contacts = poly_contacts(&cell);
-            assert_eq!(contacts.len(), 7);
+            assert_eq!(contacts.len(), 8);
             for contact in &contacts {
                 for diff in cell.shapes_on(Layer::Diff) {
                     let least = if diff.y0 > ROW_HEIGHT / 2 { POLY_LICON_PDIFF_SPACING } else { POLY_LICON_DIFF_SPACING };
