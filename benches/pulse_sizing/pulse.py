@@ -106,8 +106,9 @@ SLOTS = threading.Semaphore(PROCESSES)
 
 # Latch widths in um. The input inverter has MP1 and MN1 on D and MP2 (PB)
 # and MN2 (P) at X, MP6 and MN6 drive XB from X, the keeper has MP3 and MN3
-# on XB and MP4 (P) and MN4 (PB) at X, and MP5 and MN5 drive Q from X.
-Latch = namedtuple("Latch", "mp1 mp2 mn2 mn1 mp3 mp4 mn4 mn3 mp5 mn5 mp6 mn6")
+# on XB and MP4 (P) and MN4 (PB) at X, MP7 and MN7 drive QB from XB, and
+# MP5 and MN5 drive Q from QB.
+Latch = namedtuple("Latch", "mp1 mp2 mn2 mn1 mp3 mp4 mn4 mn3 mp5 mn5 mp6 mn6 mp7 mn7")
 
 # Generator. stages holds (pfet width, nfet width, pfets in series, nfets
 # in series) for each chain inverter. P = NOR2(tap p_open, tap p_close) and PB =
@@ -121,7 +122,7 @@ Generator = namedtuple("Generator", "stages p_open p_close pb_open pb_close nor_
 Design = namedtuple("Design", "name latch generator extracted netlist", defaults=(False, None))
 
 LATCH = Latch(mp1=1.00, mp2=1.00, mn2=0.42, mn1=0.42, mp3=0.42, mp4=0.42, mn4=0.42, mn3=0.42, mp5=1.00, mn5=0.65,
-              mp6=0.60, mn6=0.55)
+              mp6=0.60, mn6=0.55, mp7=0.64, mn7=0.42)
 GENERATOR = Generator(stages=((0.42, 0.84, 1, 1), (2.00, 0.42, 1, 1), (0.42, 0.42, 1, 4),
                               (1.26, 0.42, 1, 1), (0.42, 1.00, 1, 1)),
                       p_open=1, p_close=4, pb_open=2, pb_close=5,
@@ -219,9 +220,11 @@ def latch_devices(latch):
         nfet("XMN4", "X", "PB", "n4", latch.mn4),
         nfet("XMN3", "n4", "XB", "VGND", latch.mn3),
 
-        # Output inverter
-        pfet("XMP5", "Q", "X", "VPWR", latch.mp5),
-        nfet("XMN5", "Q", "X", "VGND", latch.mn5),
+        # Output stage, XB to QB to Q
+        pfet("XMP7", "QB", "XB", "VPWR", latch.mp7),
+        nfet("XMN7", "QB", "XB", "VGND", latch.mn7),
+        pfet("XMP5", "Q", "QB", "VPWR", latch.mp5),
+        nfet("XMN5", "Q", "QB", "VGND", latch.mn5),
     ]
 
 

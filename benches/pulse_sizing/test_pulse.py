@@ -79,6 +79,12 @@ class Netlists(unittest.TestCase):
         self.assertEqual({name for name, device in devices.items() if device.gate == "PB"}, {"XMP2", "XMN4"})
         self.assertEqual((devices["XMP2"].drain, devices["XMN2"].drain), ("X", "X"))
 
+    def test_latch_output_stage(self):
+        devices = pulse.latch_devices(pulse.LATCH)
+        gated = {net: {device.name for device in devices if device.gate == net} for net in ("X", "XB", "QB")}
+        self.assertEqual(gated, {"X": {"XMP6", "XMN6"}, "XB": {"XMP3", "XMN3", "XMP7", "XMN7"}, "QB": {"XMP5", "XMN5"}})
+        self.assertEqual({device.name for device in devices if device.drain == "Q"}, {"XMP5", "XMN5"})
+
     def test_series_stage_and_taps(self):
         generator = pulse.GENERATOR._replace(stages=((0.42, 0.42, 1, 1),) * 2 + ((0.42, 0.42, 2, 3),) * 3)
         devices = pulse.generator_devices(generator)
@@ -107,11 +113,13 @@ X6 x PB n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X7 n4 xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X10 xb x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 X11 xb x VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-X8 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 m=2
-X9 Q x VGND VNB sky130_fd_pr__nfet_01v8
+X12 qb xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X13 qb xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X8 Q qb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 m=2
+X9 Q qb VGND VNB sky130_fd_pr__nfet_01v8
 + w=0.65 l=0.15
 Cw0 P PB 9.334e-17
-Cw1 x Q 2.3417e-16
+Cw1 qb Q 2.3417e-16
 .ends adslice_plat_1
 """
 
@@ -130,8 +138,8 @@ class Extracted(unittest.TestCase):
         self.assertIn(".subckt extracted_plat0 Q D P PB VGND VNB VPB VPWR", lines)
         self.assertIn(".subckt plat0 D P PB VGND VNB VPB VPWR Q", lines)
         self.assertIn("xcell Q D P PB VGND VNB VPB VPWR extracted_plat0", lines)
-        self.assertIn("X9 Q x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", lines)
-        self.assertIn("Cw1 x Q 2.3417e-16", lines)
+        self.assertIn("X9 Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", lines)
+        self.assertIn("Cw1 qb Q 2.3417e-16", lines)
 
     def test_design_takes_both_cells_from_the_folder(self):
         design = pulse.CHOSEN._replace(extracted=True)
@@ -161,8 +169,8 @@ class Extracted(unittest.TestCase):
             LATCH_NETLIST.replace("Cw0 P PB 9.334e-17", "Cw0 P PB"),
             LATCH_NETLIST.replace("w=0.65 l=0.15", "l=0.15"),
             LATCH_NETLIST.replace("sky130_fd_pr__nfet_01v8\n", "nokit_nfet\n"),
-            LATCH_NETLIST.replace("Cw1 x Q", "Lw1 x Q"),
-            LATCH_NETLIST.replace("X9 Q x VGND VNB sky130_fd_pr__nfet_01v8\n", "+ X9\n"),
+            LATCH_NETLIST.replace("Cw1 qb Q", "Lw1 qb Q"),
+            LATCH_NETLIST.replace("X9 Q qb VGND VNB sky130_fd_pr__nfet_01v8\n", "+ X9\n"),
         ]
         for text in garbled:
             self.assertNotEqual(text, LATCH_NETLIST)
@@ -170,7 +178,7 @@ class Extracted(unittest.TestCase):
                 self.read(text)
 
     def test_widths_must_equal_the_bench(self):
-        # 4.44 um of pfet against 4.64 um for MP1 at 1.20 um, and the other way round
+        # 5.08 um of pfet against 5.28 um for MP1 at 1.20 um, and the other way round
         with self.assertRaises(MeasureError):
             self.read(LATCH_NETLIST, pulse.LATCH._replace(mp1=1.20))
         with self.assertRaises(MeasureError):
