@@ -66,7 +66,7 @@ pub fn plsgen_1() -> Result<Cell> {
 /// Largest loads on P and on PB (pF), pins and wiring, at which the far latch is still
 /// written with margin at ss on the extracted cells (benches/pulse_sizing)
 pub const MAX_CAPACITANCE_P: f64 = 0.0152;
-pub const MAX_CAPACITANCE_PB: f64 = 0.0254;
+pub const MAX_CAPACITANCE_PB: f64 = 0.0255;
 
 const TEXT: &str = "adslice_plsgen_1 gives one high pulse on P and its complement on PB after every rising edge of CLK, and none after a falling edge. CLK runs down a chain of five inverters whose middle stage pulls down through four series nfets and sets the pulse width. P is the NOR of the first and fourth taps and PB the NAND of the second and fifth, so each output is driven by one gate of its own, and the two gates are sized so that their edges arrive together at the far end of a column of eight adslice_plat_1.";
 
