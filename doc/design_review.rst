@@ -157,8 +157,9 @@ is recorded here for its part, and the pending row of a part that is not built y
        clock-high phase, for both states, and the stated limits are the worst of switched and
        constant D.
      - fixed: ``src/characterise/retention.rs`` runs every state with D held and with D
-       switched 0.5 ns after the capturing edge, in both clock phases, and the stated limits
-       are the worst of all of them
+       switched 1.5 ns after the middle of the capturing edge, past every hold of the tables
+       at the 1.5 ns clock edge (``retention::switch_clears_hold``), in both clock phases, and
+       the stated limits are the worst of all of them
    * - 2
      - A CLR from a kit flip-flop on the same clock reaches the latches before the pulse ends,
        so the accumulator clears a cycle early, and a bench that changes inputs at mid-cycle

@@ -6,7 +6,7 @@ use super::chain::{ChainResult, Tolerance};
 use super::energy::{ClockEnergy, DataState};
 use super::model::*;
 use super::race::{overhead, Race, REQUIRED_MARGIN_PS};
-use super::retention::{Reach, NARROW_RATIO};
+use super::retention::{switch_clears_hold, Reach, NARROW_RATIO, SWITCH_AFTER};
 use crate::cells::Record;
 use crate::{fail, Result};
 use std::fmt::Write;
@@ -680,13 +680,15 @@ pub fn check_retention(cell: &str, retention: &[Retention], stated: (f64, f64)) 
 }
 
 /// The clock phase limits of a flip-flop datasheet, refused where a corner falls short.
-fn retention_section(out: &mut String, cell: &str, retention: &[Retention], stated: (f64, f64)) -> Result<()> {
+fn retention_section(out: &mut String, cell: &str, retention: &[Retention], stated: (f64, f64), hold_ns: f64) -> Result<()> {
     let (low_margin, high_margin) = check_retention(cell, retention, stated)?;
     let tried = retention.iter().map(|entry| entry.tried_ns).fold(0.0, f64::max);
     section(out, 3, "Clock phase limits");
     writeln!(
         out,
-        "The output node floats while CLK is low, and the first-stage node can float while CLK is high. The stated limits hold at every corner, and the tspc_retention bench of sign-off checks both states through them at tt_025C_1v80 and ss_100C_1v60. In `adslice retention` a state is captured with the slowest clock edge of the tables (1.5 ns), with D held or switched after the edge, and the clock then stays in one phase for up to {} ns. Where a state is lost, the phase length is bisected until the first loss lies within {:.0}% of the longest phase kept. The table gives both lengths for the worst state of each corner.\n",
+        "The output node floats while CLK is low, and the first-stage node can float while CLK is high. The stated limits hold at every corner, and the tspc_retention bench of sign-off checks both states through them at tt_025C_1v80 and ss_100C_1v60. In `adslice retention` a state is captured with the slowest clock edge of the tables (1.5 ns), with D held or switched {} ns after the edge's middle, past the longest hold of the tables at that edge ({} ns), and the clock then stays in one phase for up to {} ns. Where a state is lost, the phase length is bisected until the first loss lies within {:.0}% of the longest phase kept. The table gives both lengths for the worst state of each corner.\n",
+        SWITCH_AFTER,
+        three(hold_ns),
         tried,
         (NARROW_RATIO - 1.0) * 100.0
     )
@@ -859,8 +861,12 @@ pub fn flop_cell(record: &Record, sites: u32, corners: &[Compared], retention: &
     }
     list_table(&mut out, &[8, 8, 8, 8, 10, 58], &rows);
 
-    // Retention
-    retention_section(&mut out, cell, retention, stated)?;
+    // Retention, with the switched D past every hold at the slowest clock edge
+    let mut hold_ns = f64::MIN;
+    for entry in corners {
+        hold_ns = hold_ns.max(switch_clears_hold(entry.ours, "CLK")?);
+    }
+    retention_section(&mut out, cell, retention, stated, hold_ns)?;
 
     // Figures
     section(&mut out, 4, "Figures at the middle of the grid");
@@ -1014,13 +1020,14 @@ mod retention_summary_tests {
     #[test]
     fn section_gives_both_lengths_and_the_margin() {
         let mut out = String::new();
-        retention_section(&mut out, "cell", &corners(), (10000.0, 30000.0)).unwrap();
+        retention_section(&mut out, "cell", &corners(), (10000.0, 30000.0), 1.0345).unwrap();
         assert!(out.contains("   * - ff_100C_1v95\n     - 21500\n     - 23100\n     - 33400\n     - 36000\n"), "{}", out);
         assert!(out.contains("   * - tt_025C_1v80\n     - 100000\n     - none up to 100000\n"), "{}", out);
         assert!(out.contains("   * - CLK low\n     - 10000\n     - ff_100C_1v95\n     - 21500\n     - 2.15\n"), "{}", out);
         assert!(out.contains("   * - CLK high\n     - 30000\n     - ff_100C_1v95\n     - 33400\n     - 1.11\n"), "{}", out);
         assert!(out.contains("within 10% of"), "{}", out);
-        assert!(retention_section(&mut String::new(), "cell", &corners(), (10000.0, 33401.0)).is_err());
+        assert!(out.contains("switched 1.5 ns after the edge's middle, past the longest hold of the tables at that edge (1.03 ns)"), "{}", out);
+        assert!(retention_section(&mut String::new(), "cell", &corners(), (10000.0, 33401.0), 1.0345).is_err());
     }
 }
 

@@ -4,6 +4,7 @@
 
 use super::arcs;
 use super::deck;
+use super::model::{CellData, TimingType};
 use super::ngspice::{self, Job, Measures};
 use crate::{fail, Result};
 use std::fmt::Write;
@@ -12,9 +13,10 @@ use std::path::{Path, PathBuf};
 /// The slowest clock edge of the tables (ns, 20% to 80%), which leaves the most marginal state.
 pub const SLOWEST_CLOCK: f64 = 1.5;
 
-/// D moves this long after the capturing edge's 50% point in the switched cases (ns),
-/// well past any hold time of the tables.
-pub const SWITCH_AFTER: f64 = 0.5;
+/// D moves this long after the capturing edge's 50% point in the switched cases (ns). It must
+/// lie past every hold of the tables at the slowest clock edge, which `switch_clears_hold`
+/// checks, since a D edge inside the hold is a hold violation and not a loss of state.
+pub const SWITCH_AFTER: f64 = 1.5;
 
 /// Stated longest clock phases (ns). The datasheet sets them beside the worst retention of
 /// tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95 from `adslice retention`.
@@ -240,6 +242,41 @@ pub fn count_losses(cell: &str, low_ns: f64, high_ns: f64, header: &Path, netlis
     Ok((lost[0], lost[1]))
 }
 
+/// The longest hold of a flip-flop's tables at the slowest clock edge (ns), over both D edges
+/// and every D transition. It fails when the switched cases would move D inside it, or when the
+/// tables have no hold at that clock edge.
+pub fn switch_clears_hold(cell: &CellData, clock: &str) -> Result<f64> {
+    let mut longest: Option<f64> = None;
+    for pin in &cell.pins {
+        for timing in pin.timing.iter().filter(|timing| timing.timing_type == TimingType::HoldRising && timing.related_pin == clock) {
+            for table in [&timing.rise_constraint, &timing.fall_constraint].into_iter().flatten() {
+                let Some(column) = table.index_2.iter().position(|transition| (transition - SLOWEST_CLOCK).abs() < 1e-9) else {
+                    fail!("{}: the hold of {} has no entry at the {} ns clock edge", cell.name, pin.name, SLOWEST_CLOCK);
+                };
+                for row in &table.values {
+                    let Some(&value) = row.get(column) else {
+                        fail!("{}: a hold row of {} is shorter than its index", cell.name, pin.name);
+                    };
+                    longest = Some(longest.map_or(value, |found: f64| found.max(value)));
+                }
+            }
+        }
+    }
+    let Some(longest) = longest else {
+        fail!("{}: no hold against {} to place the switched D after", cell.name, clock);
+    };
+    if !(longest < SWITCH_AFTER) {
+        fail!(
+            "{}: the retention bench switches D {} ns after the clock edge, inside the hold of {} ns at the {} ns clock edge",
+            cell.name,
+            SWITCH_AFTER,
+            longest,
+            SLOWEST_CLOCK
+        );
+    }
+    Ok(longest)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -291,6 +328,65 @@ mod tests {
         assert!(err.0.contains("longer than zero"), "{}", err);
     }
 
+    fn flop_with_holds(rise: [f64; 2], fall: [f64; 2], clock_index: [f64; 2]) -> CellData {
+        use crate::characterise::model::{PinData, PinDirection, Table, Timing};
+        let table = |values: [f64; 2]| Table { index_1: vec![0.01, 0.5], index_2: clock_index.to_vec(), values: vec![vec![0.1, values[0]], vec![0.2, values[1]]] };
+        let hold = Timing {
+            related_pin: "CLK".into(),
+            timing_type: TimingType::HoldRising,
+            sense: None,
+            when: None,
+            cell_rise: None,
+            cell_fall: None,
+            rise_transition: None,
+            fall_transition: None,
+            rise_constraint: Some(table(rise)),
+            fall_constraint: Some(table(fall)),
+        };
+        let pin = PinData {
+            name: "D".into(),
+            direction: PinDirection::Input,
+            clock: false,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            function: None,
+            max_capacitance: None,
+            pulse_clock: None,
+            timing: vec![hold],
+            power: Vec::new(),
+        };
+        CellData { name: "cell".into(), area: 1.0, pins: vec![pin], leakage: Vec::new(), register: None }
+    }
+
+    #[test]
+    fn longest_hold_at_the_slowest_edge_in_either_order() {
+        // Only the 1.5 ns column counts, whatever lies at the faster edge
+        let cell = flop_with_holds([0.9, 1.2], [-0.3, -0.1], [0.5, 1.5]);
+        assert_eq!(switch_clears_hold(&cell, "CLK").unwrap(), 1.2);
+        let cell = flop_with_holds([1.2, 0.9], [-0.1, -0.3], [0.5, 1.5]);
+        assert_eq!(switch_clears_hold(&cell, "CLK").unwrap(), 1.2);
+        let cell = flop_with_holds([-0.3, -0.1], [1.3, 0.2], [0.5, 1.5]);
+        assert_eq!(switch_clears_hold(&cell, "CLK").unwrap(), 1.3);
+    }
+
+    #[test]
+    fn hold_just_past_the_switch_fails() {
+        let cell = flop_with_holds([1.499, 0.9], [0.0, 0.0], [0.5, 1.5]);
+        assert_eq!(switch_clears_hold(&cell, "CLK").unwrap(), 1.499);
+        let cell = flop_with_holds([1.501, 0.9], [0.0, 0.0], [0.5, 1.5]);
+        let err = switch_clears_hold(&cell, "CLK").unwrap_err();
+        assert!(err.0.contains("inside the hold of 1.501 ns"), "{}", err);
+    }
+
+    #[test]
+    fn missing_hold_or_clock_edge_fails() {
+        let cell = flop_with_holds([0.9, 0.9], [0.0, 0.0], [0.5, 1.0]);
+        assert!(switch_clears_hold(&cell, "CLK").unwrap_err().0.contains("no entry at the 1.5 ns clock edge"));
+        let cell = flop_with_holds([0.9, 0.9], [0.0, 0.0], [0.5, 1.5]);
+        assert!(switch_clears_hold(&cell, "GATE").unwrap_err().0.contains("no hold against GATE"));
+    }
+
     #[test]
     fn switched_data_moves_after_the_capturing_edge() {
         let dir = std::env::temp_dir().join(format!("adslice-retention-{}", std::process::id()));
@@ -302,9 +398,13 @@ mod tests {
         assert!(job.deck.contains("xdut0 clk0 d0 vgnd vnb vpb vpwr q0 cell"), "{}", job.deck);
         assert_eq!(job.expected, ["high_one_switched_1000ns_start", "high_one_switched_1000ns_least", "high_one_switched_1000ns_most"]);
         let data = job.deck.lines().find(|line| line.starts_with("alter @vd0[pwl] = ")).unwrap().to_string();
-        // 1.8 V stored from 22.1 ns, switched to 0 half a nanosecond after the edge's middle
+        // 1.8 V stored from 22.1 ns, switched to 0 1.5 ns after the edge's middle
         assert!(data.contains("2.21e-8 1.8"), "{}", data);
         assert!(data.contains(" 0 ]"), "{}", data);
+        let middle = timing(Phase::High, 1e-6).edge + deck::ramp(SLOWEST_CLOCK) / 2.0;
+        assert_eq!(SWITCH_AFTER, 1.5);
+        let switched = format!("{:e} 1.8 {:e} 0", middle + SWITCH_AFTER * 1e-9, middle + SWITCH_AFTER * 1e-9 + 0.1e-9);
+        assert!(data.contains(&switched), "{} in {}", switched, data);
         std::fs::remove_dir_all(dir).ok();
     }
 }
