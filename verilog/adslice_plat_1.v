@@ -36,11 +36,11 @@ module adslice_plat_1 (
 
     // Timing at tt_025C_1v80
     specify
-        (D => Q) = (0.240, 0.266);
-        (posedge P => (Q +: D)) = (0.225, 0.245);
-        $setuphold(negedge P, posedge D, 0.483, -0.272);
-        $setuphold(negedge P, negedge D, 0.643, -0.432);
-        $width(posedge P, 0.528);
+        (D => Q) = (0.341, 0.325);
+        (posedge P => (Q +: D)) = (0.327, 0.304);
+        $setuphold(negedge P, posedge D, 0.401, -0.254);
+        $setuphold(negedge P, negedge D, 0.584, -0.412);
+        $width(posedge P, 0.465);
     endspecify
 
 endmodule

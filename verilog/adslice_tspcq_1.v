@@ -34,12 +34,12 @@ module adslice_tspcq_1 (
 
     // Timing at tt_025C_1v80
     specify
-        (posedge CLK => (Q +: D)) = (0.326, 0.319);
-        $width(posedge CLK, 0.690);
-        $width(negedge CLK, 0.558);
+        (posedge CLK => (Q +: D)) = (0.396, 0.383);
+        $width(posedge CLK, 0.652);
+        $width(negedge CLK, 0.551);
         $setup(posedge D, posedge CLK, 0.000);
-        $hold(posedge CLK, posedge D, 0.343);
-        $setuphold(posedge CLK, negedge D, 0.552, -0.343);
+        $hold(posedge CLK, posedge D, 0.331);
+        $setuphold(posedge CLK, negedge D, 0.548, -0.346);
     endspecify
 
 endmodule
