@@ -229,8 +229,9 @@ the project. One reviewer then read the changed architecture. The findings are l
        and ff at 1.95 V and -40 C.
      - The shift_chain bench (spec row tspc_chain, four in a row with each receiving clock
        100 ps late) at both corners, ``adslice chain`` at ff at 1.95 V and -40 C, and the
-       race margin of ``src/characterise/race.rs`` in the datasheet. The present cell fails
-       the rule (8 wrong bits at tt, a 21.7 ps margin at ff), so tspc_chain is pending.
+       race margin of ``src/characterise/race.rs`` in the datasheet. The cell meets the rule
+       since Q is driven through an output stage of two inverters: no wrong bit at tt, ss or
+       ff, and a 100.4 ps margin at ff (``adslice chain``).
    * - R15
      - adslice_ckbuf_4 balanced at 16 fF rose 20 to 60 ps slower than it fell at 27 and
        48 fF in the routed block, and 1484 ps against 782 ps at 517 fF in its tables.
@@ -277,3 +278,24 @@ the project. One reviewer then read the changed architecture. The findings are l
      - The count is read from sign-off's report as cells are added.
      - Two cells with the added neighbours gave 154 side-by-side junctions in 17 rows, and
        four cells give 324 in 22 rows (``signoff run``, abutment item in its report).
+
+4. Findings of the runs at the largest Q load
+---------------------------------------------
+
+A run with the largest load of the tables on Q found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Keepers gated by Q restored the old value, so at 162 fF the latch needed six and the
+       flip-flop ten times their min_pulse_width.
+     - serious
+     - Keepers and Q are fed through internal inverters.
+     - The q_load bench at both corners.

@@ -38,7 +38,23 @@ its fa_1. Three clock edges write 0, 1 and 0, with a period of twice the settlin
 each write is judged just before the next rising edge. The first write starts from the operating
 point, so it counts as missed only when Q is not at 0 after it.
 
-## 3. Tests
+## 3. Results
+
+The table gives the figures of `signoff run signoff/adslice.toml` on the cells of this commit.
+The widths are those at the 0.01 ns transition, and each ratio is the worst of the three
+transitions.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| Shortest writing P pulse of adslice_plat_1 at 162 fF (ps) | 109.6 | 164.3 |
+| Its Liberty min_pulse_width of P (ps) | 131.1 | 227.2 |
+| plat_width_ratio | 0.837 | 0.801 |
+| Shortest capturing CLK high of adslice_tspcq_1 at 162 fF (ps) | 142.6 | 246.6 |
+| Its Liberty min_pulse_width of CLK (ps) | 168.2 | 306.9 |
+| tspc_width_ratio | 0.886 | 0.881 |
+| column_misses | 0 | 0 |
+
+## 4. Tests
 
 `test_q_load.py` covers the Liberty reading on `tests/cases/q_load/tiny.lib` and on the committed
 files, garbled and incomplete Liberty text, the ratio and its worst transition in either order,
