@@ -39,8 +39,10 @@ listed in ``signoff/pending``.
        hold of adslice_plat_1 at both corners with legal = "P ^ PB". The P and PB skew at
        the far latch of the column model is measured by ``benches/pulse_sizing`` (tests
        ``Pulse.test_widths_and_skews_by_hand`` and ``test_early_pb_gives_negative_skew``).
-       The skew and pulse_hold_covered rows of the pulse_write bench on the drawn column are
-       pending with adslice_acc8.
+       There PB rises before P falls, and the latch on those edges holds D for longer than its
+       hold_falling tables, which are taken with PB the exact complement of P, so the
+       pulse_hold_covered row is pending as a failure of the built cells. The skew row of the
+       pulse_write bench on the drawn column is pending with adslice_acc8.
    * - R3
      - No plain NLDM arc describes the end of the pulse, and a rising_edge arc makes OpenSTA
        take the generator for a register.

@@ -426,7 +426,12 @@ pub fn latch_cell(record: &Record, generator: &Record, sites: u32, corners: &[Pu
 
     // Function and pins
     section(&mut out, 1, "Function and pins");
-    writeln!(out, "{}. P and PB must be driven as exact complements, as {} drives them. The pins are listed below.\n", record.function, generator.name).unwrap();
+    writeln!(
+        out,
+        "{}. Setup and hold are characterised with PB driven as the exact complement of P. {} does not drive the pair so. At the far end of a column PB rises before P falls, and the latch driven by these edges holds D for longer than its hold_falling tables give, so the tables do not cover the latch on its own generator. The pins are listed below.\n",
+        record.function, generator.name
+    )
+    .unwrap();
     pin_table(&mut out, &[("D", "input", "data"), ("P", "input", "enable, latch open while high"), ("PB", "input", "complement of P, latch open while low"), ("Q", "output", "stored value")]);
 
     // Size and devices
@@ -678,7 +683,7 @@ pub fn generator_cell(record: &Record, latch: &Record, sites: u32, corners: &[Pu
     writeln!(out, "The end delay at the loads of that column is {}.\n", ends.join(" and ")).unwrap();
     writeln!(
         out,
-        "The shortest loop delay is the write window at the latch, plus the largest hold of {latch} over its tables, less its least P to Q over its tables. The window runs from the earlier of P rising and PB falling to the later of P falling and PB rising, which is the P width plus the skew that lies outside it. It is read from the tables of this run at the middle CLK transition and the loads of a column of {rows} rows. The tables give the loads lumped at the pins, so the delay of the met2 lines is not in these figures.\n",
+        "The shortest loop delay is the write window at the latch, plus the largest hold of {latch} over its tables, less its least P to Q over its tables. The window runs from the earlier of P rising and PB falling to the later of P falling and PB rising, which is the P width plus the skew that lies outside it. It is read from the tables of this run at the middle CLK transition and the loads of a column of {rows} rows. The tables give the loads lumped at the pins, so the delay of the met2 lines is not in these figures. The hold tables of {latch} are taken with PB the exact complement of P, and the latch on this generator's own edges holds D for longer (its datasheet, section 1), so the real shortest loop delay is longer than the table below gives by that difference.\n",
         latch = latch.name,
         rows = COLUMN_ROWS
     )

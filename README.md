@@ -14,8 +14,8 @@ The cells below are drawn today. The remaining cells of the release are listed i
 | Cell | Function | Sites | Width (um) | Kit cell to beat |
 |---|---|---|---|---|
 | adslice_ckbuf_4 | X = A, two inverters with five input and six output pull-up fingers, balanced over every load of its tables | 12 | 5.52 | sky130_fd_sc_hd__clkbuf_4, 6 sites |
-| adslice_tspcq_1 | Q takes D on the rising edge of CLK; true single-phase clock, three clocked stages, two keepers and a static output inverter | 10 | 4.60 | sky130_fd_sc_hd__dfxtp_1, 16 sites |
-| adslice_plat_1 | latch, open while P is high and PB low; clocked input inverter, clocked keeper and output inverter | 8 | 3.68 | sky130_fd_sc_hd__dlxtp_1, 12 sites |
+| adslice_tspcq_1 | Q takes D on the rising edge of CLK; true single-phase clock, three clocked stages, three keepers and an output stage of two inverters | 15 | 6.90 | sky130_fd_sc_hd__dfxtp_1, 16 sites |
+| adslice_plat_1 | latch, open while P is high and PB low; clocked input inverter, clocked keeper, and an output stage of three inverters | 11 | 5.06 | sky130_fd_sc_hd__dlxtp_1, 12 sites |
 | adslice_plsgen_1 | a pulse on P and its complement on PB after each rising edge of CLK; five-stage chain, a NOR for P and a NAND for PB | 30 | 13.80 | none (one for each column of latches) |
 
 Each cell has a hand-written CDL netlist in `cells/`, its generator in `src/cells/`, a LEF
@@ -85,49 +85,53 @@ the light loads read about four points low.
 
 ### 1.2 adslice_tspcq_1
 
-The flip-flop is the classic three-stage TSPC circuit with a static output inverter and two
-keepers. The keepers hold the second and third stage nodes through the slowest clock edges of
-the tables (1.5 ns), where the clocked devices of two stages conduct together. Its datasheet,
+The flip-flop is the classic three-stage TSPC circuit with three keepers and an output stage of
+its own. P6 holds the output node Z high, N8 holds it low through N5 while the second stage
+node Y is high, and P7 holds Y high. They carry the nodes through the slowest clock edges of
+the tables (1.5 ns), where the clocked devices of two stages conduct together. An inverter
+drives ZB from Z, and ZB gates P6 and N8 and drives Q through a second inverter (QB) and the
+output inverter. The load on Q therefore reaches neither Z nor ZB, and a capture, its setup and
+hold and the shortest clock pulses do not depend on it. Its datasheet,
 `doc/cells/adslice_tspcq_1.rst`, gives the devices with the reason for each size, the stated
 clock-phase limits beside the retention found at tt, ss and ff at 1.95 V and 100 C, and the
 figures at the middle of the grid beside the kit's dfxtp_1, which is characterised with the
 same decks on its own extracted layout by `make kit`.
 
-The cell is 10 sites wide. The target of 9 sites was not met. The pull-up row sets the width,
-with seven gates in two strips (P1 and P2, then P3, P7, P4, P6 and P5) and eight contact
-columns, and the shared D, Y and Z gate columns pin the pull-down row to the same positions.
+The cell is 15 sites wide. The pull-up row holds nine gates in four strips (P1 and P2, then P3,
+P7, P4, P6 and P8, then P9, then P5), and the pull-down row nine gates in five. The node between
+N4 and N5 reaches N8 over a short met1 strap, because Z and the VGND contact of N5 leave no li1
+path between them.
 
-Two of these flip-flops in a row, Q to D with no logic between, capture correctly when both
-see the same clock edge. They fail once the receiving clock arrives late, because stage 1's
-pull-down is not clocked, so a rising D shortly after the edge pulls X low and stops stage 2
-from evaluating. The table gives the figures of `make` (`adslice chain` and
-`adslice characterise` on the extracted cells), beside the kit's dfxtp_1 from `make kit`.
-The rule is a rising-D hold at least 100 ps shorter than the rising CLK to Q at the least load,
-with the D edge that the cell's own Q gives and the fastest clock edge.
+Two of these flip-flops in a row, Q to D with no logic between, must capture correctly when
+the receiving clock arrives late. Stage 1's pull-down is not clocked, so a rising D shortly
+after the edge pulls X low and stops stage 2 from evaluating, and the rising-D hold comes close
+to CLK to Q. The rule is a rising-D hold at least 100 ps shorter than the rising CLK to Q at the
+least load, with the D edge that the cell's own Q gives and the fastest clock edge. The table
+gives the figures of `make` (`adslice chain` and `adslice characterise` on the extracted
+cells), beside the kit's dfxtp_1 from `make kit`.
 
 | Figure | adslice_tspcq_1 | sky130_fd_sc_hd__dfxtp_1 |
 |---|---|---|
-| Wrong bits of four in a row, receiving clock 100 ps late, tt / ss / ff at 1.95 V and -40 C | 8 / 0 / 24 of 64 | 0 / 0 / 0 of 64 |
-| Largest extra receiving-clock delay kept at tt (ps) | 80 | 320 |
-| Hold less CLK to Q margin at ff, 1.95 V, -40 C (ps) | 21.7 | 205.9 |
+| Wrong bits of four in a row, receiving clock 100 ps late, tt / ss / ff at 1.95 V and -40 C | 0 / 0 / 0 of 64 | 0 / 0 / 0 of 64 |
+| Largest extra receiving-clock delay kept at tt (ps) | 180 | 320 |
+| CLK to Q less rising-D hold at ff, 1.95 V, -40 C (ps) | 100.4 | 205.9 |
 
-The requirement is not met, and sign-off's tspc_chain row is open in `signoff/pending`. The
-race study of `benches/tspc_sizing/race.py` (figures in `race.md`) tried thirteen candidates at
-schematic level. Wider devices and weaker keepers moved the hold at ff by 8 to 16 ps, and the
-best candidate, a device gated by Y in series with N1, still missed the rule at ff by 6 ps and
-needs a gate column that the present layout does not have.
+The rule is met at every corner, with margins of 152, 278 and 100.4 ps at tt, ss and ff (the
+datasheet's race table), and the shift_chain bench of sign-off passes at both sign-off corners.
+The QB inverter lengthens CLK to Q, and its pull-up P9 is kept at 0.64 um for that reason.
 
 ### 1.3 adslice_plat_1 and adslice_plsgen_1
 
 The pulsed latch has no clock inverter of its own. P and its complement PB come from one
 adslice_plsgen_1 for a column of latches, so the clock load of each latch is its four clocked
-gates. A clocked inverter writes the inverse of D into the storage node while P is high and
-PB low, a clocked keeper driven from Q holds the node while the latch is closed, and an output
-inverter of drive 1 drives Q. The pull-down of the input inverter needs P high and its
-pull-up needs PB low, so the write window ends at the later of P falling and PB rising, and
-sign-off drives the pair with legal = "P ^ PB". The latch is 8 sites wide against 12 for the
-kit's dlxtp_1. Its input pull-ups are 0.84 um, because the storage node rising through them
-is the slower write, and wider ones do not fit the 8 sites.
+gates. A clocked inverter writes the inverse of D into the storage node X while P is high and
+PB low, and a clocked keeper holds X while the latch is closed. Q is driven from X through
+three inverters: XB, which also feeds the keeper, QB and the output inverter of drive 1. The
+load on Q therefore reaches neither X nor XB, and the write and its timing do not depend on it.
+The pull-down of the input inverter needs P high and its pull-up needs PB low, so the write
+window ends at the later of P falling and PB rising, and sign-off drives the pair with legal =
+"P ^ PB". The latch is 11 sites wide against 12 for the kit's dlxtp_1. Its input pull-ups are
+1.00 um, because X rising through them is the slower write.
 
 The generator runs CLK down a chain of five inverters. The third stage pulls down through
 four series nfets and sets the pulse width. P is the NOR of the first and fourth taps and PB
@@ -141,37 +145,45 @@ generator driving eight latches over met2 P and PB lines of 8 x 2.72 um side by 
 coupling counts twice, with one via to each latch and a kit fa_1 on each Q. The chain was
 sized first on schematic cells and then again on the extracted ones, because the generator's
 own wiring widened the pulse by about 130 ps at tt. The table gives the figures of the final
-run on the extracted cells (`python3 benches/pulse_sizing/pulse.py --extracted`, its
-`results.md`). The loop room is the fastest P to Q plus the fastest fa_1 path, less the pulse
-width at the latch, the P and PB skew and the latch's hold.
+run on the extracted cells (`python3 benches/pulse_sizing/pulse.py --extracted --fine`, its
+`results.md`). Every latch of the column is written with a 1 and then with a 0, and each figure
+of the table is the worse of the two pulses: the narrower width, the lower P peak, the higher PB
+low and the larger skew. The P pulse that writes the 0 is the wider, and its width has a row of
+its own, because a race or a hold is timed with it. The loop room is the fastest P to Q plus the
+fastest fa_1 path, less that wider width, the larger skew and the latch's hold in the column.
 
 | Figure at the farthest latch | tt | ss | ff at 1.95 V and -40 C |
 |---|---|---|---|
-| P and PB width at 50% (ps) | 295 / 265 | 518 / 412 | 187 / 196 |
-| Narrowest writing pulse of the same edges (ps) | 197 | 304 | 146 |
-| Narrower width over the narrowest (1.3 required at ss) | 1.35 | 1.35 | 1.28 |
-| P peak and PB lowest (% of supply, 90 and 10 required at ss) | 88.0 / -0.4 | 92.8 / 0.0 | 82.6 / -0.5 |
-| P and PB skew at start and end (ps) | 45.0 / -22.7 | 100.7 / -49.3 | 28.3 / 22.5 |
-| Loop room (ps) | 30.0 | 35.6 | 31.4 |
+| P and PB width at 50% (ps) | 303 / 264 | 526 / 411 | 194 / 195 |
+| P width of the pulse that writes a 0 (ps) | 337 | 565 | 224 |
+| Narrowest writing pulse of the same edges (ps) | 162 | 262 | 123 |
+| Narrower width over the narrowest (1.3 required at ss) | 1.63 | 1.57 | 1.58 |
+| P peak and PB lowest (% of supply, 90 and 10 required at ss) | 90.2 / 0.9 | 94.7 / 1.3 | 85.1 / 0.4 |
+| P and PB skew at start and end (ps) | 51.4 / -21.5 | 109.4 / -45.5 | 33.6 / 21.0 |
+| Loop room (ps) | 139.4 | 208.4 | 101.9 |
 
-Both bounds hold at once, but with little to spare. The write margin at ss is 1.35, and the
-largest load at which the far latch is still written with margin at ss sets max_capacitance
-on P and PB, so the generator drives the column of eight and hardly more.
+Both bounds hold at once. The write margin at ss is 1.57, and the loop room is least at ff.
+The largest load at which the far latch is still written with margin and P still swings above
+90% of the supply at ss sets max_capacitance on P and PB (15.2 and 25.5 fF). The swing of P
+binds there, so the generator drives the column of eight and hardly more.
 
-The clock energy per bit and cycle of a column of eight is 38.3 fJ at tt against 48.0 fJ for
+The clock energy per bit and cycle of a column of eight is 38.4 fJ at tt against 48.0 fJ for
 the kit's dfxtp_1 (its internal clock energy plus its CLK pin's C V^2), 0.80 of it, from the
 Liberty tables of `make` (the latch's datasheet gives each term). The goal was 0.35, and it is
-missed. The generator's internal energy, 177 fJ a cycle, is most of it: the NOR's wide series
+missed. The generator's internal energy, 179 fJ a cycle, is most of it: the NOR's wide series
 pull-ups and the chain that makes a pulse wide enough at ss. The column model gives 38.2 fJ from
-the supplies of the same column in ngspice, which agrees with the sum of the tables.
+the supplies of the same column in ngspice with D low, which agrees with the sum of the tables.
 
 The generator's datasheet gives a shortest loop delay from the tables alone (the write window
 plus the latch's largest hold, less its least P to Q at the lightest load and sharpest edge):
-135 ps at tt and 227 ps at ss. The fastest fa_1 path is shorter than that (121 ps at tt), while
-the column model with the real P edges and the fa_1 loads leaves 30 ps of room. The pulse bench
-on the drawn accumulator decides between the two. Sign-off cannot simulate the
-generator's pulse_clock arcs, so the generator is declared with the pulse_write bench of the
-accumulator standing in for them, and that bench is not built yet (`signoff/pending`).
+9.8 ps at tt and 46.8 ps at ss. The fastest fa_1 path is longer than that (117 ps at tt), and
+the column model with the real P edges and the fa_1 loads leaves the room of the table above.
+The delay from the tables takes the latch's hold from its hold_falling tables, which fall short
+of the hold on the generator's own edges (section 4), while the column model takes the hold in
+the column with those edges. The pulse bench on the drawn accumulator is to confirm the room.
+Sign-off cannot simulate the generator's pulse_clock arcs, so the generator is declared with
+the pulse_write bench of the accumulator standing in for them, and that bench is not built yet
+(`signoff/pending`).
 
 ## 2. Template
 
@@ -275,40 +287,60 @@ bisection in ngspice's control language inside the ngspice process, to 0.5 ps. A
 and crosses 50% within 1.1 times the settled CLK to Q delay, so that a path at the table's
 constraint does not see a slower CLK to Q than the delay table gives. The table value is the
 boundary plus 10% of its magnitude. Entries so close to zero that sign-off's test 30% short of
-them cannot fail are listed in `build/lib/differs.txt`. Today there is one, the setup of a
-rising D at the fastest edges at tt (boundary 0.50 ps). `tests/tspc_setup_near_zero.rs` covers
-it with a D 20 ps before the clock edge, which must be taken, and one 20 ps after it, which
-must not. It is not declared under `[models] differs`, because that key turns off the setup
-comparison of every cell, and sign-off's arcs check passes without it. Leakage of a flip-flop state is the
+them cannot fail are listed in `build/lib/differs.txt`. Today there are four, setups of a rising
+D of adslice_tspcq_1 within 1.5 ps of zero (at tt with D and CLK at 0.01 ns and with D at 1.5 ns
+and CLK at 0.01 ns, and at ss with both at 0.01 ns and both at 0.5 ns).
+`tests/tspc_setup_near_zero.rs` covers each of them on the hand-written netlist with a D before
+the clock's 50% point, which must pass the rule above, and one as far after it, which must not.
+The distance is 20 ps, or a tenth of the D ramp where that is longer. The entries are not
+declared under `[models] differs`, because that key turns off the setup comparison of every
+cell, and sign-off's arcs check passes without it. Leakage of a flip-flop state is the
 supply current averaged late in long transients, because a dynamic node cannot be set by an
 operating point.
 
 A latch's D to Q tables are taken with the latch open, and its enable to Q tables from the
 opening edge, with D moved to its new level while the latch was closed. Setup and hold are
 taken against the closing edge and written as setup_falling and hold_falling. A setup trial
-passes when Q reaches its new rail and crosses 50% within 1.1 times the settled D to Q delay
-of the open latch, counted from D's own 50% point. A hold trial passes while Q stays within
-10% of its old rail from the closing edge on. The shortest enable pulse is searched as a
-flip-flop's high clock pulse. The complementary enable of adslice_plat_1 (PB) is driven by a
-behavioural source as the exact complement of P, the same ramp inverted, as sign-off drives a
-pair declared with legal = "P ^ PB". The pair draws its energy once, so P and PB each carry
-half of it, indexed by their own edge. The kit's sky130_fd_sc_hd__dlxtp_1 is characterised by
-`make kit` at the middle of its tables.
+passes when Q reaches its new rail and crosses 50% within 1.1 times the settled D to Q delay of
+the open latch, counted from D's own 50% point. A hold trial passes while Q stays within 10% of
+its old rail from the closing edge on. The shortest enable pulse is searched as a flip-flop's
+high clock pulse. The complementary enable of adslice_plat_1 (PB) is driven by a behavioural
+source as the exact complement of P, the same ramp inverted, as sign-off drives a pair declared
+with legal = "P ^ PB". adslice_plsgen_1 does not drive the pair so. At the farthest latch of
+the column model PB rises before P falls, by as much as 21.5 ps at tt and 45.5 ps at ss
+(`benches/pulse_sizing/results.md`), and the latch driven by these edges holds D for longer
+than its hold_falling tables give. The tables therefore do not cover the latch on its own
+generator, and the pulse_hold_covered row of `signoff/pending` is open as a failure. The pair
+draws its energy once, so P and PB each carry half of it, indexed by their own edge. The kit's
+sky130_fd_sc_hd__dlxtp_1 is characterised by `make kit` at the middle of its tables.
+
+Every setup, hold and pulse width search runs with 1.31 fF on Q, the second load of the delay
+tables. In neither adslice_tspcq_1 nor adslice_plat_1 does the load on Q reach a storage node
+or the gate of a keeper, because Q is driven through two inverters of its own, so the
+boundaries do not grow with the load. The same searches with 9.0 fF and with 23.6 fF on Q, run
+once outside CI on the netlists of this commit (`adslice characterise` built with
+`CONSTRAINT_LOAD` in `src/characterise/sequential.rs` set to 3 and to 4), gave no entry above
+the committed tables. The q_load bench of sign-off (`benches/q_load`) finds at both corners
+that the shortest P pulse that writes the latch and the shortest CLK high that lets the
+flip-flop capture, each with the 162 fF max_capacitance on Q, lie within the tables'
+min_pulse_width.
 
 A pulse generator's outputs carry Liberty's pulse_clock attribute and no function. Each pulse
 is given by two combinational arcs from the rising clock edge, one for its start and one for
 its end, over seven loads from 0.5 fF up to max_capacitance, which the column model of
-`benches/pulse_sizing` sets (16.4 fF for adslice_plsgen_1). A load above max_capacitance is refused. Both outputs carry the same load in
-every deck, as in the column. A deck fails when an output does not come within 10% of its
-active rail during the pulse, or moves by more than 10% of the supply on a falling clock. The
-energy of a rising clock, less both loads' C V^2, is shared equally by the four output edges,
-and a falling clock's energy stands on the clock pin. The figures are also returned apart from
-the Liberty data (`pulse::pulse_figures`), for a `bench` form of the cell. The Verilog model
-leaves and regains each output's rest level after the table delays in its own assignments and
-has no specify block, because a path delay would time the end of the pulse from the last clock
-edge of either sense. Yosys builds the library's cells from their functions only with
-`read_liberty -ignore_miss_func`, since these outputs have none. Sign-off reads the library
-with `-lib`.
+`benches/pulse_sizing` sets (15.2 fF on P and 25.5 fF on PB for adslice_plsgen_1). A load above
+max_capacitance is refused. Both outputs are loaded in every deck, each with the load of the
+same column of its own grid, as in the column, where the two loads grow together. A deck fails
+when an output does not come within 10% of its active rail during the pulse, or moves by more
+than 10% of the supply on a falling clock. The energy of a rising clock, less both loads' C
+V^2, is shared equally by the four output edges, and a falling clock's energy stands on the
+clock pin. The figures are also returned apart from the Liberty data (`pulse::pulse_figures`),
+for a `bench` form of the cell. The Verilog model leaves and regains each output's rest level
+after the table delays in its own assignments. Its specify block has one edge-sensitive path
+from posedge CLK to each output. The edge that leaves the rest level takes the start delay and
+the edge that regains it the end delay. Yosys builds the library's cells from their functions
+only with `read_liberty -ignore_miss_func`, since these outputs have none. Sign-off reads the
+library with `-lib`.
 
 The kit cells that the datasheets compare with are characterised by `adslice kit` (`make kit`)
 with the same decks, on the netlists that `signoff extract` writes for them. It runs the

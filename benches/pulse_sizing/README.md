@@ -12,9 +12,10 @@ cells, and so do the figures of section 5. Sections 2 and 6 quote schematic runs
 
 The latch is a static pulsed latch with no clock inverter. Its input clocked inverter drives the
 stored node X through MP1 (gate D) and MP2 (gate PB) from VPWR and through MN2 (gate P) and MN1
-(gate D) to VGND, so X = !D while P is high and PB low. The keeper MP3 (gate Q), MP4 (gate P), MN4
-(gate PB) and MN3 (gate Q) holds X while the latch is closed, and MP5 and MN5 drive Q = !X. The
-data devices sit at the rails and the clocked devices at X.
+(gate D) to VGND, so X = !D while P is high and PB low. MP6 and MN6 drive XB from X. The keeper
+MP3 (gate XB), MP4 (gate P), MN4 (gate PB) and MN3 (gate XB) holds X while the latch is closed.
+MP7 and MN7 drive QB from XB, and MP5 and MN5 drive Q from QB, so Q = !X and the load on Q reaches
+neither X nor XB. The data devices sit at the rails and the clocked devices at X.
 
 The generator is a chain of five inverters from CLK with taps c1 to c5. P = NOR2(c1, c4) is high
 from the fall of c1 to the rise of c4, and PB = NAND2(c2, c5) is low from the rise of c2 to the
@@ -30,31 +31,30 @@ sky130_fd_pr__nfet_01v8. The latch devices are the following.
 
 | Device | Gate | Between | Width (um) | Reason |
 |---|---|---|---|---|
-| MP1 | D | VPWR and n1 | 0.84 | writing a 0 pulls X up through MP1 and MP2 in series, the slow edge of the latch |
-| MP2 | PB | n1 and X | 0.84 | the same edge |
-| MN2 | P | X and n2 | 0.42 | writing a 1 is already the faster edge at minimum width |
-| MN1 | D | n2 and VGND | 0.42 | as MN2 |
-| MP3 | Q | VPWR and n3 | 0.42 | keeper, minimum |
-| MP4 | P | n3 and X | 0.42 | keeper, minimum, loads P |
+| MP1 | D | VPWR and n1 | 1.00 | writing a 0 pulls X up through MP1 and MP2 in series, the slow edge of the latch |
+| MP2 | PB | n1 and X | 1.00 | the same edge |
+| MN2 | P | X and n3 | 0.42 | writing a 1 is already the faster edge at minimum width |
+| MN1 | D | n3 and VGND | 0.42 | as MN2 |
+| MP3 | XB | VPWR and n2 | 0.42 | keeper, minimum |
+| MP4 | P | n2 and X | 0.42 | keeper, minimum, loads P |
 | MN4 | PB | X and n4 | 0.42 | keeper, minimum, loads PB |
-| MN3 | Q | n4 and VGND | 0.42 | keeper, minimum |
-| MP5 | X | VPWR and Q | 1.00 | drive 1, as the kit's dlxtp_1, into the fa_1 A input |
-| MN5 | X | Q and VGND | 0.65 | as MP5 |
+| MN3 | XB | n4 and VGND | 0.42 | keeper, minimum |
+| MP6 | X | VPWR and XB | 0.60 | XB rises soon after X falls, so the keeper holds a written 1 when the pulse ends |
+| MN6 | X | XB and VGND | 0.55 | XB falls soon after X rises, the slower write, so the keeper holds the new value |
+| MP7 | XB | VPWR and QB | 0.64 | drives the output inverter and keeps the load on Q off X and XB |
+| MN7 | XB | QB and VGND | 0.42 | minimum |
+| MP5 | QB | VPWR and Q | 1.00 | drive 1, as the kit's dlxtp_1, into the fa_1 A input |
+| MN5 | QB | Q and VGND | 0.65 | as MP5 |
 
-With the provisional 0.42 um pull-up stack the latch alone needed a pulse of 351 ps at ss (208 ps
-at tt, 143 ps at ff at -40 C) to write both values with 50 ps edges, and writing the 0 set every
-one of these. MP1 at 1.00 um and MP2 at 0.84 um bring the ss figure to 168 ps and add 0.42 fF to
-each PB pin. Both at 1.00 um gave 160 ps for a further 0.15 fF on each PB pin, and an output
-inverter of 0.84 and 0.55 um gained 3 to 5 ps, so neither was taken. MP1 at 1.00 um does not fit
-the 8 sites of the drawn latch, so both pull-ups are drawn at 0.84 um, and the bench uses that size. These figures come from a
-set of latch-alone runs made with the bench's functions while sizing and are not in `results.md`.
+Both input pull-ups are 1.00 um, because X rising through the two in series is the slower write
+and sets the narrowest writing pulse. The latch is 11 sites wide.
 
 The chain stages are the following. A stage with more than one device on a side has them in
 series with a common gate.
 
 | Stage | Output | pfet (um) | nfet (um) | Reason |
 |---|---|---|---|---|
-| 1 | c1 | 0.42 | 0.84 | a fast fall of c1 opens P through the 3.00 um NOR pfet |
+| 1 | c1 | 0.42 | 0.84 | a fast fall of c1 opens P through the 3.50 um NOR pfet |
 | 2 | c2 | 2.00 | 0.42 | a fast rise of c2 opens PB, and its delay offsets the slow NOR rise so that P and PB open together |
 | 3 | c3 | 0.42 | 4 x 0.42 in series | the delay of the pulse, in the falling edge of c3 |
 | 4 | c4 | 1.26 | 0.42 | the rise of c4 closes P |
@@ -80,10 +80,10 @@ variants run on lumped line loads with the bench's functions, and then checked o
 lumped runs are not in `results.md` and their scripts are not committed.
 
 The schematic sizing had five delay nfets. The wiring inside the drawn generator (17 fF in all, with
-3.2 fF on c2 and 3.1 fF on c4) widens the pulse, so the stack was shortened on the extracted cells,
-where the ff loop room is smallest. At ss the far latch is written with a margin of 1.35 with four
-nfets, 1.14 with three, and not at all with two. Those screening runs took only the column and the
-latch alone at ss, with the extracted cells of each count, and are not in `results.md`.
+3.2 fF on c2 and 3.1 fF on c4) widens the pulse, so the stack was shortened to four on the
+extracted cells. Stacks of three and two were screened at ss with the column and the latch alone
+on an earlier drawing of the latch, and three wrote the far latch with less margin and two not at
+all. Those screening runs are not in `results.md`.
 
 ## 3. Column model
 
@@ -135,38 +135,43 @@ tt_025C_1v80, ss_100C_1v60 and ff at 1.95 V and -40 C (ff_n40C_1v95 below).
 
 ## 5. Results
 
-The table gives the main figures of `results.md`, from the extracted cells with MP1 at 0.84 um and
-four delay nfets. Every requirement holds except the energy goal.
+The table gives the main figures of `results.md`, from the extracted cells. Each width, peak and
+skew is the worse of the two pulses, the one that writes a 1 and the one that writes a 0. The
+loop room takes the wider pulse, whose P width is given in its own row. Every requirement holds
+except the energy goal.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| P and PB width at the far latch (ps) | 295.2 and 265.2 | 517.9 and 412.4 | 187.0 and 196.0 |
-| Narrowest writing pulse, latch alone (ps) | 196.6 | 304.4 | 145.9 |
-| Narrower width over narrowest (1.3 needed at ss) | 1.35 | 1.35 | 1.28 |
-| P peak and PB lowest (% of supply, 90 and 10 needed at ss) | 88.0 and -0.4 | 92.8 and -0.0 | 82.6 and -0.5 |
-| Fastest P to Q (ps) | 191.8 | 326.2 | 135.3 |
-| Fastest fa_1 path, CIN rising to SUM (ps) | 121.3 | 214.7 | 82.7 |
-| Hold (ps) | -94.8 | -157.9 | -61.1 |
-| Loop room (ps) | 30.0 | 35.6 | 31.4 |
-| Falling CLK edge, highest P and lowest PB (% of supply) | 0.4 and 99.2 | 0.6 and 99.4 | 0.4 and 99.1 |
+| P and PB width at the far latch (ps) | 302.7 and 264.0 | 525.7 and 410.6 | 194.2 and 194.9 |
+| Wider pulse width, taken by the loop room (ps) | 336.9 | 565.4 | 224.4 |
+| Narrowest writing pulse, latch alone (ps) | 162.0 | 261.5 | 122.9 |
+| Narrower width over narrowest (1.3 needed at ss) | 1.63 | 1.57 | 1.58 |
+| P peak and PB lowest (% of supply, 90 and 10 needed at ss) | 90.2 and 0.9 | 94.7 and 1.3 | 85.1 and 0.4 |
+| Skew at start and end (ps) | 51.4 and -21.5 | 109.4 and -45.5 | 33.6 and 21.0 |
+| Fastest P to Q (ps) | 296.6 | 495.5 | 206.1 |
+| Fastest fa_1 path (ps) | 117.0, CIN rising to SUM | 204.8, CIN rising to COUT | 80.3, CIN rising to SUM |
+| Hold (ps) | -114.1 | -182.8 | -73.5 |
+| Loop room (ps) | 139.4 | 208.4 | 101.9 |
+| Falling CLK edge, highest P and lowest PB (% of supply) | 0.4 and 99.2 | 0.5 and 99.4 | 0.4 and 99.1 |
 
-At ss the far latch is written with margin 1.35 and P at 92.8% of the supply with no added load
-and with 2 fF added to each line at its far end, and not with 4 fF (`--fine`). The generator's
-max_capacitance is therefore 16.4 fF on P and 24.5 fF on PB (latch pins with their own wiring and
-the lines, coupling counted twice, plus the added load), and `MAX_CAPACITANCE` in
-`src/cells/plsgen.rs` takes the P figure. The longest column at the row pitch is 8 rows, the
-column of the accumulator, and it is simulated as such.
+The end skew is negative at tt and ss, so PB rises before P falls at the far latch. The latch's
+hold_falling tables are characterised with PB the exact complement of P and do not cover the latch
+on these edges, which the hold of this bench does (the pulse_hold_covered row of
+`signoff/pending`).
 
-The clock energy at tt is 37.25 fJ per bit from the supplies of the generator and the column with
-D low, and 0.99 fJ more for the CLK pin, 38.24 fJ in all. The project takes the kit's dfxtp_1 as
+At ss the far latch is written with margin and P above 90% of the supply with no added load and
+with 2 fF added to each line at its far end, and not with 4 fF (`--fine`). The generator's
+max_capacitance is therefore 15.2 fF on P and 25.5 fF on PB (latch pins with their own wiring and
+the lines, coupling counted twice, plus the added load), and `MAX_CAPACITANCE_P` and
+`MAX_CAPACITANCE_PB` in `src/cells/plsgen.rs` take them. The longest column at the row pitch is 8
+rows, the column of the accumulator, and it is simulated as such.
+
+The clock energy at tt is 37.22 fJ per bit from the supplies of the generator and the column with
+D low, and 0.99 fJ more for the CLK pin, 38.22 fJ in all. The project takes the kit's dfxtp_1 as
 about 41 fJ internal and 6.6 fJ of CLK pin C V^2 at tt, so the column takes 0.80 of it against a
-goal of 0.35 (16.7 fJ). The hand sum of C V^2 gives 33.09 fJ per bit. Its gate capacitance per um
+goal of 0.35 (16.7 fJ). The hand sum of C V^2 gives 31.39 fJ per bit. Its gate capacitance per um
 is taken from the extracted P pin, which includes the latch wiring on P, so on the extracted cells
 the hand sum is a rough check only.
-
-On schematic cells, with MP1 at 1.00 um and five delay nfets, the loop room was 65.4, 128.9 and
-50.1 ps at tt, ss and ff, with margin 1.69 at ss, a max_capacitance of 15.8 fF on P and 20.6 fF on
-PB, and 28.15 fJ per bit. Those figures are from the previous `results.md`.
 
 ## 6. Findings
 
@@ -179,7 +184,8 @@ tried passed, so the drivers were made stronger rather than weaker.
 On schematic cells the loop room was set at ff at -40 C, where the hvt pfets are slow against the nfets. There the
 NOR rise is the slowest edge, P is the narrower pulse and PB the wider one, while at tt and ss P is
 the wider. The hold is negative at every corner, because a D edge shortly before the close must still
-pull X through two devices in series, and the keeper restores X once the pulse has closed. On the extracted cells the three corners come within 6 ps of each other, and tt has the least room.
+pull X through two devices in series, and the keeper restores X once the pulse has closed. On the extracted cells ff at -40 C
+has the least room, 101.9 ps, and ss the most.
 
 The alternatives below were run on the column with `--design` on schematic cells, with MP1 at
 1.00 um and, for the chosen design, five delay nfets. Their figures come from those runs, which are
@@ -198,8 +204,9 @@ The loop room uses the sum of the wider width and the larger skew, which counts 
 one pulse lies inside the other. `results.md` also gives the room from the open window itself, from
 the earlier opening edge to the later closing edge.
 
-Schematic figures leave out the wiring inside both cells. On the extracted cells the pulse is wider
-at every corner and the latch needs a wider pulse, so the margin at ss leaves no room for an added load.
+Schematic figures leave out the wiring inside both cells, and the alternatives above ran on the
+schematic latch before its output stage was added. The extracted figures of section 5 are the ones
+that set the generator's max_capacitance.
 
 ## 7. Method and command
 
@@ -212,7 +219,9 @@ from the bench's sizes, so that a stale extraction is never simulated. Without `
 same check runs on schematic netlists. It adds loads of 6 and 8 fF at ss for the largest load, and
 `--fine` tries 2, 4, 5, 6, 7, 8, 9 and 10 fF. `--design four_stack` and `--design minimum_close`
 run the alternatives of section 6 into `build/runs/pulse_sizing/`, and `--from-figures` rewrites
-`results.md` from the saved figures. The last run, on the extracted cells, took 12.3 minutes under `taskset -c 0,1,2`, most of it in the hold search.
+`results.md` from the saved figures. The committed `results.md` comes from
+`python3 benches/pulse_sizing/pulse.py --extracted --fine`, which took 5.6 minutes on 3 ngspice
+processes.
 
 Each corner runs its ngspice processes one after another, so at most three run at once, each with
 one thread. Every deck loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` once and

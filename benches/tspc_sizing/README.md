@@ -9,12 +9,13 @@ folder, a generated file that is committed with the bench, and to
 
 ## 1. Circuit
 
-The flip-flop is the classic true single-phase-clock circuit with three clocked stages, a
-static output inverter and no clock inverter of its own. Stage 1 drives X through P1 (gate D)
+The flip-flop is the classic true single-phase-clock circuit with three clocked stages, an
+output stage of its own and no clock inverter. Stage 1 drives X through P1 (gate D)
 and P2 (gate CLK) in series from VPWR and through N1 (gate D) to VGND, so X follows D while CLK
 is low. Stage 2 precharges Y through P3 while CLK is low and discharges it through N2 (gate X)
 and N3 (gate CLK) when CLK rises. Stage 3 pulls Z up through P4 (gate Y) and down through N4
-(gate CLK) and N5 (gate Y) in series, and P5 and N6 drive Q from Z. The clocked device of each
+(gate CLK) and N5 (gate Y) in series. P8 and N7 drive ZB from Z, P9 and N9 drive QB from ZB, and
+P5 and N6 drive Q from QB. The clocked device of each
 series stack sits where the classic circuit has it, P2 at X, N3 at VGND and N4 at Z. The other order
 of stage 1, with P2 at VPWR, gave a fall 11 ps faster at tt and 20 ps faster at ss in the
 sweep. In that order n1 shares its charge with X when D falls during the clock-high phase, so
@@ -29,13 +30,13 @@ ZB) holds Z high, and P7 (gate Z) holds Y high while Z is low. In the sweep's fu
 ff the chosen sizes without keepers made 8 capture errors, with P6 alone 4, with P7 alone 4 and
 with both none. These counts also come from the sweep and are not in `results.md`.
 
-P6 takes its gate from ZB, the output of its own inverter P8 and N7 driven from Z, and not from
-Q. Q carries the external load, and with P6 gated from Q a heavy load made the capture fail or
-need a much longer clock pulse. P8 is wide to raise the inverter's trip point, so P6 turns off
-early while Z falls. Once CLK falls Z floats low, and Q still rising under a heavy load couples
-it back up through the output inverter. N8 (gate ZB) runs from Z to n3, in parallel with N4 and
-in series with N5, and holds Z low while Y is high. A capture of 0 discharges Y and turns N5
-off, so N8 does not oppose P4. All three keepers use the template's 0.15 um gate length.
+P6 takes its gate from ZB, the output of the inverter P8 and N7 driven from Z. Z and ZB are
+internal, and the load on Q reaches neither of them through the QB inverter, so a heavy load on Q
+neither slows the capture nor lengthens the shortest clock pulse. P8 is twice the minimum, so
+P6 turns off early while Z falls. N8 (gate ZB) runs from Z to n3, in
+parallel with N4 and in series with N5, and holds Z low while Y is high. A capture of 0 discharges
+Y and turns N5 off, so N8 does not oppose P4. All three keepers use the template's 0.15 um gate
+length.
 
 ## 2. Sizes
 
@@ -53,18 +54,23 @@ The chosen devices are listed below. All gates are 0.15 um long, and the netlist
 | P4 | Y | Z | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
 | N4 | CLK | Z | n3 | 0.42 | sky130_fd_pr__nfet_01v8 |
 | N5 | Y | n3 | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
-| P5 | Z | Q | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
-| N6 | Z | Q | VGND | 0.65 | sky130_fd_pr__nfet_01v8 |
+| P5 | QB | Q | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
+| N6 | QB | Q | VGND | 0.65 | sky130_fd_pr__nfet_01v8 |
+| P9 | ZB | QB | VPWR | 0.64 | sky130_fd_pr__pfet_01v8_hvt |
+| N9 | ZB | QB | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
 | P8 | Z | ZB | VPWR | 0.84 | sky130_fd_pr__pfet_01v8_hvt |
-| N7 | Z | ZB | VGND | 0.42 | sky130_fd_pr__nfet_01v8 |
+| N7 | Z | ZB | VGND | 0.65 | sky130_fd_pr__nfet_01v8 |
 | P6 | ZB | Z | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
 | N8 | ZB | Z | n3 | 0.42 | sky130_fd_pr__nfet_01v8 |
 | P7 | Z | Y | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
 
-The pull-ups use two widths and the pull-downs two. P4 and P5 at 0.84 um set the two output
+The pull-ups use three widths and the pull-downs two. P4 and P5 at 0.84 um set the two output
 edges, N6 at 0.65 um matches the kit's output pull-down, and P8 at 0.84 um turns P6 off early
-as section 1 describes. Every other device is at the 0.42 um minimum, so the gate width on CLK
-(P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives 1.06 um, but its two internal clock
+as section 1 describes. N7 at 0.65 um gives the ZB inverter the ratio of the output inverter,
+because with N7 at 0.42 um its higher trip point let ZB flip on the dip of Z during a 1.5 ns
+clock fall, and a stored 0 was lost at tt. P9 at 0.64 um drives only the output inverter, and
+its delay lengthens CLK to Q, which section 11 needs. Every other device is at the 0.42 um
+minimum, so the gate width on CLK (P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives 1.06 um, but its two internal clock
 inverters switch further gates every cycle. With every pull-up at 0.42 um the sweep gave a rise
 delay of 365 ps at tt and 614 ps at ss, 20% and 28% slower than the kit. These two delays come
 from the sweep and are not in `results.md`.
@@ -82,15 +88,15 @@ and 1.5 ns.
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
 |---|---|---|---|
 | Capture errors | 0 | 0 | 0 |
-| Worst excursion of Q, D equal to Q (% of supply) | 0.5 | 0.5 | 0.6 |
-| Worst excursion of Q at the falling edge (% of supply) | 0.2 | 0.2 | 0.2 |
-| Worst excursion of Q, D equal to Q, 0.5 fF on Q (% of supply) | 1.1 | 1.2 | 1.4 |
-| Deepest dip of Z in the same cycles (% of supply) | 24.8 | 22.6 | 26.5 |
+| Worst excursion of Q, D equal to Q (% of supply) | 0.0 | 0.0 | 0.0 |
+| Worst excursion of Q at the falling edge (% of supply) | 0.0 | 0.0 | 0.0 |
+| Worst excursion of Q, D equal to Q, 0.5 fF on Q (% of supply) | 0.0 | 0.0 | 0.0 |
+| Deepest dip of Z in the same cycles (% of supply) | 31.3 | 28.1 | 32.5 |
 
 The worst case at every corner is D low with Q low at the 0.01 ns edge, where Y discharges
-while N4 and N5 briefly pull Z down. The case of D high with Q high stays below it. Z falls by
-about a quarter of the supply, and Q moves by at most 0.6% with 16 fF and by at most 1.4% at the
-smallest load of the kit's grid. The kit's flip-flop moves Q by at most 0.1% in the same decks.
+while N4 and N5 briefly pull Z down. Z falls by about a third of the supply, and the ZB and QB
+inverters keep the dip off Q, which moves by less than 0.05% at both loads. The kit's flip-flop
+moves Q by at most 0.1% in the same decks.
 
 ## 4. CLK to Q
 
@@ -103,22 +109,23 @@ and 10.8 fF.
 
 | Figure (ps) | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
 |---|---|---|---|
-| Rise, adslice_tspcq_1 | 271.1 | 433.7 | 220.2 |
+| Rise, adslice_tspcq_1 | 324.3 | 507.4 | 261.9 |
 | Rise, dfxtp_1 netlist | 304.0 | 479.0 | 222.1 |
 | Rise, dfxtp_1 Liberty | 369.7 | 806.4 | 249.4 |
-| Fall, adslice_tspcq_1 | 277.7 | 448.3 | 212.8 |
+| Fall, adslice_tspcq_1 | 325.4 | 525.0 | 247.0 |
 | Fall, dfxtp_1 netlist | 249.6 | 396.8 | 190.0 |
 | Fall, dfxtp_1 Liberty | 345.5 | 719.4 | 244.6 |
-| Rise transition 20-80%, adslice_tspcq_1 | 133 | 191 | 110 |
+| Rise transition 20-80%, adslice_tspcq_1 | 126 | 175 | 102 |
 | Rise transition 20-80%, dfxtp_1 netlist | 107 | 148 | 94 |
-| Fall transition 20-80%, adslice_tspcq_1 | 56 | 84 | 51 |
+| Fall transition 20-80%, adslice_tspcq_1 | 50 | 75 | 44 |
 | Fall transition 20-80%, dfxtp_1 netlist | 51 | 75 | 45 |
 
-The rise is faster than the kit's netlist at every corner, by 11% at tt, 9% at ss and 1% at
-ff. The fall is slower, by 11% at tt, 13% at ss and 12% at ff. It passes three stages, and at
-tt Y crosses mid-supply 85 ps after CLK and Z 208 ps after it. P7 fights N2 and N3 until Z
-rises, and Z carries the gates of P8 and N7 as well as those of the output inverter. The rise
-transition is slower than the kit's, because P5 is 0.84 um against the kit's 1.0 um.
+Both edges are slower than the kit's netlist. The rise is slower by 7% at tt, 6% at ss and 18%
+at ff, and the fall by 30% at tt, 32% at ss and 30% at ff. A falling Q passes the three stages
+and then ZB, QB and Q, and at tt Y crosses mid-supply 85 ps after CLK and Z 190 ps after it. P7
+fights N2 and N3 until Z rises. The QB inverter is the price of keeping the load off Z and of the
+race margin of section 11. The rise transition is slower than the kit's, because P5 is 0.84 um
+against the kit's 1.0 um.
 
 ## 5. Setup and hold
 
@@ -131,10 +138,10 @@ second design review. Positive setup means D before the edge and positive hold D
 
 | Figure (ps) | tt, ours | tt, dfxtp_1 | ss, ours | ss, dfxtp_1 |
 |---|---|---|---|---|
-| Setup, D rising | -45 / -39 | 102 / 105 | -45 / -39 | 171 / 180 |
+| Setup, D rising | -45 / -42 | 102 / 105 | -79 / -48 | 171 / 180 |
 | Setup, D falling | 417 / 429 | 252 / 258 | 583 / 592 | 294 / 315 |
-| Hold, D rising | 318 / 324 | -94 / -91 | 408 / 417 | -157 / -145 |
-| Hold, D falling | -343 / -340 | -211 / -202 | -499 / -493 | -244 / -223 |
+| Hold, D rising | 309 / 312 | -94 / -91 | 396 / 402 | -157 / -145 |
+| Hold, D falling | -343 / -343 | -211 / -202 | -499 / -496 | -244 / -223 |
 
 The kit's Liberty gives 84, 200, -60 and -141 ps at tt and 280, 586, -225 and -452 ps at ss in
 the same order. These are the middle entries of each corner's constraint tables, and at ss those
@@ -153,10 +160,10 @@ what a driver of the pin pays per cycle.
 
 | Figure per cycle | ours, D low | ours, D high | dfxtp_1, D low | dfxtp_1, D high |
 |---|---|---|---|---|
-| Internal energy from VPWR (fJ) | 15.24 | 0.00 | 19.01 | 19.00 |
+| Internal energy from VPWR (fJ) | 15.23 | 0.00 | 19.01 | 19.00 |
 | CLK pin capacitance (fF) | 1.76 | 1.67 | 1.32 | 1.32 |
 | CLK pin C V² (fJ) | 5.69 | 5.41 | 4.28 | 4.28 |
-| Total (fJ) | 20.94 | 5.40 | 23.29 | 23.28 |
+| Total (fJ) | 20.92 | 5.40 | 23.29 | 23.28 |
 
 With D high no internal node of the TSPC switches, and the pin is the whole cost. With D low Y
 precharges and discharges every cycle, and Z dips by a quarter at each rising edge. The quiet
@@ -168,7 +175,7 @@ n2 and n3, so it overstates leakage, which is not reported here.
 Each copy captures a value from the opposite state with a 1.5 ns clock edge. CLK then either
 stays high, or falls with a 1.5 ns edge and stays low. D either stays constant or switches to
 the opposite value 50 ps after the hold time that the search found for that edge. At tt a
-rising D then moves 645 ps after the 50% point of CLK and a falling D 311 ps before it. The
+rising D then moves 627 ps after the 50% point of CLK and a falling D 311 ps before it. The
 figure is the earliest time, from 5 ns after the last edge, at which Q, X, Y or Z passes
 mid-supply, over both stored values and both kinds of D, within a 100 us window. A state counts
 as lost when Q is already wrong at the start.
@@ -178,14 +185,14 @@ as lost when Q is already wrong at the start.
 | CLK low, states lost | 0 | 0 | 0 |
 | CLK low, earliest crossing | over 100 us | over 100 us | over 100 us |
 | CLK high, states lost | 0 | 0 | 0 |
-| CLK high, earliest crossing | over 100 us | over 100 us | 21.9 us |
+| CLK high, earliest crossing | over 100 us | over 100 us | 20.6 us |
 
 The specification asks for 1 us in both phases. At tt and ss nothing crossed within the window,
 at least 100 times the specification. In the clock-low phase nothing crossed at ff either,
 because N8 holds a low Z through N5 while Y is precharged. In the clock-high phase at ff X
-crosses first, at 21.9 us for a stored 1 with D switched, where X floats low behind P2 while Y
-is held by P7, and Q in that copy stays for the whole window. That is 21.9 times the
-specification. The first flip of Q in that phase comes at 25.4 us, for a stored 0 with D
+crosses first, at 20.6 us for a stored 1 with D switched, where X floats low behind P2 while Y
+is held by P7, and Q in that copy stays for the whole window. That is 20.6 times the
+specification. The first flip of Q in that phase comes at 25.6 us, for a stored 0 with D
 switched, where Y floats low. With D constant nothing crossed at any corner.
 
 ## 8. Sweep and alternatives
@@ -206,19 +213,19 @@ The alternatives below were run through every bench with the chosen design.
 | Figure | chosen | 1, N2 and N3 at 0.65 um | 2, keepers 0.30 um long | 3, as 1 with P1 at 0.84 um |
 |---|---|---|---|---|
 | Gate width on CLK (um) | 1.68 | 1.91 | 1.68 | 1.91 |
-| CLK to Q rise and fall at tt (ps) | 271 / 278 | 271 / 237 | 258 / 254 | 271 / 240 |
-| CLK to Q rise and fall at ss (ps) | 434 / 448 | 434 / 357 | 406 / 400 | 434 / 362 |
-| Setup, D falling, tt and ss (ps) | 429 / 592 | 447 / 607 | 420 / 583 | 393 / 517 |
-| Hold, D rising, tt and ss (ps) | 324 / 417 | 240 / 276 | 252 / 327 | 240 / 276 |
+| CLK to Q rise and fall at tt (ps) | 324 / 325 | 324 / 288 | 315 / 304 | 324 / 291 |
+| CLK to Q rise and fall at ss (ps) | 507 / 525 | 508 / 437 | 486 / 482 | 508 / 442 |
+| Setup, D falling, tt and ss (ps) | 429 / 592 | 450 / 604 | 417 / 580 | 390 / 517 |
+| Hold, D rising, tt and ss (ps) | 312 / 402 | 231 / 264 | 246 / 315 | 231 / 264 |
 | Energy per cycle at tt, D low and high (fJ) | 20.9 / 5.4 | 22.5 / 6.3 | 20.9 / 5.4 | 22.6 / 6.3 |
-| Retention states lost at ff, low and high | 0 / 0 | 0 / 0 | 1 / 0 | 0 / 0 |
-| Earliest retention crossing at ff, low and high (us) | over 100 / 21.9 | over 100 / 25.8 | over 100 / 15.5 | over 100 / 25.9 |
+| Retention states lost at ff, low and high | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Earliest retention crossing at ff, low and high (us) | over 100 / 20.6 | over 100 / 27.0 | over 100 / 17.7 | over 100 / 27.1 |
 
-Alternative 1 spends 0.23 um more on CLK for a fall delay 41 ps shorter at tt and 91 ps at ss,
-and a hold for rising D 84 ps and 141 ps shorter. Alternative 2 is the fastest at the same
-clock load, but it loses a state in the clock-low phase at ff, and its longer keepers need a
+Alternative 1 spends 0.23 um more on CLK for a fall delay 38 ps shorter at tt and 88 ps at ss,
+and a hold for rising D 81 ps and 138 ps shorter. Alternative 2 is the fastest at the same
+clock load, but its first retention crossing at ff comes earliest, and its longer keepers need a
 gate length that the stack generator does not draw. Alternative 3 adds a width step in the
-stage 1 pull-up stack, which cuts setup for falling D by 54 ps at tt and 90 ps at ss against
+stage 1 pull-up stack, which cuts setup for falling D by 60 ps at tt and 87 ps at ss against
 alternative 1.
 
 ## 9. Problems seen
@@ -226,31 +233,30 @@ alternative 1.
 The slow clock fall is the hazard that decides the circuit. Without the keepers both stored
 values were lost at ff with 1.5 ns edges, as section 1 describes. With them the capture before a
 slow fall is still the tightest case. Every retention deck runs with reltol at 1e-4 and a 1 ns
-step, because at the default tolerance whether alternatives 2 and 3 kept a stored 1 at ff with
-D switched depended on the tolerance. A result that turns on the solver's tolerance marks a
-small margin, and at 1e-4 alternative 2, with its 0.30 um keepers, loses one state in the
-clock-low phase at ff. The chosen design has the 0.15 um keepers and the 0.42 um P1, and kept
-every state.
+step, because at the default tolerance whether some alternatives kept a stored 1 at ff with D
+switched depended on the tolerance. A result that turns on the solver's tolerance marks a small
+margin. At 1e-4 every design of section 8 keeps every state, and alternative 2, with its 0.30 um
+keepers, has the earliest crossing.
 
-The rising edge with D equal to Q leaves a dip of about a quarter of the supply on Z, from the
-charge that N4 and N5 take while Y falls. Q stays within 1.4% at 16 fF and at the grid's
-smallest load of 0.5 fF, but Z is a weak node for a moment and the extracted layout should be
-checked for coupling into it.
+The rising edge with D equal to Q leaves a dip of about a third of the supply on Z, from the
+charge that N4 and N5 take while Y falls. Q does not follow it at 16 fF or at the grid's smallest
+load of 0.5 fF, but Z is a weak node for a moment, and the ZB inverter must not flip on it, which
+sets N7 (section 2).
 
-Hold for rising D is 318 ps at tt and 408 ps at ss with 0.5 ns edges, while CLK to Q for a
-rising Q is 271 ps and 434 ps at the middle of the grid. A path from one adslice_tspcq_1 to
-another on the same clock therefore has no hold margin at tt and little at ss, and needs a
-bench with the real D slew, or alternative 1, before the cell is used that way. Section 11
-gives that bench.
+Hold for rising D is 312 ps at tt and 402 ps at ss with 0.5 ns edges, while CLK to Q for a
+rising Q is 324 ps and 507 ps at the middle of the grid. A path from one adslice_tspcq_1 to
+another on the same clock has little hold margin at these edges, and section 11 gives the rule
+at the edges of such a path.
 
 ## 10. Method and command
 
 The figures come from two kinds of run of the generator. The sweep (sections 1, 2 and 8) and the
 first check came from `python3 benches/tspc_sizing/tspc.py`, in 41 minutes on 3 ngspice
 processes, and `results.md` does not hold the sweep's figures. The sweep ran on the circuit
-before P8, N7 and N8 were added, with P6 gated by Q, and its figures are kept from that run. The
+before P8, N7, N8 and the QB inverter were added, with P6 gated by Q, and its figures are kept
+from that run. The
 check in sections 2 to 9 came from `python3 benches/tspc_sizing/tspc.py --skip-sweep`, whose
-latest run took 24 minutes on 3 ngspice-45 processes and wrote `results.md`, from which the
+latest run took 29 minutes on 3 ngspice-45 processes and wrote `results.md`, from which the
 figures of sections 2 to 9 are taken. It writes the decks of the check into this folder and
 runs them from `build/runs/tspc_sizing/check`, where the logs and `figures.json` stay. The sweep
 writes its decks, logs and `sweep.csv` under `build/runs/tspc_sizing/sweep`. The Liberty reader,
@@ -271,71 +277,30 @@ Two copies with Q wired to D and no logic between them must not race. At the D e
 cell's own Q gives into one D pin and a 0.01 ns clock edge, the rising-D hold must be at least
 100 ps shorter than the rising CLK to Q at 0.5 fF, at tt_025C_1v80, ss_100C_1v60 and ff at
 1.95 V and -40 C (ff_n40C_1v95 below). Four copies in a row, each clocked 100 ps after its
-sender, must pass a 64-bit pattern at the same corners. `race.py` measures both for each
-candidate, and the figures quoted here are in `race.md`, written by
-`python3 benches/tspc_sizing/race.py --out benches/tspc_sizing/race.md` in 23 minutes on 3
-ngspice-45 processes.
+sender, must pass a 64-bit pattern at the same corners.
 
-The bench drives D from a second copy of the candidate, so that the D edge is the one Q gives
-into one D pin. The hold is the D 50% point against the clock 50% point at the boundary, with
-the same pass rule as the characteriser (Q at the captured rail after both clock phases and no
-later than 1.1 times its settled CLK to Q), and the worse of a stored 0 and a stored 1. With a
-stored 1, P7 holds Y high against N2 and N3, and this case sets the hold of every sizing. Every
-candidate carries the present stage 3, output inverter, P8, N7, P6 and N8, and differs from the
-present sizes in stages 1 and 2 only.
+The drawn cell meets both. Its datasheet gives margins of 152 ps at tt and 278 ps at ss from the
+characterised tables of the extracted cell, and 100.4 ps at ff from `adslice chain`, and four
+extracted copies in a row lose no bit at any of the three corners. The QB inverter lengthens CLK
+to Q at 0.5 fF at ff to 177 ps, while stages 1 and 2, which set the hold, are those of the cell
+in `race_extracted.md`, whose hold at ff was 75 ps against 76.3 ps now.
 
-The candidates add one change at a time. The table below gives the margin (CLK to Q less
-hold) and the errors of the four-copy chain at the 0.01 ns clock edge.
+`race.py` measures the margin and the chain for candidates that differ from the cell in stages 1
+and 2 only. It drives D from a second copy of the candidate, so that the D edge is the one Q
+gives into one D pin. The hold is the D 50% point against the clock 50% point at the boundary,
+with the same pass rule as the characteriser (Q at the captured rail after both clock phases and
+no later than 1.1 times its settled CLK to Q), and the worse of a stored 0 and a stored 1. With a
+stored 1, P7 holds Y high against N2 and N3, and this case sets the hold of every sizing.
 
-| Candidate | Margin tt / ss / ff (ps) | Chain errors tt / ss / ff |
-|---|---|---|
-| present sizes | 29 / 73 / 14 | 21 / 0 / 65 |
-| N1 at 0.36 um | 30 / 75 / 9 | 21 / 0 / 65 |
-| N2 and N3 at 0.45 um | 39 / 94 / 14 | 21 / 0 / 65 |
-| N2 and N3 at 0.65 um | 60 / 146 / 29 | 18 / 0 / 65 |
-| P7 0.30 um long | 60 / 125 / 34 | 21 / 0 / 65 |
-| P7 as two in series | 65 / 141 / 35 | 21 / 0 / 65 |
-| N1 as two in series on D | 40 / 93 / 22 | 18 / 0 / 65 |
-| N1 on D and a device on Y, from X | 82 / 169 / 52 | 21 / 0 / 65 |
-| a device on Y and N1 on D, from X | 108 / 222 / 62 | 0 / 0 / 65 |
-| a device on Y and two on D, from X | 126 / 247 / 76 | 0 / 0 / 50 |
-| a device on n2 and N1 on D, from X | 145 / 300 / 83 | 0 / 132 / 0 |
-| a device on n2 and two on D, from X | 161 / 336 / 96 | 0 / 132 / 0 |
-
-None of the candidates meets the rule at all three corners. The ff corner at -40 C binds, where
-CLK to Q at 0.5 fF is only 80 ps without wiring, so the hold must lie 20 ps before the clock
-edge. Widths and keepers shorten the hold there by at most 17 ps. A device gated by Y between X
-and N1 turns the stage 1 pull-down off as Y starts to fall, which meets the rule at tt and ss,
-but at ff the margin stays short and the chain still fails. A device gated by n2 cuts it off at
-the clock edge itself and passes the chain at tt and ff, but n2 reaches only a threshold below
-Y while CLK is low, and at ss a rising D no longer pulls X down in time. Its rising-D setup lies
-beyond the 2.5 ns span of the search, and the chain fails at ss.
-
-Wiring lengthens CLK to Q more than the hold, so the margins grow once the cell is drawn. The
-run `python3 benches/tspc_sizing/race.py --race-only --wiring
-build/extracted/adslice_tspcq_1.spice --only today 'N1 on Y and D' 'N1 on Y, D and D' --out
-benches/tspc_sizing/race_wired.md`, in 4 minutes on 3 ngspice-45 processes, gives each
-candidate the capacitors of the present extraction. The present sizes then come to 63, 148 and
-29 ps, close to the extracted 63, 153 and 29 ps, the device on Y with N1 to 164, 327 and 97 ps,
-and the device on Y with two on D to 176, 348 and 108 ps. The last meets the rule at every
-corner, with 8 ps to spare at ff. The run holds no chain, and without wiring that candidate
-makes 50 chain errors at ff.
-
-The drawn cell keeps the present sizes. Every candidate with a gated device needs a further
-gate column on the X side of N1, and its gate signal comes from stage 2, which lies on the other
-side of the X and D wiring in the present layout. The wired estimate holds none of the
-capacitance of that column or of the route of Y to it.
-
-The extracted layout of the present cell was checked in the same way by
+The committed reports were written on the cell before the QB inverter was added and N7 widened,
+and were not run again. `race.md` comes from
+`python3 benches/tspc_sizing/race.py --out benches/tspc_sizing/race.md` (23 minutes on 3
+ngspice-45 processes), `race_extracted.md` from
 `python3 benches/tspc_sizing/race.py --extracted build/extracted/adslice_tspcq_1.spice --kit
 build/extracted/sky130_fd_sc_hd__dfxtp_1.spice --liberty-check --out
-benches/tspc_sizing/race_extracted.md`, in 3 minutes on 3 ngspice-45 processes. Wiring slows CLK
-to Q at 0.5 fF to 169, 326 and 104 ps and lengthens the hold less, to 106, 173 and 75 ps, so the
-margins are 63, 153 and 29 ps. The present cell therefore meets the rule at ss only. The chain
-makes 21 errors at tt and 18 at ff, and none at ss.
-
-Without wiring the bench's CLK to Q at the middle of the grid, its falling-D setup and its clock
-energy agree with sections 4 to 6 within 2%. On the extracted layout its hold for a straight
-0.01 ns D ramp from a stored 1 is 116 ps at tt and 206 ps at ss, and its CLK to Q at 0.5 fF is
-169 and 326 ps. The Liberty in `lib/` was characterised before P8, N7 and N8 were added, so it
-does not check these figures.
+benches/tspc_sizing/race_extracted.md` (3 minutes) and `race_wired.md` from the command in its
+header (4 minutes). On that cell the extracted margins were 63, 153 and 29 ps, and none of the
+thirteen schematic candidates met the rule at all three corners. Widths and keepers moved the
+hold at ff by at most 17 ps, and a device gated by Y or by n2 in series with N1 needed a gate
+column that the layout did not have. The model of the present cell in `race.py` carries the QB
+inverter, so a rerun gives other figures for it.
