@@ -5,8 +5,8 @@ accumulator: one plsgen_1, eight plat_1 on met2 P and PB lines and a kit
 sky130_fd_sc_hd__fa_1 on every Q. It runs either on schematic netlists of both cells or, with
 `--extracted`, on the netlists that `signoff extract` writes for the drawn cells. The check writes its
 figures to `results.md` in this folder, a generated file that is committed with the bench, and to
-`build/runs/pulse_sizing/chosen/figures.json`. The committed `results.md` comes from the extracted
-cells, and so do the figures of section 5. Sections 2 and 6 quote schematic runs where they say so.
+`build/runs/pulse_sizing/chosen/figures.json`. The committed `results.md` comes from the extracted cells, and so do the figures of section 5.
+Sections 2 and 6 quote schematic runs where they say so.
 
 ## 1. Circuit
 
@@ -181,11 +181,12 @@ much again. A NOR of 3.00 um pfets already gave the first column design (one del
 26.7 fJ per bit, and with it P reached only 91.1% of the supply at ss and none of the added loads
 tried passed, so the drivers were made stronger rather than weaker.
 
-On schematic cells the loop room was set at ff at -40 C, where the hvt pfets are slow against the nfets. There the
-NOR rise is the slowest edge, P is the narrower pulse and PB the wider one, while at tt and ss P is
-the wider. The hold is negative at every corner, because a D edge shortly before the close must still
-pull X through two devices in series, and the keeper restores X once the pulse has closed. On the extracted cells ff at -40 C
-has the least room, 101.9 ps, and ss the most.
+On schematic cells the loop room was set at ff at -40 C, where the hvt pfets are slow against the
+nfets. There the NOR rise is the slowest edge, P is the narrower pulse and PB the wider one, while
+at tt and ss P is the wider. The hold is negative at every corner, because a D edge shortly before
+the close must still pull X through two devices in series, and the keeper restores X once the
+pulse has closed. On the extracted cells ff at -40 C has the least room, 101.9 ps, and ss the
+most.
 
 The alternatives below were run on the column with `--design` on schematic cells, with MP1 at
 1.00 um and, for the chosen design, five delay nfets. Their figures come from those runs, which are
@@ -210,18 +211,18 @@ that set the generator's max_capacitance.
 
 ## 7. Method and command
 
-`python3 benches/pulse_sizing/pulse.py --extracted` runs the check of the chosen design at the three
-corners on the extracted cells and writes `results.md`. The cells must first be built and extracted
-with `cargo build --release --locked`, `target/release/adslice build --out build` and
-`signoff extract signoff/adslice.toml adslice_plat_1 adslice_plsgen_1`. The bench stops if a netlist
-is missing or has a line it cannot read, or if its total pfet or nfet width differs by more than 1%
-from the bench's sizes, so that a stale extraction is never simulated. Without `--extracted` the
-same check runs on schematic netlists. It adds loads of 6 and 8 fF at ss for the largest load, and
-`--fine` tries 2, 4, 5, 6, 7, 8, 9 and 10 fF. `--design four_stack` and `--design minimum_close`
-run the alternatives of section 6 into `build/runs/pulse_sizing/`, and `--from-figures` rewrites
-`results.md` from the saved figures. The committed `results.md` comes from
-`python3 benches/pulse_sizing/pulse.py --extracted --fine`, which took 5.6 minutes on 3 ngspice
-processes.
+`python3 benches/pulse_sizing/pulse.py --extracted` runs the check of the chosen design at the
+three corners on the extracted cells and writes `results.md`. The cells must first be built and
+extracted with `cargo build --release --locked`, `target/release/adslice build --out build` and
+`signoff extract signoff/adslice.toml adslice_plat_1 adslice_plsgen_1`. The bench stops if a
+netlist is missing or has a line it cannot read, or if its total pfet or nfet width differs by
+more than 1% from the bench's sizes, so that a stale extraction is never simulated. Without
+`--extracted` the same check runs on schematic netlists. It adds loads of 6 and 8 fF at ss for the
+largest load, and `--fine` tries 2, 4, 5, 6, 7, 8, 9 and 10 fF. `--design four_stack` and
+`--design minimum_close` run the alternatives of section 6 into `build/runs/pulse_sizing/`, and
+`--from-figures` rewrites `results.md` from the saved figures. The committed `results.md` comes
+from `python3 benches/pulse_sizing/pulse.py --extracted --fine`, which took 5.6 minutes on 3
+ngspice processes.
 
 Each corner runs its ngspice processes one after another, so at most three run at once, each with
 one thread. Every deck loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` once and

@@ -9,18 +9,18 @@ folder, a generated file that is committed with the bench, and to
 
 ## 1. Circuit
 
-The flip-flop is the classic true single-phase-clock circuit with three clocked stages, an
-output stage of its own and no clock inverter. Stage 1 drives X through P1 (gate D)
-and P2 (gate CLK) in series from VPWR and through N1 (gate D) to VGND, so X follows D while CLK
-is low. Stage 2 precharges Y through P3 while CLK is low and discharges it through N2 (gate X)
-and N3 (gate CLK) when CLK rises. Stage 3 pulls Z up through P4 (gate Y) and down through N4
-(gate CLK) and N5 (gate Y) in series. P8 and N7 drive ZB from Z, P9 and N9 drive QB from ZB, and
-P5 and N6 drive Q from QB. The clocked device of each
-series stack sits where the classic circuit has it, P2 at X, N3 at VGND and N4 at Z. The other order
-of stage 1, with P2 at VPWR, gave a fall 11 ps faster at tt and 20 ps faster at ss in the
-sweep. In that order n1 shares its charge with X when D falls during the clock-high phase, so
-it was not taken, and its setup, hold and retention were not run. These delays come from the
-sweep of `python3 benches/tspc_sizing/tspc.py`, and `results.md` does not hold them.
+The flip-flop is the classic true single-phase-clock circuit with three clocked stages, an output
+stage of its own and no clock inverter. Stage 1 drives X through P1 (gate D) and P2 (gate CLK) in
+series from VPWR and through N1 (gate D) to VGND, so X follows D while CLK is low. Stage 2
+precharges Y through P3 while CLK is low and discharges it through N2 (gate X) and N3 (gate CLK)
+when CLK rises. Stage 3 pulls Z up through P4 (gate Y) and down through N4 (gate CLK) and N5 (gate
+Y) in series. P8 and N7 drive ZB from Z, P9 and N9 drive QB from ZB, and P5 and N6 drive Q from
+QB. The clocked device of each series stack sits where the classic circuit has it, P2 at X, N3 at
+VGND and N4 at Z. The other order of stage 1, with P2 at VPWR, gave a fall 11 ps faster at tt and
+20 ps faster at ss in the sweep. In that order n1 shares its charge with X when D falls during the
+clock-high phase, so it was not taken, and its setup, hold and retention were not run. These
+delays come from the sweep of `python3 benches/tspc_sizing/tspc.py`, and `results.md` does not
+hold them.
 
 Keepers were added because the plain circuit lost its state at ff with 1.5 ns clock edges.
 While CLK falls slowly, P2 and P3 turn on well before N3 and N4 turn off. With Z high, Y
@@ -32,11 +32,10 @@ with both none. These counts also come from the sweep and are not in `results.md
 
 P6 takes its gate from ZB, the output of the inverter P8 and N7 driven from Z. Z and ZB are
 internal, and the load on Q reaches neither of them through the QB inverter, so a heavy load on Q
-neither slows the capture nor lengthens the shortest clock pulse. P8 is twice the minimum, so
-P6 turns off early while Z falls. N8 (gate ZB) runs from Z to n3, in
-parallel with N4 and in series with N5, and holds Z low while Y is high. A capture of 0 discharges
-Y and turns N5 off, so N8 does not oppose P4. All three keepers use the template's 0.15 um gate
-length.
+neither slows the capture nor lengthens the shortest clock pulse. P8 is twice the minimum, so P6
+turns off early while Z falls. N8 (gate ZB) runs from Z to n3, in parallel with N4 and in series
+with N5, and holds Z low while Y is high. A capture of 0 discharges Y and turns N5 off, so N8 does
+not oppose P4. All three keepers use the template's 0.15 um gate length.
 
 ## 2. Sizes
 
@@ -65,15 +64,15 @@ The chosen devices are listed below. All gates are 0.15 um long, and the netlist
 | P7 | Z | Y | VPWR | 0.42 | sky130_fd_pr__pfet_01v8_hvt |
 
 The pull-ups use three widths and the pull-downs two. P4 and P5 at 0.84 um set the two output
-edges, N6 at 0.65 um matches the kit's output pull-down, and P8 at 0.84 um turns P6 off early
-as section 1 describes. N7 at 0.65 um gives the ZB inverter the ratio of the output inverter,
-because with N7 at 0.42 um its higher trip point let ZB flip on the dip of Z during a 1.5 ns
-clock fall, and a stored 0 was lost at tt. P9 at 0.64 um drives only the output inverter, and
-its delay lengthens CLK to Q, which section 11 needs. Every other device is at the 0.42 um
-minimum, so the gate width on CLK (P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives 1.06 um, but its two internal clock
-inverters switch further gates every cycle. With every pull-up at 0.42 um the sweep gave a rise
-delay of 365 ps at tt and 614 ps at ss, 20% and 28% slower than the kit. These two delays come
-from the sweep and are not in `results.md`.
+edges, N6 at 0.65 um matches the kit's output pull-down, and P8 at 0.84 um turns P6 off early as
+section 1 describes. N7 at 0.65 um gives the ZB inverter the ratio of the output inverter, because
+with N7 at 0.42 um its higher trip point let ZB flip on the dip of Z during a 1.5 ns clock fall,
+and a stored 0 was lost at tt. P9 at 0.64 um drives only the output inverter, and its delay
+lengthens CLK to Q, which section 11 needs. Every other device is at the 0.42 um minimum, so the
+gate width on CLK (P2, P3, N3 and N4) is 1.68 um. The kit's CLK pin drives 1.06 um, but its two
+internal clock inverters switch further gates every cycle. With every pull-up at 0.42 um the sweep
+gave a rise delay of 365 ps at tt and 614 ps at ss, 20% and 28% slower than the kit. These two
+delays come from the sweep and are not in `results.md`.
 
 ## 3. Function and glitch
 
