@@ -398,27 +398,27 @@ fails when sign-off fails.
 
 ## 6. CI time
 
-The table gives the time of one `bash .ci/run` on a clean clone of commit c4f90a3, with an
-empty HOME, a cold crate cache and shared/ beside it, on two cores (`taskset -c 0,1`). Other
-processes ran on the remaining cores of the machine during the measurement. The step times are
-read from the times at which each step wrote its first and last files. The run took 1559 s, 26
-minutes, against the 30 minutes that CI may take on two cores with the four cells drawn.
+The table gives the time of one `bash .ci/run` on a clean clone of commit c4eb2d9, with an
+empty HOME, a cold crate cache and shared/ beside it, on two cores (`taskset -c 0,1`), while the
+other cores of the machine were idle. The step times are read from the times at which each step
+wrote its first and last files. The run took 2520 s, 42 minutes, within the 60 minutes that CI
+may take on two cores.
 
 | Step | Wall time (s) | Budget (core-minutes) |
 |---|---|---|
-| cargo test, with crate downloads and a release build (192 s), and the sizing benches' unit tests | 593 | 8 |
+| cargo test, with crate downloads and a release build (225 s), and the sizing benches' unit tests | 776 | 8 |
 | make: layout and extraction | 4 | 1 |
-| make: retention of adslice_tspcq_1 at tt, ss and ff hot | 67 | 14, with the next row |
-| make: shift chains of adslice_tspcq_1 at tt, ss and ff cold, its receiving clock search and its race at ff cold | 202 | |
-| make: characterisation of the four cells at both corners, with the race and clock energy decks of the flip-flop and the datasheets | 623 | 20 |
-| signoff run, with the planted fault | 67 | 18 |
-| total | 1556 | 61, without the 12 of the routed blocks |
+| make: retention of adslice_tspcq_1 at tt, ss and ff hot | 79 | 14, with the next row |
+| make: shift chains of adslice_tspcq_1 at tt, ss and ff cold, its receiving clock search and its race at ff cold | 271 | |
+| make: characterisation of the four cells at both corners, with the race and clock energy decks of the flip-flop and the datasheets | 973 | 20 |
+| signoff run, with the planted fault | 416 | 18 |
+| total | 2519 | 61, without the 12 of the routed blocks |
 
-The whole run spent about 52 core-minutes. The cargo step is still over its budget (section
-6.1). The kit cells are characterised by `make kit`
+The processor time of this run was not recorded. On two cores the cargo step and the
+characterisation take up to 26 and 32 core-minutes, over their budgets of 8 and 20, and the
+characterisation budget is for nine cells. The kit cells are characterised by `make kit`
 outside CI (section 3), and the jobs of one circuit share one ngspice process for each worker
-(section 4). The earlier run of two cells, with the kit cells characterised in CI and one
-process for each job, took 2215 s on two cores.
+(section 4).
 
 ### 6.1 cargo test
 
