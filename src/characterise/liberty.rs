@@ -1038,7 +1038,7 @@ pub(crate) mod tests {
     pub(crate) const SLEWS: [f64; 7] = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5];
     pub(crate) const LOADS: [f64; 7] = [0.0005, 0.0013, 0.0035, 0.0094, 0.0248, 0.0659, 0.1749];
 
-    fn input(name: &str) -> PinData {
+    pub(crate) fn input(name: &str) -> PinData {
         PinData {
             name: name.to_string(),
             direction: PinDirection::Input,

@@ -329,33 +329,11 @@ mod tests {
     }
 
     fn flop_with_holds(rise: [f64; 2], fall: [f64; 2], clock_index: [f64; 2]) -> CellData {
-        use crate::characterise::model::{PinData, PinDirection, Table, Timing};
+        use crate::characterise::liberty::tests::{constraint, input};
+        use crate::characterise::model::{PinData, Table, Timing};
         let table = |values: [f64; 2]| Table { index_1: vec![0.01, 0.5], index_2: clock_index.to_vec(), values: vec![vec![0.1, values[0]], vec![0.2, values[1]]] };
-        let hold = Timing {
-            related_pin: "CLK".into(),
-            timing_type: TimingType::HoldRising,
-            sense: None,
-            when: None,
-            cell_rise: None,
-            cell_fall: None,
-            rise_transition: None,
-            fall_transition: None,
-            rise_constraint: Some(table(rise)),
-            fall_constraint: Some(table(fall)),
-        };
-        let pin = PinData {
-            name: "D".into(),
-            direction: PinDirection::Input,
-            clock: false,
-            capacitance: None,
-            rise_capacitance: None,
-            fall_capacitance: None,
-            function: None,
-            max_capacitance: None,
-            pulse_clock: None,
-            timing: vec![hold],
-            power: Vec::new(),
-        };
+        let hold = Timing { rise_constraint: Some(table(rise)), fall_constraint: Some(table(fall)), ..constraint("CLK", TimingType::HoldRising, 0.0) };
+        let pin = PinData { timing: vec![hold], ..input("D") };
         CellData { name: "cell".into(), area: 1.0, pins: vec![pin], leakage: Vec::new(), register: None }
     }
 
